@@ -1,0 +1,46 @@
+"""The cell registry: every cell of the library, its generator and its views."""
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from . import inv, tap, tie
+
+HERE = Path(__file__).parent
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    lab: int
+    make: Callable
+    kit_peer: str | None      # sg13g2_stdcell cell of the same function
+    kind: str = "logic"       # logic | tie | tap | fill
+
+    @property
+    def has_devices(self) -> bool:
+        return self.kind in ("logic", "tie")
+
+    @property
+    def clean_alone(self) -> bool:
+        """Tap and fill cells must be DRC-clean on their own; the rest need taps."""
+        return self.kind in ("tap", "fill")
+
+    @property
+    def cdl(self) -> Path:
+        return HERE / "cdl" / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return HERE / "verilog" / f"{self.name}.v"
+
+
+REGISTRY = {s.name: s for s in (
+    CellSpec("inv_x1", 1, inv.inv_x1, "sg13g2_inv_1"),
+    CellSpec("inv_x2", 1, inv.inv_x2, "sg13g2_inv_2"),
+    CellSpec("buf_x2", 1, inv.buf_x2, "sg13g2_buf_2"),
+    CellSpec("tiehi", 1, tie.tiehi, "sg13g2_tiehi", "tie"),
+    CellSpec("tielo", 1, tie.tielo, "sg13g2_tielo", "tie"),
+    CellSpec("tap", 1, tap.tap, None, "tap"),
+    CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
+    CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),
+)}

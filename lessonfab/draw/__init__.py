@@ -1,0 +1,1 @@
+"""gdstk drawing primitives; every dimension comes from rules.py and template.py."""

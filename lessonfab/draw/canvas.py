@@ -1,0 +1,75 @@
+"""A cell under construction: rectangles on kit layers, in integer nm on the 5 nm grid."""
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .. import layers as L
+from ..rules import rule
+from ..template import GRID
+
+
+class OffGrid(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        for v in (self.x0, self.y0, self.x1, self.y1):
+            if not isinstance(v, int) or v % GRID:
+                raise OffGrid(f"coordinate {v!r} nm is not on the {GRID} nm grid")
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty rectangle {self}")
+
+    def gap(self, o: "Rect") -> float:
+        """Euclidean distance between two rectangles (0 when they touch or overlap)."""
+        dx = max(o.x0 - self.x1, self.x0 - o.x1, 0)
+        dy = max(o.y0 - self.y1, self.y0 - o.y1, 0)
+        return (dx * dx + dy * dy) ** 0.5
+
+
+@dataclass
+class Canvas:
+    name: str
+    width: int = 0
+    shapes: list = field(default_factory=list)      # (Layer, Rect, net)
+    labels: list = field(default_factory=list)      # (text, x, y)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None) -> Rect:
+        r = Rect(x0, y0, x1, y1)
+        self.shapes.append((layer, r, net))
+        return r
+
+    def label(self, text, x, y):
+        Rect(x, y, x + GRID, y + GRID)  # grid check
+        self.labels.append((text, x, y))
+
+    def on(self, layer, net=None):
+        return [r for l, r, n in self.shapes if l == layer and (net is None or n == net)]
+
+    def m1_clear(self, r: Rect, net) -> bool:
+        """True when r keeps M1.b from every Metal1 shape of another net."""
+        return all(o.gap(r) >= rule("M1_b") for l, o, n in self.shapes
+                   if l == L.METAL1 and n != net)
+
+    def to_gdstk(self) -> gdstk.Cell:
+        cell = gdstk.Cell(self.name)
+        for layer, r, _ in self.shapes:
+            cell.add(gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000),
+                                     layer=layer.layer, datatype=layer.datatype))
+        for text, x, y in self.labels:
+            cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=L.METAL1_TEXT.layer,
+                                 texttype=L.METAL1_TEXT.datatype))
+        return cell
+
+
+def write_gds(cells, path):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    for c in cells:
+        lib.add(c)
+    lib.write_gds(str(path))

@@ -1,0 +1,1 @@
+"""Thin wrappers around the kit's tools, returning typed results."""
