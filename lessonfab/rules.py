@@ -75,3 +75,16 @@ RULES = {r.key: r for r in _ROWS}
 def rule(key: str) -> int:
     """Value of a rule in nm (nm^2 for areas), by its json key."""
     return RULES[key].value
+
+
+def deck_mismatches(rows, deck: dict) -> list:
+    """Rows whose value differs from the deck's drc_rules (one line per row)."""
+    bad = []
+    for r in rows:
+        if r.key not in deck:
+            bad.append(f"{r.name} ({r.key}): not in the deck")
+            continue
+        want = round(deck[r.key] * (1e6 if r.kind == "area" else 1e3))
+        if r.value != want:
+            bad.append(f"{r.name} ({r.key}): table {r.value}, deck {want}")
+    return bad

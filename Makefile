@@ -1,0 +1,24 @@
+# make       : set up what is missing, rebuild every cell and its views, verify them
+# make test  : the test suite (what .ci/run calls)
+PY      := .venv/bin/python
+PYTHON3 ?= python3
+export PDK ?= ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all setup test clean
+all: setup
+	$(PY) -m lessonfab.build
+
+setup: .venv/.ok
+.venv/.ok: pyproject.toml
+	@command -v $(PYTHON3) >/dev/null || { echo "error: $(PYTHON3) not found: install Python 3.11"; exit 2; }
+	$(PYTHON3) -m venv .venv
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q 'gdstk>=0.9' 'jinja2>=3.1' 'pytest>=7'
+	touch $@
+
+test: setup
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

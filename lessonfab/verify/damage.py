@@ -1,0 +1,39 @@
+"""Deliberate damage to a copy of a cell, to prove that DRC and LVS catch it."""
+import copy
+
+from .. import layers as L
+from .. import template as T
+from ..draw.canvas import Canvas, Rect
+from ..rules import rule
+
+
+def cut_m1_space(c: Canvas, short_by: int = T.GRID) -> Canvas:
+    """Grow one Metal1 shape toward its nearest other-net neighbour (side by side)
+    until the space is M1.b - short_by."""
+    d = copy.deepcopy(c)
+    m1 = [(r, n) for l, r, n in d.shapes if l == L.METAL1 and n]
+    best = None
+    for a, na in m1:
+        for b, nb in m1:
+            if na == nb or not (a.y0 < b.y1 and b.y0 < a.y1) or b.x0 < a.x1:
+                continue
+            gap = b.x0 - a.x1
+            if best is None or gap < best[0]:
+                best = (gap, a, na)
+    if best is None:
+        raise ValueError(f"{c.name}: no side-by-side Metal1 pair to damage")
+    gap, a, net = best
+    grow = gap - (rule("M1_b") - short_by)
+    d.rect(L.METAL1, a.x1 - T.GRID, a.y0, a.x1 + grow, a.y1, net=net)
+    return d
+
+
+def remove_gate_contact(c: Canvas, which: int = 0) -> Canvas:
+    """Drop a contact on the gate track: the only contact of that gate node."""
+    d = copy.deepcopy(c)
+    gy = T.track_y(T.TRACK_GATE)
+    hits = [i for i, (l, r, _) in enumerate(d.shapes) if l == L.CONT and r.y0 < gy < r.y1]
+    if not hits:
+        raise ValueError(f"{c.name}: no gate contact to remove")
+    del d.shapes[hits[which]]
+    return d

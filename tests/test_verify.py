@@ -1,0 +1,134 @@
+"""Measured facts from the kit's own DRC and LVS, and damage they must catch."""
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from lessonfab import template as T
+from lessonfab.build import BUILD, ROOT, write_lib
+from lessonfab.cells import REGISTRY
+from lessonfab.context import between_taps
+from lessonfab.verify.damage import cut_m1_space, remove_gate_contact
+from lessonfab.verify.drc import run_drc
+from lessonfab.verify.lvs import context_netlist, run_lvs
+
+CELLS = list(REGISTRY)
+
+
+def test_manifest_has_every_cell(manifest):
+    assert [c["name"] for c in manifest["cells"]] == CELLS
+    for c in manifest["cells"]:
+        for key in ("gds", "cdl", "verilog"):
+            assert (ROOT / c[key]).exists(), (c["name"], key)
+        assert c["sites"] >= 1
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_drc_clean_between_taps(manifest, name):
+    (c,) = [c for c in manifest["cells"] if c["name"] == name]
+    assert c["checks"]["drc"]["errors"] == 0, c["checks"]["drc"]["by_rule"]
+    if REGISTRY[name].clean_alone:
+        assert c["checks"]["drc_alone"]["errors"] == 0, c["checks"]["drc_alone"]["by_rule"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_lvs_matches_hand_written_cdl(manifest, name):
+    (c,) = [c for c in manifest["cells"] if c["name"] == name]
+    assert c["checks"]["lvs"]["match"] is True, c["checks"]["lvs"]
+
+
+def test_abutment_array_clean(manifest):
+    a = manifest["abutment_array"]
+    assert a["rows"] >= 3
+    assert max(a["row_lengths_um"]) > 2 * a["tap_pitch_um"]
+    assert a["checks"]["drc"]["errors"] == 0, a["checks"]["drc"]["by_rule"]
+
+
+# --- damage: each must be caught ---------------------------------------------
+
+def _ctx(name, canvas, tag):
+    top, cells, order = between_taps(name, canvas)
+    top.name = f"{top.name}_{tag}"
+    gds = write_lib(cells, BUILD / "damage" / f"{top.name}.gds")
+    net = BUILD / "damage" / f"{top.name}.cdl"
+    net.write_text(context_netlist(top.name, order, {n: REGISTRY[n].cdl.read_text() for n in order}))
+    return gds, top.name, net
+
+
+DAMAGE_CELLS = ["inv_x1", "buf_x2", "tielo"]
+
+
+def _drc_space_cut(name):
+    gds, top, _ = _ctx(name, cut_m1_space(REGISTRY[name].make()), "m1cut")
+    return run_drc(gds, top, BUILD / "damage" / "drc" / top)
+
+
+def _lvs_no_contact(name):
+    gds, top, net = _ctx(name, remove_gate_contact(REGISTRY[name].make()), "nocont")
+    return run_lvs(gds, net, top, BUILD / "damage" / "lvs" / top)
+
+
+def test_drc_catches_a_space_cut_5nm_below_m1b():
+    with ThreadPoolExecutor(len(DAMAGE_CELLS)) as ex:
+        results = list(ex.map(_drc_space_cut, DAMAGE_CELLS))
+    for name, r in zip(DAMAGE_CELLS, results):
+        assert r.by_rule.get("M1.b", 0) >= 1, (name, r.by_rule)
+
+
+def test_lvs_catches_a_removed_gate_contact():
+    with ThreadPoolExecutor(len(DAMAGE_CELLS)) as ex:
+        results = list(ex.map(_lvs_no_contact, DAMAGE_CELLS))
+    for name, r in zip(DAMAGE_CELLS, results):
+        assert r.match is False, name
+
+
+def test_lvs_catches_a_wrong_width_in_the_schematic():
+    top, cells, order = between_taps("inv_x1")
+    gds = write_lib(cells, BUILD / "damage" / "wrong_w.gds")
+    cdl = {n: REGISTRY[n].cdl.read_text() for n in order}
+    cdl["inv_x1"] = cdl["inv_x1"].replace("w=740.00n", "w=700.00n")
+    net = BUILD / "damage" / "wrong_w.cdl"
+    net.write_text(context_netlist(top.name, order, cdl))
+    assert run_lvs(gds, net, top.name, BUILD / "damage" / "lvs" / "wrong_w").match is False
+
+
+def test_latch_up_caught_when_taps_are_too_far_apart():
+    """A row of inverters longer than twice the tap pitch with taps only at its
+    ends breaks LU.b: the pitch rule is real, so the derived pitch matters."""
+    inv = REGISTRY["inv_x1"].make()
+    tap = REGISTRY["tap"].make().to_gdstk()
+    cell = inv.to_gdstk()
+    top = gdstk.Cell("lu_row")
+    n = 2 * T.TAP_PITCH // inv.width + 2
+    x = 0
+    for c, w in [(tap, T.TAP_SITES * T.SITE)] + [(cell, inv.width)] * n + [(tap, 0)]:
+        top.add(gdstk.Reference(c, (x / 1000, 0)))
+        x += w
+    gds = write_lib([top, cell, tap], BUILD / "damage" / "lu_row.gds")
+    r = run_drc(gds, "lu_row", BUILD / "damage" / "drc" / "lu_row")
+    assert r.by_rule.get("LU.b", 0) >= 1, r.by_rule
+
+
+# --- bad input ------------------------------------------------------------------
+
+def test_missing_pdk_root_is_one_clear_line(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    p = subprocess.run([sys.executable, "-m", "lessonfab.build"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 2
+    assert p.stderr.strip().count("\n") == 0 and "PDK_ROOT" in p.stderr
+
+
+def test_generator_exception_names_the_cell(monkeypatch):
+    from lessonfab import build
+    from lessonfab.cells import CellSpec
+
+    def broken():
+        raise ZeroDivisionError("boom")
+    monkeypatch.setitem(REGISTRY, "inv_x1", CellSpec("inv_x1", 1, broken, None))
+    with pytest.raises(RuntimeError, match="inv_x1: generator failed"):
+        build.generate("inv_x1")

@@ -1,0 +1,57 @@
+# lesson-fabric
+
+Graded transistor-level layout labs for the IHP SG13G2 130 nm open kit, on our own
+cell library and our own dense row (3.36 um = 8 Metal1 tracks of 0.42 um, site
+0.48 um). Every cell is generated with gdstk from one rule table transcribed from the
+kit's DRC deck, and verified with the kit's own DRC and LVS.
+
+## Two commands (fresh machine)
+
+```
+make          # set up (venv with gdstk, jinja2, pytest), rebuild every cell from source,
+              # run the kit's DRC and LVS on each, write build/manifest.json and reports/summary.md
+make test     # the test suite (what .ci/run calls)
+```
+
+`make` needs the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python that
+imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
+`run_lvs.py`. A missing one is reported in one line. Jobs run in parallel, one per core.
+
+## The flow (folder = step)
+
+| step | where | what |
+|---|---|---|
+| rules | `lessonfab/rules.py`, `lessonfab/layers.py` | rule rows (deck name, json key, section, kind, layers, nm) and layer numbers; tests compare both with the kit's deck files |
+| template | `lessonfab/template.py` | height, tracks, site, rail width, NWell/pSD edges, tie geometry, tap pitch from LU.a/LU.b; each row cites its rules |
+| draw | `lessonfab/draw/` | integer-nm rectangles on the 5 nm grid (off-grid is an error when made), the row frame, shared-diffusion stacks and their Metal1 routing, ties |
+| cells | `lessonfab/cells/` | one generator per cell in a registry; hand-written CDL in `cells/cdl/`, Verilog in `cells/verilog/`; cell modules state device sizes only |
+| verify | `lessonfab/verify/` | kit `run_drc.py` (full deck, `--no_density`; never `--disable_extra_rules`) counted per rule from the .lyrdb; kit `run_lvs.py`, pass read from its log; damage helpers for negative tests |
+| context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
+| build | `lessonfab/build.py` | the main job |
+
+## Template choices
+
+- Rails 0.28 um on Metal1, centred on the row edges (rows flip N/FS to share them).
+- NMOS band 0.27-1.04 um, gate-contact track 1.26 um (track 3), NWell and pSD edge at
+  1.35 um, PMOS band 1.66-2.88 um, pSD band top 3.18 um so a well tie centred on VDD
+  stays clear of pSD (pSD.d1). See `template.ROWS` for each row and the rules it cites.
+- Cells are tapless. The `tap` cell (3 sites) holds the only ties: an N+ well tie centred
+  on the VDD rail and a P+ substrate tie inside the cell, both on the middle site's
+  centre so abutted taps never merge contacts. Taps are at most 39.84 um apart
+  (derived from LU.a/LU.b = 20 um).
+
+## How cells are checked
+
+- DRC: each cell between two taps (tap | cell | tap); tap, fill1 and fill2 also alone;
+  an abutment array of 3 rows (middle row flipped), every cell beside every other
+  (an Euler circuit over all ordered pairs), rows of 100 um with taps at the derived pitch.
+- LVS: in the same tap-tied context, against a schematic made of each cell's
+  hand-written CDL (the taps tie the bulk nets; cells without devices sit beside an
+  inv_x1 so there is a circuit to compare).
+- Negative tests (in `make test`): a Metal1 space cut 5 nm below M1.b is caught by DRC,
+  a removed gate contact and a wrong W in the schematic are caught by LVS, a row with
+  taps too far apart is caught by LU.b, a row of the rule table edited below the deck is
+  named.
+
+Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS).
+Reference documents live in `../shared/reference` (see its INDEX.md).
