@@ -22,3 +22,8 @@ test: setup
 
 clean:
 	rm -rf build
+
+# copy the regenerated views into lib/ (committed; the tests compare the two)
+.PHONY: lib
+lib:
+	cp build/lib/*.lib build/lib/lessonfab.lef build/lib/lessonfab.v lib/

@@ -15,16 +15,17 @@ from .cells import REGISTRY
 from .context import abutment_array, between_taps
 from .draw.canvas import write_gds
 from .kit import kit_sizes
-from .verify.drc import run_drc
-from .verify.lvs import context_netlist, run_lvs
-from .verify.tools import MissingTool, klayout_tech, python_exe
+from . import stages
+from .char.corners import CORNERS
+from .verify.lvs import context_netlist
+from .verify.tools import MissingTool, klayout_tech, python_exe, tool
+from .views import lef, liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 
-def rel(p: Path) -> str:
-    return str(Path(p).resolve().relative_to(ROOT))
+rel = stages.rel
 
 
 def write_lib(cells, path: Path) -> Path:
@@ -54,24 +55,66 @@ def generate(name: str) -> dict:
             "sites": canvas.width // T.SITE}
 
 
-def job(kind: str, name: str, gds: str, top: str, extra: str = ""):
-    """One verification step, run in a worker."""
-    if kind == "drc" or kind == "drc_alone":
-        r = run_drc(Path(gds), top, BUILD / "drc" / top)
-        return {"errors": r.errors, "by_rule": r.by_rule, "seconds": round(r.seconds, 1),
-                "markers": r.markers[:20]}
-    r = run_lvs(Path(gds), Path(extra), top, BUILD / "lvs" / top)
-    return {"match": r.match, "context": top, "seconds": round(r.seconds, 1),
-            "log": rel(r.log), "detail": r.detail}
+STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
+         "char": stages.char, "func": stages.func}
+
+
+def verdict(kind: str, res: dict) -> tuple:
+    if "error" in res:
+        return res["error"], False
+    if kind == "lvs":
+        return ("match" if res["match"] else f"MISMATCH ({res['detail']})"), res["match"]
+    if kind in ("drc", "drc_alone"):
+        ok = res["errors"] == 0
+        return f"{res['errors']} errors" + ("" if ok else f" {res['by_rule']}"), ok
+    if kind == "pex":
+        return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
+    if kind == "char":
+        return "tables written" + (f", {len(res['retries'])} retries" if res["retries"] else ""), True
+    if kind == "func":
+        return ("matches the Verilog model" if res["ok"] else f"FAILS: {res['detail']}") + \
+            (f" ({res['detail']})" if res["ok"] and res["detail"] else ""), res["ok"]
+    return "done", True
+
+
+def run_jobs(jobs: list, n_workers: int, follow) -> tuple:
+    """Run (kind, cell, tag, args) jobs in a process pool; follow(job, result) may
+    return more jobs. Prints one progress line per finished job."""
+    results, failed, done = {}, [], 0
+    total = len(jobs)
+    with ProcessPoolExecutor(max_workers=n_workers) as ex:
+        futs = {ex.submit(STEPS[j[0]], *j[3]): j for j in jobs}
+        while futs:
+            f = next(as_completed(futs))
+            j = futs.pop(f)
+            kind, cell, tag = j[0], j[1], j[2]
+            try:
+                res = f.result()
+            except Exception as e:
+                res = {"error": f"{type(e).__name__}: {e}"}
+            results[(cell, tag)] = res
+            text, ok = verdict(kind, res)
+            done += 1
+            print(f"[{done}/{total}] {cell} {tag} ... {text} ({res.get('seconds', 0):.0f} s)", flush=True)
+            if not ok:
+                failed.append(f"{cell} {tag}")
+            elif follow:
+                for nj in follow(j, res):
+                    futs[ex.submit(STEPS[nj[0]], *nj[3])] = nj
+                    total += 1
+    return results, failed
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--cells", nargs="*", default=list(REGISTRY))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--no-char", action="store_true", help="stop after DRC, LVS and extraction")
     a = ap.parse_args(argv)
     try:
         python_exe(), klayout_tech()
+        for t in ("magic", "ngspice", "iverilog", "vvp"):
+            tool(t)
     except MissingTool as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -89,46 +132,46 @@ def main(argv=None) -> int:
 
     jobs = []
     for n, m in made.items():
-        jobs.append(("drc", n, str(m["ctx"]), m["ctx_top"], ""))
-        jobs.append(("lvs", n, str(m["ctx"]), m["ctx_top"], str(m["ctx_cdl"])))
+        jobs.append(("drc", n, "drc", (str(m["ctx"]), m["ctx_top"])))
+        jobs.append(("lvs", n, "lvs", (str(m["ctx"]), m["ctx_top"], str(m["ctx_cdl"]))))
         if REGISTRY[n].clean_alone:
-            jobs.append(("drc_alone", n, str(m["gds"]), n, ""))
-    jobs.append(("drc", "abut_array", str(array_gds), "abut_array", ""))
+            jobs.append(("drc_alone", n, "drc_alone", (str(m["gds"]), n)))
+        jobs.append(("pex", n, "pex", (n,)))
+    jobs.append(("drc", "abut_array", "drc", (str(array_gds), "abut_array")))
 
-    results, failed = {}, []
-    with ProcessPoolExecutor(max_workers=a.jobs) as ex:
-        futs = {ex.submit(job, *j): j for j in jobs}
-        for k, f in enumerate(as_completed(futs), 1):
-            kind, n = futs[f][0], futs[f][1]
-            try:
-                res = f.result()
-            except Exception as e:
-                res = {"error": f"{type(e).__name__}: {e}"}
-            results[(n, kind)] = res
-            if "error" in res:
-                verdict, ok = res["error"], False
-            elif kind == "lvs":
-                ok = res["match"]
-                verdict = "match" if ok else f"MISMATCH ({res['detail']})"
-            else:
-                ok = res["errors"] == 0
-                verdict = f"{res['errors']} errors" + ("" if ok else f" {res['by_rule']}")
-            print(f"[{k}/{len(jobs)}] {n} {kind} ... {verdict} ({res.get('seconds', 0):.0f} s)", flush=True)
+    def follow(job, res):
+        if job[0] != "pex" or a.no_char:
+            return []
+        n = job[1]
+        more = [("func", n, f"func_{c}", (n, c)) for c in CORNERS]
+        if REGISTRY[n].has_devices:
+            more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
+        return more
+    # long characterisation jobs first keeps the pool busy to the end
+    results, failed = run_jobs(jobs, a.jobs, follow)
+
+    views = {}
+    if not a.no_char and not failed:
+        views = write_views()
+        for k, v in views.items():
+            ok = v.get("ok", True)
+            print(f"[views] {k} ... {v.get('detail', 'written')}", flush=True)
             if not ok:
-                failed.append(f"{n} {kind}")
+                failed.append(f"views {k}")
 
     manifest = {"cells": [], "abutment_array": {
         "gds": rel(array_gds), "rows": len(rows),
         "row_lengths_um": [sum(REGISTRY[c].make().width for c in r) / 1000 for r in rows],
-        "tap_pitch_um": T.TAP_PITCH / 1000, "checks": {"drc": results[("abut_array", "drc")]}}}
+        "tap_pitch_um": T.TAP_PITCH / 1000, "checks": {"drc": results.get(("abut_array", "drc"), {})}},
+        "views": views}
     for n, m in made.items():
         s = REGISTRY[n]
-        checks = {"drc": results[(n, "drc")], "lvs": results[(n, "lvs")]}
-        checks["drc"]["context"] = m["ctx_top"]
-        if (n, "drc_alone") in results:
-            checks["drc_alone"] = results[(n, "drc_alone")]
-        manifest["cells"].append({"name": n, "lab": s.lab, "gds": rel(m["gds"]), "cdl": rel(s.cdl),
-                                  "verilog": rel(s.verilog), "sites": m["sites"], "checks": checks})
+        checks = {k: v for (c, k), v in results.items() if c == n}
+        entry = {"name": n, "lab": s.lab, "gds": rel(m["gds"]), "cdl": rel(s.cdl),
+                 "verilog": rel(s.verilog), "sites": m["sites"], "checks": checks}
+        if (n, "pex") in results and "error" not in results[(n, "pex")]:
+            entry["pex"] = results[(n, "pex")]
+        manifest["cells"].append(entry)
     (BUILD / "manifest.json").write_text(json.dumps(manifest, indent=1))
     write_summary(manifest)
     print(f"wrote build/manifest.json and reports/summary.md ({time.time() - t0:.0f} s)")
@@ -136,6 +179,53 @@ def main(argv=None) -> int:
         print("FAILED: " + "; ".join(failed), file=sys.stderr)
         return 1
     return 0
+
+
+def write_views() -> dict:
+    """Liberty (three corners), LEF and Verilog into build/lib; then the checks
+    that read them back."""
+    from .verify import viewcheck
+    out = BUILD / "lib"
+    libs = {c: liberty.write(c, BUILD / "char", liberty.lib_path(BUILD, c)) for c in CORNERS}
+    lef_path = lef.write(out / "lessonfab.lef")
+    v_path = verilog.write(BUILD / "char", out / "lessonfab.v")
+    views = {f"liberty_{c}": {"path": rel(p)} for c, p in libs.items()}
+    views["lef"] = {"path": rel(lef_path)}
+    views["verilog"] = {"path": rel(v_path)}
+    bad = lef.check_pins(lef_path.read_text(), BUILD / "gds")
+    views["lef_pins_vs_gds"] = {"ok": not bad, "detail": "every LEF pin equals its GDS pin shapes" if not bad else bad[0]}
+    for c, p in libs.items():
+        views[f"sta_{c}"] = viewcheck.sta_reads(p)
+        views[f"yosys_{c}"] = viewcheck.yosys_reads(p)
+    return views
+
+
+def timing_rows() -> list:
+    """Delay, input capacitance and leakage beside the kit peer, from both Liberty files."""
+    from .char.corners import CORNERS
+    from .kit import kit_lib
+    from .verify.viewcheck import liberty_table, lookup
+    from .views.verilog import REF_LOAD, REF_SLEW
+    lines = ["", f"Timing after extraction (C-only), input slew {REF_SLEW} ns (20-80 %), load {REF_LOAD} pF; "
+             "ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.", "",
+             "| cell | corner | rise ns | kit rise ns | fall ns | kit fall ns |", "|---|---|---|---|---|---|"]
+    for corner in ("typ", "slow"):
+        path = liberty.lib_path(BUILD, corner)
+        if not path.exists():
+            return []
+        ours, kit = path.read_text(), kit_lib(corner)
+        for name, spec in REGISTRY.items():
+            if spec.kind != "logic":
+                continue
+            out, pin = spec.outputs[0][0], spec.inputs[0]
+            vals = []
+            for text, cell in ((ours, name), (kit, spec.kit_peer)):
+                for table in ("cell_rise", "cell_fall"):
+                    i1, i2, v = liberty_table(text, cell, out, pin, table)
+                    # the kit's load axis differs for bigger cells: interpolate as a timer would
+                    vals.append(f"{lookup(i1, i2, v, REF_SLEW, REF_LOAD):.4f}")
+            lines.append(f"| {name} | {corner} | {vals[0]} | {vals[2]} | {vals[1]} | {vals[3]} |")
+    return lines
 
 
 def write_summary(manifest: dict) -> None:
@@ -167,6 +257,7 @@ def write_summary(manifest: dict) -> None:
               f"{', '.join(f'{x:.1f}' for x in a['row_lengths_um'])} um, every cell beside every "
               f"other, taps at most {a['tap_pitch_um']} um apart (LU.a/LU.b): "
               f"DRC errors {a['checks']['drc'].get('errors', '?')}.", ""]
+    lines += timing_rows()
     out = ROOT / "reports" / "summary.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

@@ -10,3 +10,12 @@ def kit_sizes() -> dict:
     text = lef.read_text()
     return {m: (float(w), float(h)) for m, w, h in
             re.findall(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)}
+
+
+KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+           "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+
+
+def kit_lib(corner: str) -> str:
+    """Text of the kit's Liberty at one of our corners."""
+    return (pdk() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIB[corner]).read_text()

@@ -15,6 +15,8 @@ class CellSpec:
     make: Callable
     kit_peer: str | None      # sg13g2_stdcell cell of the same function
     kind: str = "logic"       # logic | tie | tap | fill
+    outputs: tuple = ()       # ((pin, Liberty function), ...)
+    inputs: tuple = ()        # input pins in port order
 
     @property
     def has_devices(self) -> bool:
@@ -35,12 +37,20 @@ class CellSpec:
 
 
 REGISTRY = {s.name: s for s in (
-    CellSpec("inv_x1", 1, inv.inv_x1, "sg13g2_inv_1"),
-    CellSpec("inv_x2", 1, inv.inv_x2, "sg13g2_inv_2"),
-    CellSpec("buf_x2", 1, inv.buf_x2, "sg13g2_buf_2"),
-    CellSpec("tiehi", 1, tie.tiehi, "sg13g2_tiehi", "tie"),
-    CellSpec("tielo", 1, tie.tielo, "sg13g2_tielo", "tie"),
+    CellSpec("inv_x1", 1, inv.inv_x1, "sg13g2_inv_1", outputs=(("Y", "!A"),), inputs=("A",)),
+    CellSpec("inv_x2", 1, inv.inv_x2, "sg13g2_inv_2", outputs=(("Y", "!A"),), inputs=("A",)),
+    CellSpec("buf_x2", 1, inv.buf_x2, "sg13g2_buf_2", outputs=(("X", "A"),), inputs=("A",)),
+    CellSpec("tiehi", 1, tie.tiehi, "sg13g2_tiehi", "tie", outputs=(("L_HI", "1"),)),
+    CellSpec("tielo", 1, tie.tielo, "sg13g2_tielo", "tie", outputs=(("L_LO", "0"),)),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),
 )}
+
+
+def evaluate(expr: str, values: dict) -> int:
+    """Value (0/1) of a Liberty boolean expression (! & | ^ * + and parentheses)."""
+    py = expr
+    for a, b in (("!", " not "), ("&", " and "), ("*", " and "), ("|", " or "), ("+", " or "), ("^", " != ")):
+        py = py.replace(a, b)
+    return int(bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in values.items()})))

@@ -24,9 +24,18 @@ def site_centres(c: Canvas):
     return range(T.M2_OFFSET, c.width, T.SITE)
 
 
-def pin(c: Canvas, net: str, r) -> None:
-    """Mark r (a Metal1 rectangle of net) as the pin: shape on 8/2, label on 8/25."""
-    c.rect(L.METAL1_PIN, r.x0, r.y0, r.x1, r.y1, net=net)
-    cx = (r.x0 + r.x1) // 2 // T.GRID * T.GRID
-    cy = (r.y0 + r.y1) // 2 // T.GRID * T.GRID
+def pin(c: Canvas, net: str, access) -> None:
+    """Make net a pin: every Metal1 shape of the net is repeated on 8/2 (what the LEF
+    port holds), the label on 8/25 sits at the Via1 access point (a site centre on a track)."""
+    for r in c.on(L.METAL1, net):
+        c.rect(L.METAL1_PIN, r.x0, r.y0, r.x1, r.y1, net=net)
+    cx = (access.x0 + access.x1) // 2 // T.GRID * T.GRID
+    cy = (access.y0 + access.y1) // 2 // T.GRID * T.GRID
     c.label(net, cx, cy)
+
+
+def power_pins(c: Canvas) -> None:
+    """VDD and VSS: their Metal1 (rails and straps) on 8/2 as well."""
+    for net in ("VDD", "VSS"):
+        for r in c.on(L.METAL1, net):
+            c.rect(L.METAL1_PIN, r.x0, r.y0, r.x1, r.y1, net=net)

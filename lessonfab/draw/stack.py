@@ -18,7 +18,7 @@ from .. import layers as L
 from .. import template as T
 from ..rules import rule
 from .canvas import Canvas, Rect
-from .row import frame, pin, site_centres
+from .row import frame, pin, power_pins, site_centres
 
 SUPPLY = {"VSS": "n", "VDD": "p"}
 
@@ -190,8 +190,10 @@ def build(name: str, islands: list, pins: list, min_sites: int = 1) -> Canvas:
                 raise LayoutError(f"{name}: net {net} cannot reach along the gate track")
             c.rect(L.METAL1, bar.x0, bar.y0, bar.x1, bar.y1, net=net)
 
+    access = {net: _access(c, net) for net in pins}
     for net in pins:
-        pin(c, net, _access(c, net))
+        pin(c, net, access[net])
+    power_pins(c)
     return c
 
 

@@ -1,0 +1,1 @@
+"""Characterisation in ngspice from the extracted netlists."""

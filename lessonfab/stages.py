@@ -1,0 +1,53 @@
+"""Worker functions of the main job, one per (cell, step); each returns a small dict."""
+import json
+from pathlib import Path
+
+from .cells import REGISTRY
+from .char.characterise import characterise
+from .char.functional import check as functional_check
+from .verify.drc import run_drc
+from .verify.lvs import run_lvs
+from .verify.pex import double_counting, extract
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+def rel(p) -> str:
+    return str(Path(p).resolve().relative_to(ROOT))
+
+
+def drc(gds: str, top: str) -> dict:
+    r = run_drc(Path(gds), top, BUILD / "drc" / top)
+    return {"errors": r.errors, "by_rule": r.by_rule, "seconds": round(r.seconds, 1),
+            "markers": r.markers[:20], "context": top}
+
+
+def lvs(gds: str, top: str, netlist: str) -> dict:
+    r = run_lvs(Path(gds), Path(netlist), top, BUILD / "lvs" / top)
+    return {"match": r.match, "context": top, "seconds": round(r.seconds, 1), "log": rel(r.log),
+            "detail": r.detail}
+
+
+def pex(cell: str) -> dict:
+    spec = REGISTRY[cell]
+    p = extract(cell, BUILD / "gds" / f"{cell}.gds", spec.cdl, BUILD / "pex" / cell)
+    outs = [o for o, _ in spec.outputs]
+    ratio = {o: round(double_counting(p, o), 3) for o in outs}
+    return {"c_only": rel(p.c_only), "rc": rel(p.rc), "rc_over_c_cap": ratio}
+
+
+def char(cell: str, corner: str) -> dict:
+    import time
+    t0 = time.time()
+    net = BUILD / "pex" / cell / f"{cell}_c.spice"
+    r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
+    out = BUILD / "char" / corner / f"{cell}.json"
+    out.write_text(json.dumps(r, indent=1))
+    return {"json": rel(out), "retries": r["log"], "seconds": round(time.time() - t0, 1)}
+
+
+def func(cell: str, corner: str) -> dict:
+    net = BUILD / "pex" / cell / f"{cell}_c.spice"
+    r = functional_check(cell, net.resolve(), corner, BUILD / "func" / cell / corner)
+    return {"ok": r.ok, "detail": r.detail, "spice": r.spice, "verilog": r.verilog}

@@ -1,0 +1,74 @@
+"""Read the written views back with the tools that use them."""
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .tools import tool
+
+PROBE_CELL, PROBE_IN, PROBE_OUT = "inv_x1", "A", "Y"
+
+
+def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str) -> tuple:
+    """(index_1, index_2, values) of one NLDM table in a Liberty text."""
+    m = re.search(rf"cell \(\"?{cell}\"?\) \{{(.*?)\n  \}}", lib_text, re.S)
+    if not m:
+        raise ValueError(f"no cell {cell} in the Liberty")
+    p = re.search(rf"pin \({pin}\) \{{(.*?)\n    \}}", m.group(1), re.S)
+    for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", p.group(1), re.S):
+        if f'related_pin : "{related}"' in t.group(1):
+            v = re.search(rf"{table} \((\w+)\) \{{(.*?values \(.*?\);)", t.group(1), re.S)
+            body = v.group(2)
+            rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', body.split("values", 1)[1])]
+            idx = body if "index_1" in body else re.search(
+                rf"lu_table_template \({v.group(1)}\) \{{(.*?)\}}", lib_text, re.S).group(1)
+            i1 = [float(x) for x in re.search(r'index_1 \("([^"]+)"\)', idx).group(1).split(",")]
+            i2 = [float(x) for x in re.search(r'index_2 \("([^"]+)"\)', idx).group(1).split(",")]
+            return i1, i2, rows
+    raise ValueError(f"no timing {related}->{pin} in {cell}")
+
+
+def sta_reads(lib: Path) -> dict:
+    """OpenSTA reads the Liberty, times one inv_x1 at a table point, and must give the
+    table's own cell_rise / cell_fall back (within 0.5 ps)."""
+    i1, i2, rise = liberty_table(lib.read_text(), PROBE_CELL, PROBE_OUT, PROBE_IN, "cell_rise")
+    _, _, fall = liberty_table(lib.read_text(), PROBE_CELL, PROBE_OUT, PROBE_IN, "cell_fall")
+    si, li = 1, 2
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "top.v").write_text(f"module top(input a, output y);\n  {PROBE_CELL} u1 (.{PROBE_IN}(a), "
+                                    f".{PROBE_OUT}(y));\nendmodule\n")
+        Path(d, "run.tcl").write_text(
+            f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+            f"set_input_transition {i1[si]} [get_ports a]\nset_load {i2[li]} [get_ports y]\n"
+            "report_dcalc -from u1/A -to u1/Y -digits 6\nexit\n")
+        p = subprocess.run([tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=d, capture_output=True,
+                           text=True, timeout=120)
+    out = p.stdout + p.stderr
+    if p.returncode or "Error" in out:
+        return {"ok": False, "detail": f"sta failed on {lib.name}: {out.strip().splitlines()[-1] if out.strip() else p.returncode}"}
+    got = [float(x) for x in re.findall(r"Delay\s*=\s*([\d.]+)", out)] or \
+        [float(x) for x in re.findall(r"^\s*Table value\s*=\s*([\d.]+)", out, re.M)]
+    want = (rise[si][li], fall[si][li])
+    ok = len(got) >= 2 and all(any(abs(g - w) < 5e-4 for g in got) for w in want)
+    return {"ok": ok, "detail": f"OpenSTA delays {got[:2]} ns, table {list(want)} ns at slew {i1[si]} ns, "
+                                f"load {i2[li]} pF", "raw": out[-2000:]}
+
+
+def yosys_reads(lib: Path) -> dict:
+    p = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True,
+                       text=True, timeout=120, env={"TMPDIR": "/tmp", "PATH": __import__("os").environ["PATH"]})
+    ok = p.returncode == 0
+    return {"ok": ok, "detail": "Yosys read_liberty -lib: ok" if ok else
+            f"Yosys read_liberty -lib {lib.name} failed: {(p.stderr or p.stdout).strip()[:200]}"}
+
+
+def lookup(i1, i2, values, x: float, y: float) -> float:
+    """Bilinear interpolation in an NLDM table (as a timer does inside its axes)."""
+    def seg(axis, v):
+        k = max(0, min(len(axis) - 2, sum(1 for a in axis if a <= v) - 1))
+        return k, (v - axis[k]) / (axis[k + 1] - axis[k])
+    i, fx = seg(i1, x)
+    j, fy = seg(i2, y)
+    top = values[i][j] * (1 - fy) + values[i][j + 1] * fy
+    bot = values[i + 1][j] * (1 - fy) + values[i + 1][j + 1] * fy
+    return top * (1 - fx) + bot * fx

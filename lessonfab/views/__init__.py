@@ -1,0 +1,1 @@
+"""Views a flow reads: Liberty, LEF, Verilog."""

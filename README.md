@@ -27,6 +27,9 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | cells | `lessonfab/cells/` | one generator per cell in a registry; hand-written CDL in `cells/cdl/`, Verilog in `cells/verilog/`; cell modules state device sizes only |
 | verify | `lessonfab/verify/` | kit `run_drc.py` (full deck, `--no_density`; never `--disable_extra_rules`) counted per rule from the .lyrdb; kit `run_lvs.py`, pass read from its log; damage helpers for negative tests |
 | context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
+| pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
+| char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
+| views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
 | build | `lessonfab/build.py` | the main job |
 
 ## Template choices
@@ -52,6 +55,17 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
   a removed gate contact and a wrong W in the schematic are caught by LVS, a row with
   taps too far apart is caught by LU.b, a row of the rule table edited below the deck is
   named.
+
+## Views in lib/ (committed)
+
+`make` writes the views to `build/lib/`; `make lib` copies them into `lib/`. The tests
+fail when the committed files differ from the regenerated ones (run `make && make lib`
+after changing a cell or a bench). Also checked in `make test`: every LEF pin equals its
+GDS pin shapes (a moved pin is caught), OpenSTA and Yosys read each Liberty and OpenSTA
+gives the table values back, one arc per cell re-simulated at a seed-chosen table point
+agrees within 10 % (`python -m lessonfab.verify.resim lib/<lib> --seed N` replays it;
+a copy with halved delays is caught), and each logic cell's extracted delay lies within
+its Verilog model's delay at typ and slow.
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS).
 Reference documents live in `../shared/reference` (see its INDEX.md).
