@@ -56,7 +56,7 @@ def generate(name: str) -> dict:
 
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
-         "char": stages.char, "func": stages.func}
+         "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -67,6 +67,9 @@ def verdict(kind: str, res: dict) -> tuple:
     if kind in ("drc", "drc_alone"):
         ok = res["errors"] == 0
         return f"{res['errors']} errors" + ("" if ok else f" {res['by_rule']}"), ok
+    if kind == "uniqueness":
+        ok = not res["equal"]
+        return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
     if kind == "char":
@@ -138,6 +141,8 @@ def main(argv=None) -> int:
             jobs.append(("drc_alone", n, "drc_alone", (str(m["gds"]), n)))
         jobs.append(("pex", n, "pex", (n,)))
     jobs.append(("drc", "abut_array", "drc", (str(array_gds), "abut_array")))
+    every = write_lib([REGISTRY[n].make().to_gdstk() for n in made], BUILD / "gds" / "all_cells.gds")
+    jobs.append(("uniqueness", "library", "kit_xor", (str(every),)))
 
     def follow(job, res):
         if job[0] != "pex" or a.no_char:
@@ -163,7 +168,7 @@ def main(argv=None) -> int:
         "gds": rel(array_gds), "rows": len(rows),
         "row_lengths_um": [sum(REGISTRY[c].make().width for c in r) / 1000 for r in rows],
         "tap_pitch_um": T.TAP_PITCH / 1000, "checks": {"drc": results.get(("abut_array", "drc"), {})}},
-        "views": views}
+        "views": views, "uniqueness": results.get(("library", "kit_xor"), {})}
     for n, m in made.items():
         s = REGISTRY[n]
         checks = {k: v for (c, k), v in results.items() if c == n}
@@ -235,9 +240,11 @@ def write_summary(manifest: dict) -> None:
              f"Row height {h} um, site {T.SITE / 1000} um; kit sg13g2_stdcell rows are 3.78 um. "
              "DRC: the kit's run_drc.py, full deck without density, each cell between two taps "
              "(tap and fill also alone). LVS: the kit's run_lvs.py against the hand-written CDL, "
-             "in the same tap | cell | tap context (the taps tie the bulk nets).", "",
-             "| cell | sites | width um | area um^2 | DRC errors | LVS | kit peer | kit area um^2 | area ratio |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "in the same tap | cell | tap context (the taps tie the bulk nets). Uniqueness: KLayout "
+             "XOR of Activ, GatPoly and Metal1 against every sg13g2_stdcell cell, at every whole-site shift "
+             "(lessonfab/verify/uniqueness.py); 0 would mean a copy.", "",
+             "| cell | sites | width um | area um^2 | DRC errors | LVS | kit peer | kit area um^2 | area ratio | least XOR vs any kit cell um^2 |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for c in manifest["cells"]:
         w = c["sites"] * T.SITE / 1000
         area = w * h
@@ -251,7 +258,9 @@ def write_summary(manifest: dict) -> None:
             kcols = f"{peer} | {ka:.2f} | {area / ka:.2f}"
         else:
             kcols = "- | - | -"
-        lines.append(f"| {c['name']} | {c['sites']} | {w:.2f} | {area:.2f} | {drc} | {lvs} | {kcols} |")
+        u = manifest.get("uniqueness", {}).get("cells", {}).get(c["name"])
+        ucol = f"{u['min_xor_um2']:.2f} ({u['kit_cell']})" if u else "-"
+        lines.append(f"| {c['name']} | {c['sites']} | {w:.2f} | {area:.2f} | {drc} | {lvs} | {kcols} | {ucol} |")
     a = manifest["abutment_array"]
     lines += ["", f"Abutment array: {a['rows']} rows (middle row flipped), lengths "
               f"{', '.join(f'{x:.1f}' for x in a['row_lengths_um'])} um, every cell beside every "

@@ -51,3 +51,11 @@ def func(cell: str, corner: str) -> dict:
     net = BUILD / "pex" / cell / f"{cell}_c.spice"
     r = functional_check(cell, net.resolve(), corner, BUILD / "func" / cell / corner)
     return {"ok": r.ok, "detail": r.detail, "spice": r.spice, "verilog": r.verilog}
+
+
+def uniqueness(gds: str) -> dict:
+    import time
+    from .verify.kitxor import kit_xor
+    t0 = time.time()
+    r = kit_xor(Path(gds), BUILD / "uniqueness.json")
+    return {"cells": r, "equal": sorted(n for n, v in r.items() if v["equal"]), "seconds": round(time.time() - t0, 1)}

@@ -132,3 +132,20 @@ def test_generator_exception_names_the_cell(monkeypatch):
     monkeypatch.setitem(REGISTRY, "inv_x1", CellSpec("inv_x1", 1, broken, None))
     with pytest.raises(RuntimeError, match="inv_x1: generator failed"):
         build.generate("inv_x1")
+
+
+def test_no_cell_equals_a_kit_cell(manifest):
+    u = manifest["uniqueness"]
+    assert set(u["cells"]) == set(CELLS)
+    assert u["equal"] == [] and all(v["min_xor_um2"] > 0 for v in u["cells"].values())
+
+
+def test_xor_finds_a_copied_cell(tmp_path):
+    """A 'kit' holding a renamed copy of inv_x1 must be found equal."""
+    from lessonfab.verify.kitxor import kit_xor
+    ours = write_lib([REGISTRY["inv_x1"].make().to_gdstk()], tmp_path / "ours.gds")
+    copy = REGISTRY["inv_x1"].make()
+    copy.name = "sg13g2_copied"
+    kit = write_lib([copy.to_gdstk()], tmp_path / "kit.gds")
+    r = kit_xor(ours, tmp_path / "u.json", kit_gds=kit)
+    assert r["inv_x1"]["equal"] is True and r["inv_x1"]["kit_cell"] == "sg13g2_copied"
