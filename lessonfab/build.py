@@ -56,7 +56,8 @@ def generate(name: str) -> dict:
 
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
-         "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness}
+         "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
+         "constraint": stages.constraint}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -72,6 +73,8 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
+    if kind == "constraint":
+        return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
         return "tables written" + (f", {len(res['retries'])} retries" if res["retries"] else ""), True
     if kind == "func":
@@ -149,6 +152,9 @@ def main(argv=None) -> int:
             return []
         n = job[1]
         more = [("func", n, f"func_{c}", (n, c)) for c in CORNERS]
+        if REGISTRY[n].kind == "seq":   # the long constraint searches first
+            more += [("constraint", n, f"{k}_{e}_{c}", (n, c, k, e)) for c in CORNERS
+                     for k in ("setup", "hold") for e in ("rise", "fall")]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more

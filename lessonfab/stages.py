@@ -3,6 +3,7 @@ import json
 from pathlib import Path
 
 from .cells import REGISTRY
+from .char import sequential
 from .char.characterise import characterise
 from .char.functional import check as functional_check
 from .verify.drc import run_drc
@@ -41,10 +42,29 @@ def char(cell: str, corner: str) -> dict:
     import time
     t0 = time.time()
     net = BUILD / "pex" / cell / f"{cell}_c.spice"
-    r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
+    if REGISTRY[cell].kind == "seq":
+        work, log = BUILD / "char" / corner / cell, []
+        r = {"cell": cell, "corner": corner, "kind": "seq", "log": log,
+             "clock": sequential.clock_bench(cell, net.resolve(), corner, work / "clock", log),
+             "leakage": sequential.leakage(cell, net.resolve(), corner, work / "leak", log)}
+    else:
+        r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
     out = BUILD / "char" / corner / f"{cell}.json"
     out.write_text(json.dumps(r, indent=1))
     return {"json": rel(out), "retries": r["log"], "seconds": round(time.time() - t0, 1)}
+
+
+def constraint(cell: str, corner: str, kind: str, edge: str) -> dict:
+    """One setup or hold table of a flip-flop (D rise or fall)."""
+    import time
+    t0 = time.time()
+    net = (BUILD / "pex" / cell / f"{cell}_c.spice").resolve()
+    log = []
+    table = sequential.constraint_table(cell, net, corner, BUILD / "char" / corner / cell / f"{kind}_{edge}",
+                                        log, kind, edge == "rise")
+    out = BUILD / "char" / corner / f"{cell}.{kind}_{edge}.json"
+    out.write_text(json.dumps({"table": table, "log": log}))
+    return {"json": rel(out), "retries": log, "seconds": round(time.time() - t0, 1)}
 
 
 def func(cell: str, corner: str) -> dict:

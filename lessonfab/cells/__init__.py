@@ -14,13 +14,14 @@ class CellSpec:
     lab: int
     make: Callable
     kit_peer: str | None      # sg13g2_stdcell cell of the same function
-    kind: str = "logic"       # logic | tie | tap | fill
+    kind: str = "logic"       # logic | seq | tie | tap | fill
     outputs: tuple = ()       # ((pin, Liberty function), ...)
     inputs: tuple = ()        # input pins in port order
+    seq: tuple = ()           # flip-flops: (clock pin, data pin, output pin), rising edge
 
     @property
     def has_devices(self) -> bool:
-        return self.kind in ("logic", "tie")
+        return self.kind in ("logic", "seq", "tie")
 
     @property
     def clean_alone(self) -> bool:

@@ -90,6 +90,11 @@ def verilog_samples(cell, vecs, work: Path) -> list:
         t_prev = t_sample
     tb = render("tb.v.j2", cell=cell, inputs=spec.inputs, outputs=outs, ports=ports,
                 first=vecs[0], steps=steps)
+    return _run_icarus(cell, tb, work, outs)
+
+
+def _run_icarus(cell, tb: str, work: Path, outs) -> list:
+    spec = REGISTRY[cell]
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(tb)
     p = subprocess.run([tool("iverilog"), "-o", "tb.vvp", "tb.v", str(spec.verilog)], cwd=work,
@@ -105,10 +110,71 @@ def verilog_samples(cell, vecs, work: Path) -> list:
     return got
 
 
+SEQ_PERIOD = 4e-9
+SEQ_MARGIN = 0.15e-9   # D changes this far outside the setup / hold window of an edge
+SEQ_DATA = (1, 1, 0, 1, 0, 0, 1, 0)   # every transition 0->0, 0->1, 1->1, 1->0
+
+
+def seq_vectors() -> tuple:
+    """(CLK edges, D edges) in s, and sample times: edge k at (k + 1) * SEQ_PERIOD;
+    D goes to SEQ_DATA[k] either just after the hold window of edge k - 1 (even k)
+    or just before the setup window of edge k (odd k)."""
+    clk, d, samples = [], [], []
+    for k, bit in enumerate(SEQ_DATA):
+        t = (k + 1) * SEQ_PERIOD
+        clk += [(t, SLEW, 1), (t + SEQ_PERIOD / 2, SLEW, 0)]
+        prev = SEQ_DATA[k - 1] if k else 0
+        if bit != prev:
+            when = (t - SEQ_PERIOD + SEQ_MARGIN) if k % 2 == 0 and k else (t - SEQ_MARGIN)
+            d.append((when, SLEW, bit))
+        samples.append(t + SEQ_PERIOD / 2 - SAMPLE_BEFORE)
+    return clk, d, samples
+
+
+def check_seq(cell, netlist, corner, work, log) -> FuncResult:
+    spec = REGISTRY[cell]
+    clk_pin, d_pin, q_pin = spec.seq
+    ports = subckt_ports(spec.cdl.read_text(), cell)
+    clk, d, samples = seq_vectors()
+    half = None
+
+    def wave(edges, shift):
+        # PWL edges start at their 50 % time minus half the edge length
+        from .edges import duration
+        h = duration(SLEW) / 2
+        return waveform([(t - h + shift * 1e-12, s, corner.vdd * b) for t, s, b in edges], 0.0)
+
+    def make(shift):
+        nodes = {p: p for p in ports}
+        nodes.update({"VDD": "vdd", "VSS": "vss"})
+        return render("func.sp.j2", cell=cell, corner=corner, models=models(corner), netlist=netlist,
+                      waves={clk_pin: wave(clk, shift), d_pin: wave(d, shift)}, ports=ports, nodes=nodes,
+                      outputs=[q_pin], samples=samples, period=SEQ_PERIOD, slew=SLEW, load=LOAD,
+                      tstop=samples[-1] + SEQ_PERIOD / 2)
+    m = run_with_retry(make, work / "spice", log)
+    sp = [{q_pin: _level(m[f"s_{q_pin.lower()}_{k}"], corner.vdd)} for k in range(len(samples))]
+    # the model sees the same edges (50 % times, in ps)
+    steps, t_prev = [], 0
+    events = sorted([(round(t * 1e12), clk_pin, b) for t, _, b in clk] + [(round(t * 1e12), d_pin, b) for t, _, b in d]
+                    + [(round(t * 1e12), None, k) for k, t in enumerate(samples)])
+    for t, pin, val in events:
+        steps.append({"wait": t - t_prev, "set": {pin: val} if pin else {}, "sample": None if pin else val})
+        t_prev = t
+    tb = render("tb.v.j2", cell=cell, inputs=(clk_pin, d_pin), outputs=[q_pin], ports=[clk_pin, d_pin, q_pin],
+                first={clk_pin: 0, d_pin: 0}, steps=steps)
+    vl = _run_icarus(cell, tb, work / "verilog", [q_pin])
+    bad = [k for k, (a, b) in enumerate(zip(sp, vl)) if a != b]
+    ok = len(sp) == len(vl) == len(samples) and not bad
+    return FuncResult(cell, corner.name, ok, sp, vl,
+                      "" if ok else f"edges {bad} differ: spice {[sp[k] for k in bad]} verilog {[vl[k] for k in bad if k < len(vl)]}")
+
+
 def check(cell: str, netlist: Path, corner_name: str, work: Path) -> FuncResult:
     corner = CORNERS[corner_name]
     spec = REGISTRY[cell]
     log = []
+    if spec.kind == "seq":
+        return check_seq(cell, netlist, corner, work, log)
     if spec.kind in ("tap", "fill"):
         text = Path(netlist).read_text()
         devices = [l for l in text.splitlines() if l[:1] and l[0].upper() in "XMRD"]

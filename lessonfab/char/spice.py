@@ -78,3 +78,14 @@ def run_with_retry(make_deck, workdir: Path, log: list | None = None) -> dict:
             if log is not None:
                 log.append(f"{workdir.name}: {e}; retrying shifted")
     raise SpiceError(f"{workdir}: no convergence after shifts {SHIFTS_PS} ps: {last}")
+
+
+def cdl_as_spice(cdl: str) -> str:
+    """A CDL schematic as an ngspice netlist: the kit's MOS models are subcircuits."""
+    out = []
+    for line in cdl.splitlines():
+        f = line.split()
+        if f and f[0][:1].upper() == "M" and len(f) > 5 and f[5].startswith("sg13_"):
+            line = "X" + line
+        out.append(line.replace(".ENDS", ".ends"))
+    return "\n".join(out) + "\n"

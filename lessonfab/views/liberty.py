@@ -7,6 +7,7 @@ import jinja2
 from .. import template as T
 from ..cells import REGISTRY
 from ..char.corners import CORNERS
+from ..char.sequential import CLK_SLEWS_NS, CONSTRAINT_SLEWS_NS
 from ..char.tables import LOADS_PF, SLEWS_NS
 
 ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -26,10 +27,12 @@ def cell_view(name: str, char: dict | None) -> dict:
     width = spec.make().width
     area = width * T.HEIGHT / 1e6
     view = {"name": name, "kind": spec.kind, "area": fmt(area),
-            "footprint": name.rsplit("_", 1)[0] if "_x" in name else name,
+            "footprint": name.rsplit("_", 1)[0] if "_x" in name else name, "seq": None,
             "leakage": 0, "leakage_states": [], "inputs": [], "outputs": []}
     if not char:
         return view
+    if spec.kind == "seq":
+        return seq_view(view, spec, char)
     leak = char.get("leakage", [])
     if leak:
         view["leakage"] = fmt(sum(l["power_pw"] for l in leak) / len(leak))
@@ -38,17 +41,48 @@ def cell_view(name: str, char: dict | None) -> dict:
     for p in spec.inputs:
         c = char["pin_caps"][p]
         view["inputs"].append({"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2),
-                               "rise": fmt(c["rise"]), "fall": fmt(c["fall"])})
+                               "rise": fmt(c["rise"]), "fall": fmt(c["fall"]), "clock": False, "constraints": []})
     for out, fn in spec.outputs:
         arcs = []
         for a in char["arcs"]:
             if a["out"] != out:
                 continue
             arcs.append({"pin": a["pin"], "sense": "positive_unate" if a["positive"] else "negative_unate",
+                         "type": "combinational", "delay_template": "DELAY_5x5", "power_template": "POWER_5x5",
                          **{t: [row(r) for r in a[t]] for t in
                             ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                              "rise_power", "fall_power")}})
         view["outputs"].append({"name": out, "function": fn, "arcs": arcs})
+    return view
+
+
+def seq_view(view: dict, spec, char: dict) -> dict:
+    """An edge-triggered flip-flop: ff group, CLK with idle internal power, D with
+    setup/hold tables, Q with rising_edge tables (IQ)."""
+    clk, d, q = spec.seq
+    cb = char["clock"]
+    view["seq"] = {"clock": clk, "data": d}
+    view["leakage"] = fmt(sum(l["power_pw"] for l in char["leakage"]) / len(char["leakage"]))
+    view["leakage_states"] = [{"value": fmt(l["power_pw"]), "when": l["when"].replace(" ", "")}
+                              for l in char["leakage"]]
+    caps = cb["pin_caps"]
+    for p in (clk, d):
+        c = caps[p]
+        pin = {"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2), "rise": fmt(c["rise"]), "fall": fmt(c["fall"]),
+               "clock": p == clk, "constraints": []}
+        if p == clk:
+            pin.update(idle_rise=fmt(cb["clk_power_idle"]["rise"]), idle_fall=fmt(cb["clk_power_idle"]["fall"]))
+        else:
+            for kind in ("setup", "hold"):
+                pin["constraints"].append({"type": f"{kind}_rising",
+                                           "rise_constraint": [row(r) for r in char[f"{kind}_rise"]],
+                                           "fall_constraint": [row(r) for r in char[f"{kind}_fall"]]})
+        view["inputs"].append(pin)
+    arc = {"pin": clk, "sense": "non_unate", "type": "rising_edge", "delay_template": "CLK_DELAY_5x5",
+           "power_template": "CLK_POWER_5x5",
+           **{t: [row(r) for r in cb[t]] for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                  "rise_power", "fall_power")}}
+    view["outputs"].append({"name": q, "function": "IQ", "arcs": [arc]})
     return view
 
 
@@ -57,9 +91,16 @@ def write(corner_name: str, char_dir: Path, out: Path) -> Path:
     cells = []
     for name, spec in REGISTRY.items():
         f = char_dir / corner_name / f"{name}.json"
-        cells.append(cell_view(name, json.loads(f.read_text()) if f.exists() else None))
+        char = json.loads(f.read_text()) if f.exists() else None
+        if char and spec.kind == "seq":
+            for kind in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    t = char_dir / corner_name / f"{name}.{kind}_{edge}.json"
+                    char[f"{kind}_{edge}"] = json.loads(t.read_text())["table"]
+        cells.append(cell_view(name, char))
     text = ENV.get_template("liberty.lib.j2").render(
         corner=corner, cells=cells, slews=row(SLEWS_NS), loads=row(LOADS_PF),
+        clk_slews=row(CLK_SLEWS_NS), constraint_slews=row(CONSTRAINT_SLEWS_NS),
         max_slew=fmt(max(SLEWS_NS)), max_load=fmt(max(LOADS_PF)))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 from ..cells import REGISTRY
+from ..char.sequential import CLK_SLEWS_NS, CONSTRAINT_SLEWS_NS
 from ..char.tables import LOADS_PF, SLEWS_NS
 
 REF = (1, 1)  # (slew index, load index)
@@ -24,6 +25,27 @@ def ceil_ps(ns: float) -> str:
 def model_delay(char: dict, arc_pin: str, out: str, edge: str) -> float:
     (a,) = [a for a in char["arcs"] if a["pin"] == arc_pin and a["out"] == out]
     return a[f"cell_{edge}"][REF[0]][REF[1]]
+
+
+def specify_seq(name: str, chars: dict, char_dir: Path) -> str:
+    clk, d, q = REGISTRY[name].seq
+    si = CLK_SLEWS_NS.index(REF_SLEW)
+    ci = CONSTRAINT_SLEWS_NS.index(REF_SLEW)
+    trip = {e: ":".join(ceil_ps(chars[c]["clock"][f"cell_{e}"][si][REF[1]]) for c in ORDER)
+            for e in ("rise", "fall")}
+    cons = {}
+    for kind in ("setup", "hold"):
+        worst = []
+        for c in ORDER:
+            vals = [json.loads((char_dir / c / f"{name}.{kind}_{e}.json").read_text())["table"][ci][ci]
+                    for e in ("rise", "fall")]
+            worst.append(ceil_ps(max(vals + [0.0])))   # a timing-check limit is not negative
+        cons[kind] = ":".join(worst)
+    return ("  specify\n    // (fast:typ:slow) ns; clock-to-Q at CLK slew "
+            f"{REF_SLEW} ns, load {REF_LOAD} pF; setup/hold at D and CLK slew {REF_SLEW} ns\n"
+            f"    (posedge {clk} => ({q} +: {d})) = ({trip['rise']}, {trip['fall']});\n"
+            f"    $setup({d}, posedge {clk}, {cons['setup']});\n"
+            f"    $hold(posedge {clk}, {d}, {cons['hold']});\n  endspecify\n")
 
 
 def specify(name: str, chars: dict) -> str:
@@ -54,7 +76,8 @@ def write(char_dir: Path, out: Path) -> Path:
             if f.exists():
                 chars[c] = json.loads(f.read_text())
         if len(chars) == len(ORDER):
-            text = text.replace("endmodule", specify(name, chars) + "endmodule")
+            block = specify_seq(name, chars, char_dir) if spec.kind == "seq" else specify(name, chars)
+            text = text.replace("endmodule", block + "endmodule")
         parts.append(text.strip() + "\n")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(parts))

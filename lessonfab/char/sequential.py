@@ -1,0 +1,227 @@
+"""Characterisation of edge-triggered flip-flops (ports CLK, D, Q).
+
+Clock-to-Q: each instance is clocked three times (D = 0, 1, 0 before the edges), so
+the second edge gives Q rising and the third Q falling; CLK 50 % to Q 50 %, Q
+transitions 20-80 %, over CLK slew x load.
+Setup and hold (rise/fall of D, over D slew x CLK slew): criterion "clock-to-Q
+pushed out by PUSH_OUT (10 %) over its value with D long settled (REF_OFFSET)",
+and Q reaching the captured value; found by bisection to RESOLUTION (< 1 ps). Setup is the least time from D (50 %) to CLK
+(50 %) that passes; hold the least time from CLK (50 %) to D changing back that
+still passes (negative when D may change before the edge).
+Energy per cycle and leakage per state come from the same benches (see power()).
+"""
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cells import REGISTRY
+from ..verify.lvs import subckt_ports
+from .corners import CORNERS
+from .edges import duration, waveform
+from .spice import models, render, run_with_retry
+
+PUSH_OUT = 0.10
+TMAX = "10p"            # largest time step
+REF_OFFSET = 3.0         # ns
+MAX_SPAN = 4.0           # ns, widest search
+RESOLUTION = 0.0005      # ns: the bracket is narrowed below 1 ps
+SETTLE = 3e-9            # after the slowest edge, before the next
+CONSTRAINT_LOAD = 5e-15  # Q load while finding setup and hold
+CONSTRAINT_SETTLE = 1.5e-9
+CONSTRAINT_TMAX = "50p"  # pass/fail only needs the push-out to 1 %
+
+
+@dataclass
+class FF:
+    k: int
+    load: float
+    clk: str
+    d: str
+    nodes: dict
+    meas: list = field(default_factory=list)
+
+
+def _ports(cell):
+    return subckt_ports(REGISTRY[cell].cdl.read_text(), cell)
+
+
+def _nodes(cell, k):
+    nodes = {p: p for p in _ports(cell)}
+    nodes.update({"VDD": f"vdd{k}", "VSS": "vss", "CLK": f"clk{k}", "D": f"d{k}", "Q": f"q{k}"})
+    return nodes
+
+
+def _deck(cell, netlist, corner, points, title, tstop, tmax=TMAX):
+    return render("seq.sp.j2", cell=cell, title=title, corner=corner, models=models(corner),
+                  netlist=netlist, points=points, ports=_ports(cell), step="1p",
+                  tmax=tmax, tstop=f"{tstop:.4e}")
+
+
+CLK_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408)   # the kit's first five
+CONSTRAINT_SLEWS_NS = (0.0186, 0.174, 0.6408)             # D slew x CLK slew
+
+
+def clock_bench(cell, netlist, corner_name, work, log, slews=CLK_SLEWS_NS, loads=None) -> dict:
+    """Four CLK edges per instance: D = 0 (edge 1 sets Q = 0), D rises a quarter period
+    before edge 2 (Q rises), falls before edge 3 (Q falls), stays 0 for edge 4 (idle).
+    Returns clock-to-Q tables (ns), energies (pJ) and pin capacitances (pF)."""
+    from .tables import LOADS_PF
+    loads = loads or LOADS_PF
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    period = 2 * (duration(max(slews) * 1e-9) + SETTLE)
+    d_slew = CONSTRAINT_SLEWS_NS[0] * 1e-9
+    eps = 0.02 * period
+
+    def make(shift):
+        pts = []
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                k = i * len(loads) + j
+                t = [period * (n + 0.5) + shift * 1e-12 for n in range(4)]       # CLK rising edges
+                clk = waveform([(t[n] + dt, s * 1e-9, lvl) for n in range(4)
+                                for dt, lvl in ((0, v), (period / 2, 0.0))], 0.0)
+                d = waveform([(t[0] + 0.75 * period, d_slew, v), (t[1] + 0.75 * period, d_slew, 0.0)], 0.0)
+                p = FF(k, c * 1e-12, clk, d, _nodes(cell, k))
+                h = v / 2
+                p.meas = [f"dr_{k} trig v(clk{k}) val={h} rise=2 targ v(q{k}) val={h} rise=1",
+                          f"df_{k} trig v(clk{k}) val={h} rise=3 targ v(q{k}) val={h} fall=1",
+                          f"tr_{k} trig v(q{k}) val={0.2 * v} rise=1 targ v(q{k}) val={0.8 * v} rise=1",
+                          f"tf_{k} trig v(q{k}) val={0.8 * v} fall=1 targ v(q{k}) val={0.2 * v} fall=1",
+                          f"q1_{k} find v(q{k}) at={t[1] - eps}",
+                          f"eqr_{k} integ i(VDD{k}) from={t[1] - eps} to={t[1] + period / 2 - eps}",
+                          f"eqf_{k} integ i(VDD{k}) from={t[2] - eps} to={t[2] + period / 2 - eps}",
+                          f"eir_{k} integ i(VDD{k}) from={t[3] - eps} to={t[3] + period / 2 - eps}",
+                          f"eif_{k} integ i(VDD{k}) from={t[3] + period / 2 - eps} to={t[3] + period - eps}",
+                          f"ecyc_{k} integ i(VDD{k}) from={t[3] - eps} to={t[3] + period - eps}"]
+                if k == 0:
+                    p.meas += [f"qclkr integ i(VCLK0) from={t[1] - eps} to={t[1] + period / 2 - eps}",
+                               f"qclkf integ i(VCLK0) from={t[1] + period / 2 - eps} to={t[1] + 0.7 * period}",
+                               f"qdr integ i(VD0) from={t[0] + 0.7 * period} to={t[1] - eps}",
+                               f"qdf integ i(VD0) from={t[1] + 0.7 * period} to={t[2] - eps}"]
+                pts.append(p)
+        return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance, leakage", 4.6 * period)
+    m = run_with_retry(make, work, log)
+    out = {t: [[None] * len(loads) for _ in slews] for t in
+           ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    for i in range(len(slews)):
+        for j in range(len(loads)):
+            k = i * len(loads) + j
+            vals = [m.get(f"{x}_{k}") for x in ("dr", "df", "tr", "tf", "eqr", "eqf", "eir")]
+            if any(x is None for x in vals) or m.get(f"q1_{k}") is None or m[f"q1_{k}"] > 0.2 * v:
+                raise RuntimeError(f"{cell} {corner_name} clock-to-Q point {k}: Q did not capture "
+                                   f"0,1,0; see {work}/ngspice.log")
+            for t, x in zip(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), vals):
+                out[t][i][j] = abs(x) * 1e9
+            idle_rise = -vals[6] * v
+            load = loads[j] * 1e-12
+            out["rise_power"][i][j] = (-vals[4] * v - idle_rise - load * v * v) * 1e12
+            out["fall_power"][i][j] = (-vals[5] * v - idle_rise) * 1e12
+    return {"slews": list(slews), "loads": list(loads), **out,
+            "clk_power_idle": {"rise": -m["eir_0"] * v * 1e12, "fall": -m["eif_0"] * v * 1e12},
+            "cycle_energy_idle_pj": -m["ecyc_0"] * v * 1e12,
+            "pin_caps": {"CLK": {"rise": abs(m["qclkr"]) / v * 1e12, "fall": abs(m["qclkf"]) / v * 1e12},
+                         "D": {"rise": abs(m["qdr"]) / v * 1e12, "fall": abs(m["qdf"]) / v * 1e12}}}
+
+
+def constraint_table(cell, netlist, corner_name, work, log, kind, d_rises) -> list:
+    """One setup or hold table (ns) over CONSTRAINT_SLEWS_NS (D) x CONSTRAINT_SLEWS_NS (CLK)."""
+    return [[constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, d_rises, ds, cs)
+             for j, cs in enumerate(CONSTRAINT_SLEWS_NS)] for i, ds in enumerate(CONSTRAINT_SLEWS_NS)]
+
+
+def _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew, clk_slew, offsets, shift):
+    """Instances with D changing at CLK edge - offset (setup) or CLK edge + offset (hold).
+    Setup: D goes to the new value offset before the edge (was the old value long before).
+    Hold: D was the new value long before; it goes back offset after the edge."""
+    v = corner.vdd
+    base = duration(clk_slew * 1e-9) + CONSTRAINT_SETTLE
+    t_init = base + shift * 1e-12                         # edge 1 sets Q to the old value
+    t_edge = 2 * base + 2e-9 + shift * 1e-12              # edge 2 (its 50 % point) captures
+    old, new = (0.0, v) if d_rises else (v, 0.0)
+    pts = []
+    for k, off in enumerate(offsets):
+        clk = waveform([(t_init, clk_slew * 1e-9, v), (t_init + base / 2, clk_slew * 1e-9, 0.0),
+                        (t_edge - duration(clk_slew * 1e-9) / 2, clk_slew * 1e-9, v)], 0.0)
+        half_d = duration(d_slew * 1e-9) / 2
+        if kind == "setup":
+            d = waveform([(t_edge - off * 1e-9 - half_d, d_slew * 1e-9, new)], old)
+        else:
+            d = waveform([(t_init + base / 2, d_slew * 1e-9, new),
+                          (t_edge + off * 1e-9 - half_d, d_slew * 1e-9, old)], old)
+        p = FF(k, CONSTRAINT_LOAD, clk, d, _nodes(cell, k))
+        h = v / 2
+        edge = "rise" if d_rises else "fall"
+        p.meas = [f"cq_{k} trig v(clk{k}) val={h} rise=2 targ v(q{k}) val={h} {edge}=1",
+                  f"qe_{k} find v(q{k}) at={t_edge + base - 0.1e-9}"]
+        pts.append(p)
+    tstop = t_edge + base
+    return _deck(cell, netlist, corner, pts, f"{kind} D {'rise' if d_rises else 'fall'}", tstop,
+                 CONSTRAINT_TMAX), tstop
+
+
+def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk_slew,
+               lo=-0.4, hi=0.6) -> float:
+    """Setup or hold time (ns) at one (D slew, CLK slew): the least offset that passes,
+    by bisection on one flip-flop per run, to RESOLUTION."""
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    want = v if d_rises else 0.0
+    runs = [0]
+
+    def run(offsets):
+        runs[0] += 1
+        return run_with_retry(lambda s: _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew,
+                                                         clk_slew, offsets, s)[0], work / f"r{runs[0]}", log)
+    m = run([REF_OFFSET, lo, hi])
+    ref = m.get("cq_0")
+    if ref is None:
+        raise RuntimeError(f"{cell} {corner_name} {kind}: no capture even with D settled; see {work}")
+
+    def passes(m, k):
+        cq, qe = m.get(f"cq_{k}"), m.get(f"qe_{k}")
+        return cq is not None and qe is not None and abs(qe - want) < 0.2 * v and cq <= (1 + PUSH_OUT) * ref
+    while passes(m, 1) or not passes(m, 2):       # widen until lo fails and hi passes
+        if hi - lo > MAX_SPAN:
+            raise RuntimeError(f"{cell} {corner_name} {kind}: no pass/fail bracket in [{lo}, {hi}] ns")
+        span = hi - lo
+        lo, hi = lo - span, hi + span
+        log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
+        m = run([REF_OFFSET, lo, hi])
+    while hi - lo > RESOLUTION:
+        mid = (lo + hi) / 2
+        if passes(run([mid]), 0):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+LEAK_HOLD = 300e-9     # internal stack nodes settle slowly through leakage: wait this long
+LEAK_AVG = 50e-9       # and average the supply current over the last stretch
+
+
+def leakage(cell, netlist, corner_name, work, log) -> list:
+    """Leakage (pW) in every (CLK, D, Q) state: Q is set by one clock edge, then CLK
+    and D are moved to the state and held LEAK_HOLD."""
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    edge = 0.05e-9
+    pts, names = [], []
+    for k, (clk, d, q) in enumerate((c, d, q) for q in (0, 1) for c in (0, 1) for d in (0, 1)):
+        t0, t1 = 1e-9, 3e-9
+        # the rising edge at t0 stores q; CLK then stays high or falls; D moves after
+        clk_w = waveform([(t0, edge, v)] + ([] if clk else [(t1, edge, 0.0)]), 0.0)
+        d_w = waveform([(t1 + 0.5e-9, edge, d * v)] if d != q else [], q * v)
+        p = FF(k, CONSTRAINT_LOAD, clk_w, d_w, _nodes(cell, k))
+        p.meas = [f"ileak_{k} avg i(VDD{k}) from={LEAK_HOLD - LEAK_AVG} to={LEAK_HOLD}",
+                  f"qv_{k} find v(q{k}) at={LEAK_HOLD}"]
+        pts.append(p)
+        names.append((" & ".join(n if b else f"!{n}" for n, b in (("CLK", clk), ("D", d), ("Q", q))), q))
+    m = run_with_retry(lambda s: _deck(cell, netlist, corner, pts, "leakage per state", LEAK_HOLD, "1n"),
+                       work, log)
+    out = []
+    for k, (name, q) in enumerate(names):
+        if m.get(f"qv_{k}") is None or abs(m[f"qv_{k}"] - q * v) > 0.1 * v:
+            raise RuntimeError(f"{cell} {corner_name} leakage: state {name} not held; see {work}/ngspice.log")
+        out.append({"when": name, "power_pw": abs(m[f"ileak_{k}"]) * v * 1e12})
+    return out
