@@ -57,7 +57,7 @@ def generate(name: str) -> dict:
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
-         "constraint": stages.constraint}
+         "constraint": stages.constraint, "ffbench": stages.ffbench}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -73,6 +73,8 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
+    if kind == "ffbench":
+        return "comparison bench done", True
     if kind == "constraint":
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
@@ -144,6 +146,10 @@ def main(argv=None) -> int:
             jobs.append(("drc_alone", n, "drc_alone", (str(m["gds"]), n)))
         jobs.append(("pex", n, "pex", (n,)))
     jobs.append(("drc", "abut_array", "drc", (str(array_gds), "abut_array")))
+    ff_kit = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
+    ff_ours = [n for n in made if REGISTRY[n].kind == "seq"]
+    if ff_ours and not a.no_char:   # lab 2 comparison: the kit's flip-flops on our bench
+        jobs += [("ffbench", k, f"ffbench_{c}", (k, c)) for k in ff_kit for c in ("typ", "slow")]
     every = write_lib([REGISTRY[n].make().to_gdstk() for n in made], BUILD / "gds" / "all_cells.gds")
     jobs.append(("uniqueness", "library", "kit_xor", (str(every),)))
 
@@ -155,6 +161,7 @@ def main(argv=None) -> int:
         if REGISTRY[n].kind == "seq":   # the long constraint searches first
             more += [("constraint", n, f"{k}_{e}_{c}", (n, c, k, e)) for c in CORNERS
                      for k in ("setup", "hold") for e in ("rise", "fall")]
+            more += [("ffbench", n, f"ffbench_{c}", (n, c)) for c in ("typ", "slow")]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more
@@ -208,6 +215,15 @@ def write_views() -> dict:
     for c, p in libs.items():
         views[f"sta_{c}"] = viewcheck.sta_reads(p)
         views[f"yosys_{c}"] = viewcheck.yosys_reads(p)
+    for n, s in REGISTRY.items():
+        if s.kind == "seq":
+            views[f"dfflibmap_{n}"] = viewcheck.yosys_maps_dff(libs["typ"], n)
+            for c in ("typ", "slow"):
+                views[f"sta_ff_{n}_{c}"] = viewcheck.sta_times_ff(libs[c], n)
+    if "tgff_x1" in REGISTRY:
+        from .report import lab2
+        lab2.write()
+        views["lab2_report"] = {"detail": "reports/lab2.md and labs/lab2/README.md table written"}
     return views
 
 

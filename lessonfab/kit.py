@@ -19,3 +19,17 @@ KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_sl
 def kit_lib(corner: str) -> str:
     """Text of the kit's Liberty at one of our corners."""
     return (pdk() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIB[corner]).read_text()
+
+
+def kit_subckt(name: str, kind: str = "cdl") -> str:
+    """One cell's .subckt from the kit's CDL (kind 'cdl') or SPICE netlist ('spice')."""
+    base = pdk() / "libs.ref" / "sg13g2_stdcell"
+    path = base / "cdl" / "sg13g2_stdcell.cdl" if kind == "cdl" else base / "spice" / "sg13g2_stdcell.spice"
+    m = re.search(rf"^\.subckt {name}\b.*?^\.ends\b.*?$", path.read_text(), re.S | re.M | re.I)
+    if not m:
+        raise ValueError(f"{path}: no subckt {name}")
+    return m.group(0) + "\n"
+
+
+def kit_gds():
+    return pdk() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"

@@ -79,3 +79,15 @@ def uniqueness(gds: str) -> dict:
     t0 = time.time()
     r = kit_xor(Path(gds), BUILD / "uniqueness.json")
     return {"cells": r, "equal": sorted(n for n, v in r.items() if v["equal"]), "seconds": round(time.time() - t0, 1)}
+
+
+def ffbench(dut: str, corner: str) -> dict:
+    """One flip-flop at one corner on the comparison bench (lab 2 report)."""
+    import time
+    from .report.ffcompare import bench
+    t0 = time.time()
+    r = bench(dut, corner)
+    out = BUILD / "ffcompare" / f"{dut}_{corner}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(r, indent=1))
+    return {"json": rel(out), "seconds": round(time.time() - t0, 1), "retries": r["log"]}

@@ -40,12 +40,19 @@ class FF:
     meas: list = field(default_factory=list)
 
 
+EXTERNAL = {}   # flip-flops not in our registry (the kit's, for comparison): name -> ports
+INACTIVE_HIGH = ("RESET_B", "SET_B")   # their asynchronous controls, held inactive
+
+
 def _ports(cell):
+    if cell in EXTERNAL:
+        return EXTERNAL[cell]
     return subckt_ports(REGISTRY[cell].cdl.read_text(), cell)
 
 
 def _nodes(cell, k):
-    nodes = {p: p for p in _ports(cell)}
+    nodes = {p: f"x{k}_{p}" for p in _ports(cell)}
+    nodes.update({p: f"vdd{k}" for p in INACTIVE_HIGH})
     nodes.update({"VDD": f"vdd{k}", "VSS": "vss", "CLK": f"clk{k}", "D": f"d{k}", "Q": f"q{k}"})
     return nodes
 
@@ -83,10 +90,12 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=CLK_SLEWS_NS, loads
                 d = waveform([(t[0] + 0.75 * period, d_slew, v), (t[1] + 0.75 * period, d_slew, 0.0)], 0.0)
                 p = FF(k, c * 1e-12, clk, d, _nodes(cell, k))
                 h = v / 2
-                p.meas = [f"dr_{k} trig v(clk{k}) val={h} rise=2 targ v(q{k}) val={h} rise=1",
-                          f"df_{k} trig v(clk{k}) val={h} rise=3 targ v(q{k}) val={h} fall=1",
-                          f"tr_{k} trig v(q{k}) val={0.2 * v} rise=1 targ v(q{k}) val={0.8 * v} rise=1",
-                          f"tf_{k} trig v(q{k}) val={0.8 * v} fall=1 targ v(q{k}) val={0.2 * v} fall=1",
+                # Q's start-up state is unknown: every Q measure starts after edge 1 (td)
+                a2, a3 = t[1] - eps, t[2] - eps
+                p.meas = [f"dr_{k} trig v(clk{k}) val={h} td={a2} rise=1 targ v(q{k}) val={h} td={a2} rise=1",
+                          f"df_{k} trig v(clk{k}) val={h} td={a3} rise=1 targ v(q{k}) val={h} td={a3} fall=1",
+                          f"tr_{k} trig v(q{k}) val={0.2 * v} td={a2} rise=1 targ v(q{k}) val={0.8 * v} td={a2} rise=1",
+                          f"tf_{k} trig v(q{k}) val={0.8 * v} td={a3} fall=1 targ v(q{k}) val={0.2 * v} td={a3} fall=1",
                           f"q1_{k} find v(q{k}) at={t[1] - eps}",
                           f"eqr_{k} integ i(VDD{k}) from={t[1] - eps} to={t[1] + period / 2 - eps}",
                           f"eqf_{k} integ i(VDD{k}) from={t[2] - eps} to={t[2] + period / 2 - eps}",
@@ -151,7 +160,8 @@ def _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew, clk_slew, off
         p = FF(k, CONSTRAINT_LOAD, clk, d, _nodes(cell, k))
         h = v / 2
         edge = "rise" if d_rises else "fall"
-        p.meas = [f"cq_{k} trig v(clk{k}) val={h} rise=2 targ v(q{k}) val={h} {edge}=1",
+        a = t_edge - duration(clk_slew * 1e-9)
+        p.meas = [f"cq_{k} trig v(clk{k}) val={h} td={a} rise=1 targ v(q{k}) val={h} td={a} {edge}=1",
                   f"qe_{k} find v(q{k}) at={t_edge + base - 0.1e-9}"]
         pts.append(p)
     tstop = t_edge + base
@@ -225,3 +235,29 @@ def leakage(cell, netlist, corner_name, work, log) -> list:
             raise RuntimeError(f"{cell} {corner_name} leakage: state {name} not held; see {work}/ngspice.log")
         out.append({"when": name, "power_pw": abs(m[f"ileak_{k}"]) * v * 1e12})
     return out
+
+
+CYCLE_PERIOD = 4e-9     # 250 MHz
+CYCLES = 8
+CYCLE_LOAD = 5e-15
+
+
+def energy_per_cycle(cell, netlist, corner_name, work, log) -> dict:
+    """Energy from VDD per clock cycle (pJ) at 250 MHz with Q loaded by CYCLE_LOAD:
+    D idle (always 0) and D with activity 0.5 (it changes before every second edge)."""
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    s = 0.05e-9
+    pts = []
+    for k, active in enumerate((False, True)):
+        edges = [(CYCLE_PERIOD * (n + 1), s, lvl) for n in range(CYCLES + 1)
+                 for lvl in (v,)] + [(CYCLE_PERIOD * (n + 1.5), s, 0.0) for n in range(CYCLES + 1)]
+        clk = waveform(sorted(edges), 0.0)
+        d_edges = [(CYCLE_PERIOD * (n + 1.75), s, v * (((n + 1) // 2) % 2)) for n in range(CYCLES + 1)
+                   if active and n % 2 == 1]
+        p = FF(k, CYCLE_LOAD, clk, waveform(d_edges, 0.0), _nodes(cell, k))
+        p.meas = [f"e_{k} integ i(VDD{k}) from={CYCLE_PERIOD * 1.9} to={CYCLE_PERIOD * (CYCLES + 1.9)}"]
+        pts.append(p)
+    m = run_with_retry(lambda sh: _deck(cell, netlist, corner, pts, "energy per cycle", CYCLE_PERIOD * (CYCLES + 2.5),
+                                        "20p"), work, log)
+    return {"idle_pj": -m["e_0"] * v / CYCLES * 1e12, "active_0p5_pj": -m["e_1"] * v / CYCLES * 1e12}

@@ -37,3 +37,10 @@ def remove_gate_contact(c: Canvas, which: int = 0) -> Canvas:
         raise ValueError(f"{c.name}: no gate contact to remove")
     del d.shapes[hits[which]]
     return d
+
+
+def swap_pin_labels(c: Canvas, a: str, b: str) -> Canvas:
+    """Exchange two pins' labels (a student's swapped D and CLK)."""
+    d = copy.deepcopy(c)
+    d.labels = [(b if t == a else a if t == b else t, x, y) for t, x, y in d.labels]
+    return d

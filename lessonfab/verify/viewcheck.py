@@ -72,3 +72,41 @@ def lookup(i1, i2, values, x: float, y: float) -> float:
     top = values[i][j] * (1 - fy) + values[i][j + 1] * fy
     bot = values[i + 1][j] * (1 - fy) + values[i + 1][j + 1] * fy
     return top * (1 - fx) + bot * fx
+
+
+def yosys_maps_dff(lib: Path, cell: str) -> dict:
+    """Yosys dfflibmap maps a plain $dff onto our flip-flop."""
+    import os
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "r.v").write_text("module r(input clk, input d, output reg q);\n"
+                                  "  always @(posedge clk) q <= d;\nendmodule\n")
+        p = subprocess.run([tool("yosys"), "-q", "-p",
+                            f"read_verilog r.v; proc; dfflibmap -liberty {lib}; stat"], cwd=d,
+                           capture_output=True, text=True, timeout=120,
+                           env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
+        ok = p.returncode == 0 and re.search(rf"\b{cell}\b\s+1\b", p.stdout) is not None \
+            or (p.returncode == 0 and cell in p.stdout)
+    return {"ok": bool(ok), "detail": f"dfflibmap mapped $dff onto {cell}" if ok else
+            f"dfflibmap did not map onto {cell}: {(p.stderr or p.stdout).strip()[-200:]}"}
+
+
+def sta_times_ff(lib: Path, cell: str, clk: str = "CLK", d: str = "D", q: str = "Q") -> dict:
+    """OpenSTA times a register-to-register path through two of our flip-flops and
+    reports setup slack at 250 MHz."""
+    with tempfile.TemporaryDirectory() as t:
+        Path(t, "top.v").write_text(
+            f"module top(input clk, input din, output dout);\n  wire q1;\n"
+            f"  {cell} f1 (.{clk}(clk), .{d}(din), .{q}(q1));\n"
+            f"  {cell} f2 (.{clk}(clk), .{d}(q1), .{q}(dout));\nendmodule\n")
+        Path(t, "run.tcl").write_text(
+            f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+            "create_clock -name clk -period 4 [get_ports clk]\nset_input_delay 0 -clock clk [get_ports din]\n"
+            "set_output_delay 0 -clock clk [get_ports dout]\nset_input_transition 0.174 [all_inputs]\n"
+            "report_checks -from f1/CLK -to f2/D -digits 4\nreport_checks -from f1/CLK -to f2/D -path_delay min -digits 4\nexit\n")
+        p = subprocess.run([tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=t, capture_output=True,
+                           text=True, timeout=120)
+    out = p.stdout + p.stderr
+    slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
+    ok = p.returncode == 0 and len(slacks) == 2 and "setup" in out.lower() and "hold" in out.lower()
+    return {"ok": ok, "detail": f"f1 -> f2 at 250 MHz: setup slack {slacks[0][0]} ns, hold slack {slacks[1][0]} ns"
+            if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}"}

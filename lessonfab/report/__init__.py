@@ -1,0 +1,1 @@
+"""Generated reports (Markdown tables a person reads)."""

@@ -1,0 +1,121 @@
+"""Flip-flops side by side, measured with one bench: ours after Magic C extraction and
+the kit's sg13g2_stdcell flip-flops after the same extraction of the kit's own GDS
+(read-only, as a baseline), plus the kit's own Liberty numbers for the kit cells.
+
+bench(dut, corner) runs, for one flip-flop at one corner: clock-to-Q at CLK slew
+REF_SLEW and load REF_LOAD, setup and hold (D rise and fall) at D and CLK slew
+REF_SLEW, energy per cycle at 250 MHz (D idle, D activity 0.5) and leakage per state.
+"""
+import json
+import re
+from pathlib import Path
+
+from .. import template as T
+from ..cells import REGISTRY
+from ..char import sequential as S
+from ..kit import kit_gds, kit_lib, kit_sizes, kit_subckt
+from ..verify.lvs import subckt_ports
+from ..verify.pex import extract
+from ..verify.viewcheck import lookup
+from ..views.verilog import REF_LOAD, REF_SLEW
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+BUILD = ROOT / "build"
+
+
+def netlist(dut: str) -> Path:
+    """The C-only extracted netlist of dut (ours from the main job; the kit's extracted here)."""
+    if dut in REGISTRY:
+        return (BUILD / "pex" / dut / f"{dut}_c.spice").resolve()
+    d = BUILD / "kit" / dut
+    d.mkdir(parents=True, exist_ok=True)
+    out = d / f"{dut}_c.spice"
+    if not out.exists():
+        (d / "cell.cdl").write_text(kit_subckt(dut))
+        extract(dut, kit_gds(), d / "cell.cdl", d)
+    S.EXTERNAL[dut] = subckt_ports(kit_subckt(dut), dut)
+    return out.resolve()
+
+
+def bench(dut: str, corner: str) -> dict:
+    net = netlist(dut)
+    work, log = BUILD / "ffcompare" / dut / corner, []
+    cb = S.clock_bench(dut, net, corner, work / "clock", log, slews=(REF_SLEW,), loads=(REF_LOAD,))
+    out = {"clk_to_q_rise": cb["cell_rise"][0][0], "clk_to_q_fall": cb["cell_fall"][0][0],
+           "clk_cap_pf": (cb["pin_caps"]["CLK"]["rise"] + cb["pin_caps"]["CLK"]["fall"]) / 2}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            out[f"{kind}_{edge}"] = S.constraint(dut, net, corner, work / f"{kind}_{edge}", log, kind,
+                                                 edge == "rise", REF_SLEW, REF_SLEW)
+    out.update(S.energy_per_cycle(dut, net, corner, work / "energy", log))
+    leak = S.leakage(dut, net, corner, work / "leak", log)
+    out["leakage_pw"] = sum(l["power_pw"] for l in leak) / len(leak)
+    out["log"] = log
+    return out
+
+
+def _kit_constraint(lib: str, cell: str, kind: str, edge: str) -> float:
+    m = re.search(rf"cell \({cell}\) \{{(.*?)\n  \}}", lib, re.S).group(1)
+    p = re.search(r"pin \(D\) \{(.*?)\n    \}", m, re.S).group(1)
+    for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", p, re.S):
+        if f"timing_type : {kind}_rising" in t.group(1):
+            v = re.search(rf"{edge}_constraint \(\w+\) \{{(.*?values \(.*?\);)", t.group(1), re.S).group(1)
+            i1 = [float(x) for x in re.search(r'index_1 \("([^"]+)"\)', v).group(1).split(",")]
+            i2 = [float(x) for x in re.search(r'index_2 \("([^"]+)"\)', v).group(1).split(",")]
+            rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', v.split("values", 1)[1])]
+            return lookup(i1, i2, rows, REF_SLEW, REF_SLEW)
+    raise ValueError(f"{cell}: no {kind}_rising on D")
+
+
+def kit_liberty(cell: str, corner: str) -> dict:
+    from ..verify.viewcheck import liberty_table
+    lib = kit_lib(corner)
+    out = {}
+    for edge in ("rise", "fall"):
+        i1, i2, v = liberty_table(lib, cell, "Q", "CLK", f"cell_{edge}")
+        out[f"clk_to_q_{edge}"] = lookup(i1, i2, v, REF_SLEW, REF_LOAD)
+        for kind in ("setup", "hold"):
+            out[f"{kind}_{edge}"] = _kit_constraint(lib, cell, kind, edge)
+    m = re.search(rf"cell \({cell}\) \{{(.*?)\n  \}}", lib, re.S).group(1)
+    clk = re.search(r"pin \(CLK\) \{(.*?)\n    \}", m, re.S).group(1)
+    out["clk_cap_pf"] = float(re.search(r"\bcapacitance : ([\d.e-]+);", clk).group(1))
+    out["leakage_pw"] = float(re.search(r"cell_leakage_power : ([\d.e-]+);", m).group(1))
+    return out
+
+
+def area_um2(dut: str) -> float:
+    if dut in REGISTRY:
+        return REGISTRY[dut].make().width * T.HEIGHT / 1e6
+    w, h = kit_sizes()[dut]
+    return w * h
+
+
+ROWS = (("area um^2", "area", "{:.2f}"), ("clock-to-Q rise ns", "clk_to_q_rise", "{:.4f}"),
+        ("clock-to-Q fall ns", "clk_to_q_fall", "{:.4f}"), ("setup D rise ns", "setup_rise", "{:.4f}"),
+        ("setup D fall ns", "setup_fall", "{:.4f}"), ("hold D rise ns", "hold_rise", "{:.4f}"),
+        ("hold D fall ns", "hold_fall", "{:.4f}"), ("CLK capacitance fF", "clk_cap_ff", "{:.2f}"),
+        ("energy/cycle, D idle, fJ", "idle_fj", "{:.1f}"), ("energy/cycle, D activity 0.5, fJ", "active_fj", "{:.1f}"),
+        ("leakage (mean of states) pW", "leakage_pw", "{:.0f}"))
+
+
+def table(columns: list, corner: str) -> str:
+    """columns: [(heading, dict of measured values)]"""
+    head = "| quantity | " + " | ".join(h for h, _ in columns) + " |"
+    lines = [head, "|---" * (len(columns) + 1) + "|"]
+    for label, key, f in ROWS:
+        cells = []
+        for _, vals in columns:
+            x = vals.get(key)
+            cells.append("-" if x is None else f.format(x))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def normalise(vals: dict, area: float) -> dict:
+    v = dict(vals, area=area)
+    if "clk_cap_pf" in v:
+        v["clk_cap_ff"] = v["clk_cap_pf"] * 1000
+    if "idle_pj" in v:
+        v["idle_fj"] = v["idle_pj"] * 1000
+        v["active_fj"] = v["active_0p5_pj"] * 1000
+    return v

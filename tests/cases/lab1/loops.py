@@ -1,0 +1,3 @@
+# A generator that never finishes.
+while True:
+    pass

@@ -1,0 +1,2 @@
+# A generator that runs but writes nothing.
+print("done!")

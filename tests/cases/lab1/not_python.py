@@ -1,0 +1,2 @@
+def inv_x1(:
+    return 42

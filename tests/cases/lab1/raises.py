@@ -1,0 +1,2 @@
+# A generator that raises before writing anything.
+raise RuntimeError("student bug: forgot to size the PMOS")
