@@ -87,6 +87,42 @@ TAP_PSD_BOT = up(max(rule("pSD_j") - N_ACTIV_BOT, rule("pSD_b") / 2))
 TIE_LEN = up(rule("Act_d") / (2 * TIE_HALF), 2 * GRID)            # tie Activ length for Act.d
 TIE_PSD = up(max(isqrt(rule("pSD_k")) + GRID, TIE_LEN + 2 * rule("pSD_c1"), rule("pSD_a")), 2 * GRID)
 
+# --- grid-routed cells (draw/grid.py, draw/route.py) -------------------------
+# Metal1 nodes sit on (half-column, track) points: half-columns HALF_PITCH apart
+# (diffusion and gate columns alternate), tracks TRACK apart. Diffusion contacts
+# sit on their own tracks inside the bands; gates are contacted in the gap between
+# the bands, or beside a poly rail outside them.
+TRACK_BELOW_N = 1             # under the NMOS Activ: joins, contacts to the bottom rail
+TRACK_NDIFF = 2               # NMOS diffusion contacts
+TRACK_MID = 4                 # between the gate tracks: joins
+TRACK_PDIFF = 6               # PMOS diffusion contacts
+TRACK_ABOVE_P = 7             # over the PMOS Activ: joins, contacts to the top rail
+HALF_PITCH = DIFF_PITCH // 2
+# a wire on track 1 keeps M1.b from the VSS rail (and track 7 from VDD)
+ROUTE_W = 2 * (TRACK - RAIL_W // 2 - rule("M1_b"))
+LAND_W = CONT + 2 * rule("M1_c1")                      # contact landing, M1.c1 on two sides
+# lowest PMOS Activ that still lets a gate contact sit on the PMOS gate track (Cnt.e)
+GRID_P_ACTIV_BOT = track_y(TRACK_P) + CONT // 2 + rule("Cnt_e")
+# nodes of different nets on one track: a contact landing, M1.b and a wire apart
+NODE_KEEP = LAND_W // 2 + rule("M1_b") + ROUTE_W // 2
+# a gate column moved this much further from a diffusion column lets a gate-contact
+# landing and a wire on that diffusion column sit side by side
+WIDEN = NODE_KEEP - HALF_PITCH
+# poly rails along the bottom and the top of a grid-routed cell join the gates of one
+# net each. Bottom: a flipped row's mirror rail keeps Gat.b (POLY_EDGE). Top: a well
+# tie centred on the VDD rail (tap cell, any row) keeps Gat.d. Gates off a rail end
+# Gat.b before it, so the Activ under a rail keeps Gat.b + Gat.c from it.
+POLY_RAIL_LO = POLY_EDGE
+POLY_RAIL_HI = POLY_RAIL_LO + GATE_L
+RAIL_N_ACTIV_LO = POLY_RAIL_HI + rule("Gat_b") + rule("Gat_c")
+TOP_RAIL_HI = HEIGHT - TIE_HALF - rule("Gat_d")
+TOP_RAIL_LO = TOP_RAIL_HI - GATE_L
+RAIL_P_ACTIV_HI = TOP_RAIL_LO - rule("Gat_b") - rule("Gat_c")
+# a contact may sit off its node's track by this much (the node still encloses it, M1.c)
+CONT_SLIDE = (ROUTE_W - CONT) // 2 // GRID * GRID
+# pin access landing (ACCESS_L along the track) clear of any other net's node
+ACCESS_KEEP = ACCESS_L // 2 + LAND_W // 2 + rule("M1_b")
+
 # --- latch-up: the tap pitch --------------------------------------------------
 TAP_SITES = 3   # the tap's width in sites (its contacts sit on the middle site's centre)
 
@@ -117,5 +153,18 @@ ROWS = (
     Row("nwell_top", NWELL_TOP, ("NW.e",), "NWell encloses a VDD well tie"),
     Row("nwell_side_ext", NWELL_SIDE_EXT, ("NW.a",), "a fill1 alone is NW.a wide"),
     Row("tap_psd_bottom", TAP_PSD_BOT, ("pSD.j", "pSD.b"), "substrate tie pSD clear of flipped rows"),
+    Row("route_wire", ROUTE_W, ("M1.a", "M1.b", "M1.c"),
+        ">= M1.a and Cont (M1.c = 0 across); on track 1/7 it keeps M1.b from the rail"),
+    Row("node_keep", NODE_KEEP, ("M1.b", "M1.c1"), "landing + M1.b + wire between nodes of two nets"),
+    Row("poly_rail", POLY_RAIL_LO, ("Gat.b", "Gat.a"), "a bottom poly rail: flipped rows' rails Gat.b apart"),
+    Row("rail_n_activ_low", RAIL_N_ACTIV_LO, ("Gat.b", "Gat.c"), "gates off the rail end Gat.b above it"),
+    Row("top_rail_high", TOP_RAIL_HI, ("Gat.d",), "a top poly rail keeps Gat.d from a well tie on VDD"),
+    Row("rail_p_activ_high", RAIL_P_ACTIV_HI, ("Gat.b", "Gat.c"), "gates off the top rail end Gat.b below it"),
+    Row("widen", WIDEN, ("M1.b", "M1.c1"), "a widened step: gate-contact landing, M1.b, wire"),
+    Row("access_keep", ACCESS_KEEP, ("M1.b", "M1.c1"), "pin landing clear of other nets' landings"),
+    Row("contact_slide", CONT_SLIDE, ("M1.c",), "a contact off its track stays inside the node"),
+    Row("contact_landing", LAND_W, ("M1.c1",), "encloses a contact by M1.c1 along the track"),
+    Row("grid_p_activ_bottom", GRID_P_ACTIV_BOT, ("Cnt.e", "Gat.d"),
+        "a PMOS-half gate contact on track 5 keeps Cnt.e (its poly pad Gat.d)"),
     Row("tap_pitch", TAP_PITCH, ("LU.a", "LU.b"), "every Activ within 20 um of a tie"),
 )

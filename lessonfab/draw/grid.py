@@ -1,0 +1,432 @@
+"""Grid-routed cells: islands of shared-diffusion stacks, routed on Metal1 (and
+through gate poly) by draw/route.py.
+
+Columns as in draw/stack.py (Island of Diff, Gate, Diff, ...), plus Split: a gate
+column whose NMOS and PMOS halves are separate poly on their own nets, or with no
+device at all on one band (None). The Activ of each band runs over the columns
+whose gates have a device on that band, so an NMOS-only or PMOS-only gate breaks
+the other band's Activ (the break is one diffusion pitch: Act.b by DIFF_PITCH).
+Diff(None, ...) is a diffusion without contact. Space between islands leaves one
+more empty diffusion pitch; widen moves chosen columns WIDEN further apart.
+
+Rails: a poly rail along the cell bottom joins every gate (full or NMOS half) of one
+net, a rail along the top every gate (full or PMOS half) of another; such a net
+needs Metal1 only from its driver to one contact on the rail (its driver's own
+diffusion column may take it, on the track beside the rail).
+
+Placement (template rows grid_*, rails): NMOS Activ hangs from N_ACTIV_TOP; PMOS
+Activ stands on GRID_P_ACTIV_BOT when it fits (gate contacts may then use TRACK_P),
+else on P_ACTIV_TOP, and under a top rail it hangs from RAIL_P_ACTIV_HI. Diffusion
+contacts sit on TRACK_NDIFF / TRACK_PDIFF (CONT_SLIDE off the track if the Activ
+needs it) and on any other track of the column the net's Metal1 covers inside the
+Activ. A gate's contact goes on any track whose poly pad keeps Gat.d from the
+island's Activ, on the gate's own column or jogged onto a neighbouring diffusion
+column; the router picks it.
+"""
+import copy
+from dataclasses import dataclass
+
+from .. import layers as L
+from .. import template as T
+from ..rules import rule
+from .canvas import Canvas, Rect
+from .route import Cand, Grid, Group, Net, Router, RouteError
+from .row import frame, pin, power_pins
+from .stack import SUPPLY, Diff, Gate, Island, LayoutError
+
+
+@dataclass(frozen=True)
+class Split:
+    n: str | None
+    p: str | None
+
+
+@dataclass(frozen=True)
+class Space:
+    """Between islands: one more empty diffusion pitch."""
+
+
+@dataclass(frozen=True)
+class Wide:
+    """Between two columns (or before an island's first column): the step there is
+    WIDEN longer, so a gate contact and a wire on the neighbouring column fit side by
+    side, or a wire passes down beside a supply strap."""
+
+
+def _xs(widen):
+    """x of half-column i: HALF_PITCH steps, WIDEN more after each index in widen."""
+    def x(i: int) -> int:
+        return T.COL0_X + i * T.HALF_PITCH + T.WIDEN * sum(1 for w in widen if w < i)
+    return x
+
+
+def _bands(isl: Island, under_top: bool = False):
+    n = (T.N_ACTIV_TOP - isl.wn, T.N_ACTIV_TOP)
+    if under_top:
+        p = (T.RAIL_P_ACTIV_HI - isl.wp, T.RAIL_P_ACTIV_HI)
+    else:
+        lo = T.GRID_P_ACTIV_BOT if T.GRID_P_ACTIV_BOT + isl.wp <= T.P_ACTIV_TOP else T.P_ACTIV_TOP - isl.wp
+        p = (lo, lo + isl.wp)
+    if n[0] < T.N_ACTIV_BOT or p[0] < T.P_ACTIV_BOT or min(isl.wn, isl.wp) < 2 * T.TIE_HALF:
+        raise LayoutError(f"device widths {isl.wn}/{isl.wp} nm outside the bands")
+    return {"n": n, "p": p}
+
+
+def _pad_fits(t: int, bands) -> bool:
+    y = T.track_y(t)
+    lo, hi = y - T.POLY_PAD // 2, y + T.POLY_PAD // 2
+    if lo < T.POLY_EDGE or hi > T.HEIGHT - T.POLY_EDGE:
+        return False
+    return all(hi + rule("Gat_d") <= a or lo - rule("Gat_d") >= b for a, b in bands.values())
+
+
+def _cont_y(t: int, band):
+    """Centre of a diffusion contact for the node on track t, or None: on the track,
+    or up to CONT_SLIDE off it to keep Cnt.c inside the Activ."""
+    y = T.track_y(t)
+    lo, hi = band[0] + rule("Cnt_c") + T.CONT // 2, band[1] - rule("Cnt_c") - T.CONT // 2
+    c = min(max(y, lo), hi)
+    return c if lo <= hi and abs(c - y) <= T.CONT_SLIDE else None
+
+
+def _extent(bands, band):
+    """y-range of a gate's poly over its Activ (band None: a full gate), end caps included."""
+    lo, hi = (bands["n"][0], bands["p"][1]) if band is None else bands[band]
+    return lo - rule("Gat_c"), hi + rule("Gat_c")
+
+
+def _covered(ext) -> set:
+    """Tracks on which a pad jogged beside this poly would come closer than Gat.b to it."""
+    reach = T.POLY_PAD // 2 + rule("Gat_b")
+    return {t for t in range(1, T.TRACKS) if ext[0] < T.track_y(t) + reach and T.track_y(t) - reach < ext[1]}
+
+
+def _zones(i: int, t: int) -> tuple:
+    """Split-gate zones at column i that a pad on track t claims: the gap between
+    the gate track and TRACK_MID ("lo") and between TRACK_MID and TRACK_P ("hi"),
+    so the two halves of a split gate keep Gat.b."""
+    if t == T.TRACK_MID:
+        return ((i, "lo"), (i, "hi"))
+    if t == T.TRACK_GATE:
+        return ((i, "lo"),)
+    if t == T.TRACK_P:
+        return ((i, "hi"),)
+    return ()
+
+
+def _halves(col):
+    """(half, net, band) of a gate column's devices: "g" for a full gate."""
+    if isinstance(col, Gate):
+        return [("g", col.net, None)]
+    return [(h, net, h) for h, net in (("n", col.n), ("p", col.p)) if net is not None]
+
+
+def place(items: list):
+    """Half-column index of every column: [(i, column, island)], and the indices i
+    whose step to i + 1 is widened (Wide markers)."""
+    cols, widen, i = [], set(), 0
+    for it in items:
+        if isinstance(it, Space):
+            i += 2
+            continue
+        k = 0
+        for col in it.columns:
+            if isinstance(col, Wide):
+                widen.add(i + k - 1)
+                continue
+            if isinstance(col, Diff) != (k % 2 == 0):
+                raise LayoutError("an island must alternate Diff and Gate/Split")
+            cols.append((i + k, col, it))
+            k += 1
+        i += k + 1
+    return cols, widen
+
+
+def activ_runs(cols):
+    """Per island and band, the runs of diffusion columns joined by gates with a
+    device on that band: [(island, band, first column, last column)]."""
+    runs, by = [], {}
+    for i, col, isl in cols:
+        by.setdefault(id(isl), (isl, []))[1].append((i, col))
+    for isl, cs in by.values():
+        for band in "np":
+            for i, col in cs:
+                if isinstance(col, Diff):
+                    continue
+                if isinstance(col, Gate) or getattr(col, band) is not None:
+                    if runs and runs[-1][0] is isl and runs[-1][1] == band and runs[-1][3] == i - 1:
+                        runs[-1] = (isl, band, runs[-1][2], i + 1)
+                    else:
+                        runs.append((isl, band, i - 1, i + 1))
+    return runs
+
+
+class _Rails:
+    """Where the rails run, which gates and pads they join, which islands lie under them."""
+
+    def __init__(self, cols, x, bottom, top):
+        self.x = x
+        self.net = {"n": bottom, "p": top}
+        self.y = {"n": (T.POLY_RAIL_LO, T.POLY_RAIL_HI), "p": (T.TOP_RAIL_LO, T.TOP_RAIL_HI)}
+        self.track = {"n": T.TRACK_BELOW_N, "p": T.TRACK_ABOVE_P}
+        self.gates = {}     # (column, half) -> side
+        xs = {"n": [], "p": []}
+        for i, col, _ in cols:
+            if isinstance(col, Diff):
+                for side in "np":
+                    if self.net[side] is not None and getattr(col, side) == self.net[side]:
+                        xs[side].append(x(i))
+                continue
+            for h, net, _ in _halves(col):
+                for side in "np":
+                    if net is not None and net == self.net[side] and h in ("g", side):
+                        self.gates[(i, h)] = side
+                        xs[side].append(x(i))
+        self.span = {s: (min(v), max(v)) if v else None for s, v in xs.items()}
+
+    def under(self, side, x0, x1) -> bool:
+        """Does [x0, x1] come within Gat.b of the rail on this side (horizontally)?"""
+        sp = self.span[side]
+        reach = T.POLY_PAD // 2 + rule("Gat_b")
+        return sp is not None and x0 < sp[1] + reach and sp[0] - reach < x1
+
+    def clear(self, x, t) -> bool:
+        """A pad centred at x on track t (of a net off the rails) keeps Gat.b from both."""
+        y = T.track_y(t)
+        lo, hi = y - T.POLY_PAD // 2, y + T.POLY_PAD // 2
+        for side in "np":
+            r0, r1 = self.y[side]
+            if lo < r1 + rule("Gat_b") and r0 - rule("Gat_b") < hi and self.under(side, x, x):
+                return False
+        return True
+
+
+_MADE = {}
+
+
+def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
+               rounds: int = 200, seed: int = 0) -> Canvas:
+    """widen: half-column indices i after which the step to i + 1 is WIDEN longer.
+    rails: (bottom net, top net), each joined by a poly rail (or None).
+    Routing is deterministic (seed); a drawing once made is handed out as a copy."""
+    key = repr((name, items, pins, sorted(widen), rails, rounds, seed))
+    if key not in _MADE:
+        _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed)
+    return copy.deepcopy(_MADE[key])
+
+
+def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
+    c = Canvas(name)
+    cols, marked = place(items)
+    _x = _xs(set(widen) | marked)
+    last = max(i for i, _, _ in cols)
+    right = _x(last) + T.CONT // 2 + rule("Cnt_c")
+    frame(c, -(-(right + T.ACT_EDGE) // T.SITE))
+    grid = Grid(last + 2, _x, c.width)
+    runs = activ_runs(cols)
+    active = {(i, band) for _, band, a, b in runs for i in range(a, b + 1)}
+    rl = _Rails(cols, _x, *rails)
+    half_act = T.CONT // 2 + rule("Cnt_c")
+
+    # island bands: under the top rail the PMOS hangs from RAIL_P_ACTIV_HI
+    band_of = {}
+    for isl in {id(il): il for _, _, il in cols}.values():
+        xs = [_x(i) for i, _, il in cols if il is isl]
+        x0, x1 = min(xs) - half_act, max(xs) + half_act
+        b = _bands(isl, rl.under("p", x0, x1))
+        if rl.under("n", x0, x1) and b["n"][0] < T.RAIL_N_ACTIV_LO:
+            raise LayoutError(f"{name}: NMOS Activ {isl.wn} nm too wide under the {rails[0]} rail")
+        band_of[id(isl)] = b
+
+    # nets and their groups
+    nets, fixed = {}, {}
+
+    def group(net, g):
+        if net not in nets:
+            nets[net] = Net(net, [], {"VSS": T.TRACK_VSS, "VDD": T.TRACK_VDD}.get(net))
+        nets[net].groups.append(g)
+
+    gates = {i: (col, band_of[id(isl)]) for i, col, isl in cols if not isinstance(col, Diff)}
+
+    def extent(i, half, bands, band):
+        lo, hi = _extent(bands, band)
+        side = rl.gates.get((i, half))
+        if side == "n":
+            lo = T.POLY_RAIL_LO
+        if side == "p" or (half == "g" and rl.gates.get((i, "p")) == "p"):
+            hi = T.TOP_RAIL_HI
+        return lo, hi
+
+    static = {i: set().union(*(_covered(extent(i, h, b, band)) for h, _, band in _halves(col)))
+              for i, (col, b) in gates.items()}
+    rail_cands = {"n": [], "p": []}
+    for i, col, isl in cols:
+        bands = band_of[id(isl)]
+        if isinstance(col, Diff):
+            for side, net, t in (("n", col.n, T.TRACK_NDIFF), ("p", col.p, T.TRACK_PDIFF)):
+                if net is None:
+                    continue
+                if net in SUPPLY and SUPPLY[net] != side:
+                    raise LayoutError(f"{name}: {net} on the wrong band")
+                if (i, side) not in active:
+                    raise LayoutError(f"{name}: contact on column {i} without a device beside it")
+                if _cont_y(t, bands[side]) is None:
+                    raise LayoutError(f"{name}: no contact on track {t} in the {side} Activ")
+                fixed[(i, t)] = net
+                group(net, Group("fixed", (Cand((i, t)),), (i, side)))
+                # a rail net's own diffusion may take a pad beside its rail
+                rt = rl.track[side]
+                if net == rl.net[side] and _pad_fits(rt, bands) and all(
+                        abs(_x(g) - _x(i)) - T.POLY_PAD // 2 - T.GATE_L // 2 >= rule("Gat_b")
+                        for g in (i - 1, i + 1) if g in gates):
+                    rail_cands[side].append(Cand((i, rt), (), (i, i, "rail-" + side)))
+            continue
+        fits = [t for t in grid.tracks if _pad_fits(t, bands)]
+        for half, net, band in _halves(col):
+            ts = (fits if half == "g" else
+                  [t for t in fits if t <= T.TRACK_MID or (t <= T.TRACK_P and col.p is None)] if half == "n" else
+                  [t for t in fits if t >= T.TRACK_MID or (t >= T.TRACK_GATE and col.n is None)])
+            side = rl.gates.get((i, half)) or (half == "g" and rl.gates.get((i, "p")))
+            cands = []
+            for t in ts:
+                y = T.track_y(t)
+                lo, hi = extent(i, half, bands, band)
+                own = _covered((min(lo, y - T.POLY_PAD // 2), max(hi, y + T.POLY_PAD // 2))) - static[i]
+                own = tuple(("jog", i, u) for u in sorted(own))
+                if half != "g":
+                    own += _zones(i, t)
+                on_rail_track = side and t == rl.track[side]
+                if not on_rail_track and not rl.clear(_x(i), t):
+                    continue
+                cands.append(Cand((i, t), own, (i, i, half)))
+                if on_rail_track:
+                    continue
+                for d in (i - 1, i + 1):   # the pad jogged onto a neighbouring diffusion column
+                    far = 2 * d - i
+                    if not rl.clear(_x(d), t):
+                        continue
+                    if far not in gates:
+                        cands.append(Cand((d, t), own, (i, d, half)))
+                    elif t not in static[far]:
+                        cands.append(Cand((d, t), own + (("jog", far, t),), (i, d, half)))
+                    elif isinstance(gates[far][0], Gate) and half == "g" and gates[far][0].net == net:
+                        cands.append(Cand((d, t), own, (i, far, half)))   # one bar joins both gates
+            cands = tuple(cd for cd in cands if cd.node in grid.nodes)
+            if side:
+                rail_cands[side] += cands
+                continue
+            if not cands:
+                raise LayoutError(f"{name}: no gate contact track for {net}")
+            group(net, Group("gate", cands, (i, half), linked=half == "g"))
+    for side in "np":
+        if rl.span[side] is not None:
+            cs = tuple(cd for cd in rail_cands[side] if cd.node in grid.nodes)
+            group(rl.net[side], Group("gate", cs, ("rail", side), linked=True))
+    pin_tracks = tuple(t for t in grid.tracks
+                       if T.track_y(t) - T.ACCESS_W // 2 - T.RAIL_W // 2 >= rule("M1_b")
+                       and T.HEIGHT - T.RAIL_W // 2 - T.track_y(t) - T.ACCESS_W // 2 >= rule("M1_b"))
+    for p in pins:
+        group(p, Group("pin", pin_tracks, p))
+
+    router = Router(grid, list(nets.values()), fixed)
+    try:
+        owner = router.route(rounds=rounds, seed=seed)
+    except RouteError as e:
+        err = LayoutError(f"{name}: {e}")
+        err.bad = getattr(e, "bad", [])
+        raise err from e
+    c.route_rounds = router.rounds
+
+    # front end
+    for isl, band, a, b in runs:
+        y0, y1 = band_of[id(isl)][band]
+        c.rect(L.ACTIV, _x(a) - half_act, y0, _x(b) + half_act, y1)
+    pads = {}
+    for n in router.nets:
+        for cs in n.pads.values():
+            for cd in cs:
+                pads.setdefault((cd.info[0], cd.info[2]), set()).add(cd)
+    hg, hp = T.GATE_L // 2, T.POLY_PAD // 2
+
+    def pad_at(j, t, net):
+        y = T.track_y(t)
+        c.rect(L.CONT, _x(j) - T.CONT // 2, y - T.CONT // 2, _x(j) + T.CONT // 2, y + T.CONT // 2)
+        return y
+
+    for i, col, isl in cols:
+        if isinstance(col, Diff):
+            for side in "np":
+                for pad in pads.get((i, "rail-" + side), ()):
+                    (j, t) = pad.node
+                    y = pad_at(j, t, rl.net[side])
+                    r0, r1 = rl.y[side]
+                    c.rect(L.GATPOLY, _x(j) - hp, min(y - hp, r0), _x(j) + hp, max(y + hp, r1), net=rl.net[side])
+            continue
+        bands = band_of[id(isl)]
+        spans = []
+        for half, net, band in _halves(col):
+            y0, y1 = extent(i, half, bands, band)
+            for pad in sorted(pads.get((i, half), ()), key=lambda p: p.node):
+                (j, t), reach = pad.node, pad.info[1]
+                y = pad_at(j, t, net)
+                y0, y1 = min(y0, y - hp), max(y1, y + hp)
+                xs = (_x(i) - hg, _x(i) + hg, _x(j) - hp, _x(j) + hp, _x(reach) - hg, _x(reach) + hg)
+                c.rect(L.GATPOLY, min(xs), y - hp, max(xs), y + hp, net=net)
+            spans.append((y0, y1))
+            c.rect(L.GATPOLY, _x(i) - hg, y0, _x(i) + hg, y1, net=net)
+        if len(spans) == 2 and spans[1][0] - spans[0][1] < rule("Gat_b"):
+            raise LayoutError(f"{name}: split gate halves at column {i} too close")
+        tracks = sorted(p.node[1] for p in pads.get((i, "g"), ()) if p.node[0] == i)
+        if any(b - a == 1 for a, b in zip(tracks, tracks[1:])):
+            raise LayoutError(f"{name}: gate {i} has contacts on neighbouring tracks")
+    for side in "np":
+        if rl.span[side] is not None:
+            r0, r1 = rl.y[side]
+            c.rect(L.GATPOLY, rl.span[side][0] - hg, r0, rl.span[side][1] + hg, r1, net=rl.net[side])
+    contacts = {p.node for ps in pads.values() for p in ps}
+    for i, col, isl in cols:
+        if not isinstance(col, Diff):
+            continue
+        bands = band_of[id(isl)]
+        for net, side in ((col.n, "n"), (col.p, "p")):
+            if net is None:
+                continue
+            for t in grid.tracks:
+                y = _cont_y(t, bands[side])
+                if owner.get((i, t)) == net and y is not None:
+                    contacts.add((i, t))
+                    c.rect(L.CONT, _x(i) - T.CONT // 2, y - T.CONT // 2, _x(i) + T.CONT // 2, y + T.CONT // 2)
+
+    # Metal1
+    hw, hl = T.ROUTE_W // 2, T.LAND_W // 2
+    for (i, t), net in sorted(owner.items()):
+        x, y = _x(i), T.track_y(t)
+        a = hl if (i, t) in contacts else hw
+        c.rect(L.METAL1, x - a, y - hw, x + a, y + hw, net=net)
+        if owner.get((i + 1, t)) == net:
+            c.rect(L.METAL1, x, y - hw, _x(i + 1), y + hw, net=net)
+        if owner.get((i, t + 1)) == net:
+            c.rect(L.METAL1, x - hw, y, x + hw, T.track_y(t + 1), net=net)
+            if (owner.get((i + 1, t)) == net and owner.get((i + 1, t + 1)) == net
+                    and _x(i + 1) - _x(i) - T.ROUTE_W < rule("M1_b")):   # no hole narrower than M1.b
+                c.rect(L.METAL1, x - hw, y, _x(i + 1) + hw, T.track_y(t + 1), net=net)
+        if net == "VSS" and t == T.TRACK_VSS + 1:
+            c.rect(L.METAL1, x - hw, 0, x + hw, y, net=net)
+        if net == "VDD" and t == T.TRACK_VDD - 1:
+            c.rect(L.METAL1, x - hw, y, x + hw, T.HEIGHT, net=net)
+    for net in pins:
+        (g,) = [g for g in nets[net].groups if g.kind == "pin"]
+        sx, t = g.done
+        y = T.track_y(t)
+        land = Rect(sx - T.ACCESS_L // 2, y - T.ACCESS_W // 2, sx + T.ACCESS_L // 2, y + T.ACCESS_W // 2)
+        # the landing is ACCESS_W high: it runs at that height over the net's own nodes
+        # near it on the track, so its edges meet theirs without a notch
+        x0, x1 = land.x0, land.x1
+        for i in grid.cols:
+            if owner.get((i, t)) == net and abs(_x(i) - sx) < T.ACCESS_KEEP:
+                a = hl if (i, t) in contacts else hw
+                x0, x1 = min(x0, _x(i) - a), max(x1, _x(i) + a)
+        c.rect(L.METAL1, x0, land.y0, x1, land.y1, net=net)
+        pin(c, net, land)
+    power_pins(c)
+    return c
