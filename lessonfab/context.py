@@ -102,3 +102,24 @@ def abutment_array():
 
 def row_width(plan: list) -> int:
     return sum(REGISTRY[n].make().width for n in plan)
+
+
+def tap_offsets():
+    """Two rows sharing the VDD rail (the upper one flipped), with a tap in the upper
+    row offset by 0..TAP_SITES+1 sites from one in the lower row, fill between:
+    the well ties on the shared rail must merge or keep their spacing."""
+    made = {n: REGISTRY[n].make().to_gdstk() for n in ("tap", "fill1", "inv_x1")}
+    top = gdstk.Cell("tap_offsets")
+    x0 = 0
+    span = 2 * (T.TAP_SITES + 2)          # sites per test group
+    for k in range(T.TAP_SITES + 2):
+        for row, offset in ((0, 0), (1, k)):
+            plan = ["fill1"] * offset + ["tap"] + ["fill1"] * (span - offset - T.TAP_SITES)
+            plan = ["tap"] + plan + ["tap"]        # rows begin and end with a tap
+            y = 2 * T.HEIGHT if row else 0
+            x = x0
+            for n in plan:
+                top.add(gdstk.Reference(made[n], (_um(x), _um(y)), x_reflection=bool(row)))
+                x += _width(made[n])
+        x0 = x
+    return top, [top, *made.values()]

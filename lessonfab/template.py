@@ -125,6 +125,9 @@ ACCESS_KEEP = ACCESS_L // 2 + LAND_W // 2 + rule("M1_b")
 
 # --- latch-up: the tap pitch --------------------------------------------------
 TAP_SITES = 3   # the tap's width in sites (its contacts sit on the middle site's centre)
+# The VDD well tie runs the tap's width less this inset: NW.e holds at a row end (the
+# NWell passes the cell side by NWELL_SIDE_EXT) and ties of taps side by side keep Act.b.
+WELL_TIE_INSET = up(max(rule("NW_e") - NWELL_SIDE_EXT, rule("Act_b") / 2))
 
 
 def tap_pitch() -> int:
@@ -166,5 +169,7 @@ ROWS = (
     Row("contact_landing", LAND_W, ("M1.c1",), "encloses a contact by M1.c1 along the track"),
     Row("grid_p_activ_bottom", GRID_P_ACTIV_BOT, ("Cnt.e", "Gat.d"),
         "a PMOS-half gate contact on track 5 keeps Cnt.e (its poly pad Gat.d)"),
+    Row("well_tie_inset", WELL_TIE_INSET, ("NW.e", "Act.b"),
+        "tie to tap side: NW.e at a row end, Act.b to a tap beside it; taps in adjacent rows merge or keep Act.b"),
     Row("tap_pitch", TAP_PITCH, ("LU.a", "LU.b"), "every Activ within 20 um of a tie"),
 )

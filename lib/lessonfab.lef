@@ -252,6 +252,336 @@ MACRO tielo
   END
 END tielo
 
+MACRO tgff_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tgff_x1 0 0 ;
+  SIZE 10.08 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.57 0.74 9.83 0.94 ;
+        RECT 9.6 0.84 9.8 1.26 ;
+        RECT 9.6 1.16 9.8 1.36 ;
+        RECT 9.6 1.26 9.8 1.68 ;
+        RECT 9.6 1.58 9.8 1.78 ;
+        RECT 9.6 1.68 9.8 2.1 ;
+        RECT 9.57 2 9.83 2.2 ;
+        RECT 9.6 2.1 9.8 2.52 ;
+        RECT 9.57 2.42 9.83 2.62 ;
+        RECT 9.6 1.155 9.985 1.365 ;
+    END
+  END Q
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.535 1.16 0.795 1.36 ;
+        RECT 0.565 1.26 0.765 1.68 ;
+        RECT 0.565 1.58 0.765 1.78 ;
+        RECT 0.535 1.155 0.865 1.365 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.505 0.32 2.705 0.52 ;
+        RECT 2.605 0.32 2.86 0.52 ;
+        RECT 2.505 0.42 2.705 0.84 ;
+        RECT 2.505 0.74 2.705 0.94 ;
+        RECT 2.505 0.84 2.705 1.26 ;
+        RECT 2.505 1.16 2.705 1.36 ;
+        RECT 2.505 1.26 2.705 1.68 ;
+        RECT 2.505 1.58 2.705 1.78 ;
+        RECT 2.505 1.68 2.705 2.1 ;
+        RECT 2.505 2 2.705 2.2 ;
+        RECT 2.505 2.1 2.705 2.52 ;
+        RECT 2.475 2.42 2.735 2.62 ;
+        RECT 2.76 0.32 2.96 0.52 ;
+        RECT 2.86 0.32 3.115 0.52 ;
+        RECT 3.015 0.32 3.215 0.52 ;
+        RECT 3.115 0.32 3.37 0.52 ;
+        RECT 3.27 0.32 3.47 0.52 ;
+        RECT 3.37 0.32 3.625 0.52 ;
+        RECT 3.525 0.32 3.725 0.52 ;
+        RECT 3.525 0.42 3.725 0.84 ;
+        RECT 3.495 0.74 3.755 0.94 ;
+        RECT 2.495 1.995 2.785 2.205 ;
+    END
+  END D
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 10.08 3.5 ;
+        RECT 0.79 2.42 1.05 2.62 ;
+        RECT 0.82 2.52 1.02 2.94 ;
+        RECT 0.82 2.84 1.02 3.04 ;
+        RECT 0.82 2.94 1.02 3.36 ;
+        RECT 4.005 2.42 4.265 2.62 ;
+        RECT 4.035 2.52 4.235 2.94 ;
+        RECT 4.035 2.84 4.235 3.04 ;
+        RECT 4.035 2.94 4.235 3.36 ;
+        RECT 7.25 2 7.45 2.2 ;
+        RECT 7.35 2 7.605 2.2 ;
+        RECT 7.25 2.1 7.45 2.52 ;
+        RECT 7.22 2.42 7.48 2.62 ;
+        RECT 7.505 2 7.705 2.2 ;
+        RECT 7.605 2 7.86 2.2 ;
+        RECT 7.76 2 7.96 2.2 ;
+        RECT 7.86 2 8.27 2.2 ;
+        RECT 8.17 2 8.37 2.2 ;
+        RECT 8.17 2.1 8.37 2.52 ;
+        RECT 8.17 2.42 8.37 2.62 ;
+        RECT 8.27 2.42 8.68 2.62 ;
+        RECT 8.55 2.42 8.81 2.62 ;
+        RECT 8.68 2.42 8.935 2.62 ;
+        RECT 8.835 2.42 9.035 2.62 ;
+        RECT 8.935 2.42 9.19 2.62 ;
+        RECT 9.06 2.42 9.32 2.62 ;
+        RECT 9.09 2.52 9.29 2.94 ;
+        RECT 9.09 2.84 9.29 3.04 ;
+        RECT 9.09 2.94 9.29 3.36 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 10.08 0.14 ;
+        RECT 0.82 0.32 1.02 0.52 ;
+        RECT 0.82 0.42 1.02 0.84 ;
+        RECT 0.82 0 1.02 0.42 ;
+        RECT 0.79 0.74 1.05 0.94 ;
+        RECT 1.995 0.32 2.195 0.52 ;
+        RECT 1.995 0.42 2.195 0.84 ;
+        RECT 1.995 0 2.195 0.42 ;
+        RECT 1.965 0.74 2.225 0.94 ;
+        RECT 4.035 0.32 4.235 0.52 ;
+        RECT 4.035 0.42 4.235 0.84 ;
+        RECT 4.035 0 4.235 0.42 ;
+        RECT 4.005 0.74 4.265 0.94 ;
+        RECT 5.21 0.32 5.41 0.52 ;
+        RECT 5.21 0.42 5.41 0.84 ;
+        RECT 5.21 0 5.41 0.42 ;
+        RECT 5.18 0.74 5.44 0.94 ;
+        RECT 8.55 0.74 8.81 0.94 ;
+        RECT 8.68 0.74 8.935 0.94 ;
+        RECT 8.835 0.74 9.035 0.94 ;
+        RECT 8.935 0.74 9.19 0.94 ;
+        RECT 9.09 0.32 9.29 0.52 ;
+        RECT 9.09 0.42 9.29 0.84 ;
+        RECT 9.09 0 9.29 0.42 ;
+        RECT 9.06 0.74 9.32 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.125 0.32 0.385 0.52 ;
+      RECT 0.155 0.42 0.355 0.84 ;
+      RECT 0.125 0.74 0.385 0.94 ;
+      RECT 0.155 0.84 0.355 1.26 ;
+      RECT 0.155 1.16 0.355 1.36 ;
+      RECT 0.155 1.26 0.355 1.68 ;
+      RECT 0.155 1.58 0.355 1.78 ;
+      RECT 0.155 1.68 0.355 2.1 ;
+      RECT 0.155 2 0.355 2.2 ;
+      RECT 0.155 2.1 0.355 2.52 ;
+      RECT 0.125 2.42 0.385 2.62 ;
+      RECT 1.455 0.74 1.715 0.94 ;
+      RECT 1.485 0.84 1.685 1.26 ;
+      RECT 1.485 1.16 1.685 1.36 ;
+      RECT 1.485 1.26 1.685 1.68 ;
+      RECT 1.485 1.58 1.685 1.78 ;
+      RECT 1.485 1.68 1.685 2.1 ;
+      RECT 1.485 2 1.685 2.2 ;
+      RECT 1.485 2.1 1.685 2.52 ;
+      RECT 1.455 2.42 1.715 2.62 ;
+      RECT 1.485 2.52 1.685 2.94 ;
+      RECT 1.455 2.84 1.715 3.04 ;
+      RECT 1.965 1.58 2.225 1.78 ;
+      RECT 1.995 1.68 2.195 2.1 ;
+      RECT 1.995 2 2.195 2.2 ;
+      RECT 1.995 2.1 2.195 2.52 ;
+      RECT 1.995 2.42 2.195 2.62 ;
+      RECT 1.995 2.52 2.195 2.94 ;
+      RECT 1.995 2.84 2.195 3.04 ;
+      RECT 2.095 2.84 2.35 3.04 ;
+      RECT 2.25 2.84 2.45 3.04 ;
+      RECT 2.35 2.84 2.605 3.04 ;
+      RECT 2.505 2.84 2.705 3.04 ;
+      RECT 2.605 2.84 2.86 3.04 ;
+      RECT 2.76 2.84 2.96 3.04 ;
+      RECT 2.86 2.84 3.115 3.04 ;
+      RECT 2.985 0.74 3.245 0.94 ;
+      RECT 3.015 0.84 3.215 1.26 ;
+      RECT 3.015 1.16 3.215 1.36 ;
+      RECT 3.115 1.16 3.37 1.36 ;
+      RECT 3.015 1.26 3.215 1.68 ;
+      RECT 3.015 1.58 3.215 1.78 ;
+      RECT 3.015 1.68 3.215 2.1 ;
+      RECT 3.015 2 3.215 2.2 ;
+      RECT 3.015 2.1 3.215 2.52 ;
+      RECT 2.985 2.42 3.245 2.62 ;
+      RECT 3.015 2.84 3.215 3.04 ;
+      RECT 3.115 2.84 3.37 3.04 ;
+      RECT 3.27 1.16 3.47 1.36 ;
+      RECT 3.37 1.16 3.625 1.36 ;
+      RECT 3.27 2.84 3.47 3.04 ;
+      RECT 3.37 2.84 3.625 3.04 ;
+      RECT 3.525 1.16 3.725 1.36 ;
+      RECT 3.625 1.16 3.88 1.36 ;
+      RECT 3.525 2 3.725 2.2 ;
+      RECT 3.625 2 3.88 2.2 ;
+      RECT 3.525 2.1 3.725 2.52 ;
+      RECT 3.525 2.42 3.725 2.62 ;
+      RECT 3.525 2.52 3.725 2.94 ;
+      RECT 3.525 2.84 3.725 3.04 ;
+      RECT 3.78 1.16 3.98 1.36 ;
+      RECT 3.88 1.16 4.135 1.36 ;
+      RECT 3.75 1.58 4.01 1.78 ;
+      RECT 3.78 1.68 3.98 2.1 ;
+      RECT 3.78 2 3.98 2.2 ;
+      RECT 3.88 2 4.135 2.2 ;
+      RECT 4.035 1.16 4.235 1.36 ;
+      RECT 4.135 1.16 4.39 1.36 ;
+      RECT 4.035 2 4.235 2.2 ;
+      RECT 4.135 2 4.39 2.2 ;
+      RECT 4.26 1.16 4.52 1.36 ;
+      RECT 4.29 2 4.49 2.2 ;
+      RECT 4.39 2 4.8 2.2 ;
+      RECT 4.67 0.74 4.93 0.94 ;
+      RECT 4.7 0.84 4.9 1.26 ;
+      RECT 4.7 1.16 4.9 1.36 ;
+      RECT 4.8 1.16 5.055 1.36 ;
+      RECT 4.7 1.26 4.9 1.68 ;
+      RECT 4.7 1.58 4.9 1.78 ;
+      RECT 4.7 1.68 4.9 2.1 ;
+      RECT 4.7 2 4.9 2.2 ;
+      RECT 4.7 2.1 4.9 2.52 ;
+      RECT 4.67 2.42 4.93 2.62 ;
+      RECT 4.955 1.16 5.155 1.36 ;
+      RECT 5.055 1.16 5.31 1.36 ;
+      RECT 5.21 1.16 5.41 1.36 ;
+      RECT 5.31 1.16 5.565 1.36 ;
+      RECT 5.18 1.58 5.44 1.78 ;
+      RECT 5.21 1.68 5.41 2.1 ;
+      RECT 5.21 2 5.41 2.2 ;
+      RECT 5.21 2.1 5.41 2.52 ;
+      RECT 5.21 2.42 5.41 2.62 ;
+      RECT 5.21 2.52 5.41 2.94 ;
+      RECT 5.21 2.84 5.41 3.04 ;
+      RECT 5.31 2.84 5.565 3.04 ;
+      RECT 5.465 1.16 5.665 1.36 ;
+      RECT 5.565 1.16 5.82 1.36 ;
+      RECT 5.465 2.84 5.665 3.04 ;
+      RECT 5.565 2.84 5.82 3.04 ;
+      RECT 5.72 0.32 5.92 0.52 ;
+      RECT 5.82 0.32 6.075 0.52 ;
+      RECT 5.72 0.42 5.92 0.84 ;
+      RECT 5.72 0.74 5.92 0.94 ;
+      RECT 5.72 0.84 5.92 1.26 ;
+      RECT 5.72 1.16 5.92 1.36 ;
+      RECT 5.72 1.26 5.92 1.68 ;
+      RECT 5.72 1.58 5.92 1.78 ;
+      RECT 5.72 1.68 5.92 2.1 ;
+      RECT 5.72 2 5.92 2.2 ;
+      RECT 5.72 2.1 5.92 2.52 ;
+      RECT 5.69 2.42 5.95 2.62 ;
+      RECT 5.72 2.84 5.92 3.04 ;
+      RECT 5.82 2.84 6.075 3.04 ;
+      RECT 5.975 0.32 6.175 0.52 ;
+      RECT 6.075 0.32 6.33 0.52 ;
+      RECT 5.975 2.84 6.175 3.04 ;
+      RECT 6.075 2.84 6.33 3.04 ;
+      RECT 6.23 0.32 6.43 0.52 ;
+      RECT 6.33 0.32 6.585 0.52 ;
+      RECT 6.2 0.74 6.46 0.94 ;
+      RECT 6.23 0.84 6.43 1.26 ;
+      RECT 6.23 1.16 6.43 1.36 ;
+      RECT 6.33 1.16 6.585 1.36 ;
+      RECT 6.23 1.26 6.43 1.68 ;
+      RECT 6.23 1.58 6.43 1.78 ;
+      RECT 6.23 1.68 6.43 2.1 ;
+      RECT 6.23 2 6.43 2.2 ;
+      RECT 6.23 2.1 6.43 2.52 ;
+      RECT 6.2 2.42 6.46 2.62 ;
+      RECT 6.23 2.84 6.43 3.04 ;
+      RECT 6.33 2.84 6.585 3.04 ;
+      RECT 6.485 0.32 6.685 0.52 ;
+      RECT 6.585 0.32 6.84 0.52 ;
+      RECT 6.485 1.16 6.685 1.36 ;
+      RECT 6.585 1.16 6.84 1.36 ;
+      RECT 6.485 2.84 6.685 3.04 ;
+      RECT 6.585 2.84 6.84 3.04 ;
+      RECT 6.74 0.32 6.94 0.52 ;
+      RECT 6.74 0.42 6.94 0.84 ;
+      RECT 6.71 0.74 6.97 0.94 ;
+      RECT 6.74 1.16 6.94 1.36 ;
+      RECT 6.84 1.16 7.095 1.36 ;
+      RECT 6.74 1.58 6.94 1.78 ;
+      RECT 6.84 1.58 7.095 1.78 ;
+      RECT 6.74 1.68 6.94 2.1 ;
+      RECT 6.74 2 6.94 2.2 ;
+      RECT 6.74 2.1 6.94 2.52 ;
+      RECT 6.74 2.42 6.94 2.62 ;
+      RECT 6.74 2.52 6.94 2.94 ;
+      RECT 6.74 2.84 6.94 3.04 ;
+      RECT 6.84 2.84 7.095 3.04 ;
+      RECT 6.995 1.16 7.195 1.36 ;
+      RECT 7.095 1.16 7.35 1.36 ;
+      RECT 6.995 1.58 7.195 1.78 ;
+      RECT 7.095 1.58 7.35 1.78 ;
+      RECT 6.965 2.84 7.225 3.04 ;
+      RECT 7.095 2.84 7.35 3.04 ;
+      RECT 7.25 0.32 7.45 0.52 ;
+      RECT 7.35 0.32 7.605 0.52 ;
+      RECT 7.25 0.42 7.45 0.84 ;
+      RECT 7.25 0.74 7.45 0.94 ;
+      RECT 7.25 0.84 7.45 1.26 ;
+      RECT 7.25 1.16 7.45 1.36 ;
+      RECT 7.25 1.58 7.45 1.78 ;
+      RECT 7.35 1.58 7.605 1.78 ;
+      RECT 7.25 2.84 7.45 3.04 ;
+      RECT 7.35 2.84 7.605 3.04 ;
+      RECT 7.505 0.32 7.705 0.52 ;
+      RECT 7.605 0.32 7.86 0.52 ;
+      RECT 7.505 1.58 7.705 1.78 ;
+      RECT 7.605 1.58 7.86 1.78 ;
+      RECT 7.505 2.84 7.705 3.04 ;
+      RECT 7.605 2.84 7.86 3.04 ;
+      RECT 7.73 0.32 7.99 0.52 ;
+      RECT 7.73 0.74 7.99 0.94 ;
+      RECT 7.76 0.84 7.96 1.26 ;
+      RECT 7.76 1.16 7.96 1.36 ;
+      RECT 7.76 1.26 7.96 1.68 ;
+      RECT 7.76 1.58 7.96 1.78 ;
+      RECT 7.73 2.42 7.99 2.62 ;
+      RECT 7.76 2.52 7.96 2.94 ;
+      RECT 7.76 2.84 7.96 3.04 ;
+      RECT 8.55 2 8.81 2.2 ;
+      RECT 8.68 2 8.935 2.2 ;
+      RECT 8.835 2 9.035 2.2 ;
+      RECT 8.935 2 9.19 2.2 ;
+      RECT 9.06 1.16 9.32 1.36 ;
+      RECT 9.09 1.26 9.29 1.68 ;
+      RECT 9.09 1.58 9.29 1.78 ;
+      RECT 9.09 1.68 9.29 2.1 ;
+      RECT 9.09 2 9.29 2.2 ;
+  END
+END tgff_x1
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -38,6 +38,17 @@ module tielo (output L_LO);
   assign L_LO = 1'b0;
 endmodule
 
+// tgff_x1: positive-edge D flip-flop, Q = D at the rising edge of CLK. No reset, no QN.
+module tgff_x1 (input CLK, input D, output reg Q);
+  always @(posedge CLK) Q <= D;
+  specify
+    // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
+    (posedge CLK => (Q +: D)) = (0.250:0.364:0.556, 0.249:0.365:0.551);
+    $setup(D, posedge CLK, 0.053:0.068:0.089);
+    $hold(posedge CLK, D, 0.071:0.100:0.145);
+  endspecify
+endmodule
+
 // tap: no logic (rails and wells only)
 module tap ();
 endmodule

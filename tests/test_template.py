@@ -44,3 +44,13 @@ def test_tap_pitch_is_derived_from_latch_up():
     assert T.TAP_PITCH % T.SITE == 0
     assert (T.TAP_PITCH - T.TIE_LEN) // 2 <= lu          # midpoint within LU of a tie
     assert T.TAP_PITCH + 2 * T.SITE > 2 * lu            # and not needlessly tight
+
+
+def test_well_tie_inset():
+    assert T.WELL_TIE_INSET + T.NWELL_SIDE_EXT >= rule("NW_e")
+    assert 2 * T.WELL_TIE_INSET >= rule("Act_b")
+    tap_w = T.TAP_SITES * T.SITE
+    tie = (T.WELL_TIE_INSET, tap_w - T.WELL_TIE_INSET)
+    for k in range(1, T.TAP_SITES + 2):       # a tap k sites along in the row sharing VDD
+        gap = k * T.SITE + tie[0] - tie[1]
+        assert gap <= 0 or gap >= rule("Act_b"), k

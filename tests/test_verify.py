@@ -149,3 +149,11 @@ def test_xor_finds_a_copied_cell(tmp_path):
     kit = write_lib([copy.to_gdstk()], tmp_path / "kit.gds")
     r = kit_xor(ours, tmp_path / "u.json", kit_gds=kit)
     assert r["inv_x1"]["equal"] is True and r["inv_x1"]["kit_cell"] == "sg13g2_copied"
+
+
+def test_taps_in_adjacent_rows_at_any_offset_are_clean(tmp_path):
+    from lessonfab.context import tap_offsets
+    top, cells = tap_offsets()
+    gds = write_lib(cells, tmp_path / "tap_offsets.gds")
+    r = run_drc(gds, top.name, tmp_path / "drc")
+    assert r.clean, (r.by_rule, r.markers[:5])

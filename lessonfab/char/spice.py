@@ -35,8 +35,11 @@ def run_deck(deck: str, workdir: Path | None = None, timeout: int = 600) -> str:
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
     (d / "deck.sp").write_text(deck)
-    # one thread per ngspice: the main job runs one ngspice per core already
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk().parent), OMP_NUM_THREADS="1")
+    # one thread per ngspice, and no spinning at OpenMP barriers: the main job runs one
+    # ngspice per core already (measured here: 8 runs side by side 10 s each without
+    # these, 2 s with them)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk().parent), OMP_NUM_THREADS="1",
+               OMP_WAIT_POLICY="PASSIVE")
     p = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
                        timeout=timeout, env=env)
     out = p.stdout + p.stderr

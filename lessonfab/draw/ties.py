@@ -11,9 +11,11 @@ def _contact_on(c: Canvas, x: int, y: int):
 
 
 def well_tie(c: Canvas, x: int) -> None:
-    """N+ Activ in NWell, centred on the VDD rail (no pSD there by the template)."""
+    """N+ Activ in NWell, centred on the VDD rail (no pSD there by the template), as
+    long as the tap allows (template row well_tie_inset): taps in the rows above and
+    below share this rail at any site offset, and their ties then merge or keep Act.b."""
     y = T.HEIGHT
-    c.rect(L.ACTIV, x - T.TIE_LEN // 2, y - T.TIE_HALF, x + T.TIE_LEN // 2, y + T.TIE_HALF)
+    c.rect(L.ACTIV, T.WELL_TIE_INSET, y - T.TIE_HALF, c.width - T.WELL_TIE_INSET, y + T.TIE_HALF)
     _contact_on(c, x, y)
 
 

@@ -33,8 +33,8 @@ def check(lib: Path, pex_dir: Path, work: Path, seed: int, cells=None) -> list:
     rng = random.Random(seed)
     rows = []
     for name, spec in REGISTRY.items():
-        if cells and name not in cells:
-            continue
+        if (cells and name not in cells) or spec.kind != "logic":
+            continue   # flip-flops are re-simulated by their own tests (tests/test_lab2.py)
         for a in arcs(spec)[:1]:
             table = rng.choice(TABLES)
             i1, i2, vals = liberty_table(text, name, a.out, a.pin, table)

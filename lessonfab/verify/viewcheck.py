@@ -80,12 +80,12 @@ def yosys_maps_dff(lib: Path, cell: str) -> dict:
     with tempfile.TemporaryDirectory() as d:
         Path(d, "r.v").write_text("module r(input clk, input d, output reg q);\n"
                                   "  always @(posedge clk) q <= d;\nendmodule\n")
-        p = subprocess.run([tool("yosys"), "-q", "-p",
-                            f"read_verilog r.v; proc; dfflibmap -liberty {lib}; stat"], cwd=d,
+        p = subprocess.run([tool("yosys"), "-p",
+                            f"read_verilog r.v; proc; techmap; dfflibmap -liberty {lib}; stat"], cwd=d,
                            capture_output=True, text=True, timeout=120,
                            env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
-        ok = p.returncode == 0 and re.search(rf"\b{cell}\b\s+1\b", p.stdout) is not None \
-            or (p.returncode == 0 and cell in p.stdout)
+        stat = p.stdout.rsplit("Printing statistics", 1)[-1]
+        ok = p.returncode == 0 and re.search(rf"^\s*1\s+.*\b{cell}\b|\b{cell}\b\s+1\b", stat, re.M) is not None
     return {"ok": bool(ok), "detail": f"dfflibmap mapped $dff onto {cell}" if ok else
             f"dfflibmap did not map onto {cell}: {(p.stderr or p.stdout).strip()[-200:]}"}
 
