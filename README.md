@@ -23,14 +23,28 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 |---|---|---|
 | rules | `lessonfab/rules.py`, `lessonfab/layers.py` | rule rows (deck name, json key, section, kind, layers, nm) and layer numbers; tests compare both with the kit's deck files |
 | template | `lessonfab/template.py` | height, tracks, site, rail width, NWell/pSD edges, tie geometry, tap pitch from LU.a/LU.b; each row cites its rules |
-| draw | `lessonfab/draw/` | integer-nm rectangles on the 5 nm grid (off-grid is an error when made), the row frame, shared-diffusion stacks and their Metal1 routing, ties |
+| draw | `lessonfab/draw/` | integer-nm rectangles on the 5 nm grid (off-grid is an error when made), the row frame, shared-diffusion stacks and their Metal1 routing (`stack.py`), grid-routed cells with split gates and poly clock rails for flip-flops (`grid.py`, `route.py`), ties |
 | cells | `lessonfab/cells/` | one generator per cell in a registry; hand-written CDL in `cells/cdl/`, Verilog in `cells/verilog/`; cell modules state device sizes only |
 | verify | `lessonfab/verify/` | kit `run_drc.py` (full deck, `--no_density`; never `--disable_extra_rules`) counted per rule from the .lyrdb; kit `run_lvs.py`, pass read from its log; damage helpers for negative tests |
 | context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
 | pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
+| seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
+| grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`) |
+| report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`) |
 | views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
 | build | `lessonfab/build.py` | the main job |
+
+## Labs
+
+- `labs/lab1/`: handout, `solution.py` (reference), `stub.py` (generated from it); graded by
+  `python -m lessonfab.grade lab1 GEN`. Grading one submission takes about 30 s on 8 cores.
+- `labs/lab2/`: the tgff_x1 flip-flop handout with its generated kit comparison.
+
+## Row contract
+
+Rows begin and end with a `tap` cell (logic cells keep NW.c/pSD.c only with a neighbour
+or a tap beside them); taps at most 39.84 um apart; rows flip N/FS to share rails.
 
 ## Template choices
 
