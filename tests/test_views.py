@@ -41,11 +41,36 @@ def test_views_read_back(manifest, view):
     assert v["ok"] is True, v["detail"]
 
 
+NUMBER = re.compile(r"-?\d+\.?\d*(?:e-?\d+)?")
+REL = 1e-2   # ngspice run to run: delays move ~1e-4, internal energies up to 3e-3 (seen here)
+
+
+def differences(committed: str, regenerated: str) -> list:
+    """Where two view files differ: any text outside numbers, or a number by more than REL."""
+    if NUMBER.sub("#", committed) != NUMBER.sub("#", regenerated):
+        return ["the text (outside numbers) differs"]
+    bad = []
+    for a, b in zip(NUMBER.findall(committed), NUMBER.findall(regenerated)):
+        x, y = float(a), float(b)
+        if abs(x - y) > REL * max(abs(x), abs(y)) and abs(x - y) > 1e-9:
+            bad.append(f"{a} vs {b}")
+    return bad
+
+
 @pytest.mark.parametrize("name", ["lessonfab_typ_1p20V_25C.lib", "lessonfab_slow_1p08V_125C.lib",
                                   "lessonfab_fast_1p32V_m40C.lib", "lessonfab.lef", "lessonfab.v"])
 def test_committed_views_equal_the_regenerated(manifest, name):
-    assert (ROOT / "lib" / name).read_text() == (BUILD / "lib" / name).read_text(), \
-        f"lib/{name} is stale: run make && make lib"
+    bad = differences((ROOT / "lib" / name).read_text(), (BUILD / "lib" / name).read_text())
+    assert not bad, f"lib/{name} is stale (run make && make lib): {bad[:5]}"
+
+
+def test_regeneration_check_catches_a_changed_number():
+    text = (ROOT / "lib" / "lessonfab_typ_1p20V_25C.lib").read_text()
+    i = text.index("cell_rise (DELAY_5x5)")
+    j = text.index('"', i) + 1
+    k = text.index(",", j)
+    changed = text[:j] + f"{float(text[j:k]) * 1.05:.6g}" + text[k:]
+    assert differences(text, changed) and not differences(text, text)
 
 
 def test_resimulation_agrees_with_the_committed_liberty(manifest):
