@@ -73,8 +73,9 @@ or a tap beside them); taps at most 39.84 um apart; rows flip N/FS to share rail
 ## Views in lib/ (committed)
 
 `make` writes the views to `build/lib/`; `make lib` copies them into `lib/`. The tests
-fail when the committed files differ from the regenerated ones (run `make && make lib`
-after changing a cell or a bench). Also checked in `make test`: every LEF pin equals its
+fail when the committed files differ from the regenerated ones: all text byte for byte,
+numbers within 1 % (ngspice's results move in the last digits from run to run; run
+`make && make lib` after changing a cell or a bench). Also checked in `make test`: every LEF pin equals its
 GDS pin shapes (a moved pin is caught), OpenSTA and Yosys read each Liberty and OpenSTA
 gives the table values back, one arc per cell re-simulated at a seed-chosen table point
 agrees within 10 % (`python -m lessonfab.verify.resim lib/<lib> --seed N` replays it;
