@@ -1,6 +1,7 @@
 """Layouts that place cells in context: between two taps, and the abutment array."""
 import gdstk
 
+from . import layers as L
 from . import template as T
 from .cells import REGISTRY
 
@@ -30,9 +31,8 @@ def between_taps(name: str, canvas=None):
 
 def _width(cell) -> int:
     """Cell width in nm from its prBoundary."""
-    (x0, _), (x1, _) = [tuple(p) for p in cell.bounding_box()]
     for poly in cell.polygons:
-        if poly.layer == 189:
+        if (poly.layer, poly.datatype) == (L.PRBOUNDARY.layer, L.PRBOUNDARY.datatype):
             (x0, _), (x1, _) = poly.bounding_box()
             return round((x1 - x0) * 1000)
     raise ValueError(f"{cell.name} has no prBoundary")

@@ -28,6 +28,7 @@ from .. import layers as L
 from .. import template as T
 from ..cells import REGISTRY
 from ..rules import RULES
+from ..context import _width
 from .labs import LABS
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -253,14 +254,6 @@ def abut_rows(cell, lab):
             top.add(gdstk.Reference(c, (x / 1000, y / 1000), x_reflection=flipped))
             x += _width(c)
     return top, [top, cell, *refs.values()]
-
-
-def _width(cell) -> int:
-    for p in cell.polygons:
-        if (p.layer, p.datatype) == (L.PRBOUNDARY.layer, L.PRBOUNDARY.datatype):
-            (x0, _), (x1, _) = p.bounding_box()
-            return round((x1 - x0) * 1000)
-    raise ValueError(f"{cell.name} has no prBoundary")
 
 
 def write(cells, path):
