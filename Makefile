@@ -27,3 +27,9 @@ clean:
 .PHONY: lib
 lib:
 	cp build/lib/*.lib build/lib/lessonfab.lef build/lib/lessonfab.v lib/
+
+# the routed block (issue 7): ORFS on our site, kit DRC/LVS, OpenSTA, simulations,
+# the stock ihp-sg13g2 comparison (cached in build/block/stock); writes reports/block.md
+.PHONY: block
+block: setup
+	$(PY) -m lessonfab.flow

@@ -1,0 +1,5 @@
+import sys
+
+from .block import main
+
+sys.exit(main())
