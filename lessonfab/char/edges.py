@@ -26,10 +26,11 @@ def pwl(t0: float, slew: float, v0: float, v1: float) -> list:
     return pts
 
 
-def waveform(edges: list, v_start: float) -> str:
-    """PWL text for a sequence of edges [(t0, slew, v_to)], starting at v_start."""
+def waveform(edges: list, v_start: float, digits: int = 6) -> str:
+    """PWL text for a sequence of edges [(t0, slew, v_to)], starting at v_start; more
+    digits keep a picosecond edge sharp in a millisecond bench."""
     pts, v = [(0.0, v_start)], v_start
     for t0, slew, v1 in edges:
         pts += pwl(t0, slew, v, v1)
         v = v1
-    return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)
+    return " ".join(f"{t:.{digits}e} {v:.5f}" for t, v in pts)
