@@ -12,7 +12,12 @@ more empty diffusion pitch; widen moves chosen columns WIDEN further apart.
 Rails: a poly rail along the cell bottom joins every gate (full or NMOS half) of one
 net, a rail along the top every gate (full or PMOS half) of another; such a net
 needs Metal1 only from its driver to one contact on the rail (its driver's own
-diffusion column may take it, on the track beside the rail).
+diffusion column may take it, on the track beside the rail). A split gate's half
+may hang on the rail across the other band when that band has no device and no
+Activ at its column or beside it (e.g. a lone PMOS pass gate on the bottom rail).
+Gate pads of one net that land side by side share their poly: a contact closer than
+Cnt.b to another is dropped, pads closer than Gat.b are filled to one block (or the
+net is routed again from the next seed).
 
 Placement (template rows grid_*, rails): NMOS Activ hangs from N_ACTIV_TOP; PMOS
 Activ stands on GRID_P_ACTIV_BOT when it fits (gate contacts may then use TRACK_P),
@@ -164,7 +169,7 @@ def activ_runs(cols):
 class _Rails:
     """Where the rails run, which gates and pads they join, which islands lie under them."""
 
-    def __init__(self, cols, x, bottom, top):
+    def __init__(self, cols, x, bottom, top, active=frozenset()):
         self.x = x
         self.net = {"n": bottom, "p": top}
         self.y = {"n": (T.POLY_RAIL_LO, T.POLY_RAIL_HI), "p": (T.TOP_RAIL_LO, T.TOP_RAIL_HI)}
@@ -179,10 +184,18 @@ class _Rails:
                 continue
             for h, net, _ in _halves(col):
                 for side in "np":
-                    if net is not None and net == self.net[side] and h in ("g", side):
+                    if net is not None and net == self.net[side] and (h in ("g", side) or self.across(i, col, side, active)):
                         self.gates[(i, h)] = side
                         xs[side].append(x(i))
         self.span = {s: (min(v), max(v)) if v else None for s, v in xs.items()}
+
+    @staticmethod
+    def across(i, col, side, active) -> bool:
+        """May the other band's half of split gate i hang on this side's rail? Only
+        with no device and no Activ on this side at i or beside it (its poly crosses
+        the empty band)."""
+        return (isinstance(col, Split) and getattr(col, side) is None
+                and not any((j, side) in active for j in (i - 1, i, i + 1)))
 
     def under(self, side, x0, x1) -> bool:
         """Does [x0, x1] come within Gat.b of the rail on this side (horizontally)?"""
@@ -202,6 +215,35 @@ class _Rails:
 
 
 _MADE = {}
+SEED_TRIES = 8
+
+
+class PadClash(LayoutError):
+    """Gate pads of different gates (of one net) closer than Gat.b, or their contacts closer than Cnt.b."""
+
+
+def _join_pads(c, name, drawn, cuts):
+    """Gate pads of one net (different gates) may land side by side: contacts closer
+    than Cnt.b keep only the first (the pads overlap, so their poly is one); pads on
+    neighbouring tracks closer than Gat.b are filled to one block when that block keeps
+    Gat.b from other nets' poly and Gat.d from every Activ, else PadClash."""
+    for k in range(len(cuts) - 1, -1, -1):
+        node, net, r = cuts[k]
+        if any(n2 == net and r.gap(r2) < rule("Cnt_b") for _, n2, r2 in cuts[:k]):
+            c.shapes.remove((L.CONT, r, None))
+            del cuts[k]
+        elif any(r.gap(r2) < rule("Cnt_b") for _, _, r2 in cuts[:k]):
+            raise PadClash(f"{name}: gate contacts closer than Cnt.b")
+    activ = c.on(L.ACTIV)
+    for k, (net, a) in enumerate(drawn):
+        for n2, b in drawn[k + 1:]:
+            if not 0 < a.gap(b) < rule("Gat_b"):
+                continue
+            box = Rect(min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
+            if (n2 != net or any(box.gap(o) < rule("Gat_b") for l, o, n in c.shapes if l == L.GATPOLY and n != net)
+                    or any(box.gap(o) < rule("Gat_d") for o in activ)):
+                raise PadClash(f"{name}: gate pads closer than Gat.b")
+            c.rect(L.GATPOLY, box.x0, box.y0, box.x1, box.y1, net=net)
 
 
 def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
@@ -211,7 +253,14 @@ def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
     Routing is deterministic (seed); a drawing once made is handed out as a copy."""
     key = repr((name, items, pins, sorted(widen), rails, rounds, seed))
     if key not in _MADE:
-        _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed)
+        for k in range(SEED_TRIES):   # a routing whose gate pads nearly meet: route again
+            try:
+                _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed + k)
+                break
+            except PadClash as e:
+                err = e
+        else:
+            raise err
     return copy.deepcopy(_MADE[key])
 
 
@@ -225,7 +274,7 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
     grid = Grid(last + 2, _x, c.width)
     runs = activ_runs(cols)
     active = {(i, band) for _, band, a, b in runs for i in range(a, b + 1)}
-    rl = _Rails(cols, _x, *rails)
+    rl = _Rails(cols, _x, *rails, active)
     half_act = T.CONT // 2 + rule("Cnt_c")
 
     # island bands: under the top rail the PMOS hangs from RAIL_P_ACTIV_HI
@@ -350,9 +399,11 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
 
     def pad_at(j, t, net):
         y = T.track_y(t)
-        c.rect(L.CONT, _x(j) - T.CONT // 2, y - T.CONT // 2, _x(j) + T.CONT // 2, y + T.CONT // 2)
+        cuts.append(((j, t), net, c.rect(L.CONT, _x(j) - T.CONT // 2, y - T.CONT // 2,
+                                         _x(j) + T.CONT // 2, y + T.CONT // 2)))
         return y
 
+    drawn, cuts = [], []    # gate pads and their contacts: one net's must not nearly meet either
     for i, col, isl in cols:
         if isinstance(col, Diff):
             for side in "np":
@@ -371,7 +422,7 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                 y = pad_at(j, t, net)
                 y0, y1 = min(y0, y - hp), max(y1, y + hp)
                 xs = (_x(i) - hg, _x(i) + hg, _x(j) - hp, _x(j) + hp, _x(reach) - hg, _x(reach) + hg)
-                c.rect(L.GATPOLY, min(xs), y - hp, max(xs), y + hp, net=net)
+                drawn.append((net, c.rect(L.GATPOLY, min(xs), y - hp, max(xs), y + hp, net=net)))
             spans.append((y0, y1))
             c.rect(L.GATPOLY, _x(i) - hg, y0, _x(i) + hg, y1, net=net)
         if len(spans) == 2 and spans[1][0] - spans[0][1] < rule("Gat_b"):
@@ -379,11 +430,12 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         tracks = sorted(p.node[1] for p in pads.get((i, "g"), ()) if p.node[0] == i)
         if any(b - a == 1 for a, b in zip(tracks, tracks[1:])):
             raise LayoutError(f"{name}: gate {i} has contacts on neighbouring tracks")
+    _join_pads(c, name, drawn, cuts)
     for side in "np":
         if rl.span[side] is not None:
             r0, r1 = rl.y[side]
             c.rect(L.GATPOLY, rl.span[side][0] - hg, r0, rl.span[side][1] + hg, r1, net=rl.net[side])
-    contacts = {p.node for ps in pads.values() for p in ps}
+    contacts = {node for node, _, _ in cuts}
     for i, col, isl in cols:
         if not isinstance(col, Diff):
             continue
@@ -421,11 +473,19 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         land = Rect(sx - T.ACCESS_L // 2, y - T.ACCESS_W // 2, sx + T.ACCESS_L // 2, y + T.ACCESS_W // 2)
         # the landing is ACCESS_W high: it runs at that height over the net's own nodes
         # near it on the track, so its edges meet theirs without a notch
+        # (and over any further one that would leave a notch narrower than M1.b)
         x0, x1 = land.x0, land.x1
         for i in grid.cols:
             if owner.get((i, t)) == net and abs(_x(i) - sx) < T.ACCESS_KEEP:
                 a = hl if (i, t) in contacts else hw
                 x0, x1 = min(x0, _x(i) - a), max(x1, _x(i) + a)
+        grown = True
+        while grown:
+            grown = False
+            for i in grid.cols:
+                a = hl if (i, t) in contacts else hw
+                if (owner.get((i, t)) == net and (x0 - rule("M1_b") < _x(i) + a < x0 or x1 < _x(i) - a < x1 + rule("M1_b"))):
+                    x0, x1, grown = min(x0, _x(i) - a), max(x1, _x(i) + a), True
         c.rect(L.METAL1, x0, land.y0, x1, land.y1, net=net)
         pin(c, net, land)
     power_pins(c)
