@@ -57,7 +57,7 @@ def generate(name: str) -> dict:
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
-         "constraint": stages.constraint, "ffbench": stages.ffbench}
+         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -73,8 +73,8 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
-    if kind == "ffbench":
-        return "comparison bench done", True
+    if kind in ("ffbench", "lab3"):
+        return "bench done", True
     if kind == "constraint":
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
@@ -162,6 +162,7 @@ def main(argv=None) -> int:
             more += [("constraint", n, f"{k}_{e}_{c}", (n, c, k, e)) for c in CORNERS
                      for k in ("setup", "hold") for e in ("rise", "fall")]
             more += [("ffbench", n, f"ffbench_{c}", (n, c)) for c in ("typ", "slow")]
+            more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more
@@ -224,6 +225,10 @@ def write_views() -> dict:
         from .report import lab2
         lab2.write()
         views["lab2_report"] = {"detail": "reports/lab2.md and labs/lab2/README.md table written"}
+    if "tspc15_x1" in REGISTRY:
+        from .report import lab3
+        lab3.write()
+        views["lab3_report"] = {"detail": "reports/lab3.md written"}
     return views
 
 

@@ -52,10 +52,11 @@ def _pair_cover(names: list) -> list:
     return seq[::-1]
 
 
-def row_plan(seq: list) -> list:
+def row_plan(seq: list, widths: dict | None = None) -> list:
     """One row: seq with a tap inserted wherever the next cell would end more than
-    the tap pitch after the last tap's start."""
-    widths = {n: REGISTRY[n].make().width for n in set(seq) | {"tap"}}
+    the tap pitch after the last tap's start. widths (nm) for cells not in the registry."""
+    widths = dict(widths or {})
+    widths.update({n: REGISTRY[n].make().width for n in (set(seq) | {"tap"}) - set(widths)})
     row, x, last_tap = [], 0, None
     for n in seq:
         if n == "tap":

@@ -91,3 +91,24 @@ def ffbench(dut: str, corner: str) -> dict:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(r, indent=1))
     return {"json": rel(out), "seconds": round(time.time() - t0, 1), "retries": r["log"]}
+
+
+def lab3(cell: str, what: str) -> dict:
+    """Lab 3 measurements of a flip-flop after extraction: 'fmax_<corner>' (highest clock
+    it captures at) or 'retention' (the clock stopped 1 ms, high and low, at slow)."""
+    import time
+    from .char import capture
+    t0 = time.time()
+    net = (BUILD / "pex" / cell / f"{cell}_c.spice").resolve()
+    work = BUILD / "lab3" / cell / what
+    if what.startswith("fmax_"):
+        r = {"ghz": round(capture.fmax(cell, net, what[5:], work), 3)}
+    else:
+        r = {"cases": [dict(capture.clock_stop(cell, net, "slow", level, value, RETENTION_S, work / f"{level}{value}"),
+                            clock=level, q=value) for level in (0, 1) for value in (0, 1)], "hold_s": RETENTION_S}
+    out = BUILD / "lab3" / f"{cell}_{what}.json"
+    out.write_text(json.dumps(r, indent=1))
+    return {"json": rel(out), "seconds": round(time.time() - t0, 1)}
+
+
+RETENTION_S = 1e-3

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from . import inv, tap, tgff, tie
+from . import inv, tap, tgff, tie, tspc
 
 HERE = Path(__file__).parent
 
@@ -44,6 +44,8 @@ REGISTRY = {s.name: s for s in (
     CellSpec("tiehi", 1, tie.tiehi, "sg13g2_tiehi", "tie", outputs=(("L_HI", "1"),)),
     CellSpec("tielo", 1, tie.tielo, "sg13g2_tielo", "tie", outputs=(("L_LO", "0"),)),
     CellSpec("tgff_x1", 2, tgff.tgff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
+             inputs=("CLK", "D"), seq=("CLK", "D", "Q")),
+    CellSpec("tspc15_x1", 3, tspc.tspc15_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q")),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),

@@ -28,7 +28,7 @@ from .. import layers as L
 from .. import template as T
 from ..cells import REGISTRY
 from ..rules import RULES
-from ..context import _width
+from ..context import _width, row_plan
 from .labs import LABS
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -162,6 +162,8 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
         lv = run_lvs(ctx_gds, net, ctx_top.name, work / "lvs")
         rep.add("LVS against the lab's CDL", lv.match, "netlists match" if lv.match else
                 f"netlists do not match the lab's {lab.cell}.cdl ({lv.detail}); see {lv.log}")
+        if lab.devices:
+            rep.add(*device_check(lab, work / "lvs" / f"{ctx_top.name}_extracted.cir"))
         ab_top, ab_cells = abut_rows(cell, lab)
         ab_gds = work / "abut.gds"
         write(ab_cells, ab_gds)
@@ -172,7 +174,10 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
         for corner in ("typ", "slow"):
             f = functional_check(lab.cell, p.c_only.resolve(), corner, work / f"func_{corner}")
             rep.add(f"function after extraction ({corner})", f.ok, "matches the Verilog model" if f.ok else f.detail)
-        rep.add(*timing_check(lab, p.c_only.resolve(), work))
+        if lab.capture_mhz:
+            for corner in ("typ", "slow"):
+                rep.add(*capture_check(lab, p.c_only.resolve(), corner, work))
+        rep.add(*(seq_timing_check if REGISTRY[lab.cell].kind == "seq" else timing_check)(lab, p.c_only.resolve(), work))
     except MissingTool as e:
         rep.add("tools", False, str(e))
     except Exception as e:  # never crash: a verdict names what broke
@@ -200,6 +205,45 @@ def pin_check(cell, lab) -> tuple:
                 problems.append(f"pin {name} at ({x}, {y}) nm is off the grid (tracks every {T.TRACK} nm, "
                                 f"site centres {T.M2_OFFSET} + k*{T.SITE} nm)")
     return ("pins labelled on the grid", not problems, "all pins on the grid" if not problems else "; ".join(problems))
+
+
+def device_check(lab, extracted: Path) -> tuple:
+    """Devices and clock gates counted in the layout (the LVS-extracted netlist)."""
+    from ..verify.devices import census, devices, differences
+    if not extracted.exists():
+        return ("devices and clock gates", False, f"no extracted netlist {extracted.name} (LVS did not run)")
+    got = census(devices(extracted.read_text()))
+    bad = differences(got, dict(lab.devices))
+    return ("devices and clock gates", not bad, f"{got['total']} devices, {got['clock_gates']} gates on CLK "
+            "in the layout" if not bad else "layout has " + "; ".join(bad))
+
+
+def capture_check(lab, netlist, corner, work) -> tuple:
+    from ..char.capture import capture
+    period = 1000 / lab.capture_mhz
+    errs = capture(lab.cell, netlist, corner, period, work / f"capture_{corner}")
+    msg = (f"captures a 24-bit pattern at {lab.capture_mhz:.0f} MHz" if not errs else
+           f"{len(errs)} wrong samples at {lab.capture_mhz:.0f} MHz, first {errs[0][0]}: expected "
+           f"{errs[0][1]}, Q = {errs[0][2]} V")
+    return (f"captures after extraction ({corner})", not errs, msg)
+
+
+def seq_timing_check(lab, netlist, work) -> tuple:
+    """Clock-to-Q at the reference point against the lab's reference Liberty."""
+    from ..char.sequential import clock_bench
+    from ..views.verilog import REF_LOAD, REF_SLEW
+    from ..verify.viewcheck import liberty_table, lookup
+    clk, _, q = REGISTRY[lab.cell].seq
+    got = clock_bench(lab.cell, netlist, "typ", work / "timing", [], slews=(REF_SLEW,), loads=(REF_LOAD,))
+    lib = (ROOT / "lib" / "lessonfab_typ_1p20V_25C.lib").read_text()
+    worst = []
+    for t in ("cell_rise", "cell_fall"):
+        ref = lookup(*liberty_table(lib, lab.cell, q, clk, t), REF_SLEW, REF_LOAD)
+        worst.append((got[t][0][0] / ref, t, got[t][0][0], ref))
+    r, t, g, ref = max(worst)
+    ok = r <= lab.delay_bound
+    return ("delay within the lab's bound", ok, f"clock-to-Q {t} {g:.4f} ns vs reference {ref:.4f} ns ({r:.2f}x, "
+            f"bound {lab.delay_bound}x) at typ, CLK slew {REF_SLEW} ns, load {REF_LOAD} pF")
 
 
 def timing_check(lab, netlist, work) -> tuple:
@@ -248,8 +292,9 @@ def abut_rows(cell, lab):
         flipped = r == 1
         y = (r + 1) * T.HEIGHT if flipped else r * T.HEIGHT
         x = 0
-        # rows begin and end with a tap (the library's row contract); the inside rotates
-        for n in ["tap"] + inner[r:] + inner[:r] + ["tap"]:
+        # rows begin and end with a tap (the library's row contract), taps at the pitch
+        widths = {n: _width(cell if n == "student" else refs[n]) for n in inner + ["tap"]}
+        for n in row_plan(inner[r:] + inner[:r], widths):
             c = cell if n == "student" else refs[n]
             top.add(gdstk.Reference(c, (x / 1000, y / 1000), x_reflection=flipped))
             x += _width(c)

@@ -44,3 +44,18 @@ def swap_pin_labels(c: Canvas, a: str, b: str) -> Canvas:
     d = copy.deepcopy(c)
     d.labels = [(b if t == a else a if t == b else t, x, y) for t, x, y in d.labels]
     return d
+
+
+def float_gate(c: Canvas, net: str) -> Canvas:
+    """Remove every contact on the gate poly of net: those gates float (a keeper whose
+    gate a student never connected)."""
+    d = copy.deepcopy(c)
+    polys = [r for l, r, n in d.shapes if l == L.GATPOLY and n == net]
+    if not polys:
+        raise ValueError(f"{c.name}: no gate poly on net {net}")
+    hit = lambda r: any(r.x0 < p.x1 and p.x0 < r.x1 and r.y0 < p.y1 and p.y0 < r.y1 for p in polys)
+    before = len(d.shapes)
+    d.shapes = [(l, r, n) for l, r, n in d.shapes if not (l == L.CONT and hit(r))]
+    if len(d.shapes) == before:
+        raise ValueError(f"{c.name}: the gates of {net} have no contact to remove")
+    return d

@@ -29,7 +29,8 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> LvsResult:
     text = p.stdout + p.stderr
     log.write_text(text)
     match = any(s in text for s in PASS_LINES) and not re.search(r"don't match|do not match|Comparison mode: FAIL", text)
-    detail = "" if match else next((l.strip() for l in text.splitlines() if "ERROR" in l or "match" in l.lower()), "no verdict in log")
+    verdicts = [l.split(" : ")[-1].strip() for l in text.splitlines() if re.search(r"ERROR : |Comparison mode: FAIL", l)]
+    detail = "" if match else (verdicts[0] if verdicts else "no verdict in log")
     return LvsResult(topcell, match, log, time.time() - t0, detail)
 
 

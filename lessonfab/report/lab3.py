@@ -1,0 +1,101 @@
+"""reports/lab3.md: tspc15_x1, lrff_x1 and tgff_x1 side by side after extraction, the
+clock-stop retention at slow, and the paper's own 45 nm table quoted as context (read
+from the reference file, never retyped)."""
+import json
+import re
+
+from ..verify.devices import census, devices
+from ..views.verilog import REF_LOAD, REF_SLEW
+from .ffcompare import BUILD, ROOT, area_um2, normalise
+
+CELLS = ("tspc15_x1", "lrff_x1", "tgff_x1")
+CORNERS = ("typ", "slow")
+PAPER = ROOT.parent / "shared" / "reference" / "001_85581764d2ef836f.txt"
+PAPER_CITE = "../shared/reference/001_85581764d2ef836f.txt, Table 2"
+ROWS = (("transistors (extracted layout)", "total", "{}"), ("gates on CLK (extracted layout)", "clock_gates", "{}"),
+        ("area um^2", "area", "{:.2f}"), ("clock-to-Q rise ns", "clk_to_q_rise", "{:.4f}"),
+        ("clock-to-Q fall ns", "clk_to_q_fall", "{:.4f}"), ("setup D rise ns", "setup_rise", "{:.4f}"),
+        ("setup D fall ns", "setup_fall", "{:.4f}"), ("hold D rise ns", "hold_rise", "{:.4f}"),
+        ("hold D fall ns", "hold_fall", "{:.4f}"), ("CLK capacitance fF", "clk_cap_ff", "{:.2f}"),
+        ("energy/cycle at 250 MHz, D idle, fJ", "idle_fj", "{:.1f}"),
+        ("energy/cycle at 250 MHz, D activity 0.5, fJ", "active_fj", "{:.1f}"),
+        ("leakage (mean of states) pW", "leakage_pw", "{:.0f}"), ("highest clock captured GHz", "fmax", "{:.2f}"))
+
+
+def _json(path):
+    return json.loads(path.read_text())
+
+
+def extracted_census(cell: str) -> dict:
+    return census(devices((BUILD / "lvs" / f"ctx_{cell}" / f"ctx_{cell}_extracted.cir").read_text()))
+
+
+def column(cell: str, corner: str) -> dict:
+    v = normalise(_json(BUILD / "ffcompare" / f"{cell}_{corner}.json"), area_um2(cell))
+    v.update(extracted_census(cell))
+    v["fmax"] = _json(BUILD / "lab3" / f"{cell}_fmax_{corner}.json")["ghz"]
+    return v
+
+
+def side_by_side(corner: str) -> str:
+    cols = {c: column(c, corner) for c in CELLS}
+    lines = ["| quantity | " + " | ".join(CELLS) + " |", "|---" * (len(CELLS) + 1) + "|"]
+    for label, key, f in ROWS:
+        lines.append(f"| {label} | " + " | ".join(f.format(cols[c][key]) for c in CELLS) + " |")
+    return "\n".join(lines)
+
+
+def retention() -> str:
+    lines = ["| cell | clock stopped | Q held | after 1 ms | Q at the end V |", "|---|---|---|---|---|"]
+    for cell in CELLS:
+        r = _json(BUILD / "lab3" / f"{cell}_retention.json")
+        for case in r["cases"]:
+            lost = case["lost_after_s"]
+            verdict = "kept" if lost is None else f"lost within {lost * 1e6:g} us"
+            lines.append(f"| {cell} | {'high' if case['clock'] else 'low'} | {case['q']} | {verdict} | "
+                         f"{case['q_end_v']:.3f} |")
+    return "\n".join(lines)
+
+
+def paper_table() -> str:
+    """The paper's Table 2 rows as they stand in the reference file (tab-separated)."""
+    text = PAPER.read_text()
+    i = text.index("Table.2")
+    rows = []
+    for line in text[i:].splitlines()[1:]:
+        if not line.strip():
+            if rows:
+                break
+            continue
+        rows.append([c.strip() for c in line.split("\t")])
+    head, body = rows[0], rows[1:]
+    out = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+    out += ["| " + " | ".join(r) + " |" for r in body]
+    return "\n".join(out)
+
+
+def write() -> None:
+    parts = ["# Lab 3: single-phase flip-flops beside tgff_x1, after extraction", "",
+             "Every number below is measured by the main job on Magic C-only extracted netlists "
+             "(lessonfab/report/ffcompare.py for timing, energy and leakage; lessonfab/char/capture.py for the "
+             f"highest clock and the clock stop). CLK and D slew {REF_SLEW} ns (20-80 %), Q load {REF_LOAD} pF "
+             "for clock-to-Q, 5 fF for setup/hold, energy and the capture benches. Setup/hold criterion: "
+             "clock-to-Q pushed out by 10 %. Highest clock: a seeded 24-bit pattern with D moving a quarter "
+             "period after each rising edge, every sample of Q within 10 % of its rail. Device counts come "
+             "from the kit's LVS extraction of the layout, not from the schematic.", ""]
+    for corner in CORNERS:
+        parts += [f"## {corner}", "", side_by_side(corner), ""]
+    parts += ["## Holding state with the clock stopped (slow: mos_ss, 1.08 V, 125 C)", "",
+              "A value is captured, D then holds the opposite value, and the clock stands high or low for "
+              "1 ms before one more edge (which must capture D). 'lost within t': the first of the sample "
+              "times 10 ns, 30 ns, 100 ns, ... at which Q was no longer within 10 % of its value.", "",
+              retention(), "",
+              "What this means for lab 4 (configuration storage, clocked only while loading): a "
+              "configuration cell must hold its bit with the clock stopped at either level for as long "
+              "as the fabric runs. Only a cell that keeps every row above qualifies; a dynamic TSPC node "
+              "leaks away in microseconds at 125 C.", "",
+              "## The paper's own figures (context only, not measured here)", "",
+              f"Quoted from {PAPER_CITE} (gpdk 45 nm, 1 V, 250 MHz, Cadence Virtuoso). Different "
+              "process, supply and sizing: these are not comparable with the tables above.", "",
+              paper_table(), ""]
+    (ROOT / "reports" / "lab3.md").write_text("\n".join(parts))
