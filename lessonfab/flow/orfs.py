@@ -15,7 +15,8 @@ class StageFailed(RuntimeError):
 
 
 def num_cores() -> int:
-    return min(4, os.cpu_count() or 1)
+    """4, or fewer when this process may use fewer cores (CI: 2)."""
+    return max(1, min(4, len(os.sched_getaffinity(0))))
 
 
 def make_vars(config: Path, work: Path) -> list:

@@ -1,6 +1,7 @@
 """reports/block.md from build/block/result.json."""
 from pathlib import Path
 
+from .. import template as T
 from ..cells import REGISTRY
 from .platform import ROOT
 
@@ -44,16 +45,21 @@ def write(res: dict) -> Path:
     st = res.get("stock")
     if st:
         m = st["metrics"]
+        kinds = {k: REGISTRY[k].kind for k in res["cells_by_master"] if k in REGISTRY}
+        logic = sum(n for k, n in res["cells_by_master"].items() if kinds.get(k) not in ("tap", "fill"))
+        taps = sum(n for k, n in res["cells_by_master"].items() if kinds.get(k) == "tap")
+        tap_area = sum(n * REGISTRY[k].make().width * T.HEIGHT / 1e6
+                       for k, n in res["cells_by_master"].items() if kinds.get(k) == "tap")
         L += ["", "## For scale: the same RTL through the stock ihp-sg13g2 platform", "",
               "Behavioural wrappers synthesised onto the kit's sg13g2_stdcell cells (3.78 um rows); "
               "Yosys may merge what our explicit instances keep (inverter pairs), so the cell mix differs. "
               "Cached in build/block/stock while the RTL does not change; not run in CI.", "",
-              "| platform | cells (no fill) | cell area um^2 | core area um^2 | setup WNS ns (typ, ORFS) | wire length um | ORFS s |",
-              "|---|---|---|---|---|---|---|",
-              f"| lessonfab (ours) | {r['cells']} | {r['cell_area_um2']:.0f} | {r['core_area_um2']:.0f} | "
+              "| platform | cells (no tap, fill) | taps | cell area um^2 (no tap, fill) | core area um^2 | setup WNS ns (typ, ORFS) | wire length um | ORFS s |",
+              "|---|---|---|---|---|---|---|---|",
+              f"| lessonfab (ours) | {logic} | {taps} | {r['cell_area_um2'] - tap_area:.0f} | {r['core_area_um2']:.0f} | "
               f"{r['setup_ws_ns']:.3f} | {r['wirelength_um']} | "
               f"{sum(v for k, v in res['stage_seconds'].items() if k.startswith('ORFS ')):.0f} |",
-              f"| ihp-sg13g2 (stock) | {m['cells']} | {m['cell_area_um2']:.0f} | {m['core_area_um2']:.0f} | "
+              f"| ihp-sg13g2 (stock) | {m['cells']} | 0 | {m['cell_area_um2']:.0f} | {m['core_area_um2']:.0f} | "
               f"{m['setup_ws_ns']:.3f} | {m['wirelength_um']} | {sum(st['stage_seconds'].values()):.0f} |",
               "", "Stock cells: " + ", ".join(f"{k} {v}" for k, v in sorted(st["logic_cells"].items())) + "."]
     OUT.parent.mkdir(exist_ok=True)
