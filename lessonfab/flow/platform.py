@@ -175,9 +175,26 @@ def write_gds(path: Path) -> Path:
     return path
 
 
+def missing_views() -> list:
+    """Registered cells without a LEF macro or a Liberty cell in lib/ (views not yet
+    regenerated and copied: `make && make lib`)."""
+    lef = (LIB / "lessonfab.lef").read_text()
+    libs = {c: (LIB / f).read_text() for c, f in CORNER_LIBS.items()}
+    out = []
+    for n in REGISTRY:
+        if f"MACRO {n}\n" not in lef:
+            out.append(f"{n} not in lib/lessonfab.lef")
+        out += [f"{n} not in lib/{CORNER_LIBS[c]}" for c, t in libs.items() if f"cell ({n})" not in t]
+    return out
+
+
 def generate(out: Path = PLATFORM_DIR) -> Path:
     """Write the whole platform folder; returns it."""
     kit = kit_platform()
+    missing = missing_views()
+    if missing:
+        raise ValueError("; ".join(missing[:4]) + (" ..." if len(missing) > 4 else "")
+                         + ": regenerate and copy the views (make && make lib)")
     if out.exists():
         shutil.rmtree(out)
     for sub in ("lef", "lib", "gds", "cdl"):
