@@ -2,8 +2,8 @@
 sizes (../shared/reference/001_85581764d2ef836f.txt, section 3) do not carry over.
 
 Swept on the hand-written schematic (its connections unchanged; widths substituted):
-the master island (P1, P2, P3), the slave NMOS island (N5, N6, N7, N8, the clocked
-keepers widened with it) and the keeper PMOS (P4, P5, P7, P8). Each point must
+the master (P1, P2), the slave NMOS (N5, N6, N7, N8, the clocked keepers widened
+with it) and the weak PMOS (P3, P4, P5, P7, P8). Each point must
 capture a seeded data pattern at 250 MHz at typ, slow and fast; the highest clock
 frequency it captures at is found at typ and slow. Widths are multiples of the 5 nm
 grid inside the template's diffusion bands.
@@ -24,10 +24,10 @@ from lessonfab import template as T                    # noqa: E402
 from lessonfab.char.capture import capture, fmax       # noqa: E402
 
 CELL = "tspc15_x1"
-GROUPS = {"master P1-P3": ("MP1", "MP2", "MP3"), "slave N5-N8": ("MN5", "MN6", "MN7", "MN8"),
-          "keeper P4 P5 P7 P8": ("MP4", "MP5", "MP7", "MP8")}
+GROUPS = {"master P1 P2": ("MP1", "MP2"), "slave N5-N8": ("MN5", "MN6", "MN7", "MN8"),
+          "keeper P3 P4 P5 P7 P8": ("MP3", "MP4", "MP5", "MP7", "MP8")}
 N_MAX = T.N_ACTIV_TOP - T.N_ACTIV_BOT
-VALUES = {"master P1-P3": (560, 800, 1040), "slave N5-N8": (400, 600, N_MAX), "keeper P4 P5 P7 P8": (300, 400)}
+VALUES = {"master P1 P2": (560, 800, 1040), "slave N5-N8": (300, 460, N_MAX), "keeper P3 P4 P5 P7 P8": (330, 400)}
 WORK = ROOT / "build" / "lab3_sweep"
 
 

@@ -1,0 +1,34 @@
+"""Lab 3 reference solution: tspc15_x1, the 15-transistor true single-phase clocked
+flip-flop (schematic: lessonfab/cells/cdl/tspc15_x1.cdl; circuit choices: README.md).
+
+Run as a student would: python solution.py OUTDIR  -> writes OUTDIR/tspc15_x1.gds.
+The stub handed to students (stub.py) is generated from this file by removing the
+part between the BEGIN STUDENT / END STUDENT markers (python -m lessonfab.grade.stub).
+A test checks this solution draws exactly the library's tspc15_x1.
+"""
+import sys
+from pathlib import Path
+
+from lessonfab.draw.canvas import write_gds
+from lessonfab.draw.grid import Split, build_grid
+from lessonfab.draw.stack import Diff, Gate, Island
+
+# Device sizes (nm), as in the schematic: (NMOS, PMOS) width of each island.
+SIZES = {"pass": {"wn": 300, "wp": 800}, "stage": {"wn": 460, "wp": 800}, "keep": {"wn": 460, "wp": 330}}
+SUP = Diff("VSS", "VDD")
+
+
+def tspc15_x1():
+    """Three islands: the pass gate P1 (PMOS only), the two dynamic stages X = !A and
+    Q = !X sharing their supply column, the storage (keeper P4-P3-P7 and QB = !Q). The
+    three clocked NMOS feet and P1 hang on one CLK poly rail along the cell bottom."""
+    # BEGIN STUDENT
+    # Your code here: build the cell and return its Canvas.
+    raise NotImplementedError("draw the cell here")
+    # END STUDENT
+
+
+if __name__ == "__main__":
+    out = Path(sys.argv[1])
+    out.mkdir(parents=True, exist_ok=True)
+    write_gds([tspc15_x1().to_gdstk()], out / "tspc15_x1.gds")
