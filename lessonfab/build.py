@@ -191,6 +191,14 @@ def main(argv=None) -> int:
         if (n, "pex") in results and "error" not in results[(n, "pex")]:
             entry["pex"] = results[(n, "pex")]
         manifest["cells"].append(entry)
+    if views and not failed:   # one submission per lab, graded alone (needs the committed views)
+        from .grade.timing import grade_solutions
+        manifest["grading"] = grading = grade_solutions(BUILD / "grading", liberty.lib_path(BUILD, "typ"))
+        for lab, g in grading.items():
+            print(f"[grade] {lab} reference solution ... {'passed' if g['passed'] else 'FAILED ' + str(g['failed'])}"
+                  f" ({g['seconds']} s)", flush=True)
+            if not g["passed"]:
+                failed.append(f"grade {lab}")
     (BUILD / "manifest.json").write_text(json.dumps(manifest, indent=1))
     write_summary(manifest)
     print(f"wrote build/manifest.json and reports/summary.md ({time.time() - t0:.0f} s)")
@@ -293,6 +301,12 @@ def write_summary(manifest: dict) -> None:
               f"{', '.join(f'{x:.1f}' for x in a['row_lengths_um'])} um, every cell beside every "
               f"other, taps at most {a['tap_pitch_um']} um apart (LU.a/LU.b): "
               f"DRC errors {a['checks']['drc'].get('errors', '?')}.", ""]
+    if manifest.get("grading"):
+        lines += ["", f"Grading one submission (each lab's reference solution, graded alone by "
+                  f"`python -m lessonfab.grade`, on {os.cpu_count()} cores; goals: lab 1 under 2 min, lab 3 "
+                  "under 4 min):", "", "| lab | cell | verdict | seconds |", "|---|---|---|---|"]
+        for lab, g in manifest["grading"].items():
+            lines.append(f"| {lab} | {g['cell']} | {'passed' if g['passed'] else 'FAILED'} | {g['seconds']} |")
     lines += timing_rows()
     out = ROOT / "reports" / "summary.md"
     out.parent.mkdir(exist_ok=True)

@@ -1,17 +1,12 @@
-"""Lab 2: tgff_x1 captures after extraction, its constraints re-simulate, its damage is caught."""
+"""Lab 2: tgff_x1 captures after extraction and its constraints re-simulate (its swapped
+D/CLK damage is in test_damage.py with the other flip-flops)."""
 import random
 import re
 
 import pytest
 
-from lessonfab.build import BUILD, ROOT, write_lib
-from lessonfab.cells import REGISTRY
+from lessonfab.build import BUILD, ROOT
 from lessonfab.char import sequential as S
-from lessonfab.char.functional import check as functional_check
-from lessonfab.context import between_taps
-from lessonfab.verify.damage import swap_pin_labels
-from lessonfab.verify.lvs import context_netlist, run_lvs
-from lessonfab.verify.pex import extract
 
 CELL = "tgff_x1"
 
@@ -48,17 +43,3 @@ def test_views_time_and_map_the_flip_flop(manifest):
     for key in (f"dfflibmap_{CELL}", f"sta_ff_{CELL}_typ", f"sta_ff_{CELL}_slow"):
         assert manifest["views"][key]["ok"], manifest["views"][key]["detail"]
     assert (ROOT / "reports" / "lab2.md").exists()
-
-
-def test_d_and_clk_swapped_is_caught_by_lvs_and_simulation(manifest, tmp_path):
-    bad = swap_pin_labels(REGISTRY[CELL].make(), "D", "CLK")
-    top, cells, order = between_taps(CELL, bad)
-    top.name = "ctx_tgff_swapped"
-    gds = write_lib(cells, tmp_path / "ctx.gds")
-    net = tmp_path / "ctx.cdl"
-    net.write_text(context_netlist(top.name, order, {n: REGISTRY[n].cdl.read_text() for n in order}))
-    assert run_lvs(gds, net, top.name, tmp_path / "lvs").match is False
-    cell_gds = write_lib([bad.to_gdstk()], tmp_path / f"{CELL}.gds")
-    p = extract(CELL, cell_gds, REGISTRY[CELL].cdl, tmp_path / "pex")
-    r = functional_check(CELL, p.c_only.resolve(), "typ", tmp_path / "func")
-    assert r.ok is False, r.detail

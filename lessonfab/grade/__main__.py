@@ -88,7 +88,11 @@ def run_generator(gen: Path, out: Path, lab) -> tuple:
     return True, "ran"
 
 
-def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int | None = None) -> Report:
+REF_LIB = ROOT / "lib" / "lessonfab_typ_1p20V_25C.lib"   # the shipped library: the reference timing
+
+
+def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int | None = None,
+          ref_lib: Path = REF_LIB) -> Report:
     from ..context import abutment_array
     from ..verify.drc import run_drc
     from ..verify.lvs import context_netlist, run_lvs
@@ -177,7 +181,8 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
         if lab.capture_mhz:
             for corner in ("typ", "slow"):
                 rep.add(*capture_check(lab, p.c_only.resolve(), corner, work))
-        rep.add(*(seq_timing_check if REGISTRY[lab.cell].kind == "seq" else timing_check)(lab, p.c_only.resolve(), work))
+        rep.add(*(seq_timing_check if REGISTRY[lab.cell].kind == "seq" else timing_check)(lab, p.c_only.resolve(), work,
+                                                                                          ref_lib))
     except MissingTool as e:
         rep.add("tools", False, str(e))
     except Exception as e:  # never crash: a verdict names what broke
@@ -228,14 +233,14 @@ def capture_check(lab, netlist, corner, work) -> tuple:
     return (f"captures after extraction ({corner})", not errs, msg)
 
 
-def seq_timing_check(lab, netlist, work) -> tuple:
+def seq_timing_check(lab, netlist, work, ref_lib) -> tuple:
     """Clock-to-Q at the reference point against the lab's reference Liberty."""
     from ..char.sequential import clock_bench
     from ..views.verilog import REF_LOAD, REF_SLEW
     from ..verify.viewcheck import liberty_table, lookup
     clk, _, q = REGISTRY[lab.cell].seq
     got = clock_bench(lab.cell, netlist, "typ", work / "timing", [], slews=(REF_SLEW,), loads=(REF_LOAD,))
-    lib = (ROOT / "lib" / "lessonfab_typ_1p20V_25C.lib").read_text()
+    lib = Path(ref_lib).read_text()
     worst = []
     for t in ("cell_rise", "cell_fall"):
         ref = lookup(*liberty_table(lib, lab.cell, q, clk, t), REF_SLEW, REF_LOAD)
@@ -246,7 +251,7 @@ def seq_timing_check(lab, netlist, work) -> tuple:
             f"bound {lab.delay_bound}x) at typ, CLK slew {REF_SLEW} ns, load {REF_LOAD} pF")
 
 
-def timing_check(lab, netlist, work) -> tuple:
+def timing_check(lab, netlist, work, ref_lib) -> tuple:
     from ..char.arcs import arcs
     from ..char.characterise import measure_arc
     from ..char.corners import CORNERS
@@ -254,7 +259,7 @@ def timing_check(lab, netlist, work) -> tuple:
     from ..verify.viewcheck import liberty_table
     a = arcs(REGISTRY[lab.cell])[0]
     got = measure_arc(lab.cell, netlist, CORNERS["typ"], a, work / "timing", [], slews=(REF_SLEW,), loads=(REF_LOAD,))
-    lib = (ROOT / "lib" / "lessonfab_typ_1p20V_25C.lib").read_text()
+    lib = Path(ref_lib).read_text()
     worst = []
     for t in ("cell_rise", "cell_fall"):
         i1, i2, v = liberty_table(lib, lab.cell, a.out, a.pin, t)

@@ -4,11 +4,12 @@ from the reference file, never retyped)."""
 import json
 import re
 
+from ..cells import REGISTRY
 from ..verify.devices import census, devices
 from ..views.verilog import REF_LOAD, REF_SLEW
 from .ffcompare import BUILD, ROOT, area_um2, normalise
 
-CELLS = ("tspc15_x1", "lrff_x1", "tgff_x1")
+CELLS = tuple(c for c in ("tspc15_x1", "lrff_x1", "tgff_x1") if c in REGISTRY)
 CORNERS = ("typ", "slow")
 PAPER = ROOT.parent / "shared" / "reference" / "001_85581764d2ef836f.txt"
 PAPER_CITE = "../shared/reference/001_85581764d2ef836f.txt, Table 2"

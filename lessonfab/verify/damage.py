@@ -59,3 +59,14 @@ def float_gate(c: Canvas, net: str) -> Canvas:
     if len(d.shapes) == before:
         raise ValueError(f"{c.name}: the gates of {net} have no contact to remove")
     return d
+
+
+def cut_net(c: Canvas, net: str) -> Canvas:
+    """Remove the Metal1 of an inner net: what the diffusion and poly alone join stays
+    joined, the rest of the node is cut off (a student's missing wire)."""
+    d = copy.deepcopy(c)
+    before = len(d.shapes)
+    d.shapes = [(l, r, n) for l, r, n in d.shapes if not (l == L.METAL1 and n == net)]
+    if len(d.shapes) == before:
+        raise ValueError(f"{c.name}: no Metal1 on net {net}")
+    return d

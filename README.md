@@ -10,7 +10,9 @@ kit's DRC deck, and verified with the kit's own DRC and LVS.
 ```
 make          # set up (venv with gdstk, jinja2, pytest), rebuild every cell from source,
               # run the kit's DRC and LVS on each, write build/manifest.json and reports/summary.md
-make test     # the test suite (what .ci/run calls)
+make test     # the test suite (what .ci/run calls): the main job, then every check, the
+              # routed block and the graders' fault cases
+make block    # the routed block alone, with the stock-kit comparison (see below)
 ```
 
 `make` needs the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python that
@@ -31,7 +33,8 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
 | seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`) |
-| report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`) |
+| report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`) |
+| flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
 | views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
 | build | `lessonfab/build.py` | the main job |
 
@@ -39,7 +42,24 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 
 - `labs/lab1/`: handout, `solution.py` (reference), `stub.py` (generated from it); graded by
   `python -m lessonfab.grade lab1 GEN`. Grading one submission takes about 30 s on 8 cores.
-- `labs/lab2/`: the tgff_x1 flip-flop handout with its generated kit comparison.
+- `labs/lab2/`: tgff_x1, the static transmission-gate flip-flop: handout with its generated
+  kit comparison, solution, stub; `python -m lessonfab.grade lab2 GEN`.
+- `labs/lab3/`: tspc15_x1, the 15-transistor single-phase flip-flop rebuilt from
+  `../shared/reference/001_85581764d2ef836f.txt` (section 3), with lrff_x1 (19 devices) and
+  tgff_x1 beside it: handout with the table of circuit choices, solution, stub, and the
+  sizing sweep (`python labs/lab3/sweep.py` writes `labs/lab3/sweep.md`);
+  `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout
+  and requires capture at 250 MHz at typ and slow.
+- Each lab's reference solution is graded alone at the end of `make`; the verdict and the
+  time are in `reports/summary.md`. Fault cases (`tests/cases/labN/`) must fail on the
+  right check: swapped pins or D/CLK, a floating keeper gate, an edited rule row, a
+  generator that raises, loops, writes nothing, writes a wrong top cell or a foreign layer,
+  or is not Python.
+- A whole class: `python -m lessonfab.grade labN --batch submissions/ --csv scores.csv`
+  (a process pool, progress per submission; a broken submission never stops the batch).
+  On a cluster, one grader run per job (for example a Slurm array whose task i runs
+  `python -m lessonfab.grade labN submissions/$i.py --json results/$i.json`), then collect
+  the JSON files; each job needs the kit, the tools and this repository only.
 
 ## Row contract
 
@@ -65,9 +85,12 @@ or a tap beside them); taps at most 39.84 um apart; rows flip N/FS to share rail
 - LVS: in the same tap-tied context, against a schematic made of each cell's
   hand-written CDL (the taps tie the bulk nets; cells without devices sit beside an
   inv_x1 so there is a circuit to compare).
-- Negative tests (in `make test`): a Metal1 space cut 5 nm below M1.b is caught by DRC,
-  a removed gate contact and a wrong W in the schematic are caught by LVS, a row with
-  taps too far apart is caught by LU.b, a row of the rule table edited below the deck is
+- Negative tests (in `make test`), each on several cells: a Metal1 space cut 5 nm below
+  M1.b is caught by DRC, a removed gate contact and a wrong W in the schematic by LVS;
+  D and CLK swapped on every flip-flop and an inner node cut (buf_x2, the flip-flops) by
+  both LVS and the function check after extraction (`tests/test_damage.py`); a LEF pin
+  moved off its shape by the LEF/GDS check; halved Liberty delays by re-simulation; a
+  row with taps too far apart by LU.b; a row of the rule table edited below the deck is
   named.
 
 ## Views in lib/ (committed)
@@ -82,5 +105,26 @@ agrees within 10 % (`python -m lessonfab.verify.resim lib/<lib> --seed N` replay
 a copy with halved delays is caught), and each logic cell's extracted delay lies within
 its Verilog model's delay at typ and slow.
 
-Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS).
+## The routed block (`make block`)
+
+`make block` generates an ORFS platform for our library in `build/platform/lessonfab` (tap
+pitch from `template.TAP_PITCH`, Metal1 followpins on our rails, 0.42/0.48 um tracks, the
+kit's tech files copied at build time; nothing from the kit is committed) and runs ORFS
+from Verilog to a merged GDS on `lf_core` with `tests/cases/block/block.v`, generated from
+the registry by `python -m lessonfab.flow.design` so that it uses every row cell
+(flip-flops of each kind in shift registers and Johnson counters, logic cells after every
+stage, ties loading flip-flops). Sign-off: the kit's run_drc.py (full deck, `--no_density`)
+must report 0 errors; run_lvs.py must match a transistor netlist expanded from the routed
+netlist (fillers included) with each cell's hand-written CDL (our cells are tapless, so
+their bulk pins reach VDD/VSS only through the taps and are compared at the top); OpenSTA
+on typ and slow with the SPEF reports WNS/TNS and clock-to-Q per flip-flop kind with no
+unconstrained or unmapped cells; an Icarus testbench runs on the RTL and on the routed
+netlist. The same RTL also goes through the stock ihp-sg13g2 platform with the kit's cells
+(cached in `build/`, `make block` only), for scale. `reports/block.md` holds the numbers.
+`make test` runs the block without the stock run. A registered row cell missing from the
+block or from `lib/` fails with a one-line fix (`make && make lib`, then
+`python -m lessonfab.flow.design`).
+
+Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
+uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/block.md`.
 Reference documents live in `../shared/reference` (see its INDEX.md).
