@@ -110,8 +110,12 @@ def _run_icarus(cell, tb: str, work: Path, outs) -> list:
     return got
 
 
-SEQ_PERIOD = 4e-9
-SEQ_MARGIN = 0.15e-9   # D changes this far outside the setup / hold window of an edge
+SEQ_PERIOD = 8e-9
+# D changes 2.5 ns before an edge (in the low phase) or 2.5 ns after one (in the high
+# phase): outside the widest setup/hold window of our flip-flops (tspc15_x1, D falling,
+# slow: 1.86 ns, its PMOS pass gate pulls A low slowly); timing itself is checked by the
+# characterised setup/hold and their re-simulation.
+SEQ_MARGIN = 2.5e-9
 SEQ_DATA = (1, 1, 0, 1, 0, 0, 1, 0)   # every transition 0->0, 0->1, 1->1, 1->0
 
 

@@ -63,8 +63,12 @@ def _deck(cell, netlist, corner, points, title, tstop, tmax=TMAX):
                   tmax=tmax, tstop=f"{tstop:.4e}")
 
 
-CLK_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408)   # the kit's first five
-CONSTRAINT_SLEWS_NS = (0.0186, 0.174, 0.6408)             # D slew x CLK slew
+# The kit's first four slews: our flip-flop inputs take at most 0.33 ns. Measured: with a
+# 0.64 ns CLK edge at slow the single-phase tspc15_x1 no longer captures (its pass gate P1
+# and its clocked feet conduct together through the slow edge), so the Liberty states
+# max_transition 0.3294 ns on every flip-flop input and a clock tree must keep to it.
+CLK_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294)
+CONSTRAINT_SLEWS_NS = (0.0186, 0.174, 0.3294)             # D slew x CLK slew
 
 
 def clock_bench(cell, netlist, corner_name, work, log, slews=CLK_SLEWS_NS, loads=None) -> dict:

@@ -40,7 +40,7 @@ def cell_view(name: str, char: dict | None) -> dict:
                                   for l in leak if spec.inputs]
     for p in spec.inputs:
         c = char["pin_caps"][p]
-        view["inputs"].append({"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2),
+        view["inputs"].append({"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2), "max_transition": None,
                                "rise": fmt(c["rise"]), "fall": fmt(c["fall"]), "clock": False, "constraints": []})
     for out, fn in spec.outputs:
         arcs = []
@@ -69,7 +69,7 @@ def seq_view(view: dict, spec, char: dict) -> dict:
     for p in (clk, d):
         c = caps[p]
         pin = {"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2), "rise": fmt(c["rise"]), "fall": fmt(c["fall"]),
-               "clock": p == clk, "constraints": []}
+               "clock": p == clk, "constraints": [], "max_transition": fmt(max(CLK_SLEWS_NS))}
         if p == clk:
             pin.update(idle_rise=fmt(cb["clk_power_idle"]["rise"]), idle_fall=fmt(cb["clk_power_idle"]["fall"]))
         else:
@@ -78,8 +78,8 @@ def seq_view(view: dict, spec, char: dict) -> dict:
                                            "rise_constraint": [row(r) for r in char[f"{kind}_rise"]],
                                            "fall_constraint": [row(r) for r in char[f"{kind}_fall"]]})
         view["inputs"].append(pin)
-    arc = {"pin": clk, "sense": "non_unate", "type": "rising_edge", "delay_template": "CLK_DELAY_5x5",
-           "power_template": "CLK_POWER_5x5",
+    arc = {"pin": clk, "sense": "non_unate", "type": "rising_edge", "delay_template": "CLK_DELAY_4x5",
+           "power_template": "CLK_POWER_4x5",
            **{t: [row(r) for r in cb[t]] for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                                   "rise_power", "fall_power")}}
     view["outputs"].append({"name": q, "function": "IQ", "arcs": [arc]})
