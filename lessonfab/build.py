@@ -226,7 +226,8 @@ def write_views() -> dict:
         views[f"yosys_{c}"] = viewcheck.yosys_reads(p)
     for n, s in REGISTRY.items():
         if s.kind == "seq":
-            views[f"dfflibmap_{n}"] = viewcheck.yosys_maps_dff(libs["typ"], n)
+            others = tuple(o for o, x in REGISTRY.items() if x.kind == "seq" and o != n)
+            views[f"dfflibmap_{n}"] = viewcheck.yosys_maps_dff(libs["typ"], n, others)
             for c in ("typ", "slow"):
                 views[f"sta_ff_{n}_{c}"] = viewcheck.sta_times_ff(libs[c], n)
     if "tgff_x1" in REGISTRY:

@@ -582,6 +582,442 @@ MACRO tgff_x1
   END
 END tgff_x1
 
+MACRO tspc15_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc15_x1 0 0 ;
+  SIZE 6.72 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.185 0.74 3.445 0.94 ;
+        RECT 3.315 0.74 3.57 0.94 ;
+        RECT 3.215 2 3.415 2.2 ;
+        RECT 3.315 2 3.57 2.2 ;
+        RECT 3.215 2.1 3.415 2.52 ;
+        RECT 3.215 2.1 3.67 2.52 ;
+        RECT 3.185 2.42 3.445 2.62 ;
+        RECT 3.315 2.42 3.57 2.62 ;
+        RECT 3.47 0.74 3.67 0.94 ;
+        RECT 3.47 0.84 3.67 1.26 ;
+        RECT 3.47 1.16 3.67 1.36 ;
+        RECT 3.47 1.26 3.67 1.68 ;
+        RECT 3.47 1.58 3.67 1.78 ;
+        RECT 3.57 1.58 3.825 1.78 ;
+        RECT 3.47 1.68 3.67 2.1 ;
+        RECT 3.47 2 3.67 2.2 ;
+        RECT 3.47 2.1 3.67 2.52 ;
+        RECT 3.47 2.42 3.67 2.62 ;
+        RECT 3.57 2.42 3.825 2.62 ;
+        RECT 3.725 1.58 3.925 1.78 ;
+        RECT 3.825 1.58 4.08 1.78 ;
+        RECT 3.695 2.42 3.955 2.62 ;
+        RECT 3.98 1.58 4.18 1.78 ;
+        RECT 4.08 1.58 4.335 1.78 ;
+        RECT 4.235 1.58 4.435 1.78 ;
+        RECT 4.335 1.58 4.59 1.78 ;
+        RECT 4.49 1.58 4.69 1.78 ;
+        RECT 4.59 1.58 4.845 1.78 ;
+        RECT 4.745 1.58 4.945 1.78 ;
+        RECT 4.845 1.58 5.1 1.78 ;
+        RECT 5 1.58 5.2 1.78 ;
+        RECT 5.1 1.58 5.355 1.78 ;
+        RECT 5.255 1.58 5.455 1.78 ;
+        RECT 5.355 1.58 5.61 1.78 ;
+        RECT 5.48 1.58 5.74 1.78 ;
+        RECT 5.61 1.58 5.865 1.78 ;
+        RECT 5.765 1.58 5.965 1.78 ;
+        RECT 2.975 0.735 3.67 0.945 ;
+    END
+  END Q
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.665 0.74 0.865 0.94 ;
+        RECT 0.665 0.84 0.865 1.26 ;
+        RECT 0.635 1.16 0.895 1.36 ;
+        RECT 0.575 1.155 0.895 1.365 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.155 2 0.355 2.2 ;
+        RECT 0.155 2.1 0.355 2.52 ;
+        RECT 0.125 2.42 0.385 2.62 ;
+        RECT 0.095 1.995 0.385 2.205 ;
+    END
+  END D
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 6.72 3.5 ;
+        RECT 1.655 2.42 1.915 2.62 ;
+        RECT 1.785 2.42 2.04 2.62 ;
+        RECT 1.685 2.52 1.885 2.94 ;
+        RECT 1.685 2.84 1.885 3.04 ;
+        RECT 1.685 2.94 1.885 3.36 ;
+        RECT 1.94 2.42 2.14 2.62 ;
+        RECT 2.04 2.42 2.295 2.62 ;
+        RECT 2.165 2.42 2.425 2.62 ;
+        RECT 5.225 2.42 5.485 2.62 ;
+        RECT 5.255 2.52 5.455 2.94 ;
+        RECT 5.255 2.84 5.455 3.04 ;
+        RECT 5.255 2.94 5.455 3.36 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 6.72 0.14 ;
+        RECT 2.195 0.32 2.395 0.52 ;
+        RECT 2.195 0.42 2.395 0.84 ;
+        RECT 2.195 0 2.395 0.42 ;
+        RECT 2.165 0.74 2.425 0.94 ;
+        RECT 5.255 0.32 5.455 0.52 ;
+        RECT 5.255 0.42 5.455 0.84 ;
+        RECT 5.255 0 5.455 0.42 ;
+        RECT 5.225 0.74 5.485 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.665 1.58 0.865 1.78 ;
+      RECT 0.765 1.58 1.02 1.78 ;
+      RECT 0.665 1.68 0.865 2.1 ;
+      RECT 0.665 2 0.865 2.2 ;
+      RECT 0.665 2.1 0.865 2.52 ;
+      RECT 0.635 2.42 0.895 2.62 ;
+      RECT 0.92 1.58 1.12 1.78 ;
+      RECT 1.02 1.58 1.275 1.78 ;
+      RECT 1.145 0.74 1.405 0.94 ;
+      RECT 1.275 0.74 1.53 0.94 ;
+      RECT 1.145 1.58 1.405 1.78 ;
+      RECT 1.175 2 1.375 2.2 ;
+      RECT 1.275 2 1.53 2.2 ;
+      RECT 1.175 2.1 1.375 2.52 ;
+      RECT 1.145 2.42 1.405 2.62 ;
+      RECT 1.43 0.74 1.63 0.94 ;
+      RECT 1.53 0.74 1.785 0.94 ;
+      RECT 1.43 2 1.63 2.2 ;
+      RECT 1.53 2 1.785 2.2 ;
+      RECT 1.685 0.74 1.885 0.94 ;
+      RECT 1.685 0.84 1.885 1.26 ;
+      RECT 1.685 1.16 1.885 1.36 ;
+      RECT 1.785 1.16 2.04 1.36 ;
+      RECT 1.685 1.26 1.885 1.68 ;
+      RECT 1.685 1.58 1.885 1.78 ;
+      RECT 1.685 1.68 1.885 2.1 ;
+      RECT 1.685 2 1.885 2.2 ;
+      RECT 1.94 1.16 2.14 1.36 ;
+      RECT 2.04 1.16 2.295 1.36 ;
+      RECT 2.195 1.16 2.395 1.36 ;
+      RECT 2.295 1.16 2.55 1.36 ;
+      RECT 2.195 1.26 2.395 1.68 ;
+      RECT 2.165 1.58 2.425 1.78 ;
+      RECT 2.45 1.16 2.65 1.36 ;
+      RECT 2.55 1.16 2.805 1.36 ;
+      RECT 2.705 1.16 2.905 1.36 ;
+      RECT 2.805 1.16 3.06 1.36 ;
+      RECT 2.93 1.16 3.19 1.36 ;
+      RECT 4.205 1.16 4.465 1.36 ;
+      RECT 4.335 1.16 4.59 1.36 ;
+      RECT 4.49 1.16 4.69 1.36 ;
+      RECT 4.59 1.16 4.845 1.36 ;
+      RECT 4.715 1.16 4.975 1.36 ;
+      RECT 4.845 1.16 5.1 1.36 ;
+      RECT 5 1.16 5.2 1.36 ;
+      RECT 5.1 1.16 5.355 1.36 ;
+      RECT 5.255 1.16 5.455 1.36 ;
+      RECT 5.355 1.16 5.61 1.36 ;
+      RECT 5.51 1.16 5.71 1.36 ;
+      RECT 5.61 1.16 5.865 1.36 ;
+      RECT 5.765 1.16 5.965 1.36 ;
+      RECT 5.865 1.16 6.12 1.36 ;
+      RECT 6.02 1.16 6.22 1.36 ;
+      RECT 6.12 1.16 6.375 1.36 ;
+      RECT 6.245 0.74 6.505 0.94 ;
+      RECT 6.275 0.84 6.475 1.26 ;
+      RECT 6.275 1.16 6.475 1.36 ;
+      RECT 6.275 1.26 6.475 1.68 ;
+      RECT 6.275 1.58 6.475 1.78 ;
+      RECT 6.275 1.68 6.475 2.1 ;
+      RECT 6.275 2 6.475 2.2 ;
+      RECT 6.275 2.1 6.475 2.52 ;
+      RECT 6.245 2.42 6.505 2.62 ;
+  END
+END tspc15_x1
+
+MACRO lrff_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lrff_x1 0 0 ;
+  SIZE 8.16 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.245 1.16 6.505 1.36 ;
+        RECT 6.375 1.16 6.63 1.36 ;
+        RECT 6.53 1.16 6.73 1.36 ;
+        RECT 6.63 1.16 6.885 1.36 ;
+        RECT 6.785 1.16 6.985 1.36 ;
+        RECT 6.885 1.16 7.14 1.36 ;
+        RECT 7.04 1.16 7.24 1.36 ;
+        RECT 7.14 1.16 7.395 1.36 ;
+        RECT 7.295 1.16 7.495 1.36 ;
+        RECT 7.395 1.16 7.65 1.36 ;
+        RECT 7.55 1.16 7.75 1.36 ;
+        RECT 7.65 1.16 7.905 1.36 ;
+        RECT 7.775 0.74 8.035 0.94 ;
+        RECT 7.805 0.84 8.005 1.26 ;
+        RECT 7.805 1.16 8.005 1.36 ;
+        RECT 7.805 1.26 8.005 1.68 ;
+        RECT 7.805 1.58 8.005 1.78 ;
+        RECT 7.805 1.68 8.005 2.1 ;
+        RECT 7.805 2 8.005 2.2 ;
+        RECT 7.805 2.1 8.005 2.52 ;
+        RECT 7.775 2.42 8.035 2.62 ;
+        RECT 6.245 1.155 8.005 1.365 ;
+    END
+  END Q
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.97 1.16 5.23 1.36 ;
+        RECT 5.1 1.16 5.355 1.36 ;
+        RECT 5.255 1.16 5.455 1.36 ;
+        RECT 4.895 1.155 5.455 1.365 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.635 1.16 0.895 1.36 ;
+        RECT 0.765 1.16 1.02 1.36 ;
+        RECT 0.92 1.16 1.12 1.36 ;
+        RECT 0.575 1.155 1.12 1.365 ;
+    END
+  END D
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 8.16 3.5 ;
+        RECT 1.145 2.42 1.405 2.62 ;
+        RECT 1.175 2.52 1.375 2.94 ;
+        RECT 1.175 2.84 1.375 3.04 ;
+        RECT 1.175 2.94 1.375 3.36 ;
+        RECT 3.695 2.42 3.955 2.62 ;
+        RECT 3.825 2.42 4.08 2.62 ;
+        RECT 3.98 2.42 4.18 2.62 ;
+        RECT 4.08 2.42 4.335 2.62 ;
+        RECT 4.205 2.42 4.465 2.62 ;
+        RECT 4.235 2.52 4.435 2.94 ;
+        RECT 4.235 2.84 4.435 3.04 ;
+        RECT 4.235 2.94 4.435 3.36 ;
+        RECT 6.755 2.42 7.015 2.62 ;
+        RECT 6.885 2.42 7.14 2.62 ;
+        RECT 7.04 2.42 7.24 2.62 ;
+        RECT 7.14 2.42 7.395 2.62 ;
+        RECT 7.265 2.42 7.525 2.62 ;
+        RECT 7.295 2.52 7.495 2.94 ;
+        RECT 7.295 2.84 7.495 3.04 ;
+        RECT 7.295 2.94 7.495 3.36 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 8.16 0.14 ;
+        RECT 0.665 0.32 0.865 0.52 ;
+        RECT 0.665 0.42 0.865 0.84 ;
+        RECT 0.665 0 0.865 0.42 ;
+        RECT 0.635 0.74 0.895 0.94 ;
+        RECT 0.765 0.74 1.02 0.94 ;
+        RECT 0.92 0.74 1.12 0.94 ;
+        RECT 1.02 0.74 1.275 0.94 ;
+        RECT 1.145 0.74 1.405 0.94 ;
+        RECT 4.235 0.32 4.435 0.52 ;
+        RECT 4.235 0.42 4.435 0.84 ;
+        RECT 4.235 0 4.435 0.42 ;
+        RECT 4.205 0.74 4.465 0.94 ;
+        RECT 6.755 0.74 7.015 0.94 ;
+        RECT 6.885 0.74 7.14 0.94 ;
+        RECT 7.04 0.74 7.24 0.94 ;
+        RECT 7.14 0.74 7.395 0.94 ;
+        RECT 7.295 0.32 7.495 0.52 ;
+        RECT 7.295 0.42 7.495 0.84 ;
+        RECT 7.295 0 7.495 0.42 ;
+        RECT 7.265 0.74 7.525 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.125 0.74 0.385 0.94 ;
+      RECT 0.155 0.84 0.355 1.26 ;
+      RECT 0.155 1.16 0.355 1.36 ;
+      RECT 0.155 1.26 0.355 1.68 ;
+      RECT 0.155 1.58 0.355 1.78 ;
+      RECT 0.255 1.58 0.51 1.78 ;
+      RECT 0.155 1.68 0.355 2.1 ;
+      RECT 0.155 2 0.355 2.2 ;
+      RECT 0.155 2.1 0.355 2.52 ;
+      RECT 0.125 2.42 0.385 2.62 ;
+      RECT 0.41 1.58 0.61 1.78 ;
+      RECT 0.51 1.58 0.765 1.78 ;
+      RECT 0.665 1.58 0.865 1.78 ;
+      RECT 0.765 1.58 1.02 1.78 ;
+      RECT 0.665 2 0.865 2.2 ;
+      RECT 0.765 2 1.02 2.2 ;
+      RECT 0.665 2.1 0.865 2.52 ;
+      RECT 0.635 2.42 0.895 2.62 ;
+      RECT 0.92 1.58 1.12 1.78 ;
+      RECT 1.02 1.58 1.275 1.78 ;
+      RECT 0.92 2 1.12 2.2 ;
+      RECT 1.02 2 1.275 2.2 ;
+      RECT 1.175 1.58 1.375 1.78 ;
+      RECT 1.275 1.58 1.53 1.78 ;
+      RECT 1.175 2 1.375 2.2 ;
+      RECT 1.275 2 1.53 2.2 ;
+      RECT 1.43 1.58 1.63 1.78 ;
+      RECT 1.53 1.58 1.785 1.78 ;
+      RECT 1.43 2 1.63 2.2 ;
+      RECT 1.53 2 1.785 2.2 ;
+      RECT 1.685 0.32 1.885 0.52 ;
+      RECT 1.785 0.32 2.04 0.52 ;
+      RECT 1.685 0.42 1.885 0.84 ;
+      RECT 1.655 0.74 1.915 0.94 ;
+      RECT 1.685 1.58 1.885 1.78 ;
+      RECT 1.785 1.58 2.04 1.78 ;
+      RECT 1.685 2 1.885 2.2 ;
+      RECT 1.685 2.1 1.885 2.52 ;
+      RECT 1.655 2.42 1.915 2.62 ;
+      RECT 1.94 0.32 2.14 0.52 ;
+      RECT 2.04 0.32 2.295 0.52 ;
+      RECT 1.91 1.58 2.17 1.78 ;
+      RECT 2.195 0.32 2.395 0.52 ;
+      RECT 2.295 0.32 2.55 0.52 ;
+      RECT 2.165 0.74 2.425 0.94 ;
+      RECT 2.295 0.74 2.55 0.94 ;
+      RECT 2.165 2.42 2.425 2.62 ;
+      RECT 2.295 2.42 2.55 2.62 ;
+      RECT 2.45 0.32 2.65 0.52 ;
+      RECT 2.55 0.32 2.805 0.52 ;
+      RECT 2.45 0.74 2.65 0.94 ;
+      RECT 2.55 0.74 2.805 0.94 ;
+      RECT 2.45 2.42 2.65 2.62 ;
+      RECT 2.55 2.42 2.805 2.62 ;
+      RECT 2.705 0.32 2.905 0.52 ;
+      RECT 2.805 0.32 3.06 0.52 ;
+      RECT 2.675 0.74 2.935 0.94 ;
+      RECT 2.705 0.84 2.905 1.26 ;
+      RECT 2.705 1.16 2.905 1.36 ;
+      RECT 2.805 1.16 3.06 1.36 ;
+      RECT 2.705 1.26 2.905 1.68 ;
+      RECT 2.705 1.58 2.905 1.78 ;
+      RECT 2.705 1.68 2.905 2.1 ;
+      RECT 2.705 2 2.905 2.2 ;
+      RECT 2.705 2.1 2.905 2.52 ;
+      RECT 2.675 2.42 2.935 2.62 ;
+      RECT 2.96 0.32 3.16 0.52 ;
+      RECT 3.06 0.32 3.315 0.52 ;
+      RECT 2.96 1.16 3.16 1.36 ;
+      RECT 3.06 1.16 3.315 1.36 ;
+      RECT 3.215 0.32 3.415 0.52 ;
+      RECT 3.315 0.32 3.57 0.52 ;
+      RECT 3.215 1.16 3.415 1.36 ;
+      RECT 3.315 1.16 3.57 1.36 ;
+      RECT 3.185 1.58 3.445 1.78 ;
+      RECT 3.315 1.58 3.57 1.78 ;
+      RECT 3.47 0.32 3.67 0.52 ;
+      RECT 3.57 0.32 3.825 0.52 ;
+      RECT 3.47 1.16 3.67 1.36 ;
+      RECT 3.57 1.16 3.825 1.36 ;
+      RECT 3.47 1.58 3.67 1.78 ;
+      RECT 3.57 1.58 3.825 1.78 ;
+      RECT 3.725 0.32 3.925 0.52 ;
+      RECT 3.725 0.42 3.925 0.84 ;
+      RECT 3.695 0.74 3.955 0.94 ;
+      RECT 3.725 1.16 3.925 1.36 ;
+      RECT 3.825 1.16 4.08 1.36 ;
+      RECT 3.725 1.58 3.925 1.78 ;
+      RECT 3.825 1.58 4.08 1.78 ;
+      RECT 3.98 1.16 4.18 1.36 ;
+      RECT 4.08 1.16 4.335 1.36 ;
+      RECT 3.98 1.58 4.18 1.78 ;
+      RECT 4.08 1.58 4.335 1.78 ;
+      RECT 4.205 1.16 4.465 1.36 ;
+      RECT 4.235 1.58 4.435 1.78 ;
+      RECT 4.335 1.58 4.59 1.78 ;
+      RECT 4.49 1.58 4.69 1.78 ;
+      RECT 4.59 1.58 4.845 1.78 ;
+      RECT 4.745 1.58 4.945 1.78 ;
+      RECT 4.745 1.68 4.945 2.1 ;
+      RECT 4.745 2 4.945 2.2 ;
+      RECT 4.745 2.1 4.945 2.52 ;
+      RECT 4.715 2.42 4.975 2.62 ;
+      RECT 4.845 2.42 5.1 2.62 ;
+      RECT 5 2.42 5.2 2.62 ;
+      RECT 5.1 2.42 5.355 2.62 ;
+      RECT 5.225 0.74 5.485 0.94 ;
+      RECT 5.355 0.74 5.61 0.94 ;
+      RECT 5.255 2.42 5.455 2.62 ;
+      RECT 5.355 2.42 5.61 2.62 ;
+      RECT 5.51 0.74 5.71 0.94 ;
+      RECT 5.61 0.74 5.865 0.94 ;
+      RECT 5.51 2.42 5.71 2.62 ;
+      RECT 5.61 2.42 5.865 2.62 ;
+      RECT 5.735 0.74 5.995 0.94 ;
+      RECT 5.765 0.84 5.965 1.26 ;
+      RECT 5.765 1.16 5.965 1.36 ;
+      RECT 5.765 1.26 5.965 1.68 ;
+      RECT 5.765 1.58 5.965 1.78 ;
+      RECT 5.865 1.58 6.12 1.78 ;
+      RECT 5.765 1.68 5.965 2.1 ;
+      RECT 5.765 2 5.965 2.2 ;
+      RECT 5.765 2.1 5.965 2.52 ;
+      RECT 5.735 2.42 5.995 2.62 ;
+      RECT 6.02 1.58 6.22 1.78 ;
+      RECT 6.12 1.58 6.375 1.78 ;
+      RECT 6.275 1.58 6.475 1.78 ;
+      RECT 6.375 1.58 6.63 1.78 ;
+      RECT 6.53 1.58 6.73 1.78 ;
+      RECT 6.63 1.58 6.885 1.78 ;
+      RECT 6.785 1.58 6.985 1.78 ;
+      RECT 6.885 1.58 7.14 1.78 ;
+      RECT 7.04 1.58 7.24 1.78 ;
+      RECT 7.14 1.58 7.395 1.78 ;
+      RECT 7.265 1.58 7.525 1.78 ;
+  END
+END lrff_x1
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -49,6 +49,28 @@ module tgff_x1 (input CLK, input D, output reg Q);
   endspecify
 endmodule
 
+// tspc15_x1: positive-edge D flip-flop, Q = D at the rising edge of CLK. No reset, no QN.
+module tspc15_x1 (input CLK, input D, output reg Q);
+  always @(posedge CLK) Q <= D;
+  specify
+    // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
+    (posedge CLK => (Q +: D)) = (0.271:0.417:0.641, 0.242:0.349:0.610);
+    $setup(D, posedge CLK, 0.514:1.031:1.824);
+    $hold(posedge CLK, D, 0.152:0.148:0.150);
+  endspecify
+endmodule
+
+// lrff_x1: positive-edge D flip-flop, Q = D at the rising edge of CLK. No reset, no QN.
+module lrff_x1 (input CLK, input D, output reg Q);
+  always @(posedge CLK) Q <= D;
+  specify
+    // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
+    (posedge CLK => (Q +: D)) = (0.360:0.442:0.651, 0.396:0.584:0.879);
+    $setup(D, posedge CLK, 0.409:0.381:0.532);
+    $hold(posedge CLK, D, 0.164:0.213:0.321);
+  endspecify
+endmodule
+
 // tap: no logic (rails and wells only)
 module tap ();
 endmodule

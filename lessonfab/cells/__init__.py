@@ -3,7 +3,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from ..char.tables import LOADS_PF, SLEWS_NS
 from . import inv, tap, tgff, tie, tspc
+
+REF_CLK_SLEW_NS = SLEWS_NS[1]   # 0.174 ns, the reference slew of every table
 
 HERE = Path(__file__).parent
 
@@ -18,6 +21,8 @@ class CellSpec:
     outputs: tuple = ()       # ((pin, Liberty function), ...)
     inputs: tuple = ()        # input pins in port order
     seq: tuple = ()           # flip-flops: (clock pin, data pin, output pin), rising edge
+    max_clk_slew_ns: float | None = None   # flip-flops: the slowest clock edge characterised
+    max_load_pf: float | None = None       # the largest output load characterised
 
     @property
     def has_devices(self) -> bool:
@@ -45,10 +50,14 @@ REGISTRY = {s.name: s for s in (
     CellSpec("tielo", 1, tie.tielo, "sg13g2_tielo", "tie", outputs=(("L_LO", "0"),)),
     CellSpec("tgff_x1", 2, tgff.tgff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q")),
+    # Q is the dynamic stage's own node (the paper has no buffer): at slow it does not reach
+    # its rail within the clock's high phase into 0.18 pF (measured), so its load stops below
     CellSpec("tspc15_x1", 3, tspc.tspc15_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
-             inputs=("CLK", "D"), seq=("CLK", "D", "Q")),
+             inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_load_pf=LOADS_PF[2]),
+    # with a 0.33 ns CLK edge at fast its header P1 and clocked feet conduct together (measured)
+
     CellSpec("lrff_x1", 3, tspc.lrff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
-             inputs=("CLK", "D"), seq=("CLK", "D", "Q")),
+             inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_clk_slew_ns=REF_CLK_SLEW_NS),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),

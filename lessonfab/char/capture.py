@@ -16,7 +16,7 @@ from pathlib import Path
 from ..verify.lvs import subckt_ports
 from .corners import CORNERS
 from .edges import duration, waveform
-from .spice import SpiceError, cdl_as_spice, measures, models, render, run_deck
+from .spice import SpiceError, cdl_as_spice, measures, models, render, run_deck, run_with_retry
 
 OPENING = (1, 0, 1, 1, 0, 0, 1)
 SLEW = 0.05e-9          # CLK and D 20-80 % slew in these benches (s)
@@ -104,21 +104,24 @@ def clock_stop(cell: str, netlist: Path, corner_name: str, stop_level: int, valu
     it never was)."""
     corner, v = CORNERS[corner_name], CORNERS[corner_name].vdd
     T = 4e-9
-    e1 = T / 2                                          # the rising edge capturing value
-    start = e1 + T / 2 if stop_level == 0 else e1       # the clock stands from here
-    end = start + hold_s                                # the next rising edge
-    clk = [(e1, SLEW, v)]
-    clk += [(e1 + T / 2, SLEW, 0.0)] if stop_level == 0 else [(end - T / 2, SLEW, 0.0)]
-    clk.append((end, SLEW, v))
-    d = [(e1 + T / 4, SLEW, (1 - value) * v)]
-    last = (end - T / 2 if stop_level == 1 else end) - 2 * duration(SLEW)
-    times = [t for t in RETENTION_TIMES if start + t < last] + [last - start]
-    meas = [f"q{i} find v(q) at={start + t:.12e}" for i, t in enumerate(times)]
-    meas.append(f"qnext find v(q) at={end + T / 2:.12e}")
-    deck = _deck(cell, netlist, corner, waveform(clk, 0.0, 12), waveform(d, value * v, 12), meas,
-                 end + T, f"clock stopped {'high' if stop_level else 'low'} for {hold_s} s, Q = {value}",
-                 f"{hold_s / 200:.3e}", 12)
-    m = measures(run_deck(deck, work))
+
+    def make(shift_ps):
+        e1 = T / 2 + shift_ps * 1e-12                       # the rising edge capturing value
+        start = e1 + T / 2 if stop_level == 0 else e1       # the clock stands from here
+        end = start + hold_s                                # the next rising edge
+        clk = [(e1, SLEW, v)]
+        clk += [(e1 + T / 2, SLEW, 0.0)] if stop_level == 0 else [(end - T / 2, SLEW, 0.0)]
+        clk.append((end, SLEW, v))
+        d = [(e1 + T / 4, SLEW, (1 - value) * v)]
+        last = (end - T / 2 if stop_level == 1 else end) - 2 * duration(SLEW)
+        times[:] = [t for t in RETENTION_TIMES if start + t < last] + [last - start]
+        meas = [f"q{i} find v(q) at={start + t:.12e}" for i, t in enumerate(times)]
+        meas.append(f"qnext find v(q) at={end + T / 2:.12e}")
+        return _deck(cell, netlist, corner, waveform(clk, 0.0, 12), waveform(d, value * v, 12), meas,
+                     end + T, f"clock stopped {'high' if stop_level else 'low'} for {hold_s} s, Q = {value}",
+                     f"{hold_s / 200:.3e}", 12)
+    times = []
+    m = run_with_retry(make, work)
     if m.get("qnext") is None or abs(m["qnext"] - (1 - value) * v) > MARGIN * v:
         raise SpiceError(f"{cell}: no capture after the clock stop ({work})")
     lost = next((t for i, t in enumerate(times) if m.get(f"q{i}") is None

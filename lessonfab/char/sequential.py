@@ -71,12 +71,31 @@ CLK_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294)
 CONSTRAINT_SLEWS_NS = (0.0186, 0.174, 0.3294)             # D slew x CLK slew
 
 
-def clock_bench(cell, netlist, corner_name, work, log, slews=CLK_SLEWS_NS, loads=None) -> dict:
+def clk_slews(cell) -> tuple:
+    """The CLK slews a flip-flop is characterised over: the library's, up to its limit."""
+    lim = REGISTRY[cell].max_clk_slew_ns if cell in REGISTRY else None
+    return tuple(s for s in CLK_SLEWS_NS if lim is None or s <= lim)
+
+
+def load_axis(cell) -> tuple:
+    from .tables import LOADS_PF
+    lim = REGISTRY[cell].max_load_pf if cell in REGISTRY else None
+    return tuple(c for c in LOADS_PF if lim is None or c <= lim)
+
+
+def constraint_slews(cell) -> tuple:
+    """First, middle and last of the cell's CLK slews (the library's CONSTRAINT_SLEWS_NS
+    when it has no limit)."""
+    a = clk_slews(cell)
+    return (a[0], a[len(a) // 2], a[-1])
+
+
+def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -> dict:
     """Four CLK edges per instance: D = 0 (edge 1 sets Q = 0), D rises a quarter period
     before edge 2 (Q rises), falls before edge 3 (Q falls), stays 0 for edge 4 (idle).
     Returns clock-to-Q tables (ns), energies (pJ) and pin capacitances (pF)."""
-    from .tables import LOADS_PF
-    loads = loads or LOADS_PF
+    slews = slews or clk_slews(cell)
+    loads = loads or load_axis(cell)
     corner = CORNERS[corner_name]
     v = corner.vdd
     period = 2 * (duration(max(slews) * 1e-9) + SETTLE)
@@ -137,9 +156,10 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=CLK_SLEWS_NS, loads
 
 
 def constraint_table(cell, netlist, corner_name, work, log, kind, d_rises) -> list:
-    """One setup or hold table (ns) over CONSTRAINT_SLEWS_NS (D) x CONSTRAINT_SLEWS_NS (CLK)."""
+    """One setup or hold table (ns) over constraint_slews (D) x constraint_slews (CLK)."""
+    axis = constraint_slews(cell)
     return [[constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, d_rises, ds, cs)
-             for j, cs in enumerate(CONSTRAINT_SLEWS_NS)] for i, ds in enumerate(CONSTRAINT_SLEWS_NS)]
+             for j, cs in enumerate(axis)] for i, ds in enumerate(axis)]
 
 
 def _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew, clk_slew, offsets, shift):
@@ -194,11 +214,12 @@ def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk
     def passes(m, k):
         cq, qe = m.get(f"cq_{k}"), m.get(f"qe_{k}")
         return cq is not None and qe is not None and abs(qe - want) < 0.2 * v and cq <= (1 + PUSH_OUT) * ref
-    while passes(m, 1) or not passes(m, 2):       # widen until lo fails and hi passes
+    while passes(m, 1) or not passes(m, 2):       # widen the failing side until lo fails and hi passes
         if hi - lo > MAX_SPAN:
             raise RuntimeError(f"{cell} {corner_name} {kind}: no pass/fail bracket in [{lo}, {hi}] ns")
         span = hi - lo
-        lo, hi = lo - span, hi + span
+        # one side at a time: doubling both would jump past a setup of ~2 ns onto the edge before
+        lo, hi = (lo - span if passes(m, 1) else lo), (hi + span if not passes(m, 2) else hi)
         log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
         m = run([REF_OFFSET, lo, hi])
     while hi - lo > RESOLUTION:

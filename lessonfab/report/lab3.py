@@ -5,6 +5,8 @@ import json
 import re
 
 from ..cells import REGISTRY
+from ..char.corners import CORNERS as SPICE_CORNERS
+from ..char.sequential import clk_slews, load_axis
 from ..verify.devices import census, devices
 from ..views.verilog import REF_LOAD, REF_SLEW
 from .ffcompare import BUILD, ROOT, area_um2, normalise
@@ -20,7 +22,11 @@ ROWS = (("transistors (extracted layout)", "total", "{}"), ("gates on CLK (extra
         ("hold D fall ns", "hold_fall", "{:.4f}"), ("CLK capacitance fF", "clk_cap_ff", "{:.2f}"),
         ("energy/cycle at 250 MHz, D idle, fJ", "idle_fj", "{:.1f}"),
         ("energy/cycle at 250 MHz, D activity 0.5, fJ", "active_fj", "{:.1f}"),
-        ("leakage (mean of states) pW", "leakage_pw", "{:.0f}"), ("highest clock captured GHz", "fmax", "{:.2f}"))
+        ("CLK driver's energy/cycle (C_CLK x VDD^2), fJ", "clk_drive_fj", "{:.1f}"),
+        ("total at 250 MHz, D idle, fJ", "idle_total_fj", "{:.1f}"),
+        ("total at 250 MHz, D activity 0.5, fJ", "active_total_fj", "{:.1f}"),
+        ("leakage (mean of states) pW", "leakage_pw", "{:.0f}"), ("highest clock captured GHz", "fmax", "{:.2f}"),
+        ("slowest CLK edge characterised ns", "max_clk_slew", "{}"), ("largest Q load characterised pF", "max_load", "{}"))
 
 
 def _json(path):
@@ -35,6 +41,12 @@ def column(cell: str, corner: str) -> dict:
     v = normalise(_json(BUILD / "ffcompare" / f"{cell}_{corner}.json"), area_um2(cell))
     v.update(extracted_census(cell))
     v["fmax"] = _json(BUILD / "lab3" / f"{cell}_fmax_{corner}.json")["ghz"]
+    v["max_clk_slew"], v["max_load"] = max(clk_slews(cell)), max(load_axis(cell))
+    # the VDD pin's energy leaves out what the clock's driver spends charging CLK's gates:
+    # a single-phase cell puts its clock on gates, a two-phase one on its own inverters
+    v["clk_drive_fj"] = v["clk_cap_ff"] * SPICE_CORNERS[corner].vdd ** 2
+    v["idle_total_fj"] = v["idle_fj"] + v["clk_drive_fj"]
+    v["active_total_fj"] = v["active_fj"] + v["clk_drive_fj"]
     return v
 
 
@@ -83,7 +95,15 @@ def write() -> None:
              "for clock-to-Q, 5 fF for setup/hold, energy and the capture benches. Setup/hold criterion: "
              "clock-to-Q pushed out by 10 %. Highest clock: a seeded 24-bit pattern with D moving a quarter "
              "period after each rising edge, every sample of Q within 10 % of its rail. Device counts come "
-             "from the kit's LVS extraction of the layout, not from the schematic.", ""]
+             "from the kit's LVS extraction of the layout, not from the schematic. The last two rows are "
+             "the ranges each cell is characterised over (its Liberty's max_transition on CLK and "
+             "max_capacitance on Q): beyond them the single-phase cells fail, measured (see "
+             "lessonfab/cells/__init__.py). Energy per cycle is drawn from the cell's VDD pin; the rows "
+             "after it add what the clock's driver spends on the CLK pin (C_CLK x VDD^2), so that cells "
+             "clocking gates directly and cells with their own clock inverters compare fairly. "
+             "'leakage' is the mean static supply current over the (CLK, D, Q) states after 300 ns: "
+             "in a single-phase cell a dynamic node left floating drifts, and a half-on stack then "
+             "draws current in the clock-high states (lessonfab/char/sequential.py leakage()).", ""]
     for corner in CORNERS:
         parts += [f"## {corner}", "", side_by_side(corner), ""]
     parts += ["## Holding state with the clock stopped (slow: mos_ss, 1.08 V, 125 C)", "",

@@ -74,14 +74,16 @@ def lookup(i1, i2, values, x: float, y: float) -> float:
     return top * (1 - fx) + bot * fx
 
 
-def yosys_maps_dff(lib: Path, cell: str) -> dict:
-    """Yosys dfflibmap maps a plain $dff onto our flip-flop."""
+def yosys_maps_dff(lib: Path, cell: str, others: tuple = ()) -> dict:
+    """Yosys dfflibmap maps a plain $dff onto our flip-flop (the library's other
+    flip-flops marked dont_use: dfflibmap otherwise takes the smallest)."""
     import os
     with tempfile.TemporaryDirectory() as d:
         Path(d, "r.v").write_text("module r(input clk, input d, output reg q);\n"
                                   "  always @(posedge clk) q <= d;\nendmodule\n")
         p = subprocess.run([tool("yosys"), "-p",
-                            f"read_verilog r.v; proc; techmap; dfflibmap -liberty {lib}; stat"], cwd=d,
+                            f"read_verilog r.v; proc; techmap; dfflibmap -liberty {lib}"
+                            + "".join(f" -dont_use {o}" for o in others) + "; stat"], cwd=d,
                            capture_output=True, text=True, timeout=120,
                            env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
         stat = p.stdout.rsplit("Printing statistics", 1)[-1]

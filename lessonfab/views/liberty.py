@@ -7,7 +7,7 @@ import jinja2
 from .. import template as T
 from ..cells import REGISTRY
 from ..char.corners import CORNERS
-from ..char.sequential import CLK_SLEWS_NS, CONSTRAINT_SLEWS_NS
+from ..char.sequential import CLK_SLEWS_NS, CONSTRAINT_SLEWS_NS, clk_slews, constraint_slews, load_axis
 from ..char.tables import LOADS_PF, SLEWS_NS
 
 ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -66,23 +66,28 @@ def seq_view(view: dict, spec, char: dict) -> dict:
     view["leakage_states"] = [{"value": fmt(l["power_pw"]), "when": l["when"].replace(" ", "")}
                               for l in char["leakage"]]
     caps = cb["pin_caps"]
+    slews, loads, cons = clk_slews(spec.name), load_axis(spec.name), constraint_slews(spec.name)
+    # a cell characterised over less than the library's axes states its own in each table
+    own = (slews, loads) != (CLK_SLEWS_NS, LOADS_PF)
     for p in (clk, d):
         c = caps[p]
         pin = {"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2), "rise": fmt(c["rise"]), "fall": fmt(c["fall"]),
-               "clock": p == clk, "constraints": [], "max_transition": fmt(max(CLK_SLEWS_NS))}
+               "clock": p == clk, "constraints": [], "max_transition": fmt(max(slews))}
         if p == clk:
             pin.update(idle_rise=fmt(cb["clk_power_idle"]["rise"]), idle_fall=fmt(cb["clk_power_idle"]["fall"]))
         else:
             for kind in ("setup", "hold"):
                 pin["constraints"].append({"type": f"{kind}_rising",
+                                           "index": row(cons) if cons != CONSTRAINT_SLEWS_NS else None,
                                            "rise_constraint": [row(r) for r in char[f"{kind}_rise"]],
                                            "fall_constraint": [row(r) for r in char[f"{kind}_fall"]]})
         view["inputs"].append(pin)
     arc = {"pin": clk, "sense": "non_unate", "type": "rising_edge", "delay_template": "CLK_DELAY_4x5",
-           "power_template": "CLK_POWER_4x5",
+           "power_template": "CLK_POWER_4x5", "index_1": row(slews) if own else None,
+           "index_2": row(loads) if own else None,
            **{t: [row(r) for r in cb[t]] for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                                   "rise_power", "fall_power")}}
-    view["outputs"].append({"name": q, "function": "IQ", "arcs": [arc]})
+    view["outputs"].append({"name": q, "function": "IQ", "arcs": [arc], "max_load": fmt(max(loads))})
     return view
 
 

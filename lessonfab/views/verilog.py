@@ -10,7 +10,7 @@ import re
 from pathlib import Path
 
 from ..cells import REGISTRY
-from ..char.sequential import CLK_SLEWS_NS, CONSTRAINT_SLEWS_NS
+from ..char.sequential import clk_slews, constraint_slews
 from ..char.tables import LOADS_PF, SLEWS_NS
 
 REF = (1, 1)  # (slew index, load index)
@@ -29,8 +29,8 @@ def model_delay(char: dict, arc_pin: str, out: str, edge: str) -> float:
 
 def specify_seq(name: str, chars: dict, char_dir: Path) -> str:
     clk, d, q = REGISTRY[name].seq
-    si = CLK_SLEWS_NS.index(REF_SLEW)
-    ci = CONSTRAINT_SLEWS_NS.index(REF_SLEW)
+    si = clk_slews(name).index(REF_SLEW)
+    ci = constraint_slews(name).index(REF_SLEW)
     trip = {e: ":".join(ceil_ps(chars[c]["clock"][f"cell_{e}"][si][REF[1]]) for c in ORDER)
             for e in ("rise", "fall")}
     cons = {}

@@ -12,13 +12,31 @@ module tb;
   reg [3:0] jm_tgff_x1;
   wire tq_tiehi_tgff_x1;
   wire tq_tielo_tgff_x1;
+  wire [3:0] sr_tspc15_x1;
+  wire [3:0] jc_tspc15_x1;
+  reg [3:0] jm_tspc15_x1;
+  wire tq_tiehi_tspc15_x1;
+  wire tq_tielo_tspc15_x1;
+  wire [3:0] sr_lrff_x1;
+  wire [3:0] jc_lrff_x1;
+  reg [3:0] jm_lrff_x1;
+  wire tq_tiehi_lrff_x1;
+  wire tq_tielo_lrff_x1;
   block dut (
     .clk(clk),
     .din(din),
     .sr_tgff_x1(sr_tgff_x1),
+    .sr_tspc15_x1(sr_tspc15_x1),
+    .sr_lrff_x1(sr_lrff_x1),
     .jc_tgff_x1(jc_tgff_x1),
+    .jc_tspc15_x1(jc_tspc15_x1),
+    .jc_lrff_x1(jc_lrff_x1),
     .tq_tiehi_tgff_x1(tq_tiehi_tgff_x1),
-    .tq_tielo_tgff_x1(tq_tielo_tgff_x1)
+    .tq_tiehi_tspc15_x1(tq_tiehi_tspc15_x1),
+    .tq_tiehi_lrff_x1(tq_tiehi_lrff_x1),
+    .tq_tielo_tgff_x1(tq_tielo_tgff_x1),
+    .tq_tielo_tspc15_x1(tq_tielo_tspc15_x1),
+    .tq_tielo_lrff_x1(tq_tielo_lrff_x1)
   );
   always #5 clk = ~clk;   // 10 ns: function, not speed (STA checks speed)
   task check(input [63:0] got, input [63:0] want, input [8*40-1:0] what);
@@ -29,21 +47,35 @@ module tb;
   initial begin
     for (k = 0; k <= 8; k = k + 1) hist[k] = 0;
     force dut.jc_tgff_x1_d0 = 1'b0;
+    force dut.jc_tspc15_x1_d0 = 1'b0;
+    force dut.jc_lrff_x1_d0 = 1'b0;
     for (cyc = 0; cyc < 84; cyc = cyc + 1) begin
       @(negedge clk);
       if (cyc == 5) begin
         release dut.jc_tgff_x1_d0; jm_tgff_x1 = 0;
+        release dut.jc_tspc15_x1_d0; jm_tspc15_x1 = 0;
+        release dut.jc_lrff_x1_d0; jm_lrff_x1 = 0;
       end
       if (cyc > 5) begin
         jm_tgff_x1 = {jm_tgff_x1[2:0], ~jm_tgff_x1[3]};
         check(jc_tgff_x1, jm_tgff_x1, "jc_tgff_x1");
+        jm_tspc15_x1 = {jm_tspc15_x1[2:0], ~jm_tspc15_x1[3]};
+        check(jc_tspc15_x1, jm_tspc15_x1, "jc_tspc15_x1");
+        jm_lrff_x1 = {jm_lrff_x1[2:0], ~jm_lrff_x1[3]};
+        check(jc_lrff_x1, jm_lrff_x1, "jc_lrff_x1");
       end
       if (cyc > 1) begin
         check(tq_tiehi_tgff_x1, 1'b1, "tq_tiehi_tgff_x1");
         check(tq_tielo_tgff_x1, 1'b0, "tq_tielo_tgff_x1");
+        check(tq_tiehi_tspc15_x1, 1'b1, "tq_tiehi_tspc15_x1");
+        check(tq_tielo_tspc15_x1, 1'b0, "tq_tielo_tspc15_x1");
+        check(tq_tiehi_lrff_x1, 1'b1, "tq_tiehi_lrff_x1");
+        check(tq_tielo_lrff_x1, 1'b0, "tq_tielo_lrff_x1");
       end
       if (cyc > 8) begin
         check(sr_tgff_x1, hist[7], "sr_tgff_x1");
+        check(sr_tspc15_x1, ~hist[7], "sr_tspc15_x1");
+        check(sr_lrff_x1, ~hist[7], "sr_lrff_x1");
       end
       for (k = 8; k > 0; k = k - 1) hist[k] = hist[k - 1];
       din = $random; hist[0] = din;

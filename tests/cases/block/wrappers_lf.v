@@ -17,3 +17,9 @@ endmodule
 module lf_tgff_x1 (input CLK, input D, output Q);
   tgff_x1 u (.CLK(CLK), .D(D), .Q(Q));
 endmodule
+module lf_tspc15_x1 (input CLK, input D, output Q);
+  tspc15_x1 u (.CLK(CLK), .D(D), .Q(Q));
+endmodule
+module lf_lrff_x1 (input CLK, input D, output Q);
+  lrff_x1 u (.CLK(CLK), .D(D), .Q(Q));
+endmodule

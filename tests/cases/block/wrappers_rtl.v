@@ -17,3 +17,9 @@ endmodule
 module lf_tgff_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK) Q <= D;
 endmodule
+module lf_tspc15_x1 (input CLK, input D, output reg Q);
+  always @(posedge CLK) Q <= D;
+endmodule
+module lf_lrff_x1 (input CLK, input D, output reg Q);
+  always @(posedge CLK) Q <= D;
+endmodule

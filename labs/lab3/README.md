@@ -47,6 +47,17 @@ on the schematic and reports, for each point, capture at 250 MHz at typ, slow an
 and the highest clock captured at typ and slow: `labs/lab3/sweep.md`. The layout uses
 widths from its passing region, on the template's bands.
 
+## Limits found by measurement
+- Every flip-flop of the library takes a CLK edge of at most 0.33 ns (the Liberty's
+  max_transition): with a 0.64 ns edge at slow, tspc15_x1 no longer captures, because its
+  pass gate P1 and its clocked feet conduct together through the slow edge.
+- lrff_x1 takes at most 0.174 ns: at fast, with a 0.33 ns edge, its header P1 and its feet
+  overlap the same way.
+- tspc15_x1's Q is the dynamic stage's own node (the paper has no output buffer); at slow
+  it does not reach its rail within the high phase into 0.18 pF, so it is characterised
+  to 0.0648 pF (max_capacitance). Its setup for D falling is long (1.86 ns at slow): A is
+  pulled low through a PMOS pass gate.
+
 ## What you draw
 Copy `stub.py` and fill in the part between `# BEGIN STUDENT` and `# END STUDENT` with
 islands of `Diff`, `Gate` and `Split` columns for `build_grid` (see
