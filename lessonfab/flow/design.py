@@ -217,7 +217,7 @@ def testbench() -> str:
     L.append(f"      if (cyc > {DEPTH}) begin")
     for ff in ffs:
         f = plan[ff][1]
-        want = {(0, 1): f"hist[{DEPTH - 1}]", (1, 0): f"~hist[{DEPTH - 1}]",
+        want = {(0, 1): f"hist[{DEPTH - 1}]", (1, 0): f"{{~hist[{DEPTH - 1}]}}",   # {} keeps the inversion to its own width
                 (0, 0): f"{BITS}'b0", (1, 1): f"{{{BITS}{{1'b1}}}}"}[f]
         L.append(f"        check(sr_{ff}, {want}, \"sr_{ff}\");")
     L.append("      end")

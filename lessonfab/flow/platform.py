@@ -127,6 +127,10 @@ export ABC_LOAD_IN_FF = 6.0
 export LATCH_MAP_FILE = {d}/cells_latch.v
 export CLKGATE_MAP_FILE = {d}/cells_clkgate.v
 export MATCH_CELL_FOOTPRINT = 0
+# the flow repairs hold at typ only; the margin covers most of the slow corner's longer
+# holds (lrff_x1's D hold is 0.21 ns at typ, 0.37 ns at slow); 0.25 ns needed more hold
+# buffers than the repair may insert (RSZ-0060), measured
+export HOLD_SLACK_MARGIN ?= 0.1
 
 # floorplan
 export PLACE_SITE = {SITE_NAME}

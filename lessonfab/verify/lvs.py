@@ -1,5 +1,6 @@
 """The kit's run_lvs.py. It exits 0 on a mismatch, so pass is read from its log."""
 import re
+import shutil
 import subprocess
 import time
 from dataclasses import dataclass
@@ -20,6 +21,9 @@ class LvsResult:
 
 
 def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> LvsResult:
+    # a fresh run directory: the kit's script appends to its logs, and an old run's
+    # "don't match" must never be read as this run's verdict
+    shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     cmd = [python_exe(), str(klayout_tech() / "lvs" / "run_lvs.py"), f"--layout={gds}",

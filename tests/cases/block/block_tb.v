@@ -74,8 +74,8 @@ module tb;
       end
       if (cyc > 8) begin
         check(sr_tgff_x1, hist[7], "sr_tgff_x1");
-        check(sr_tspc15_x1, ~hist[7], "sr_tspc15_x1");
-        check(sr_lrff_x1, ~hist[7], "sr_lrff_x1");
+        check(sr_tspc15_x1, {~hist[7]}, "sr_tspc15_x1");
+        check(sr_lrff_x1, {~hist[7]}, "sr_lrff_x1");
       end
       for (k = 8; k > 0; k = k - 1) hist[k] = hist[k - 1];
       din = $random; hist[0] = din;
