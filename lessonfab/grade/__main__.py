@@ -167,7 +167,8 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
         rep.add("LVS against the lab's CDL", lv.match, "netlists match" if lv.match else
                 f"netlists do not match the lab's {lab.cell}.cdl ({lv.detail}); see {lv.log}")
         if lab.devices:
-            rep.add(*device_check(lab, work / "lvs" / f"{ctx_top.name}_extracted.cir"))
+            # the kit's LVS names its extracted netlist after the layout file
+            rep.add(*device_check(lab, work / "lvs" / f"{ctx_gds.stem}_extracted.cir"))
         ab_top, ab_cells = abut_rows(cell, lab)
         ab_gds = work / "abut.gds"
         write(ab_cells, ab_gds)
