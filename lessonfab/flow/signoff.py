@@ -6,7 +6,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ..verify.drc import DrcResult, count_lyrdb
+from ..verify.drc import DrcResult, run_drc
 from ..verify.lvs import PASS_LINES, LvsResult
 from ..verify.tools import klayout_tech, python_exe
 
@@ -14,17 +14,7 @@ from ..verify.tools import klayout_tech, python_exe
 def drc(gds: Path, top: str, run_dir: Path, cores: int) -> DrcResult:
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    t0 = time.time()
-    cmd = [python_exe(), str(klayout_tech() / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--run_mode=deep", f"--mp={cores}", "--no_density"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"DRC wrote no .lyrdb (exit {p.returncode}): read {run_dir}/run_drc.log")
-    by_rule, where = count_lyrdb(dbs)
-    return DrcResult(top, by_rule, where, time.time() - t0)
+    return run_drc(gds, top, run_dir, ("--run_mode=deep", f"--mp={cores}"))
 
 
 def lvs(gds: Path, netlist: Path, top: str, run_dir: Path) -> LvsResult:

@@ -38,13 +38,14 @@ def count_lyrdb(paths) -> tuple:
     return dict(counts), where
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
+def run_drc(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> DrcResult:
+    """The full deck without density; extra: more run_drc.py options (a block's deep mode)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     t0 = time.time()
     cmd = [python_exe(), str(klayout_tech() / "drc" / "run_drc.py"), f"--path={gds}",
-           f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density"]
+           f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density", *extra]
     p = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
