@@ -60,7 +60,7 @@ def extract(cell: str, gds: Path, cdl: Path, out_dir: Path) -> Pex:
         if not out.exists():
             raise RuntimeError(f"{cell}: Magic wrote no {out.name}; see {d}/magic.log")
         final = out_dir / out.name
-        final.write_text(bulk_tied(out.read_text()))
+        final.write_text(canonical_caps(bulk_tied(out.read_text())))
         outs[mode] = final
     return Pex(cell, outs["c"], outs["rc"])
 
@@ -72,6 +72,22 @@ def bulk_tied(netlist: str) -> str:
     # a capacitor between a node and itself (well-to-VDD once tied) stores nothing
     return "\n".join(l for l in netlist.splitlines()
                      if not (l[:1].upper() == "C" and len(l.split()) == 4 and l.split()[1] == l.split()[2]))
+
+
+def canonical_caps(netlist: str) -> str:
+    """Magic writes the same capacitors in a different order and node order from run to
+    run; ngspice's result on a barely settled node follows that order (a flip-flop's
+    leakage state moved 27 % between two extractions of one GDS, measured). Each
+    capacitor's nodes sorted, the capacitors sorted and renumbered: one GDS, one netlist."""
+    lines = netlist.splitlines()
+    caps = [l.split() for l in lines if l[:1].upper() == "C" and len(l.split()) == 4]
+    if not caps:
+        return netlist
+    first = next(i for i, l in enumerate(lines) if l[:1].upper() == "C" and len(l.split()) == 4)
+    rest = [l for l in lines if not (l[:1].upper() == "C" and len(l.split()) == 4)]
+    body = sorted((*sorted((a, b)), v) for _, a, b, v in caps)
+    canon = [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(body)]
+    return "\n".join(rest[:first] + canon + rest[first:]) + "\n"
 
 
 def net_cap(netlist: str, net: str) -> float:
