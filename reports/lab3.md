@@ -63,7 +63,7 @@ A value is captured, D then holds the opposite value, and the clock stands high 
 | lrff_x1 | low | 0 | kept | 0.000 |
 | lrff_x1 | low | 1 | kept | 1.080 |
 | lrff_x1 | high | 0 | kept | 0.000 |
-| lrff_x1 | high | 1 | lost within 10 us | -0.000 |
+| lrff_x1 | high | 1 | lost within 10 us | 0.001 |
 | tgff_x1 | low | 0 | kept | 0.000 |
 | tgff_x1 | low | 1 | kept | 1.079 |
 | tgff_x1 | high | 0 | kept | 0.000 |

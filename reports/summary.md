@@ -23,9 +23,9 @@ Grading one submission (each lab's reference solution, graded alone by `python -
 
 | lab | cell | verdict | seconds |
 |---|---|---|---|
-| lab1 | inv_x1 | passed | 25.6 |
-| lab2 | tgff_x1 | passed | 49.3 |
-| lab3 | tspc15_x1 | passed | 42.2 |
+| lab1 | inv_x1 | passed | 26.2 |
+| lab2 | tgff_x1 | passed | 54.8 |
+| lab3 | tspc15_x1 | passed | 45.1 |
 
 Timing after extraction (C-only), input slew 0.174 ns (20-80 %), load 0.0234 pF; ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.
 
