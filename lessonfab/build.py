@@ -201,6 +201,8 @@ def main(argv=None) -> int:
                 failed.append(f"grade {lab}")
     (BUILD / "manifest.json").write_text(json.dumps(manifest, indent=1))
     write_summary(manifest)
+    from .report import unmet
+    print(f"[unmet] {len(unmet.write())} unmet figure(s) in reports/unmet.md", flush=True)
     print(f"wrote build/manifest.json and reports/summary.md ({time.time() - t0:.0f} s)")
     if failed:
         print("FAILED: " + "; ".join(failed), file=sys.stderr)

@@ -41,6 +41,19 @@ def comparison() -> str:
     return "\n".join(parts)
 
 
+def targets() -> list:
+    """Lab 2's goals for tgff_x1 (labs/lab2/README.md): area and clock-to-Q at typ."""
+    from .unmet import Target
+    peer = KIT[0]
+    a = area_um2(OURS) / area_um2(peer)
+    t, p = measured(OURS, "typ"), measured(peer, "typ")
+    cq, cqp = max(t["clk_to_q_rise"], t["clk_to_q_fall"]), max(p["clk_to_q_rise"], p["clk_to_q_fall"])
+    src = "labs/lab2/README.md, issue 12"
+    return [Target(f"{OURS} area / {peer}", "<= 0.60x", f"{a:.2f}x", "-", a <= 0.6, src),
+            Target(f"{OURS} clock-to-Q / {peer} (same bench, slew {REF_SLEW} ns, load {REF_LOAD} pF)", "<= 1.00x",
+                   f"{cq / cqp:.2f}x ({cq:.4f} vs {cqp:.4f} ns)", "typ", cq <= cqp, src)]
+
+
 def write() -> None:
     body = comparison()
     (ROOT / "reports" / "lab2.md").write_text("# Lab 2: tgff_x1 beside the kit's flip-flops\n\n" + body)
