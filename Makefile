@@ -18,7 +18,7 @@ setup: .venv/.ok
 	touch $@
 
 test: setup
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --durations=15
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ from .cells import REGISTRY
 from .context import abutment_array, between_taps
 from .draw.canvas import write_gds
 from .kit import kit_sizes
-from . import stages
+from . import cost, stages
 from .char.corners import CORNERS
 from .verify.lvs import context_netlist
 from .verify.tools import MissingTool, klayout_tech, python_exe, tool
@@ -26,6 +26,21 @@ BUILD = ROOT / "build"
 
 
 rel = stages.rel
+
+
+def source_key() -> str:
+    """A hash of everything the main job's results depend on in the repository (code,
+    templates, schematics, models, labs, the committed views; not the Markdown the job
+    writes) and of the kit's cells and models: `make test` reuses build/ only when this is unchanged."""
+    import hashlib
+    from .kit import kit_hash
+    h = hashlib.sha256(kit_hash().encode())
+    for d in ("lessonfab", "labs", "lib"):
+        for f in sorted((ROOT / d).rglob("*")):
+            if f.is_file() and "__pycache__" not in f.parts and f.suffix != ".md":   # docs decide nothing
+                h.update(str(f.relative_to(ROOT)).encode())
+                h.update(hashlib.sha256(f.read_bytes()).digest())
+    return h.hexdigest()[:16]
 
 
 def write_lib(cells, path: Path) -> Path:
@@ -55,7 +70,7 @@ def generate(name: str) -> dict:
             "sites": canvas.width // T.SITE}
 
 
-STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
+STEPS = {"drc_batch": stages.drc_batch, "drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
          "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3}
 
@@ -63,6 +78,9 @@ STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": s
 def verdict(kind: str, res: dict) -> tuple:
     if "error" in res:
         return res["error"], False
+    if kind == "drc_batch":
+        bad = {b: v["by_rule"] for b, v in res["bands"].items() if v["errors"]}
+        return (f"{len(res['bands'])} layouts in one run, 0 errors" if not bad else f"errors {bad}"), not bad
     if kind == "lvs":
         return ("match" if res["match"] else f"MISMATCH ({res['detail']})"), res["match"]
     if kind in ("drc", "drc_alone"):
@@ -85,13 +103,16 @@ def verdict(kind: str, res: dict) -> tuple:
     return "done", True
 
 
+COSTS = []   # one entry per finished job: its stage, cell, wall and CPU seconds
+
+
 def run_jobs(jobs: list, n_workers: int, follow) -> tuple:
     """Run (kind, cell, tag, args) jobs in a process pool; follow(job, result) may
     return more jobs. Prints one progress line per finished job."""
     results, failed, done = {}, [], 0
     total = len(jobs)
     with ProcessPoolExecutor(max_workers=n_workers) as ex:
-        futs = {ex.submit(STEPS[j[0]], *j[3]): j for j in jobs}
+        futs = {ex.submit(cost.timed, STEPS[j[0]], *j[3]): j for j in jobs}
         while futs:
             f = next(as_completed(futs))
             j = futs.pop(f)
@@ -101,14 +122,17 @@ def run_jobs(jobs: list, n_workers: int, follow) -> tuple:
             except Exception as e:
                 res = {"error": f"{type(e).__name__}: {e}"}
             results[(cell, tag)] = res
+            COSTS.append({"stage": cost.stage(kind, cell, tag), "cell": cell, "tag": tag,
+                          "wall_s": res["wall_s"], "cpu_s": res["cpu_s"]})
             text, ok = verdict(kind, res)
             done += 1
-            print(f"[{done}/{total}] {cell} {tag} ... {text} ({res.get('seconds', 0):.0f} s)", flush=True)
+            print(f"[{done}/{total}] {cell} {tag} ... {text} ({res['wall_s']:.0f} s, CPU {res['cpu_s']:.0f} s)",
+                  flush=True)
             if not ok:
                 failed.append(f"{cell} {tag}")
             elif follow:
                 for nj in follow(j, res):
-                    futs[ex.submit(STEPS[nj[0]], *nj[3])] = nj
+                    futs[ex.submit(cost.timed, STEPS[nj[0]], *nj[3])] = nj
                     total += 1
     return results, failed
 
@@ -126,7 +150,13 @@ def main(argv=None) -> int:
     except MissingTool as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    t0 = time.time()
+    t0, c0 = time.time(), cost.cpu_now()
+    key = source_key()
+    main_cost = {}
+
+    def lap(name, t, c):
+        main_cost[name] = {"wall_s": time.time() - t, "cpu_s": cost.cpu_now() - c}
+        return time.time(), cost.cpu_now()
     made = {}
     for i, n in enumerate(a.cells, 1):
         try:
@@ -136,16 +166,15 @@ def main(argv=None) -> int:
             return 1
         print(f"[{i}/{len(a.cells)}] {n} gds ... {made[n]['sites']} sites", flush=True)
     top, cells, rows = abutment_array()
+    t1, c1 = lap("layout generation (main process)", t0, c0)
     array_gds = write_lib(cells, BUILD / "gds" / "abut_array.gds")
 
     jobs = []
+    # one DRC run for every context, the lone tap and fill cells and the abutment array
+    jobs.append(("drc_batch", "library", "drc_batch", (list(made),)))
     for n, m in made.items():
-        jobs.append(("drc", n, "drc", (str(m["ctx"]), m["ctx_top"])))
         jobs.append(("lvs", n, "lvs", (str(m["ctx"]), m["ctx_top"], str(m["ctx_cdl"]))))
-        if REGISTRY[n].clean_alone:
-            jobs.append(("drc_alone", n, "drc_alone", (str(m["gds"]), n)))
         jobs.append(("pex", n, "pex", (n,)))
-    jobs.append(("drc", "abut_array", "drc", (str(array_gds), "abut_array")))
     ff_kit = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
     ff_ours = [n for n in made if REGISTRY[n].kind == "seq"]
     if ff_ours and not a.no_char:   # lab 2 comparison: the kit's flip-flops on our bench
@@ -153,21 +182,34 @@ def main(argv=None) -> int:
     every = write_lib([REGISTRY[n].make().to_gdstk() for n in made], BUILD / "gds" / "all_cells.gds")
     jobs.append(("uniqueness", "library", "kit_xor", (str(every),)))
 
+    waiting = {}   # (cell, corner) -> jobs still to finish before the cell's flip-flop bench
+
     def follow(job, res):
-        if job[0] != "pex" or a.no_char:
+        kind, n, tag = job[0], job[1], job[2]
+        if kind in ("char", "constraint") and REGISTRY[n].kind == "seq":
+            corner = tag.rsplit("_", 1)[1]
+            left = waiting[(n, corner)]
+            left.discard(tag)
+            if not left and corner in ("typ", "slow"):
+                return [("ffbench", n, f"ffbench_{corner}", (n, corner))]
             return []
-        n = job[1]
+        if kind != "pex" or a.no_char:
+            return []
         more = [("func", n, f"func_{c}", (n, c)) for c in CORNERS]
         if REGISTRY[n].kind == "seq":   # the long constraint searches first
             more += [("constraint", n, f"{k}_{e}_{c}", (n, c, k, e)) for c in CORNERS
                      for k in ("setup", "hold") for e in ("rise", "fall")]
-            more += [("ffbench", n, f"ffbench_{c}", (n, c)) for c in ("typ", "slow")]
+            for c in CORNERS:   # the flip-flop bench reads these results
+                waiting[(n, c)] = {f"char_{c}"} | {f"{k}_{e}_{c}" for k in ("setup", "hold") for e in ("rise", "fall")}
             more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more
     # long characterisation jobs first keeps the pool busy to the end
     results, failed = run_jobs(jobs, a.jobs, follow)
+    for band, v in results.get(("library", "drc_batch"), {}).get("bands", {}).items():   # back to each cell
+        results[(band[4:], "drc") if band.startswith("ctx_") else (band, "drc" if band == "abut_array" else "drc_alone")] = v
+    t1, c1 = time.time(), cost.cpu_now()
 
     views = {}
     if not a.no_char and not failed:
@@ -177,6 +219,7 @@ def main(argv=None) -> int:
             print(f"[views] {k} ... {v.get('detail', 'written')}", flush=True)
             if not ok:
                 failed.append(f"views {k}")
+        t1, c1 = lap("views, view checks, reports", t1, c1)
 
     manifest = {"cells": [], "abutment_array": {
         "gds": rel(array_gds), "rows": len(rows),
@@ -199,6 +242,11 @@ def main(argv=None) -> int:
                   f" ({g['seconds']} s)", flush=True)
             if not g["passed"]:
                 failed.append(f"grade {lab}")
+        t1, c1 = lap("grading the labs' reference solutions", t1, c1)
+    manifest["source_key"] = key
+    manifest["cost"] = {"jobs": COSTS, "main": main_cost, "cores": a.jobs,
+                        "total": {"wall_s": round(time.time() - t0, 1), "cpu_s": round(cost.cpu_now() - c0, 1)},
+                        "cells": len(made)}
     (BUILD / "manifest.json").write_text(json.dumps(manifest, indent=1))
     write_summary(manifest)
     from .report import unmet
@@ -271,6 +319,28 @@ def timing_rows() -> list:
     return lines
 
 
+def cost_rows(manifest: dict) -> list:
+    """Where the time goes: the main job's stages, and the runs outside it (routed block,
+    test session) as last recorded in build/cost/."""
+    c = manifest.get("cost")
+    if not c:
+        return []
+    t = c["total"]
+    n = c["cells"]
+    lines = ["", "## Verification cost", "",
+             f"Main job on {c['cores']} cores: {t['wall_s'] / 60:.1f} min wall, {t['cpu_s'] / 60:.1f} CPU-min for "
+             f"{n} cells ({t['cpu_s'] / n:.0f} CPU s per cell). Budget for everything CI does: "
+             f"{cost.BUDGET_CPU_S_PER_CELL:.0f} CPU s per cell ({cost.CI_CORES} cores x {cost.CI_MINUTES} min for "
+             f"{cost.CI_CELLS} cells), {cost.BUDGET_CPU_S_PER_CELL * n / 60:.0f} CPU-min for {n} cells. "
+             "Wall seconds are summed over jobs that ran side by side.", ""]
+    lines += cost.table(c["jobs"], c["main"])
+    rec = cost.recorded()
+    if rec:
+        lines += ["", "Runs outside the main job (last recorded):", "", "| run | wall s | CPU s |", "|---|---|---|"]
+        lines += [f"| {k} | {v['wall_s']:.0f} | {v['cpu_s']:.0f} |" for k, v in rec.items()]
+    return lines
+
+
 def write_summary(manifest: dict) -> None:
     kit = kit_sizes()
     h = T.HEIGHT / 1000
@@ -311,6 +381,7 @@ def write_summary(manifest: dict) -> None:
         for lab, g in manifest["grading"].items():
             lines.append(f"| {lab} | {g['cell']} | {'passed' if g['passed'] else 'FAILED'} | {g['seconds']} |")
     lines += timing_rows()
+    lines += cost_rows(manifest)
     out = ROOT / "reports" / "summary.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

@@ -33,3 +33,19 @@ def kit_subckt(name: str, kind: str = "cdl") -> str:
 
 def kit_gds():
     return pdk() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+
+def kit_hash(*extra) -> str:
+    """A key for measurements of the kit's own cells: the hashes of the kit files they
+    read (GDS, CDL, the ngspice models) and of the bench sources given in extra. A kit
+    bench cached under this key runs once per kit version (and bench version)."""
+    import hashlib
+    from pathlib import Path
+    h = hashlib.sha256()
+    models = pdk() / "libs.tech" / "ngspice" / "models"
+    files = [kit_gds(), pdk() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl",
+             *sorted(models.glob("*.lib")), *[Path(e) for e in extra]]
+    for f in files:
+        h.update(str(f.name).encode())
+        h.update(hashlib.sha256(f.read_bytes()).digest())
+    return h.hexdigest()[:16]

@@ -24,6 +24,30 @@ def drc(gds: str, top: str) -> dict:
             "markers": r.markers[:20], "context": top}
 
 
+def drc_batch(names: list) -> dict:
+    """DRC of every cell between taps, of tap and fill cells alone, and of the abutment
+    array, in one run of the full deck (verify/drcbatch.py); per band as drc() gives it."""
+    from .context import abutment_array, between_taps
+    from .verify.drcbatch import run_batch
+    bands, extra = [], []
+    for n in names:
+        top, cells, _ = between_taps(n)
+        bands.append((f"ctx_{n}", top))
+        extra += cells
+        if REGISTRY[n].clean_alone:
+            alone = REGISTRY[n].make().to_gdstk()
+            bands.append((n, alone))
+    top, cells, _ = abutment_array()
+    bands.append(("abut_array", top))
+    extra += cells
+    r = run_batch(bands, extra, BUILD / "gds" / "drc_batch.gds", BUILD / "drc" / "batch")
+    out = {name: {"errors": sum(v.values()), "by_rule": v, "markers": r.markers[name][:20], "context": name,
+                  "batch": "build/drc/batch"} for name, v in r.by_band.items()}
+    if r.stray:
+        raise RuntimeError(f"DRC markers outside every band: {r.stray[:5]}")
+    return {"bands": out, "seconds": round(r.seconds, 1)}
+
+
 def lvs(gds: str, top: str, netlist: str) -> dict:
     r = run_lvs(Path(gds), Path(netlist), top, BUILD / "lvs" / top)
     return {"match": r.match, "context": top, "seconds": round(r.seconds, 1), "log": rel(r.log),
@@ -82,12 +106,22 @@ def uniqueness(gds: str) -> dict:
 
 
 def ffbench(dut: str, corner: str) -> dict:
-    """One flip-flop at one corner on the comparison bench (lab 2 report)."""
+    """One flip-flop at one corner on the comparison bench (lab 2 report). The kit's
+    cells are measured once per kit and bench version (kit.kit_hash): a result under the
+    same key is reused. Ours are read from their characterisation (run it first)."""
     import time
-    from .report.ffcompare import bench
+    from .report.ffcompare import bench, bench_sources, from_char
     t0 = time.time()
-    r = bench(dut, corner)
     out = BUILD / "ffcompare" / f"{dut}_{corner}.json"
+    key = None
+    if dut not in REGISTRY:
+        from .kit import kit_hash
+        key = kit_hash(*bench_sources())
+        if out.exists() and json.loads(out.read_text()).get("kit_key") == key:
+            return {"json": rel(out), "seconds": 0.0, "retries": [], "cached": key}
+    r = bench(dut, corner) if key else from_char(dut, corner)
+    if key:
+        r["kit_key"] = key
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(r, indent=1))
     return {"json": rel(out), "seconds": round(time.time() - t0, 1), "retries": r["log"]}

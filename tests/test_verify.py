@@ -62,21 +62,34 @@ def _ctx(name, canvas, tag):
 DAMAGE_CELLS = ["inv_x1", "buf_x2", "tielo"]
 
 
-def _drc_space_cut(name):
-    gds, top, _ = _ctx(name, cut_m1_space(REGISTRY[name].make()), "m1cut")
-    return run_drc(gds, top, BUILD / "damage" / "drc" / top)
-
-
 def _lvs_no_contact(name):
     gds, top, net = _ctx(name, remove_gate_contact(REGISTRY[name].make()), "nocont")
     return run_lvs(gds, net, top, BUILD / "damage" / "lvs" / top)
 
 
 def test_drc_catches_a_space_cut_5nm_below_m1b():
-    with ThreadPoolExecutor(len(DAMAGE_CELLS)) as ex:
-        results = list(ex.map(_drc_space_cut, DAMAGE_CELLS))
-    for name, r in zip(DAMAGE_CELLS, results):
-        assert r.by_rule.get("M1.b", 0) >= 1, (name, r.by_rule)
+    """In one batched run (as the main job checks the library): each damaged cell's band
+    reports M1.b, and a clean copy of a cell placed between them reports nothing, so a
+    marker is never credited to the wrong cell."""
+    from lessonfab.verify.drcbatch import run_batch
+    bands, extra = [], []
+    for name in DAMAGE_CELLS:
+        top, cells, _ = between_taps(name, cut_m1_space(REGISTRY[name].make()))
+        top.name = f"{top.name}_m1cut"
+        bands.append((name, top))
+        extra += cells
+        if name == DAMAGE_CELLS[0]:
+            clean, cells, _ = between_taps(name)
+            clean.name = f"{clean.name}_clean"
+            for c in cells:   # the damaged copy keeps the cell's name
+                if c.name == name:
+                    c.name = f"{name}_clean"
+            bands.append(("clean", clean))
+            extra += cells
+    r = run_batch(bands, extra, BUILD / "damage" / "m1cut_batch.gds", BUILD / "damage" / "drc" / "m1cut_batch")
+    for name in DAMAGE_CELLS:
+        assert r.by_band[name].get("M1.b", 0) >= 1, (name, r.by_band[name])
+    assert r.by_band["clean"] == {} and not r.stray, (r.by_band, r.stray)
 
 
 def test_lvs_catches_a_removed_gate_contact():

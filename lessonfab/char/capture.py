@@ -78,19 +78,41 @@ def capture(cell: str, netlist: Path, corner_name: str, period_ns: float, work: 
 
 
 def fmax(cell: str, netlist: Path, corner_name: str, work: Path, lo_ns: float = 0.4,
-         hi_ns: float = 8.0, resolution_ns: float = 0.02) -> float:
-    """Highest clock frequency (GHz) at which capture() passes; 0 if it fails at hi_ns."""
-    if capture(cell, netlist, corner_name, hi_ns, work / "hi"):
-        return 0.0
-    if not capture(cell, netlist, corner_name, lo_ns, work / "lo"):
-        return 1 / lo_ns
-    while hi_ns - lo_ns > resolution_ns:
-        mid = round((lo_ns + hi_ns) / 2, 4)
-        if capture(cell, netlist, corner_name, mid, work / "mid"):
-            lo_ns = mid
+         hi_ns: float = 8.0, resolution_ns: float = 0.02, start_ns: float = 2.0) -> float:
+    """Highest clock frequency (GHz) at which capture() passes; 0 if it fails at hi_ns.
+    The bracket is found by halving or doubling the period from start_ns (short runs
+    first: a run lasts 25 periods), then narrowed by bisection to resolution_ns."""
+    runs = [0]
+
+    def ok(period):
+        runs[0] += 1
+        return not capture(cell, netlist, corner_name, period, work / f"r{runs[0]}")
+    p = start_ns
+    if ok(p):
+        while p / 2 >= lo_ns and ok(p / 2):
+            p /= 2
+        if p / 2 < lo_ns:      # passes down to the shortest period tried
+            if ok(lo_ns):
+                return 1 / lo_ns
+            lo, hi = lo_ns, p
         else:
-            hi_ns = mid
-    return 1 / hi_ns
+            lo, hi = p / 2, p
+    else:
+        while p * 2 <= hi_ns and not ok(p * 2):
+            p *= 2
+        if p * 2 > hi_ns:
+            if not ok(hi_ns):
+                return 0.0
+            lo, hi = p, hi_ns
+        else:
+            lo, hi = p, p * 2
+    while hi - lo > resolution_ns:
+        mid = round((lo + hi) / 2, 4)
+        if ok(mid):
+            hi = mid
+        else:
+            lo = mid
+    return 1 / hi
 
 
 RETENTION_TIMES = tuple(m * 10.0 ** e for e in range(-8, -2) for m in (1, 3))   # 10 ns .. 3 ms

@@ -4,7 +4,7 @@ Conventions (also written into the Liberty header): delays from 50 % of the inpu
 to 50 % of the output; transitions 20-80 %, slew_derate 1; input edges tanh-shaped
 (see edges.py). Energy: the charge each instance's own supply delivers over an
 output edge's window, times VDD; internal energy of a rising output is that minus
-C_load * VDD^2 (what the load takes), of a falling output all of it; the two are then
+C_load * VDD * (its swing over the window) (what the load takes), of a falling output all of it; the two are then
 split evenly between rise_power and fall_power (their sum per cycle is what is measured;
 the falling edge alone can be negative, charge returned through the PMOS gate-source
 capacitance, and the kit's tables are split evenly too). Input pin
@@ -24,7 +24,8 @@ from .spice import models, render, run_with_retry
 from .tables import LOADS_PF, SLEWS_NS
 
 T0 = 0.2e-9           # first edge start, s
-SETTLE = 20e-9        # time for the slowest output to settle after its input edge
+TMAX = "4p"          # largest time step (finer than the fastest output edge needs)
+SETTLE = 4e-9         # time for an output to settle after its input edge (longer where it did not)
 END_GAP = 0.1e-9     # measure windows end this much before the next edge / the end
 PIN_CAP_POINT = (0, 0)  # (slew index, load index) where pin capacitance is read
 
@@ -42,73 +43,87 @@ class Point:
     w2: tuple
 
 
-def _half() -> float:
-    return duration(max(SLEWS_NS) * 1e-9) + SETTLE
-
-
-def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float,
-             slews=SLEWS_NS, loads=LOADS_PF) -> tuple:
-    """The bench for one arc over slews x loads; returns (deck, points)."""
+def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float, slew: float,
+             loads=LOADS_PF, settle: float = SETTLE) -> tuple:
+    """The bench for one arc at one input slew over the loads (one instance per load);
+    returns (deck, points)."""
     spec = REGISTRY[cell]
     ports = subckt_ports(spec.cdl.read_text(), cell)
-    half = _half()
+    half = duration(slew * 1e-9) + settle
     t1 = T0 + shift_ps * 1e-12
     t2 = t1 + half
     out_rises_first = arc.positive
     pts = []
-    for i, s in enumerate(slews):
-        for j, c in enumerate(loads):
-            k = i * len(loads) + j
-            nodes = {p: p for p in ports}
-            nodes.update({"VDD": f"vdd{k}", "VSS": "vss", arc.pin: f"in{k}", arc.out: f"out{k}"})
-            for name, _ in arc.side:
-                nodes[name] = f"side{k}_{name}"
-            wave = waveform([(t1, s * 1e-9, corner.vdd), (t2, s * 1e-9, 0.0)], 0.0)
-            pts.append(Point(k, s * 1e-9, c * 1e-12, nodes, wave,
-                             "rise" if out_rises_first else "fall",
-                             "fall" if out_rises_first else "rise",
-                             (t1, t2 - END_GAP), (t2, t2 + half - END_GAP)))
+    for k, c in enumerate(loads):
+        nodes = {p: p for p in ports}
+        nodes.update({"VDD": f"vdd{k}", "VSS": "vss", arc.pin: f"in{k}", arc.out: f"out{k}"})
+        for name, _ in arc.side:
+            nodes[name] = f"side{k}_{name}"
+        wave = waveform([(t1, slew * 1e-9, corner.vdd), (t2, slew * 1e-9, 0.0)], 0.0)
+        pts.append(Point(k, slew * 1e-9, c * 1e-12, nodes, wave,
+                         "rise" if out_rises_first else "fall",
+                         "fall" if out_rises_first else "rise",
+                         (t1, t2 - END_GAP), (t2, t2 + half - END_GAP)))
     side = {n: corner.vdd * v for n, v in arc.side}
     lo, hi = 0.2, 0.8
     deck = render("arcs.sp.j2", cell=cell, pin=arc.pin, out=arc.out, corner=corner,
                   models=models(corner), netlist=netlist, points=pts, ports=ports, side=side,
-                  lo=lo, hi=hi, step="1p", tmax="4p", tstop=f"{t2 + half:.4e}")
+                  lo=lo, hi=hi, step="1p", tmax=TMAX, tstop=f"{t2 + half:.4e}")
     return deck, pts
+
+
+SETTLE_TRIES = (SETTLE, 4 * SETTLE, 16 * SETTLE)
+SETTLED = 0.01    # an edge's window ends with its output this close to its rail (of VDD)
+
+
+def measure_row(cell: str, netlist: Path, corner, arc, work: Path, log: list, slew: float, loads) -> list:
+    """Measures of one slew row: [(point, measures)]. The output must settle to its rail
+    (SETTLED) within the settle time; a row where it did not runs again with a longer one."""
+    v = corner.vdd
+    for settle in SETTLE_TRIES:
+        box = {}
+
+        def make(shift):
+            deck, box["pts"] = arc_deck(cell, netlist, corner, arc, shift, slew, loads, settle)
+            return deck
+        m = run_with_retry(make, work, log)
+        late = [p.k for p in box["pts"] for edge, d in ((1, p.dir1), (2, p.dir2))
+                if m.get(f"vend{edge}_{p.k}") is not None
+                and abs(m[f"vend{edge}_{p.k}"] - (v if d == "rise" else 0.0)) > SETTLED * v]
+        if not late:
+            return [(p, m) for p in box["pts"]]
+        log.append(f"{work.name}: output not settled after {settle * 1e9:.0f} ns at points {late}; longer settle")
+    raise RuntimeError(f"{cell} {corner.name} {arc.pin}->{arc.out} slew {slew} ns: output never reached its rail "
+                       f"within {SETTLE_TRIES[-1] * 1e9:.0f} ns; see {work}/ngspice.log")
 
 
 def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
                 slews=SLEWS_NS, loads=LOADS_PF) -> dict:
-    pts_box = {}
-
-    def make(shift):
-        deck, pts = arc_deck(cell, netlist, corner, arc, shift, slews, loads)
-        pts_box["pts"] = pts
-        return deck
-    m = run_with_retry(make, work, log)
-    pts = pts_box["pts"]
     v = corner.vdd
     n_s, n_l = len(slews), len(loads)
     res = {k: [[None] * n_l for _ in range(n_s)] for k in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     caps = {}
-    for p in pts:
-        i, j = divmod(p.k, n_l)
-        for edge, direction in ((1, p.dir1), (2, p.dir2)):
-            d, t = m.get(f"d{edge}_{p.k}"), m.get(f"t{edge}_{p.k}")
-            vend = m.get(f"vend{edge}_{p.k}")
-            want = v if direction == "rise" else 0.0
-            if d is None or t is None or vend is None or abs(vend - want) > 0.05 * v:
-                raise RuntimeError(f"{cell} {corner.name} {arc.pin}->{arc.out} point {p.k}: output did not "
-                                   f"reach its rail (end {vend} V) or a measure failed; see {work}/ngspice.log")
-            energy = -m[f"q{edge}_{p.k}"] * v
-            if direction == "rise":
-                energy -= p.load * v * v
-            res[f"cell_{direction}"][i][j] = d * 1e9
-            res[f"{direction}_transition"][i][j] = abs(t) * 1e9
-            res[f"{direction}_power"][i][j] = energy * 1e12     # pJ
-            if (i, j) == PIN_CAP_POINT:
-                in_dir = "rise" if (edge == 1) else "fall"
-                caps[in_dir] = abs(m[f"qin{edge}_{p.k}"]) / v * 1e12   # pF
+    for i, slew in enumerate(slews):
+        for p, m in measure_row(cell, netlist, corner, arc, work / f"slew{i}", log, slew, loads):
+            j = p.k
+            for edge, direction in ((1, p.dir1), (2, p.dir2)):
+                d, t = m.get(f"d{edge}_{p.k}"), m.get(f"t{edge}_{p.k}")
+                vend = m.get(f"vend{edge}_{p.k}")
+                want = v if direction == "rise" else 0.0
+                if d is None or t is None or vend is None or abs(vend - want) > 0.05 * v:
+                    raise RuntimeError(f"{cell} {corner.name} {arc.pin}->{arc.out} slew {slew} ns load {p.load} F: "
+                                       f"output did not reach its rail (end {vend} V) or a measure failed; "
+                                       f"see {work}/slew{i}/ngspice.log")
+                energy = -m[f"q{edge}_{p.k}"] * v
+                if direction == "rise":   # what the supply gave the load over the window
+                    energy -= p.load * v * (vend - m[f"vbeg{edge}_{p.k}"])
+                res[f"cell_{direction}"][i][j] = d * 1e9
+                res[f"{direction}_transition"][i][j] = abs(t) * 1e9
+                res[f"{direction}_power"][i][j] = energy * 1e12     # pJ
+                if (i, j) == PIN_CAP_POINT:
+                    in_dir = "rise" if (edge == 1) else "fall"
+                    caps[in_dir] = abs(m[f"qin{edge}_{p.k}"]) / v * 1e12   # pF
     for i in range(n_s):
         for j in range(n_l):
             even = (res["rise_power"][i][j] + res["fall_power"][i][j]) / 2

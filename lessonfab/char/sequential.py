@@ -24,7 +24,10 @@ TMAX = "10p"            # largest time step
 REF_OFFSET = 3.0         # ns
 MAX_SPAN = 4.0           # ns, widest search
 RESOLUTION = 0.0005      # ns: the bracket is narrowed below 1 ps
-SETTLE = 3e-9            # after the slowest edge, before the next
+SETTLE = 3e-9            # after the slowest edge, before the next (longer where Q had not settled)
+SETTLED = 0.01           # Q this close to its rail (of VDD) at the end of an energy window
+SETTLE_TRIES = (SETTLE, 4 * SETTLE)
+LONG_TMAX = "20p"        # the longer period's loads are large: their Q edges are slow
 CONSTRAINT_LOAD = 5e-15  # Q load while finding setup and hold
 CONSTRAINT_SETTLE = 1.5e-9
 CONSTRAINT_TMAX = "50p"  # pass/fail only needs the push-out to 1 %
@@ -98,41 +101,60 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
     loads = loads or load_axis(cell)
     corner = CORNERS[corner_name]
     v = corner.vdd
-    period = 2 * (duration(max(slews) * 1e-9) + SETTLE)
     d_slew = CONSTRAINT_SLEWS_NS[0] * 1e-9
-    eps = 0.02 * period
 
-    def make(shift):
+    def make(shift, i, s, settle, js):
+        """One CLK slew row: a deck of one instance per load (those in js), its period
+        from its slew and the settle time."""
         pts = []
-        for i, s in enumerate(slews):
-            for j, c in enumerate(loads):
-                k = i * len(loads) + j
-                t = [period * (n + 0.5) + shift * 1e-12 for n in range(4)]       # CLK rising edges
-                clk = waveform([(t[n] + dt, s * 1e-9, lvl) for n in range(4)
-                                for dt, lvl in ((0, v), (period / 2, 0.0))], 0.0)
-                d = waveform([(t[0] + 0.75 * period, d_slew, v), (t[1] + 0.75 * period, d_slew, 0.0)], 0.0)
-                p = FF(k, c * 1e-12, clk, d, _nodes(cell, k))
-                h = v / 2
-                # Q's start-up state is unknown: every Q measure starts after edge 1 (td)
-                a2, a3 = t[1] - eps, t[2] - eps
-                p.meas = [f"dr_{k} trig v(clk{k}) val={h} td={a2} rise=1 targ v(q{k}) val={h} td={a2} rise=1",
-                          f"df_{k} trig v(clk{k}) val={h} td={a3} rise=1 targ v(q{k}) val={h} td={a3} fall=1",
-                          f"tr_{k} trig v(q{k}) val={0.2 * v} td={a2} rise=1 targ v(q{k}) val={0.8 * v} td={a2} rise=1",
-                          f"tf_{k} trig v(q{k}) val={0.8 * v} td={a3} fall=1 targ v(q{k}) val={0.2 * v} td={a3} fall=1",
-                          f"q1_{k} find v(q{k}) at={t[1] - eps}",
-                          f"eqr_{k} integ i(VDD{k}) from={t[1] - eps} to={t[1] + period / 2 - eps}",
-                          f"eqf_{k} integ i(VDD{k}) from={t[2] - eps} to={t[2] + period / 2 - eps}",
-                          f"eir_{k} integ i(VDD{k}) from={t[3] - eps} to={t[3] + period / 2 - eps}",
-                          f"eif_{k} integ i(VDD{k}) from={t[3] + period / 2 - eps} to={t[3] + period - eps}",
-                          f"ecyc_{k} integ i(VDD{k}) from={t[3] - eps} to={t[3] + period - eps}"]
-                if k == 0:
-                    p.meas += [f"qclkr integ i(VCLK0) from={t[1] - eps} to={t[1] + period / 2 - eps}",
-                               f"qclkf integ i(VCLK0) from={t[1] + period / 2 - eps} to={t[1] + 0.7 * period}",
-                               f"qdr integ i(VD0) from={t[0] + 0.7 * period} to={t[1] - eps}",
-                               f"qdf integ i(VD0) from={t[1] + 0.7 * period} to={t[2] - eps}"]
-                pts.append(p)
-        return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance, leakage", 4.6 * period)
-    m = run_with_retry(make, work, log)
+        period = 2 * (duration(s * 1e-9) + settle)
+        eps = 0.02 * period
+        for j in js:
+            c = loads[j]
+            k = i * len(loads) + j
+            t = [period * (n + 0.5) + shift * 1e-12 for n in range(4)]       # CLK rising edges
+            clk = waveform([(t[n] + dt, s * 1e-9, lvl) for n in range(4)
+                            for dt, lvl in ((0, v), (period / 2, 0.0))], 0.0)
+            d = waveform([(t[0] + 0.75 * period, d_slew, v), (t[1] + 0.75 * period, d_slew, 0.0)], 0.0)
+            p = FF(k, c * 1e-12, clk, d, _nodes(cell, k))
+            h = v / 2
+            # Q's start-up state is unknown: every Q measure starts after edge 1 (td)
+            a2, a3 = t[1] - eps, t[2] - eps
+            p.meas = [f"dr_{k} trig v(clk{k}) val={h} td={a2} rise=1 targ v(q{k}) val={h} td={a2} rise=1",
+                      f"df_{k} trig v(clk{k}) val={h} td={a3} rise=1 targ v(q{k}) val={h} td={a3} fall=1",
+                      f"tr_{k} trig v(q{k}) val={0.2 * v} td={a2} rise=1 targ v(q{k}) val={0.8 * v} td={a2} rise=1",
+                      f"tf_{k} trig v(q{k}) val={0.8 * v} td={a3} fall=1 targ v(q{k}) val={0.2 * v} td={a3} fall=1",
+                      f"q1_{k} find v(q{k}) at={t[1] - eps}",
+                      f"qs2_{k} find v(q{k}) at={t[1] + period / 2 - eps}",
+                      f"qs3_{k} find v(q{k}) at={t[2] + period / 2 - eps}",
+                      f"eqr_{k} integ i(VDD{k}) from={t[1] - eps} to={t[1] + period / 2 - eps}",
+                      f"eqf_{k} integ i(VDD{k}) from={t[2] - eps} to={t[2] + period / 2 - eps}",
+                      f"eir_{k} integ i(VDD{k}) from={t[3] - eps} to={t[3] + period / 2 - eps}",
+                      f"eif_{k} integ i(VDD{k}) from={t[3] + period / 2 - eps} to={t[3] + period - eps}",
+                      f"ecyc_{k} integ i(VDD{k}) from={t[3] - eps} to={t[3] + period - eps}"]
+            if k == 0:
+                p.meas += [f"qclkr integ i(VCLK0) from={t[1] - eps} to={t[1] + period / 2 - eps}",
+                           f"qclkf integ i(VCLK0) from={t[1] + period / 2 - eps} to={t[1] + 0.7 * period}",
+                           f"qdr integ i(VD0) from={t[0] + 0.7 * period} to={t[1] - eps}",
+                           f"qdf integ i(VD0) from={t[1] + 0.7 * period} to={t[2] - eps}"]
+            pts.append(p)
+        return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance, leakage", 4.6 * period,
+                     TMAX if settle == SETTLE else LONG_TMAX)
+    m = {}
+    for i, s in enumerate(slews):   # a row per deck: instances in one deck share every time step
+        js = list(range(len(loads)))
+        for n, settle in enumerate(SETTLE_TRIES):   # Q must settle within each energy window
+            r = run_with_retry(lambda shift: make(shift, i, s, settle, js), work / f"slew{i}_{n}", log)
+            m.update(r)
+            js = [j for j in js if r.get(f"qs2_{i * len(loads) + j}") is not None and (
+                abs(r[f"qs2_{i * len(loads) + j}"] - v) > SETTLED * v or abs(r[f"qs3_{i * len(loads) + j}"]) > SETTLED * v)]
+            if not js:
+                break
+            if n + 1 == len(SETTLE_TRIES):
+                raise RuntimeError(f"{cell} {corner_name} clock bench slew {s} ns: Q not settled at loads "
+                                   f"{[loads[j] for j in js]} pF after {settle * 1e9:.0f} ns; see {work}")
+            log.append(f"{cell} {corner_name} clock bench slew {s} ns: Q not settled at loads "
+                       f"{[loads[j] for j in js]} pF; again with a longer period")
     out = {t: [[None] * len(loads) for _ in slews] for t in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     for i in range(len(slews)):
@@ -141,12 +163,13 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
             vals = [m.get(f"{x}_{k}") for x in ("dr", "df", "tr", "tf", "eqr", "eqf", "eir")]
             if any(x is None for x in vals) or m.get(f"q1_{k}") is None or m[f"q1_{k}"] > 0.2 * v:
                 raise RuntimeError(f"{cell} {corner_name} clock-to-Q point {k}: Q did not capture "
-                                   f"0,1,0; see {work}/ngspice.log")
+                                   f"0,1,0; see {work}/slew{i}_*/ngspice.log")
             for t, x in zip(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), vals):
                 out[t][i][j] = abs(x) * 1e9
             idle_rise = -vals[6] * v
             load = loads[j] * 1e-12
-            out["rise_power"][i][j] = (-vals[4] * v - idle_rise - load * v * v) * 1e12
+            swing = m[f"qs2_{k}"] - m[f"q1_{k}"]      # what the supply gave the load: C V swing
+            out["rise_power"][i][j] = (-vals[4] * v - idle_rise - load * v * swing) * 1e12
             out["fall_power"][i][j] = (-vals[5] * v - idle_rise) * 1e12
     return {"slews": list(slews), "loads": list(loads), **out,
             "clk_power_idle": {"rise": -m["eir_0"] * v * 1e12, "fall": -m["eif_0"] * v * 1e12},
@@ -156,10 +179,22 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
 
 
 def constraint_table(cell, netlist, corner_name, work, log, kind, d_rises) -> list:
-    """One setup or hold table (ns) over constraint_slews (D) x constraint_slews (CLK)."""
+    """One setup or hold table (ns) over constraint_slews (D) x constraint_slews (CLK).
+    Each point's search starts from a narrow bracket around the value its neighbours
+    predict (the table is smooth), widened until it holds: fewer runs, the same
+    criterion and resolution."""
     axis = constraint_slews(cell)
-    return [[constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, d_rises, ds, cs)
-             for j, cs in enumerate(axis)] for i, ds in enumerate(axis)]
+    t = [[None] * len(axis) for _ in axis]
+    for i, ds in enumerate(axis):
+        for j, cs in enumerate(axis):
+            if i and j:
+                hint = t[i][j - 1] + t[i - 1][j] - t[i - 1][j - 1]
+            elif j >= 2:
+                hint = 2 * t[i][j - 1] - t[i][j - 2]
+            else:
+                hint = t[i][j - 1] if j else (t[i - 1][j] if i else None)
+            t[i][j] = constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, d_rises, ds, cs, hint=hint)
+    return t
 
 
 def _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew, clk_slew, offsets, shift):
@@ -193,14 +228,26 @@ def _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew, clk_slew, off
                  CONSTRAINT_TMAX), tstop
 
 
+HINT_SPAN = 0.02   # ns: the first bracket around a predicted value
+
+
 def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk_slew,
-               lo=-0.4, hi=0.6) -> float:
-    """Setup or hold time (ns) at one (D slew, CLK slew): the least offset that passes,
-    by bisection on one flip-flop per run, to RESOLUTION."""
+               lo=-0.4, hi=0.6, hint=None) -> float:
+    """Setup or hold time (ns) at one (D slew, CLK slew): the least offset that passes
+    (Q captures and clock-to-Q is pushed out at most PUSH_OUT), to RESOLUTION.
+
+    The search brackets the pass/fail boundary (from a hint when given), then narrows it
+    on the clock-to-Q margin g(offset) = cq - (1 + PUSH_OUT) * ref, which is smooth on the
+    passing side: false position between two ends that both captured (Illinois, so both
+    ends move), a secant through the two passing points nearest the boundary while the
+    failing end did not capture at all, bisection when neither lands inside the bracket.
+    Each run holds one flip-flop."""
     corner = CORNERS[corner_name]
     v = corner.vdd
     want = v if d_rises else 0.0
     runs = [0]
+    if hint is not None:
+        lo, hi = hint - HINT_SPAN / 2, hint + HINT_SPAN / 2
 
     def run(offsets):
         runs[0] += 1
@@ -210,24 +257,60 @@ def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk
     ref = m.get("cq_0")
     if ref is None:
         raise RuntimeError(f"{cell} {corner_name} {kind}: no capture even with D settled; see {work}")
+    limit = (1 + PUSH_OUT) * ref
 
-    def passes(m, k):
+    def margin(m, k):
+        """cq - limit (<= 0 passes); None where Q did not capture at all."""
         cq, qe = m.get(f"cq_{k}"), m.get(f"qe_{k}")
-        return cq is not None and qe is not None and abs(qe - want) < 0.2 * v and cq <= (1 + PUSH_OUT) * ref
-    while passes(m, 1) or not passes(m, 2):       # widen the failing side until lo fails and hi passes
+        if cq is None or qe is None or abs(qe - want) >= 0.2 * v:
+            return None
+        return cq - limit
+
+    def passes(g):
+        return g is not None and g <= 0
+    glo, ghi = margin(m, 1), margin(m, 2)
+    seen = [(lo, glo), (hi, ghi)]
+    step = hi - lo
+    while passes(glo) or not passes(ghi):       # widen the failing side until lo fails and hi passes
         if hi - lo > MAX_SPAN:
             raise RuntimeError(f"{cell} {corner_name} {kind}: no pass/fail bracket in [{lo}, {hi}] ns")
-        span = hi - lo
-        # one side at a time: doubling both would jump past a setup of ~2 ns onto the edge before
-        lo, hi = (lo - span if passes(m, 1) else lo), (hi + span if not passes(m, 2) else hi)
-        log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
-        m = run([REF_OFFSET, lo, hi])
-    while hi - lo > RESOLUTION:
-        mid = (lo + hi) / 2
-        if passes(run([mid]), 0):
-            hi = mid
+        step *= 2
+        # one side at a time: moving both would jump past a setup of ~2 ns onto the edge before
+        if passes(glo):
+            hi, ghi, lo = lo, glo, lo - step
+            glo = margin(run([REF_OFFSET, lo]), 1)
+            seen.append((lo, glo))
         else:
-            lo = mid
+            lo, glo, hi = hi, ghi, hi + step
+            ghi = margin(run([REF_OFFSET, hi]), 1)
+            seen.append((hi, ghi))
+        if hint is None or step > 4 * HINT_SPAN:
+            log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
+    kept, wlo, whi = None, glo, ghi               # Illinois: the end kept last, the ends' weights
+    while hi - lo > RESOLUTION:
+        x = None
+        if wlo is not None:
+            x = hi - whi * (hi - lo) / (whi - wlo)
+        else:
+            ok = sorted((p for p in seen if passes(p[1]) and lo < p[0] <= hi), key=lambda p: p[0])[:2]
+            if len(ok) == 2 and ok[1][1] != ok[0][1]:
+                (x1, g1), (x2, g2) = ok
+                x = x1 - g1 * (x2 - x1) / (g2 - g1)
+        guard = max(RESOLUTION / 4, 0.02 * (hi - lo))
+        if x is None or not lo + guard <= x <= hi - guard:
+            x = min(max(x, lo + guard), hi - guard) if x is not None and lo < x < hi else (lo + hi) / 2
+        g = margin(run([x]), 0)
+        seen.append((x, g))
+        if passes(g):
+            hi, whi = x, g
+            if kept == "lo" and wlo is not None:
+                wlo /= 2
+            kept = "lo"
+        else:
+            lo, wlo = x, g
+            if kept == "hi":
+                whi /= 2
+            kept = "hi"
     return hi
 
 

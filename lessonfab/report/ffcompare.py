@@ -37,6 +37,13 @@ def netlist(dut: str) -> Path:
     return out.resolve()
 
 
+def bench_sources() -> list:
+    """The files whose code decides a bench result (its cache key with the kit's files)."""
+    here = Path(__file__).resolve().parent.parent
+    return [Path(__file__), here / "char" / "sequential.py", here / "char" / "edges.py", here / "char" / "spice.py",
+            here / "char" / "corners.py", here / "verify" / "pex.py", *sorted((here / "char" / "templates").glob("*"))]
+
+
 def bench(dut: str, corner: str) -> dict:
     net = netlist(dut)
     work, log = BUILD / "ffcompare" / dut / corner, []
@@ -50,6 +57,32 @@ def bench(dut: str, corner: str) -> dict:
     out.update(S.energy_per_cycle(dut, net, corner, work / "energy", log))
     leak = S.leakage(dut, net, corner, work / "leak", log)
     out["leakage_pw"] = sum(l["power_pw"] for l in leak) / len(leak)
+    out["log"] = log
+    return out
+
+
+def from_char(dut: str, corner: str) -> dict:
+    """The same figures for one of our flip-flops, read from its characterisation (the
+    same benches, clock_bench and constraint, whose tables hold the reference point);
+    only the energy per cycle runs here. A table without the point is measured."""
+    char = BUILD / "char" / corner
+    c = json.loads((char / f"{dut}.json").read_text())
+    cb = c["clock"]
+    i, j = cb["slews"].index(REF_SLEW), cb["loads"].index(REF_LOAD)
+    out = {"clk_to_q_rise": cb["cell_rise"][i][j], "clk_to_q_fall": cb["cell_fall"][i][j],
+           "clk_cap_pf": (cb["pin_caps"]["CLK"]["rise"] + cb["pin_caps"]["CLK"]["fall"]) / 2}
+    axis = list(S.constraint_slews(dut))
+    net, work, log = netlist(dut), BUILD / "ffcompare" / dut / corner, []
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            if REF_SLEW in axis:
+                k = axis.index(REF_SLEW)
+                out[f"{kind}_{edge}"] = json.loads((char / f"{dut}.{kind}_{edge}.json").read_text())["table"][k][k]
+            else:
+                out[f"{kind}_{edge}"] = S.constraint(dut, net, corner, work / f"{kind}_{edge}", log, kind,
+                                                     edge == "rise", REF_SLEW, REF_SLEW)
+    out.update(S.energy_per_cycle(dut, net, corner, work / "energy", log))
+    out["leakage_pw"] = sum(l["power_pw"] for l in c["leakage"]) / len(c["leakage"])
     out["log"] = log
     return out
 

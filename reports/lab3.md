@@ -9,17 +9,17 @@ Every number below is measured by the main job on Magic C-only extracted netlist
 | transistors (extracted layout) | 15 | 19 | 22 |
 | gates on CLK (extracted layout) | 4 | 3 | 2 |
 | area um^2 | 22.58 | 27.42 | 33.87 |
-| clock-to-Q rise ns | 0.4165 | 0.4413 | 0.3633 |
-| clock-to-Q fall ns | 0.3532 | 0.5833 | 0.3644 |
-| setup D rise ns | 0.1884 | 0.3803 | 0.0058 |
-| setup D fall ns | 1.0302 | 0.1811 | 0.0673 |
-| hold D rise ns | 0.1474 | 0.1420 | -0.0074 |
-| hold D fall ns | -0.1158 | 0.2128 | 0.1000 |
-| CLK capacitance fF | 5.00 | 3.48 | 2.54 |
+| clock-to-Q rise ns | 0.4168 | 0.4412 | 0.3633 |
+| clock-to-Q fall ns | 0.3488 | 0.5834 | 0.3644 |
+| setup D rise ns | 0.1880 | 0.3806 | 0.0058 |
+| setup D fall ns | 1.0295 | 0.1807 | 0.0670 |
+| hold D rise ns | 0.1473 | 0.1415 | -0.0079 |
+| hold D fall ns | -0.1158 | 0.2126 | 0.0997 |
+| CLK capacitance fF | 4.96 | 3.48 | 2.53 |
 | energy/cycle at 250 MHz, D idle, fJ | 0.3 | 0.0 | 19.2 |
 | energy/cycle at 250 MHz, D activity 0.5, fJ | 15.9 | 17.7 | 30.2 |
-| CLK driver's energy/cycle (C_CLK x VDD^2), fJ | 7.2 | 5.0 | 3.7 |
-| total at 250 MHz, D idle, fJ | 7.4 | 5.1 | 22.9 |
+| CLK driver's energy/cycle (C_CLK x VDD^2), fJ | 7.1 | 5.0 | 3.7 |
+| total at 250 MHz, D idle, fJ | 7.4 | 5.0 | 22.9 |
 | total at 250 MHz, D activity 0.5, fJ | 23.0 | 22.7 | 33.9 |
 | leakage (mean of states) pW | 209810 | 3015418 | 343 |
 | highest clock captured GHz | 0.62 | 0.64 | 0.81 |
@@ -33,20 +33,20 @@ Every number below is measured by the main job on Magic C-only extracted netlist
 | transistors (extracted layout) | 15 | 19 | 22 |
 | gates on CLK (extracted layout) | 4 | 3 | 2 |
 | area um^2 | 22.58 | 27.42 | 33.87 |
-| clock-to-Q rise ns | 0.6399 | 0.6504 | 0.5555 |
-| clock-to-Q fall ns | 0.6475 | 0.8787 | 0.5506 |
-| setup D rise ns | 0.2157 | 0.5316 | -0.0001 |
-| setup D fall ns | 1.8231 | 0.2455 | 0.0883 |
-| hold D rise ns | 0.1493 | 0.2143 | -0.0045 |
-| hold D fall ns | -0.1041 | 0.3202 | 0.1449 |
-| CLK capacitance fF | 4.76 | 3.33 | 2.43 |
+| clock-to-Q rise ns | 0.6404 | 0.6504 | 0.5555 |
+| clock-to-Q fall ns | 0.6099 | 0.8787 | 0.5506 |
+| setup D rise ns | 0.2157 | 0.5301 | -0.0000 |
+| setup D fall ns | 1.8232 | 0.2458 | 0.0883 |
+| hold D rise ns | 0.1489 | 0.2143 | -0.0048 |
+| hold D fall ns | -0.1040 | 0.3199 | 0.1445 |
+| CLK capacitance fF | 4.72 | 3.33 | 2.43 |
 | energy/cycle at 250 MHz, D idle, fJ | 0.2 | 0.0 | 15.5 |
 | energy/cycle at 250 MHz, D activity 0.5, fJ | 10.7 | 13.9 | 24.4 |
-| CLK driver's energy/cycle (C_CLK x VDD^2), fJ | 5.6 | 3.9 | 2.8 |
-| total at 250 MHz, D idle, fJ | 5.8 | 3.9 | 18.4 |
-| total at 250 MHz, D activity 0.5, fJ | 16.3 | 17.8 | 27.2 |
+| CLK driver's energy/cycle (C_CLK x VDD^2), fJ | 5.5 | 3.9 | 2.8 |
+| total at 250 MHz, D idle, fJ | 5.7 | 3.9 | 18.4 |
+| total at 250 MHz, D activity 0.5, fJ | 16.2 | 17.8 | 27.2 |
 | leakage (mean of states) pW | 75200 | 1633508 | 1395 |
-| highest clock captured GHz | 0.35 | 0.48 | 0.64 |
+| highest clock captured GHz | 0.35 | 0.48 | 0.65 |
 | slowest CLK edge characterised ns | 0.3294 | 0.174 | 0.3294 |
 | largest Q load characterised pF | 0.0648 | 0.3 | 0.3 |
 

@@ -23,17 +23,60 @@ Grading one submission (each lab's reference solution, graded alone by `python -
 
 | lab | cell | verdict | seconds |
 |---|---|---|---|
-| lab1 | inv_x1 | passed | 26.2 |
-| lab2 | tgff_x1 | passed | 54.8 |
-| lab3 | tspc15_x1 | passed | 45.1 |
+| lab1 | inv_x1 | passed | 50.2 |
+| lab2 | tgff_x1 | passed | 75.7 |
+| lab3 | tspc15_x1 | passed | 53.4 |
 
 Timing after extraction (C-only), input slew 0.174 ns (20-80 %), load 0.0234 pF; ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.
 
 | cell | corner | rise ns | kit rise ns | fall ns | kit fall ns |
 |---|---|---|---|---|---|
-| inv_x1 | typ | 0.1569 | 0.1610 | 0.1436 | 0.1519 |
+| inv_x1 | typ | 0.1568 | 0.1610 | 0.1436 | 0.1519 |
 | inv_x2 | typ | 0.1105 | 0.0994 | 0.1037 | 0.0959 |
 | buf_x2 | typ | 0.1713 | 0.1533 | 0.1800 | 0.1528 |
 | inv_x1 | slow | 0.2119 | 0.2154 | 0.1959 | 0.2049 |
 | inv_x2 | slow | 0.1487 | 0.1354 | 0.1400 | 0.1308 |
 | buf_x2 | slow | 0.2419 | 0.2158 | 0.2525 | 0.2151 |
+
+## Verification cost
+
+Main job on 8 cores: 20.3 min wall, 60.5 CPU-min for 11 cells (330 CPU s per cell). Budget for everything CI does: 120 CPU s per cell (2 cores x 30 min for 30 cells), 22 CPU-min for 11 cells. Wall seconds are summed over jobs that ran side by side.
+
+| stage | jobs | wall s (sum over jobs) | CPU s |
+|---|---|---|---|
+| setup/hold typ | 12 | 1554 | 648 |
+| setup/hold slow | 12 | 1510 | 642 |
+| setup/hold fast | 12 | 1459 | 632 |
+| lab 3 benches (fmax, retention) | 9 | 467 | 279 |
+| characterisation slow | 8 | 563 | 256 |
+| characterisation typ | 8 | 557 | 255 |
+| kit comparison benches | 4 | 542 | 249 |
+| characterisation fast | 8 | 509 | 242 |
+| function after extraction | 33 | 198 | 112 |
+| LVS (kit deck) | 11 | 309 | 61 |
+| DRC (kit deck) | 1 | 173 | 41 |
+| kit XOR (uniqueness) | 1 | 136 | 38 |
+| flip-flop bench (ours) | 6 | 36 | 24 |
+| extraction (Magic) | 11 | 32 | 8 |
+| layout generation (main process) | - | 2 | 1 |
+| views, view checks, reports | - | 1 | 1 |
+| grading the labs' reference solutions | - | 180 | 140 |
+
+CPU seconds per cell (every job of the cell; `library` is the kit XOR, kit cells are the comparison benches):
+
+| cell | CPU s |
+|---|---|
+| tgff_x1 | 1398 |
+| tspc15_x1 | 834 |
+| lrff_x1 | 789 |
+| sg13g2_dfrbp_1 | 126 |
+| sg13g2_dfrbpq_1 | 123 |
+| library | 79 |
+| buf_x2 | 42 |
+| inv_x2 | 33 |
+| inv_x1 | 26 |
+| tiehi | 8 |
+| tielo | 8 |
+| fill1 | 6 |
+| tap | 6 |
+| fill2 | 6 |
