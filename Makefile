@@ -26,7 +26,7 @@ clean:
 # copy the regenerated views into lib/ (committed; the tests compare the two)
 .PHONY: lib
 lib:
-	cp build/lib/*.lib build/lib/lessonfab.lef build/lib/lessonfab.v lib/
+	cp build/lib/*.lib build/lib/lessonfab.lef build/lib/lessonfab.v build/lib/lessonfab.cdl build/lib/lessonfab.spice lib/
 
 # the routed block (issue 7): ORFS on our site, kit DRC/LVS, OpenSTA, simulations,
 # the stock ihp-sg13g2 comparison (cached in build/block/stock); writes reports/block.md
@@ -41,3 +41,8 @@ unmet: setup
 
 release: setup
 	$(PY) -m lessonfab.report.unmet --check
+
+# one Markdown page per cell in reports/datasheet/ (pictures in build/datasheet/); after make
+.PHONY: datasheet
+datasheet: setup
+	$(PY) -m lessonfab.report.datasheet

@@ -264,9 +264,12 @@ def write_views() -> dict:
     from .verify import viewcheck
     out = BUILD / "lib"
     libs = {c: liberty.write(c, BUILD / "char", liberty.lib_path(BUILD, c)) for c in CORNERS}
+    views = {f"liberty_{c}": {"path": rel(p)} for c, p in libs.items()}
     lef_path = lef.write(out / "lessonfab.lef")
     v_path = verilog.write(BUILD / "char", out / "lessonfab.v")
-    views = {f"liberty_{c}": {"path": rel(p)} for c, p in libs.items()}
+    from .views import netlist
+    for p in netlist.write(out):
+        views[p.suffix[1:] + "_netlist"] = {"path": rel(p)}
     views["lef"] = {"path": rel(lef_path)}
     views["verilog"] = {"path": rel(v_path)}
     bad = lef.check_pins(lef_path.read_text(), BUILD / "gds")

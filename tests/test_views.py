@@ -58,7 +58,8 @@ def differences(committed: str, regenerated: str) -> list:
 
 
 @pytest.mark.parametrize("name", ["lessonfab_typ_1p20V_25C.lib", "lessonfab_slow_1p08V_125C.lib",
-                                  "lessonfab_fast_1p32V_m40C.lib", "lessonfab.lef", "lessonfab.v"])
+                                  "lessonfab_fast_1p32V_m40C.lib", "lessonfab.lef", "lessonfab.v",
+                                  "lessonfab.cdl", "lessonfab.spice"])
 def test_committed_views_equal_the_regenerated(manifest, name):
     bad = differences((ROOT / "lib" / name).read_text(), (BUILD / "lib" / name).read_text())
     assert not bad, f"lib/{name} is stale (run make && make lib): {bad[:5]}"
@@ -121,3 +122,56 @@ def test_extracted_delay_within_the_verilog_model(manifest, name, corner, tmp_pa
                           tmp_path, [], slews=(verilog.REF_SLEW,), loads=(verilog.REF_LOAD,))
         for sim, mod in ((res["cell_rise"][0][0], model_rise), (res["cell_fall"][0][0], model_fall)):
             assert 0.95 * mod <= sim <= mod, (name, corner, sim, mod)
+
+
+def test_library_netlist_holds_each_cell_schematic_unchanged():
+    text = (ROOT / "lib" / "lessonfab.cdl").read_text()
+    subckts = re.findall(r"^\.SUBCKT (\S+)", text, re.M)
+    assert subckts == CELLS
+    for n, s in REGISTRY.items():
+        assert s.cdl.read_text().strip() in text, n
+
+
+def test_library_spice_netlist_simulates(tmp_path):
+    """ngspice reads lib/lessonfab.spice as it is: an inverter of it inverts."""
+    from lessonfab.char.spice import measures, models, run_deck
+    c = CORNERS["typ"]
+    deck = (f"* lessonfab.spice check\n{models(c)}\n.include {ROOT / 'lib' / 'lessonfab.spice'}\n"
+            f"VDD vdd 0 {c.vdd}\nVSS vss 0 0\nVA a 0 0\nVB b 0 {c.vdd}\n"
+            "X1 a ya vdd vss inv_x1\nX2 b yb vdd vss inv_x1\n.op\n"
+            ".control\nop\nprint v(ya) v(yb)\n.endc\n.end\n")
+    out = run_deck(deck, tmp_path)
+    ya = float(re.search(r"v\(ya\) = ([-\d.e+]+)", out).group(1))
+    yb = float(re.search(r"v\(yb\) = ([-\d.e+]+)", out).group(1))
+    assert ya > 0.95 * c.vdd and yb < 0.05 * c.vdd, (ya, yb)
+
+
+def test_lef_gives_antenna_areas_for_every_signal_pin():
+    text = (ROOT / "lib" / "lessonfab.lef").read_text()
+    for name, spec in REGISTRY.items():
+        block = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", text, re.M | re.S).group(1)
+        for pin in [o for o, _ in spec.outputs] + list(spec.inputs):
+            p = re.search(rf"PIN {pin}\n(.*?)END {pin}", block, re.S).group(1)
+            assert re.search(r"ANTENNA(GATE|DIFF)AREA [\d.]+ LAYER Metal1 ;", p), (name, pin)
+
+
+def test_antenna_gate_area_is_the_drawn_channel_area():
+    """inv_x1's input drives one NMOS and one PMOS of the sizes its module states."""
+    from lessonfab.cells.inv import SIZES
+    from lessonfab.rules import rule
+    from lessonfab.views.antenna import areas
+    a = areas(REGISTRY["inv_x1"].make())
+    want = (SIZES["inv_x1"]["wn"] + SIZES["inv_x1"]["wp"]) * rule("Gat_a") / 1e6
+    assert abs(a["A"]["gate"] - want) < 1e-9 and a["A"]["diff"] == 0 and a["Y"]["gate"] == 0 < a["Y"]["diff"]
+
+
+def test_datasheet_has_a_page_per_cell_with_its_values(manifest, tmp_path):
+    from lessonfab.report import datasheet
+    names = datasheet.write(pictures=False, out=tmp_path)
+    assert names == CELLS
+    index = (tmp_path / "README.md").read_text()
+    for n in CELLS:
+        page = (tmp_path / f"{n}.md").read_text()
+        assert f"[{n}]({n}.md)" in index and f"# {n}" in page and "um^2" in page
+        if REGISTRY[n].kind in ("logic", "seq"):
+            assert "| typ | slow | fast |" in page and " ns |" in page, n

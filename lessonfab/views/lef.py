@@ -1,7 +1,8 @@
 """LEF writer: our SITE and one MACRO per cell, from the drawn cells.
 
 Pins: every Metal1 shape of the pin's net (the GDS pin layer 8/2 holds the same
-shapes); internal Metal1 as OBS. check_pins() compares the LEF with the GDS.
+shapes), with the gate and diffusion area the net reaches (views/antenna.py);
+internal Metal1 as OBS. check_pins() compares the LEF with the GDS.
 """
 import re
 from pathlib import Path
@@ -11,6 +12,7 @@ import gdstk
 from .. import layers as L
 from .. import template as T
 from ..cells import REGISTRY
+from . import antenna
 
 SITE_NAME = "lf_core"
 CLASS = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -32,6 +34,7 @@ def macro(name: str) -> str:
     out = [f"MACRO {name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
            f"  SIZE {um(c.width)} BY {um(T.HEIGHT)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
     pin_nets = [o for o, _ in spec.outputs] + list(spec.inputs)
+    ant = antenna.areas(c)
     directions = {**{o: "OUTPUT" for o, _ in spec.outputs}, **{i: "INPUT" for i in spec.inputs}}
     for net in pin_nets + ["VDD", "VSS"]:
         shapes = c.on(L.METAL1_PIN, net)
@@ -40,6 +43,11 @@ def macro(name: str) -> str:
             out += [f"    USE {'POWER' if net == 'VDD' else 'GROUND'} ;", "    SHAPE ABUTMENT ;"]
         else:
             out.append("    USE SIGNAL ;")
+            a = ant.get(net, {"gate": 0.0, "diff": 0.0})
+            if a["gate"] > 0:
+                out.append(f"    ANTENNAGATEAREA {a['gate']:.4f} LAYER Metal1 ;")
+            if a["diff"] > 0:
+                out.append(f"    ANTENNADIFFAREA {a['diff']:.4f} LAYER Metal1 ;")
         out += ["    PORT", "      LAYER Metal1 ;"] + [f"        {_rect(r)}" for r in shapes]
         out += ["    END", f"  END {net}"]
     obs = [r for l, r, n in c.shapes if l == L.METAL1 and n not in pin_nets + ["VDD", "VSS"]]
