@@ -1,0 +1,318 @@
+"""`make lab6`: each design of tests/cases/lab6/ (a folder with design.json) synthesised
+and routed twice, side by side.
+
+Flow A: ORFS on the stock ihp-sg13g2 platform, the kit's sg13g2_stdcell alone (the
+design's behavioural wrappers for anything that is a configuration or routing cell in
+ours). Flow B: ORFS on our platform (build/platform/lessonfab: our site, our taps at the
+derived pitch, our Liberty; the dynamic flip-flops are dont_use there), the design's
+wrappers instantiating our cells; its merged GDS signed off with the kit's DRC and LVS.
+Every netlist (RTL, each synthesised one, each routed one) runs the design's own
+testbench in Icarus; OpenSTA times the routed netlists with their SPEF at typ and slow and
+reports power with the activity of the routed netlist's own simulation (VCD).
+
+design.json: top, verilog (paths, ${FLOW_HOME} allowed), rtl_wrappers / lf_wrappers (the
+same modules behavioural for flow A and RTL simulation, and built from our cells for
+flow B), testbench and its top, clock port, period_ns, core_utilization, place_density.
+A course drops a folder in and runs `make lab6 DESIGNS=name`.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import lvsnet, orfs, platform, signoff, sta
+from .platform import BUILD, PLATFORM, PLATFORM_DIR, ROOT, flow_home
+
+CASES = ROOT / "tests" / "cases" / "lab6"
+WORK = BUILD / "lab6"
+KIT_CELLS = "sg13g2_stdcell"
+
+
+class Failed(RuntimeError):
+    pass
+
+
+@dataclass
+class Design:
+    name: str
+    folder: Path
+    top: str
+    verilog: list
+    testbench: Path
+    tb_top: str
+    clock: str
+    period_ns: float
+    rtl_wrappers: list = field(default_factory=list)
+    lf_wrappers: list = field(default_factory=list)
+    core_utilization: float = 30
+    place_density: float = 0.6
+    io_fraction: float = 0.2
+
+
+def _path(folder: Path, p: str) -> Path:
+    p = p.replace("${FLOW_HOME}", str(flow_home()))
+    q = Path(p)
+    return q if q.is_absolute() else folder / q
+
+
+def load(folder: Path) -> Design:
+    """A design folder; a missing or malformed design.json, or a file it names that does
+    not exist, is one line naming the file and what is wrong."""
+    f = folder / "design.json"
+    try:
+        d = json.loads(f.read_text())
+    except FileNotFoundError:
+        raise Failed(f"{f}: missing (a lab 6 design folder needs design.json)")
+    except json.JSONDecodeError as e:
+        raise Failed(f"{f}: not valid JSON ({e})")
+    need = ("top", "verilog", "testbench", "tb_top", "clock", "period_ns")
+    missing = [k for k in need if k not in d]
+    if missing:
+        raise Failed(f"{f}: missing keys {', '.join(missing)}")
+    des = Design(folder.name, folder, d["top"], [_path(folder, p) for p in d["verilog"]],
+                 _path(folder, d["testbench"]), d["tb_top"], d["clock"], float(d["period_ns"]),
+                 [_path(folder, p) for p in d.get("rtl_wrappers", [])],
+                 [_path(folder, p) for p in d.get("lf_wrappers", [])],
+                 float(d.get("core_utilization", 30)), float(d.get("place_density", 0.6)),
+                 float(d.get("io_fraction", 0.2)))
+    for p in des.verilog + [des.testbench] + des.rtl_wrappers + des.lf_wrappers:
+        if not p.exists():
+            raise Failed(f"{f}: names {p}, which does not exist")
+    return des
+
+
+def designs(names=None) -> list:
+    found = sorted(p for p in CASES.iterdir() if (p / "design.json").exists())
+    if names:
+        by = {p.name: p for p in found}
+        bad = [n for n in names if n not in by]
+        if bad:
+            raise Failed(f"no design folder {', '.join(bad)} in {CASES} (have {', '.join(by)})")
+        found = [by[n] for n in names]
+    return [load(p) for p in found]
+
+
+# --- the two flows ------------------------------------------------------------------
+
+FLOWS = {"A": "ihp-sg13g2", "B": PLATFORM}
+
+
+def sdc(d: Design) -> str:
+    return (f"current_design {d.top}\nset clk_period {d.period_ns}\n"
+            f"create_clock -name core_clock -period $clk_period [get_ports {d.clock}]\n"
+            f"set_input_delay [expr $clk_period * {d.io_fraction}] -clock core_clock [all_inputs -no_clocks]\n"
+            f"set_output_delay [expr $clk_period * {d.io_fraction}] -clock core_clock [all_outputs]\n")
+
+
+def config(d: Design, flow: str, work: Path) -> Path:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "constraint.sdc").write_text(sdc(d))
+    verilog = d.verilog + (d.rtl_wrappers if flow == "A" else d.lf_wrappers)
+    lines = [f"export DESIGN_NAME = {d.top}", f"export DESIGN_NICKNAME = {d.name}",
+             f"export PLATFORM = {FLOWS[flow]}"]
+    if flow == "B":
+        lines.append(f"export PLATFORM_DIR = {PLATFORM_DIR}")
+    lines += [f"export VERILOG_FILES = {' '.join(map(str, verilog))}", f"export SDC_FILE = {work / 'constraint.sdc'}",
+              f"export CORE_UTILIZATION = {d.core_utilization}", f"export PLACE_DENSITY = {d.place_density}",
+              "export USE_FILL = 1", ""]
+    cfg = work / "config.mk"
+    cfg.write_text("\n".join(lines))
+    return cfg
+
+
+def synth_stats(dirs: dict) -> dict:
+    """Cell area and instances by master from the synthesised netlist's report."""
+    rep = dirs["reports"] / "synth_stat.txt"
+    text = rep.read_text() if rep.exists() else ""
+    area = re.search(r"Chip area for (?:top )?module .*?:\s*([\d.]+)", text)
+    return {"synth_area_um2": float(area.group(1)) if area else None}
+
+
+def masters(netlist: str, known: set) -> dict:
+    """Instances by master in a flat Verilog netlist (only masters in known)."""
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s+(?:\\\S+|\w+)\s*\(", netlist, re.M):
+        if m.group(1) in known:
+            out[m.group(1)] = out.get(m.group(1), 0) + 1
+    return out
+
+
+def lib_cells(lib_text: str) -> dict:
+    """{cell: area} of a Liberty text."""
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r'cell\s*\(\s*"?(\w+)"?\s*\)\s*\{[^{}]*?area\s*:\s*([\d.]+)', lib_text)}
+
+
+def corner_lib(flow: str, corner: str) -> Path:
+    if flow == "B":
+        return platform.LIB / platform.CORNER_LIBS[corner]
+    from ..kit import KIT_LIB
+    return flow_home() / "platforms" / "ihp-sg13g2" / "lib" / KIT_LIB[corner]
+
+
+def models(flow: str) -> list:
+    if flow == "B":
+        return [platform.LIB / "lessonfab.v"]
+    from ..verify.tools import pdk
+    v = pdk() / "libs.ref" / KIT_CELLS / "verilog"
+    return [v / "sg13g2_stdcell.v", v / "sg13g2_udp.v"]
+
+
+def simulate(d: Design, sources: list, work: Path, name: str, gate: bool, vcd: Path | None = None) -> dict:
+    """The design's testbench on these sources; PASS/FAILED read from its last verdict line."""
+    work.mkdir(parents=True, exist_ok=True)
+    vvp, log = work / f"{name}.vvp", work / f"{name}.log"
+    defs = [f"-P{d.tb_top}.PERIOD={d.period_ns}"] + (["-DGATE"] if gate else []) + \
+           ([f'-DVCD="{vcd}"'] if vcd else [])
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), *defs, "-s", d.tb_top,
+                        str(d.testbench), *map(str, sources)], capture_output=True, text=True)
+    if p.returncode != 0:
+        log.write_text(p.stdout + p.stderr)
+        return {"ok": False, "detail": f"iverilog failed: read {log}", "log": str(log)}
+    q = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=1800)
+    log.write_text(p.stdout + p.stderr + q.stdout + q.stderr)
+    last = [l for l in q.stdout.splitlines() if l.startswith(("PASS", "FAILED"))]
+    ok = bool(last) and last[-1].startswith("PASS")
+    return {"ok": ok, "detail": last[-1] if last else f"no verdict: read {log}", "log": str(log)}
+
+
+def power(lib: Path, netlist: Path, sdc_file: Path, spef: Path, vcd: Path, top: str, scope: str, log: Path) -> dict:
+    """OpenSTA report_power with the routed netlist's simulated activity (W)."""
+    tcl = log.with_suffix(".tcl")
+    tcl.write_text(f"read_liberty {lib}\nread_verilog {netlist}\nlink_design {top}\nread_sdc {sdc_file}\n"
+                   f"read_spef {spef}\nset_propagated_clock [all_clocks]\nread_vcd -scope {scope} {vcd}\n"
+                   "report_power -digits 6\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", str(tcl)], capture_output=True, text=True, timeout=900)
+    log.write_text(p.stdout + p.stderr)
+    m = re.search(r"^Total\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", p.stdout, re.M)
+    if p.returncode != 0 or not m:
+        raise RuntimeError(f"OpenSTA report_power failed: read {log}")
+    internal, switching, leakage, total = (float(x) for x in m.groups())
+    ann = re.search(r"Annotated\s+(\d+)", p.stdout)
+    return {"internal_w": internal, "switching_w": switching, "leakage_w": leakage, "total_w": total,
+            "annotated_pins": int(ann.group(1)) if ann else None}
+
+
+def timed(times: dict, name: str, fn, *args):
+    t0 = time.time()
+    print(f"[lab6] {name} ...", flush=True)
+    try:
+        out = fn(*args)
+    except (orfs.StageFailed, RuntimeError, FileNotFoundError, ValueError, KeyError) as e:
+        raise Failed(f"lab6: {name} failed: {e}") from e
+    times[name] = round(time.time() - t0, 1)
+    return out
+
+
+def run_flow(d: Design, flow: str, full: bool, signoff_b: bool = True) -> dict:
+    """One design through one flow: synthesis only (full=False) or to a routed, timed
+    and simulated netlist; flow B with sign-off."""
+    work = WORK / d.name / flow
+    cfg = config(d, flow, work)
+    dirs = orfs.design_dirs(work, FLOWS[flow], d.name)
+    times, res = {}, {"flow": flow, "design": d.name, "period_ns": d.period_ns, "full": full}
+    stages = orfs.STAGES if full else ("synth",)
+    res["stage_seconds"] = timed(times, f"{d.name} flow {flow} ORFS {'/'.join(stages)}", orfs.run, cfg, work, stages)
+    lib_typ = corner_lib(flow, "typ")
+    areas = lib_cells(lib_typ.read_text())
+    synth_v = dirs["results"] / "1_2_yosys.v"
+    res["synth"] = {"cells": masters(synth_v.read_text(), set(areas))}
+    res["synth"]["cell_area_um2"] = round(sum(areas[m] * n for m, n in res["synth"]["cells"].items()), 2)
+    res["synth"]["sim"] = timed(times, f"{d.name} flow {flow} sim synthesised", simulate, d,
+                                [synth_v] + models(flow), work / "sim", "sim_synth", True)
+    if full:
+        r = dirs["results"]
+        rep = json.loads((dirs["logs"] / "6_report.json").read_text())
+        route = json.loads((dirs["logs"] / "5_2_route.json").read_text())
+        final_v = r / "6_final.v"
+        logic = {m: n for m, n in masters(final_v.read_text(), set(areas)).items()
+                 if not re.search(r"fill|decap|tap", m)}
+        res["route"] = {"core_area_um2": rep["finish__design__core__area"],
+                        "cell_area_um2": rep["finish__design__instance__area__stdcell"],
+                        "cells": rep["finish__design__instance__count__stdcell"],
+                        "logic_cells": logic, "logic_area_um2": round(sum(areas[m] * n for m, n in logic.items()), 2),
+                        "wirelength_um": route["detailedroute__route__wirelength"],
+                        "route_drc_errors": route["detailedroute__route__drc_errors"]}
+        vcd = work / "sim" / "routed.vcd"
+        res["route"]["sim"] = timed(times, f"{d.name} flow {flow} sim routed", simulate, d,
+                                    [final_v] + models(flow), work / "sim", "sim_routed", True, vcd)
+        res["sta"] = {}
+        for corner in ("typ", "slow"):
+            s = timed(times, f"{d.name} flow {flow} STA {corner}", sta.run, corner_lib(flow, corner), final_v,
+                      r / "6_final.sdc", r / "6_final.spef", d.top, work / f"sta_{corner}.log")
+            res["sta"][corner] = {k: s[k] for k in ("setup_ws", "hold_ws", "setup_tns", "hold_tns", "unmapped")}
+        if res["route"]["sim"]["ok"]:
+            res["power"] = timed(times, f"{d.name} flow {flow} power", power, lib_typ, final_v, r / "6_final.sdc",
+                                 r / "6_final.spef", vcd, d.top, f"{d.tb_top}/dut", work / "power.log")
+        if flow == "B" and signoff_b:
+            sign = work / "signoff"
+            sign.mkdir(exist_ok=True)
+            cdl = timed(times, f"{d.name} write_cdl", signoff.write_cdl, r / "6_final.odb",
+                        PLATFORM_DIR / "cdl" / "lessonfab.cdl", sign / f"{d.top}.cdl", sign / "write_cdl.log")
+            flat = lvsnet.write(cdl, PLATFORM_DIR / "cdl" / "lessonfab.cdl", d.top, sign / f"{d.top}_flat.cdl")
+            drc = timed(times, f"{d.name} DRC", signoff.drc, r / "6_final.gds", d.top, sign / "drc", orfs.num_cores())
+            res["drc"] = {"errors": drc.errors, "by_rule": drc.by_rule, "log": str(sign / "drc" / "run_drc.log")}
+            lvs = timed(times, f"{d.name} LVS", signoff.lvs, r / "6_final.gds", flat, d.top, sign / "lvs")
+            res["lvs"] = {"match": lvs.match, "detail": lvs.detail, "log": str(lvs.log)}
+    res["seconds"] = times
+    return res
+
+
+def verdicts(res: dict) -> list:
+    """Every failed fact of one flow run, one line each."""
+    bad = []
+    tag = f"{res['design']} flow {res['flow']}"
+    for k in ("synth", "route"):
+        if k in res and not res[k]["sim"]["ok"]:
+            bad.append(f"{tag}: the {k} netlist fails its testbench ({res[k]['sim']['detail']}): read {res[k]['sim']['log']}")
+    if "drc" in res and res["drc"]["errors"]:
+        bad.append(f"{tag}: kit DRC {res['drc']['errors']} errors {res['drc']['by_rule']}: read {res['drc']['log']}")
+    if "lvs" in res and not res["lvs"]["match"]:
+        bad.append(f"{tag}: kit LVS does not match ({res['lvs']['detail']}): read {res['lvs']['log']}")
+    if "route" in res and res["route"]["route_drc_errors"]:
+        bad.append(f"{tag}: {res['route']['route_drc_errors']} router DRC errors")
+    return bad
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--designs", nargs="*", help="design folders in tests/cases/lab6 (default: all)")
+    ap.add_argument("--ci", action="store_true",
+                    help="CI's share: flow B of the tile with sign-off, and both syntheses of gcd")
+    ap.add_argument("--no-report", action="store_true")
+    a = ap.parse_args(argv)
+    os.environ["PDK"] = "ihp-sg13g2"
+    results, bad = {}, []
+    try:
+        ds = designs(a.designs)
+        timed({}, "platform", platform.generate)
+        for d in ds:
+            for flow in ("A", "B"):
+                full = not a.ci or (d.name == "tile" and flow == "B")
+                if a.ci and d.name == "tile" and flow == "A":
+                    continue
+                r = run_flow(d, flow, full)
+                results[f"{d.name}/{flow}"] = r
+                bad += verdicts(r)
+                out = WORK / d.name / flow / "result.json"
+                out.write_text(json.dumps(r, indent=1))
+    except Failed as e:
+        print(str(e), file=sys.stderr)
+        return 1
+    (WORK / ("result_ci.json" if a.ci else "result.json")).write_text(json.dumps(results, indent=1))
+    if not a.no_report:
+        from . import lab6report
+        lab6report.write(results, ci=a.ci)
+    for b in bad:
+        print(f"lab6: {b}", file=sys.stderr)
+    print(f"[lab6] {'PASS' if not bad else 'FAIL'}: {len(results)} flow runs")
+    return 0 if not bad else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
