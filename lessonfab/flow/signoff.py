@@ -1,14 +1,11 @@
 """Kit DRC (full deck, --no_density) and LVS (deep mode, flat transistor schematic)
 on the merged GDS. Thin wrappers over run_drc.py / run_lvs.py returning typed results."""
-import re
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 from ..verify.drc import DrcResult, run_drc
-from ..verify.lvs import PASS_LINES, LvsResult
-from ..verify.tools import klayout_tech, python_exe
+from ..verify.lvs import LvsResult, run_lvs
 
 
 def drc(gds: Path, top: str, run_dir: Path, cores: int) -> DrcResult:
@@ -18,19 +15,7 @@ def drc(gds: Path, top: str, run_dir: Path, cores: int) -> DrcResult:
 
 
 def lvs(gds: Path, netlist: Path, top: str, run_dir: Path) -> LvsResult:
-    if run_dir.exists():   # the kit's summary also lists errors from older logs in the folder
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    t0 = time.time()
-    cmd = [python_exe(), str(klayout_tech() / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={netlist}",
-           f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    text = p.stdout + p.stderr
-    log = run_dir / "run_lvs.log"
-    log.write_text(text)
-    match = any(s in text for s in PASS_LINES) and not re.search(r"don't match|do not match|Comparison mode: FAIL", text)
-    detail = "" if match else next((l.strip() for l in text.splitlines() if "Outcome" in l or "ERROR" in l), "no verdict in log")
-    return LvsResult(top, match, log, time.time() - t0, detail)
+    return run_lvs(gds, netlist, top, run_dir, ("--run_mode=deep",))
 
 
 def write_cdl(odb: Path, masters: Path, out: Path, log: Path) -> Path:

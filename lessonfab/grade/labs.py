@@ -1,17 +1,37 @@
-"""What each lab asks for and how it is graded."""
+"""What each lab asks for and how it is graded.
+
+A lab names the cell the student draws (its CDL and Verilog model are the lab's own,
+never the student's), the further cells it also draws, the reference cells it must
+abut, its bounds and limits. Checks beyond the standard ones (see grade/job.py) are
+functions in `checks`: each takes the grading context (grade/job.py, Graded) and
+returns a list of (name, ok, message) rows; it may read ctx.lvs_netlist, ctx.pex and
+ctx.placed, and should return ctx.not_run rows when what it needs is missing.
+"""
 from dataclasses import dataclass
 
 
 @dataclass(frozen=True)
 class Lab:
     name: str
-    cell: str                  # the cell the student draws (its CDL and model are the lab's own)
+    cell: str                  # the cell graded by LVS, function and timing
     neighbours: tuple          # reference cells it must abut
     delay_bound: float         # student delay may be at most this times the reference's
-    time_limit_s: int = 120
-    memory_mb: int = 2048
+    also: tuple = ()           # further cells the student draws, each in OUT/<name>.gds (lab 1: the tap)
+    time_limit_s: int = 60     # the generator, wall clock (CPU time the same)
+    memory_mb: int = 2048      # the generator's address space
+    grade_limit_s: int = 300   # the whole submission: after this everything is killed and a verdict given
+    max_gds_mb: int = 2        # a generator may write no larger file (and a GDS over it is failed)
+    max_polygons: int = 20000  # per cell, counted through references and arrays before anything is flattened
+    max_area: float = 3.0      # bounding box at most this times the library cell's area
     devices: tuple = ()        # ((census key, count), ...) counted in the LVS-extracted layout netlist
     capture_mhz: float = 0.0   # flip-flops: must capture a data pattern at this clock, typ and slow
+    tool_time_s: int = 300     # each DRC and LVS run
+    tool_memory_mb: int = 8192 # each process of a DRC or LVS run (address space)
+    checks: tuple = ()         # more check functions, run last
+
+    @property
+    def cells(self) -> tuple:
+        return (self.cell,) + self.also
 
 
 # lab 3's cell as ../shared/reference/001_85581764d2ef836f.txt (section 3) states it
@@ -19,9 +39,9 @@ TSPC15_DEVICES = (("total", 15), ("nmos", 6), ("pmos", 9), ("clock_gates", 4), (
                   ("clock_pmos", 1))
 
 LABS = {
-    "lab1": Lab("lab1", "inv_x1", ("inv_x1", "buf_x2", "tiehi", "tielo", "fill1"), 1.25),
-    "lab2": Lab("lab2", "tgff_x1", ("tgff_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, 240,
-                capture_mhz=250),
-    "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
+    "lab1": Lab("lab1", "inv_x1", ("inv_x1", "buf_x2", "tiehi", "tielo", "fill1"), 1.25, also=("tap",),
+                grade_limit_s=180),
+    "lab2": Lab("lab2", "tgff_x1", ("tgff_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, capture_mhz=250),
+    "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
                 devices=TSPC15_DEVICES, capture_mhz=250),
 }

@@ -1,20 +1,51 @@
-"""The kit's run_drc.py, full deck without density; violations counted per rule."""
-import subprocess
-import time
+"""The kit's run_drc.py, full deck without density; violations counted per rule.
+
+A run counts only when it completed: run_drc.py's exit status (0 clean, 1 violations,
+with its own verdict line to match), each deck's completion line in that deck's log
+(main and the extra "maximal" deck) and the merged report database present and
+readable. Anything else (a crash, a memory or time limit, a database written by a run
+that died) is a DrcIncomplete naming the log, never 0 violations.
+"""
+import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .limited import run_limited
 from .tools import klayout_tech, python_exe
+
+TIME_LIMIT_S = 900          # one run (the routed block's deep run takes about 2 min)
+MEMORY_MB = 8192            # address space of each process of the run
+
+# run_drc.py names each deck it starts; each deck's own log ends with its completion line
+# (ihp-sg13g2.drc per table: 'main' in one process, one per table with --mp; sg13g2_maximal.drc)
+STARTED = re.compile(r"Running IHP-SG13G2 (\S+) checks on design")
+EXTRA_DECK = "sg13g2_maximal"
+
+
+def done_line(deck: str) -> str:
+    return ("KLayout DRC run for maximum ruleSet completed in" if deck == EXTRA_DECK
+            else f"KLayout DRC run for tables '{deck}' completed in")
+
+VERDICT = {0: "KLayout DRC Check Passed", 1: "KLayout DRC Check Failed"}
+
+
+class DrcIncomplete(RuntimeError):
+    """The tool did not complete: no verdict may be read from what it left."""
+
+    def __init__(self, message: str, log: Path | None = None):
+        super().__init__(message)
+        self.log = log
 
 
 @dataclass
 class DrcResult:
     cell: str
     by_rule: dict = field(default_factory=dict)
-    markers: list = field(default_factory=list)   # (rule, "x,y" of the first point) in um
+    markers: list = field(default_factory=list)   # (rule, marker text: first shape of the item) in um
     seconds: float = 0.0
+    log: Path | None = None
 
     @property
     def errors(self) -> int:
@@ -34,22 +65,57 @@ def count_lyrdb(paths) -> tuple:
             cat = (item.findtext("category") or "?").strip().strip("'")
             counts[cat] += 1
             v = item.find("values/value")
-            where.append((cat, (v.text or "")[:80] if v is not None else ""))
+            where.append((cat, (v.text or "")[:200] if v is not None else ""))
     return dict(counts), where
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, extra: tuple = ()) -> DrcResult:
+def completed(run_dir: Path, gds: Path, topcell: str, ran) -> Path:
+    """The merged report database of a completed run, or DrcIncomplete naming the log."""
+    log = run_dir / "run_drc.log"
+    stem = f"{Path(gds).stem}_{topcell}"
+    why = []
+    if ran.timed_out or ran.returncode not in VERDICT:
+        why.append(ran.how)
+    elif VERDICT[ran.returncode] not in ran.output:
+        why.append(f"{ran.how} without its verdict line '{VERDICT[ran.returncode]}'")
+    decks = STARTED.findall(ran.output)
+    if EXTRA_DECK not in decks or len(decks) < 2:
+        why.append(f"decks started {decks}: expected the main tables and {EXTRA_DECK}")
+    if "generated an exception" in ran.output:
+        why.append("a deck raised an exception")
+    for deck in decks:
+        dlog = run_dir / f"{stem}_{deck}.log"
+        if not dlog.exists() or done_line(deck) not in dlog.read_text(errors="replace"):
+            why.append(f"the {deck} deck did not complete ({dlog.name} has no completion line)")
+    db = run_dir / f"{stem}_full.lyrdb"
+    if not db.exists():
+        why.append(f"no report database {db.name}")
+    else:
+        try:
+            root = ET.parse(db).getroot()
+            if root.find("categories") is None or not len(root.find("categories")):
+                why.append(f"{db.name} holds no rule categories")
+        except ET.ParseError as e:
+            why.append(f"{db.name} is not readable ({e})")
+    if why:
+        raise DrcIncomplete(f"DRC of {topcell} did not complete: {'; '.join(why)}; see {log}", log)
+    return db
+
+
+def run_drc(gds: Path, topcell: str, run_dir: Path, extra: tuple = (), time_limit_s: int = TIME_LIMIT_S,
+            memory_mb: int = MEMORY_MB) -> DrcResult:
     """The full deck without density; extra: more run_drc.py options (a block's deep mode)."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
-    t0 = time.time()
+    for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
+        old.unlink()   # an old run's database or completion line must never count for this one
     cmd = [python_exe(), str(klayout_tech() / "drc" / "run_drc.py"), f"--path={gds}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density", *extra]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"DRC of {topcell} wrote no .lyrdb (exit {p.returncode}); see {run_dir}/run_drc.log")
-    by_rule, where = count_lyrdb(dbs)
-    return DrcResult(topcell, by_rule, where, time.time() - t0)
+    ran = run_limited(cmd, time_limit_s, memory_mb)
+    log = run_dir / "run_drc.log"
+    log.write_text(ran.output)
+    db = completed(run_dir, gds, topcell, ran)
+    by_rule, where = count_lyrdb([db])
+    if (ran.returncode == 0) != (not by_rule):
+        raise DrcIncomplete(f"DRC of {topcell}: exit status {ran.returncode} disagrees with {sum(by_rule.values())} "
+                            f"violations in {db.name}; see {log}", log)
+    return DrcResult(topcell, by_rule, where, ran.seconds, log)
