@@ -4,13 +4,18 @@ transmission gates, on the lesson-fabric row (schematic: lessonfab/cells/cdl/tgf
 Run as a student would: python solution.py OUTDIR  -> writes OUTDIR/tgff_x1.gds.
 The stub handed to students (stub.py) is generated from this file by removing the
 part between the BEGIN STUDENT / END STUDENT markers (python -m lessonfab.grade.stub).
-A test checks this solution draws exactly the library's tgff_x1.
+Besides the islands (the order of the devices along the shared diffusions) the
+student draws the master latch's output stage by hand: the Metal1 of net m, from the
+transmission gate's two diffusions to the gate of the master inverter (draw/grid.py,
+Wire). The router draws the rest around it; a wire to a wrong place is a wrong
+connection, and LVS names it.
 """
 import sys
 from pathlib import Path
 
 from lessonfab.draw.canvas import write_gds
-from lessonfab.draw.grid import Split, Wide, build_grid
+from lessonfab import template as T
+from lessonfab.draw.grid import Split, Wide, Wire, build_grid, columns
 from lessonfab.draw.stack import Diff, Gate, Island
 
 # Device sizes (nm), as in the schematic.
@@ -35,7 +40,12 @@ def tgff_x1():
         Island(a["wn"], a["wp"], [Diff("sb", "sb"), Wide(), Gate("s"), Wide(), SUP]),
         Island(o["wn"], o["wp"], [SUP, Gate("s"), Diff("Q", "Q")]),
     ]
-    return build_grid("tgff_x1", islands, ["CLK", "D", "Q"], rails=("clkb", "clkp"))
+    # net m by hand: half-columns as columns() counts them, (island, column) -> index
+    at = columns(islands)
+    m, m_gate = at[1, 4], at[1, 9]          # the diffusion Diff("m", "m") and the inverter's Gate("m")
+    wires = [Wire("m", ((m, T.TRACK_NDIFF), (m, T.TRACK_PDIFF))),      # joins the two diffusions
+             Wire("m", ((m, T.TRACK_GATE), (m_gate, T.TRACK_GATE)))]   # along the gate track to the gate
+    return build_grid("tgff_x1", islands, ["CLK", "D", "Q"], rails=("clkb", "clkp"), wires=wires)
     # END STUDENT
 
 

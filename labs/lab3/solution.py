@@ -4,13 +4,18 @@ flip-flop (schematic: lessonfab/cells/cdl/tspc15_x1.cdl; circuit choices: README
 Run as a student would: python solution.py OUTDIR  -> writes OUTDIR/tspc15_x1.gds.
 The stub handed to students (stub.py) is generated from this file by removing the
 part between the BEGIN STUDENT / END STUDENT markers (python -m lessonfab.grade.stub).
-A test checks this solution draws exactly the library's tspc15_x1.
+Besides the islands (the order of the devices along the shared diffusions) the
+student draws the storage stage's keeper by hand: the Metal1 of net QB, from QB's
+diffusions (the output of QB = !Q) to the three keeper gates P4, P3, P7
+(draw/grid.py, Wire). The router draws the rest around it; a wire to a wrong place is
+a wrong connection, and LVS names it.
 """
 import sys
 from pathlib import Path
 
 from lessonfab.draw.canvas import write_gds
-from lessonfab.draw.grid import Split, build_grid
+from lessonfab import template as T
+from lessonfab.draw.grid import Split, Wire, build_grid, columns
 from lessonfab.draw.stack import Diff, Gate, Island
 
 # Device sizes (nm), as in the schematic: (NMOS, PMOS) width of each island.
@@ -32,7 +37,12 @@ def tspc15_x1():
                                   Diff(None, None), Split(None, "QB"), SUP,
                                   Split("CLK", "Q"), Diff(None, None), Gate("Q"), Diff("QB", "QB")]),
     ]
-    return build_grid("tspc15_x1", islands, ["CLK", "D", "Q"], rails=("CLK", None))
+    # the keeper's net QB by hand: half-columns as columns() counts them, (island, column) -> index
+    at = columns(islands)
+    first_gate, qb = at[2, 2], at[2, 10]    # the diffusion beside the first keeper gate, Diff("QB", "QB")
+    wires = [Wire("QB", ((qb, T.TRACK_NDIFF), (qb, T.TRACK_PDIFF))),            # joins QB's two diffusions
+             Wire("QB", ((first_gate, T.TRACK_GATE), (qb, T.TRACK_GATE)))]      # over the keeper gates
+    return build_grid("tspc15_x1", islands, ["CLK", "D", "Q"], rails=("CLK", None), wires=wires)
     # END STUDENT
 
 

@@ -58,6 +58,45 @@ class Wide:
     side, or a wire passes down beside a supply strap."""
 
 
+@dataclass(frozen=True)
+class Wire:
+    """Metal1 drawn by hand for one net, on the router's grid: a path of nodes
+    (half-column i, track t), each step along one track or one half-column (the
+    half-columns are counted left to right over every island's columns, as
+    columns() lists them). A net with wires is not routed: its wires are all its
+    Metal1. A diffusion contact of the net is drawn where a wire covers the column's
+    node on its diffusion track; a gate of the net gets its contact where a wire covers
+    a place its poly can take (on the gate's own column first). A wire over another
+    net's contact touches it, as drawn: a short that LVS names. Only nets that are not
+    pins, supplies or poly rails may be drawn by hand."""
+    net: str
+    path: tuple
+
+    def nodes(self) -> list:
+        out = []
+        for (i0, t0), (i1, t1) in zip(self.path, self.path[1:]):
+            if i0 != i1 and t0 != t1:
+                raise LayoutError(f"wire {self.net}: step {(i0, t0)} -> {(i1, t1)} is neither along a track "
+                                  "nor along a half-column")
+            out += [(i, t) for i in range(min(i0, i1), max(i0, i1) + 1) for t in range(min(t0, t1), max(t0, t1) + 1)]
+        if len(self.path) == 1:
+            out.append(tuple(self.path[0]))
+        return list(dict.fromkeys(out))
+
+
+def columns(items: list) -> dict:
+    """Half-column index of every column, by (island number, column number in the
+    island, Wide markers not counted): what a Wire's path names."""
+    cols, _ = place(items)
+    islands = list({id(il): il for _, _, il in cols})
+    out, seen = {}, {}
+    for i, _, il in cols:
+        k = islands.index(id(il))
+        out[(k, seen.get(k, 0))] = i
+        seen[k] = seen.get(k, 0) + 1
+    return out
+
+
 def _xs(widen):
     """x of half-column i: HALF_PITCH steps, WIDEN more after each index in widen."""
     def x(i: int) -> int:
@@ -247,15 +286,16 @@ def _join_pads(c, name, drawn, cuts):
 
 
 def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
-               rounds: int = 200, seed: int = 0) -> Canvas:
+               rounds: int = 200, seed: int = 0, wires=()) -> Canvas:
     """widen: half-column indices i after which the step to i + 1 is WIDEN longer.
     rails: (bottom net, top net), each joined by a poly rail (or None).
+    wires: Wire paths drawn by hand; their nets are not routed.
     Routing is deterministic (seed); a drawing once made is handed out as a copy."""
-    key = repr((name, items, pins, sorted(widen), rails, rounds, seed))
+    key = repr((name, items, pins, sorted(widen), rails, rounds, seed, tuple(wires)))
     if key not in _MADE:
         for k in range(SEED_TRIES):   # a routing whose gate pads nearly meet: route again
             try:
-                _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed + k)
+                _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed + k, tuple(wires))
                 break
             except PadClash as e:
                 err = e
@@ -264,7 +304,34 @@ def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
     return copy.deepcopy(_MADE[key])
 
 
-def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
+def _hand_drawn(name, wires, grid, pins, rails) -> dict:
+    """node -> net of the wires drawn by hand."""
+    drawn = {}
+    for w in wires:
+        if w.net in SUPPLY or w.net in pins or w.net in rails:
+            raise LayoutError(f"{name}: wire {w.net}: only nets that are not pins, supplies or poly rails are "
+                              "drawn by hand")
+        for n in w.nodes():
+            if n not in grid.nodes:
+                raise LayoutError(f"{name}: wire {w.net}: node {n} is outside the cell's grid "
+                                  f"(half-columns {grid.cols[0]}..{grid.cols[-1]}, tracks 1..{T.TRACKS - 1})")
+            drawn.setdefault(n, w.net)
+    return drawn
+
+
+def _hand_pads(groups: list, drawn: dict) -> dict:
+    """A gate contact for each gate group of a hand-drawn net where its wire passes:
+    the gate's own column first, else a neighbouring diffusion column."""
+    pads = {}
+    for net, g in groups:
+        on = [cd for cd in g.cands if drawn.get(cd.node) == net]
+        if on:
+            own = [cd for cd in on if cd.node[0] == cd.info[0]]
+            pads[g.key] = (net, (own or on)[0])
+    return pads
+
+
+def _build(name, items, pins, widen, rails, rounds, seed, wires=()) -> Canvas:
     c = Canvas(name)
     cols, marked = place(items)
     _x = _xs(set(widen) | marked)
@@ -377,7 +444,11 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
     for p in pins:
         group(p, Group("pin", pin_tracks, p))
 
-    router = Router(grid, list(nets.values()), fixed)
+    drawn = _hand_drawn(name, wires, grid, pins, rails)
+    by_hand = set(drawn.values())
+    hand_pads = _hand_pads([(n, g) for n in by_hand if n in nets for g in nets[n].groups if g.kind == "gate"], drawn)
+    routed = [n for k, n in nets.items() if k not in by_hand]
+    router = Router(grid, routed, fixed, drawn, {z for _, cd in hand_pads.values() for z in cd.zones})
     try:
         owner = router.route(rounds=rounds, seed=seed)
     except RouteError as e:
@@ -385,6 +456,10 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         err.bad = getattr(e, "bad", [])
         raise err from e
     c.route_rounds = router.rounds
+    for n, net in drawn.items():
+        owner.setdefault(n, net)   # a wire over another net's node: that node stays the other net's
+    c.routes = {n.name: sorted(n.nodes) for n in router.nets}
+    c.routes.update({net: sorted(k for k, v in drawn.items() if v == net) for net in by_hand})
 
     # front end
     for isl, band, a, b in runs:
@@ -395,6 +470,8 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         for cs in n.pads.values():
             for cd in cs:
                 pads.setdefault((cd.info[0], cd.info[2]), set()).add(cd)
+    for _, cd in hand_pads.values():
+        pads.setdefault((cd.info[0], cd.info[2]), set()).add(cd)
     hg, hp = T.GATE_L // 2, T.POLY_PAD // 2
 
     def pad_at(j, t, net):
@@ -466,6 +543,10 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
             c.rect(L.METAL1, x - hw, 0, x + hw, y, net=net)
         if net == "VDD" and t == T.TRACK_VDD - 1:
             c.rect(L.METAL1, x - hw, y, x + hw, T.HEIGHT, net=net)
+    for w in wires:   # as drawn, also where it runs over another net's node
+        for (i0, t0), (i1, t1) in zip(w.path, w.path[1:]):
+            (x0, x1), (y0, y1) = sorted((_x(i0), _x(i1))), sorted((T.track_y(t0), T.track_y(t1)))
+            c.rect(L.METAL1, x0 - hw, y0 - hw, x1 + hw, y1 + hw, net=w.net)
     for net in pins:
         (g,) = [g for g in nets[net].groups if g.kind == "pin"]
         sx, t = g.done

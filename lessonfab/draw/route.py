@@ -87,7 +87,9 @@ class Grid:
 class Router:
     LINK = 3      # cost of going through a gate's poly (two contacts)
 
-    def __init__(self, grid: Grid, nets: list, fixed: dict):
+    def __init__(self, grid: Grid, nets: list, fixed: dict, claimed: dict | None = None, zones: set = frozenset()):
+        """claimed: nodes already drawn for nets the router leaves alone (node -> net),
+        zones: the poly zones their gate contacts take."""
         self.g = grid
         self.nets = nets
         self.fixed = fixed
@@ -96,6 +98,13 @@ class Router:
         for (i, t), net in fixed.items():
             for j in [i] + grid.close.get(i, []):
                 self.hard.setdefault((j, t), set()).add(net)
+        # and nodes drawn for another net, or their neighbours (a net keeps its own fixed
+        # node even under such a wire: the two then touch, as drawn)
+        for (i, t), net in (claimed or {}).items():
+            for j in [i] + grid.close.get(i, []):
+                if fixed.get((j, t), net) == net:
+                    self.hard.setdefault((j, t), set()).add(net)
+        self.claimed_zones = set(zones)
         # a full gate's contact candidates joined by its poly (two tracks apart or more:
         # pads on neighbouring tracks would leave a poly notch narrower than Gat.b)
         self.links = {}
@@ -133,7 +142,8 @@ class Router:
 
     def _zone_cost(self, zones, net):
         k = sum(1 for z in zones for o in self.zoneuse.get(z, ()) if o != net)
-        return self.pf * k * 4 + sum(self.zhist.get(z, 0) for z in zones)
+        taken = 1e6 * sum(1 for z in zones if z in self.claimed_zones)
+        return self.pf * k * 4 + sum(self.zhist.get(z, 0) for z in zones) + taken
 
     def _keep_cost(self, keep, t, net):
         k = 0
