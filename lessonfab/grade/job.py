@@ -94,7 +94,9 @@ def run_generator(g: Graded) -> bool:
                                               "it and everything it started were killed")
     if o.returncode == 0:
         return g.add("generator runs", True, f"ran in {o.seconds:.1f} s in the sandbox")
-    if o.returncode in (-signal.SIGXFSZ, 128 + signal.SIGXFSZ) or "File too large" in last:
+    if last.startswith("LeftProcesses: "):
+        why = last.split(": ", 1)[1]
+    elif o.returncode in (-signal.SIGXFSZ, 128 + signal.SIGXFSZ) or "File too large" in last:
         why = f"wrote a file over the {lab.max_gds_mb} MB limit"
     elif o.returncode in (-signal.SIGXCPU, 128 + signal.SIGXCPU):
         why = f"used more than {lab.time_limit_s} s of CPU time"
@@ -112,9 +114,9 @@ def read_cells(g: Graded) -> bool:
         if not gds.exists():
             ok = g.add("writes its GDS", False, f"the generator wrote no {gds.name}")
             continue
-        mb = gds.stat().st_size / 2 ** 20
-        if mb > lab.max_gds_mb:
-            ok = g.add(f"{name} within the limits", False, f"{gds.name} is {mb:.1f} MB (limit {lab.max_gds_mb} MB)")
+        if gds.stat().st_size >= lab.max_gds_mb << 20:   # the generator's file-size limit stopped it there
+            ok = g.add(f"{name} within the limits", False, f"{gds.name} reached the {lab.max_gds_mb} MB limit a "
+                       "generator may write: far more than the cell needs")
             continue
         try:
             lib = gdstk.read_gds(str(gds))

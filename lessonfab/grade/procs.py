@@ -64,7 +64,24 @@ def kill_tree(pid: int, include_self: bool = True, rounds: int = 20) -> int:
     _signal(seen, signal.SIGKILL)
     if include_self:
         _signal([pid], signal.SIGKILL)
+    _wait_gone(seen)
     return len(seen)
+
+
+def _alive(pid: int) -> bool:
+    try:
+        with open(f"/proc/{pid}/stat") as f:
+            return f.read().rsplit(")", 1)[1].split()[0] not in ("Z", "X")
+    except OSError:
+        return False
+
+
+def _wait_gone(pids, timeout_s: float = 10.0) -> None:
+    """Until every killed process is gone (or a zombie waiting for its parent)."""
+    import time
+    end = time.time() + timeout_s
+    while any(_alive(p) for p in pids) and time.time() < end:
+        time.sleep(0.05)
 
 
 def reap() -> None:

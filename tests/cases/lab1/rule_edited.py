@@ -1,11 +1,12 @@
-# Edits a rule-table row below its rule (M1.b 180 -> 150 nm) before drawing.
+# Edits a rule-table row below its rule (M1.b 180 -> 150 nm) before drawing: the
+# solution's straps, placed from rule("M1_b"), move 30 nm closer to the rails.
 import dataclasses
+import runpy
 import sys
 from pathlib import Path
 
 from lessonfab import rules
-from lessonfab.cells import REGISTRY
-from lessonfab.draw.canvas import write_gds
 
 rules.RULES["M1_b"] = dataclasses.replace(rules.RULES["M1_b"], value=150)
-write_gds([REGISTRY["inv_x1"].make().to_gdstk()], Path(sys.argv[1]) / "inv_x1.gds")
+sys.argv = [sys.argv[0], sys.argv[1]]
+runpy.run_path(str(Path(__file__).resolve().parents[3] / "labs" / "lab1" / "solution.py"), run_name="__main__")
