@@ -304,12 +304,15 @@ def write_summary(manifest: dict) -> None:
               f"{', '.join(f'{x:.1f}' for x in a['row_lengths_um'])} um, every cell beside every "
               f"other, taps at most {a['tap_pitch_um']} um apart (LU.a/LU.b): "
               f"DRC errors {a['checks']['drc'].get('errors', '?')}.", ""]
+    from .grade.timing import GOALS_S
     if manifest.get("grading"):
         lines += ["", f"Grading one submission (each lab's reference solution, graded alone by "
-                  f"`python -m lessonfab.grade`, on {os.cpu_count()} cores; goals: lab 1 under 2 min, lab 3 "
-                  "under 4 min):", "", "| lab | cell | verdict | seconds |", "|---|---|---|---|"]
+                  f"`python -m lessonfab.grade`, sandboxed, on {os.cpu_count()} cores; goals (issue 18): "
+                  f"{', '.join(f'{k} under {v} s' for k, v in GOALS_S.items())}):", "",
+                  "| lab | cell | verdict | seconds | goal |", "|---|---|---|---|---|"]
         for lab, g in manifest["grading"].items():
-            lines.append(f"| {lab} | {g['cell']} | {'passed' if g['passed'] else 'FAILED'} | {g['seconds']} |")
+            lines.append(f"| {lab} | {g['cell']} | {'passed' if g['passed'] else 'FAILED'} | {g['seconds']} | "
+                         f"{GOALS_S.get(lab, '-')} |")
     lines += timing_rows()
     out = ROOT / "reports" / "summary.md"
     out.parent.mkdir(exist_ok=True)

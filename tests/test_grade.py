@@ -92,7 +92,7 @@ CASES_LAB1 = [
     ("stub", "generator runs", "NotImplementedError"),
     ("raises.py", "generator runs", "raised: RuntimeError"),
     ("loops.py", "generator runs", "did not finish"),
-    ("no_file.py", "writes its GDS", "wrote no inv_x1.gds"),
+    ("no_file.py", "writes inv_x1.gds", "wrote no inv_x1.gds"),
     ("not_python.py", "generator runs", "is not Python"),
     ("wrong_top.py", "top cell of inv_x1.gds", "expected 'inv_x1'"),
     ("bad_layer.py", "inv_x1: kit layers only", "(255, 0)"),

@@ -26,7 +26,9 @@ FAULTS = [
     ("lab3", "lab3/swapped_d_clk.py", "captures after extraction (typ)", "wrong samples"),
     ("lab3", "lab3/floating_keeper.py", "LVS against the lab's CDL", "do not match"),
     ("lab3", "lab3/rule_edited.py", "rule table as the deck", "Cnt.f (Cnt_f): table 100, deck 110"),
+    ("lab3", "lab3/keeper_wire_short.py", "LVS against the lab's CDL", "do not match"),
 ]
+HAND_DRAWN = {"lab2": "m", "lab3": "QB"}
 
 
 def polygons(cell):
@@ -40,10 +42,14 @@ def test_stub_is_generated_from_the_solution(lab):
 
 
 @pytest.mark.parametrize("lab", LABS_SEQ)
-def test_solution_draws_the_library_cell(lab):
+def test_solution_plans_the_library_cells_devices(lab):
+    """Same islands (Activ) as the library's cell; the student's net drawn by hand, the
+    rest routed around it."""
     cell = LABS[lab].cell
-    drawn = runpy.run_path(str(ROOT / "labs" / lab / "solution.py"))[cell]().to_gdstk()
-    assert polygons(drawn) == polygons(REGISTRY[cell].make().to_gdstk())
+    drawn = runpy.run_path(str(ROOT / "labs" / lab / "solution.py"))[cell]()
+    activ = lambda c: [p for p in polygons(c.to_gdstk()) if p[:2] == (1, 0)]
+    assert activ(drawn) == activ(REGISTRY[cell].make())
+    assert drawn.routes[HAND_DRAWN[lab]]
 
 
 @pytest.mark.parametrize("lab", sorted(LABS))

@@ -108,3 +108,27 @@ def test_split_gate_and_wide_columns_route_a_buffer():
                             Diff("VSS", "VDD"), Split("n", None), Diff("X", None)])
     c = build_grid("t", [isl], ["A", "X"], rounds=50)
     assert not [1 for a, b, _, _ in _pairs(c, L.METAL1) if a.gap(b) < rule("M1_b")]
+
+
+def test_wire_nodes_and_its_errors():
+    from lessonfab.draw.grid import Wire
+    from lessonfab.draw.stack import LayoutError
+    assert Wire("n", ((1, 2), (1, 4), (3, 4))).nodes() == [(1, 2), (1, 3), (1, 4), (2, 4), (3, 4)]
+    with pytest.raises(LayoutError, match="neither along a track"):
+        Wire("n", ((1, 2), (2, 3))).nodes()
+
+
+def test_a_hand_drawn_net_is_drawn_as_given_and_routed_around():
+    from lessonfab import template as T
+    from lessonfab.cells.tspc import _tspc_islands
+    from lessonfab.draw.grid import Wire, build_grid, columns
+    from lessonfab.draw.stack import LayoutError
+    isl = _tspc_islands()
+    at = columns(isl)
+    qb, first = at[2, 10], at[2, 2]
+    wires = (Wire("QB", ((qb, T.TRACK_NDIFF), (qb, T.TRACK_PDIFF))), Wire("QB", ((first, T.TRACK_GATE), (qb, T.TRACK_GATE))))
+    c = build_grid("tspc15_x1", isl, ["CLK", "D", "Q"], rails=("CLK", None), wires=wires)
+    assert c.routes["QB"] == sorted({n for w in wires for n in w.nodes()})
+    assert all(not set(v) & set(c.routes["QB"]) for k, v in c.routes.items() if k != "QB")
+    with pytest.raises(LayoutError, match="not pins, supplies or poly rails"):
+        build_grid("tspc15_x1", isl, ["CLK", "D", "Q"], rails=("CLK", None), wires=(Wire("Q", ((qb, 2), (qb, 3))),))

@@ -112,7 +112,7 @@ def read_cells(g: Graded) -> bool:
     for name in lab.cells:
         gds = g.out / f"{name}.gds"
         if not gds.exists():
-            ok = g.add("writes its GDS", False, f"the generator wrote no {gds.name}")
+            ok = g.add(f"writes {gds.name}", False, f"the generator wrote no {gds.name}")
             continue
         if gds.stat().st_size >= lab.max_gds_mb << 20:   # the generator's file-size limit stopped it there
             ok = g.add(f"{name} within the limits", False, f"{gds.name} reached the {lab.max_gds_mb} MB limit a "
@@ -121,7 +121,7 @@ def read_cells(g: Graded) -> bool:
         try:
             lib = gdstk.read_gds(str(gds))
         except Exception as e:  # a broken file is a verdict, not a crash
-            ok = g.add("GDS readable", False, f"{gds.name} is not a readable GDS: {e}")
+            ok = g.add(f"{gds.name} readable", False, f"{gds.name} is not a readable GDS: {e}")
             continue
         tops = [c.name for c in lib.top_level()]
         if not g.add(f"top cell of {gds.name}", tops == [name], f"top cell {tops[0] if tops else None!r}" +
