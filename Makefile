@@ -9,7 +9,12 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 all: setup
 	$(PY) -m lessonfab.build
 
-setup: .venv/.ok
+setup: .venv/.ok sandbox
+# the grader runs student code only inside bubblewrap (Debian package bubblewrap)
+.PHONY: sandbox
+sandbox:
+	@command -v bwrap >/dev/null || { apt-get update -qq && apt-get install -y -qq bubblewrap >/dev/null; } \
+	  || { echo "error: bubblewrap (bwrap) is missing and could not be installed: apt-get install -y bubblewrap"; exit 2; }
 .venv/.ok: pyproject.toml
 	@command -v $(PYTHON3) >/dev/null || { echo "error: $(PYTHON3) not found: install Python 3.11"; exit 2; }
 	$(PYTHON3) -m venv .venv
