@@ -18,6 +18,9 @@ make block    # the routed block alone, with the stock-kit comparison (see below
 `make` needs the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python that
 imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 `run_lvs.py`. A missing one is reported in one line. Jobs run in parallel, one per core.
+`make setup` also installs bubblewrap (`apt-get install -y bubblewrap`, Debian's
+package): the grader runs student code only inside it and says so in one line when
+`bwrap` is missing.
 
 ## The flow (folder = step)
 
@@ -27,12 +30,12 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | template | `lessonfab/template.py` | height, tracks, site, rail width, NWell/pSD edges, tie geometry, tap pitch from LU.a/LU.b; each row cites its rules |
 | draw | `lessonfab/draw/` | integer-nm rectangles on the 5 nm grid (off-grid is an error when made), the row frame, shared-diffusion stacks and their Metal1 routing (`stack.py`), grid-routed cells with split gates and poly clock rails for flip-flops (`grid.py`, `route.py`), ties |
 | cells | `lessonfab/cells/` | one generator per cell in a registry; hand-written CDL in `cells/cdl/`, Verilog in `cells/verilog/`; cell modules state device sizes only |
-| verify | `lessonfab/verify/` | kit `run_drc.py` (full deck, `--no_density`; never `--disable_extra_rules`) counted per rule from the .lyrdb; kit `run_lvs.py`, pass read from its log; damage helpers for negative tests |
+| verify | `lessonfab/verify/` | kit `run_drc.py` (full deck, `--no_density`; never `--disable_extra_rules`) counted per rule from the .lyrdb; kit `run_lvs.py`, pass read from its log, a mismatch described from the comparison's cross-reference; a run counts only when it completed (exit status, each deck's completion line, every report database), under time and memory limits, else an error naming its log; damage helpers for negative tests |
 | context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
 | pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
 | seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
-| grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`) |
+| grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F] [--keep]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`); see "The grader" |
 | report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`) |
 | flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
 | views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
@@ -40,8 +43,9 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 
 ## Labs
 
-- `labs/lab1/`: handout, `solution.py` (reference), `stub.py` (generated from it); graded by
-  `python -m lessonfab.grade lab1 GEN`. Grading one submission takes about 30 s on 8 cores.
+- `labs/lab1/`: inv_x1 and the tap cell drawn rectangle by rectangle: handout,
+  `solution.py` (reference), `stub.py` (generated from it); graded by
+  `python -m lessonfab.grade lab1 GEN`. Grading times are in `reports/summary.md`.
 - `labs/lab2/`: tgff_x1, the static transmission-gate flip-flop: handout with its generated
   kit comparison, solution, stub; `python -m lessonfab.grade lab2 GEN`.
 - `labs/lab3/`: tspc15_x1, the 15-transistor single-phase flip-flop rebuilt from
@@ -53,13 +57,46 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 - Each lab's reference solution is graded alone at the end of `make`; the verdict and the
   time are in `reports/summary.md`. Fault cases (`tests/cases/labN/`) must fail on the
   right check: swapped pins or D/CLK, a floating keeper gate, an edited rule row, a
-  generator that raises, loops, writes nothing, writes a wrong top cell or a foreign layer,
-  or is not Python.
+  hand-drawn wire stopping short, a generator that raises, loops, writes nothing, writes
+  a wrong top cell or a foreign layer, or is not Python; and hostile ones
+  (`tests/test_grade_sandbox.py`): one that edits a grader file, tampers with the lab's
+  CDL, leaves a detached child, writes or arrays a million polygons, a pin no Via1 can
+  reach, a DRC and LVS run that crash, a submission past the overall time limit: each
+  fails on the right check in time, the checkout is unchanged and no process is left.
 - A whole class: `python -m lessonfab.grade labN --batch submissions/ --csv scores.csv`
   (a process pool, progress per submission; a broken submission never stops the batch).
   On a cluster, one grader run per job (for example a Slurm array whose task i runs
   `python -m lessonfab.grade labN submissions/$i.py --json results/$i.json`), then collect
   the JSON files; each job needs the kit, the tools and this repository only.
+
+## The grader (what it relies on)
+
+- **Sandbox:** the student's generator runs under bubblewrap (`bwrap`, Debian package
+  `bubblewrap`, installed by `make setup`): the whole file system read-only except its
+  own output folder and a private 64 MB /tmp, no network, its own PID namespace,
+  session and process group, limits on memory, CPU time and file size (the lab's). When
+  it ends or its time runs out, the PID namespace ends and every process it started
+  goes with it; one it leaves running fails it. Without `bwrap` the grader stops with
+  one line naming the package.
+- **Reference files:** our rule table, layers, template, CDL, Verilog, verification and
+  characterisation code, the reference Liberty and the kit's decks, models and magicrc
+  are hashed when the grader starts and checked before any check; a changed file
+  refuses the grading (`grade/integrity.py`).
+- **Limits:** a GDS at the generator's file-size limit, over the lab's polygon count
+  (counted through references and arrays) or far above the library cell's area fails
+  before any tool runs; DRC and LVS runs have their own time and memory limits; each
+  submission has an overall time limit (`grade_limit_s`), after which every process it
+  started is killed and the verdict names the stage it stopped in.
+- **Completed tools only:** a DRC or LVS run that did not complete is an error naming
+  its log, never a pass; the same code signs off the library and the routed block.
+- **Messages:** DRC violations name the rule, its value, the measured value, the place
+  in the student's cell (um) and a likely fix; LVS mismatches the nets and devices the
+  comparison could not pair; function failures the input edge and the corner. A check
+  that cannot run because an earlier one failed says so.
+- Temporary work folders are removed unless `--keep`. Labs are `Lab` entries in
+  `lessonfab/grade/labs.py`; a lab's own checks are functions in its `checks` field.
+- Lab 1 is drawn with `Canvas.rect` from rules and template names; labs 2 and 3 plan
+  the islands and draw one net's Metal1 by hand (`draw/grid.py`, `Wire`).
 
 ## Row contract
 

@@ -17,22 +17,36 @@ sg13_lv_pmos):
 - output: Q = !s through its own inverter, so the load never touches the storage
   nodes. QN is not offered (one output keeps the cell small; a flow inverts Q if needed).
 
-## What you draw
-Copy `stub.py` and fill in the part between `# BEGIN STUDENT` and `# END STUDENT` with
-islands of `Diff`, `Gate`, `Split` and `Wide` columns for `build_grid`
-(`lessonfab/draw/grid.py`), clock nets on poly rails; state widths only in `SIZES`, never
-coordinates. `python stub.py OUTDIR` writes `OUTDIR/tgff_x1.gds`. The reference
-`solution.py` draws exactly the library's `tgff_x1` (a test checks it). Pins CLK, D and Q
-are on Metal1 with a Via1 access point on a site centre and a Metal1 track.
+## What you learn
+- How a flip-flop's devices line up along shared diffusions (the islands, an Euler
+  order of each stage's graph), and where the clock gates pair across the bands.
+- Local routing by hand: you draw the Metal1 of net `m` (the master latch's output to
+  the master inverter's gate) on the router's grid; the router routes the rest around
+  your wire. A wire to the wrong place is your wrong connection, named by LVS.
 
-## How it is graded
+## What you draw
+Copy `stub.py` and fill in the part between `# BEGIN STUDENT` and `# END STUDENT`:
+- islands of `Diff`, `Gate`, `Split` and `Wide` columns for `build_grid`
+  (`lessonfab/draw/grid.py`), clock nets on poly rails; widths only in `SIZES`;
+- `Wire("m", path)`: paths of grid nodes (half-column, track), half-columns counted by
+  `columns(islands)`, tracks by name (`T.TRACK_NDIFF`, `T.TRACK_GATE`, ...). A
+  diffusion contact is drawn where your wire covers the column's node on its diffusion
+  track; a gate gets its contact where your wire covers a place its poly can take.
+`python stub.py OUTDIR` writes `OUTDIR/tgff_x1.gds`. The reference `solution.py` has the
+library's islands (a test checks it). Pins CLK, D and Q get Via1 landings from the router.
+
+## What the grader checks
 `python -m lessonfab.grade lab2 your_generator.py [--json result.json]` runs every lab 1
-check (layers, boundary, pins on the grid, the rule table as the deck, DRC between taps
-with locations, LVS against the lab's own `tgff_x1.cdl`, abutment in three rows with the
-middle one flipped and taps at the pitch, function after extraction at typ and slow) and
-in addition: capture of a seeded 24-bit pattern at 250 MHz after extraction at typ and
-slow, and clock-to-Q at typ (CLK slew 0.174 ns, load 23.4 fF) at most 1.25x the
-reference. Fault cases in `tests/cases/lab2/` (a keeper gate never contacted) must fail.
+check (sandbox, reference files, limits, layers, boundary, pins with Via1 access, the
+rule table, one DRC run between taps and abutted, LVS against the lab's own
+`tgff_x1.cdl`, function after extraction at typ and slow) and in addition: capture of a
+seeded 24-bit pattern at 250 MHz after extraction at typ and slow, and clock-to-Q at typ
+(CLK slew 0.174 ns, load 23.4 fF) at most 1.25x the reference. Fault cases in
+`tests/cases/lab2/` (a keeper gate never contacted) must fail.
+
+## How long grading takes
+About 60-90 s on 8 cores (the reference solution's time is in `reports/summary.md`;
+goal: under 2 min). The whole grading is stopped after 300 s with a verdict.
 
 ## How the library checks it (in `make` and `make test`)
 - DRC (kit deck, full, no density): between two taps, and abutted with every cell in
