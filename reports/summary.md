@@ -19,13 +19,13 @@ Row height 3.36 um, site 0.48 um; kit sg13g2_stdcell rows are 3.78 um. DRC: the 
 Abutment array: 3 rows (middle row flipped), lengths 471.4, 421.0, 419.5 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
 
 
-Grading one submission (each lab's reference solution, graded alone by `python -m lessonfab.grade`, on 8 cores; goals: lab 1 under 2 min, lab 3 under 4 min):
+Grading one submission (each lab's reference solution, graded alone by `python -m lessonfab.grade`, sandboxed, on 8 cores; goals (issue 18): lab1 under 60 s, lab2 under 120 s, lab3 under 120 s):
 
-| lab | cell | verdict | seconds |
-|---|---|---|---|
-| lab1 | inv_x1 | passed | 26.2 |
-| lab2 | tgff_x1 | passed | 54.8 |
-| lab3 | tspc15_x1 | passed | 45.1 |
+| lab | cell | verdict | seconds | goal |
+|---|---|---|---|---|
+| lab1 | inv_x1 | passed | 39.7 | 60 |
+| lab2 | tgff_x1 | passed | 84.6 | 120 |
+| lab3 | tspc15_x1 | passed | 66.1 | 120 |
 
 Timing after extraction (C-only), input slew 0.174 ns (20-80 %), load 0.0234 pF; ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.
 
