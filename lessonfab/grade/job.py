@@ -86,7 +86,8 @@ def run_generator(g: Graded) -> bool:
         return g.add("generator runs", False, f"{gen.name} is not Python: {str(e.exc_value).splitlines()[0]}")
     lim = sandbox.Limits(lab.time_limit_s, lab.memory_mb, lab.max_gds_mb)
     g.out.mkdir(parents=True, exist_ok=True)
-    o = sandbox.run(sandbox.python_argv("lessonfab.grade.runner", gen.resolve(), g.out), g.out, lim, env())
+    o = sandbox.run(sandbox.python_argv("lessonfab.grade.runner", gen.resolve(), g.out), g.out, lim, env(),
+                    g.work / "generator.log")
     last = [l for l in o.stderr.strip().splitlines() if l.strip()]
     last = last[-1] if last else ""
     if o.timed_out:

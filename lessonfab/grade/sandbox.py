@@ -60,23 +60,27 @@ def command(argv: list, out: Path) -> list:
             "--setenv", "HOME", out, "--setenv", "PYTHONDONTWRITEBYTECODE", "1", "--", *argv]
 
 
-def run(argv: list, out: Path, lim: Limits, env: dict) -> Outcome:
-    """argv inside the sandbox; stdout is dropped, the end of stderr kept."""
+def run(argv: list, out: Path, lim: Limits, env: dict, log: Path) -> Outcome:
+    """argv inside the sandbox; stdout is dropped, stderr goes to log (outside the
+    sandbox, capped by the file-size limit), its end is kept."""
     t0 = time.time()
-    p = subprocess.Popen(command(argv, out), env=env, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                         stderr=subprocess.PIPE, start_new_session=True, preexec_fn=_rlimits(lim))
-    try:
-        _, err = p.communicate(timeout=lim.seconds)
-        timed_out = False
-    except subprocess.TimeoutExpired:
-        timed_out = True
-    if timed_out or p.poll() is None:
+    with open(log, "wb") as err:
+        p = subprocess.Popen(command(argv, out), env=env, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                             stderr=err, start_new_session=True, preexec_fn=_rlimits(lim))
+        try:
+            p.wait(timeout=lim.seconds)
+            timed_out = False
+        except subprocess.TimeoutExpired:
+            timed_out = True
         try:
             os.killpg(p.pid, signal.SIGKILL)   # bwrap's group: its PID namespace ends with it
         except ProcessLookupError:
             pass
-        _, err = p.communicate()
-    return Outcome(p.returncode, (err or b"")[-20000:].decode(errors="replace"), time.time() - t0, timed_out)
+        p.wait()
+    with open(log, "rb") as f:
+        f.seek(max(0, log.stat().st_size - 20000))
+        tail = f.read().decode(errors="replace")
+    return Outcome(p.returncode, tail, time.time() - t0, timed_out)
 
 
 def python_argv(module: str, *args) -> list:
