@@ -177,10 +177,10 @@ def drc_rows(g: Graded, result) -> list:
     for p in g.placed:
         blocks.setdefault(p.block, [])
     per = {b: DrcResult(result.cell) for b in blocks}
-    for rule, text in result.markers:
-        w = messages.where(text, g.placed)
+    for rule, text, cell in result.markers:
+        w = messages.where(text, g.placed, cell)
         b = w[3] if w and w[3] in per else next(iter(per))
-        per[b].markers.append((rule, text))
+        per[b].markers.append((rule, text, cell))
         per[b].by_rule[rule] = per[b].by_rule.get(rule, 0) + 1
     out = []
     for b, r in per.items():

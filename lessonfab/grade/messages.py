@@ -72,12 +72,17 @@ def measured(text: str):
     return _seg_dist(pts[:2], pts[2:4])
 
 
-def where(text: str, placed: list):
-    """(cell, local x, local y, block) in um for the first point of a marker; the
-    student's cell is preferred when the marker touches it."""
+def where(text: str, placed: list, cell: str = ""):
+    """(cell, local x, local y, block) in um for the first point of a marker. A marker
+    reported in a placed cell is in that cell's coordinates (its block: the first that
+    holds the cell); one in the top cell is placed by its coordinates, the student's
+    cell preferred when the marker touches it."""
     pts = _points(text)
     if not pts:
         return None
+    inside = [p for p in placed if p.name == cell]
+    if inside:
+        return cell, pts[0][0], pts[0][1], inside[0].block
     hits = []
     for x, y in pts:
         for p in placed:
@@ -93,8 +98,8 @@ def drc_message(result, placed: list, limit: int = 3) -> str:
     """One line: the count per rule, then the first distinct markers in words."""
     counts = ", ".join(f"{r} x{n}" for r, n in sorted(result.by_rule.items()))
     seen, lines = set(), []
-    for rule, text in result.markers:
-        w = where(text, placed)
+    for rule, text, cell in result.markers:
+        w = where(text, placed, cell)
         key = (rule, w[:3] if w else text)
         if key in seen:
             continue

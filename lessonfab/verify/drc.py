@@ -43,7 +43,9 @@ class DrcIncomplete(RuntimeError):
 class DrcResult:
     cell: str
     by_rule: dict = field(default_factory=dict)
-    markers: list = field(default_factory=list)   # (rule, marker text: first shape of the item) in um
+    # (rule, marker text in um, cell): a deep run reports a marker inside a cell in that
+    # cell's own coordinates, one between cells in the top cell's
+    markers: list = field(default_factory=list)
     seconds: float = 0.0
     log: Path | None = None
 
@@ -65,7 +67,8 @@ def count_lyrdb(paths) -> tuple:
             cat = (item.findtext("category") or "?").strip().strip("'")
             counts[cat] += 1
             v = item.find("values/value")
-            where.append((cat, (v.text or "")[:200] if v is not None else ""))
+            cell = (item.findtext("cell") or "").split(":")[0]
+            where.append((cat, (v.text or "")[:200] if v is not None else "", cell))
     return dict(counts), where
 
 

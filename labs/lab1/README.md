@@ -44,8 +44,8 @@ writes `OUTDIR/inv_x1.gds` and `OUTDIR/tap.gds`.
 6. one DRC run (full deck, no density): tap | inv_x1 | tap with your taps, your inverter
    abutted with the library's cells in three rows (middle flipped), your tap alone.
    Each violation is named with its rule, value, place in your cell and a likely fix,
-   e.g. `Cnt.f: Cont to GatPoly space at (0.655, 0.37) um in inv_x1 is 0.08 um, rule
-   0.11 um; move the Cont and GatPoly shapes apart`;
+   e.g. `Cnt.f: Cont to GatPoly space at (0.655, 0.71) um in inv_x1 (tap | inv_x1 | tap)
+   is 0.08 um, rule 0.11 um; move the Cont and GatPoly shapes apart`;
 7. LVS against the lab's own `inv_x1.cdl` (a mismatch names the nets and devices the
    comparison could not pair);
 8. function after Magic extraction at typ and slow against the Verilog model (a failure
