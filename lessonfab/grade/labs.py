@@ -3,9 +3,10 @@
 A lab names the cell the student draws (its CDL and Verilog model are the lab's own,
 never the student's), the further cells it also draws, the reference cells it must
 abut, its bounds and limits. Checks beyond the standard ones (see grade/job.py) are
-functions in `checks`: each takes the grading context (grade/job.py, Graded) and
-returns a list of (name, ok, message) rows; it may read ctx.lvs_netlist, ctx.pex and
-ctx.placed, and should return ctx.not_run rows when what it needs is missing.
+functions in `checks`: each takes the grading context g (grade/job.py, Graded: g.lab,
+g.work, g.student cells, g.lvs_netlist, g.pex, g.placed, g.ref_lib) and returns rows
+(name, ok, message) or (name, ok, message, status); when what it needs is missing
+(an earlier check failed) it returns (name, False, "not run: <why>", "not run").
 """
 from dataclasses import dataclass
 

@@ -6,7 +6,6 @@ with its own verdict line to match), each deck's completion line in that deck's 
 readable. Anything else (a crash, a memory or time limit, a database written by a run
 that died) is a DrcIncomplete naming the log, never 0 violations.
 """
-import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
@@ -18,10 +17,22 @@ from .tools import klayout_tech, python_exe
 TIME_LIMIT_S = 900          # one run (the routed block's deep run takes about 2 min)
 MEMORY_MB = 8192            # address space of each process of the run
 
-# run_drc.py names each deck it starts; each deck's own log ends with its completion line
-# (ihp-sg13g2.drc per table: 'main' in one process, one per table with --mp; sg13g2_maximal.drc)
-STARTED = re.compile(r"Running IHP-SG13G2 (\S+) checks on design")
+# each deck run_drc.py runs writes its own log ending with a completion line:
+# ihp-sg13g2.drc as table 'main' (one process) or once per table file (--mp > 1),
+# and the extra deck sg13g2_maximal.drc
 EXTRA_DECK = "sg13g2_maximal"
+TABLE_DIRS = ("feol", "beol", "forbidden", "geometry", "pin")
+
+
+def expected_decks(extra: tuple) -> list:
+    """The decks a run with these options must complete (as run_drc.py chooses them)."""
+    mp = max([int(o.split("=", 1)[1]) for o in extra if o.startswith("--mp=")] or [1])
+    if mp == 1:
+        return ["main", EXTRA_DECK]
+    decks = klayout_tech() / "drc" / "rule_decks"
+    tables = ["_".join(f.stem.split("_")[2:]) if len(f.stem.split("_")) >= 3 else f.stem
+              for d in TABLE_DIRS for f in sorted((decks / d).glob("*.drc"))]
+    return tables + [EXTRA_DECK]
 
 
 def done_line(deck: str) -> str:
@@ -72,7 +83,7 @@ def count_lyrdb(paths) -> tuple:
     return dict(counts), where
 
 
-def completed(run_dir: Path, gds: Path, topcell: str, ran) -> Path:
+def completed(run_dir: Path, gds: Path, topcell: str, ran, decks=("main", EXTRA_DECK)) -> Path:
     """The merged report database of a completed run, or DrcIncomplete naming the log."""
     log = run_dir / "run_drc.log"
     stem = f"{Path(gds).stem}_{topcell}"
@@ -81,9 +92,6 @@ def completed(run_dir: Path, gds: Path, topcell: str, ran) -> Path:
         why.append(ran.how)
     elif VERDICT[ran.returncode] not in ran.output:
         why.append(f"{ran.how} without its verdict line '{VERDICT[ran.returncode]}'")
-    decks = STARTED.findall(ran.output)
-    if EXTRA_DECK not in decks or len(decks) < 2:
-        why.append(f"decks started {decks}: expected the main tables and {EXTRA_DECK}")
     if "generated an exception" in ran.output:
         why.append("a deck raised an exception")
     for deck in decks:
@@ -116,7 +124,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, extra: tuple = (), time_limi
     ran = run_limited(cmd, time_limit_s, memory_mb)
     log = run_dir / "run_drc.log"
     log.write_text(ran.output)
-    db = completed(run_dir, gds, topcell, ran)
+    db = completed(run_dir, gds, topcell, ran, expected_decks(extra))
     by_rule, where = count_lyrdb([db])
     if (ran.returncode == 0) != (not by_rule):
         raise DrcIncomplete(f"DRC of {topcell}: exit status {ran.returncode} disagrees with {sum(by_rule.values())} "
