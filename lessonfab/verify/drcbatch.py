@@ -4,8 +4,10 @@ every marker mapped back to its band by position.
 
 A run of the full deck costs about 15-20 s of start-up and deck overhead however
 small the layout (recipes); one run for the whole library instead of one per cell
-keeps that cost flat as the library grows. The verdict per band is exactly that of
-running the band alone: same deck, same options, no shape within reach of another.
+keeps that cost flat as the library grows. The verdict per band is that of running
+the band alone: same deck, same options, no shape within reach of another. A deep
+run reports a violation inside a cell once, in that cell: it counts for every band
+that holds the cell (a bad cell is bad in each context it is checked in).
 """
 import re
 from dataclasses import dataclass, field
@@ -66,17 +68,19 @@ def run_batch(bands: list, extra_cells: list, gds: Path, run_dir: Path, top: str
     lib.write_gds(str(gds))
     r = run_drc(gds, top, run_dir)
     out = BatchResult({b.name: {} for b in placed}, {b.name: [] for b in placed}, [], r.seconds)
-    counted = {}
-    for rule, where in r.markers:
-        m = FIRST_POINT.search(where)
-        yy = round(float(m.group(2)) * 1000) if m else None
-        band = next((b for b in placed if yy is not None and b.y0 - GAP_NM // 2 <= yy < b.y1 + GAP_NM // 2), None)
-        if band is None:
-            out.stray.append((rule, where))
-            continue
-        out.by_band[band.name][rule] = out.by_band[band.name].get(rule, 0) + 1
-        out.markers[band.name].append((rule, where))
-        counted[rule] = counted.get(rule, 0) + 1
-    # every violation the deck counted is in some band or in stray: nothing is lost
-    assert sum(counted.values()) + len(out.stray) == r.errors, (counted, r.by_rule)
+    # a deep run reports a marker inside a cell once, in that cell's own coordinates: it is
+    # every band's that holds the cell; a marker in the top cell is the band's it lies in
+    holds = {b.name: {b.cell.name} | {c.name for c in b.cell.dependencies(True)} for b in placed}
+    for rule, where, cell in r.markers:
+        if cell and cell != top:
+            bands = [b for b in placed if cell in holds[b.name]]
+        else:
+            m = FIRST_POINT.search(where)
+            yy = round(float(m.group(2)) * 1000) if m else None
+            bands = [b for b in placed if yy is not None and b.y0 - GAP_NM // 2 <= yy < b.y1 + GAP_NM // 2]
+        if not bands:
+            out.stray.append((rule, where, cell))
+        for band in bands:
+            out.by_band[band.name][rule] = out.by_band[band.name].get(rule, 0) + 1
+            out.markers[band.name].append((rule, where, cell))
     return out
