@@ -51,3 +51,9 @@ release: setup
 .PHONY: datasheet
 datasheet: setup
 	$(PY) -m lessonfab.report.datasheet
+
+# lab 6: every design of tests/cases/lab6 through the kit (flow A) and our library (flow B),
+# reports/lab6.md; DESIGNS=name restricts it
+.PHONY: lab6
+lab6: setup
+	$(PY) -m lessonfab.flow.lab6 $(if $(DESIGNS),--designs $(DESIGNS))

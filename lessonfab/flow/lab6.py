@@ -10,9 +10,10 @@ Every netlist (RTL, each synthesised one, each routed one) runs the design's own
 testbench in Icarus; OpenSTA times the routed netlists with their SPEF at typ and slow and
 reports power with the activity of the routed netlist's own simulation (VCD).
 
-design.json: top, verilog (paths, ${FLOW_HOME} allowed), rtl_wrappers / lf_wrappers (the
-same modules behavioural for flow A and RTL simulation, and built from our cells for
-flow B), testbench and its top, clock port, period_ns, core_utilization, place_density.
+design.json: top, verilog (paths, ${FLOW_HOME} allowed), rtl_wrappers / kit_wrappers /
+lf_wrappers (the same modules: behavioural for the RTL simulation, from the kit's cells
+for flow A (default: the behavioural ones), from ours for flow B), testbench and its top,
+clock port, extra_clocks, period_ns, core_utilization, place_density.
 A course drops a folder in and runs `make lab6 DESIGNS=name`.
 """
 import argparse
@@ -49,6 +50,8 @@ class Design:
     period_ns: float
     rtl_wrappers: list = field(default_factory=list)
     lf_wrappers: list = field(default_factory=list)
+    kit_wrappers: list = field(default_factory=list)
+    extra_clocks: list = field(default_factory=list)
     core_utilization: float = 30
     place_density: float = 0.6
     io_fraction: float = 0.2
@@ -78,9 +81,11 @@ def load(folder: Path) -> Design:
                  _path(folder, d["testbench"]), d["tb_top"], d["clock"], float(d["period_ns"]),
                  [_path(folder, p) for p in d.get("rtl_wrappers", [])],
                  [_path(folder, p) for p in d.get("lf_wrappers", [])],
+                 [_path(folder, p) for p in d.get("kit_wrappers", d.get("rtl_wrappers", []))],
+                 list(d.get("extra_clocks", [])),
                  float(d.get("core_utilization", 30)), float(d.get("place_density", 0.6)),
                  float(d.get("io_fraction", 0.2)))
-    for p in des.verilog + [des.testbench] + des.rtl_wrappers + des.lf_wrappers:
+    for p in des.verilog + [des.testbench] + des.rtl_wrappers + des.lf_wrappers + des.kit_wrappers:
         if not p.exists():
             raise Failed(f"{f}: names {p}, which does not exist")
     return des
@@ -103,8 +108,9 @@ FLOWS = {"A": "ihp-sg13g2", "B": PLATFORM}
 
 
 def sdc(d: Design) -> str:
+    extra = "".join(f"create_clock -name {c} -period $clk_period [get_ports {c}]\n" for c in d.extra_clocks)
     return (f"current_design {d.top}\nset clk_period {d.period_ns}\n"
-            f"create_clock -name core_clock -period $clk_period [get_ports {d.clock}]\n"
+            f"create_clock -name core_clock -period $clk_period [get_ports {d.clock}]\n{extra}"
             f"set_input_delay [expr $clk_period * {d.io_fraction}] -clock core_clock [all_inputs -no_clocks]\n"
             f"set_output_delay [expr $clk_period * {d.io_fraction}] -clock core_clock [all_outputs]\n")
 
@@ -112,7 +118,7 @@ def sdc(d: Design) -> str:
 def config(d: Design, flow: str, work: Path) -> Path:
     work.mkdir(parents=True, exist_ok=True)
     (work / "constraint.sdc").write_text(sdc(d))
-    verilog = d.verilog + (d.rtl_wrappers if flow == "A" else d.lf_wrappers)
+    verilog = d.verilog + (d.kit_wrappers if flow == "A" else d.lf_wrappers)
     lines = [f"export DESIGN_NAME = {d.top}", f"export DESIGN_NICKNAME = {d.name}",
              f"export PLATFORM = {FLOWS[flow]}"]
     if flow == "B":
@@ -292,6 +298,11 @@ def main(argv=None) -> int:
         ds = designs(a.designs)
         timed({}, "platform", platform.generate)
         for d in ds:
+            rtl = timed({}, f"{d.name} sim RTL", simulate, d, d.verilog + d.rtl_wrappers, WORK / d.name / "rtl",
+                        "sim_rtl", False)
+            results[f"{d.name}/rtl"] = {"design": d.name, "flow": "rtl", "period_ns": d.period_ns, "sim": rtl}
+            if not rtl["ok"]:
+                bad.append(f"{d.name}: the RTL fails its testbench ({rtl['detail']}): read {rtl['log']}")
             for flow in ("A", "B"):
                 full = not a.ci or (d.name == "tile" and flow == "B")
                 if a.ci and d.name == "tile" and flow == "A":
