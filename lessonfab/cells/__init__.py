@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..char.tables import LOADS_PF, SLEWS_NS
-from . import inv, tap, tgff, tie, tspc
+from . import inv, switch, tap, tgff, tie, tspc
 
 REF_CLK_SLEW_NS = SLEWS_NS[1]   # 0.174 ns, the reference slew of every table
 
@@ -23,6 +23,30 @@ class CellSpec:
     seq: tuple = ()           # flip-flops: (clock pin, data pin, output pin), rising edge
     max_clk_slew_ns: float | None = None   # flip-flops: the slowest clock edge characterised
     max_load_pf: float | None = None       # the largest output load characterised
+    # configured cells (lab 5): configuration inputs held while the fabric runs (no timing
+    # arcs, dont_use for synthesis), pins that always carry the complement of another
+    # (a configuration latch's QN beside its Q), and a three-state output's disable
+    # condition as Liberty writes it (three_state)
+    static: tuple = ()                     # input pins
+    complements: tuple = ()                # ((pin, of), ...): pin = !of
+    three_state: str | None = None
+
+    @property
+    def free_inputs(self) -> tuple:
+        """Inputs that take any value: complement pins follow their pair."""
+        comp = {p for p, _ in self.complements}
+        return tuple(p for p in self.inputs if p not in comp)
+
+    def assign(self, values: dict) -> dict:
+        """values of the free inputs, completed with every complement pin."""
+        out = dict(values)
+        for p, of in self.complements:
+            out[p] = 1 - values[of]
+        return out
+
+    @property
+    def configured(self) -> bool:
+        return bool(self.static or self.complements or self.three_state)
 
     @property
     def has_devices(self) -> bool:
@@ -58,6 +82,16 @@ REGISTRY = {s.name: s for s in (
 
     CellSpec("lrff_x1", 3, tspc.lrff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_clk_slew_ns=REF_CLK_SLEW_NS),
+    # lab 5: configured routing cells. Select bits are static configuration (no arcs,
+    # dont_use for synthesis); their complements come from the same latch (QN)
+    CellSpec("cfgmux2_x1", 5, switch.cfgmux2_x1, "sg13g2_mux2_1", outputs=(("X", "(!S&A0)|(S&A1)"),),
+             inputs=("A0", "A1", "S", "SN"), static=("S", "SN"), complements=(("SN", "S"),)),
+    CellSpec("cfgmux4_x1", 5, switch.cfgmux4_x1, "sg13g2_mux4_1",
+             outputs=(("X", "(!S1&!S0&A0)|(!S1&S0&A1)|(S1&!S0&A2)|(S1&S0&A3)"),),
+             inputs=("A0", "A1", "A2", "A3", "S0", "S0N", "S1", "S1N"), static=("S0", "S0N", "S1", "S1N"),
+             complements=(("S0N", "S0"), ("S1N", "S1"))),
+    CellSpec("sbtbuf_x2", 5, switch.sbtbuf_x2, "sg13g2_ebufn_2", outputs=(("Z", "A"),), inputs=("A", "EN"),
+             three_state="!EN"),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),

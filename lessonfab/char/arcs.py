@@ -14,19 +14,34 @@ class Arc:
 
 
 def arcs(spec: CellSpec) -> list:
+    """One arc per (output, input that can move it). Configuration inputs (static) and
+    complement pins have none; the side inputs of a three-state cell keep it driving."""
     found = []
+    free = spec.free_inputs
     for out, fn in spec.outputs:
-        for pin in spec.inputs:
-            others = [p for p in spec.inputs if p != pin]
+        for pin in free:
+            if pin in spec.static:
+                continue
+            others = [p for p in free if p != pin]
             for vals in product((0, 1), repeat=len(others)):
                 env = dict(zip(others, vals))
-                lo, hi = evaluate(fn, {**env, pin: 0}), evaluate(fn, {**env, pin: 1})
+                full = {v: spec.assign({**env, pin: b}) for v, b in (("lo", 0), ("hi", 1))}
+                if spec.three_state and any(evaluate(spec.three_state, f) for f in full.values()):
+                    continue
+                lo, hi = evaluate(fn, full["lo"]), evaluate(fn, full["hi"])
                 if lo != hi:
-                    found.append(Arc(pin, out, hi > lo, tuple(env.items())))
+                    side = {k: v for k, v in full["lo"].items() if k != pin}
+                    found.append(Arc(pin, out, hi > lo, tuple((p, side[p]) for p in spec.inputs if p != pin)))
                     break
     return found
 
 
 def states(spec: CellSpec) -> list:
-    """Every input assignment, for leakage: [((pin, value), ...)]."""
-    return [tuple(zip(spec.inputs, v)) for v in product((0, 1), repeat=len(spec.inputs))]
+    """Every assignment of the free inputs (complements follow), for leakage:
+    [((pin, value), ...)] in port order."""
+    free = spec.free_inputs
+    out = []
+    for v in product((0, 1), repeat=len(free)):
+        full = spec.assign(dict(zip(free, v)))
+        out.append(tuple((p, full[p]) for p in spec.inputs))
+    return out

@@ -9,7 +9,10 @@ split evenly between rise_power and fall_power (their sum per cycle is what is m
 the falling edge alone can be negative, charge returned through the PMOS gate-source
 capacitance, and the kit's tables are split evenly too). Input pin
 capacitance: the charge the input source delivers over its edge / VDD (Miller charge
-included), at the fastest slew and smallest load.
+included), at the fastest slew and smallest load. Pins without arcs (a configured
+cell's configuration inputs and complement pins) get the same measure on their own
+bench (measure_pin_caps); a three-state output's enable and disable arcs are in
+tristate.py.
 """
 import json
 from dataclasses import dataclass
@@ -138,6 +141,40 @@ def measure_leakage(cell: str, netlist: Path, corner, work: Path, log: list) -> 
     return out
 
 
+def measure_pin_caps(cell: str, netlist: Path, corner, pins, work: Path, log: list) -> dict:
+    """{pin: {"rise": pF, "fall": pF}} for pins driven alone (complement pins follow),
+    the other free inputs held low, outputs at the smallest table load."""
+    spec = REGISTRY[cell]
+    ports = subckt_ports(spec.cdl.read_text(), cell)
+    slew = SLEWS_NS[PIN_CAP_POINT[0]] * 1e-9
+    half = duration(slew) + SETTLE
+    t1, t2 = T0, T0 + half
+    comp_of = dict(spec.complements)
+    pair = {**comp_of, **{of: p for p, of in spec.complements}}
+    insts = []
+    for k, pin in enumerate(pins):
+        nodes = {p: f"n{k}_{p}" for p in ports}
+        nodes.update({"VDD": f"vdd{k}", "VSS": "vss"})
+        held = spec.assign({p: 0 for p in spec.free_inputs})
+        other = pair.get(pin)         # its complement (or pair) moves the other way
+        insts.append({"k": k, "pin": pin, "nodes": nodes, "comp": other,
+                      "wave": waveform([(t1, slew, corner.vdd), (t2, slew, 0.0)], 0.0),
+                      "cwave": waveform([(t1, slew, 0.0), (t2, slew, corner.vdd)], corner.vdd),
+                      "held": {p: corner.vdd * v for p, v in held.items() if p not in (pin, other)}})
+    outs = [o for o, _ in spec.outputs]
+    m = run_with_retry(lambda shift: render(
+        "pincap.sp.j2", cell=cell, corner=corner, models=models(corner), netlist=netlist, insts=insts,
+        ports=ports, outputs=outs, load=LOADS_PF[PIN_CAP_POINT[1]] * 1e-12, slew=slew,
+        w1=(t1, t2 - END_GAP), w2=(t2, t2 + half - END_GAP), tstop=f"{t2 + half:.4e}"), work, log)
+    caps = {}
+    for s_ in insts:
+        qr, qf = m.get(f"qr_{s_['k']}"), m.get(f"qf_{s_['k']}")
+        if qr is None or qf is None:
+            raise RuntimeError(f"{cell} {corner.name}: pin capacitance of {s_['pin']} failed; see {work}/ngspice.log")
+        caps[s_["pin"]] = {"rise": abs(qr) / corner.vdd * 1e12, "fall": abs(qf) / corner.vdd * 1e12}
+    return caps
+
+
 def characterise(cell: str, netlist: Path, corner_name: str, work: Path) -> dict:
     corner = CORNERS[corner_name]
     spec = REGISTRY[cell]
@@ -151,5 +188,12 @@ def characterise(cell: str, netlist: Path, corner_name: str, work: Path) -> dict
     for a in result["arcs"]:
         c = caps.setdefault(a["pin"], {})
         c.update(a["pin_cap"])
+    if spec.three_state:
+        from .tristate import measure_tristate
+        result["tristate"] = measure_tristate(cell, netlist, corner, work / "tristate", log)
+        caps.setdefault(result["tristate"]["pin"], {}).update(result["tristate"]["pin_cap"])
+    rest = [p for p in spec.inputs if p not in caps]
+    if rest:
+        caps.update(measure_pin_caps(cell, netlist, corner, rest, work / "pincap", log))
     result["pin_caps"] = caps
     return result

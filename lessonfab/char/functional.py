@@ -4,6 +4,10 @@ cell's Verilog model in Icarus, on the same vectors.
 Combinational cells: every input combination in Gray order and back to the start,
 so each input toggles both ways; each held PERIOD, sampled END_GAP before the next
 change; a sample above 80 % VDD reads 1, below 20 % reads 0, else X (a failure).
+Configured cells: the vectors run over the free inputs, each complement pin driven
+as the complement of its pair (a configuration latch's Q and QN). A three-state output
+is terminated by TERM_OHM to VDD/2: a driven output still reads 0 or 1, a released
+one settles to the middle and reads z (between 40 and 60 % VDD), as the model's 1'bz.
 Tie cells: the output's DC level must be within TIE_MARGIN of its rail.
 Tap and fill: no devices in the extracted netlist and supply current below LEAK_BOUND.
 """
@@ -26,6 +30,7 @@ SLEW = 0.1e-9
 LOAD = 10e-15
 TIE_MARGIN = 0.05      # fraction of VDD
 LEAK_BOUND = 1e-12     # A, tap and fill cells
+TERM_OHM = 20e3        # three-state outputs: termination to VDD/2 (20 kohm x 10 fF = 0.2 ns)
 
 
 @dataclass
@@ -38,13 +43,17 @@ class FuncResult:
     detail: str = ""
 
 
-def vectors(inputs) -> list:
+def vectors(inputs, spec=None) -> list:
+    """Gray-order vectors over inputs (a cell's free inputs, completed by its complements)."""
     n = len(inputs)
     gray = [k ^ (k >> 1) for k in range(2 ** n)] + [0]
-    return [{p: (g >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)} for g in gray]
+    vecs = [{p: (g >> (n - 1 - i)) & 1 for i, p in enumerate(inputs)} for g in gray]
+    return [spec.assign(v) for v in vecs] if spec is not None else vecs
 
 
-def _level(v: float, vdd: float) -> str:
+def _level(v: float, vdd: float, tristate: bool = False) -> str:
+    if tristate and 0.4 * vdd < v < 0.6 * vdd:
+        return "z"
     return "1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "x"
 
 
@@ -67,11 +76,12 @@ def spice_samples(cell, netlist, corner, vecs, work, log) -> tuple:
         nodes.update({"VDD": "vdd", "VSS": "vss"})
         return render("func.sp.j2", cell=cell, corner=corner, models=models(corner), netlist=netlist,
                       waves=waves, ports=ports, nodes=nodes, outputs=outs, samples=samples,
-                      period=PERIOD, slew=SLEW, load=LOAD, tstop=tstop)
+                      period=PERIOD, slew=SLEW, load=LOAD, tstop=tstop,
+                      term=TERM_OHM if spec.three_state else None)
     m = run_with_retry(make, work, log)
     got = []
     for k in range(len(vecs)):
-        got.append({o: _level(m[f"s_{o.lower()}_{k}"], corner.vdd) for o in outs})
+        got.append({o: _level(m[f"s_{o.lower()}_{k}"], corner.vdd, bool(spec.three_state)) for o in outs})
     return got, m
 
 
@@ -190,7 +200,7 @@ def check(cell: str, netlist: Path, corner_name: str, work: Path) -> FuncResult:
         ok = not devices and i < LEAK_BOUND
         return FuncResult(cell, corner_name, ok, detail=f"{len(devices)} devices, supply current {i:.3e} A "
                                                         f"(bound {LEAK_BOUND:.0e} A)")
-    vecs = vectors(spec.inputs)
+    vecs = vectors(spec.free_inputs, spec)
     sp, m = spice_samples(cell, netlist, corner, vecs, work / "spice", log)
     if spec.kind == "tie":
         out, fn = spec.outputs[0]

@@ -52,6 +52,14 @@ class Space:
 
 
 @dataclass(frozen=True)
+class Strap(Space):
+    """A Space whose first column carries a poly strap from the bottom rail to the top
+    rail of net (no Activ there, so no device): the net's two rails become one poly
+    node that Metal1 crosses freely, and its contact may sit on the strap."""
+    net: str = ""
+
+
+@dataclass(frozen=True)
 class Wide:
     """Between two columns (or before an island's first column): the step there is
     WIDEN longer, so a gate contact and a wire on the neighbouring column fit side by
@@ -127,11 +135,14 @@ def _halves(col):
 
 
 def place(items: list):
-    """Half-column index of every column: [(i, column, island)], and the indices i
-    whose step to i + 1 is widened (Wide markers)."""
+    """Half-column index of every column: [(i, column, island)], the indices i
+    whose step to i + 1 is widened (Wide markers), and the straps [(i, net)]."""
     cols, widen, i = [], set(), 0
+    straps = []
     for it in items:
         if isinstance(it, Space):
+            if isinstance(it, Strap):
+                straps.append((i, it.net))
             i += 2
             continue
         k = 0
@@ -144,7 +155,7 @@ def place(items: list):
             cols.append((i + k, col, it))
             k += 1
         i += k + 1
-    return cols, widen
+    return cols, widen, straps
 
 
 def activ_runs(cols):
@@ -166,28 +177,54 @@ def activ_runs(cols):
     return runs
 
 
-class _Rails:
-    """Where the rails run, which gates and pads they join, which islands lie under them."""
+def _nets(rail) -> tuple:
+    return () if rail is None else (rail,) if isinstance(rail, str) else tuple(rail)
 
-    def __init__(self, cols, x, bottom, top, active=frozenset()):
+
+class _Rails:
+    """Where the rails run, which gates and pads they join, which islands lie under them.
+    A rail is keyed (band, net): a band may hold rails of several nets side by side,
+    each spanning its own gates (they must not meet: LayoutError). A Strap column
+    joins a net's bottom and top rails in poly."""
+
+    def __init__(self, cols, x, bottom, top, active=frozenset(), straps=()):
         self.x = x
-        self.net = {"n": bottom, "p": top}
-        self.y = {"n": (T.POLY_RAIL_LO, T.POLY_RAIL_HI), "p": (T.TOP_RAIL_LO, T.TOP_RAIL_HI)}
-        self.track = {"n": T.TRACK_BELOW_N, "p": T.TRACK_ABOVE_P}
-        self.gates = {}     # (column, half) -> side
-        xs = {"n": [], "p": []}
+        self.keys = [(b, n) for b, rail in (("n", bottom), ("p", top)) for n in _nets(rail)]
+        self.net = {r: r[1] for r in self.keys}
+        self.y = {r: (T.POLY_RAIL_LO, T.POLY_RAIL_HI) if r[0] == "n" else (T.TOP_RAIL_LO, T.TOP_RAIL_HI)
+                  for r in self.keys}
+        self.track = {r: T.TRACK_BELOW_N if r[0] == "n" else T.TRACK_ABOVE_P for r in self.keys}
+        self.gates = {}     # (column, half) -> rail key
+        xs = {r: [] for r in self.keys}
         for i, col, _ in cols:
             if isinstance(col, Diff):
-                for side in "np":
-                    if self.net[side] is not None and getattr(col, side) == self.net[side]:
-                        xs[side].append(x(i))
+                for r in self.keys:
+                    if getattr(col, r[0]) == r[1]:
+                        xs[r].append(x(i))
                 continue
             for h, net, _ in _halves(col):
-                for side in "np":
-                    if net is not None and net == self.net[side] and (h in ("g", side) or self.across(i, col, side, active)):
-                        self.gates[(i, h)] = side
-                        xs[side].append(x(i))
-        self.span = {s: (min(v), max(v)) if v else None for s, v in xs.items()}
+                for r in self.keys:
+                    side = r[0]
+                    if net is not None and net == r[1] and (h in ("g", side) or self.across(i, col, side, active)):
+                        self.gates[(i, h)] = r
+                        xs[r].append(x(i))
+        for i, net in straps:
+            for r in (("n", net), ("p", net)):
+                if r not in xs:
+                    raise LayoutError(f"strap {net}: no {r[0]} rail of that net")
+                xs[r].append(x(i))
+        self.span = {r: (min(v), max(v)) if v else None for r, v in xs.items()}
+
+    def overlaps(self):
+        """Rails of one band that come within Gat.b of each other: [(net, net)]."""
+        bad = []
+        reach = T.GATE_L + rule("Gat_b")
+        for a in self.keys:
+            for b in self.keys:
+                sa, sb = self.span[a], self.span[b]
+                if a < b and a[0] == b[0] and sa and sb and sa[0] < sb[1] + reach and sb[0] < sa[1] + reach:
+                    bad.append((a[1], b[1]))
+        return bad
 
     @staticmethod
     def across(i, col, side, active) -> bool:
@@ -198,17 +235,17 @@ class _Rails:
                 and not any((j, side) in active for j in (i - 1, i, i + 1)))
 
     def under(self, side, x0, x1) -> bool:
-        """Does [x0, x1] come within Gat.b of the rail on this side (horizontally)?"""
-        sp = self.span[side]
+        """Does [x0, x1] come within Gat.b of a rail on this side (horizontally)?"""
         reach = T.POLY_PAD // 2 + rule("Gat_b")
-        return sp is not None and x0 < sp[1] + reach and sp[0] - reach < x1
+        return any(r[0] == side and self.span[r] is not None and x0 < self.span[r][1] + reach
+                   and self.span[r][0] - reach < x1 for r in self.keys)
 
     def clear(self, x, t) -> bool:
         """A pad centred at x on track t (of a net off the rails) keeps Gat.b from both."""
         y = T.track_y(t)
         lo, hi = y - T.POLY_PAD // 2, y + T.POLY_PAD // 2
         for side in "np":
-            r0, r1 = self.y[side]
+            r0, r1 = (T.POLY_RAIL_LO, T.POLY_RAIL_HI) if side == "n" else (T.TOP_RAIL_LO, T.TOP_RAIL_HI)
             if lo < r1 + rule("Gat_b") and r0 - rule("Gat_b") < hi and self.under(side, x, x):
                 return False
         return True
@@ -247,15 +284,19 @@ def _join_pads(c, name, drawn, cuts):
 
 
 def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
-               rounds: int = 200, seed: int = 0) -> Canvas:
+               rounds: int = 200, seed: int = 0, bars=(), rail_reach: bool = False) -> Canvas:
     """widen: half-column indices i after which the step to i + 1 is WIDEN longer.
     rails: (bottom net, top net), each joined by a poly rail (or None).
+    bars: nets whose split halves are joined by a poly bar on TRACK_MID (see _bar_spans).
+    rail_reach: each rail runs on over up to BAR_REACH free columns past its last gate,
+    and takes its Metal1 contact on any column with no gate beside it (a Space), so a
+    net on both rails is joined beside the pairs it serves.
     Routing is deterministic (seed); a drawing once made is handed out as a copy."""
-    key = repr((name, items, pins, sorted(widen), rails, rounds, seed))
+    key = repr((name, items, pins, sorted(widen), rails, rounds, seed, tuple(bars), rail_reach))
     if key not in _MADE:
         for k in range(SEED_TRIES):   # a routing whose gate pads nearly meet: route again
             try:
-                _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed + k)
+                _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed + k, tuple(bars), rail_reach)
                 break
             except PadClash as e:
                 err = e
@@ -264,17 +305,94 @@ def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
     return copy.deepcopy(_MADE[key])
 
 
-def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
+BAR_REACH = 3
+
+
+def _bar_y() -> tuple:
+    y = T.track_y(T.TRACK_MID)
+    return y - T.POLY_PAD // 2, y + T.POLY_PAD // 2
+
+
+def _bar_spans(name, cols, bars, gates, last, straps=()) -> dict:
+    """A bar joins every split half (NMOS half from below, PMOS half from above) and
+    full gate of its net with one poly strip along TRACK_MID, from its first to its last
+    such column: a crossing under the Metal1 of the diffusion columns between (a
+    transmission-gate pair's select under its shared output). Every other gate in the
+    span, or beside it, must be a split whose halves end Gat.b short of the strip (their
+    pads then stay off it). The strip runs on over up to BAR_REACH further columns on
+    each side that are not gates (a diffusion column, a Space) while the gate beyond
+    stays clear, so its contact may sit outside the pair."""
+    spans = {}
+    b0, b1 = _bar_y()
+
+    def clash(i, net):
+        """The other net whose poly at gate column i would come within Gat.b of the bar."""
+        for j, snet in straps:    # a strap crosses every track
+            if j == i and snet != net:
+                return snet
+        if i not in gates:
+            return None
+        col, bands = gates[i]
+        if isinstance(col, Gate):
+            return None if col.net == net else col.net   # its own full gate crosses the bar
+        for half, hnet, band in _halves(col):
+            lo, hi = _extent(bands, band)
+            if hnet != net and hi + rule("Gat_b") > b0 and lo - rule("Gat_b") < b1:
+                return hnet
+        return None
+
+    for net in bars:
+        idx = [i for i, col, _ in cols if (isinstance(col, Split) and net in (col.n, col.p))
+               or (isinstance(col, Gate) and col.net == net)]
+        if not idx:
+            raise LayoutError(f"{name}: bar {net} joins no gate")
+        a, b = min(idx), max(idx)
+        for _ in range(BAR_REACH):
+            if a - 1 >= 0 and a - 1 not in gates and not clash(a - 1, net) and not clash(a - 2, net):
+                a -= 1
+            if b + 1 <= last and b + 1 not in gates and not clash(b + 1, net) and not clash(b + 2, net):
+                b += 1
+        for i in range(a - 1, b + 2):
+            other = clash(i, net)
+            if other:
+                raise LayoutError(f"{name}: bar {net} comes within Gat.b of {other} at column {i}")
+        spans[net] = (a, b)
+    return spans
+
+
+def _build(name, items, pins, widen, rails, rounds, seed, bars=(), rail_reach=False) -> Canvas:
     c = Canvas(name)
-    cols, marked = place(items)
+    cols, marked, straps = place(items)
     _x = _xs(set(widen) | marked)
     last = max(i for i, _, _ in cols)
+    for it in reversed(items):   # a Space closing the cell keeps its columns free for routing
+        if not isinstance(it, Space):
+            break
+        last += 2
     right = _x(last) + T.CONT // 2 + rule("Cnt_c")
     frame(c, -(-(right + T.ACT_EDGE) // T.SITE))
     grid = Grid(last + 2, _x, c.width)
     runs = activ_runs(cols)
     active = {(i, band) for _, band, a, b in runs for i in range(a, b + 1)}
-    rl = _Rails(cols, _x, *rails, active)
+    rl = _Rails(cols, _x, *rails, active, straps)
+    gate_cols = {i for i, col, _ in cols if not isinstance(col, Diff)}
+    reach_pads = {r: [] for r in rl.keys}
+    if rail_reach:
+        for r in rl.keys:
+            if rl.span[r] is None:
+                continue
+            on = [i for i in range(last + 2) if rl.span[r][0] <= _x(i) <= rl.span[r][1]]
+            a, b = min(on), max(on)
+            for _ in range(BAR_REACH):
+                if a - 1 >= 0 and a - 1 not in gate_cols and a - 2 not in gate_cols:
+                    a -= 1
+                if b + 1 <= last + 1 and b + 1 not in gate_cols and b + 2 not in gate_cols:
+                    b += 1
+            rl.span[r] = (_x(a), _x(b))
+            reach_pads[r] = [j for j in range(a, b + 1) if not {j - 1, j, j + 1} & gate_cols
+                             and (j, r[0]) not in active and j not in {s for s, _ in straps}]
+    if rl.overlaps():
+        raise LayoutError(f"{name}: rails of {rl.overlaps()[0]} meet on one band")
     half_act = T.CONT // 2 + rule("Cnt_c")
 
     # island bands: under the top rail the PMOS hangs from RAIL_P_ACTIV_HI
@@ -284,7 +402,7 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         x0, x1 = min(xs) - half_act, max(xs) + half_act
         b = _bands(isl, rl.under("p", x0, x1))
         if rl.under("n", x0, x1) and b["n"][0] < T.RAIL_N_ACTIV_LO:
-            raise LayoutError(f"{name}: NMOS Activ {isl.wn} nm too wide under the {rails[0]} rail")
+            raise LayoutError(f"{name}: NMOS Activ {isl.wn} nm too wide under the {_nets(rails[0])} rail")
         band_of[id(isl)] = b
 
     # nets and their groups
@@ -297,18 +415,39 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
 
     gates = {i: (col, band_of[id(isl)]) for i, col, isl in cols if not isinstance(col, Diff)}
 
+    bar_spans = _bar_spans(name, cols, bars, gates, last + 1, straps)
+    bar_y = _bar_y()
+
+    def on_bar(i, net):
+        return net in bar_spans and bar_spans[net][0] <= i <= bar_spans[net][1]
+
     def extent(i, half, bands, band):
         lo, hi = _extent(bands, band)
+        col = gates[i][0]
+        net = getattr(col, half, None) if half in ("n", "p") else col.net
+        if net is not None and on_bar(i, net):   # the half reaches its bar
+            lo, hi = min(lo, bar_y[0]), max(hi, bar_y[1])
         side = rl.gates.get((i, half))
-        if side == "n":
+        if side and side[0] == "n":
             lo = T.POLY_RAIL_LO
-        if side == "p" or (half == "g" and rl.gates.get((i, "p")) == "p"):
+        if (side and side[0] == "p") or (half == "g" and (rl.gates.get((i, "p")) or ("",))[0] == "p"):
             hi = T.TOP_RAIL_HI
         return lo, hi
 
+    hg, hp = T.GATE_L // 2, T.POLY_PAD // 2
+    bar_rects = {net: Rect(_x(a) - hp, bar_y[0], _x(b) + hp, bar_y[1]) for net, (a, b) in bar_spans.items()}
+
+    def near_bar(cd, net):
+        """Would this pad (with its jog) come within Gat.b of another net's bar?"""
+        (j, t), (i, reach, _) = cd.node, cd.info
+        xs = (_x(i) - hg, _x(i) + hg, _x(j) - hp, _x(j) + hp, _x(reach) - hg, _x(reach) + hg)
+        y = T.track_y(t)
+        pad = Rect(min(xs), y - hp, max(xs), y + hp)
+        return any(n != net and pad.gap(r) < rule("Gat_b") for n, r in bar_rects.items())
+
     static = {i: set().union(*(_covered(extent(i, h, b, band)) for h, _, band in _halves(col)))
               for i, (col, b) in gates.items()}
-    rail_cands = {"n": [], "p": []}
+    rail_cands = {r: [] for r in rl.keys}
     for i, col, isl in cols:
         bands = band_of[id(isl)]
         if isinstance(col, Diff):
@@ -324,14 +463,16 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                 fixed[(i, t)] = net
                 group(net, Group("fixed", (Cand((i, t)),), (i, side)))
                 # a rail net's own diffusion may take a pad beside its rail
-                rt = rl.track[side]
-                if net == rl.net[side] and _pad_fits(rt, bands) and all(
+                r = (side, net)
+                if r in rl.track and _pad_fits(rl.track[r], bands) and all(
                         abs(_x(g) - _x(i)) - T.POLY_PAD // 2 - T.GATE_L // 2 >= rule("Gat_b")
                         for g in (i - 1, i + 1) if g in gates):
-                    rail_cands[side].append(Cand((i, rt), (), (i, i, "rail-" + side)))
+                    rail_cands[r].append(Cand((i, rl.track[r]), (), (i, i, ("rail", r))))
             continue
         fits = [t for t in grid.tracks if _pad_fits(t, bands)]
         for half, net, band in _halves(col):
+            if on_bar(i, net):
+                continue    # contacted on its bar
             ts = (fits if half == "g" else
                   [t for t in fits if t <= T.TRACK_MID or (t <= T.TRACK_P and col.p is None)] if half == "n" else
                   [t for t in fits if t >= T.TRACK_MID or (t >= T.TRACK_GATE and col.n is None)])
@@ -360,17 +501,32 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                         cands.append(Cand((d, t), own + (("jog", far, t),), (i, d, half)))
                     elif isinstance(gates[far][0], Gate) and half == "g" and gates[far][0].net == net:
                         cands.append(Cand((d, t), own, (i, far, half)))   # one bar joins both gates
-            cands = tuple(cd for cd in cands if cd.node in grid.nodes)
+            cands = tuple(cd for cd in cands if cd.node in grid.nodes and not near_bar(cd, net))
             if side:
                 rail_cands[side] += cands
                 continue
             if not cands:
                 raise LayoutError(f"{name}: no gate contact track for {net}")
             group(net, Group("gate", cands, (i, half), linked=half == "g"))
-    for side in "np":
-        if rl.span[side] is not None:
-            cs = tuple(cd for cd in rail_cands[side] if cd.node in grid.nodes)
-            group(rl.net[side], Group("gate", cs, ("rail", side), linked=True))
+    strap_nets = {net for _, net in straps}
+    joined = {}
+    for r in rl.keys:
+        rail_cands[r] += [Cand((j, rl.track[r]), (), (j, j, ("rail", r))) for j in reach_pads[r]]
+        if rl.span[r] is not None:
+            cs = tuple(cd for cd in rail_cands[r] if cd.node in grid.nodes and not near_bar(cd, r[1]))
+            if r[1] in strap_nets:   # both rails and the strap are one poly node
+                joined.setdefault(r[1], []).extend(cs)
+            else:
+                group(r[1], Group("gate", cs, ("rail", r), linked=True))
+    for j, net in straps:
+        joined.setdefault(net, []).extend(
+            cd for cd in (Cand((j, t), (), (j, j, ("strap", net))) for t in range(T.TRACK_NDIFF, T.TRACK_PDIFF + 1))
+            if cd.node in grid.nodes and not near_bar(cd, net))
+    for net, cs in joined.items():
+        group(net, Group("gate", tuple(cs), ("rails", net), linked=True))
+    for net, (a, b) in bar_spans.items():   # a contact anywhere along the bar
+        cs = tuple(Cand((i, T.TRACK_MID), (), (i, i, "bar")) for i in range(a, b + 1) if (i, T.TRACK_MID) in grid.nodes)
+        group(net, Group("gate", cs, ("bar", net), linked=True))
     pin_tracks = tuple(t for t in grid.tracks
                        if T.track_y(t) - T.ACCESS_W // 2 - T.RAIL_W // 2 >= rule("M1_b")
                        and T.HEIGHT - T.RAIL_W // 2 - T.track_y(t) - T.ACCESS_W // 2 >= rule("M1_b"))
@@ -404,14 +560,16 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         return y
 
     drawn, cuts = [], []    # gate pads and their contacts: one net's must not nearly meet either
-    for i, col, isl in cols:
+    free_cols = [(j, Diff(None, None), None) for j in sorted(set().union(*reach_pads.values()))
+                 if j not in {i for i, _, _ in cols}]
+    for i, col, isl in cols + free_cols:
         if isinstance(col, Diff):
-            for side in "np":
-                for pad in pads.get((i, "rail-" + side), ()):
+            for r in rl.keys:
+                for pad in pads.get((i, ("rail", r)), ()):
                     (j, t) = pad.node
-                    y = pad_at(j, t, rl.net[side])
-                    r0, r1 = rl.y[side]
-                    c.rect(L.GATPOLY, _x(j) - hp, min(y - hp, r0), _x(j) + hp, max(y + hp, r1), net=rl.net[side])
+                    y = pad_at(j, t, rl.net[r])
+                    r0, r1 = rl.y[r]
+                    c.rect(L.GATPOLY, _x(j) - hp, min(y - hp, r0), _x(j) + hp, max(y + hp, r1), net=rl.net[r])
             continue
         bands = band_of[id(isl)]
         spans = []
@@ -430,11 +588,22 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         tracks = sorted(p.node[1] for p in pads.get((i, "g"), ()) if p.node[0] == i)
         if any(b - a == 1 for a, b in zip(tracks, tracks[1:])):
             raise LayoutError(f"{name}: gate {i} has contacts on neighbouring tracks")
+    for j, net in straps:
+        for pad in sorted(pads.get((j, ("strap", net)), ()), key=lambda p: p.node):
+            y = pad_at(*pad.node, net)
+            drawn.append((net, c.rect(L.GATPOLY, _x(j) - hp, y - hp, _x(j) + hp, y + hp, net=net)))
+    for net, r in bar_rects.items():
+        a, b = bar_spans[net]
+        for pad in sorted(set().union(*(pads.get((i, "bar"), set()) for i in range(a, b + 1))), key=lambda p: p.node):
+            pad_at(*pad.node, net)
+        drawn.append((net, c.rect(L.GATPOLY, r.x0, r.y0, r.x1, r.y1, net=net)))
     _join_pads(c, name, drawn, cuts)
-    for side in "np":
-        if rl.span[side] is not None:
-            r0, r1 = rl.y[side]
-            c.rect(L.GATPOLY, rl.span[side][0] - hg, r0, rl.span[side][1] + hg, r1, net=rl.net[side])
+    for r in rl.keys:
+        if rl.span[r] is not None:
+            r0, r1 = rl.y[r]
+            c.rect(L.GATPOLY, rl.span[r][0] - hg, r0, rl.span[r][1] + hg, r1, net=rl.net[r])
+    for j, net in straps:
+        c.rect(L.GATPOLY, _x(j) - hg, T.POLY_RAIL_LO, _x(j) + hg, T.TOP_RAIL_HI, net=net)
     contacts = {node for node, _, _ in cuts}
     for i, col, isl in cols:
         if not isinstance(col, Diff):
