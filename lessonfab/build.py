@@ -57,7 +57,8 @@ def generate(name: str) -> dict:
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
-         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3}
+         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
+         "kitbench": stages.kitbench}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -73,7 +74,7 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
-    if kind in ("ffbench", "lab3"):
+    if kind in ("ffbench", "lab3", "kitbench"):
         return "bench done", True
     if kind == "constraint":
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
@@ -150,6 +151,10 @@ def main(argv=None) -> int:
     ff_ours = [n for n in made if REGISTRY[n].kind == "seq"]
     if ff_ours and not a.no_char:   # lab 2 comparison: the kit's flip-flops on our bench
         jobs += [("ffbench", k, f"ffbench_{c}", (k, c)) for k in ff_kit for c in ("typ", "slow")]
+    if not a.no_char:   # lab 5 report: the kit peers of the lab 5 cells on the same bench (cached)
+        from .char.arcs import arcs
+        peers = {(REGISTRY[n].kit_peer, arcs(REGISTRY[n])[0].pin) for n in made if REGISTRY[n].lab == 5}
+        jobs += [("kitbench", p, f"kitbench_{c}", (p, c, pin)) for p, pin in sorted(peers) for c in ("typ", "slow")]
     every = write_lib([REGISTRY[n].make().to_gdstk() for n in made], BUILD / "gds" / "all_cells.gds")
     jobs.append(("uniqueness", "library", "kit_xor", (str(every),)))
 
@@ -232,6 +237,17 @@ def write_views() -> dict:
             views[f"dfflibmap_{n}"] = viewcheck.yosys_maps_dff(libs["typ"], n, others)
             for c in ("typ", "slow"):
                 views[f"sta_ff_{n}_{c}"] = viewcheck.sta_times_ff(libs[c], n)
+    for n, s in REGISTRY.items():
+        if s.three_state:
+            from .char.tristate import enable_pin
+            en = enable_pin(s.three_state)[0]
+            data = [p for p in s.free_inputs if p != en][0]
+            for c in ("typ", "slow"):
+                views[f"sta_tristate_{n}_{c}"] = viewcheck.sta_times_tristate(libs[c], n, data, en, s.outputs[0][0])
+    if any(s.lab == 5 for s in REGISTRY.values()):
+        from .report import lab5
+        lab5.write()
+        views["lab5_report"] = {"detail": "reports/lab5.md written"}
     if "tgff_x1" in REGISTRY:
         from .report import lab2
         lab2.write()

@@ -112,3 +112,12 @@ def lab3(cell: str, what: str) -> dict:
 
 
 RETENTION_S = 1e-3
+
+
+def kitbench(peer: str, corner: str, pin: str) -> dict:
+    """A kit cell on the lab 5 bench at one corner (cached per kit version)."""
+    import time
+    from .report.lab5 import measure_kit
+    t0 = time.time()
+    r = measure_kit(peer, corner, pin)
+    return {"seconds": round(time.time() - t0, 1), "retries": r.get("log", [])}

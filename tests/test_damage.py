@@ -1,4 +1,5 @@
-"""CI's damage on several cells: two inputs of an asymmetric cell swapped, and an inner
+"""CI's damage on several cells: two inputs of an asymmetric cell swapped (D and CLK of
+every flip-flop, cfgmux2_x1's configuration bit S and data input A0), and an inner
 node cut. Each must fail LVS against the hand-written CDL and the function check after
 extraction. (Space cuts, removed contacts, moved LEF pins and halved Liberty delays are
 in test_verify.py and test_views.py, each on several cells.)"""
@@ -14,7 +15,8 @@ from lessonfab.verify.damage import cut_net, swap_pin_labels
 from lessonfab.verify.lvs import context_netlist, run_lvs
 from lessonfab.verify.pex import extract
 
-SWAP = [(n, "D", "CLK") for n in ("tgff_x1", "tspc15_x1", "lrff_x1") if n in REGISTRY]
+SWAP = [(n, "D", "CLK") for n in ("tgff_x1", "tspc15_x1", "lrff_x1") if n in REGISTRY] + \
+    [(n, "S", "A0") for n in ("cfgmux2_x1",) if n in REGISTRY]   # lab 5: configuration bit and data input
 CUT = [(n, net) for n, net in (("buf_x2", "n1"), ("tgff_x1", "m"), ("tspc15_x1", "X"), ("lrff_x1", "X"))
        if n in REGISTRY]
 

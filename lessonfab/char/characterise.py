@@ -45,6 +45,17 @@ class Point:
     w2: tuple
 
 
+EXTERNAL = {}   # cells not in our registry (the kit's, measured on our benches): name -> (CellSpec, ports)
+
+
+def spec_ports(cell: str) -> tuple:
+    """(CellSpec, subckt ports) of one of our cells or of an EXTERNAL one."""
+    if cell in EXTERNAL:
+        return EXTERNAL[cell]
+    spec = REGISTRY[cell]
+    return spec, subckt_ports(spec.cdl.read_text(), cell)
+
+
 def _half() -> float:
     return duration(max(SLEWS_NS) * 1e-9) + SETTLE
 
@@ -52,8 +63,7 @@ def _half() -> float:
 def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float,
              slews=SLEWS_NS, loads=LOADS_PF) -> tuple:
     """The bench for one arc over slews x loads; returns (deck, points)."""
-    spec = REGISTRY[cell]
-    ports = subckt_ports(spec.cdl.read_text(), cell)
+    spec, ports = spec_ports(cell)
     half = _half()
     t1 = T0 + shift_ps * 1e-12
     t2 = t1 + half
@@ -121,8 +131,7 @@ def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
 
 
 def measure_leakage(cell: str, netlist: Path, corner, work: Path, log: list) -> list:
-    spec = REGISTRY[cell]
-    ports = subckt_ports(spec.cdl.read_text(), cell)
+    spec, ports = spec_ports(cell)
     sts = states(spec)
     insts = []
     for k, st in enumerate(sts):

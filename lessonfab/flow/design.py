@@ -11,7 +11,11 @@ two signals), so the block is built of:
 - per flip-flop kind, a Johnson counter (a ring of JC flops closed through an
   inverting cell); it has no reset, so the testbench forces its first D net for
   JC cycles and then lets it run;
-- per tie cell and flip-flop kind, a flop loading the tie's constant.
+- per tie cell and flip-flop kind, a flop loading the tie's constant;
+- each configured cell (lab 5: select bits, complement pins, a three-state enable) once,
+  its configuration tied (true pins to a tie-high, complement pins to a tie-low, the
+  enable on), its data inputs on the driven din bits, its output a port that must follow
+  the din bit its configuration selects.
 Cells are instantiated through thin wrappers `lf_<cell>`: `wrappers_lf.v` makes them
 our cells (for our platform), `wrappers_rtl.v` behavioural (RTL simulation and the
 stock-kit comparison)."""
@@ -36,7 +40,30 @@ def row_cells() -> list:
 
 
 def of_kind(kind):
-    return [n for n, s in REGISTRY.items() if s.kind == kind]
+    """Cells of one kind; configured cells (their inputs are not interchangeable) apart."""
+    return [n for n, s in REGISTRY.items() if s.kind == kind and not s.configured]
+
+
+def configured() -> list:
+    return [n for n, s in REGISTRY.items() if s.kind in ROW_KINDS and s.configured]
+
+
+def configuration(name: str) -> tuple:
+    """({pin: tie value} of the configuration, [data pins], index of the data pin the
+    output follows). Select bits are 1, complement pins 0, a three-state cell enabled."""
+    s = REGISTRY[name]
+    comp = {p for p, _ in s.complements}
+    ties = {p: 1 for p in s.static if p not in comp}
+    if s.three_state:
+        from ..char.tristate import enable_pin
+        pin, on = enable_pin(s.three_state)
+        ties[pin] = on
+    ties = {p: v for p, v in s.assign({**ties, **{p: 0 for p in s.free_inputs if p not in ties}}).items()
+            if p in ties or p in comp}
+    data = [p for p in s.inputs if p not in ties]
+    fn = s.outputs[0][1]
+    sel = [k for k, d in enumerate(data) if evaluate(fn, {**ties, **{q: int(q == d) for q in data}})]
+    return ties, data, sel[0]
 
 
 def transfer(name: str) -> tuple:
@@ -108,12 +135,24 @@ def block_v() -> str:
     ffs, ties = of_kind("seq"), of_kind("tie")
     plan = chain_plan()
     outs = [f"output [{BITS - 1}:0] sr_{ff}" for ff in ffs] + [f"output [{JC - 1}:0] jc_{ff}" for ff in ffs] + \
-        [f"output tq_{t}_{ff}" for t in ties for ff in ffs]
+        [f"output tq_{t}_{ff}" for t in ties for ff in ffs] + [f"output cfg_{n}" for n in configured()]
     L = [HEADER, f"module {TOP} (\n  input clk,\n  input [{BITS - 1}:0] din,\n  " + ",\n  ".join(outs) + "\n);"]
     drv = driver()
     for b in range(BITS):
         L.append(f"  wire d{b};")
         L.append(logic_inst(drv, f"u_drv{b}", f"din[{b}]", f"d{b}"))
+    cfg = configured()
+    if cfg:
+        L.append("  // configured cells: configuration tied, data from the driven din bits")
+        L.append("  wire cfg_hi, cfg_lo;")
+        L.append(inst(hi_tie(), "u_cfg_hi", {REGISTRY[hi_tie()].outputs[0][0]: "cfg_hi"}))
+        L.append(inst(lo_tie(), "u_cfg_lo", {REGISTRY[lo_tie()].outputs[0][0]: "cfg_lo"}))
+        for n in cfg:
+            tied, data, _ = configuration(n)
+            conn = {p: ("cfg_hi" if v else "cfg_lo") for p, v in tied.items()}
+            conn.update({p: f"d{k % BITS}" for k, p in enumerate(data)})
+            conn[REGISTRY[n].outputs[0][0]] = f"cfg_{n}"
+            L.append(inst(n, f"u_cfg_{n}", conn))
     for ff in ffs:
         after, _ = plan[ff]
         L.append(f"  // {ff}: shift registers, {DEPTH} stages, a logic cell after each")
@@ -138,6 +177,14 @@ def block_v() -> str:
             L.append(ff_inst(ff, f"u_{ff}_{t}", "clk", f"{t}_{ff}", f"tq_{t}_{ff}"))
     L.append("endmodule\n")
     return "\n".join(L)
+
+
+def hi_tie() -> str:
+    return [t for t in of_kind("tie") if evaluate(REGISTRY[t].outputs[0][1], {})][0]
+
+
+def lo_tie() -> str:
+    return [t for t in of_kind("tie") if not evaluate(REGISTRY[t].outputs[0][1], {})][0]
 
 
 def verilog_expr(expr: str, names: dict) -> str:
@@ -165,7 +212,10 @@ def wrappers(behavioural: bool) -> str:
             L.append(f"  always @(posedge {c}) {q} <= {d};")
         else:
             for p, f in s.outputs:
-                L.append(f"  assign {p} = {verilog_expr(f, {i: i for i in s.inputs})};")
+                expr = verilog_expr(f, {i: i for i in s.inputs})
+                if s.three_state:   # released while the three_state condition holds
+                    expr = f"({verilog_expr(s.three_state, {i: i for i in s.inputs})}) ? 1'bz : ({expr})"
+                L.append(f"  assign {p} = {expr};")
         L.append("endmodule")
     return "\n".join(L) + "\n"
 
@@ -184,8 +234,11 @@ def testbench() -> str:
         L.append(f"  reg [{JC - 1}:0] jm_{ff};")
         for t in ties:
             L.append(f"  wire tq_{t}_{ff};")
+    for n in configured():
+        L.append(f"  wire cfg_{n};")
     conn = ["    .clk(clk)", "    .din(din)"] + [f"    .sr_{ff}(sr_{ff})" for ff in ffs] + \
-        [f"    .jc_{ff}(jc_{ff})" for ff in ffs] + [f"    .tq_{t}_{ff}(tq_{t}_{ff})" for t in ties for ff in ffs]
+        [f"    .jc_{ff}(jc_{ff})" for ff in ffs] + [f"    .tq_{t}_{ff}(tq_{t}_{ff})" for t in ties for ff in ffs] + \
+        [f"    .cfg_{n}(cfg_{n})" for n in configured()]
     L.append(f"  {TOP} dut (\n" + ",\n".join(conn) + "\n  );")
     L.append("  always #5 clk = ~clk;   // 10 ns: function, not speed (STA checks speed)")
     L.append("  task check(input [63:0] got, input [63:0] want, input [8*40-1:0] what);")
@@ -209,6 +262,9 @@ def testbench() -> str:
         L.append(f"        check(jc_{ff}, jm_{ff}, \"jc_{ff}\");")
     L.append("      end")
     L.append("      if (cyc > 1) begin")
+    for n in configured():   # the din bit of the data input its configuration selects
+        _, data, k = configuration(n)
+        L.append(f"        check(cfg_{n}, din[{k % BITS}], \"cfg_{n}\");")
     for ff in ffs:
         for t in ties:
             v = evaluate(REGISTRY[t].outputs[0][1], {})

@@ -24,4 +24,6 @@ LABS = {
                 capture_mhz=250),
     "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
                 devices=TSPC15_DEVICES, capture_mhz=250),
+    # lab 5: the configured multiplexer; its function check drives SN as !S (a latch's Q and QN)
+    "lab5": Lab("lab5", "cfgmux2_x1", ("cfgmux2_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, 240),
 }

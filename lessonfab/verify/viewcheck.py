@@ -112,3 +112,55 @@ def sta_times_ff(lib: Path, cell: str, clk: str = "CLK", d: str = "D", q: str = 
     ok = p.returncode == 0 and len(slacks) == 2 and "setup" in out.lower() and "hold" in out.lower()
     return {"ok": ok, "detail": f"f1 -> f2 at 250 MHz: setup slack {slacks[0][0]} ns, hold slack {slacks[1][0]} ns"
             if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}"}
+
+
+def sta_times_tristate(lib: Path, cell: str, data: str, enable: str, out: str) -> dict:
+    """OpenSTA reads the three-state cell, finds its enable and disable arcs, and times a
+    path through the enable pin: report_dcalc must give the Liberty's three_state_enable
+    value back at a table point, and report_checks must see the enable pin's path."""
+    text = lib.read_text()
+    m = re.search(rf"cell \({cell}\) \{{(.*?)\n  \}}", text, re.S)
+    body = m.group(1) if m else ""
+    types = re.findall(r"timing_type : (\w+);", body)
+    i1, i2, rise = _typed_table(body, text, enable, "three_state_enable", "cell_rise")
+    si, li = 1, 1
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "top.v").write_text(f"module top(input a, input en, output z);\n  {cell} u1 (.{data}(a), .{enable}(en), "
+                                    f".{out}(z));\nendmodule\n")
+        Path(d, "run.tcl").write_text(
+            f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+            "create_clock -name clk -period 4\n"
+            "set_input_delay 0 -clock clk [all_inputs]\nset_output_delay 0 -clock clk [all_outputs]\n"
+            f"set_input_transition {i1[si]} [all_inputs]\nset_load {i2[li]} [get_ports z]\n"
+            f"report_dcalc -from u1/{enable} -to u1/{out} -digits 6\n"
+            "report_checks -from [get_ports en] -to [get_ports z] -digits 4\nexit\n")
+        p = subprocess.run([tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=d, capture_output=True,
+                           text=True, timeout=120)
+    out_text = p.stdout + p.stderr
+    got = [float(x) for x in re.findall(r"Delay\s*=\s*(-?[\d.]+)", out_text)] or \
+        [float(x) for x in re.findall(r"^\s*Table value\s*=\s*(-?[\d.]+)", out_text, re.M)]
+    want = rise[si][li]
+    arcs_ok = "three_state_enable" in types and "three_state_disable" in types
+    path_ok = re.search(r"^\s*-?[\d.]+\s+slack \((MET|VIOLATED)\)", out_text, re.M) is not None
+    ok = (p.returncode == 0 and "Error" not in out_text and arcs_ok and path_ok
+          and any(abs(g - want) < 5e-4 for g in got))
+    return {"ok": ok, "raw": out_text[-3000:],
+            "detail": (f"OpenSTA: {cell} {enable}->{out} enable {want} ns at slew {i1[si]} ns, load {i2[li]} pF "
+                       f"(report_dcalc {got[:4]}), disable arc read, path from {enable} timed") if ok else
+            f"OpenSTA could not time {cell}'s three-state arcs: arcs {types}, dcalc {got[:4]} vs {want}; "
+            f"{out_text.strip()[-300:]}"}
+
+
+def _typed_table(cell_body: str, lib_text: str, related: str, timing_type: str, table: str) -> tuple:
+    """(index_1, index_2, values) of one table of the timing group of a given type."""
+    for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", cell_body, re.S):
+        g = t.group(1)
+        if f'related_pin : "{related}"' in g and f"timing_type : {timing_type};" in g:
+            v = re.search(rf"{table} \((\w+)\) \{{(.*?values \(.*?\);)", g, re.S)
+            rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', v.group(2).split("values", 1)[1])]
+            idx = re.search(rf"lu_table_template \({v.group(1)}\) \{{(.*?)\}}", lib_text, re.S).group(1)
+            i1 = [float(x) for x in re.search(r'index_1 \("([^"]+)"\)', idx).group(1).split(",")]
+            m2 = re.search(r'index_2 \("([^"]+)"\)', idx)
+            i2 = [float(x) for x in m2.group(1).split(",")] if m2 else []
+            return i1, i2, rows
+    raise ValueError(f"no {timing_type} timing from {related}")

@@ -28,7 +28,7 @@ def cell_view(name: str, char: dict | None) -> dict:
     area = width * T.HEIGHT / 1e6
     view = {"name": name, "kind": spec.kind, "area": fmt(area),
             "footprint": name.rsplit("_", 1)[0] if "_x" in name else name, "seq": None,
-            "leakage": 0, "leakage_states": [], "inputs": [], "outputs": []}
+            "leakage": 0, "leakage_states": [], "inputs": [], "outputs": [], "configured": spec.configured}
     if not char:
         return view
     if spec.kind == "seq":
@@ -38,10 +38,14 @@ def cell_view(name: str, char: dict | None) -> dict:
         view["leakage"] = fmt(sum(l["power_pw"] for l in leak) / len(leak))
         view["leakage_states"] = [{"value": fmt(l["power_pw"]), "when": l["when"]}
                                   for l in leak if spec.inputs]
+    comp = dict(spec.complements)
     for p in spec.inputs:
         c = char["pin_caps"][p]
+        note = (f"configuration input, the complement of {comp[p]} (static: no timing arcs)" if p in comp else
+                "configuration input (static: no timing arcs)" if p in spec.static else None)
         view["inputs"].append({"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2), "max_transition": None,
-                               "rise": fmt(c["rise"]), "fall": fmt(c["fall"]), "clock": False, "constraints": []})
+                               "rise": fmt(c["rise"]), "fall": fmt(c["fall"]), "clock": False, "constraints": [],
+                               "note": note})
     for out, fn in spec.outputs:
         arcs = []
         for a in char["arcs"]:
@@ -49,11 +53,30 @@ def cell_view(name: str, char: dict | None) -> dict:
                 continue
             arcs.append({"pin": a["pin"], "sense": "positive_unate" if a["positive"] else "negative_unate",
                          "type": "combinational", "delay_template": "DELAY_5x5", "power_template": "POWER_5x5",
-                         **{t: [row(r) for r in a[t]] for t in
-                            ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                             "rise_power", "fall_power")}})
-        view["outputs"].append({"name": out, "function": fn, "arcs": arcs})
+                         "tables": [(t, [row(r) for r in a[t]]) for t in DELAY_TABLES],
+                         "power": [(t, [row(r) for r in a[t]]) for t in ("rise_power", "fall_power")]})
+        o = {"name": out, "function": fn, "arcs": arcs, "three_state": None}
+        if spec.three_state and char.get("tristate"):
+            o["three_state"] = spec.three_state
+            arcs += tristate_arcs(char["tristate"])
+        view["outputs"].append(o)
     return view
+
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def tristate_arcs(t: dict) -> list:
+    """three_state_enable (5 x 5, as a data arc) and three_state_disable (one value per
+    enable slew: the output is released, the load decides the rest)."""
+    on = t["enable_level"]
+    en = {"pin": t["pin"], "sense": "positive_unate" if on else "negative_unate", "type": "three_state_enable",
+          "delay_template": "DELAY_5x5", "power_template": None,
+          "tables": [(k, [row(r) for r in t["enable"][k]]) for k in DELAY_TABLES], "power": []}
+    dis = {"pin": t["pin"], "sense": "negative_unate" if on else "positive_unate", "type": "three_state_disable",
+           "delay_template": "DISABLE_5", "power_template": None,
+           "tables": [(k, [row(t["disable"][k])]) for k in ("cell_rise", "cell_fall")], "power": []}
+    return [en, dis]
 
 
 def seq_view(view: dict, spec, char: dict) -> dict:
@@ -85,8 +108,8 @@ def seq_view(view: dict, spec, char: dict) -> dict:
     arc = {"pin": clk, "sense": "non_unate", "type": "rising_edge", "delay_template": "CLK_DELAY_4x5",
            "power_template": "CLK_POWER_4x5", "index_1": row(slews) if own else None,
            "index_2": row(loads) if own else None,
-           **{t: [row(r) for r in cb[t]] for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                                  "rise_power", "fall_power")}}
+           "tables": [(t, [row(r) for r in cb[t]]) for t in DELAY_TABLES],
+           "power": [(t, [row(r) for r in cb[t]]) for t in ("rise_power", "fall_power")]}
     view["outputs"].append({"name": q, "function": "IQ", "arcs": [arc], "max_load": fmt(max(loads))})
     return view
 

@@ -58,10 +58,26 @@ def specify(name: str, chars: dict) -> str:
             trip = {e: ":".join(ceil_ps(model_delay(chars[c], a["pin"], out, e)) for c in ORDER)
                     for e in ("rise", "fall")}
             lines.append(f"    ({a['pin']} => {out}) = ({trip['rise']}, {trip['fall']});")
+        if spec.three_state and "tristate" in chars["typ"]:
+            lines.append(tristate_path(chars, out))
     if not lines:
         return ""
     return ("  specify\n    // (fast:typ:slow) ns at input slew "
             f"{REF_SLEW} ns, load {REF_LOAD} pF\n" + "\n".join(lines) + "\n  endspecify\n")
+
+
+def tristate_path(chars: dict, out: str) -> str:
+    """The enable pin's path with six delays (01, 10, 0z, z1, 1z, z0): enabling at the
+    reference point, releasing at the reference slew; a release that starts before the
+    pin reaches 50 % (negative, at slow edges) is modelled as 0."""
+    def trip(get):
+        return ":".join(ceil_ps(max(0.0, get(chars[c]["tristate"]))) for c in ORDER)
+    on_r = trip(lambda t: t["enable"]["cell_rise"][REF[0]][REF[1]])
+    on_f = trip(lambda t: t["enable"]["cell_fall"][REF[0]][REF[1]])
+    off_r = trip(lambda t: t["disable"]["cell_rise"][REF[0]])
+    off_f = trip(lambda t: t["disable"]["cell_fall"][REF[0]])
+    pin = chars["typ"]["tristate"]["pin"]
+    return f"    ({pin} => {out}) = ({on_r}, {on_f}, {off_r}, {on_r}, {off_f}, {on_f});"
 
 
 def write(char_dir: Path, out: Path) -> Path:

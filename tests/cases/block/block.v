@@ -14,7 +14,10 @@ module block (
   output tq_tiehi_lrff_x1,
   output tq_tielo_tgff_x1,
   output tq_tielo_tspc15_x1,
-  output tq_tielo_lrff_x1
+  output tq_tielo_lrff_x1,
+  output cfg_cfgmux2_x1,
+  output cfg_cfgmux4_x1,
+  output cfg_sbtbuf_x2
 );
   wire d0;
   lf_buf_x2 u_drv0 (.A(din[0]), .X(d0));
@@ -24,6 +27,13 @@ module block (
   lf_buf_x2 u_drv2 (.A(din[2]), .X(d2));
   wire d3;
   lf_buf_x2 u_drv3 (.A(din[3]), .X(d3));
+  // configured cells: configuration tied, data from the driven din bits
+  wire cfg_hi, cfg_lo;
+  lf_tiehi u_cfg_hi (.L_HI(cfg_hi));
+  lf_tielo u_cfg_lo (.L_LO(cfg_lo));
+  lf_cfgmux2_x1 u_cfg_cfgmux2_x1 (.A0(d0), .A1(d1), .S(cfg_hi), .SN(cfg_lo), .X(cfg_cfgmux2_x1));
+  lf_cfgmux4_x1 u_cfg_cfgmux4_x1 (.A0(d0), .A1(d1), .A2(d2), .A3(d3), .S0(cfg_hi), .S0N(cfg_lo), .S1(cfg_hi), .S1N(cfg_lo), .X(cfg_cfgmux4_x1));
+  lf_sbtbuf_x2 u_cfg_sbtbuf_x2 (.A(d0), .EN(cfg_hi), .Z(cfg_sbtbuf_x2));
   // tgff_x1: shift registers, 8 stages, a logic cell after each
   wire tgff_x1_q0_0, tgff_x1_x0_0;
   lf_tgff_x1 u_tgff_x1_sr0_0 (.CLK(clk), .D(d0), .Q(tgff_x1_q0_0));

@@ -22,6 +22,9 @@ module tb;
   reg [3:0] jm_lrff_x1;
   wire tq_tiehi_lrff_x1;
   wire tq_tielo_lrff_x1;
+  wire cfg_cfgmux2_x1;
+  wire cfg_cfgmux4_x1;
+  wire cfg_sbtbuf_x2;
   block dut (
     .clk(clk),
     .din(din),
@@ -36,7 +39,10 @@ module tb;
     .tq_tiehi_lrff_x1(tq_tiehi_lrff_x1),
     .tq_tielo_tgff_x1(tq_tielo_tgff_x1),
     .tq_tielo_tspc15_x1(tq_tielo_tspc15_x1),
-    .tq_tielo_lrff_x1(tq_tielo_lrff_x1)
+    .tq_tielo_lrff_x1(tq_tielo_lrff_x1),
+    .cfg_cfgmux2_x1(cfg_cfgmux2_x1),
+    .cfg_cfgmux4_x1(cfg_cfgmux4_x1),
+    .cfg_sbtbuf_x2(cfg_sbtbuf_x2)
   );
   always #5 clk = ~clk;   // 10 ns: function, not speed (STA checks speed)
   task check(input [63:0] got, input [63:0] want, input [8*40-1:0] what);
@@ -65,6 +71,9 @@ module tb;
         check(jc_lrff_x1, jm_lrff_x1, "jc_lrff_x1");
       end
       if (cyc > 1) begin
+        check(cfg_cfgmux2_x1, din[1], "cfg_cfgmux2_x1");
+        check(cfg_cfgmux4_x1, din[3], "cfg_cfgmux4_x1");
+        check(cfg_sbtbuf_x2, din[0], "cfg_sbtbuf_x2");
         check(tq_tiehi_tgff_x1, 1'b1, "tq_tiehi_tgff_x1");
         check(tq_tielo_tgff_x1, 1'b0, "tq_tielo_tgff_x1");
         check(tq_tiehi_tspc15_x1, 1'b1, "tq_tiehi_tspc15_x1");

@@ -23,3 +23,12 @@ endmodule
 module lf_lrff_x1 (input CLK, input D, output Q);
   lrff_x1 u (.CLK(CLK), .D(D), .Q(Q));
 endmodule
+module lf_cfgmux2_x1 (input A0, input A1, input S, input SN, output X);
+  cfgmux2_x1 u (.A0(A0), .A1(A1), .S(S), .SN(SN), .X(X));
+endmodule
+module lf_cfgmux4_x1 (input A0, input A1, input A2, input A3, input S0, input S0N, input S1, input S1N, output X);
+  cfgmux4_x1 u (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S0(S0), .S0N(S0N), .S1(S1), .S1N(S1N), .X(X));
+endmodule
+module lf_sbtbuf_x2 (input A, input EN, output Z);
+  sbtbuf_x2 u (.A(A), .EN(EN), .Z(Z));
+endmodule

@@ -23,3 +23,12 @@ endmodule
 module lf_lrff_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK) Q <= D;
 endmodule
+module lf_cfgmux2_x1 (input A0, input A1, input S, input SN, output X);
+  assign X = (~S&A0)|(S&A1);
+endmodule
+module lf_cfgmux4_x1 (input A0, input A1, input A2, input A3, input S0, input S0N, input S1, input S1N, output X);
+  assign X = (~S1&~S0&A0)|(~S1&S0&A1)|(S1&~S0&A2)|(S1&S0&A3);
+endmodule
+module lf_sbtbuf_x2 (input A, input EN, output Z);
+  assign Z = (~EN) ? 1'bz : (A);
+endmodule

@@ -25,7 +25,7 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 |---|---|---|
 | rules | `lessonfab/rules.py`, `lessonfab/layers.py` | rule rows (deck name, json key, section, kind, layers, nm) and layer numbers; tests compare both with the kit's deck files |
 | template | `lessonfab/template.py` | height, tracks, site, rail width, NWell/pSD edges, tie geometry, tap pitch from LU.a/LU.b; each row cites its rules |
-| draw | `lessonfab/draw/` | integer-nm rectangles on the 5 nm grid (off-grid is an error when made), the row frame, shared-diffusion stacks and their Metal1 routing (`stack.py`), grid-routed cells with split gates and poly clock rails for flip-flops (`grid.py`, `route.py`), ties |
+| draw | `lessonfab/draw/` | integer-nm rectangles on the 5 nm grid (off-grid is an error when made), the row frame, shared-diffusion stacks and their Metal1 routing (`stack.py`), grid-routed cells with split gates and poly clock rails for flip-flops (`grid.py`, `route.py`); poly crossings for selects in both polarities: a bar on the middle track joining a net's split halves under other nets' Metal1, rail segments per net on each band, a strap joining a net's two rails (`grid.py` `bars`, `rails`, `Strap`); ties |
 | cells | `lessonfab/cells/` | one generator per cell in a registry; hand-written CDL in `cells/cdl/`, Verilog in `cells/verilog/`; cell modules state device sizes only |
 | verify | `lessonfab/verify/` | kit `run_drc.py` (full deck, `--no_density`; never `--disable_extra_rules`) counted per rule from the .lyrdb; kit `run_lvs.py`, pass read from its log; damage helpers for negative tests |
 | context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
@@ -33,7 +33,7 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
 | seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`) |
-| report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`) |
+| report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`); every lab 5 cell beside its kit peer on one bench, kit results cached per kit version (`reports/lab5.md`); targets not met (`reports/unmet.md`) |
 | flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
 | views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
 | build | `lessonfab/build.py` | the main job |
@@ -50,9 +50,19 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
   sizing sweep (`python labs/lab3/sweep.py` writes `labs/lab3/sweep.md`);
   `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout
   and requires capture at 250 MHz at typ and slow.
+- `labs/lab5/`: cfgmux2_x1, a configured transmission-gate 2:1 multiplexer (select bit S
+  and its complement SN from a configuration latch's Q/QN, restoring output), with
+  cfgmux4_x1 (two encoded bits S0/S0N, S1/S1N) and sbtbuf_x2 (tri-state driver, enable EN
+  a configuration bit) beside it: handout with the circuit choices and the cfgmux4 plan
+  question, solution, stub; `python -m lessonfab.grade lab5 GEN`. The configured cells
+  are `dont_use` in the Liberty; their select pins carry capacitance and no timing arcs
+  (static configuration); sbtbuf_x2's Z has `three_state : "!EN"` with enable and
+  disable arcs, timed by OpenSTA in the main job. `reports/lab5.md` sets each lab 5 cell
+  beside its kit peer (sg13g2_mux2_1, mux4_1, ebufn_2, ...) at typ and slow.
 - Each lab's reference solution is graded alone at the end of `make`; the verdict and the
   time are in `reports/summary.md`. Fault cases (`tests/cases/labN/`) must fail on the
-  right check: swapped pins or D/CLK, a floating keeper gate, an edited rule row, a
+  right check: swapped pins or D/CLK, a configuration bit swapped with a data input, a
+  TG's PMOS gate on the wrong select polarity, a missing output stage, a floating keeper gate, an edited rule row, a
   generator that raises, loops, writes nothing, writes a wrong top cell or a foreign layer,
   or is not Python.
 - A whole class: `python -m lessonfab.grade labN --batch submissions/ --csv scores.csv`
@@ -87,7 +97,7 @@ or a tap beside them); taps at most 39.84 um apart; rows flip N/FS to share rail
   inv_x1 so there is a circuit to compare).
 - Negative tests (in `make test`), each on several cells: a Metal1 space cut 5 nm below
   M1.b is caught by DRC, a removed gate contact and a wrong W in the schematic by LVS;
-  D and CLK swapped on every flip-flop and an inner node cut (buf_x2, the flip-flops) by
+  D and CLK swapped on every flip-flop, cfgmux2_x1's S and A0 swapped, and an inner node cut (buf_x2, the flip-flops) by
   both LVS and the function check after extraction (`tests/test_damage.py`); a LEF pin
   moved off its shape by the LEF/GDS check; halved Liberty delays by re-simulation; a
   row with taps too far apart by LU.b; a row of the rule table edited below the deck is
@@ -126,5 +136,6 @@ block or from `lib/` fails with a one-line fix (`make && make lib`, then
 `python -m lessonfab.flow.design`).
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
-uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/block.md`.
+uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/lab5.md`,
+`reports/block.md`, `reports/unmet.md`.
 Reference documents live in `../shared/reference` (see its INDEX.md).
