@@ -153,3 +153,36 @@ def test_unmet_rows_come_from_measurements(manifest):
     unmet = (ROOT / "reports" / "unmet.md").read_text()
     for t in rows.values():
         assert (t.figure in unmet) != t.met, t
+
+
+# --- the drawing features the lab 5 cells rest on (draw/grid.py) -------------------------
+
+@pytest.mark.parametrize("name", LAB5)
+def test_poly_and_metal1_of_two_nets_keep_their_spacing(name):
+    import itertools
+    from lessonfab import layers as L
+    from lessonfab.rules import rule
+    c = REGISTRY[name].make()
+    for layer, r in ((L.GATPOLY, "Gat_b"), (L.METAL1, "M1_b")):
+        shapes = [(s, n) for l, s, n in c.shapes if l == layer]
+        bad = [(a, b) for (a, na), (b, nb) in itertools.combinations(shapes, 2) if na != nb and a.gap(b) < rule(r)]
+        assert bad == [], (layer.name, bad[:3])
+
+
+def test_a_bar_across_another_nets_full_gate_is_refused():
+    from lessonfab.draw.grid import Split, build_grid
+    from lessonfab.draw.stack import Diff, Gate, Island, LayoutError
+    isl = Island(400, 400, [Diff("a", "a"), Split("s", "t"), Diff("m", "m"), Gate("g"), Diff("b", "b"),
+                            Split("t", "s"), Diff("c", "c")])
+    with pytest.raises(LayoutError, match="bar s comes within Gat.b of g"):
+        build_grid("x", [isl], [], bars=("s",))
+
+
+def test_rails_of_two_nets_that_meet_on_one_band_are_refused():
+    from lessonfab.draw.grid import Space, Split, build_grid
+    from lessonfab.draw.stack import Diff, Island, LayoutError
+    left = Island(400, 400, [Diff("a", "a"), Split("s", "t"), Diff("m", "m")])
+    right = Island(400, 400, [Diff("b", "b"), Split("u", "v"), Diff("c", "c")])
+    build_grid("x", [left, Space(), right], [], rails=(("s", "u"), None))      # apart: legal
+    with pytest.raises(LayoutError, match="meet on one band"):   # each reaching into the Space: they meet
+        build_grid("x", [left, Space(), right], [], rails=(("s", "u"), None), rail_reach=True)

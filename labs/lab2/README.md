@@ -82,7 +82,7 @@ Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracte
 | CLK capacitance fF | 2.43 | 4.22 | 2.59 | 4.22 | 2.61 |
 | energy/cycle, D idle, fJ | 15.5 | 21.3 | - | 21.3 | - |
 | energy/cycle, D activity 0.5, fJ | 24.4 | 36.2 | - | 37.9 | - |
-| leakage (mean of states) pW | 1395 | 2595 | 2384 | 2881 | 2634 |
+| leakage (mean of states) pW | 1395 | 2593 | 2384 | 2870 | 2634 |
 
 Goals (reported as measured): area 0.69x sg13g2_dfrbpq_1 (goal at most 0.60x: not met); clock-to-Q at typ 0.3644 ns vs 0.2972 ns on the same bench (goal no worse: not met).
 

@@ -45,7 +45,7 @@ select encoding and why, which nets cross and which crossing (bar, rail, strap) 
 takes, in what order the islands go, and what width you expect against
 sg13g2_mux4_1 (38.10 um2). Then compare with the library's `cfgmux4_x1`
 (`lessonfab/cells/switch.py`: two pairs sharing one S0 bar, S0N and S1N each on their
-own rail pair with a strap, S1 on its own bar; 19 sites, 32.3 um2, 0.85x: the 0.5x goal
+own rail pair with a strap, S1 on its own bar; 19 sites, 30.64 um2, 0.80x: the 0.5x goal
 is not met, see `reports/unmet.md`).
 
 ## How it is graded
