@@ -1018,6 +1018,673 @@ MACRO lrff_x1
   END
 END lrff_x1
 
+MACRO cfgmux2_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cfgmux2_x1 0 0 ;
+  SIZE 4.8 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.205 0.74 4.465 0.94 ;
+        RECT 4.235 0.84 4.435 1.26 ;
+        RECT 4.235 1.16 4.435 1.36 ;
+        RECT 4.235 1.26 4.435 1.68 ;
+        RECT 4.235 1.58 4.435 1.78 ;
+        RECT 4.235 1.68 4.435 2.1 ;
+        RECT 4.205 2 4.465 2.2 ;
+        RECT 4.235 2.1 4.435 2.52 ;
+        RECT 4.205 2.42 4.465 2.62 ;
+        RECT 4.205 0.735 4.705 0.945 ;
+    END
+  END X
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.635 0.74 0.895 0.94 ;
+        RECT 0.665 0.84 0.865 1.26 ;
+        RECT 0.665 1.16 0.865 1.36 ;
+        RECT 0.665 1.26 0.865 1.68 ;
+        RECT 0.665 1.58 0.865 1.78 ;
+        RECT 0.665 1.68 0.865 2.1 ;
+        RECT 0.665 2 0.865 2.2 ;
+        RECT 0.665 2.1 0.865 2.52 ;
+        RECT 0.635 2.42 0.895 2.62 ;
+        RECT 0.575 1.155 0.865 1.365 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.655 0.74 1.915 0.94 ;
+        RECT 1.785 0.74 2.04 0.94 ;
+        RECT 1.685 0.84 1.885 1.26 ;
+        RECT 1.685 0.84 2.14 1.26 ;
+        RECT 1.685 1.16 1.885 1.36 ;
+        RECT 1.785 1.16 2.04 1.36 ;
+        RECT 1.685 1.26 1.885 1.68 ;
+        RECT 1.685 1.58 1.885 1.78 ;
+        RECT 1.685 1.68 1.885 2.1 ;
+        RECT 1.685 2 1.885 2.2 ;
+        RECT 1.685 2.1 1.885 2.52 ;
+        RECT 1.655 2.42 1.915 2.62 ;
+        RECT 1.94 0.74 2.14 0.94 ;
+        RECT 1.94 0.84 2.14 1.26 ;
+        RECT 1.94 1.16 2.14 1.36 ;
+        RECT 1.685 1.155 2.305 1.365 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.165 1.58 2.425 1.78 ;
+        RECT 2.295 1.58 2.55 1.78 ;
+        RECT 2.45 1.58 2.65 1.78 ;
+        RECT 2.165 1.575 2.785 1.785 ;
+    END
+  END S
+  PIN SN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.125 2 0.385 2.2 ;
+        RECT 0.155 2.1 0.355 2.52 ;
+        RECT 0.155 2.42 0.355 2.62 ;
+        RECT 0.095 1.995 0.385 2.205 ;
+    END
+  END SN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 4.8 3.5 ;
+        RECT 2.675 2.42 2.935 2.62 ;
+        RECT 2.705 2.52 2.905 2.94 ;
+        RECT 2.705 2.84 2.905 3.04 ;
+        RECT 2.705 2.94 2.905 3.36 ;
+        RECT 3.695 2.42 3.955 2.62 ;
+        RECT 3.725 2.52 3.925 2.94 ;
+        RECT 3.725 2.84 3.925 3.04 ;
+        RECT 3.725 2.94 3.925 3.36 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 4.8 0.14 ;
+        RECT 2.705 0.32 2.905 0.52 ;
+        RECT 2.705 0.42 2.905 0.84 ;
+        RECT 2.705 0 2.905 0.42 ;
+        RECT 2.675 0.74 2.935 0.94 ;
+        RECT 3.725 0.32 3.925 0.52 ;
+        RECT 3.725 0.42 3.925 0.84 ;
+        RECT 3.725 0 3.925 0.42 ;
+        RECT 3.695 0.74 3.955 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.145 0.74 1.405 0.94 ;
+      RECT 1.175 0.84 1.375 1.26 ;
+      RECT 1.175 1.16 1.375 1.36 ;
+      RECT 1.175 1.26 1.375 1.68 ;
+      RECT 1.175 1.58 1.375 1.78 ;
+      RECT 1.175 1.68 1.375 2.1 ;
+      RECT 1.175 2 1.375 2.2 ;
+      RECT 1.175 2.1 1.375 2.52 ;
+      RECT 1.145 2.42 1.405 2.62 ;
+      RECT 1.175 2.52 1.375 2.94 ;
+      RECT 1.175 2.84 1.375 3.04 ;
+      RECT 1.275 2.84 1.53 3.04 ;
+      RECT 1.43 2.84 1.63 3.04 ;
+      RECT 1.53 2.84 1.785 3.04 ;
+      RECT 1.685 2.84 1.885 3.04 ;
+      RECT 1.785 2.84 2.04 3.04 ;
+      RECT 1.94 2.84 2.14 3.04 ;
+      RECT 2.04 2.84 2.295 3.04 ;
+      RECT 2.195 2 2.395 2.2 ;
+      RECT 2.295 2 2.55 2.2 ;
+      RECT 2.195 2.1 2.395 2.52 ;
+      RECT 2.195 2.42 2.395 2.62 ;
+      RECT 2.195 2.52 2.395 2.94 ;
+      RECT 2.195 2.84 2.395 3.04 ;
+      RECT 2.45 2 2.65 2.2 ;
+      RECT 2.55 2 2.805 2.2 ;
+      RECT 2.675 2 2.935 2.2 ;
+      RECT 3.185 0.74 3.445 0.94 ;
+      RECT 3.215 0.84 3.415 1.26 ;
+      RECT 3.215 1.16 3.415 1.36 ;
+      RECT 3.315 1.16 3.57 1.36 ;
+      RECT 3.215 1.26 3.415 1.68 ;
+      RECT 3.215 1.58 3.415 1.78 ;
+      RECT 3.215 1.68 3.415 2.1 ;
+      RECT 3.215 2 3.415 2.2 ;
+      RECT 3.215 2.1 3.415 2.52 ;
+      RECT 3.185 2.42 3.445 2.62 ;
+      RECT 3.47 1.16 3.67 1.36 ;
+      RECT 3.57 1.16 3.825 1.36 ;
+      RECT 3.695 1.16 3.955 1.36 ;
+  END
+END cfgmux2_x1
+
+MACRO cfgmux4_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cfgmux4_x1 0 0 ;
+  SIZE 9.12 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.285 0.74 8.545 0.94 ;
+        RECT 8.415 0.74 8.67 0.94 ;
+        RECT 8.315 0.84 8.515 1.26 ;
+        RECT 8.315 1.16 8.515 1.36 ;
+        RECT 8.315 1.26 8.515 1.68 ;
+        RECT 8.315 1.58 8.515 1.78 ;
+        RECT 8.315 1.68 8.515 2.1 ;
+        RECT 8.285 2 8.545 2.2 ;
+        RECT 8.315 2.1 8.515 2.52 ;
+        RECT 8.285 2.42 8.545 2.62 ;
+        RECT 8.57 0.74 8.77 0.94 ;
+        RECT 8.285 0.735 9.025 0.945 ;
+    END
+  END X
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.635 0.74 0.895 0.94 ;
+        RECT 0.665 0.84 0.865 1.26 ;
+        RECT 0.665 1.16 0.865 1.36 ;
+        RECT 0.665 1.26 0.865 1.68 ;
+        RECT 0.665 1.58 0.865 1.78 ;
+        RECT 0.665 1.68 0.865 2.1 ;
+        RECT 0.665 2 0.865 2.2 ;
+        RECT 0.665 2.1 0.865 2.52 ;
+        RECT 0.635 2.42 0.895 2.62 ;
+        RECT 0.575 1.155 0.865 1.365 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.655 0.74 1.915 0.94 ;
+        RECT 1.785 0.74 2.04 0.94 ;
+        RECT 1.685 0.84 1.885 1.26 ;
+        RECT 1.685 0.84 2.14 1.26 ;
+        RECT 1.685 1.16 1.885 1.36 ;
+        RECT 1.785 1.16 2.04 1.36 ;
+        RECT 1.685 1.26 1.885 1.68 ;
+        RECT 1.685 1.58 1.885 1.78 ;
+        RECT 1.685 1.68 1.885 2.1 ;
+        RECT 1.685 2 1.885 2.2 ;
+        RECT 1.685 2.1 1.885 2.52 ;
+        RECT 1.655 2.42 1.915 2.62 ;
+        RECT 1.94 0.74 2.14 0.94 ;
+        RECT 1.94 0.84 2.14 1.26 ;
+        RECT 1.94 1.16 2.14 1.36 ;
+        RECT 1.685 1.155 2.305 1.365 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.695 0.74 3.955 0.94 ;
+        RECT 3.725 0.84 3.925 1.26 ;
+        RECT 3.725 1.16 3.925 1.36 ;
+        RECT 3.725 1.26 3.925 1.68 ;
+        RECT 3.725 1.58 3.925 1.78 ;
+        RECT 3.725 1.68 3.925 2.1 ;
+        RECT 3.725 2 3.925 2.2 ;
+        RECT 3.725 2.1 3.925 2.52 ;
+        RECT 3.695 2.42 3.955 2.62 ;
+        RECT 3.825 2.42 4.08 2.62 ;
+        RECT 3.98 2.42 4.18 2.62 ;
+        RECT 3.695 2.415 4.225 2.625 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.675 0.74 2.935 0.94 ;
+        RECT 2.705 0.84 2.905 1.26 ;
+        RECT 2.705 1.16 2.905 1.36 ;
+        RECT 2.705 1.26 2.905 1.68 ;
+        RECT 2.705 1.58 2.905 1.78 ;
+        RECT 2.705 1.68 2.905 2.1 ;
+        RECT 2.705 2 2.905 2.2 ;
+        RECT 2.705 2.1 2.905 2.52 ;
+        RECT 2.675 2.42 2.935 2.62 ;
+        RECT 2.495 1.155 2.905 1.365 ;
+    END
+  END A3
+  PIN S0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.155 2 0.355 2.2 ;
+        RECT 0.155 2.1 0.355 2.52 ;
+        RECT 0.155 2.42 0.355 2.62 ;
+        RECT 0.155 2.52 0.355 2.94 ;
+        RECT 0.155 2.84 0.355 3.04 ;
+        RECT 0.255 2.84 0.51 3.04 ;
+        RECT 0.41 2.84 0.61 3.04 ;
+        RECT 0.51 2.84 0.765 3.04 ;
+        RECT 0.665 2.84 0.865 3.04 ;
+        RECT 0.765 2.84 1.02 3.04 ;
+        RECT 0.92 2.84 1.12 3.04 ;
+        RECT 1.02 2.84 1.275 3.04 ;
+        RECT 1.175 2.84 1.375 3.04 ;
+        RECT 1.275 2.84 1.53 3.04 ;
+        RECT 1.43 2.84 1.63 3.04 ;
+        RECT 1.53 2.84 1.785 3.04 ;
+        RECT 1.685 2.84 1.885 3.04 ;
+        RECT 1.785 2.84 2.04 3.04 ;
+        RECT 1.94 2.84 2.14 3.04 ;
+        RECT 2.04 2.84 2.295 3.04 ;
+        RECT 2.165 1.58 2.425 1.78 ;
+        RECT 2.195 1.68 2.395 2.1 ;
+        RECT 2.195 2 2.395 2.2 ;
+        RECT 2.195 2.1 2.395 2.52 ;
+        RECT 2.195 2.42 2.395 2.62 ;
+        RECT 2.195 2.52 2.395 2.94 ;
+        RECT 2.195 2.84 2.395 3.04 ;
+        RECT 0.095 1.995 0.385 2.205 ;
+    END
+  END S0
+  PIN S0N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.155 1.16 0.355 1.36 ;
+        RECT 0.155 1.26 0.355 1.68 ;
+        RECT 0.125 1.58 0.385 1.78 ;
+        RECT 0.095 1.575 0.385 1.785 ;
+    END
+  END S0N
+  PIN S1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5 1.58 5.2 1.78 ;
+        RECT 5.1 1.58 5.355 1.78 ;
+        RECT 5.225 1.58 5.485 1.78 ;
+        RECT 4.895 1.575 5.485 1.785 ;
+    END
+  END S1
+  PIN S1N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.745 0.74 4.945 0.94 ;
+        RECT 4.745 0.84 4.945 1.26 ;
+        RECT 4.715 1.16 4.975 1.36 ;
+        RECT 4.715 1.155 5.185 1.365 ;
+    END
+  END S1N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 9.12 3.5 ;
+        RECT 7.265 2.42 7.525 2.62 ;
+        RECT 7.395 2.42 7.65 2.62 ;
+        RECT 7.295 2.52 7.495 2.94 ;
+        RECT 7.295 2.84 7.495 3.04 ;
+        RECT 7.295 2.94 7.495 3.36 ;
+        RECT 7.55 2.42 7.75 2.62 ;
+        RECT 7.65 2.42 7.905 2.62 ;
+        RECT 7.775 2.42 8.035 2.62 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 9.12 0.14 ;
+        RECT 7.265 0.74 7.525 0.94 ;
+        RECT 7.395 0.74 7.65 0.94 ;
+        RECT 7.55 0.74 7.75 0.94 ;
+        RECT 7.65 0.74 7.905 0.94 ;
+        RECT 7.805 0.32 8.005 0.52 ;
+        RECT 7.805 0.42 8.005 0.84 ;
+        RECT 7.805 0 8.005 0.42 ;
+        RECT 7.775 0.74 8.035 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.175 0.32 1.375 0.52 ;
+      RECT 1.275 0.32 1.53 0.52 ;
+      RECT 1.175 0.42 1.375 0.84 ;
+      RECT 1.145 0.74 1.405 0.94 ;
+      RECT 1.175 0.84 1.375 1.26 ;
+      RECT 1.175 1.16 1.375 1.36 ;
+      RECT 1.175 1.26 1.375 1.68 ;
+      RECT 1.175 1.58 1.375 1.78 ;
+      RECT 1.175 1.68 1.375 2.1 ;
+      RECT 1.175 2 1.375 2.2 ;
+      RECT 1.175 2.1 1.375 2.52 ;
+      RECT 1.145 2.42 1.405 2.62 ;
+      RECT 1.43 0.32 1.63 0.52 ;
+      RECT 1.53 0.32 1.785 0.52 ;
+      RECT 1.685 0.32 1.885 0.52 ;
+      RECT 1.785 0.32 2.04 0.52 ;
+      RECT 1.94 0.32 2.14 0.52 ;
+      RECT 2.04 0.32 2.295 0.52 ;
+      RECT 2.195 0.32 2.395 0.52 ;
+      RECT 2.295 0.32 2.55 0.52 ;
+      RECT 2.45 0.32 2.65 0.52 ;
+      RECT 2.55 0.32 2.805 0.52 ;
+      RECT 2.705 0.32 2.905 0.52 ;
+      RECT 2.805 0.32 3.06 0.52 ;
+      RECT 2.96 0.32 3.16 0.52 ;
+      RECT 3.06 0.32 3.315 0.52 ;
+      RECT 3.215 0.32 3.415 0.52 ;
+      RECT 3.315 0.32 3.57 0.52 ;
+      RECT 3.185 0.74 3.445 0.94 ;
+      RECT 3.215 0.84 3.415 1.26 ;
+      RECT 3.215 1.16 3.415 1.36 ;
+      RECT 3.215 1.26 3.415 1.68 ;
+      RECT 3.215 1.58 3.415 1.78 ;
+      RECT 3.215 1.68 3.415 2.1 ;
+      RECT 3.215 2 3.415 2.2 ;
+      RECT 3.215 2.1 3.415 2.52 ;
+      RECT 3.185 2.42 3.445 2.62 ;
+      RECT 3.215 2.52 3.415 2.94 ;
+      RECT 3.215 2.84 3.415 3.04 ;
+      RECT 3.315 2.84 3.57 3.04 ;
+      RECT 3.47 0.32 3.67 0.52 ;
+      RECT 3.57 0.32 3.825 0.52 ;
+      RECT 3.47 2.84 3.67 3.04 ;
+      RECT 3.57 2.84 3.825 3.04 ;
+      RECT 3.725 0.32 3.925 0.52 ;
+      RECT 3.825 0.32 4.08 0.52 ;
+      RECT 3.725 2.84 3.925 3.04 ;
+      RECT 3.825 2.84 4.08 3.04 ;
+      RECT 3.98 0.32 4.18 0.52 ;
+      RECT 4.08 0.32 4.335 0.52 ;
+      RECT 3.98 2.84 4.18 3.04 ;
+      RECT 4.08 2.84 4.335 3.04 ;
+      RECT 4.235 0.32 4.435 0.52 ;
+      RECT 4.335 0.32 4.59 0.52 ;
+      RECT 4.235 0.42 4.435 0.84 ;
+      RECT 4.235 0.74 4.435 0.94 ;
+      RECT 4.235 0.84 4.435 1.26 ;
+      RECT 4.235 1.16 4.435 1.36 ;
+      RECT 4.235 1.26 4.435 1.68 ;
+      RECT 4.235 1.58 4.435 1.78 ;
+      RECT 4.235 1.68 4.435 2.1 ;
+      RECT 4.235 2 4.435 2.2 ;
+      RECT 4.335 2 4.59 2.2 ;
+      RECT 4.235 2.84 4.435 3.04 ;
+      RECT 4.335 2.84 4.59 3.04 ;
+      RECT 4.49 0.32 4.69 0.52 ;
+      RECT 4.59 0.32 4.845 0.52 ;
+      RECT 4.49 2 4.69 2.2 ;
+      RECT 4.59 2 4.845 2.2 ;
+      RECT 4.49 2.84 4.69 3.04 ;
+      RECT 4.59 2.84 4.845 3.04 ;
+      RECT 4.745 0.32 4.945 0.52 ;
+      RECT 4.845 0.32 5.1 0.52 ;
+      RECT 4.745 2 4.945 2.2 ;
+      RECT 4.845 2 5.1 2.2 ;
+      RECT 4.745 2.84 4.945 3.04 ;
+      RECT 4.845 2.84 5.1 3.04 ;
+      RECT 5 0.32 5.2 0.52 ;
+      RECT 5.1 0.32 5.355 0.52 ;
+      RECT 5 2 5.2 2.2 ;
+      RECT 5 2.1 5.2 2.52 ;
+      RECT 5 2.42 5.2 2.62 ;
+      RECT 5.1 2.42 5.355 2.62 ;
+      RECT 5 2.84 5.2 3.04 ;
+      RECT 5.1 2.84 5.355 3.04 ;
+      RECT 5.255 0.32 5.455 0.52 ;
+      RECT 5.255 0.42 5.455 0.84 ;
+      RECT 5.225 0.74 5.485 0.94 ;
+      RECT 5.225 2.42 5.485 2.62 ;
+      RECT 5.255 2.84 5.455 3.04 ;
+      RECT 5.355 2.84 5.61 3.04 ;
+      RECT 5.51 2.84 5.71 3.04 ;
+      RECT 5.61 2.84 5.865 3.04 ;
+      RECT 5.765 0.32 5.965 0.52 ;
+      RECT 5.865 0.32 6.12 0.52 ;
+      RECT 5.765 0.42 5.965 0.84 ;
+      RECT 5.735 0.74 5.995 0.94 ;
+      RECT 5.765 0.84 5.965 1.26 ;
+      RECT 5.765 1.16 5.965 1.36 ;
+      RECT 5.765 1.26 5.965 1.68 ;
+      RECT 5.765 1.58 5.965 1.78 ;
+      RECT 5.765 1.68 5.965 2.1 ;
+      RECT 5.765 2 5.965 2.2 ;
+      RECT 5.765 2.1 5.965 2.52 ;
+      RECT 5.735 2.42 5.995 2.62 ;
+      RECT 5.765 2.84 5.965 3.04 ;
+      RECT 5.865 2.84 6.12 3.04 ;
+      RECT 6.02 0.32 6.22 0.52 ;
+      RECT 6.12 0.32 6.375 0.52 ;
+      RECT 6.02 2.84 6.22 3.04 ;
+      RECT 6.12 2.84 6.375 3.04 ;
+      RECT 6.275 0.32 6.475 0.52 ;
+      RECT 6.375 0.32 6.63 0.52 ;
+      RECT 6.245 0.74 6.505 0.94 ;
+      RECT 6.275 0.84 6.475 1.26 ;
+      RECT 6.275 1.16 6.475 1.36 ;
+      RECT 6.275 1.26 6.475 1.68 ;
+      RECT 6.275 1.58 6.475 1.78 ;
+      RECT 6.275 1.68 6.475 2.1 ;
+      RECT 6.275 2 6.475 2.2 ;
+      RECT 6.275 2.1 6.475 2.52 ;
+      RECT 6.245 2.42 6.505 2.62 ;
+      RECT 6.275 2.52 6.475 2.94 ;
+      RECT 6.275 2.84 6.475 3.04 ;
+      RECT 6.53 0.32 6.73 0.52 ;
+      RECT 6.63 0.32 6.885 0.52 ;
+      RECT 6.755 0.32 7.015 0.52 ;
+      RECT 6.755 0.74 7.015 0.94 ;
+      RECT 6.785 0.84 6.985 1.26 ;
+      RECT 6.785 1.16 6.985 1.36 ;
+      RECT 6.885 1.16 7.14 1.36 ;
+      RECT 6.785 1.26 6.985 1.68 ;
+      RECT 6.785 1.58 6.985 1.78 ;
+      RECT 6.785 1.68 6.985 2.1 ;
+      RECT 6.785 2 6.985 2.2 ;
+      RECT 6.785 2.1 6.985 2.52 ;
+      RECT 6.755 2.42 7.015 2.62 ;
+      RECT 7.04 1.16 7.24 1.36 ;
+      RECT 7.14 1.16 7.395 1.36 ;
+      RECT 7.295 1.16 7.495 1.36 ;
+      RECT 7.395 1.16 7.65 1.36 ;
+      RECT 7.55 1.16 7.75 1.36 ;
+      RECT 7.65 1.16 7.905 1.36 ;
+      RECT 7.775 1.16 8.035 1.36 ;
+  END
+END cfgmux4_x1
+
+MACRO sbtbuf_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN sbtbuf_x2 0 0 ;
+  SIZE 5.76 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.185 0.74 3.445 0.94 ;
+        RECT 3.215 0.84 3.415 1.26 ;
+        RECT 3.215 1.16 3.415 1.36 ;
+        RECT 3.215 1.26 3.415 1.68 ;
+        RECT 3.215 1.58 3.415 1.78 ;
+        RECT 3.215 1.68 3.415 2.1 ;
+        RECT 3.215 2 3.415 2.2 ;
+        RECT 3.315 2 3.57 2.2 ;
+        RECT 3.215 2.1 3.415 2.52 ;
+        RECT 3.185 2.42 3.445 2.62 ;
+        RECT 3.47 2 3.67 2.2 ;
+        RECT 3.57 2 3.825 2.2 ;
+        RECT 3.725 2 3.925 2.2 ;
+        RECT 3.825 2 4.08 2.2 ;
+        RECT 3.98 2 4.18 2.2 ;
+        RECT 4.08 2 4.335 2.2 ;
+        RECT 4.235 2 4.435 2.2 ;
+        RECT 4.335 2 4.59 2.2 ;
+        RECT 4.49 2 4.69 2.2 ;
+        RECT 4.59 2 4.845 2.2 ;
+        RECT 4.745 2 4.945 2.2 ;
+        RECT 4.845 2 5.1 2.2 ;
+        RECT 5 2 5.2 2.2 ;
+        RECT 5.1 2 5.355 2.2 ;
+        RECT 5.225 0.74 5.485 0.94 ;
+        RECT 5.255 0.84 5.455 1.26 ;
+        RECT 5.255 1.16 5.455 1.36 ;
+        RECT 5.255 1.26 5.455 1.68 ;
+        RECT 5.255 1.58 5.455 1.78 ;
+        RECT 5.255 1.68 5.455 2.1 ;
+        RECT 5.255 2 5.455 2.2 ;
+        RECT 5.255 2.1 5.455 2.52 ;
+        RECT 5.225 2.42 5.485 2.62 ;
+        RECT 2.975 0.735 3.445 0.945 ;
+    END
+  END Z
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.4 1.58 1.66 1.78 ;
+        RECT 1.53 1.58 1.785 1.78 ;
+        RECT 1.685 1.58 1.885 1.78 ;
+        RECT 1.4 1.575 1.885 1.785 ;
+    END
+  END A
+  PIN EN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.125 0.32 0.385 0.52 ;
+        RECT 0.155 0.42 0.355 0.84 ;
+        RECT 0.155 0.74 0.355 0.94 ;
+        RECT 0.155 0.84 0.355 1.26 ;
+        RECT 0.155 1.16 0.355 1.36 ;
+        RECT 0.095 1.155 0.385 1.365 ;
+    END
+  END EN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 5.76 3.5 ;
+        RECT 1.145 2.42 1.405 2.62 ;
+        RECT 1.175 2.52 1.375 2.94 ;
+        RECT 1.175 2.84 1.375 3.04 ;
+        RECT 1.175 2.94 1.375 3.36 ;
+        RECT 2.165 2.42 2.425 2.62 ;
+        RECT 2.195 2.52 2.395 2.94 ;
+        RECT 2.195 2.84 2.395 3.04 ;
+        RECT 2.195 2.94 2.395 3.36 ;
+        RECT 4.205 2.42 4.465 2.62 ;
+        RECT 4.235 2.52 4.435 2.94 ;
+        RECT 4.235 2.84 4.435 3.04 ;
+        RECT 4.235 2.94 4.435 3.36 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 5.76 0.14 ;
+        RECT 1.175 0.32 1.375 0.52 ;
+        RECT 1.175 0.42 1.375 0.84 ;
+        RECT 1.175 0 1.375 0.42 ;
+        RECT 1.145 0.74 1.405 0.94 ;
+        RECT 2.195 0.32 2.395 0.52 ;
+        RECT 2.195 0.42 2.395 0.84 ;
+        RECT 2.195 0 2.395 0.42 ;
+        RECT 2.165 0.74 2.425 0.94 ;
+        RECT 4.235 0.32 4.435 0.52 ;
+        RECT 4.235 0.42 4.435 0.84 ;
+        RECT 4.235 0 4.435 0.42 ;
+        RECT 4.205 0.74 4.465 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.41 2.42 0.61 2.62 ;
+      RECT 0.51 2.42 0.765 2.62 ;
+      RECT 0.41 2.52 0.61 2.94 ;
+      RECT 0.38 2.84 0.64 3.04 ;
+      RECT 0.635 0.74 0.895 0.94 ;
+      RECT 0.665 0.84 0.865 1.26 ;
+      RECT 0.665 1.16 0.865 1.36 ;
+      RECT 0.665 1.26 0.865 1.68 ;
+      RECT 0.665 1.58 0.865 1.78 ;
+      RECT 0.665 1.68 0.865 2.1 ;
+      RECT 0.665 2 0.865 2.2 ;
+      RECT 0.665 2.1 0.865 2.52 ;
+      RECT 0.635 2.42 0.895 2.62 ;
+      RECT 1.655 0.74 1.915 0.94 ;
+      RECT 1.685 0.84 1.885 1.26 ;
+      RECT 1.685 1.16 1.885 1.36 ;
+      RECT 1.785 1.16 2.04 1.36 ;
+      RECT 1.685 2 1.885 2.2 ;
+      RECT 1.785 2 2.04 2.2 ;
+      RECT 1.685 2.1 1.885 2.52 ;
+      RECT 1.655 2.42 1.915 2.62 ;
+      RECT 1.94 1.16 2.14 1.36 ;
+      RECT 2.04 1.16 2.295 1.36 ;
+      RECT 1.94 2 2.14 2.2 ;
+      RECT 2.04 2 2.295 2.2 ;
+      RECT 2.195 1.16 2.395 1.36 ;
+      RECT 2.195 1.26 2.395 1.68 ;
+      RECT 2.165 1.58 2.425 1.78 ;
+      RECT 2.195 1.68 2.395 2.1 ;
+      RECT 2.195 2 2.395 2.2 ;
+  END
+END sbtbuf_x2
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

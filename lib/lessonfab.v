@@ -71,6 +71,41 @@ module lrff_x1 (input CLK, input D, output reg Q);
   endspecify
 endmodule
 
+// cfgmux2_x1: X = S ? A1 : A0. S and SN are one configuration bit (Q and QN): a pair that
+// is not complementary turns both or neither transmission gate on, so X is unknown.
+module cfgmux2_x1 (input A0, input A1, input S, input SN, output X);
+  assign X = (S === ~SN) ? (S ? A1 : A0) : 1'bx;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A0 => X) = (0.165:0.238:0.347, 0.157:0.223:0.323);
+    (A1 => X) = (0.164:0.237:0.345, 0.157:0.222:0.322);
+  endspecify
+endmodule
+
+// cfgmux4_x1: X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0). S0/S0N and S1/S1N are two
+// configuration bits (Q and QN each): a pair that is not complementary makes X unknown.
+module cfgmux4_x1 (input A0, input A1, input A2, input A3, input S0, input S0N, input S1, input S1N,
+                   output X);
+  assign X = (S0 === ~S0N && S1 === ~S1N) ? (S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)) : 1'bx;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A0 => X) = (0.219:0.322:0.479, 0.199:0.281:0.414);
+    (A1 => X) = (0.219:0.321:0.477, 0.199:0.281:0.413);
+    (A2 => X) = (0.215:0.314:0.466, 0.196:0.276:0.406);
+    (A3 => X) = (0.216:0.315:0.467, 0.196:0.277:0.406);
+  endspecify
+endmodule
+
+// sbtbuf_x2: configured tri-state driver, Z = A while EN = 1, high impedance while EN = 0.
+module sbtbuf_x2 (input A, input EN, output Z);
+  assign Z = EN ? A : 1'bz;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => Z) = (0.196:0.287:0.428, 0.161:0.229:0.334);
+    (EN => Z) = (0.149:0.222:0.332, 0.098:0.133:0.187, 0.052:0.053:0.054, 0.149:0.222:0.332, 0.145:0.173:0.203, 0.098:0.133:0.187);
+  endspecify
+endmodule
+
 // tap: no logic (rails and wells only)
 module tap ();
 endmodule

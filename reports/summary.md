@@ -12,20 +12,24 @@ Row height 3.36 um, site 0.48 um; kit sg13g2_stdcell rows are 3.78 um. DRC: the 
 | tgff_x1 | 21 | 10.08 | 33.87 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.69 | 30.78 (sg13g2_fill_1) |
 | tspc15_x1 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.46 | 17.70 (sg13g2_fill_1) |
 | lrff_x1 | 17 | 8.16 | 27.42 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.56 | 21.40 (sg13g2_fill_1) |
+| cfgmux2_x1 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_mux2_1 | 18.14 | 0.89 | 12.08 (sg13g2_inv_1) |
+| cfgmux4_x1 | 19 | 9.12 | 30.64 | 0 | match | sg13g2_mux4_1 | 38.10 | 0.80 | 26.25 (sg13g2_fill_1) |
+| sbtbuf_x2 | 12 | 5.76 | 19.35 | 0 | match | sg13g2_ebufn_2 | 18.14 | 1.07 | 16.43 (sg13g2_fill_1) |
 | tap | 3 | 1.44 | 4.84 | 0 (alone 0) | match | - | - | - | 1.77 (sg13g2_fill_1) |
 | fill1 | 1 | 0.48 | 1.61 | 0 (alone 0) | match | sg13g2_fill_1 | 1.81 | 0.89 | 1.09 (sg13g2_fill_1) |
 | fill2 | 2 | 0.96 | 3.23 | 0 (alone 0) | match | sg13g2_fill_2 | 3.63 | 0.89 | 1.36 (sg13g2_fill_1) |
 
-Abutment array: 3 rows (middle row flipped), lengths 471.4, 421.0, 419.5 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
+Abutment array: 3 rows (middle row flipped), lengths 1001.3, 820.3, 820.3 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
 
 
 Grading one submission (each lab's reference solution, graded alone by `python -m lessonfab.grade`, on 8 cores; goals: lab 1 under 2 min, lab 3 under 4 min):
 
 | lab | cell | verdict | seconds |
 |---|---|---|---|
-| lab1 | inv_x1 | passed | 26.2 |
-| lab2 | tgff_x1 | passed | 54.8 |
-| lab3 | tspc15_x1 | passed | 45.1 |
+| lab1 | inv_x1 | passed | 86.2 |
+| lab2 | tgff_x1 | passed | 148.9 |
+| lab3 | tspc15_x1 | passed | 310.6 |
+| lab5 | cfgmux2_x1 | passed | 354.6 |
 
 Timing after extraction (C-only), input slew 0.174 ns (20-80 %), load 0.0234 pF; ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.
 
@@ -34,6 +38,12 @@ Timing after extraction (C-only), input slew 0.174 ns (20-80 %), load 0.0234 pF;
 | inv_x1 | typ | 0.1569 | 0.1610 | 0.1436 | 0.1519 |
 | inv_x2 | typ | 0.1105 | 0.0994 | 0.1037 | 0.0959 |
 | buf_x2 | typ | 0.1713 | 0.1533 | 0.1800 | 0.1528 |
+| cfgmux2_x1 | typ | 0.2380 | 0.2072 | 0.2223 | 0.2305 |
+| cfgmux4_x1 | typ | 0.3211 | 0.2788 | 0.2807 | 0.2969 |
+| sbtbuf_x2 | typ | 0.2870 | 0.1788 | 0.2281 | 0.1604 |
 | inv_x1 | slow | 0.2119 | 0.2154 | 0.1959 | 0.2049 |
 | inv_x2 | slow | 0.1487 | 0.1354 | 0.1400 | 0.1308 |
 | buf_x2 | slow | 0.2419 | 0.2158 | 0.2525 | 0.2151 |
+| cfgmux2_x1 | slow | 0.3465 | 0.3008 | 0.3230 | 0.3358 |
+| cfgmux4_x1 | slow | 0.4780 | 0.4162 | 0.4135 | 0.4438 |
+| sbtbuf_x2 | slow | 0.4275 | 0.2597 | 0.3336 | 0.2283 |

@@ -54,8 +54,10 @@ checks (layers, boundary, pins on the grid, the rule table as the deck, DRC betw
 with locations, LVS against the lab's own `cfgmux2_x1.cdl`, abutment in three rows with
 the middle one flipped, function after extraction at typ and slow against the Verilog
 model, SN driven as the inverse of S) and the delay A0 -> X at typ (slew 0.174 ns, load
-23.4 fF) at most 1.25x the reference. Grading one submission takes GRADE_TIME on 8 cores
-(the reference solution in the main job, `reports/summary.md`).
+23.4 fF) at most 1.25x the reference. Grading the reference solution took 355 s in the
+main job (`reports/summary.md`) on 8 cores shared at load 20, where lab 3's took 311 s
+(45 s on an idle machine): expect about a minute on an idle 8-core machine (not yet
+measured idle).
 
 Faults the grader must fail, each a test in `tests/test_lab5.py` with its case in
 `tests/cases/lab5/`: the configuration bit S and the data input A0 swapped (fails LVS and
