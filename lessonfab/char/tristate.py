@@ -28,7 +28,7 @@ from .tables import LOADS_PF, SLEWS_NS
 R_HOLD = 1e6
 R_PULL = 100e3
 DISABLE_MOVE = 0.1
-SETTLE_EN = 6e-9      # after the slowest enabling edge into the largest load (measured: < 2 ns at slow)
+SETTLE_EN = 6e-9      # after the slowest enabling edge; each output is checked to have reached its rail by then
 
 
 def enable_pin(expr: str) -> tuple:
