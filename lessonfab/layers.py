@@ -28,8 +28,9 @@ PSD = Layer("pSD", "drw", 14, 0)
 VIA1 = Layer("Via1", "drw", 19, 0)
 NWELL = Layer("NWell", "drw", 31, 0)
 PRBOUNDARY = Layer("prBoundary", "drw", 189, 0)
+RECOG_DIODE = Layer("Recog", "diode", 99, 31)   # marks the antenna diode (LVS: dantenna)
 
 ALL = (ACTIV, GATPOLY, CONT, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PSD, VIA1,
-       NWELL, PRBOUNDARY)
+       NWELL, PRBOUNDARY, RECOG_DIODE)
 # What a cell of ours may draw: the grader rejects anything else.
 ALLOWED = {(l.layer, l.datatype) for l in ALL}

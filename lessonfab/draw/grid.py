@@ -95,7 +95,7 @@ class Wire:
 def columns(items: list) -> dict:
     """Half-column index of every column, by (island number, column number in the
     island, Wide markers not counted): what a Wire's path names."""
-    cols, _ = place(items)
+    cols, _, _ = place(items)
     islands = list({id(il): il for _, _, il in cols})
     out, seen = {}, {}
     for i, _, il in cols:
