@@ -1,0 +1,131 @@
+"""Monte Carlo jobs of an edge-triggered flip-flop: each runs one bench (char/mcbench.py)
+on a chunk of samples and returns seed -> figures. A job is one ngspice run, the setup
+search one per round."""
+from pathlib import Path
+
+from ..cells import REGISTRY
+from . import mcbench as B
+from .mcrun import Sample, corner as mc_corner, run
+from .mcsearch import MAX_ROUNDS, Search
+
+NOMINAL_BRACKET = (-0.4, 0.6)   # ns: the nominal device's setup search starts here (as sequential.constraint)
+SAMPLE_SPAN = (0.025, 0.1)      # ns, or this part of the nominal setup where more: either side of
+                                # the nominal, a sample's first bracket
+WIDEN_ROOM = 0.1                # ns: the period leaves room for a bracket widened this far
+
+
+def pins(cell: str) -> dict:
+    clk, d, q = REGISTRY[cell].seq if cell in REGISTRY else ("CLK", "D", "Q")
+    return {clk: "clk", d: "d", q: "q"}
+
+
+def timing(cell, net, corner, seeds, work, log, nominal=False, **_) -> dict:
+    c = mc_corner(corner, nominal)
+    m = run(cell, net, c, lambda sh: B.timing(c.vdd, sh), pins(cell), [Sample(s) for s in seeds], work, log)
+    return {s: B.timing_figures(m[s], c.vdd) for s in seeds}
+
+
+def capture(cell, net, corner, seeds, work, log, period_ns, key, nominal=False, **_) -> dict:
+    c = mc_corner(corner, nominal)
+    expect = B.capture(c.vdd, period_ns).expect
+    m = run(cell, net, c, lambda sh: B.capture(c.vdd, period_ns, sh), pins(cell), [Sample(s) for s in seeds],
+            work, log)
+    return {s: {key: B.samples_wrong(m[s], expect, c.vdd) == 0} for s in seeds}
+
+
+def retention(cell, net, corner, seeds, work, log, nominal=False, **_) -> dict:
+    c = mc_corner(corner, nominal)
+    expect = B.retention(c.vdd).expect
+    m = run(cell, net, c, lambda sh: B.retention(c.vdd, sh), pins(cell), [Sample(s) for s in seeds], work, log)
+    out = {}
+    for s in seeds:
+        out[s] = {f"kept_clk{lv}_q{val}": B.samples_wrong(m[s], [e], c.vdd) == 0
+                  for (lv, val), e in zip(B.RETENTION_CASES, expect)}
+    return out
+
+
+def setup(cell, net, corner, seeds, work, log, centre=None, nominal=False, **_) -> dict:
+    """Setup for D rise and fall per sample (ns, None where the search failed). centre: the
+    nominal setup {'rise': ns, 'fall': ns} the first brackets sit around (else wide).
+    Round 0 holds the references and the bracket's two ends; each later round one trial
+    per unfinished sample. The period stays the same through the rounds (a deck on another
+    time line moved the margin by a few ps), unless an offset needs a longer one."""
+    c = mc_corner(corner, nominal)
+    dirs = ("rise", "fall")
+    st = {}
+    for s in seeds:
+        for d in dirs:
+            c0 = None if nominal or not centre else centre.get(f"setup_{d}")
+            w = None if c0 is None else max(SAMPLE_SPAN[0], SAMPLE_SPAN[1] * abs(c0))
+            lo, hi = NOMINAL_BRACKET if c0 is None else (c0 - w, c0 + w)
+            st[s, d] = Search(lo, hi)
+    period = [B.setup_period(max(x.hi for (_, d), x in st.items() if d == dr) + WIDEN_ROOM) for dr in dirs]
+    after = [max(0.0, -min(x.lo for (_, d), x in st.items() if d == dr) + WIDEN_ROOM) * 1e-9 for dr in dirs]
+    refs = {}
+
+    def trial(rnd, todo, offsets, trials):
+        """offsets: {(seed, dir): [offset per trial]}; returns {(seed, dir): [margin per trial]}."""
+        for j, dr in enumerate(dirs):
+            period[j] = max(period[j], B.setup_period(max(max(v) for (_, d), v in offsets.items() if d == dr)))
+        samples = [Sample(s, tuple((f"off{d[0]}{i}", f"{offsets[s, d][i]:.6f}") for d in dirs
+                                   for i in range(trials))) for s in todo]
+        first = rnd == 0
+        m = run(cell, net, c, lambda sh: B.setup(c.vdd, (period[0], period[0] + after[0], period[1], period[1] + after[1]), trials, sh, refs=first), pins(cell), samples,
+                work / f"round{rnd}", log)
+        out = {}
+        for s in todo:
+            if first:
+                refs[s] = B.setup_refs(m[s], c.vdd)
+            g = B.setup_margins(m[s], c.vdd, trials, refs[s])
+            for d in dirs:
+                out[s, d] = g[d]
+        return out
+    g = trial(0, seeds, {k: list(x.first()) for k, x in st.items()}, 2)
+    for k, x in st.items():
+        if g[k] is None:
+            x.error = "no capture even with D settled"
+        else:
+            x.start(g[k][0], g[k][1])
+    for rnd in range(1, MAX_ROUNDS + 1):
+        todo = [s for s in seeds if any(not st[s, d].done for d in dirs)]
+        if not todo:
+            break
+        prop = {(s, d): [st[s, d].propose() if not st[s, d].done else st[s, d].hi] for s in todo for d in dirs}
+        g = trial(rnd, todo, prop, 1)
+        for s in todo:
+            for d in dirs:
+                x = st[s, d]
+                if not x.done:
+                    x.update(prop[s, d][0], None if g[s, d] is None else g[s, d][0])
+    else:
+        for x in st.values():
+            if not x.done:
+                x.error = f"not narrowed within {MAX_ROUNDS} rounds"
+    for (s, d), x in st.items():
+        if x.error:
+            log.append(f"{cell} {corner} seed {s} setup {d}: {x.error}")
+    return {s: {f"setup_{d}": st[s, d].result for d in dirs} for s in seeds}
+
+
+def fmax_ghz(cell: str, corner: str, build: Path) -> float | None:
+    """The cell's highest characterised clock (the main job's capture bisection), if measured."""
+    import json
+    f = build / "lab3" / f"{cell}_fmax_{corner}.json"
+    return json.loads(f.read_text())["ghz"] if f.exists() else None
+
+
+CAPTURE_MHZ = 250
+
+
+def jobs(cell: str, corner: str) -> list:
+    """The flip-flop's benches at a corner: clock-to-Q, setup, capture at 250 MHz and at the
+    highest characterised clock (when the main job measured it), the clock stop at slow."""
+    from functools import partial
+    from .montecarlo import BUILD, Job
+    out = [Job("timing", timing, cost=1), Job("setup", setup, cost=6),
+           Job("capture_250", partial(capture, period_ns=1000 / CAPTURE_MHZ, key="capture_250"), cost=2)]
+    f = fmax_ghz(cell, corner, BUILD)
+    if f:
+        out.append(Job("capture_fmax", partial(capture, period_ns=round(1 / f, 3), key="capture_fmax"), cost=1.5))
+    out.append(Job("retention", retention, corners=("slow",), cost=1))
+    return out
