@@ -32,20 +32,21 @@ NS = 1e-9
 # nominal: clock-to-Q 0.6221 / 0.5843 ns at 5 ps, within 1.2 ps of it at 20 ps, 18 ps off
 # at 100 ps; the capture benches read levels (100 ps: 0.8 s a sample at 250 MHz, 50 ps 1.4 s)
 TMAX_DELAY = 20e-12
-TMAX_LEVEL = 50e-12
+TMAX_LEVEL = 100e-12        # capture at 250 MHz (far from its limit)
+TMAX_MARGINAL = 50e-12      # capture at the highest characterised clock (at its limit)
 RETENTION_S = 1e-3          # clock stopped this long (issue 17: 1 ms at slow, 125 C)
 RETENTION_CASES = ((0, 0), (0, 1), (1, 0), (1, 1))   # (clock level, Q held)
 CAPTURE_BITS = 24
 CAPTURE_SEED = 1            # the pattern's seed (capture.pattern), as the grader's
-SETUP_PERIOD_MIN = 2e-9
-SETUP_HIGH = 1.2e-9         # CLK high in the setup bench: Q settles (5 fF); the master then has
+SETUP_PERIOD_MIN = 1.5e-9
+SETUP_HIGH = 0.8e-9         # CLK high in the setup bench: Q settles (5 fF); the master then has
                             # the rest of the period, as in sequential's bench (a single-phase
                             # master passes D only while CLK is low: the low phase must outlast
                             # every offset tried)
 TIMING_PERIOD = 6e-9
 TIMING_D_AFTER = 1e-9       # after the clock edge: past every hold (lrff_x1 0.32 ns at slow)
 REF_PERIOD = 4.5e-9        # reference edges: D moves REF_OFFSET before, after the hold
-SETUP_GAP = 0.5e-9          # D moves at least this long after CLK fell (after the hold)
+SETUP_GAP = 0.4e-9          # D moves at least this long after CLK fell (after the hold)
 
 
 def tau(slew: float) -> float:
@@ -114,39 +115,48 @@ def setup_period(hi_ns: float) -> float:
     return max(SETUP_PERIOD_MIN, hi_ns * NS + SETUP_HIGH + SETUP_GAP)
 
 
-def setup(v: float, periods: tuple, trials: int, shift_ps: float = 0, refs: bool = True) -> Bench:
+def setup(v: float, periods: tuple, trials: int, shift_ps: float = 0, refs: bool = True,
+          dirs: tuple = ("rise", "fall")) -> Bench:
     """`trials` trial blocks, after the references (D settled REF_OFFSET; refs): per block
     params offr<i>, offf<i> (ns): edge a resets Q = 0, D rises offr before edge b (tried),
     edge c sets Q = 1, D falls offf before edge d (tried). periods = (a->b, b->c, c->d,
     d->next a): a->b and c->d setup_period() of the direction's largest offset; b->c and d->a
     longer by the most negative offset (D moved after the edge tried), so that the reset
     edges see D settled as long as any offset tried. CLK is high SETUP_HIGH per edge; a
-    single-phase master takes D only while CLK is low, so D always moves then."""
+    single-phase master takes D only while CLK is low, so D always moves then. dirs: one
+    direction alone (one trial, no references) is half a block: a round where the other
+    direction has finished."""
     s, sh = REF_SLEW * NS, shift_ps * 1e-12
     pr, gr, pf, gf = periods
+    if len(dirs) == 1 and (trials != 1 or refs):
+        raise ValueError("a single direction runs one trial without references")
     e_ref = [REF_PERIOD * (k + 0.5) for k in range(3)] if refs else []
-    t, blocks = (e_ref[-1] + REF_PERIOD) if refs else pr / 2, []
-    for i in range(trials):
-        blocks.append((t, t + pr, t + pr + gr, t + pr + gr + pf))
-        t += pr + gr + pf + gf
-    edges = e_ref + [x for b in blocks for x in b]
-    clk_steps = sorted([(x, v) for x in edges] + [(x + SETUP_HIGH, 0.0) for x in edges])
+    t, blocks = (e_ref[-1] + REF_PERIOD) if refs else min(pr, pf) / 2, []
     d_steps = [(e_ref[1] - REF_OFFSET * NS, v), (e_ref[2] - REF_OFFSET * NS, 0.0)] if refs else []
-    for i, (a, b, c, d) in enumerate(blocks):
-        d_steps += [(f"{b:.9e}-offr{i}*1e-9", v), (f"{d:.9e}-offf{i}*1e-9", 0.0)]
+    tried = [("refr", e_ref[1], "rise", REF_PERIOD), ("reff", e_ref[2], "fall", REF_PERIOD)] if refs else []
+    edges = list(e_ref)
+    for i in range(trials):
+        if "rise" in dirs:             # a: Q = 0 (D = 0 settled), b: D rose offr before
+            edges += [t, t + pr]
+            d_steps.append((f"{t + pr:.9e}-offr{i}*1e-9", v))
+            tried.append((f"tr{i}", t + pr, "rise", gr))
+            t += pr + gr
+        if "fall" in dirs:             # c: Q = 1 (D = 1 settled), d: D fell offf before
+            edges += [t, t + pf]
+            d_steps.append((f"{t + pf:.9e}-offf{i}*1e-9", 0.0))
+            tried.append((f"tf{i}", t + pf, "fall", gf))
+            t += pf + gf
+    clk_steps = sorted([(x, v) for x in edges] + [(x + SETUP_HIGH, 0.0) for x in edges])
     h = v / 2
     clk = tanh_source("CLK", "clk", 0.0, clk_steps, s, sh)
-    dsrc = tanh_source("D", "d", 0.0, d_steps, s, sh)
+    dsrc = tanh_source("D", "d", v if dirs == ("fall",) else 0.0, d_steps, s, sh)
     late = duration(s)
     meas = []
-    tried = [("refr", e_ref[1], "rise", REF_PERIOD), ("reff", e_ref[2], "fall", REF_PERIOD)] if refs else []
-    for i, (a_, b, c, d) in enumerate(blocks):
-        tried += [(f"tr{i}", b, "rise", gr), (f"tf{i}", d, "fall", gf)]
     for name, x, edge, gap in tried:
         a = x + sh - late
         meas += [f"{name} trig v(clk) val={h} td={a:.6e} rise=1 targ v(q) val={h} td={a:.6e} {edge}=1",
                  f"{name}_q find v(q) at={x + sh + gap - late:.6e}"]     # before the next edge
-    params = tuple((f"off{x}{i}", 0.0) for i in range(trials) for x in "rf")
+    params = tuple((f"off{x[0]}{i}", 0.0) for i in range(trials) for x in dirs)
     return Bench("setup", [clk, dsrc], meas, t, tmax(s, TMAX_DELAY), loads=[("q", CONSTRAINT_LOAD)],
                  params=params, save=("q", "clk"))
 
@@ -165,6 +175,8 @@ def setup_margins(m: dict, v: float, trials: int, refs: dict) -> dict:
     the reference (<= 0 passes; None: Q did not capture); None lists where the reference failed."""
     out = {}
     for x, key, want in (("r", "rise", v), ("f", "fall", 0.0)):
+        if f"t{x}0" not in m and f"t{x}0_q" not in m:
+            continue                   # not tried in this deck
         if refs.get(key) is None:
             out[key] = None
             continue
@@ -177,7 +189,8 @@ def setup_margins(m: dict, v: float, trials: int, refs: dict) -> dict:
     return out
 
 
-def capture(v: float, period_ns: float, shift_ps: float = 0, nbits: int = CAPTURE_BITS) -> Bench:
+def capture(v: float, period_ns: float, shift_ps: float = 0, nbits: int = CAPTURE_BITS,
+            cap: float = TMAX_LEVEL, name: str = "capture") -> Bench:
     """capture.capture()'s bench: D moves a quarter period after each rising edge; Q read at
     the end of each high and low phase (h<k>, l<k>), expected bits in Bench.expect."""
     T, sh, s = period_ns * NS, shift_ps * 1e-12, CAPTURE_SLEW
@@ -191,7 +204,7 @@ def capture(v: float, period_ns: float, shift_ps: float = 0, nbits: int = CAPTUR
         for tag, t in (("h", rise(k) + T / 2 - late), ("l", rise(k) + T - late)):
             meas.append(f"{tag}{k} find v(q) at={t + sh:.6e}")
             expect.append((f"{tag}{k}", bits[k]))
-    b = Bench(f"capture {period_ns:g} ns", [clk, d], meas, (nbits + 1) * T, tmax(s, TMAX_LEVEL),
+    b = Bench(name, [clk, d], meas, (nbits + 1) * T, tmax(s, cap),
               loads=[("q", CAPTURE_LOAD)], save=("q",))
     b.expect = expect
     return b

@@ -25,11 +25,11 @@ def timing(cell, net, corner, seeds, work, log, nominal=False, **_) -> dict:
     return {s: B.timing_figures(m[s], c.vdd) for s in seeds}
 
 
-def capture(cell, net, corner, seeds, work, log, period_ns, key, nominal=False, **_) -> dict:
+def capture(cell, net, corner, seeds, work, log, period_ns, key, cap=B.TMAX_LEVEL, nominal=False, **_) -> dict:
     c = mc_corner(corner, nominal)
-    expect = B.capture(c.vdd, period_ns).expect
-    m = run(cell, net, c, lambda sh: B.capture(c.vdd, period_ns, sh), pins(cell), [Sample(s) for s in seeds],
-            work, log)
+    mk = lambda sh: B.capture(c.vdd, period_ns, sh, cap=cap, name=key)
+    expect = mk(0).expect
+    m = run(cell, net, c, mk, pins(cell), [Sample(s) for s in seeds], work, log)
     return {s: {key: B.samples_wrong(m[s], expect, c.vdd) == 0} for s in seeds}
 
 
@@ -60,43 +60,54 @@ def setup(cell, net, corner, seeds, work, log, centre=None, nominal=False, **_) 
             lo, hi = NOMINAL_BRACKET if c0 is None else (c0 - w, c0 + w)
             st[s, d] = Search(lo, hi)
     period = [B.setup_period(max(x.hi for (_, d), x in st.items() if d == dr) + WIDEN_ROOM) for dr in dirs]
-    after = [max(0.0, -min(x.lo for (_, d), x in st.items() if d == dr) + WIDEN_ROOM) * 1e-9 for dr in dirs]
+    # a reset edge follows a trial: D must have settled for the longest setup the bracket
+    # allows (its width, tried at the low end), and for REF_OFFSET while the setup is unknown
+    span = [max(x.hi - x.lo for (_, d), x in st.items() if d == dr) for dr in dirs]
+    gap = [max(period[j], (span[j] + WIDEN_ROOM) * 1e-9 + B.SETUP_HIGH + B.SETUP_GAP,
+               B.REF_OFFSET * 1e-9 if nominal or not centre else 0.0) for j in range(2)]
     refs = {}
 
-    def trial(rnd, todo, offsets, trials):
-        """offsets: {(seed, dir): [offset per trial]}; returns {(seed, dir): [margin per trial]}."""
+    def trial(rnd, todo, offsets, trials, ds=dirs):
+        """offsets: {(seed, dir): [offset per trial]} for the directions ds; returns
+        {(seed, dir): [margin per trial]}."""
         for j, dr in enumerate(dirs):
-            period[j] = max(period[j], B.setup_period(max(max(v) for (_, d), v in offsets.items() if d == dr)))
-        samples = [Sample(s, tuple((f"off{d[0]}{i}", f"{offsets[s, d][i]:.6f}") for d in dirs
-                                   for i in range(trials))) for s in todo]
+            if dr in ds:
+                period[j] = max(period[j], B.setup_period(max(max(v) for (_, d), v in offsets.items() if d == dr)))
+        samples = [Sample(s, tuple((f"off{d[0]}{i}", f"{offsets[s, d][i]:.6f}") for d in ds for i in range(trials)))
+                   for s in todo]
         first = rnd == 0
-        m = run(cell, net, c, lambda sh: B.setup(c.vdd, (period[0], period[0] + after[0], period[1], period[1] + after[1]), trials, sh, refs=first), pins(cell), samples,
-                work / f"round{rnd}", log)
+        ps = (period[0], max(period[0], gap[0]), period[1], max(period[1], gap[1]))
+        m = run(cell, net, c, lambda sh: B.setup(c.vdd, ps, trials, sh, refs=first, dirs=ds), pins(cell), samples,
+                work / f"round{rnd}{'' if ds == dirs else ds[0][0]}", log)
         out = {}
         for s in todo:
             if first:
                 refs[s] = B.setup_refs(m[s], c.vdd)
             g = B.setup_margins(m[s], c.vdd, trials, refs[s])
-            for d in dirs:
+            for d in ds:
                 out[s, d] = g[d]
         return out
-    g = trial(0, seeds, {k: list(x.first()) for k, x in st.items()}, 2)
+    # the high end first: a trial that passes leaves D settled long before the next reset
+    g = trial(0, seeds, {k: list(x.first())[::-1] for k, x in st.items()}, 2)
     for k, x in st.items():
         if g[k] is None:
             x.error = "no capture even with D settled"
         else:
-            x.start(g[k][0], g[k][1])
+            x.start(g[k][1], g[k][0])
     for rnd in range(1, MAX_ROUNDS + 1):
-        todo = [s for s in seeds if any(not st[s, d].done for d in dirs)]
-        if not todo:
+        groups = {}
+        for s in seeds:      # samples still searching in both directions, or in one
+            ds = tuple(d for d in dirs if not st[s, d].done)
+            if ds:
+                groups.setdefault(ds, []).append(s)
+        if not groups:
             break
-        prop = {(s, d): [st[s, d].propose() if not st[s, d].done else st[s, d].hi] for s in todo for d in dirs}
-        g = trial(rnd, todo, prop, 1)
-        for s in todo:
-            for d in dirs:
-                x = st[s, d]
-                if not x.done:
-                    x.update(prop[s, d][0], None if g[s, d] is None else g[s, d][0])
+        for ds, todo in groups.items():
+            prop = {(s, d): [st[s, d].propose()] for s in todo for d in ds}
+            g = trial(rnd, todo, prop, 1, ds)
+            for s in todo:
+                for d in ds:
+                    st[s, d].update(prop[s, d][0], None if g[s, d] is None else g[s, d][0])
     else:
         for x in st.values():
             if not x.done:
@@ -126,6 +137,7 @@ def jobs(cell: str, corner: str) -> list:
            Job("capture_250", partial(capture, period_ns=1000 / CAPTURE_MHZ, key="capture_250"), cost=2)]
     f = fmax_ghz(cell, corner, BUILD)
     if f:
-        out.append(Job("capture_fmax", partial(capture, period_ns=round(1 / f, 3), key="capture_fmax"), cost=1.5))
+        out.append(Job("capture_fmax", partial(capture, period_ns=round(1 / f, 3), key="capture_fmax",
+                                                    cap=B.TMAX_MARGINAL), cost=1.5))
     out.append(Job("retention", retention, corners=("slow",), cost=1))
     return out

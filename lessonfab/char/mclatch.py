@@ -134,7 +134,8 @@ def setup(cell, net, corner, seeds, work, log, centre=None, nominal=False, **_) 
     return {s: {f"setup_{d}": st[s, d].result for d in dirs} for s in seeds}
 
 
-def capture_bench(cell: str, v: float, period_ns: float, shift_ps: float = 0, nbits: int = B.CAPTURE_BITS) -> Bench:
+def capture_bench(cell: str, v: float, period_ns: float, shift_ps: float = 0, nbits: int = B.CAPTURE_BITS,
+                  cap: float = B.TMAX_LEVEL, name: str = "capture") -> Bench:
     T, sh, s = period_ns * NS, shift_ps * 1e-12, CAPTURE_SLEW
     bits = pattern(nbits, B.CAPTURE_SEED)
     rise = lambda k: k * T + T / 2
@@ -147,17 +148,17 @@ def capture_bench(cell: str, v: float, period_ns: float, shift_ps: float = 0, nb
         for tag, t in (("h", rise(k) + T / 2 - late), ("l", rise(k) + T - late)):
             meas.append(f"{tag}{k} find v(q) at={t + sh:.6e}")
             expect.append((f"{tag}{k}", bits[k]))
-    b = Bench(f"capture {period_ns:g} ns", [en, d], meas, (nbits + 0.5) * T + T / 2, B.tmax(s, B.TMAX_LEVEL),
+    b = Bench(name, [en, d], meas, (nbits + 0.5) * T + T / 2, B.tmax(s, cap),
               loads=loads(cell, B.CAPTURE_LOAD), save=("q",))
     b.expect = expect
     return b
 
 
-def capture(cell, net, corner, seeds, work, log, period_ns, key, nominal=False, **_) -> dict:
+def capture(cell, net, corner, seeds, work, log, period_ns, key, cap=B.TMAX_LEVEL, nominal=False, **_) -> dict:
     c = mc_corner(corner, nominal)
-    expect = capture_bench(cell, c.vdd, period_ns).expect
-    m = run(cell, net, c, lambda sh: capture_bench(cell, c.vdd, period_ns, sh), pins(cell),
-            [Sample(s) for s in seeds], work, log)
+    mk = lambda sh: capture_bench(cell, c.vdd, period_ns, sh, cap=cap, name=key)
+    expect = mk(0).expect
+    m = run(cell, net, c, mk, pins(cell), [Sample(s) for s in seeds], work, log)
     return {s: {key: B.samples_wrong(m[s], expect, c.vdd) == 0} for s in seeds}
 
 
@@ -182,6 +183,7 @@ def jobs(cell: str, corner: str) -> list:
            Job("capture_250", partial(capture, period_ns=1000 / CAPTURE_MHZ, key="capture_250"), cost=2)]
     f = fmax_ghz(cell, corner, BUILD)
     if f:
-        out.append(Job("capture_fmax", partial(capture, period_ns=round(1 / f, 3), key="capture_fmax"), cost=1.5))
+        out.append(Job("capture_fmax", partial(capture, period_ns=round(1 / f, 3), key="capture_fmax",
+                                                    cap=B.TMAX_MARGINAL), cost=1.5))
     out.append(Job("retention", retention, corners=("slow",), cost=1))
     return out

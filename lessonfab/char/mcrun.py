@@ -3,14 +3,16 @@
 A sample is one seed: `setseed <seed>; reset` draws every agauss() of the kit's mismatch
 models again from that seed, and one transient follows. A deck runs a list of samples one
 after another (one ngspice process; a sample's own parameters, e.g. a setup offset, are
-set by alterparam), so a sample gives the same devices in every bench and repeats alone
-with its seed (tests/test_montecarlo.py checks both). One sample per transient: many
+set by alterparam). A sample repeats alone with its seed (tests/test_montecarlo.py), and
+as every bench holds the one cell instance, its devices draw in the same order: a seed is
+the same silicon in every bench. One sample per transient: many
 instances in one deck share every time step and were slower (measured on lab 4's latch
 benches: 42 in one deck 69 s, one alone 0.4 s).
 
-A sample whose transient did not reach its end (the PSP models' "timestep too small" at a
-waveform corner) is run again alone with every edge shifted (SHIFTS_PS); after the last
-shift it is an error naming its log, never a number.
+A sample whose transient did not reach its end (the PSP models' "timestep too small") is
+run again alone with its edges shifted, a smaller step cap or a tighter tolerance
+(RETRIES, noted in the run's log); after the last it is an error naming its log, never a
+number.
 """
 import dataclasses
 import os
@@ -35,7 +37,11 @@ SECTIONS = {"typ": "mos_tt_mismatch", "slow": "mos_ss_mismatch"}
 # tspc15_x1 at slow, at a floating master node), with gear none did, in the same time
 OPTIONS = "reltol=1e-3 abstol=1e-13 vntol=1e-7 method=gear"
 
-SHIFTS_PS = (3, 7, 13)
+# retries of a sample that did not reach its end: (edge shift ps, step cap factor, options).
+# In the 1 ms clock stop a floating master node stopped a sample mid-hold (tspc15_x1 at
+# slow, seed 15): shifting the edges did not help there, a smaller step cap or reltol 1e-4 did
+RETRIES = ((3, 1.0, None), (0, 0.2, None), (7, 1.0, "reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear"),
+           (13, 0.2, "reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear"))
 TIMEOUT_S = 3600
 
 
@@ -167,16 +173,19 @@ def run(cell: str, netlist: Path, corner_: Corner, make_bench, pins: dict, sampl
     for s in samples:
         if s.seed in out:
             continue
-        for shift in SHIFTS_PS:
-            w = work / f"seed{s.seed}_shift{shift}"
-            r = parse(ngspice(deck(cell, netlist, corner_, make_bench(shift), pins, [s]), w, name))
+        for i, (shift, cap, opts) in enumerate(RETRIES):
+            b = make_bench(shift)
+            b.tmax *= cap
+            b.options = opts or b.options
+            w = work / f"seed{s.seed}_retry{i}"
+            r = parse(ngspice(deck(cell, netlist, corner_, b, pins, [s]), w, name))
             if s.seed in r:
                 out[s.seed] = r[s.seed]
                 if log is not None:
-                    log.append(f"{cell} {corner_.name} {make_bench(0).name} seed {s.seed}: converged with "
-                               f"edges shifted {shift} ps")
+                    log.append(f"{cell or 'devices'} {corner_.name} {b.name} seed {s.seed}: converged with edges "
+                               f"shifted {shift} ps, step cap x{cap}" + (f", {opts}" if opts else ""))
                 break
         else:
-            raise McError(f"{cell} {corner_.name} seed {s.seed}: transient did not converge with edges shifted "
-                          f"by {SHIFTS_PS} ps; see {work}/ngspice.log")
+            raise McError(f"{cell} {corner_.name} seed {s.seed}: transient did not converge (retries {RETRIES}); "
+                          f"see {work}/ngspice.log")
     return out

@@ -94,6 +94,11 @@ def run_cells(names: list, corners=CORNERS, n: int = N_DEFAULT, seed: int = SEED
             plan[cell, corner] = js
     res = {k: {"cell": k[0], "corner": k[1], "n": n, "seed": seed, "nominal": {}, "samples": {s: {} for s in seeds},
                "log": [], "context": {}} for k in plan}
+    from .mcff import fmax_ghz
+    for (cell, corner), r in res.items():
+        f = fmax_ghz(cell, corner, BUILD) if cell in REGISTRY and nets[cell] == netlist(cell) else None
+        if f and any(j.name == "capture_fmax" for j in plan[cell, corner]):
+            r["context"]["fmax_ghz"] = f
     prog = Progress(sum(len(js) for js in plan.values()) * (1 + -(-n // chunk)), quiet)
     with ThreadPoolExecutor(jobs) as ex:
         # the nominal device first: its setup centres the samples' first brackets
@@ -175,7 +180,10 @@ def main(argv=None) -> int:
           f"({run['cpu_s']:.0f} CPU s, {a.jobs} jobs)", file=sys.stderr)
     if not a.no_report and not a.netlist:
         from ..report import montecarlo as report
+        from . import sigmavt
+        (OUT / "sigmavt.json").write_text(json.dumps(sigmavt.measure(work=OUT / "work" / "sigmavt"), indent=1))
         report.write()
+        print(f"wrote {report.OUT.relative_to(ROOT)}", file=sys.stderr)
     return 0
 
 

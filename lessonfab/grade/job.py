@@ -212,8 +212,17 @@ def lvs_stage(g: Graded) -> None:
     layout.write([top] + cells.all(), gds)
     order = ["tap", lab.cell, "tap"]
     net = g.work / "ctx.cdl"
-    net.write_text(context_netlist(top.name, order, {n: REGISTRY[n].cdl.read_text() for n in order}))
     name = "LVS against the lab's CDL"
+    cdl = {n: REGISTRY[n].cdl.read_text() for n in order}
+    if lab.schematic:      # the lab's schematic takes the sizes the submission declared
+        try:
+            cdl[lab.cell] = lab.schematic(g)
+        except ValueError as e:
+            g.add(name, False, f"no schematic to compare with: {e}")
+            if lab.devices:
+                g.not_run("devices and clock gates", "LVS did not run (the census reads its extracted netlist)")
+            return
+    net.write_text(context_netlist(top.name, order, cdl))
     g.stage("LVS")
     try:
         lv = run_lvs(gds, net, top.name, g.work / "lvs", time_limit_s=lab.tool_time_s,

@@ -10,6 +10,8 @@ g.work, g.student cells, g.lvs_netlist, g.pex, g.placed, g.ref_lib) and returns 
 """
 from dataclasses import dataclass
 
+from . import keeper
+
 
 @dataclass(frozen=True)
 class Lab:
@@ -29,6 +31,8 @@ class Lab:
     tool_time_s: int = 300     # each DRC and LVS run
     tool_memory_mb: int = 8192 # each process of a DRC or LVS run (address space)
     checks: tuple = ()         # more check functions, run last
+    schematic: object = None   # g -> the CDL text LVS compares with (default: the cell's own CDL); ValueError
+                               # when the submission's declared sizes are unusable
 
     @property
     def cells(self) -> tuple:
@@ -45,4 +49,8 @@ LABS = {
     "lab2": Lab("lab2", "tgff_x1", ("tgff_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, capture_mhz=250),
     "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
                 devices=TSPC15_DEVICES, capture_mhz=250),
+    # lab 7 (issue 17): tspc15_x1's keeper stage sized for a yield at slow, graded by Monte Carlo
+    "lab7": Lab("lab7", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
+                devices=TSPC15_DEVICES, capture_mhz=250, checks=(keeper.check,), schematic=keeper.schematic,
+                grade_limit_s=420),
 }

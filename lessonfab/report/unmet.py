@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 OUT = ROOT / "reports" / "unmet.md"
 
 # modules that state targets (add yours: one function, targets())
-PROVIDERS = ("lessonfab.report.lab2", "lessonfab.grade.timing")
+PROVIDERS = ("lessonfab.report.lab2", "lessonfab.grade.timing", "lessonfab.report.montecarlo")
 
 
 @dataclass(frozen=True)
