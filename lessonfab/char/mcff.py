@@ -46,7 +46,8 @@ def retention(cell, net, corner, seeds, work, log, nominal=False, **_) -> dict:
 
 def setup(cell, net, corner, seeds, work, log, centre=None, nominal=False, **_) -> dict:
     """Setup for D rise and fall per sample (ns, None where the search failed). centre: the
-    nominal setup {'rise': ns, 'fall': ns} the first brackets sit around (else wide).
+    nominal device's figures ({'setup_rise': ns, 'setup_fall': ns, ...}): the samples'
+    first brackets sit around them (else wide, for the nominal device itself).
     Round 0 holds the references and the bracket's two ends; each later round one trial
     per unfinished sample. The period stays the same through the rounds (a deck on another
     time line moved the margin by a few ps), unless an offset needs a longer one."""

@@ -7,7 +7,8 @@ Per cell (every registry cell of kind "seq" or "latch", on its extracted netlist
 build/pex/<cell>/<cell>_c.spice) and corner (typ: mos_tt_mismatch, slow: mos_ss_mismatch,
 read in place from cornerMOSlv.lib): the nominal device once (the plain section), then N
 samples, sample i drawn from seed (seed + i) by ngspice's own setseed: --seeds S repeats
-sample S alone and prints its figures. The benches of a kind are in KINDS (flip-flops
+sample S alone and prints its figures (the same figures; a setup to its search's
+resolution, as a chunk's trial period can grow for another sample's widened bracket). The benches of a kind are in KINDS (flip-flops
 char/mcff.py, latches char/mclatch.py); each runs on chunks of samples, the chunks in
 parallel (--jobs ngspice at a time), progress on stderr. Results: build/montecarlo/
 <cell>_<corner>.json (every sample's figures with its seed); reports/montecarlo.md is

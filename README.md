@@ -35,6 +35,7 @@ package): the grader runs student code only inside it and says so in one line wh
 | pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
 | seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
+| Monte Carlo | `lessonfab/char/montecarlo.py`, `mcrun.py`, `mcbench.py`, `mcff.py`, `mclatch.py`, `mcsearch.py`, `mcstats.py`, `sigmavt.py` | the kit's mismatch sections (`mos_tt_mismatch`, `mos_ss_mismatch`) on the extracted flip-flops and latches: clock-to-Q (D -> Q), setup per sample, capture at 250 MHz and at the highest characterised clock, the 1 ms clock stop at slow; one seed per sample (`setseed`/`reset`), repeatable alone; `make montecarlo` writes `reports/montecarlo.md` (see "Monte Carlo") |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F] [--keep]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`); see "The grader" |
 | report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`) |
 | flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
@@ -54,6 +55,12 @@ package): the grader runs student code only inside it and says so in one line wh
   sizing sweep (`python labs/lab3/sweep.py` writes `labs/lab3/sweep.md`);
   `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout
   and requires capture at 250 MHz at typ and slow.
+- `labs/lab7/`: tspc15_x1's storage stage sized for a yield at slow: the student declares
+  the storage island's widths (`sizes.json`, the lab's schematic takes them) and the
+  grader runs the Monte Carlo bench (16 samples, `mos_ss_mismatch`) on the student's
+  extraction: capture at 250 MHz and Q = 1 kept 1 ms in every sample, clock-to-Q mean +
+  3 sigma within 1.25x the library's slow clock-to-Q, area no larger than the library
+  cell's (`lessonfab/grade/keeper.py`); `python -m lessonfab.grade lab7 GEN`.
 - Each lab's reference solution is graded alone at the end of `make`; the verdict and the
   time are in `reports/summary.md`. Fault cases (`tests/cases/labN/`) must fail on the
   right check: swapped pins or D/CLK, a floating keeper gate, an edited rule row, a
@@ -162,6 +169,27 @@ netlist. The same RTL also goes through the stock ihp-sg13g2 platform with the k
 block or from `lib/` fails with a one-line fix (`make && make lib`, then
 `python -m lessonfab.flow.design`).
 
+## Monte Carlo (`make montecarlo`, issue 17)
+
+`make montecarlo [N=200] [JOBS=nproc]` (after `make`: it reads `build/pex/`) runs every
+flip-flop (`kind` "seq") and latch (`kind` "latch") of the registry on its extracted
+netlist with the kit's mismatch sections, read in place: typ = `mos_tt_mismatch`, slow =
+`mos_ss_mismatch` (process variation is a separate section, `mos_tt_stat`, that does not
+combine with them as shipped: not included). Sample i is seed (1 + i): `setseed`, `reset`,
+one transient, so `python -m lessonfab.char.montecarlo --cells C --corners slow --seeds S`
+repeats a sample alone; `--netlist F` runs another extraction of one cell. Per cell and
+corner: clock-to-Q (D -> Q for a latch), setup (searched per sample, same criterion as the
+Liberty's), capture of a 24-bit pattern at 250 MHz and at the highest characterised clock,
+and at slow the 1 ms clock stop; the nominal device on the same benches. The report gives
+mean, sigma, mean + 3 sigma and worst, failure counts with their exact 95 % interval
+(0 of 200 is "< 1.5 %"), the estimates against N, the ngspice CPU per bench, and PNG
+histograms under `build/montecarlo/hist/`; `lessonfab/char/sigmavt.py` checks sigma-Vt of
+a minimum device against the kit's formula. The tests run the CI size (12 samples at slow)
+on damaged extractions (`tests/cases/montecarlo/damage.py`): a keeper too strong to be
+written (the nominal device still writes) and a keeper left floating are both caught, the
+intact cells pass.
+
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
-uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/block.md`.
+uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/block.md`,
+`reports/montecarlo.md`.
 Reference documents live in `../shared/reference` (see its INDEX.md).
