@@ -13,16 +13,16 @@ Constant-current threshold (|Vgs| of a diode-connected device at 100 nA x W/L) o
 
 ## The run
 
-3 cells (tspc15_x1, lrff_x1, tgff_x1) x 2 corners, N = 10 samples each (seeds 1..10): 181 s wall with 3 ngspice jobs, 300 CPU s. ngspice CPU seconds per bench:
+3 cells (tgff_x1, tspc15_x1, lrff_x1) x 2 corners, N = 200 samples each (seeds 1..200): 2447 s wall with 3 ngspice jobs, 4905 CPU s. ngspice CPU seconds per bench:
 
 | cell | corner | capture_250 | capture_fmax | retention | setup | timing |
 |---|---|---|---|---|---|---|
-| tgff_x1 | typ | 7.3 | 6.1 | - | 31.6 | 5.4 |
-| tgff_x1 | slow | 6.9 | 7.0 | 5.4 | 28.1 | 5.6 |
-| tspc15_x1 | typ | 5.5 | 4.7 | - | 27.1 | 4.1 |
-| tspc15_x1 | slow | 4.4 | 6.3 | 5.1 | 31.4 | 4.2 |
-| lrff_x1 | typ | 5.7 | 5.4 | - | 27.9 | 4.3 |
-| lrff_x1 | slow | 6.1 | 6.4 | 6.1 | 34.0 | 4.7 |
+| tgff_x1 | typ | 172.5 | 111.4 | - | 442.1 | 91.3 |
+| tgff_x1 | slow | 164.0 | 118.8 | 68.3 | 449.4 | 68.5 |
+| tspc15_x1 | typ | 111.0 | 85.9 | - | 419.4 | 44.4 |
+| tspc15_x1 | slow | 110.6 | 139.1 | 68.0 | 491.8 | 45.5 |
+| lrff_x1 | typ | 144.5 | 100.6 | - | 451.2 | 58.0 |
+| lrff_x1 | slow | 133.1 | 120.2 | 72.3 | 527.4 | 68.6 |
 
 ## tgff_x1 at typ (mos_tt_mismatch, 1.2 V, 25 C)
 
@@ -30,30 +30,30 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.3663 | 0.3648 | 0.0075 | 0.3872 | 0.3770 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_typ_clk_to_q_rise.png) 0.3508..0.3770, 24 bins |
-| clock-to-Q fall ns | 0.3651 | 0.3625 | 0.0089 | 0.3892 | 0.3827 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_typ_clk_to_q_fall.png) 0.3493..0.3827, 24 bins |
-| setup, D rise ns | 0.0052 | 0.0111 | 0.0058 | 0.0284 | 0.0181 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_typ_setup_rise.png) 0.0025..0.0181, 24 bins |
-| setup, D fall ns | 0.0671 | 0.0710 | 0.0060 | 0.0890 | 0.0815 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_typ_setup_fall.png) 0.0604..0.0815, 24 bins |
+| clock-to-Q rise ns | 0.3663 | 0.3653 | 0.0069 | 0.3860 | 0.3855 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_typ_clk_to_q_rise.png) 0.3487..0.3855, 24 bins |
+| clock-to-Q fall ns | 0.3651 | 0.3644 | 0.0078 | 0.3878 | 0.3854 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_typ_clk_to_q_fall.png) 0.3459..0.3854, 24 bins |
+| setup, D rise ns | 0.0052 | 0.0067 | 0.0073 | 0.0285 | 0.0321 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_typ_setup_rise.png) -0.0150..0.0321, 24 bins |
+| setup, D fall ns | 0.0671 | 0.0680 | 0.0060 | 0.0861 | 0.0840 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_typ_setup_fall.png) 0.0504..0.0840, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
-| captures a 24-bit pattern at 250 MHz | 0 of 10 (< 25.9 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.81 GHz) | 0 of 10 (< 25.9 %) | - | pass |
-| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.81 GHz) | 0 of 200 (< 1.5 %) | - | pass |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 
 Convergence against N (the first N samples):
 
-| estimate | N = 10 |
-|---|---|
-| clock-to-Q rise mean / sigma ns | 0.3648 / 0.0075 |
-| clock-to-Q fall mean / sigma ns | 0.3625 / 0.0089 |
-| setup, D rise mean / sigma ns | 0.0111 / 0.0058 |
-| setup, D fall mean / sigma ns | 0.0710 / 0.0060 |
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.3650 / 0.0066 | 0.3653 / 0.0065 | 0.3653 / 0.0066 | 0.3653 / 0.0069 |
+| clock-to-Q fall mean / sigma ns | 0.3641 / 0.0071 | 0.3643 / 0.0072 | 0.3640 / 0.0082 | 0.3644 / 0.0078 |
+| setup, D rise mean / sigma ns | 0.0084 / 0.0062 | 0.0081 / 0.0056 | 0.0070 / 0.0066 | 0.0067 / 0.0073 |
+| setup, D fall mean / sigma ns | 0.0693 / 0.0058 | 0.0691 / 0.0062 | 0.0680 / 0.0062 | 0.0680 / 0.0060 |
 
 ## tgff_x1 at slow (mos_ss_mismatch, 1.08 V, 125 C)
 
@@ -61,34 +61,34 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.5576 | 0.5560 | 0.0120 | 0.5919 | 0.5748 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_slow_clk_to_q_rise.png) 0.5342..0.5748, 24 bins |
-| clock-to-Q fall ns | 0.5512 | 0.5481 | 0.0141 | 0.5903 | 0.5808 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_slow_clk_to_q_fall.png) 0.5290..0.5808, 24 bins |
-| setup, D rise ns | -0.0015 | 0.0067 | 0.0088 | 0.0330 | 0.0181 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_slow_setup_rise.png) -0.0064..0.0181, 24 bins |
-| setup, D fall ns | 0.0880 | 0.0930 | 0.0084 | 0.1182 | 0.1066 | 10 of 10 | [png](../build/montecarlo/hist/tgff_x1_slow_setup_fall.png) 0.0776..0.1066, 24 bins |
+| clock-to-Q rise ns | 0.5576 | 0.5562 | 0.0110 | 0.5891 | 0.5892 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_slow_clk_to_q_rise.png) 0.5338..0.5892, 24 bins |
+| clock-to-Q fall ns | 0.5512 | 0.5503 | 0.0125 | 0.5879 | 0.5830 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_slow_clk_to_q_fall.png) 0.5195..0.5830, 24 bins |
+| setup, D rise ns | -0.0015 | 0.0003 | 0.0108 | 0.0328 | 0.0385 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_slow_setup_rise.png) -0.0332..0.0385, 24 bins |
+| setup, D fall ns | 0.0880 | 0.0889 | 0.0083 | 0.1138 | 0.1103 | 200 of 200 | [png](../build/montecarlo/hist/tgff_x1_slow_setup_fall.png) 0.0648..0.1103, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
-| captures a 24-bit pattern at 250 MHz | 0 of 10 (< 25.9 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.646 GHz) | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 0, CLK stopped low 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 1, CLK stopped low 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 0, CLK stopped high 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 1, CLK stopped high 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.646 GHz) | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 0, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 1, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 0, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 1, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 
 Convergence against N (the first N samples):
 
-| estimate | N = 10 |
-|---|---|
-| clock-to-Q rise mean / sigma ns | 0.5560 / 0.0120 |
-| clock-to-Q fall mean / sigma ns | 0.5481 / 0.0141 |
-| setup, D rise mean / sigma ns | 0.0067 / 0.0088 |
-| setup, D fall mean / sigma ns | 0.0930 / 0.0084 |
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.5561 / 0.0105 | 0.5565 / 0.0104 | 0.5563 / 0.0104 | 0.5562 / 0.0110 |
+| clock-to-Q fall mean / sigma ns | 0.5502 / 0.0113 | 0.5504 / 0.0115 | 0.5496 / 0.0132 | 0.5503 / 0.0125 |
+| setup, D rise mean / sigma ns | 0.0027 / 0.0091 | 0.0023 / 0.0082 | 0.0007 / 0.0099 | 0.0003 / 0.0108 |
+| setup, D fall mean / sigma ns | 0.0904 / 0.0083 | 0.0905 / 0.0087 | 0.0889 / 0.0087 | 0.0889 / 0.0083 |
 
 ## tspc15_x1 at typ (mos_tt_mismatch, 1.2 V, 25 C)
 
@@ -96,31 +96,33 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.4043 | 0.4065 | 0.0094 | 0.4346 | 0.4245 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_rise.png) 0.3931..0.4245, 24 bins |
-| clock-to-Q fall ns | 0.3459 | 0.3534 | 0.0137 | 0.3943 | 0.3734 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_fall.png) 0.3328..0.3734, 24 bins |
-| setup, D rise ns | 0.1834 | 0.1840 | 0.0021 | 0.1902 | 0.1880 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_rise.png) 0.1806..0.1880, 24 bins |
-| setup, D fall ns | 1.0901 | 1.1245 | 0.0980 | 1.4186 | 1.2661 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_fall.png) 0.8914..1.2661, 24 bins |
+| clock-to-Q rise ns | 0.4043 | 0.4042 | 0.0079 | 0.4279 | 0.4340 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_rise.png) 0.3846..0.4340, 24 bins |
+| clock-to-Q fall ns | 0.3459 | 0.3479 | 0.0130 | 0.3868 | 0.3845 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_fall.png) 0.3157..0.3845, 24 bins |
+| setup, D rise ns | 0.1834 | 0.1838 | 0.0021 | 0.1902 | 0.1892 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_rise.png) 0.1777..0.1892, 24 bins |
+| setup, D fall ns | 1.0901 | 1.0968 | 0.0899 | 1.3665 | 1.3410 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_fall.png) 0.8610..1.3410, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
-| captures a 24-bit pattern at 250 MHz | 0 of 10 (< 25.9 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.621 GHz) | 5 of 10 (18.7 % .. 81.3 %) | 2, 3, 7, 9, 10 | pass |
-| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.621 GHz) | 69 of 200 (27.9 % .. 41.5 %) | 2, 3, 7, 9, 10, 15, 17, 18 | pass |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 
 Convergence against N (the first N samples):
 
-| estimate | N = 10 |
-|---|---|
-| clock-to-Q rise mean / sigma ns | 0.4065 / 0.0094 |
-| clock-to-Q fall mean / sigma ns | 0.3534 / 0.0137 |
-| setup, D rise mean / sigma ns | 0.1840 / 0.0021 |
-| setup, D fall mean / sigma ns | 1.1245 / 0.0980 |
-| captures a 24-bit pattern at the highest characterised clock (0.621 GHz): failures | 5 of 10 (18.7 % .. 81.3 %) |
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.4049 / 0.0085 | 0.4046 / 0.0079 | 0.4043 / 0.0077 | 0.4042 / 0.0079 |
+| clock-to-Q fall mean / sigma ns | 0.3518 / 0.0121 | 0.3509 / 0.0116 | 0.3491 / 0.0134 | 0.3479 / 0.0130 |
+| setup, D rise mean / sigma ns | 0.1841 / 0.0023 | 0.1835 / 0.0024 | 0.1839 / 0.0023 | 0.1838 / 0.0021 |
+| setup, D fall mean / sigma ns | 1.1300 / 0.0848 | 1.1114 / 0.0893 | 1.1003 / 0.0926 | 1.0968 / 0.0899 |
+| captures a 24-bit pattern at the highest characterised clock (0.621 GHz): failures | 13 of 25 (31.3 % .. 72.2 %) | 20 of 50 (26.4 % .. 54.8 %) | 37 of 100 (27.6 % .. 47.2 %) | 69 of 200 (27.9 % .. 41.5 %) |
+
+Notes from the run: tspc15_x1 typ capture_250 seed 78: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 typ capture_250 seed 93: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 typ capture_250 seed 200: converged with edges shifted 3 ps, step cap x1.0
 
 ## tspc15_x1 at slow (mos_ss_mismatch, 1.08 V, 125 C)
 
@@ -128,39 +130,39 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.6223 | 0.6243 | 0.0146 | 0.6680 | 0.6497 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_rise.png) 0.6022..0.6497, 24 bins |
-| clock-to-Q fall ns | 0.5846 | 0.6049 | 0.0357 | 0.7119 | 0.6675 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_fall.png) 0.5423..0.6675, 24 bins |
-| setup, D rise ns | 0.2112 | 0.2115 | 0.0024 | 0.2187 | 0.2162 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_rise.png) 0.2081..0.2162, 24 bins |
-| setup, D fall ns | 1.9707 | 1.9940 | 0.1612 | 2.4776 | 2.2540 | 10 of 10 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_fall.png) 1.6341..2.2540, 24 bins |
+| clock-to-Q rise ns | 0.6223 | 0.6220 | 0.0121 | 0.6582 | 0.6739 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_rise.png) 0.5963..0.6739, 24 bins |
+| clock-to-Q fall ns | 0.5846 | 0.5912 | 0.0352 | 0.6968 | 0.7032 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_fall.png) 0.5160..0.7032, 24 bins |
+| setup, D rise ns | 0.2112 | 0.2114 | 0.0027 | 0.2194 | 0.2181 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_rise.png) 0.2039..0.2181, 24 bins |
+| setup, D fall ns | 1.9707 | 1.9540 | 0.1543 | 2.4168 | 2.4880 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_fall.png) 1.5808..2.4880, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
-| captures a 24-bit pattern at 250 MHz | 0 of 10 (< 25.9 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.348 GHz) | 7 of 10 (34.8 % .. 93.3 %) | 1, 2, 3, 4, 7, 9, 10 | pass |
-| keeps Q = 0, CLK stopped low 1 ms | 10 of 10 (> 74.1 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
-| keeps Q = 1, CLK stopped low 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 0, CLK stopped high 1 ms | 10 of 10 (> 74.1 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
-| keeps Q = 1, CLK stopped high 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.348 GHz) | 94 of 200 (39.9 % .. 54.2 %) | 1, 2, 3, 4, 7, 9, 10, 12 | pass |
+| keeps Q = 0, CLK stopped low 1 ms | 200 of 200 (> 98.5 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
+| keeps Q = 1, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 0, CLK stopped high 1 ms | 200 of 200 (> 98.5 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
+| keeps Q = 1, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 
 Convergence against N (the first N samples):
 
-| estimate | N = 10 |
-|---|---|
-| clock-to-Q rise mean / sigma ns | 0.6243 / 0.0146 |
-| clock-to-Q fall mean / sigma ns | 0.6049 / 0.0357 |
-| setup, D rise mean / sigma ns | 0.2115 / 0.0024 |
-| setup, D fall mean / sigma ns | 1.9940 / 0.1612 |
-| captures a 24-bit pattern at the highest characterised clock (0.348 GHz): failures | 7 of 10 (34.8 % .. 93.3 %) |
-| keeps Q = 0, CLK stopped low 1 ms: failures | 10 of 10 (> 74.1 %) |
-| keeps Q = 0, CLK stopped high 1 ms: failures | 10 of 10 (> 74.1 %) |
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.6224 / 0.0134 | 0.6221 / 0.0122 | 0.6219 / 0.0117 | 0.6220 / 0.0121 |
+| clock-to-Q fall mean / sigma ns | 0.6023 / 0.0308 | 0.5990 / 0.0317 | 0.5935 / 0.0358 | 0.5912 / 0.0352 |
+| setup, D rise mean / sigma ns | 0.2117 / 0.0029 | 0.2111 / 0.0029 | 0.2116 / 0.0029 | 0.2114 / 0.0027 |
+| setup, D fall mean / sigma ns | 2.0012 / 0.1346 | 1.9741 / 0.1458 | 1.9592 / 0.1590 | 1.9540 / 0.1543 |
+| captures a 24-bit pattern at the highest characterised clock (0.348 GHz): failures | 17 of 25 (46.5 % .. 85.1 %) | 25 of 50 (35.5 % .. 64.5 %) | 48 of 100 (37.9 % .. 58.2 %) | 94 of 200 (39.9 % .. 54.2 %) |
+| keeps Q = 0, CLK stopped low 1 ms: failures | 25 of 25 (> 88.7 %) | 50 of 50 (> 94.2 %) | 100 of 100 (> 97.0 %) | 200 of 200 (> 98.5 %) |
+| keeps Q = 0, CLK stopped high 1 ms: failures | 25 of 25 (> 88.7 %) | 50 of 50 (> 94.2 %) | 100 of 100 (> 97.0 %) | 200 of 200 (> 98.5 %) |
 
-Notes from the run: tspc15_x1 slow retention seed 8: converged with edges shifted 7 ps
+Notes from the run: tspc15_x1 slow retention seed 8: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 11: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 slow retention seed 23: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 slow retention seed 15: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 29: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 111: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 slow retention seed 105: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 107: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 130: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 142: converged with edges shifted 0 ps, step cap x0.2; ...
 
 ## lrff_x1 at typ (mos_tt_mismatch, 1.2 V, 25 C)
 
@@ -168,30 +170,32 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.4401 | 0.4414 | 0.0178 | 0.4949 | 0.4646 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_rise.png) 0.4183..0.4646, 24 bins |
-| clock-to-Q fall ns | 0.5840 | 0.5862 | 0.0284 | 0.6714 | 0.6208 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_fall.png) 0.5379..0.6208, 24 bins |
-| setup, D rise ns | 0.3743 | 0.3780 | 0.0144 | 0.4213 | 0.3965 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_rise.png) 0.3533..0.3965, 24 bins |
-| setup, D fall ns | 0.1802 | 0.1816 | 0.0040 | 0.1936 | 0.1895 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_fall.png) 0.1759..0.1895, 24 bins |
+| clock-to-Q rise ns | 0.4401 | 0.4434 | 0.0247 | 0.5175 | 0.5231 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_rise.png) 0.3948..0.5231, 24 bins |
+| clock-to-Q fall ns | 0.5840 | 0.5850 | 0.0246 | 0.6589 | 0.6679 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_fall.png) 0.5214..0.6679, 24 bins |
+| setup, D rise ns | 0.3743 | 0.3831 | 0.0376 | 0.4958 | 0.6137 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_rise.png) 0.3346..0.6137, 24 bins |
+| setup, D fall ns | 0.1802 | 0.1801 | 0.0039 | 0.1917 | 0.1903 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_fall.png) 0.1678..0.1903, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
-| captures a 24-bit pattern at 250 MHz | 0 of 10 (< 25.9 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.64 GHz) | 0 of 10 (< 25.9 %) | - | pass |
-| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.64 GHz) | 0 of 200 (< 1.5 %) | - | pass |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 
 Convergence against N (the first N samples):
 
-| estimate | N = 10 |
-|---|---|
-| clock-to-Q rise mean / sigma ns | 0.4414 / 0.0178 |
-| clock-to-Q fall mean / sigma ns | 0.5862 / 0.0284 |
-| setup, D rise mean / sigma ns | 0.3780 / 0.0144 |
-| setup, D fall mean / sigma ns | 0.1816 / 0.0040 |
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.4406 / 0.0219 | 0.4385 / 0.0233 | 0.4421 / 0.0248 | 0.4434 / 0.0247 |
+| clock-to-Q fall mean / sigma ns | 0.5890 / 0.0280 | 0.5821 / 0.0271 | 0.5857 / 0.0253 | 0.5850 / 0.0246 |
+| setup, D rise mean / sigma ns | 0.3861 / 0.0511 | 0.3825 / 0.0451 | 0.3821 / 0.0395 | 0.3831 / 0.0376 |
+| setup, D fall mean / sigma ns | 0.1820 / 0.0031 | 0.1813 / 0.0034 | 0.1803 / 0.0038 | 0.1801 / 0.0039 |
+
+Notes from the run: lrff_x1 typ capture_250 seed 183: converged with edges shifted 0 ps, step cap x0.2
 
 ## lrff_x1 at slow (mos_ss_mismatch, 1.08 V, 125 C)
 
@@ -199,35 +203,36 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.6495 | 0.6481 | 0.0242 | 0.7206 | 0.6812 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_rise.png) 0.6112..0.6812, 24 bins |
-| clock-to-Q fall ns | 0.8805 | 0.8829 | 0.0474 | 1.0250 | 0.9452 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_fall.png) 0.8080..0.9452, 24 bins |
-| setup, D rise ns | 0.5275 | 0.5289 | 0.0132 | 0.5684 | 0.5481 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_rise.png) 0.5095..0.5481, 24 bins |
-| setup, D fall ns | 0.2453 | 0.2906 | 0.0576 | 0.4635 | 0.3718 | 10 of 10 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_fall.png) 0.2396..0.3718, 24 bins |
+| clock-to-Q rise ns | 0.6495 | 0.6523 | 0.0326 | 0.7501 | 0.7497 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_rise.png) 0.5854..0.7497, 24 bins |
+| clock-to-Q fall ns | 0.8805 | 0.8825 | 0.0393 | 1.0004 | 1.0160 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_fall.png) 0.7848..1.0160, 24 bins |
+| setup, D rise ns | 0.5275 | 0.5317 | 0.0304 | 0.6230 | 0.6635 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_rise.png) 0.4761..0.6635, 24 bins |
+| setup, D fall ns | 0.2453 | 0.2735 | 0.0429 | 0.4021 | 0.3718 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_fall.png) 0.2296..0.3718, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
-| captures a 24-bit pattern at 250 MHz | 0 of 10 (< 25.9 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.485 GHz) | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 0, CLK stopped low 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 1, CLK stopped low 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 0, CLK stopped high 1 ms | 0 of 10 (< 25.9 %) | - | pass |
-| keeps Q = 1, CLK stopped high 1 ms | 10 of 10 (> 74.1 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
-| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
-| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 10 (< 25.9 %) | - | - |
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.485 GHz) | 1 of 200 (0.013 % .. 2.8 %) | 14 | pass |
+| keeps Q = 0, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 1, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 0, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 1, CLK stopped high 1 ms | 200 of 200 (> 98.5 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 
 Convergence against N (the first N samples):
 
-| estimate | N = 10 |
-|---|---|
-| clock-to-Q rise mean / sigma ns | 0.6481 / 0.0242 |
-| clock-to-Q fall mean / sigma ns | 0.8829 / 0.0474 |
-| setup, D rise mean / sigma ns | 0.5289 / 0.0132 |
-| setup, D fall mean / sigma ns | 0.2906 / 0.0576 |
-| keeps Q = 1, CLK stopped high 1 ms: failures | 10 of 10 (> 74.1 %) |
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.6476 / 0.0270 | 0.6446 / 0.0293 | 0.6505 / 0.0320 | 0.6523 / 0.0326 |
+| clock-to-Q fall mean / sigma ns | 0.8890 / 0.0452 | 0.8787 / 0.0432 | 0.8835 / 0.0404 | 0.8825 / 0.0393 |
+| setup, D rise mean / sigma ns | 0.5331 / 0.0347 | 0.5307 / 0.0336 | 0.5305 / 0.0325 | 0.5317 / 0.0304 |
+| setup, D fall mean / sigma ns | 0.2808 / 0.0479 | 0.2767 / 0.0468 | 0.2743 / 0.0449 | 0.2735 / 0.0429 |
+| captures a 24-bit pattern at the highest characterised clock (0.485 GHz): failures | 1 of 25 (0.1 % .. 20.4 %) | 1 of 50 (0.051 % .. 10.6 %) | 1 of 100 (0.025 % .. 5.4 %) | 1 of 200 (0.013 % .. 2.8 %) |
+| keeps Q = 1, CLK stopped high 1 ms: failures | 25 of 25 (> 88.7 %) | 50 of 50 (> 94.2 %) | 100 of 100 (> 97.0 %) | 200 of 200 (> 98.5 %) |
 
-Notes from the run: lrff_x1 slow retention seed 1: converged with edges shifted 3 ps
+Notes from the run: lrff_x1 slow capture_250 seed 169: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 1: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 24: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 49: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 92: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 118: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 145: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 195: converged with edges shifted 3 ps, step cap x1.0
 
