@@ -94,7 +94,7 @@ def constraint_slews(cell) -> tuple:
 
 
 def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -> dict:
-    """Four CLK edges per instance: D = 0 (edge 1 sets Q = 0), D rises a quarter period
+    """Four CLK edges per instance: D = 0 (edge 1 sets Q = 0), D rises after CLK falls
     before edge 2 (Q rises), falls before edge 3 (Q falls), stays 0 for edge 4 (idle).
     Returns clock-to-Q tables (ns), energies (pJ) and pin capacitances (pF)."""
     slews = slews or clk_slews(cell)
@@ -115,7 +115,9 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
             t = [period * (n + 0.5) + shift * 1e-12 for n in range(4)]       # CLK rising edges
             clk = waveform([(t[n] + dt, s * 1e-9, lvl) for n in range(4)
                             for dt, lvl in ((0, v), (period / 2, 0.0))], 0.0)
-            d = waveform([(t[0] + 0.75 * period, d_slew, v), (t[1] + 0.75 * period, d_slew, 0.0)], 0.0)
+            # D moves just after CLK has fallen, so it is settled almost half a period before
+            # the next rising edge (a single-phase cell's setup can be ~2 ns at slow)
+            d = waveform([(t[0] + period / 2 + 3 * eps, d_slew, v), (t[1] + period / 2 + 3 * eps, d_slew, 0.0)], 0.0)
             p = FF(k, c * 1e-12, clk, d, _nodes(cell, k))
             h = v / 2
             # Q's start-up state is unknown: every Q measure starts after edge 1 (td)
@@ -134,9 +136,9 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
                       f"ecyc_{k} integ i(VDD{k}) from={t[3] - eps} to={t[3] + period - eps}"]
             if k == 0:
                 p.meas += [f"qclkr integ i(VCLK0) from={t[1] - eps} to={t[1] + period / 2 - eps}",
-                           f"qclkf integ i(VCLK0) from={t[1] + period / 2 - eps} to={t[1] + 0.7 * period}",
-                           f"qdr integ i(VD0) from={t[0] + 0.7 * period} to={t[1] - eps}",
-                           f"qdf integ i(VD0) from={t[1] + 0.7 * period} to={t[2] - eps}"]
+                           f"qclkf integ i(VCLK0) from={t[1] + period / 2 - eps} to={t[1] + period / 2 + 2 * eps}",
+                           f"qdr integ i(VD0) from={t[0] + period / 2 + 2 * eps} to={t[1] - eps}",
+                           f"qdf integ i(VD0) from={t[1] + period / 2 + 2 * eps} to={t[2] - eps}"]
             pts.append(p)
         return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance, leakage", 4.6 * period,
                      TMAX if settle == SETTLE else LONG_TMAX)
