@@ -42,7 +42,10 @@ def char(cell: str, corner: str) -> dict:
     import time
     t0 = time.time()
     net = BUILD / "pex" / cell / f"{cell}_c.spice"
-    if REGISTRY[cell].kind == "seq":
+    if REGISTRY[cell].kind == "latch":
+        from .char import latch
+        r = latch.characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
+    elif REGISTRY[cell].kind == "seq":
         work, log = BUILD / "char" / corner / cell, []
         r = {"cell": cell, "corner": corner, "kind": "seq", "log": log,
              "clock": sequential.clock_bench(cell, net.resolve(), corner, work / "clock", log),

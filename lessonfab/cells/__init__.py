@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..char.tables import LOADS_PF, SLEWS_NS
-from . import inv, tap, tgff, tie, tspc
+from . import cfglat, inv, tap, tgff, tie, tspc
 
 REF_CLK_SLEW_NS = SLEWS_NS[1]   # 0.174 ns, the reference slew of every table
 
@@ -17,16 +17,17 @@ class CellSpec:
     lab: int
     make: Callable
     kit_peer: str | None      # sg13g2_stdcell cell of the same function
-    kind: str = "logic"       # logic | seq | tie | tap | fill
+    kind: str = "logic"       # logic | seq | latch | tie | tap | fill
     outputs: tuple = ()       # ((pin, Liberty function), ...)
     inputs: tuple = ()        # input pins in port order
-    seq: tuple = ()           # flip-flops: (clock pin, data pin, output pin), rising edge
+    seq: tuple = ()           # flip-flops: (clock pin, data pin, output pin), rising edge;
+                              # latches: (enable pin, data pin, output pin), open while high
     max_clk_slew_ns: float | None = None   # flip-flops: the slowest clock edge characterised
     max_load_pf: float | None = None       # the largest output load characterised
 
     @property
     def has_devices(self) -> bool:
-        return self.kind in ("logic", "seq", "tie")
+        return self.kind in ("logic", "seq", "latch", "tie")
 
     @property
     def clean_alone(self) -> bool:
@@ -58,6 +59,9 @@ REGISTRY = {s.name: s for s in (
 
     CellSpec("lrff_x1", 3, tspc.lrff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_clk_slew_ns=REF_CLK_SLEW_NS),
+    # lab 4: the configuration latch (static; QN for muxes that want both polarities)
+    CellSpec("cfglat_x1", 4, cfglat.cfglat_x1, "sg13g2_dlhq_1", "latch", outputs=(("Q", "IQ"), ("QN", "IQN")),
+             inputs=("D", "WE"), seq=("WE", "D", "Q")),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),

@@ -173,12 +173,79 @@ def check_seq(cell, netlist, corner, work, log) -> FuncResult:
                       "" if ok else f"edges {bad} differ: spice {[sp[k] for k in bad]} verilog {[vl[k] for k in bad if k < len(vl)]}")
 
 
+# Latches: (D, WE) after each step of LATCH_STEP; D never moves within LATCH_MARGIN of a
+# WE edge. Opens with WE = 1 (the model's Q is x until the first write); every
+# transparent 0 -> 1 and 1 -> 0, a closed latch holding 0 and 1 while D moves, writes of
+# a new and of the same value.
+LATCH_STEP = 4e-9
+LATCH_MARGIN = 2e-9
+LATCH_SEQ = ((1, 1), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 0), (0, 0),
+             (0, 1), (1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (1, 0), (1, 1), (1, 0), (0, 0))
+
+
+def latch_vectors() -> tuple:
+    """(WE edges, D edges) [(50 % time, level)] and sample times: WE moves at the start
+    of a step, D LATCH_MARGIN later (so D is also settled LATCH_MARGIN before the next
+    WE edge); each step is sampled just before the next one."""
+    we, d, samples = [], [], []
+    prev_d, prev_we = 0, 0
+    for k, (dv, wv) in enumerate(LATCH_SEQ):
+        t = (k + 1) * LATCH_STEP
+        if wv != prev_we:
+            we.append((t, wv))
+        if dv != prev_d:
+            d.append((t + LATCH_MARGIN, dv))
+        prev_d, prev_we = dv, wv
+        samples.append(t + LATCH_STEP - SAMPLE_BEFORE)
+    return we, d, samples
+
+
+def check_latch(cell, netlist, corner, work, log) -> FuncResult:
+    """The extracted latch in ngspice against its Verilog model on the same (D, WE) edges;
+    every output sampled at the end of each step."""
+    from .edges import duration
+    spec = REGISTRY[cell]
+    en, d_pin, _ = spec.seq
+    outs = [o for o, _ in spec.outputs]
+    ports = subckt_ports(spec.cdl.read_text(), cell)
+    we, d, samples = latch_vectors()
+    h = duration(SLEW) / 2
+
+    def wave(edges, shift):
+        return waveform([(t - h + shift * 1e-12, SLEW, corner.vdd * b) for t, b in edges], 0.0)
+
+    def make(shift):
+        nodes = {p: p for p in ports}
+        nodes.update({"VDD": "vdd", "VSS": "vss"})
+        return render("func.sp.j2", cell=cell, corner=corner, models=models(corner), netlist=netlist,
+                      waves={en: wave(we, shift), d_pin: wave(d, shift)}, ports=ports, nodes=nodes,
+                      outputs=outs, samples=samples, period=LATCH_STEP, slew=SLEW, load=LOAD,
+                      tstop=samples[-1] + LATCH_STEP / 2)
+    m = run_with_retry(make, work / "spice", log)
+    sp = [{o: _level(m[f"s_{o.lower()}_{k}"], corner.vdd) for o in outs} for k in range(len(samples))]
+    steps, t_prev = [], 0
+    events = sorted([(round(t * 1e12), en, b) for t, b in we] + [(round(t * 1e12), d_pin, b) for t, b in d]
+                    + [(round(t * 1e12), None, k) for k, t in enumerate(samples)])
+    for t, pin, val in events:
+        steps.append({"wait": t - t_prev, "set": {pin: val} if pin else {}, "sample": None if pin else val})
+        t_prev = t
+    tb = render("tb.v.j2", cell=cell, inputs=(d_pin, en), outputs=outs, ports=[d_pin, en] + outs,
+                first={en: 0, d_pin: 0}, steps=steps)
+    vl = _run_icarus(cell, tb, work / "verilog", outs)
+    bad = [k for k, (a, b) in enumerate(zip(sp, vl)) if a != b]
+    ok = len(sp) == len(vl) == len(samples) and not bad
+    return FuncResult(cell, corner.name, ok, sp, vl,
+                      "" if ok else f"steps {bad} differ: spice {[sp[k] for k in bad]} verilog {[vl[k] for k in bad if k < len(vl)]}")
+
+
 def check(cell: str, netlist: Path, corner_name: str, work: Path) -> FuncResult:
     corner = CORNERS[corner_name]
     spec = REGISTRY[cell]
     log = []
     if spec.kind == "seq":
         return check_seq(cell, netlist, corner, work, log)
+    if spec.kind == "latch":
+        return check_latch(cell, netlist, corner, work, log)
     if spec.kind in ("tap", "fill"):
         text = Path(netlist).read_text()
         devices = [l for l in text.splitlines() if l[:1] and l[0].upper() in "XMRD"]

@@ -13,7 +13,7 @@ from .. import template as T
 from ..cells import REGISTRY
 
 SITE_NAME = "lf_core"
-CLASS = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "seq": "CORE", "latch": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 TIE_CLASS = {"1": "CORE TIEHIGH", "0": "CORE TIELOW"}
 
 

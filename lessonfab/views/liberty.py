@@ -33,6 +33,8 @@ def cell_view(name: str, char: dict | None) -> dict:
         return view
     if spec.kind == "seq":
         return seq_view(view, spec, char)
+    if spec.kind == "latch":
+        return latch_view(view, spec, char)
     leak = char.get("leakage", [])
     if leak:
         view["leakage"] = fmt(sum(l["power_pw"] for l in leak) / len(leak))
@@ -91,13 +93,64 @@ def seq_view(view: dict, spec, char: dict) -> dict:
     return view
 
 
+def latch_view(view: dict, spec, char: dict) -> dict:
+    """A write-enable latch: latch group, D with setup/hold to the closing (falling) WE
+    edge, WE with its least write pulse, Q and QN with D (combinational) and WE
+    (rising_edge) arcs. Internal energy is stated once, on Q (the bench loads Q and
+    leaves QN at 1 fF): a tool adds the internal power of every output that toggles,
+    so the same energy on QN would count twice. Leakage per state from the static
+    bench after 100 us (lessonfab/char/latch.py static())."""
+    en, d, q = spec.seq
+    tim, cons, st = char["timing"], char["constraints"], char["static"]
+    view["seq"] = {"clock": en, "data": d}
+    view["latch"] = {"enable": en, "data": d}
+    view["leakage"] = fmt(sum(x["power_pw"] for x in st) / len(st))
+    view["leakage_states"] = [{"value": fmt(x["power_pw"]), "when": x["when"]} for x in st]
+    caps = tim["pin_caps"]
+    own_cons = tuple(cons["slews"]) != CONSTRAINT_SLEWS_NS
+    for p in (d, en):
+        c = caps[p]
+        pin = {"name": p, "cap": fmt((c["rise"] + c["fall"]) / 2), "rise": fmt(c["rise"]), "fall": fmt(c["fall"]),
+               "clock": p == en, "constraints": [], "max_transition": fmt(max(tim["slews"]))}
+        if p == en:
+            pin.update(idle_rise=fmt(tim["en_idle_pj"]["open"]), idle_fall=fmt(tim["en_idle_pj"]["close"]))
+            pin["mpw"] = {"index": row(cons["slews"]),
+                          "values": row(max(a, b) for a, b in zip(cons["pulse_rise"], cons["pulse_fall"]))}
+        else:
+            for kind in ("setup", "hold"):
+                pin["constraints"].append({"type": f"{kind}_falling", "index": row(cons["slews"]) if own_cons else None,
+                                           "rise_constraint": [row(r) for r in cons[f"{kind}_rise"]],
+                                           "fall_constraint": [row(r) for r in cons[f"{kind}_fall"]]})
+        view["inputs"].append(pin)
+    own = (tuple(tim["slews"]), tuple(tim["loads"])) != (CLK_SLEWS_NS, LOADS_PF)
+    for out, fn in spec.outputs:
+        t = tim["outputs"][out]
+        pos = out == q
+        arcs = []
+        for rel, kind in ((d, "d"), (en, "en")):
+            arc = {"pin": rel, "sense": ("positive_unate" if pos else "negative_unate") if kind == "d" else "non_unate",
+                   "type": "combinational" if kind == "d" else "rising_edge",
+                   "delay_template": "CLK_DELAY_4x5", "power_template": "CLK_POWER_4x5",
+                   "index_1": row(tim["slews"]) if own else None, "index_2": row(tim["loads"]) if own else None}
+            # the bench's edges: D rise and enable write of 1 make Q rise (QN fall)
+            r, f = (f"{kind}_rise", f"{kind}_fall") if pos else (f"{kind}_fall", f"{kind}_rise")
+            arc.update(cell_rise=[row(x) for x in t[r]], cell_fall=[row(x) for x in t[f]],
+                       rise_transition=[row(x) for x in t[r + "_tr"]], fall_transition=[row(x) for x in t[f + "_tr"]])
+            if pos:
+                arc.update(rise_power=[row(x) for x in t[f"e_{kind}_rise"]],
+                           fall_power=[row(x) for x in t[f"e_{kind}_fall"]])
+            arcs.append(arc)
+        view["outputs"].append({"name": out, "function": fn, "arcs": arcs, "max_load": fmt(max(tim["loads"]))})
+    return view
+
+
 def write(corner_name: str, char_dir: Path, out: Path) -> Path:
     corner = CORNERS[corner_name]
     cells = []
     for name, spec in REGISTRY.items():
         f = char_dir / corner_name / f"{name}.json"
         char = json.loads(f.read_text()) if f.exists() else None
-        if char and spec.kind == "seq":
+        if char and spec.kind == "seq":   # flip-flops: setup/hold tables in their own files
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):
                     t = char_dir / corner_name / f"{name}.{kind}_{edge}.json"

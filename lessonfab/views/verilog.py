@@ -48,6 +48,30 @@ def specify_seq(name: str, chars: dict, char_dir: Path) -> str:
             f"    $hold(posedge {clk}, {d}, {cons['hold']});\n  endspecify\n")
 
 
+def specify_latch(name: str, chars: dict) -> str:
+    """A write-enable latch: D -> Q/QN while open, WE opening -> Q/QN, setup and hold to
+    WE closing, the least WE pulse; the tables' reference point as for every cell."""
+    from ..char.latch import CONSTRAINT_SLEWS_NS, SLEWS_NS as LATCH_SLEWS
+    en, d, q = REGISTRY[name].seq
+    si, ci = LATCH_SLEWS.index(REF_SLEW), CONSTRAINT_SLEWS_NS.index(REF_SLEW)
+    lines = []
+    for out, _ in REGISTRY[name].outputs:
+        pos = out == q
+        for kind, path in (("d", f"({d} => {out})"), ("en", f"(posedge {en} => ({out} {'+' if pos else '-'}: {d}))")):
+            r, f = (f"{kind}_rise", f"{kind}_fall") if pos else (f"{kind}_fall", f"{kind}_rise")
+            trip = [":".join(ceil_ps(chars[c]["timing"]["outputs"][out][e][si][REF[1]]) for c in ORDER) for e in (r, f)]
+            lines.append(f"    {path} = ({trip[0]}, {trip[1]});")
+    cons = {}
+    for kind in ("setup", "hold"):
+        cons[kind] = ":".join(ceil_ps(max([chars[c]["constraints"][f"{kind}_{e}"][ci][ci] for e in ("rise", "fall")]
+                                          + [0.0])) for c in ORDER)
+    width = ":".join(ceil_ps(max(chars[c]["constraints"][f"pulse_{e}"][ci] for e in ("rise", "fall"))) for c in ORDER)
+    return ("  specify\n    // (fast:typ:slow) ns at input slew "
+            f"{REF_SLEW} ns, load {REF_LOAD} pF; setup/hold to WE closing, the least WE pulse\n" + "\n".join(lines)
+            + f"\n    $setup({d}, negedge {en}, {cons['setup']});\n    $hold(negedge {en}, {d}, {cons['hold']});\n"
+            f"    $width(posedge {en}, {width});\n  endspecify\n")
+
+
 def specify(name: str, chars: dict) -> str:
     spec = REGISTRY[name]
     lines = []
@@ -76,7 +100,8 @@ def write(char_dir: Path, out: Path) -> Path:
             if f.exists():
                 chars[c] = json.loads(f.read_text())
         if len(chars) == len(ORDER):
-            block = specify_seq(name, chars, char_dir) if spec.kind == "seq" else specify(name, chars)
+            block = (specify_seq(name, chars, char_dir) if spec.kind == "seq" else
+                     specify_latch(name, chars) if spec.kind == "latch" else specify(name, chars))
             text = text.replace("endmodule", block + "endmodule")
         parts.append(text.strip() + "\n")
     out.parent.mkdir(parents=True, exist_ok=True)
