@@ -59,9 +59,11 @@ REGISTRY = {s.name: s for s in (
 
     CellSpec("lrff_x1", 3, tspc.lrff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_clk_slew_ns=REF_CLK_SLEW_NS),
-    # lab 4: the configuration latch (static; QN for muxes that want both polarities)
+    # lab 4: the configuration latch (static; QN for muxes that want both polarities). It
+    # drives multiplexer selects: characterised to 64.8 fF on Q and QN together (Q follows
+    # QN, so QN's load slows Q: at 0.3 pF on both, Q took 3.2 ns at typ, measured)
     CellSpec("cfglat_x1", 4, cfglat.cfglat_x1, "sg13g2_dlhq_1", "latch", outputs=(("Q", "IQ"), ("QN", "IQN")),
-             inputs=("D", "WE"), seq=("WE", "D", "Q")),
+             inputs=("D", "WE"), seq=("WE", "D", "Q"), max_load_pf=LOADS_PF[2]),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),
