@@ -29,7 +29,14 @@ VIA1 = Layer("Via1", "drw", 19, 0)
 NWELL = Layer("NWell", "drw", 31, 0)
 PRBOUNDARY = Layer("prBoundary", "drw", 189, 0)
 
+METAL2_TEXT = Layer("Metal2", "text", 10, 25)
+VIA2 = Layer("Via2", "drw", 29, 0)
+METAL3 = Layer("Metal3", "drw", 30, 0)
+METAL3_TEXT = Layer("Metal3", "text", 30, 25)
+
 ALL = (ACTIV, GATPOLY, CONT, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PSD, VIA1,
        NWELL, PRBOUNDARY)
 # What a cell of ours may draw: the grader rejects anything else.
 ALLOWED = {(l.layer, l.datatype) for l in ALL}
+# What the configuration-chain blocks (lessonfab/chain) add above the cells.
+BLOCK = (METAL2_TEXT, VIA2, METAL3, METAL3_TEXT)

@@ -65,6 +65,16 @@ _ROWS = (
     Rule("V1.a", "V1_a", "5.19", "width", ("Via1",), 190),
     Rule("V1.c", "V1_c", "5.19", "enclosure", ("Metal1", "Via1"), 10),
     Rule("V1.c1", "V1_c1", "5.19", "enclosure", ("Metal1", "Via1"), 50),
+    # Metal2, Metal3 and the vias: the configuration-chain blocks route on them (lessonfab/chain)
+    Rule("V1.b", "V1_b", "5.19", "space", ("Via1",), 220),
+    Rule("Mn.a", "Mn_a", "5.17", "width", ("Metal2", "Metal3"), 200),
+    Rule("Mn.b", "Mn_b", "5.17", "space", ("Metal2", "Metal3"), 210),
+    Rule("Mn.c", "Mn_c", "5.17", "enclosure", ("Metal2", "Metal3", "Via1", "Via2"), 5),
+    Rule("Mn.d", "Mn_d", "5.17", "area", ("Metal2", "Metal3"), 144000),
+    Rule("Vn.a", "Vn_a", "5.20", "width", ("Via2",), 190),
+    Rule("Vn.b", "Vn_b", "5.20", "space", ("Via2",), 220),
+    Rule("Vn.c", "Vn_c", "5.20", "enclosure", ("Metal2", "Via2"), 5),
+    Rule("Vn.c1", "Vn_c1", "5.20", "enclosure", ("Metal2", "Via2"), 50),
     Rule("LU.a", "LU_a", "7.2", "max-distance", ("Activ", "NWell"), 20000),
     Rule("LU.b", "LU_b", "7.2", "max-distance", ("Activ", "pSD"), 20000),
 )

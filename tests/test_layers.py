@@ -13,5 +13,5 @@ def deck_layers():
 
 def test_layer_numbers_equal_the_deck():
     d = deck_layers()
-    for layer in L.ALL:
+    for layer in L.ALL + L.BLOCK:
         assert d.get(layer.deck_name) == (layer.layer, layer.datatype), layer
