@@ -57,7 +57,8 @@ def generate(name: str) -> dict:
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
-         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3}
+         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
+         "chain": stages.chain, "latchbench": stages.latchbench, "latchcons": stages.latchcons}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -73,8 +74,20 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
-    if kind in ("ffbench", "lab3"):
+    if kind in ("ffbench", "lab3", "latchbench"):
         return "bench done", True
+    if kind == "chain":
+        if "errors" in res:
+            return f"{res['errors']} errors" + ("" if not res["errors"] else f" {res['by_rule']}"), res["errors"] == 0
+        if "match" in res:
+            return ("match" if res["match"] else f"MISMATCH ({res['detail']})"), res["match"]
+        if "ok" in res:   # a chain that cannot write its latches is a measurement (reports/lab4.md), not a crash
+            return ("every latch and flip-flop holds its bit" if res["ok"] else f"wrong: {res['wrong']}"), True
+        return "clock stopped high and low: " + "; ".join(
+            f"{lv} chain {'kept' if res[lv]['chain_lost_after_s'] is None else 'lost by %g s' % res[lv]['chain_lost_after_s']}"
+            for lv in ("high", "low")), True
+    if kind == "latchcons":
+        return "table written", True
     if kind == "constraint":
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
@@ -146,6 +159,11 @@ def main(argv=None) -> int:
             jobs.append(("drc_alone", n, "drc_alone", (str(m["gds"]), n)))
         jobs.append(("pex", n, "pex", (n,)))
     jobs.append(("drc", "abut_array", "drc", (str(array_gds), "abut_array")))
+    if any(REGISTRY[n].kind == "latch" for n in made) and not a.no_char:   # lab 4: the chains, the latch bench
+        from .chain.plan import CHAINS
+        from .report.lab4 import DUTS
+        jobs += [("chain", k, f"chain_{w}", (k, w)) for k in CHAINS for w in ("stop", "drc", "lvs", "typ", "slow")]
+        jobs += [("latchbench", d, f"latchbench_{c}", (d, c)) for d in DUTS for c in ("typ", "slow")]
     ff_kit = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
     ff_ours = [n for n in made if REGISTRY[n].kind == "seq"]
     if ff_ours and not a.no_char:   # lab 2 comparison: the kit's flip-flops on our bench
@@ -163,6 +181,8 @@ def main(argv=None) -> int:
                      for k in ("setup", "hold") for e in ("rise", "fall")]
             more += [("ffbench", n, f"ffbench_{c}", (n, c)) for c in ("typ", "slow")]
             more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
+        if REGISTRY[n].kind == "latch":
+            more += [("latchcons", n, f"{k}_{c}", (n, c, k)) for c in CORNERS for k in ("setup", "hold", "pulse")]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more
@@ -182,7 +202,11 @@ def main(argv=None) -> int:
         "gds": rel(array_gds), "rows": len(rows),
         "row_lengths_um": [sum(REGISTRY[c].make().width for c in r) / 1000 for r in rows],
         "tap_pitch_um": T.TAP_PITCH / 1000, "checks": {"drc": results.get(("abut_array", "drc"), {})}},
-        "views": views, "uniqueness": results.get(("library", "kit_xor"), {})}
+        "views": views, "uniqueness": results.get(("library", "kit_xor"), {}),
+        "chains": {}}
+    for (c, tag), r in results.items():
+        if tag.startswith("chain_"):
+            manifest["chains"].setdefault(c, {})[tag[len("chain_"):]] = r
     for n, m in made.items():
         s = REGISTRY[n]
         checks = {k: v for (c, k), v in results.items() if c == n}
@@ -240,6 +264,15 @@ def write_views() -> dict:
         from .report import lab3
         lab3.write()
         views["lab3_report"] = {"detail": "reports/lab3.md written"}
+    for n, s in REGISTRY.items():
+        if s.kind == "latch":
+            for c in ("typ", "slow"):
+                views[f"sta_latch_{n}_{c}"] = viewcheck.sta_times_latch(libs[c], n)
+            views[f"yosys_latch_{n}"] = viewcheck.yosys_maps_latch(libs["typ"], n)
+    if "cfglat_x1" in REGISTRY:
+        from .report import lab4
+        lab4.write()
+        views["lab4_report"] = {"detail": "reports/lab4.md written"}
     return views
 
 

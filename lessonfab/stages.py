@@ -115,3 +115,53 @@ def lab3(cell: str, what: str) -> dict:
 
 
 RETENTION_S = 1e-3
+
+
+def chain(kind: str, what: str) -> dict:
+    """A configuration-chain block (lab 4): 'drc', 'lvs', 'typ' / 'slow' (load, write and
+    read back after extraction) or 'stop' (the clock stopped 1 ms high and 1 ms low at slow).
+    Each job draws the block again (deterministic, a second) in its own folder."""
+    import time
+    from .chain import layout, netlist, sim
+    from .chain.plan import CHAINS
+    from .flow import signoff
+    t0 = time.time()
+    ch = CHAINS[kind]
+    d = BUILD / "chain" / kind / what
+    if what in ("drc", "lvs"):
+        gds = layout.write(ch, d / f"{ch.name}.gds")
+        _, flat = netlist.write(ch, d)
+        if what == "drc":
+            r = run_drc(gds, ch.name, d / "run")
+            res = {"errors": r.errors, "by_rule": r.by_rule, "markers": r.markers[:20]}
+        else:
+            r = signoff.lvs(gds, flat, ch.name, d / "run")
+            res = {"match": r.match, "detail": r.detail, "log": rel(r.log)}
+    else:
+        gds = layout.write(ch, d / f"{ch.name}_flat.gds", flat=True)
+        hier, _ = netlist.write(ch, d)
+        net = sim.netlist(ch, gds, hier, d / "pex").resolve()
+        res = sim.clock_stop(ch, net, d / "sim") if what == "stop" else sim.load_and_write(ch, net, what, d / "sim")
+    res.update(chain=ch.name, ff=ch.ff, seconds=round(time.time() - t0, 1))
+    out = BUILD / "chain" / f"{kind}_{what}.json"
+    out.write_text(json.dumps(res, indent=1))
+    return res
+
+
+def latchbench(dut: str, corner: str) -> dict:
+    """One latch (ours or the kit's) on the lab 4 comparison bench (report/lab4.py)."""
+    from .report.lab4 import bench
+    return bench(dut, corner)
+
+
+def latchcons(cell: str, corner: str, kind: str) -> dict:
+    """One kind of constraint table of a latch (setup, hold or pulse) at one corner."""
+    import time
+    from .char import latch
+    t0 = time.time()
+    net = (BUILD / "pex" / cell / f"{cell}_c.spice").resolve()
+    log = []
+    r = latch.constraints(cell, net, corner, BUILD / "char" / corner / cell / kind, log, kinds=(kind,))
+    out = BUILD / "char" / corner / f"{cell}.{kind}.json"
+    out.write_text(json.dumps({**r, "log": log}))
+    return {"json": rel(out), "retries": log, "seconds": round(time.time() - t0, 1)}

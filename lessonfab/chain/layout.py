@@ -152,11 +152,31 @@ def block(ch: Chain):
     return top, [top, *made.values()]
 
 
+PIN_OF = {L.METAL2_TEXT.layer: 2, L.METAL3_TEXT.layer: 2}   # pin datatype of a text layer
+
+
+def for_extraction(top) -> gdstk.Cell:
+    """The block flattened for Magic: the cells' own pin labels dropped (every latch has a
+    'Q'; Magic would join them by name) and the block's labels made ports (text and a
+    small shape on the pin datatype, as Magic's GDS input reads ports)."""
+    flat = top.copy(top.name).flatten()
+    labels = [lb for lb in flat.labels if (lb.layer, lb.texttype) != (L.METAL1_TEXT.layer, L.METAL1_TEXT.datatype)]
+    flat.remove(*flat.labels)
+    h = VIA / 2000
+    for lb in labels:
+        dt = PIN_OF[lb.layer]
+        (x, y) = lb.origin
+        flat.add(gdstk.Label(lb.text, (x, y), layer=lb.layer, texttype=dt))
+        flat.add(gdstk.rectangle((x - h, y - h), (x + h, y + h), layer=lb.layer, datatype=dt))
+    return flat
+
+
 def write(ch: Chain, path: Path, flat: bool = False) -> Path:
+    """The block's GDS (flat: the copy for extraction, for_extraction())."""
     top, cells = block(ch)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     if flat:
-        lib.add(top.flatten())
+        lib.add(for_extraction(top))
     else:
         for c in cells:
             lib.add(c)

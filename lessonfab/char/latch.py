@@ -32,6 +32,7 @@ TMAX = "10p"
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294)      # enable and D slews (the flip-flops' CLK axis)
 CONSTRAINT_SLEWS_NS = (0.0186, 0.174, 0.3294)
 CONSTRAINT_LOAD = 5e-15
+MIN_LOAD_PF = 0.001      # an output's load when only Q is loaded
 RESOLUTION = 0.0009       # ns: bisection stops below 1 ps
 SEED_SPAN = 0.06         # ns either side of the previous point's result
 CONSTRAINT_SETTLE = 1.5e-9   # s after the last edge before Q is read
@@ -129,8 +130,11 @@ def _outputs(lp):
     return [lp.q] + ([lp.qn] if lp.qn else [])
 
 
-def timing(cell, netlist, corner_name, work: Path, log: list, slews=SLEWS_NS, loads=None) -> dict:
-    """Tables (ns, pJ) per output: D -> out and enable -> out, over slews x loads."""
+def timing(cell, netlist, corner_name, work: Path, log: list, slews=SLEWS_NS, loads=None,
+           load_all: bool = True) -> dict:
+    """Tables (ns, pJ) per output: D -> out and enable -> out, over slews x loads; the load
+    on every output (load_all) or on Q alone, the others at 1 fF (a bench beside latches
+    that have Q only)."""
     from .sequential import load_axis
     lp = pins_of(cell)
     loads = tuple(loads or load_axis(cell))
@@ -151,7 +155,8 @@ def timing(cell, netlist, corner_name, work: Path, log: list, slews=SLEWS_NS, lo
                            (T[9], sl, 1), (T[10], sl, 0), (T[11], sl, 1), (T[12], sl, 0)], v)
         d = waveform([(T[2], sl, v), (T[3], sl, 0.0), (T[5], sl, v), (T[8], sl, 0.0)], 0.0)
         nodes = _nodes(lp, k)
-        p = Inst(k, en, d, nodes, [(nodes[o], c * 1e-12) for o in _outputs(lp)])
+        p = Inst(k, en, d, nodes, [(nodes[o], (c if load_all or o == lp.q else MIN_LOAD_PF) * 1e-12)
+                                   for o in _outputs(lp)])
         op = _edge(lp, True)
         a = lambda n: T[n] - eps
         for out in _outputs(lp):
@@ -205,12 +210,13 @@ def timing(cell, netlist, corner_name, work: Path, log: list, slews=SLEWS_NS, lo
         # energy of an edge from VDD, less what every output's load takes when it rises
         # (one output rises at each edge); stated on Q's tables
         t = out[lp.q]
-        load_e = c * 1e-12 * v * v
+        q_e = c * 1e-12 * v * v                                             # Q's load, Q rising
+        qn_e = ((c if load_all else MIN_LOAD_PF) * 1e-12 * v * v) if lp.qn else 0.0   # QN's, QN rising
         e = {x: -m[f"{x}_{k}"] * v for x in ("edr", "edf", "eer", "eef", "ecr", "ecf")}
-        t["e_d_rise"][i][j] = (e["edr"] - load_e) * 1e12
-        t["e_d_fall"][i][j] = (e["edf"] - (load_e if lp.qn else 0)) * 1e12
-        t["e_en_rise"][i][j] = (e["eer"] - load_e) * 1e12
-        t["e_en_fall"][i][j] = (e["eef"] - (load_e if lp.qn else 0)) * 1e12
+        t["e_d_rise"][i][j] = (e["edr"] - q_e) * 1e12
+        t["e_d_fall"][i][j] = (e["edf"] - qn_e) * 1e12
+        t["e_en_rise"][i][j] = (e["eer"] - q_e) * 1e12
+        t["e_en_fall"][i][j] = (e["eef"] - qn_e) * 1e12
         t["e_en_close_rise"][i][j] = e["ecr"] * 1e12
         t["e_en_close_fall"][i][j] = e["ecf"] * 1e12
         t["e_idle"][i][j] = -(m[f"eio_{k}"] + m[f"eic_{k}"]) * v * 1e12

@@ -182,8 +182,9 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
         if lab.capture_mhz:
             for corner in ("typ", "slow"):
                 rep.add(*capture_check(lab, p.c_only.resolve(), corner, work))
-        rep.add(*(seq_timing_check if REGISTRY[lab.cell].kind == "seq" else timing_check)(lab, p.c_only.resolve(), work,
-                                                                                          ref_lib))
+        rep.add(*timing_check_of(lab)(lab, p.c_only.resolve(), work, ref_lib))
+        for extra in lab.extra_checks:
+            rep.add(*extra(lab, p.c_only.resolve(), out, work))
     except MissingTool as e:
         rep.add("tools", False, str(e))
     except Exception as e:  # never crash: a verdict names what broke
@@ -250,6 +251,15 @@ def seq_timing_check(lab, netlist, work, ref_lib) -> tuple:
     ok = r <= lab.delay_bound
     return ("delay within the lab's bound", ok, f"clock-to-Q {t} {g:.4f} ns vs reference {ref:.4f} ns ({r:.2f}x, "
             f"bound {lab.delay_bound}x) at typ, CLK slew {REF_SLEW} ns, load {REF_LOAD} pF")
+
+
+def timing_check_of(lab):
+    """The delay check for the lab's kind of cell."""
+    kind = REGISTRY[lab.cell].kind
+    if kind == "latch":
+        from .lab4 import latch_timing_check
+        return latch_timing_check
+    return seq_timing_check if kind == "seq" else timing_check
 
 
 def timing_check(lab, netlist, work, ref_lib) -> tuple:

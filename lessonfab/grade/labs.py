@@ -12,11 +12,21 @@ class Lab:
     memory_mb: int = 2048
     devices: tuple = ()        # ((census key, count), ...) counted in the LVS-extracted layout netlist
     capture_mhz: float = 0.0   # flip-flops: must capture a data pattern at this clock, typ and slow
+    extra_checks: tuple = ()   # lab-specific checks f(lab, extracted netlist, generator out dir, work) -> (name, ok, msg)
 
 
 # lab 3's cell as ../shared/reference/001_85581764d2ef836f.txt (section 3) states it
 TSPC15_DEVICES = (("total", 15), ("nmos", 6), ("pmos", 9), ("clock_gates", 4), ("clock_nmos", 3),
                   ("clock_pmos", 1))
+
+# lab 4's cell: 12 devices (cdl/cfglat_x1.cdl), no gate on CLK
+CFGLAT_DEVICES = (("total", 12), ("nmos", 6), ("pmos", 6), ("clock_gates", 0))
+
+
+def _lab4_checks():
+    from . import lab4
+    return (lab4.write_check, lab4.static_check, lab4.answer_check)
+
 
 LABS = {
     "lab1": Lab("lab1", "inv_x1", ("inv_x1", "buf_x2", "tiehi", "tielo", "fill1"), 1.25),
@@ -24,4 +34,6 @@ LABS = {
                 capture_mhz=250),
     "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
                 devices=TSPC15_DEVICES, capture_mhz=250),
+    "lab4": Lab("lab4", "cfglat_x1", ("cfglat_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
+                devices=CFGLAT_DEVICES, extra_checks=_lab4_checks()),
 }

@@ -44,11 +44,12 @@ class Pex:
     rc: Path
 
 
-def extract(cell: str, gds: Path, cdl: Path, out_dir: Path) -> Pex:
+def extract(cell: str, gds: Path, cdl: Path, out_dir: Path, modes=("c", "rc")) -> Pex:
+    """modes: "c" (C only) and/or "rc" (a block that only simulates C-only skips RC)."""
     out_dir.mkdir(parents=True, exist_ok=True)
     rcfile = pdk() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     outs = {}
-    for mode, resist in (("c", ""), ("rc", RESIST)):
+    for mode, resist in (m for m in (("c", ""), ("rc", RESIST)) if m[0] in modes):
         d = out_dir / mode
         d.mkdir(exist_ok=True)
         out = d / f"{cell}_{mode}.spice"
@@ -62,7 +63,7 @@ def extract(cell: str, gds: Path, cdl: Path, out_dir: Path) -> Pex:
         final = out_dir / out.name
         final.write_text(canonical_caps(bulk_tied(out.read_text())))
         outs[mode] = final
-    return Pex(cell, outs["c"], outs["rc"])
+    return Pex(cell, outs.get("c"), outs.get("rc"))
 
 
 def bulk_tied(netlist: str) -> str:

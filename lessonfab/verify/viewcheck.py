@@ -112,3 +112,41 @@ def sta_times_ff(lib: Path, cell: str, clk: str = "CLK", d: str = "D", q: str = 
     ok = p.returncode == 0 and len(slacks) == 2 and "setup" in out.lower() and "hold" in out.lower()
     return {"ok": ok, "detail": f"f1 -> f2 at 250 MHz: setup slack {slacks[0][0]} ns, hold slack {slacks[1][0]} ns"
             if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}"}
+
+
+def sta_times_latch(lib: Path, cell: str, en: str = "WE", d: str = "D", q: str = "Q") -> dict:
+    """OpenSTA times a latch-to-latch path: din -> l1 -> l2, both enabled by one clock at
+    50 MHz; it must report the path into l2's D (setup to l2's closing edge) with a slack
+    and l1 as a latch (its D -> Q arc, time borrowing when D arrives while it is open)."""
+    with tempfile.TemporaryDirectory() as t:
+        Path(t, "top.v").write_text(
+            f"module top(input we, input din, output dout);\n  wire q1;\n"
+            f"  {cell} l1 (.{en}(we), .{d}(din), .{q}(q1));\n"
+            f"  {cell} l2 (.{en}(we), .{d}(q1), .{q}(dout));\nendmodule\n")
+        Path(t, "run.tcl").write_text(
+            f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+            "create_clock -name we -period 20 [get_ports we]\nset_input_delay 1 -clock we [get_ports din]\n"
+            "set_output_delay 0 -clock we [get_ports dout]\nset_input_transition 0.174 [all_inputs]\n"
+            "report_checks -to l2/D -digits 4\nreport_checks -through l1/Q -digits 4\nexit\n")
+        p = subprocess.run([tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=t, capture_output=True,
+                           text=True, timeout=120)
+    out = p.stdout + p.stderr
+    slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
+    ok = p.returncode == 0 and len(slacks) >= 1 and "l2/D" in out and "l1/Q" in out and "Warning: " not in out
+    return {"ok": ok, "detail": f"l1 -> l2 (enable WE, 50 MHz): slack {slacks[0][0]} ns into l2/D"
+            if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}", "raw": out[-3000:]}
+
+
+def yosys_maps_latch(lib: Path, cell: str) -> dict:
+    """Yosys maps a plain D latch (always @* if (en) q = d) onto the latch by dfflibmap."""
+    import os
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "r.v").write_text("module r(input en, input d, output reg q);\n"
+                                  "  always @* if (en) q = d;\nendmodule\n")
+        p = subprocess.run([tool("yosys"), "-p", f"read_verilog r.v; proc; dfflibmap -liberty {lib}; stat"], cwd=d,
+                           capture_output=True, text=True, timeout=120,
+                           env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
+        stat = p.stdout.rsplit("Printing statistics", 1)[-1]
+        ok = p.returncode == 0 and re.search(rf"^\s*1\s+.*\b{cell}\b|\b{cell}\b\s+1\b", stat, re.M) is not None
+    return {"ok": bool(ok), "detail": f"dfflibmap mapped a $dlatch onto {cell}" if ok else
+            f"dfflibmap did not map a latch onto {cell}: {(p.stderr or p.stdout).strip()[-200:]}"}

@@ -150,6 +150,10 @@ def write(corner_name: str, char_dir: Path, out: Path) -> Path:
     for name, spec in REGISTRY.items():
         f = char_dir / corner_name / f"{name}.json"
         char = json.loads(f.read_text()) if f.exists() else None
+        if char and spec.kind == "latch":   # latches: setup, hold and pulse in their own files
+            char["constraints"] = {}
+            for kind in ("setup", "hold", "pulse"):
+                char["constraints"].update(json.loads((char_dir / corner_name / f"{name}.{kind}.json").read_text()))
         if char and spec.kind == "seq":   # flip-flops: setup/hold tables in their own files
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):

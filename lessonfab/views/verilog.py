@@ -99,6 +99,10 @@ def write(char_dir: Path, out: Path) -> Path:
             f = char_dir / c / f"{name}.json"
             if f.exists():
                 chars[c] = json.loads(f.read_text())
+                if spec.kind == "latch":
+                    chars[c]["constraints"] = {}
+                    for kind in ("setup", "hold", "pulse"):
+                        chars[c]["constraints"].update(json.loads((char_dir / c / f"{name}.{kind}.json").read_text()))
         if len(chars) == len(ORDER):
             block = (specify_seq(name, chars, char_dir) if spec.kind == "seq" else
                      specify_latch(name, chars) if spec.kind == "latch" else specify(name, chars))

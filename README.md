@@ -34,6 +34,8 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`) |
 | report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`) |
+| chain | `lessonfab/chain/` | lab 4's configuration-chain blocks (16 bits: a flip-flop shift chain and a cfglat_x1 per bit, tgff_x1 and tspc15_x1 versions): generated rows of tap \| cells \| tap wired on Metal2/Metal3, kit DRC and LVS (schematic from the cells' CDL), one flat C-only extraction simulated at typ and slow and with the clock stopped 1 ms high and 1 ms low at slow |
+| latch char | `lessonfab/char/latch.py` | latches (ours and the kit's dlhq/dllrq on one bench): D and WE to Q/QN, setup/hold to WE closing and the least write pulse by bisection, one latch per ngspice run, static current per state reached by a write |
 | flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
 | views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
 | build | `lessonfab/build.py` | the main job |
@@ -50,6 +52,11 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
   sizing sweep (`python labs/lab3/sweep.py` writes `labs/lab3/sweep.md`);
   `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout
   and requires capture at 250 MHz at typ and slow.
+- `labs/lab4/`: cfglat_x1, the static configuration latch (write enable WE, outputs Q and
+  QN, 9 sites): handout with the question of which flip-flop should load a configuration
+  that is kept with the clock stopped, solution, stub; `python -m lessonfab.grade lab4 GEN`
+  also writes both values against the keeper at slow with a 1 ns pulse, holds every state
+  100 us at slow under 10 nA, and checks the answer against `reports/lab4.md`.
 - Each lab's reference solution is graded alone at the end of `make`; the verdict and the
   time are in `reports/summary.md`. Fault cases (`tests/cases/labN/`) must fail on the
   right check: swapped pins or D/CLK, a floating keeper gate, an edited rule row, a
@@ -126,5 +133,8 @@ block or from `lib/` fails with a one-line fix (`make && make lib`, then
 `python -m lessonfab.flow.design`).
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
-uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/block.md`.
+uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/lab4.md`
+(cfglat_x1 beside sg13g2_dlhq_1/dllrq_1, the two configuration chains, the stopped clock),
+`reports/block.md`. The routed ORFS block uses the row cells of kinds logic, seq and tie;
+cfglat_x1 (kind latch) is exercised in lab 4's own chain blocks.
 Reference documents live in `../shared/reference` (see its INDEX.md).
