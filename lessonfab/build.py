@@ -207,14 +207,29 @@ def main(argv=None) -> int:
     for (c, tag), r in results.items():
         if tag.startswith("chain_"):
             manifest["chains"].setdefault(c, {})[tag[len("chain_"):]] = r
-    for n, m in made.items():
-        s = REGISTRY[n]
+    # cells not rebuilt this time (--cells) keep their entries from the last manifest
+    previous = BUILD / "manifest.json"
+    before = json.loads(previous.read_text()) if previous.exists() else {}
+    kept = {c["name"]: c for c in before.get("cells", []) if c["name"] not in made and c["name"] in REGISTRY}
+    for n in REGISTRY:
+        if n in kept:
+            manifest["cells"].append(kept[n])
+            continue
+        if n not in made:
+            continue
+        m, s = made[n], REGISTRY[n]
         checks = {k: v for (c, k), v in results.items() if c == n}
         entry = {"name": n, "lab": s.lab, "gds": rel(m["gds"]), "cdl": rel(s.cdl),
                  "verilog": rel(s.verilog), "sites": m["sites"], "checks": checks}
         if (n, "pex") in results and "error" not in results[(n, "pex")]:
             entry["pex"] = results[(n, "pex")]
         manifest["cells"].append(entry)
+    for k, v in before.get("chains", {}).items():
+        manifest["chains"].setdefault(k, v)
+    u = manifest["uniqueness"]
+    for k, v in before.get("uniqueness", {}).get("cells", {}).items():
+        if k not in made and k in REGISTRY and "cells" in u:
+            u["cells"].setdefault(k, v)
     if views and not failed:   # one submission per lab, graded alone (needs the committed views)
         from .grade.timing import grade_solutions
         manifest["grading"] = grading = grade_solutions(BUILD / "grading", liberty.lib_path(BUILD, "typ"))

@@ -24,6 +24,21 @@ STATIC_BOUND_NA = 10.0     # per state at slow (issue 12's bound for every seque
 ROOT = Path(__file__).resolve().parents[2]
 
 
+def _guarded(name):
+    """A check that cannot measure (the cell does not work) fails with its one-line reason
+    instead of stopping the grader's remaining checks."""
+    def wrap(f):
+        def run(*a):
+            try:
+                return f(*a)
+            except Exception as e:   # a broken submission is a verdict
+                return (name, False, f"could not be measured: {type(e).__name__}: {str(e).splitlines()[0][:160]}")
+        run.__name__ = f.__name__
+        return run
+    return wrap
+
+
+@_guarded("writes against the keeper (slow)")
 def write_check(lab, netlist, out, work) -> tuple:
     corner = CORNERS["slow"]
     v = corner.vdd
@@ -47,6 +62,7 @@ def write_check(lab, netlist, out, work) -> tuple:
             "the keeper wins against the transmission gate")
 
 
+@_guarded("holds every state, static current (slow)")
 def static_check(lab, netlist, out, work) -> tuple:
     try:
         st = latch.static(lab.cell, netlist, "slow", work / "static", [])
@@ -59,6 +75,7 @@ def static_check(lab, netlist, out, work) -> tuple:
             if ok else f"{worst['na_100us']:.1f} nA in state {worst['when']} after 100 us (bound {STATIC_BOUND_NA} nA)")
 
 
+@_guarded("delay within the lab's bound")
 def latch_timing_check(lab, netlist, work, ref_lib) -> tuple:
     from ..views.verilog import REF_LOAD, REF_SLEW
     from ..verify.viewcheck import liberty_table, lookup
@@ -87,6 +104,7 @@ def kept_in_report(report: Path) -> dict:
     return out
 
 
+@_guarded("answers the handout's question")
 def answer_check(lab, netlist, out, work) -> tuple:
     name = "answers the handout's question"
     f = Path(out) / "answer.json"

@@ -26,6 +26,7 @@ CORNERS = ("typ", "slow")
 FABULOUS_PEER = "sg13g2_dlhq_1"   # the latch FABulous places for every configuration bit on SG13G2
 AREA_TARGET = 0.5                 # x the peer's area (issue 13)
 GRADE_TARGET_S = 180
+PULSE_SLEW = latch.CONSTRAINT_SLEWS_NS[0]
 
 
 def _kit_key(dut: str) -> str:
@@ -49,7 +50,10 @@ def measure(dut: str, corner: str) -> dict:
     net = _net(dut)
     work, log = BUILD / "lab4" / dut / corner, []
     tim = latch.timing(dut, net, corner, work / "timing", log, slews=(REF_SLEW,), loads=(REF_LOAD,), load_all=False)
-    cons = latch.constraints(dut, net, corner, work / "cons", log, slews=(REF_SLEW,))
+    cons = latch.constraints(dut, net, corner, work / "cons", log, kinds=("setup", "hold"), slews=(REF_SLEW,))
+    # the least pulse at the fastest edge: at REF_SLEW every latch here writes with the
+    # narrowest full-swing pulse (0.76 ns, edges not overlapping), which tells them apart not
+    pulse = latch.constraints(dut, net, corner, work / "pulse", log, kinds=("pulse",), slews=(PULSE_SLEW,))
     st = latch.static(dut, net, corner, work / "static", log)
     q = latch.pins_of(dut).q
     t = tim["outputs"][q]
@@ -61,7 +65,7 @@ def measure(dut: str, corner: str) -> dict:
             "en_q_rise": t["en_rise"][0][0], "en_q_fall": t["en_fall"][0][0],
             "setup_rise": cons["setup_rise"][0][0], "setup_fall": cons["setup_fall"][0][0],
             "hold_rise": cons["hold_rise"][0][0], "hold_fall": cons["hold_fall"][0][0],
-            "pulse": max(cons["pulse_rise"][0], cons["pulse_fall"][0]),
+            "pulse": max(pulse["pulse_rise"][0], pulse["pulse_fall"][0]),
             "write_new_fj": e["new_value"] * 1000, "write_same_fj": e["same_value"] * 1000,
             "d_cap_ff": (caps[lp.d]["rise"] + caps[lp.d]["fall"]) / 2 * 1000,
             "en_cap_ff": (caps[lp.en]["rise"] + caps[lp.en]["fall"]) / 2 * 1000,
@@ -100,7 +104,7 @@ ROWS = (("area um^2", "area", "{:.2f}"), ("D -> Q rise ns", "d_q_rise", "{:.4f}"
         ("enable -> Q rise ns", "en_q_rise", "{:.4f}"), ("enable -> Q fall ns", "en_q_fall", "{:.4f}"),
         ("setup D rise ns", "setup_rise", "{:.4f}"), ("setup D fall ns", "setup_fall", "{:.4f}"),
         ("hold D rise ns", "hold_rise", "{:.4f}"), ("hold D fall ns", "hold_fall", "{:.4f}"),
-        ("least write pulse ns", "pulse", "{:.4f}"), ("energy per write, new value, fJ", "write_new_fj", "{:.1f}"),
+        (f"least write pulse ns (enable slew {PULSE_SLEW} ns)", "pulse", "{:.4f}"), ("energy per write, new value, fJ", "write_new_fj", "{:.1f}"),
         ("energy per write, same value, fJ", "write_same_fj", "{:.1f}"), ("D capacitance fF", "d_cap_ff", "{:.2f}"),
         ("enable capacitance fF", "en_cap_ff", "{:.2f}"))
 
@@ -189,7 +193,9 @@ def write() -> None:
              f"Q load {REF_LOAD} pF (QN at 1 fF), setup/hold to the closing enable edge (setup: the latch holds the "
              f"new value; hold: Q moves less than {latch.GLITCH:.0%} of VDD towards the late D), the least write "
              "pulse (50 % to 50 %) that writes a new value, energy per enable pulse from VDD (the load's CV^2 "
-             "left out), static current in each (enable, D, Q) state reached by a write, after 1 us and 100 us. "
+             "left out), D and enable capacitance (charge per edge / VDD with the latch open: cfglat_x1's D drives "
+             "its storage node through the transmission gate against the keeper, the kit's latches buffer D), "
+             "static current in each (enable, D, Q) state reached by a write, after 1 us and 100 us. "
              "The kit's cells are extracted from the kit's GDS; sg13g2_dllrq_1's enable is GATE_N (open low), "
              "RESET_B held high.", ""]
     for c in CORNERS:

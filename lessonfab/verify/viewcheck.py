@@ -132,8 +132,13 @@ def sta_times_latch(lib: Path, cell: str, en: str = "WE", d: str = "D", q: str =
                            text=True, timeout=120)
     out = p.stdout + p.stderr
     slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
-    ok = p.returncode == 0 and len(slacks) >= 1 and "l2/D" in out and "l1/Q" in out and "Warning: " not in out
-    return {"ok": ok, "detail": f"l1 -> l2 (enable WE, 50 MHz): slack {slacks[0][0]} ns into l2/D"
+    borrow = re.search(r"actual time borrow\s+(-?[\d.]+)", out)
+    setup = re.search(r"library setup time\s+(-?[\d.]+)", out)
+    ok = (p.returncode == 0 and len(slacks) >= 1 and "l2/D" in out and "l1/Q" in out and "Warning: " not in out
+          and "level-sensitive latch" in out and borrow is not None and setup is not None)
+    return {"ok": ok, "detail": f"l1 -> l2 (enable WE, 50 MHz): l1 and l2 level-sensitive, slack {slacks[0][0]} ns "
+            f"into l2/D after borrowing {borrow.group(1)} ns (the Liberty's setup to WE closing "
+            f"{abs(float(setup.group(1))):.4f} ns)"
             if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}", "raw": out[-3000:]}
 
 
@@ -143,7 +148,7 @@ def yosys_maps_latch(lib: Path, cell: str) -> dict:
     with tempfile.TemporaryDirectory() as d:
         Path(d, "r.v").write_text("module r(input en, input d, output reg q);\n"
                                   "  always @* if (en) q = d;\nendmodule\n")
-        p = subprocess.run([tool("yosys"), "-p", f"read_verilog r.v; proc; dfflibmap -liberty {lib}; stat"], cwd=d,
+        p = subprocess.run([tool("yosys"), "-p", f"read_verilog r.v; proc; techmap; dfflibmap -liberty {lib}; stat"], cwd=d,
                            capture_output=True, text=True, timeout=120,
                            env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
         stat = p.stdout.rsplit("Printing statistics", 1)[-1]
