@@ -1018,6 +1018,175 @@ MACRO lrff_x1
   END
 END lrff_x1
 
+MACRO cfglat_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cfglat_x1 0 0 ;
+  SIZE 4.32 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.85 0.74 4.11 0.94 ;
+        RECT 3.88 0.84 4.08 1.26 ;
+        RECT 3.88 1.16 4.08 1.36 ;
+        RECT 3.88 1.26 4.08 1.68 ;
+        RECT 3.88 1.58 4.08 1.78 ;
+        RECT 3.88 1.68 4.08 2.1 ;
+        RECT 3.88 2 4.08 2.2 ;
+        RECT 3.88 2.1 4.08 2.52 ;
+        RECT 3.85 2.42 4.11 2.62 ;
+        RECT 3.88 1.155 4.225 1.365 ;
+    END
+  END Q
+  PIN QN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.4 1.16 1.66 1.36 ;
+        RECT 1.53 1.16 1.785 1.36 ;
+        RECT 1.685 1.16 1.885 1.36 ;
+        RECT 1.785 1.16 2.04 1.36 ;
+        RECT 1.94 1.16 2.14 1.36 ;
+        RECT 2.04 1.16 2.45 1.36 ;
+        RECT 2.32 0.74 2.58 0.94 ;
+        RECT 2.35 0.84 2.55 1.26 ;
+        RECT 2.35 1.16 2.55 1.36 ;
+        RECT 2.32 2.42 2.58 2.62 ;
+        RECT 2.35 2.52 2.55 2.94 ;
+        RECT 2.32 2.84 2.58 3.04 ;
+        RECT 1.4 1.155 2.55 1.365 ;
+    END
+  END QN
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.125 0.74 0.385 0.94 ;
+        RECT 0.155 0.84 0.355 1.26 ;
+        RECT 0.155 1.16 0.355 1.36 ;
+        RECT 0.155 1.26 0.355 1.68 ;
+        RECT 0.155 1.58 0.355 1.78 ;
+        RECT 0.155 1.68 0.355 2.1 ;
+        RECT 0.155 2 0.355 2.2 ;
+        RECT 0.155 2.1 0.355 2.52 ;
+        RECT 0.125 2.42 0.385 2.62 ;
+        RECT 0.095 1.155 0.385 1.365 ;
+    END
+  END D
+  PIN WE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.605 1.58 2.805 1.78 ;
+        RECT 2.705 1.58 2.96 1.78 ;
+        RECT 2.83 1.58 3.09 1.78 ;
+        RECT 2.495 1.575 3.09 1.785 ;
+    END
+  END WE
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 4.32 3.5 ;
+        RECT 1.655 2.42 1.915 2.62 ;
+        RECT 1.685 2.52 1.885 2.94 ;
+        RECT 1.685 2.84 1.885 3.04 ;
+        RECT 1.685 2.94 1.885 3.36 ;
+        RECT 3.34 2.42 3.6 2.62 ;
+        RECT 3.37 2.52 3.57 2.94 ;
+        RECT 3.37 2.84 3.57 3.04 ;
+        RECT 3.37 2.94 3.57 3.36 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 4.32 0.14 ;
+        RECT 1.685 0.32 1.885 0.52 ;
+        RECT 1.685 0.42 1.885 0.84 ;
+        RECT 1.685 0 1.885 0.42 ;
+        RECT 1.655 0.74 1.915 0.94 ;
+        RECT 3.37 0.32 3.57 0.52 ;
+        RECT 3.37 0.42 3.57 0.84 ;
+        RECT 3.37 0 3.57 0.42 ;
+        RECT 3.34 0.74 3.6 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.38 2.84 0.64 3.04 ;
+      RECT 0.51 2.84 0.765 3.04 ;
+      RECT 0.635 0.74 0.895 0.94 ;
+      RECT 0.665 0.84 0.865 1.26 ;
+      RECT 0.665 1.16 0.865 1.36 ;
+      RECT 0.665 1.26 0.865 1.68 ;
+      RECT 0.665 1.58 0.865 1.78 ;
+      RECT 0.765 1.58 1.02 1.78 ;
+      RECT 0.665 1.68 0.865 2.1 ;
+      RECT 0.665 2 0.865 2.2 ;
+      RECT 0.665 2.1 0.865 2.52 ;
+      RECT 0.635 2.42 0.895 2.62 ;
+      RECT 0.665 2.84 0.865 3.04 ;
+      RECT 0.765 2.84 1.02 3.04 ;
+      RECT 0.92 1.58 1.12 1.78 ;
+      RECT 1.02 1.58 1.275 1.78 ;
+      RECT 0.92 2.84 1.12 3.04 ;
+      RECT 1.02 2.84 1.275 3.04 ;
+      RECT 1.175 1.58 1.375 1.78 ;
+      RECT 1.275 1.58 1.53 1.78 ;
+      RECT 1.175 2 1.375 2.2 ;
+      RECT 1.275 2 1.53 2.2 ;
+      RECT 1.175 2.1 1.375 2.52 ;
+      RECT 1.175 2.42 1.375 2.62 ;
+      RECT 1.175 2.52 1.375 2.94 ;
+      RECT 1.175 2.84 1.375 3.04 ;
+      RECT 1.43 1.58 1.63 1.78 ;
+      RECT 1.53 1.58 1.785 1.78 ;
+      RECT 1.43 2 1.63 2.2 ;
+      RECT 1.53 2 1.785 2.2 ;
+      RECT 1.685 1.58 1.885 1.78 ;
+      RECT 1.785 1.58 2.04 1.78 ;
+      RECT 1.685 2 1.885 2.2 ;
+      RECT 1.785 2 2.04 2.2 ;
+      RECT 1.91 1.58 2.17 1.78 ;
+      RECT 1.94 2 2.14 2.2 ;
+      RECT 2.04 2 2.45 2.2 ;
+      RECT 2.35 2 2.55 2.2 ;
+      RECT 2.45 2 2.705 2.2 ;
+      RECT 2.605 2 2.805 2.2 ;
+      RECT 2.705 2 2.96 2.2 ;
+      RECT 2.83 0.74 3.09 0.94 ;
+      RECT 2.86 0.84 3.06 1.26 ;
+      RECT 2.86 1.16 3.06 1.36 ;
+      RECT 2.96 1.16 3.215 1.36 ;
+      RECT 2.86 2 3.06 2.2 ;
+      RECT 2.96 2 3.215 2.2 ;
+      RECT 2.86 2.1 3.06 2.52 ;
+      RECT 2.83 2.42 3.09 2.62 ;
+      RECT 3.115 1.16 3.315 1.36 ;
+      RECT 3.215 1.16 3.47 1.36 ;
+      RECT 3.115 2 3.315 2.2 ;
+      RECT 3.215 2 3.47 2.2 ;
+      RECT 3.37 1.16 3.57 1.36 ;
+      RECT 3.37 1.26 3.57 1.68 ;
+      RECT 3.37 1.58 3.57 1.78 ;
+      RECT 3.37 1.68 3.57 2.1 ;
+      RECT 3.37 2 3.57 2.2 ;
+  END
+END cfglat_x1
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

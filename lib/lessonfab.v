@@ -71,6 +71,23 @@ module lrff_x1 (input CLK, input D, output reg Q);
   endspecify
 endmodule
 
+// cfglat_x1: static configuration latch, transparent while WE = 1 (Q = D), holding while WE = 0.
+// QN = !Q. No reset: the state before the first write is unknown (x).
+module cfglat_x1 (input D, input WE, output reg Q, output QN);
+  always @(D or WE) if (WE) Q = D;
+  assign QN = ~Q;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF; setup/hold to WE closing, the least WE pulse
+    (D => Q) = (0.502:0.749:1.065, 0.414:0.588:0.886);
+    (posedge WE => (Q +: D)) = (0.429:0.692:1.039, 0.388:0.570:0.879);
+    (D => QN) = (0.271:0.359:0.505, 0.354:0.516:0.686);
+    (posedge WE => (QN -: D)) = (0.245:0.341:0.498, 0.281:0.459:0.659);
+    $setup(D, negedge WE, 0.251:0.310:0.355);
+    $hold(negedge WE, D, 0.000:0.000:0.000);
+    $width(posedge WE, 0.759:0.759:0.759);
+  endspecify
+endmodule
+
 // tap: no logic (rails and wells only)
 module tap ();
 endmodule

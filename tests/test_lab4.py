@@ -57,7 +57,9 @@ def test_liberty_latch_group_and_arcs(manifest, corner):
     d = re.search(r"pin \(D\) \{(.*?)\n    \}", body, re.S).group(1)
     assert "timing_type : setup_falling" in d and "timing_type : hold_falling" in d
     we = re.search(r"pin \(WE\) \{(.*?)\n    \}", body, re.S).group(1)
-    assert "min_pulse_width" in we and "capacitance" in we
+    mpw = re.search(r'min_pulse_width;.*?values \("([^"]+)"\)', we, re.S)
+    assert mpw and all(float(x) > 0 for x in mpw.group(1).split(",")), we
+    assert "capacitance" in we
     whens = re.findall(r'when : "([^"]+)"', body)
     assert len(whens) == 6 and "!D&!WE&Q" in whens, whens
 

@@ -63,6 +63,12 @@ D -> Q within 1.25x the reference at typ), and lab 4's own (`lessonfab/grade/lab
 Fault cases the grader must catch (`tests/cases/lab4/`): WE and D swapped, the keeper's
 feedback gate floating, QN missing, a keeper so strong the latch cannot be written at slow.
 
+## What the chains showed (see the tables)
+`cfgchain_tspc` already fails its load-and-write rows: tspc15_x1's Q is the dynamic stage's
+own node, and a shift chain hangs the next flip-flop's pass gate (open while CLK is low)
+and the latch's transmission gate on it; their charge and the latch's keeper move it. A
+chain of such cells needs a buffer after every stage; `cfgchain_tgff` needs none.
+
 ## Measured (generated)
 `reports/lab4.md`: cfglat_x1 beside sg13g2_dlhq_1 and sg13g2_dllrq_1 on one bench, the area
 per configuration bit of the chain and the frame scheme beside FABulous's, the two chains
