@@ -73,7 +73,8 @@ def generate(name: str) -> dict:
 STEPS = {"drc_batch": stages.drc_batch, "drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
          "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
-         "kitbench": stages.kitbench}
+         "kitbench": stages.kitbench, "chain": stages.chain, "latchbench": stages.latchbench,
+         "latchcons": stages.latchcons}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -92,8 +93,20 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
-    if kind in ("ffbench", "lab3", "kitbench"):
+    if kind in ("ffbench", "lab3", "kitbench", "latchbench"):
         return "bench done", True
+    if kind == "chain":
+        if "errors" in res:
+            return f"{res['errors']} errors" + ("" if not res["errors"] else f" {res['by_rule']}"), res["errors"] == 0
+        if "match" in res:
+            return ("match" if res["match"] else f"MISMATCH ({res['detail']})"), res["match"]
+        if "ok" in res:   # a chain that cannot write its latches is a measurement (reports/lab4.md), not a crash
+            return ("every latch and flip-flop holds its bit" if res["ok"] else f"wrong: {res['wrong']}"), True
+        return "clock stopped high and low: " + "; ".join(
+            f"{lv} chain {'kept' if res[lv]['chain_lost_after_s'] is None else 'lost by %g s' % res[lv]['chain_lost_after_s']}"
+            for lv in ("high", "low")), True
+    if kind == "latchcons":
+        return "table written", True
     if kind == "constraint":
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
@@ -176,6 +189,11 @@ def main(argv=None) -> int:
     for n, m in made.items():
         jobs.append(("lvs", n, "lvs", (str(m["ctx"]), m["ctx_top"], str(m["ctx_cdl"]))))
         jobs.append(("pex", n, "pex", (n,)))
+    if any(REGISTRY[n].kind == "latch" for n in made) and not a.no_char:   # lab 4: the chains, the latch bench
+        from .chain.plan import CHAINS
+        from .report.lab4 import DUTS
+        jobs += [("chain", k, f"chain_{w}", (k, w)) for k in CHAINS for w in ("stop", "drc", "lvs", "typ", "slow")]
+        jobs += [("latchbench", d, f"latchbench_{c}", (d, c)) for d in DUTS for c in ("typ", "slow")]
     ff_kit = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
     ff_ours = [n for n in made if REGISTRY[n].kind == "seq"]
     if ff_ours and not a.no_char:   # lab 2 comparison: the kit's flip-flops on our bench
@@ -207,6 +225,8 @@ def main(argv=None) -> int:
             for c in CORNERS:   # the flip-flop bench reads these results
                 waiting[(n, c)] = {f"char_{c}"} | {f"{k}_{e}_{c}" for k in ("setup", "hold") for e in ("rise", "fall")}
             more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
+        if REGISTRY[n].kind == "latch":
+            more += [("latchcons", n, f"{k}_{c}", (n, c, k)) for c in CORNERS for k in ("setup", "hold", "pulse")]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more
@@ -230,15 +250,34 @@ def main(argv=None) -> int:
         "gds": rel(array_gds), "rows": len(rows),
         "row_lengths_um": [sum(REGISTRY[c].make().width for c in r) / 1000 for r in rows],
         "tap_pitch_um": T.TAP_PITCH / 1000, "checks": {"drc": results.get(("abut_array", "drc"), {})}},
-        "views": views, "uniqueness": results.get(("library", "kit_xor"), {})}
-    for n, m in made.items():
-        s = REGISTRY[n]
+        "views": views, "uniqueness": results.get(("library", "kit_xor"), {}),
+        "chains": {}}
+    for (c, tag), r in results.items():
+        if tag.startswith("chain_"):
+            manifest["chains"].setdefault(c, {})[tag[len("chain_"):]] = r
+    # cells not rebuilt this time (--cells) keep their entries from the last manifest
+    previous = BUILD / "manifest.json"
+    before = json.loads(previous.read_text()) if previous.exists() else {}
+    kept = {c["name"]: c for c in before.get("cells", []) if c["name"] not in made and c["name"] in REGISTRY}
+    for n in REGISTRY:
+        if n in kept:
+            manifest["cells"].append(kept[n])
+            continue
+        if n not in made:
+            continue
+        m, s = made[n], REGISTRY[n]
         checks = {k: v for (c, k), v in results.items() if c == n}
         entry = {"name": n, "lab": s.lab, "gds": rel(m["gds"]), "cdl": rel(s.cdl),
                  "verilog": rel(s.verilog), "sites": m["sites"], "checks": checks}
         if (n, "pex") in results and "error" not in results[(n, "pex")]:
             entry["pex"] = results[(n, "pex")]
         manifest["cells"].append(entry)
+    for k, v in before.get("chains", {}).items():
+        manifest["chains"].setdefault(k, v)
+    u = manifest["uniqueness"]
+    for k, v in before.get("uniqueness", {}).get("cells", {}).items():
+        if k not in made and k in REGISTRY and "cells" in u:
+            u["cells"].setdefault(k, v)
     if views and not failed:   # one submission per lab, graded alone (needs the committed views)
         from .grade.timing import grade_solutions
         manifest["grading"] = grading = grade_solutions(BUILD / "grading", liberty.lib_path(BUILD, "typ"))
@@ -307,6 +346,15 @@ def write_views() -> dict:
         from .report import lab3
         lab3.write()
         views["lab3_report"] = {"detail": "reports/lab3.md written"}
+    for n, s in REGISTRY.items():
+        if s.kind == "latch":
+            for c in ("typ", "slow"):
+                views[f"sta_latch_{n}_{c}"] = viewcheck.sta_times_latch(libs[c], n)
+            views[f"yosys_latch_{n}"] = viewcheck.yosys_maps_latch(libs["typ"], n)
+    if "cfglat_x1" in REGISTRY:
+        from .report import lab4
+        lab4.write()
+        views["lab4_report"] = {"detail": "reports/lab4.md written"}
     return views
 
 

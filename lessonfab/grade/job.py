@@ -273,7 +273,12 @@ def simulation_stages(g: Graded) -> None:
                   f"captures a 24-bit pattern at {lab.capture_mhz:.0f} MHz, {messages.corner_words(corner)}"
                   if not errs else messages.capture_message(lab, corner, errs))
     g.stage("timing")
-    fn = checks.seq_timing_check if REGISTRY[lab.cell].kind == "seq" else checks.timing_check
+    kind = REGISTRY[lab.cell].kind
+    if kind == "latch":
+        from .lab4 import latch_timing_check
+        g.add(*latch_timing_check(lab, net, work, g.ref_lib))
+        return
+    fn = checks.seq_timing_check if kind == "seq" else checks.timing_check
     g.add("delay within the lab's bound", *fn(lab, net, work, g.ref_lib))
 
 

@@ -43,12 +43,31 @@ class Lab:
 TSPC15_DEVICES = (("total", 15), ("nmos", 6), ("pmos", 9), ("clock_gates", 4), ("clock_nmos", 3),
                   ("clock_pmos", 1))
 
+# lab 4's cell: 12 devices (cdl/cfglat_x1.cdl), no gate on CLK
+CFGLAT_DEVICES = (("total", 12), ("nmos", 6), ("pmos", 6), ("clock_gates", 0))
+
+
+def lab4_checks(g) -> list:
+    """Lab 4's own checks (grade/lab4.py): the write against the keeper and the static
+    bench on the student's extraction, and the handout's answer."""
+    from . import lab4
+    names = ("writes against the keeper (slow)", "holds every state, static current (slow)")
+    if g.pex is None:
+        rows = [(n, False, "not run: no extraction of the cell", "not run") for n in names]
+    else:
+        net = g.pex.c_only.resolve()
+        rows = [lab4.write_check(g.lab, net, g.out, g.work), lab4.static_check(g.lab, net, g.out, g.work)]
+    return rows + [lab4.answer_check(g.lab, None, g.out, g.work)]
+
+
 LABS = {
     "lab1": Lab("lab1", "inv_x1", ("inv_x1", "buf_x2", "tiehi", "tielo", "fill1"), 1.25, also=("tap",),
                 grade_limit_s=180),
     "lab2": Lab("lab2", "tgff_x1", ("tgff_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, capture_mhz=250),
     "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
                 devices=TSPC15_DEVICES, capture_mhz=250),
+    "lab4": Lab("lab4", "cfglat_x1", ("cfglat_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
+                devices=CFGLAT_DEVICES, checks=(lab4_checks,)),
     # lab 5: the configured multiplexer; its function check drives SN as !S (a latch's Q and QN)
     "lab5": Lab("lab5", "cfgmux2_x1", ("cfgmux2_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, 240),
     # lab 7 (issue 17): tspc15_x1's keeper stage sized for a yield at slow, graded by Monte Carlo

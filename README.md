@@ -38,6 +38,8 @@ package): the grader runs student code only inside it and says so in one line wh
 | Monte Carlo | `lessonfab/char/montecarlo.py`, `mcrun.py`, `mcbench.py`, `mcff.py`, `mclatch.py`, `mcsearch.py`, `mcstats.py`, `sigmavt.py` | the kit's mismatch sections (`mos_tt_mismatch`, `mos_ss_mismatch`) on the extracted flip-flops and latches: clock-to-Q (D -> Q), setup per sample, capture at 250 MHz and at the highest characterised clock, the 1 ms clock stop at slow; one seed per sample (`setseed`/`reset`), repeatable alone; `make montecarlo` writes `reports/montecarlo.md` (see "Monte Carlo") |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F] [--keep]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`); see "The grader" |
 | report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`); every lab 5 cell beside its kit peer on one bench, kit results cached per kit version (`reports/lab5.md`); targets not met (`reports/unmet.md`) |
+| chain | `lessonfab/chain/` | lab 4's configuration-chain blocks (16 bits: a flip-flop shift chain and a cfglat_x1 per bit, tgff_x1 and tspc15_x1 versions): generated rows of tap \| cells \| tap wired on Metal2/Metal3, kit DRC and LVS (schematic from the cells' CDL), one flat C-only extraction simulated at typ and slow and with the clock stopped 1 ms high and 1 ms low at slow |
+| latch char | `lessonfab/char/latch.py` | latches (ours and the kit's dlhq/dllrq on one bench): D and WE to Q/QN, setup/hold to WE closing and the least write pulse by bisection, one latch per ngspice run, static current per state reached by a write |
 | flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
 | views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
 | build | `lessonfab/build.py` | the main job |
@@ -70,6 +72,11 @@ package): the grader runs student code only inside it and says so in one line wh
   extraction: capture at 250 MHz and Q = 1 kept 1 ms in every sample, clock-to-Q mean +
   3 sigma within 1.25x the library's slow clock-to-Q, area no larger than the library
   cell's (`lessonfab/grade/keeper.py`); `python -m lessonfab.grade lab7 GEN`.
+- `labs/lab4/`: cfglat_x1, the static configuration latch (write enable WE, outputs Q and
+  QN, 9 sites): handout with the question of which flip-flop should load a configuration
+  that is kept with the clock stopped, solution, stub; `python -m lessonfab.grade lab4 GEN`
+  also writes both values against the keeper at slow with a 1 ns pulse, holds every state
+  100 us at slow under 10 nA, and checks the answer against `reports/lab4.md`.
 - Each lab's reference solution is graded alone at the end of `make`; the verdict and the
   time are in `reports/summary.md`. Fault cases (`tests/cases/labN/`) must fail on the
   right check: swapped pins or D/CLK, a configuration bit swapped with a data input, a
@@ -200,8 +207,8 @@ written (the nominal device still writes) and a keeper left floating are both ca
 intact cells pass.
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
-uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/lab5.md`,
+uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/lab4.md`, `reports/lab5.md`,
 `reports/block.md`, `reports/unmet.md`.
-uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/block.md`,
-`reports/montecarlo.md`.
+`reports/block.md`. The routed ORFS block uses the row cells of kinds logic, seq and tie;
+cfglat_x1 (kind latch) is exercised in lab 4's own chain blocks.
 Reference documents live in `../shared/reference` (see its INDEX.md).
