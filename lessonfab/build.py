@@ -57,7 +57,8 @@ def generate(name: str) -> dict:
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
-         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3}
+         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
+         "static": stages.static}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -73,7 +74,7 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
-    if kind in ("ffbench", "lab3"):
+    if kind in ("ffbench", "lab3", "static"):
         return "bench done", True
     if kind == "constraint":
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
@@ -149,7 +150,11 @@ def main(argv=None) -> int:
     ff_kit = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
     ff_ours = [n for n in made if REGISTRY[n].kind == "seq"]
     if ff_ours and not a.no_char:   # lab 2 comparison: the kit's flip-flops on our bench
+        from .report.ffcompare import netlist
+        for k in ff_kit:   # extracted once here, so the jobs below never extract it side by side
+            netlist(k)
         jobs += [("ffbench", k, f"ffbench_{c}", (k, c)) for k in ff_kit for c in ("typ", "slow")]
+        jobs += [("static", k, f"static_{c}", (k, c)) for k in ff_kit for c in ("typ", "slow")]
     every = write_lib([REGISTRY[n].make().to_gdstk() for n in made], BUILD / "gds" / "all_cells.gds")
     jobs.append(("uniqueness", "library", "kit_xor", (str(every),)))
 
@@ -162,7 +167,8 @@ def main(argv=None) -> int:
             more += [("constraint", n, f"{k}_{e}_{c}", (n, c, k, e)) for c in CORNERS
                      for k in ("setup", "hold") for e in ("rise", "fall")]
             more += [("ffbench", n, f"ffbench_{c}", (n, c)) for c in ("typ", "slow")]
-            more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
+            more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "capture250", "retention")]
+            more += [("static", n, f"static_{c}", (n, c)) for c in CORNERS]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more
@@ -226,9 +232,17 @@ def write_views() -> dict:
     for c, p in libs.items():
         views[f"sta_{c}"] = viewcheck.sta_reads(p)
         views[f"yosys_{c}"] = viewcheck.yosys_reads(p)
+    seqs = tuple(n for n, s in REGISTRY.items() if s.kind == "seq")
+    text = libs["typ"].read_text()
+    avoid = {n for n in seqs if liberty.marked_dont_use(text, n)}
+    picked = viewcheck.yosys_default_dff(libs["typ"], seqs)
+    views["dfflibmap_default"] = {"ok": picked is not None and picked not in avoid,
+                                  "detail": f"dfflibmap alone maps $dff onto {picked} (dont_use: {sorted(avoid) or 'none'})"}
     for n, s in REGISTRY.items():
         if s.kind == "seq":
-            others = tuple(o for o, x in REGISTRY.items() if x.kind == "seq" and o != n)
+            if n in avoid:   # marked dont_use: only instantiated on purpose, never mapped onto
+                continue
+            others = tuple(o for o in seqs if o != n)
             views[f"dfflibmap_{n}"] = viewcheck.yosys_maps_dff(libs["typ"], n, others)
             for c in ("typ", "slow"):
                 views[f"sta_ff_{n}_{c}"] = viewcheck.sta_times_ff(libs[c], n)

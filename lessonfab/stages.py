@@ -5,6 +5,7 @@ from pathlib import Path
 from .cells import REGISTRY
 from .char import sequential
 from .char.characterise import characterise
+from .char.corners import CORNERS
 from .char.functional import check as functional_check
 from .verify.drc import run_drc
 from .verify.lvs import run_lvs
@@ -44,9 +45,9 @@ def char(cell: str, corner: str) -> dict:
     net = BUILD / "pex" / cell / f"{cell}_c.spice"
     if REGISTRY[cell].kind == "seq":
         work, log = BUILD / "char" / corner / cell, []
+        # leakage per state comes from the static-current bench (stage static, char/static.py)
         r = {"cell": cell, "corner": corner, "kind": "seq", "log": log,
-             "clock": sequential.clock_bench(cell, net.resolve(), corner, work / "clock", log),
-             "leakage": sequential.leakage(cell, net.resolve(), corner, work / "leak", log)}
+             "clock": sequential.clock_bench(cell, net.resolve(), corner, work / "clock", log)}
     else:
         r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
     out = BUILD / "char" / corner / f"{cell}.json"
@@ -73,6 +74,21 @@ def func(cell: str, corner: str) -> dict:
     return {"ok": r.ok, "detail": r.detail, "spice": r.spice, "verilog": r.verilog}
 
 
+def static(cell: str, corner: str) -> dict:
+    """The static-current bench (char/static.py) of one flip-flop at one corner: ours after
+    extraction, or a kit flip-flop extracted from the kit's GDS (the same bench for both)."""
+    import time
+    from .char import static as st
+    from .report.ffcompare import netlist
+    t0 = time.time()
+    log = []
+    rows = st.flip_flop(cell, netlist(cell), corner, BUILD / "static" / cell / corner, log, probe=True)
+    seconds = round(time.time() - t0, 1)
+    out = st.json_path(BUILD, cell, corner)
+    out.write_text(json.dumps({"cell": cell, "corner": corner, "rows": rows, "seconds": seconds, "log": log}, indent=1))
+    return {"json": rel(out), "seconds": seconds, "retries": log}
+
+
 def uniqueness(gds: str) -> dict:
     import time
     from .verify.kitxor import kit_xor
@@ -95,7 +111,8 @@ def ffbench(dut: str, corner: str) -> dict:
 
 def lab3(cell: str, what: str) -> dict:
     """Lab 3 measurements of a flip-flop after extraction: 'fmax_<corner>' (highest clock
-    it captures at) or 'retention' (the clock stopped 1 ms, high and low, at slow)."""
+    it captures at), 'capture250' (the capture pattern at 250 MHz at typ, slow and fast)
+    or 'retention' (the clock stopped 1 ms, high and low, at slow)."""
     import time
     from .char import capture
     t0 = time.time()
@@ -103,6 +120,8 @@ def lab3(cell: str, what: str) -> dict:
     work = BUILD / "lab3" / cell / what
     if what.startswith("fmax_"):
         r = {"ghz": round(capture.fmax(cell, net, what[5:], work), 3)}
+    elif what == "capture250":
+        r = {c: [list(e) for e in capture.capture(cell, net, c, CAPTURE_PERIOD_NS, work / c)] for c in CORNERS}
     else:
         r = {"cases": [dict(capture.clock_stop(cell, net, "slow", level, value, RETENTION_S, work / f"{level}{value}"),
                             clock=level, q=value) for level in (0, 1) for value in (0, 1)], "hold_s": RETENTION_S}
@@ -112,3 +131,4 @@ def lab3(cell: str, what: str) -> dict:
 
 
 RETENTION_S = 1e-3
+CAPTURE_PERIOD_NS = 4.0     # 250 MHz

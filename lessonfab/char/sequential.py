@@ -8,7 +8,7 @@ pushed out by PUSH_OUT (10 %) over its value with D long settled (REF_OFFSET)",
 and Q reaching the captured value; found by bisection to RESOLUTION (< 1 ps). Setup is the least time from D (50 %) to CLK
 (50 %) that passes; hold the least time from CLK (50 %) to D changing back that
 still passes (negative when D may change before the edge).
-Energy per cycle and leakage per state come from the same benches (see power()).
+Energy per cycle comes from the same benches; static current per state from char/static.py.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -131,7 +131,7 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
                                f"qdr integ i(VD0) from={t[0] + 0.7 * period} to={t[1] - eps}",
                                f"qdf integ i(VD0) from={t[1] + 0.7 * period} to={t[2] - eps}"]
                 pts.append(p)
-        return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance, leakage", 4.6 * period)
+        return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance", 4.6 * period)
     m = run_with_retry(make, work, log)
     out = {t: [[None] * len(loads) for _ in slews] for t in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
@@ -229,37 +229,6 @@ def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk
         else:
             lo = mid
     return hi
-
-
-LEAK_HOLD = 300e-9     # internal stack nodes settle slowly through leakage: wait this long
-LEAK_AVG = 50e-9       # and average the supply current over the last stretch
-
-
-def leakage(cell, netlist, corner_name, work, log) -> list:
-    """Leakage (pW) in every (CLK, D, Q) state: Q is set by one clock edge, then CLK
-    and D are moved to the state and held LEAK_HOLD."""
-    corner = CORNERS[corner_name]
-    v = corner.vdd
-    edge = 0.05e-9
-    pts, names = [], []
-    for k, (clk, d, q) in enumerate((c, d, q) for q in (0, 1) for c in (0, 1) for d in (0, 1)):
-        t0, t1 = 1e-9, 3e-9
-        # the rising edge at t0 stores q; CLK then stays high or falls; D moves after
-        clk_w = waveform([(t0, edge, v)] + ([] if clk else [(t1, edge, 0.0)]), 0.0)
-        d_w = waveform([(t1 + 0.5e-9, edge, d * v)] if d != q else [], q * v)
-        p = FF(k, CONSTRAINT_LOAD, clk_w, d_w, _nodes(cell, k))
-        p.meas = [f"ileak_{k} avg i(VDD{k}) from={LEAK_HOLD - LEAK_AVG} to={LEAK_HOLD}",
-                  f"qv_{k} find v(q{k}) at={LEAK_HOLD}"]
-        pts.append(p)
-        names.append((" & ".join(n if b else f"!{n}" for n, b in (("CLK", clk), ("D", d), ("Q", q))), q))
-    m = run_with_retry(lambda s: _deck(cell, netlist, corner, pts, "leakage per state", LEAK_HOLD, "1n"),
-                       work, log)
-    out = []
-    for k, (name, q) in enumerate(names):
-        if m.get(f"qv_{k}") is None or abs(m[f"qv_{k}"] - q * v) > 0.1 * v:
-            raise RuntimeError(f"{cell} {corner_name} leakage: state {name} not held; see {work}/ngspice.log")
-        out.append({"when": name, "power_pw": abs(m[f"ileak_{k}"]) * v * 1e12})
-    return out
 
 
 CYCLE_PERIOD = 4e-9     # 250 MHz

@@ -19,6 +19,7 @@ probe=True every internal node is read too, and those between 0.2 V and VDD - 0.
 Entry points: flip_flop() for the registry's flip-flops (spec.seq = (clock, data,
 output)); latch() for a level-sensitive latch (transparent while its enable is 1).
 """
+import json
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -239,6 +240,18 @@ def latch(cell: str, netlist: Path, corner_name: str, work: Path, enable: str = 
     """A latch transparent while enable = 1 (e.g. cfglat_x1: WE, D, Q, QN)."""
     return run(Seq(cell, enable, data, q, qn, latch=True, ties=ties), netlist, corner_name, work, log,
                probe, holds)
+
+
+def json_path(build: Path, cell: str, corner: str) -> Path:
+    """Where the main job keeps one cell's bench at one corner (stage static)."""
+    d = Path(build) / "static"
+    d.mkdir(parents=True, exist_ok=True)
+    return d / f"{cell}_{corner}.json"
+
+
+def load(build: Path, cell: str, corner: str) -> list:
+    """The rows the main job measured (FileNotFoundError naming the file if it did not)."""
+    return json.loads((Path(build) / "static" / f"{cell}_{corner}.json").read_text())["rows"]
 
 
 def worst(rows: list) -> dict:

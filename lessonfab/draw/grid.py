@@ -15,6 +15,10 @@ needs Metal1 only from its driver to one contact on the rail (its driver's own
 diffusion column may take it, on the track beside the rail). A split gate's half
 may hang on the rail across the other band when that band has no device and no
 Activ at its column or beside it (e.g. a lone PMOS pass gate on the bottom rail).
+A gate of a rail's net in an island too wide to hang under that rail (a widened
+clocked device) stays off it and is routed on Metal1 like any other gate; a
+diffusion of the net in such an island neither extends the rail nor takes a pad
+on it (it is joined to the rail on Metal1).
 Gate pads of one net that land side by side share their poly: a contact closer than
 Cnt.b to another is dropped, pads closer than Gat.b are filled to one block (or the
 net is routed again from the next seed).
@@ -175,19 +179,32 @@ class _Rails:
         self.y = {"n": (T.POLY_RAIL_LO, T.POLY_RAIL_HI), "p": (T.TOP_RAIL_LO, T.TOP_RAIL_HI)}
         self.track = {"n": T.TRACK_BELOW_N, "p": T.TRACK_ABOVE_P}
         self.gates = {}     # (column, half) -> side
+        self.drivers = set()   # (column, side): diffusions of a rail's net that may take a pad on it
         xs = {"n": [], "p": []}
-        for i, col, _ in cols:
+        for i, col, isl in cols:
             if isinstance(col, Diff):
                 for side in "np":
-                    if self.net[side] is not None and getattr(col, side) == self.net[side]:
+                    if self.net[side] is not None and getattr(col, side) == self.net[side] and self.fits(isl, side):
                         xs[side].append(x(i))
+                        self.drivers.add((i, side))
                 continue
             for h, net, _ in _halves(col):
                 for side in "np":
-                    if net is not None and net == self.net[side] and (h in ("g", side) or self.across(i, col, side, active)):
+                    if net is not None and net == self.net[side] and self.fits(isl, side) and (
+                            h in ("g", side) or self.across(i, col, side, active)):
                         self.gates[(i, h)] = side
                         xs[side].append(x(i))
         self.span = {s: (min(v), max(v)) if v else None for s, v in xs.items()}
+
+    @staticmethod
+    def fits(isl, side) -> bool:
+        """Can the island's Activ on this side hang under the rail? A gate of the rail's
+        net in an island too wide for it (a widened clocked device) stays off the rail:
+        it is contacted and routed on Metal1 like any other gate, and the island must
+        then lie outside the rail's span."""
+        if side == "n":
+            return isl.wn <= T.N_ACTIV_TOP - T.RAIL_N_ACTIV_LO
+        return isl.wp <= T.RAIL_P_ACTIV_HI - T.P_ACTIV_BOT
 
     @staticmethod
     def across(i, col, side, active) -> bool:
@@ -325,7 +342,7 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                 group(net, Group("fixed", (Cand((i, t)),), (i, side)))
                 # a rail net's own diffusion may take a pad beside its rail
                 rt = rl.track[side]
-                if net == rl.net[side] and _pad_fits(rt, bands) and all(
+                if (i, side) in rl.drivers and _pad_fits(rt, bands) and all(
                         abs(_x(g) - _x(i)) - T.POLY_PAD // 2 - T.GATE_L // 2 >= rule("Gat_b")
                         for g in (i - 1, i + 1) if g in gates):
                     rail_cands[side].append(Cand((i, rt), (), (i, i, "rail-" + side)))
@@ -341,7 +358,10 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                 y = T.track_y(t)
                 lo, hi = extent(i, half, bands, band)
                 own = _covered((min(lo, y - T.POLY_PAD // 2), max(hi, y + T.POLY_PAD // 2))) - static[i]
-                own = tuple(("jog", i, u) for u in sorted(own))
+                # keyed by half: the two halves of one split gate may both reach a track
+                # (each keeps Gat.b from the other, checked when drawn); a pad jogged
+                # there claims every half's key
+                own = tuple(("jog", i, u, half) for u in sorted(own))
                 if half != "g":
                     own += _zones(i, t)
                 on_rail_track = side and t == rl.track[side]
@@ -357,7 +377,7 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                     if far not in gates:
                         cands.append(Cand((d, t), own, (i, d, half)))
                     elif t not in static[far]:
-                        cands.append(Cand((d, t), own + (("jog", far, t),), (i, d, half)))
+                        cands.append(Cand((d, t), own + tuple(("jog", far, t, h) for h in "gnp"), (i, d, half)))
                     elif isinstance(gates[far][0], Gate) and half == "g" and gates[far][0].net == net:
                         cands.append(Cand((d, t), own, (i, far, half)))   # one bar joins both gates
             cands = tuple(cd for cd in cands if cd.node in grid.nodes)

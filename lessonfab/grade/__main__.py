@@ -99,6 +99,7 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
     from ..verify.pex import extract
     from ..char.functional import check as functional_check
     from ..verify.tools import MissingTool
+    from . import seqchecks
     t0 = time.time()
     lab = LABS[lab_name]
     if time_limit_s:
@@ -169,6 +170,8 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
         if lab.devices:
             # the kit's LVS names its extracted netlist after the layout file
             rep.add(*device_check(lab, work / "lvs" / f"{ctx_gds.stem}_extracted.cir"))
+        for row in seqchecks.layout_checks(lab, work / "lvs" / f"{ctx_gds.stem}_extracted.cir"):
+            rep.add(*row)
         ab_top, ab_cells = abut_rows(cell, lab)
         ab_gds = work / "abut.gds"
         write(ab_cells, ab_gds)
@@ -182,6 +185,8 @@ def grade(lab_name: str, gen: Path, work: Path | None = None, time_limit_s: int 
         if lab.capture_mhz:
             for corner in ("typ", "slow"):
                 rep.add(*capture_check(lab, p.c_only.resolve(), corner, work))
+        for row in seqchecks.bench_checks(lab, p.c_only.resolve(), work):
+            rep.add(*row)
         rep.add(*(seq_timing_check if REGISTRY[lab.cell].kind == "seq" else timing_check)(lab, p.c_only.resolve(), work,
                                                                                           ref_lib))
     except MissingTool as e:

@@ -12,6 +12,8 @@ class Lab:
     memory_mb: int = 2048
     devices: tuple = ()        # ((census key, count), ...) counted in the LVS-extracted layout netlist
     capture_mhz: float = 0.0   # flip-flops: must capture a data pattern at this clock, typ and slow
+    widened_feet: bool = False  # lab 3: N5, N8 at least 1.5x N2 in the layout (grade/seqchecks.py)
+    static_bound_na: tuple = ()  # ((corner, nA), ...): every state's static current under it
 
 
 # lab 3's cell as ../shared/reference/001_85581764d2ef836f.txt (section 3) states it
@@ -23,5 +25,6 @@ LABS = {
     "lab2": Lab("lab2", "tgff_x1", ("tgff_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, 240,
                 capture_mhz=250),
     "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
-                devices=TSPC15_DEVICES, capture_mhz=250),
+                devices=TSPC15_DEVICES, capture_mhz=250, widened_feet=True,
+                static_bound_na=(("typ", 2.0), ("slow", 10.0))),
 }

@@ -4,7 +4,9 @@ the kit's sg13g2_stdcell flip-flops after the same extraction of the kit's own G
 
 bench(dut, corner) runs, for one flip-flop at one corner: clock-to-Q at CLK slew
 REF_SLEW and load REF_LOAD, setup and hold (D rise and fall) at D and CLK slew
-REF_SLEW, energy per cycle at 250 MHz (D idle, D activity 0.5) and leakage per state.
+REF_SLEW and energy per cycle at 250 MHz (D idle, D activity 0.5). Static power and
+current per state come from the static-current bench (char/static.py, stage static),
+run on the same netlists; static_columns() reads them.
 """
 import json
 import re
@@ -48,10 +50,18 @@ def bench(dut: str, corner: str) -> dict:
             out[f"{kind}_{edge}"] = S.constraint(dut, net, corner, work / f"{kind}_{edge}", log, kind,
                                                  edge == "rise", REF_SLEW, REF_SLEW)
     out.update(S.energy_per_cycle(dut, net, corner, work / "energy", log))
-    leak = S.leakage(dut, net, corner, work / "leak", log)
-    out["leakage_pw"] = sum(l["power_pw"] for l in leak) / len(leak)
     out["log"] = log
     return out
+
+
+def static_columns(dut: str, corner: str) -> dict:
+    """Static power (mean over the states after 100 us, pW) and the worst state's current
+    (nA, over both holds), from the static-current bench of the main job."""
+    from ..char import static
+    rows = static.load(BUILD, dut, corner)
+    states = static.liberty_states(rows)
+    return {"leakage_pw": sum(s["power_pw"] for s in states) / len(states),
+            "static_max_na": max(na for na, _, _ in static.worst(rows).values())}
 
 
 def _kit_constraint(lib: str, cell: str, kind: str, edge: str) -> float:
@@ -95,7 +105,8 @@ ROWS = (("area um^2", "area", "{:.2f}"), ("clock-to-Q rise ns", "clk_to_q_rise",
         ("setup D fall ns", "setup_fall", "{:.4f}"), ("hold D rise ns", "hold_rise", "{:.4f}"),
         ("hold D fall ns", "hold_fall", "{:.4f}"), ("CLK capacitance fF", "clk_cap_ff", "{:.2f}"),
         ("energy/cycle, D idle, fJ", "idle_fj", "{:.1f}"), ("energy/cycle, D activity 0.5, fJ", "active_fj", "{:.1f}"),
-        ("leakage (mean of states) pW", "leakage_pw", "{:.0f}"))
+        ("static power, mean of states after 100 us, pW", "leakage_pw", "{:.0f}"),
+        ("static current, worst state (1 us, 100 us), nA", "static_max_na", "{:.2f}"))
 
 
 def table(columns: list, corner: str) -> str:

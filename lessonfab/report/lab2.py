@@ -3,7 +3,7 @@ import json
 from pathlib import Path
 
 from ..views.verilog import REF_LOAD, REF_SLEW
-from .ffcompare import BUILD, ROOT, area_um2, kit_liberty, normalise, table
+from .ffcompare import BUILD, ROOT, area_um2, kit_liberty, normalise, static_columns, table
 
 OURS = "tgff_x1"
 KIT = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
@@ -13,14 +13,15 @@ BEGIN, END = "<!-- BEGIN GENERATED: kit comparison -->", "<!-- END GENERATED: ki
 
 
 def measured(dut: str, corner: str) -> dict:
-    return json.loads((BUILD / "ffcompare" / f"{dut}_{corner}.json").read_text())
+    return {**json.loads((BUILD / "ffcompare" / f"{dut}_{corner}.json").read_text()), **static_columns(dut, corner)}
 
 
 def comparison() -> str:
     parts = [f"Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracted netlists: "
              f"ours, and the kit's cells extracted from the kit's own GDS. CLK and D slew {REF_SLEW} ns (20-80 %), "
              f"Q load {REF_LOAD} pF for clock-to-Q, 5 fF for setup/hold and energy; setup/hold criterion: "
-             "clock-to-Q pushed out by 10 %. Energy per cycle from VDD at 250 MHz. "
+             "clock-to-Q pushed out by 10 %. Energy per cycle from VDD at 250 MHz. Static power and current: "
+             "each (CLK, D, Q) state reached by a capture sequence and held 100 us (lessonfab/char/static.py). "
              "'kit Liberty' columns are the kit's own tables at the same point (interpolated).", ""]
     for corner in CORNERS:
         cols = [(f"{OURS} (ours)", normalise(measured(OURS, corner), area_um2(OURS)))]

@@ -9,9 +9,11 @@ from ..char.corners import CORNERS as SPICE_CORNERS
 from ..char.sequential import clk_slews, load_axis
 from ..verify.devices import census, devices
 from ..views.verilog import REF_LOAD, REF_SLEW
-from .ffcompare import BUILD, ROOT, area_um2, normalise
+from ..char import static
+from .ffcompare import BUILD, ROOT, area_um2, normalise, static_columns
 
 CELLS = tuple(c for c in ("tspc15_x1", "lrff_x1", "tgff_x1") if c in REGISTRY)
+KIT = "sg13g2_dfrbpq_1"      # the kit's flip-flop on the same static-current bench
 CORNERS = ("typ", "slow")
 PAPER = ROOT.parent / "shared" / "reference" / "001_85581764d2ef836f.txt"
 PAPER_CITE = "../shared/reference/001_85581764d2ef836f.txt, Table 2"
@@ -25,7 +27,8 @@ ROWS = (("transistors (extracted layout)", "total", "{}"), ("gates on CLK (extra
         ("CLK driver's energy/cycle (C_CLK x VDD^2), fJ", "clk_drive_fj", "{:.1f}"),
         ("total at 250 MHz, D idle, fJ", "idle_total_fj", "{:.1f}"),
         ("total at 250 MHz, D activity 0.5, fJ", "active_total_fj", "{:.1f}"),
-        ("leakage (mean of states) pW", "leakage_pw", "{:.0f}"), ("highest clock captured GHz", "fmax", "{:.2f}"),
+        ("static power, mean of states after 100 us, pW", "leakage_pw", "{:.0f}"),
+        ("static current, worst state, nA", "static_max_na", "{:.2f}"), ("highest clock captured GHz", "fmax", "{:.2f}"),
         ("slowest CLK edge characterised ns", "max_clk_slew", "{}"), ("largest Q load characterised pF", "max_load", "{}"))
 
 
@@ -38,7 +41,8 @@ def extracted_census(cell: str) -> dict:
 
 
 def column(cell: str, corner: str) -> dict:
-    v = normalise(_json(BUILD / "ffcompare" / f"{cell}_{corner}.json"), area_um2(cell))
+    v = normalise({**_json(BUILD / "ffcompare" / f"{cell}_{corner}.json"), **static_columns(cell, corner)},
+                  area_um2(cell))
     v.update(extracted_census(cell))
     v["fmax"] = _json(BUILD / "lab3" / f"{cell}_fmax_{corner}.json")["ghz"]
     v["max_clk_slew"], v["max_load"] = max(clk_slews(cell)), max(load_axis(cell))
@@ -55,6 +59,21 @@ def side_by_side(corner: str) -> str:
     lines = ["| quantity | " + " | ".join(CELLS) + " |", "|---" * (len(CELLS) + 1) + "|"]
     for label, key, f in ROWS:
         lines.append(f"| {label} | " + " | ".join(f.format(cols[c][key]) for c in CELLS) + " |")
+    return "\n".join(lines)
+
+
+def static_table(corner: str) -> str:
+    """Per (CLK, D, Q) state: the worst current (nA) over both holds and both ways of reaching
+    it, for every flip-flop and the kit's; a state not kept is marked."""
+    duts = CELLS + (KIT,)
+    worst = {d: static.worst(static.load(BUILD, d, corner)) for d in duts}
+    states = list(worst[CELLS[0]])
+    lines = ["| state | " + " | ".join(f"{d} nA" for d in duts) + " | " + " | ".join(f"{d} pW" for d in duts) + " |",
+             "|---" * (2 * len(duts) + 1) + "|"]
+    for st in states:
+        na = [f"{worst[d][st][0]:.3g}" + ("" if worst[d][st][2] else " (lost)") for d in duts]
+        pw = [f"{worst[d][st][1]:.3g}" for d in duts]
+        lines.append(f"| {st} | " + " | ".join(na) + " | " + " | ".join(pw) + " |")
     return "\n".join(lines)
 
 
@@ -101,11 +120,20 @@ def write() -> None:
              "lessonfab/cells/__init__.py). Energy per cycle is drawn from the cell's VDD pin; the rows "
              "after it add what the clock's driver spends on the CLK pin (C_CLK x VDD^2), so that cells "
              "clocking gates directly and cells with their own clock inverters compare fairly. "
-             "'leakage' is the mean static supply current over the (CLK, D, Q) states after 300 ns: "
-             "in a single-phase cell a dynamic node left floating drifts, and a half-on stack then "
-             "draws current in the clock-high states (lessonfab/char/sequential.py leakage()).", ""]
+             "Static power and current come from the static-current bench (lessonfab/char/static.py): "
+             "each (CLK, D, Q) state reached by a capture sequence (the opposite value stored first, D moving "
+             "2 ns before the capturing edge, then to its final value while CLK is high or after it fell), "
+             "held 1 us and 100 us; current is the VDD pin's (nA), power that of every source (pW); the "
+             "Liberty's leakage_power per state is the power after 100 us.", ""]
     for corner in CORNERS:
         parts += [f"## {corner}", "", side_by_side(corner), ""]
+    parts += ["## Static current per state", "",
+              f"The worst of the two holds (1 us, 100 us) and of the ways of reaching each state; the kit's "
+              f"{KIT} (RESET_B high) extracted from the kit's GDS, on the same bench. '(lost)': Q (or a "
+              "state) was no longer within 10 % of its rail at one of the holds.", ""]
+    for corner in CORNERS:
+        parts += [f"### {corner} ({SPICE_CORNERS[corner].lib}, {SPICE_CORNERS[corner].vdd} V, "
+                  f"{SPICE_CORNERS[corner].temp} C)", "", static_table(corner), ""]
     parts += ["## Holding state with the clock stopped (slow: mos_ss, 1.08 V, 125 C)", "",
               "A value is captured, D then holds the opposite value, and the clock stands high or low for "
               "1 ms before one more edge (which must capture D). 'lost within t': the first of the sample "
@@ -120,3 +148,45 @@ def write() -> None:
               "process, supply and sizing: these are not comparable with the tables above.", "",
               paper_table(), ""]
     (ROOT / "reports" / "lab3.md").write_text("\n".join(parts))
+
+
+# issue 12's bounds; tspc15_x1's clock-to-Q before it (reports/lab3.md at d5a67e2, typ and slow,
+# CLK slew 0.174 ns, 23.4 fF): the re-connected cell may be no slower
+STATIC_BOUND_NA = {"typ": 2.0, "slow": 10.0}
+TSPC15_CLK_TO_Q_BEFORE = {("typ", "rise"): 0.4165, ("typ", "fall"): 0.3532,
+                          ("slow", "rise"): 0.6399, ("slow", "fall"): 0.6475}
+WIDEN = 1.5
+
+
+def targets() -> list:
+    """Issue 12's figures for lab 3's flip-flops, from the main job's measurements."""
+    from ..grade.seqchecks import widened_feet
+    from .unmet import Target
+    src = "issue 12"
+    out = []
+    for cell in ("tspc15_x1", "lrff_x1"):
+        for corner, bound in STATIC_BOUND_NA.items():
+            worst = static.worst(static.load(BUILD, cell, corner))
+            when, (na, _, kept) = max(worst.items(), key=lambda kv: kv[1][0])
+            out.append(Target(f"{cell} static current, every (CLK, D, Q) state", f"<= {bound:g} nA",
+                              f"{na:.3g} nA ({when})", corner, na <= bound, src))
+    r = _json(BUILD / "lab3" / "lrff_x1_retention.json")
+    lost = [c for c in r["cases"] if c["lost_after_s"] is not None]
+    out.append(Target("lrff_x1 keeps Q with the clock stopped 1 ms (high and low, Q = 0 and 1)", "4 of 4 kept",
+                      f"{4 - len(lost)} of 4 kept" + "".join(f"; Q = {c['q']} lost within {c['lost_after_s'] * 1e6:g} us "
+                                                          f"with CLK {'high' if c['clock'] else 'low'}" for c in lost),
+                      "slow", not lost, src))
+    for cell in CELLS:
+        cap = _json(BUILD / "lab3" / f"{cell}_capture250.json")
+        for corner in ("typ", "slow", "fast"):
+            errs = cap[corner]
+            out.append(Target(f"{cell} captures at 250 MHz after extraction", "every sample right",
+                              "every sample right" if not errs else f"{len(errs)} wrong, first {errs[0][0]}",
+                              corner, not errs, src))
+    for (corner, edge), before in TSPC15_CLK_TO_Q_BEFORE.items():
+        now = _json(BUILD / "ffcompare" / f"tspc15_x1_{corner}.json")[f"clk_to_q_{edge}"]
+        out.append(Target(f"tspc15_x1 clock-to-Q {edge} (slew {REF_SLEW} ns, load {REF_LOAD} pF)",
+                          f"<= {before} ns (before issue 12)", f"{now:.4f} ns", corner, now <= before, src))
+    name, ok, msg = widened_feet((BUILD / "lvs" / "ctx_tspc15_x1" / "ctx_tspc15_x1_extracted.cir").read_text())
+    out.append(Target("tspc15_x1 " + name, f">= {WIDEN}x", msg, "-", ok, src))
+    return out

@@ -92,6 +92,20 @@ def yosys_maps_dff(lib: Path, cell: str, others: tuple = ()) -> dict:
             f"dfflibmap did not map onto {cell}: {(p.stderr or p.stdout).strip()[-200:]}"}
 
 
+def yosys_default_dff(lib: Path, cells: tuple) -> str | None:
+    """Which of cells Yosys dfflibmap maps a plain $dff onto with the Liberty as it is
+    (its dont_use marks respected, nothing else excluded); None if none of them."""
+    import os
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "r.v").write_text("module r(input clk, input d, output reg q);\n"
+                                  "  always @(posedge clk) q <= d;\nendmodule\n")
+        p = subprocess.run([tool("yosys"), "-p", f"read_verilog r.v; proc; techmap; dfflibmap -liberty {lib}; stat"],
+                           cwd=d, capture_output=True, text=True, timeout=120,
+                           env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
+    stat = p.stdout.rsplit("Printing statistics", 1)[-1]
+    return next((c for c in cells if re.search(rf"\b{c}\b", stat)), None)
+
+
 def sta_times_ff(lib: Path, cell: str, clk: str = "CLK", d: str = "D", q: str = "Q") -> dict:
     """OpenSTA times a register-to-register path through two of our flip-flops and
     reports setup slack at 250 MHz."""

@@ -1,11 +1,13 @@
 """Liberty writer: lib/lessonfab_<corner>.lib from the characterisation results."""
 import json
+import re
 from pathlib import Path
 
 import jinja2
 
 from .. import template as T
 from ..cells import REGISTRY
+from ..char import static
 from ..char.corners import CORNERS
 from ..char.sequential import CLK_SLEWS_NS, CONSTRAINT_SLEWS_NS, clk_slews, constraint_slews, load_axis
 from ..char.tables import LOADS_PF, SLEWS_NS
@@ -28,7 +30,7 @@ def cell_view(name: str, char: dict | None) -> dict:
     area = width * T.HEIGHT / 1e6
     view = {"name": name, "kind": spec.kind, "area": fmt(area),
             "footprint": name.rsplit("_", 1)[0] if "_x" in name else name, "seq": None,
-            "leakage": 0, "leakage_states": [], "inputs": [], "outputs": []}
+            "leakage": 0, "leakage_states": [], "inputs": [], "outputs": [], "dont_use_why": None}
     if not char:
         return view
     if spec.kind == "seq":
@@ -62,9 +64,11 @@ def seq_view(view: dict, spec, char: dict) -> dict:
     clk, d, q = spec.seq
     cb = char["clock"]
     view["seq"] = {"clock": clk, "data": d}
-    view["leakage"] = fmt(sum(l["power_pw"] for l in char["leakage"]) / len(char["leakage"]))
+    # per state: the static-current bench's power after its longest hold, worst variant
+    view["leakage"] = fmt(sum(l["power_pw"] for l in char["static"]) / len(char["static"]))
     view["leakage_states"] = [{"value": fmt(l["power_pw"]), "when": l["when"].replace(" ", "")}
-                              for l in char["leakage"]]
+                              for l in char["static"]]
+    view["dont_use_why"] = char.get("dont_use_why")
     caps = cb["pin_caps"]
     slews, loads, cons = clk_slews(spec.name), load_axis(spec.name), constraint_slews(spec.name)
     # a cell characterised over less than the library's axes states its own in each table
@@ -98,6 +102,8 @@ def write(corner_name: str, char_dir: Path, out: Path) -> Path:
         f = char_dir / corner_name / f"{name}.json"
         char = json.loads(f.read_text()) if f.exists() else None
         if char and spec.kind == "seq":
+            char["static"] = static.liberty_states(static.load(char_dir.parent, name, corner_name))
+            char["dont_use_why"] = dont_use_why(name, char_dir.parent)
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):
                     t = char_dir / corner_name / f"{name}.{kind}_{edge}.json"
@@ -110,6 +116,37 @@ def write(corner_name: str, char_dir: Path, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
+
+
+STATIC_BOUND_NA = 10.0        # more in some state, or a state lost: dont_use (issue 12)
+DONT_USE_CORNERS = ("typ", "slow")
+
+
+def dont_use_why(name: str, build: Path) -> str | None:
+    """Why a flip-flop must stay out of default synthesis, from what the main job measured:
+    a state not kept (static-current bench, 100 us; or the clock stopped 1 ms at slow) or a
+    state drawing more than STATIC_BOUND_NA; None for a static cell."""
+    why = []
+    for corner in DONT_USE_CORNERS:
+        for st in static.liberty_states(static.load(build, name, corner)):
+            if not st["kept"]:
+                why.append(f"loses {st['when']} within 100 us at {corner}")
+            elif st["current_na"] > STATIC_BOUND_NA:
+                why.append(f"{st['current_na']:.3g} nA in {st['when']} at {corner}")
+    ret = build / "lab3" / f"{name}_retention.json"
+    for case in json.loads(ret.read_text())["cases"]:
+        if case["lost_after_s"] is not None:
+            why.append(f"loses Q = {case['q']} with the clock stopped {'high' if case['clock'] else 'low'} "
+                       f"(within {case['lost_after_s'] * 1e6:g} us at slow)")
+    return "; ".join(why) or None
+
+
+def marked_dont_use(text: str, name: str) -> bool:
+    """Does the Liberty text mark cell name dont_use?"""
+    m = re.search(rf"\n  cell \({re.escape(name)}\) \{{(.*?)\n  \}}", text, re.S)
+    if not m:
+        raise ValueError(f"no cell {name} in the Liberty")
+    return re.search(r"^\s*dont_use : true;", m.group(1), re.M) is not None
 
 
 def lib_path(root: Path, corner_name: str) -> Path:
