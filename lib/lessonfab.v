@@ -54,9 +54,9 @@ module tspc15_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK) Q <= D;
   specify
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
-    (posedge CLK => (Q +: D)) = (0.271:0.417:0.641, 0.242:0.349:0.610);
-    $setup(D, posedge CLK, 0.514:1.031:1.824);
-    $hold(posedge CLK, D, 0.152:0.148:0.150);
+    (posedge CLK => (Q +: D)) = (0.288:0.364:0.529, 0.248:0.326:0.491);
+    $setup(D, posedge CLK, 0.303:0.516:0.939);
+    $hold(posedge CLK, D, 0.011:0.050:0.062);
   endspecify
 endmodule
 
@@ -65,9 +65,9 @@ module lrff_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK) Q <= D;
   specify
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
-    (posedge CLK => (Q +: D)) = (0.360:0.442:0.651, 0.396:0.584:0.879);
-    $setup(D, posedge CLK, 0.409:0.381:0.532);
-    $hold(posedge CLK, D, 0.164:0.213:0.321);
+    (posedge CLK => (Q +: D)) = (0.275:0.375:0.559, 0.303:0.428:0.651);
+    $setup(D, posedge CLK, 0.318:0.535:0.960);
+    $hold(posedge CLK, D, 0.000:0.000:0.000);
   endspecify
 endmodule
 

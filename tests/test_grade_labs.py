@@ -26,6 +26,7 @@ FAULTS = [
     ("lab3", "lab3/swapped_d_clk.py", "captures after extraction (typ)", "wrong samples"),
     ("lab3", "lab3/floating_keeper.py", "LVS against the lab's CDL", "do not match"),
     ("lab3", "lab3/rule_edited.py", "rule table as the deck", "Cnt.f (Cnt_f): table 100, deck 110"),
+    ("lab3", "lab3/narrow_n8.py", "N5 and N8 at least 1.5x N2 (layout)", "N8 330 nm (1.00x)"),
 ]
 
 

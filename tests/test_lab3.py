@@ -1,6 +1,7 @@
 """Lab 3: tspc15_x1 is the paper's 15-transistor cell in the layout itself (devices and
 clock gates counted in the kit's LVS extraction), both single-phase cells capture after
 extraction, and the lab 3 report holds what the issue asks for."""
+import json
 import re
 
 import pytest
@@ -67,3 +68,17 @@ def test_lab3_report(manifest):
     for line in text.splitlines():
         if line.startswith("| highest clock captured GHz"):
             assert all(float(x) > 0.25 for x in re.findall(r"\d+\.\d+", line)), line
+
+
+@pytest.mark.parametrize("name", FLOPS + ["tgff_x1"])
+def test_captures_at_250_mhz_after_extraction_at_every_corner(manifest, name):
+    """Issue 12: every flip-flop captures the 24-bit pattern at 250 MHz at typ, slow and fast."""
+    r = json.loads((BUILD / "lab3" / f"{name}_capture250.json").read_text())
+    assert set(r) == {"typ", "slow", "fast"} and all(not errs for errs in r.values()), r
+
+
+def test_lrff_keeps_its_state_with_the_clock_stopped(manifest):
+    """Issue 12: lrff_x1 keeps Q = 0 and 1 with the clock stopped high and low for 1 ms at slow."""
+    r = json.loads((BUILD / "lab3" / "lrff_x1_retention.json").read_text())
+    assert len(r["cases"]) == 4 and all(c["lost_after_s"] is None for c in r["cases"]), r
+

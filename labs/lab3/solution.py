@@ -10,29 +10,35 @@ import sys
 from pathlib import Path
 
 from lessonfab.draw.canvas import write_gds
-from lessonfab.draw.grid import Split, build_grid
+from lessonfab.draw.grid import Split, Wide, build_grid
 from lessonfab.draw.stack import Diff, Gate, Island
 
-# Device sizes (nm), as in the schematic: (NMOS, PMOS) width of each island.
-SIZES = {"pass": {"wn": 300, "wp": 800}, "stage": {"wn": 460, "wp": 800}, "keep": {"wn": 460, "wp": 330}}
+# Device sizes (nm), as in the schematic: (NMOS, PMOS) width of each island; P1, N5 and
+# N8 are two fingers each (their schematic width is twice the island's).
+SIZES = {"inv": {"wn": 330, "wp": 1200}, "pass": {"wn": 330, "wp": 1200}, "keep": {"wn": 330, "wp": 330},
+         "slave": {"wn": 330, "wp": 800}}
 SUP = Diff("VSS", "VDD")
 
 
 def tspc15_x1():
-    """Three islands: the pass gate P1 (PMOS only), the two dynamic stages X = !A and
-    Q = !X sharing their supply column, the storage (keeper P4-P3-P7 and QB = !Q). The
-    three clocked NMOS feet and P1 hang on one CLK poly rail along the cell bottom."""
+    """Four islands: the inverter X = !A; P1 as two PMOS fingers; the keepers of A with
+    the feet N5 (two fingers) over N6; the pass devices N2 and N8 (two fingers) with P9.
+    Every clocked gate hangs on a CLK poly rail along the cell bottom, every X gate on an
+    X poly rail along the top."""
     # BEGIN STUDENT
-    a, s, k = SIZES["pass"], SIZES["stage"], SIZES["keep"]
+    i, a, k, s = SIZES["inv"], SIZES["pass"], SIZES["keep"], SIZES["slave"]
     islands = [
-        Island(a["wn"], a["wp"], [Diff(None, "D"), Split(None, "CLK"), Diff(None, "A")]),
-        Island(s["wn"], s["wp"], [Diff("X", "X"), Gate("A"), Diff(None, "VDD"), Split("CLK", None), SUP,
-                                  Split("CLK", "X"), Diff(None, None), Gate("X"), Diff("Q", "Q")]),
-        Island(k["wn"], k["wp"], [Diff(None, "Q"), Split(None, "QB"), Diff(None, None), Split(None, "QB"),
-                                  Diff(None, None), Split(None, "QB"), SUP,
-                                  Split("CLK", "Q"), Diff(None, None), Gate("Q"), Diff("QB", "QB")]),
+        Island(i["wn"], i["wp"], [Diff("X", "X"), Gate("A"), SUP]),
+        Island(a["wn"], a["wp"], [Diff(None, "D"), Split(None, "CLK"), Diff(None, "A"), Split(None, "CLK"),
+                                  Diff(None, "D")]),
+        Island(k["wn"], k["wp"], [Diff("A", "A"), Gate("X"), Diff("VSS", None), Gate("X"), Diff("m5", None),
+                                  Split("CLK", "X"), Diff("Q", None), Split("CLK", "X"), Diff("m5", None), Wide(),
+                                  Split(None, "Y"), Diff(None, "VDD"), Wide(), Split(None, "Q"), Wide(),
+                                  Diff(None, "QB")]),
+        Island(s["wn"], s["wp"], [Diff("Y", None), Split("CLK", None), Diff("X", "Q"), Split("CLK", "QB"),
+                                  Diff("QB", "VDD"), Split("CLK", None), Diff("X", None)]),
     ]
-    return build_grid("tspc15_x1", islands, ["CLK", "D", "Q"], rails=("CLK", None))
+    return build_grid("tspc15_x1", islands, ["CLK", "D", "Q"], rails=("CLK", "X"))
     # END STUDENT
 
 

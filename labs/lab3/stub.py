@@ -10,18 +10,21 @@ import sys
 from pathlib import Path
 
 from lessonfab.draw.canvas import write_gds
-from lessonfab.draw.grid import Split, build_grid
+from lessonfab.draw.grid import Split, Wide, build_grid
 from lessonfab.draw.stack import Diff, Gate, Island
 
-# Device sizes (nm), as in the schematic: (NMOS, PMOS) width of each island.
-SIZES = {"pass": {"wn": 300, "wp": 800}, "stage": {"wn": 460, "wp": 800}, "keep": {"wn": 460, "wp": 330}}
+# Device sizes (nm), as in the schematic: (NMOS, PMOS) width of each island; P1, N5 and
+# N8 are two fingers each (their schematic width is twice the island's).
+SIZES = {"inv": {"wn": 330, "wp": 1200}, "pass": {"wn": 330, "wp": 1200}, "keep": {"wn": 330, "wp": 330},
+         "slave": {"wn": 330, "wp": 800}}
 SUP = Diff("VSS", "VDD")
 
 
 def tspc15_x1():
-    """Three islands: the pass gate P1 (PMOS only), the two dynamic stages X = !A and
-    Q = !X sharing their supply column, the storage (keeper P4-P3-P7 and QB = !Q). The
-    three clocked NMOS feet and P1 hang on one CLK poly rail along the cell bottom."""
+    """Four islands: the inverter X = !A; P1 as two PMOS fingers; the keepers of A with
+    the feet N5 (two fingers) over N6; the pass devices N2 and N8 (two fingers) with P9.
+    Every clocked gate hangs on a CLK poly rail along the cell bottom, every X gate on an
+    X poly rail along the top."""
     # BEGIN STUDENT
     # Your code here: build the cell and return its Canvas.
     raise NotImplementedError("draw the cell here")

@@ -2,9 +2,10 @@
 sizes (../shared/reference/001_85581764d2ef836f.txt, section 3) do not carry over.
 
 Swept on the hand-written schematic (its connections unchanged; widths substituted):
-the master (P1, P2), the slave NMOS (N5, N6, N7, N8, the clocked keepers widened
-with it) and the weak PMOS (P3, P4, P5, P7, P8). Each point must
-capture a seeded data pattern at 250 MHz at typ, slow and fast; the highest clock
+the pass device P1 (one finger of 1.2 um, or two), the inverter's pull-up P2 (which
+sets X's threshold against the low level P1 leaves on A) and the clocked feet N5 and N8
+(one finger of 460 nm, the widest under the CLK poly rail, or two of 330 nm). Each point
+must capture a seeded data pattern at 250 MHz at typ, slow and fast; the highest clock
 frequency it captures at is found at typ and slow. Widths are multiples of the 5 nm
 grid inside the template's diffusion bands.
 
@@ -21,13 +22,16 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from lessonfab import template as T                    # noqa: E402
+from lessonfab.cells.tspc import SIZES                  # noqa: E402
 from lessonfab.char.capture import capture, fmax       # noqa: E402
 
 CELL = "tspc15_x1"
-GROUPS = {"master P1 P2": ("MP1", "MP2"), "slave N5-N8": ("MN5", "MN6", "MN7", "MN8"),
-          "keeper P3 P4 P5 P7 P8": ("MP3", "MP4", "MP5", "MP7", "MP8")}
-N_MAX = T.N_ACTIV_TOP - T.N_ACTIV_BOT
-VALUES = {"master P1 P2": (560, 800, 1040), "slave N5-N8": (300, 460, N_MAX), "keeper P3 P4 P5 P7 P8": (330, 400)}
+GROUPS = {"P1": ("MP1",), "P2": ("MP2",), "N5 N8": ("MN5", "MN8")}
+FINGER_P = SIZES["tspc_pass"]["wp"]                     # P1's finger, as the layout draws it
+FINGER_N = SIZES["tspc_keep"]["wn"]                     # N5's finger (N2's width)
+RAIL_N = T.N_ACTIV_TOP - T.RAIL_N_ACTIV_LO              # the widest NMOS under the CLK poly rail
+VALUES = {"P1": (FINGER_P, 2 * FINGER_P), "P2": (SIZES["tspc_slave"]["wp"], FINGER_P),
+          "N5 N8": (RAIL_N, 2 * FINGER_N)}
 WORK = ROOT / "build" / "lab3_sweep"
 
 
@@ -65,9 +69,9 @@ def main(argv=None) -> int:
              "Widths in nm on the hand-written schematic; capture of a seeded 24-bit pattern with D moving "
              "a quarter period after each rising edge, Q read at the end of each clock phase (within 10 % "
              "of its rail), 5 fF on Q, 50 ps edges. fmax: the shortest passing period by bisection (20 ps). "
-             "The layout uses 800 / 460 / 330: 460 nm is the widest NMOS under the CLK poly rail, 330 nm "
-             "the narrowest PMOS whose contact reaches its track; after extraction it reaches the highest "
-             "clock in reports/lab3.md.", "",
+             "The layout uses P1 2 x 1200, P2 1200, N5 and N8 2 x 330 (two fingers each on the CLK poly rail, "
+             "so 2x N2's 330 nm, the narrowest NMOS whose contact reaches its track); after extraction it "
+             "reaches the highest clock in reports/lab3.md.", "",
              "| " + " | ".join(cols) + " |", "|---" * len(cols) + "|"]
     lines += ["| " + " | ".join(str(r[c]) for c in cols) + " |" for r in rows]
     (ROOT / "labs" / "lab3" / "sweep.md").write_text("\n".join(lines) + "\n")

@@ -50,11 +50,11 @@ REGISTRY = {s.name: s for s in (
     CellSpec("tielo", 1, tie.tielo, "sg13g2_tielo", "tie", outputs=(("L_LO", "0"),)),
     CellSpec("tgff_x1", 2, tgff.tgff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q")),
-    # Q is the dynamic stage's own node (the paper has no buffer): at slow it does not reach
-    # its rail within the clock's high phase into 0.18 pF (measured), so its load stops below
+    # Q is the slave's own node (the paper has no buffer), pulled up by one PMOS; its load
+    # axis stops below 0.18 pF, where the issue-5 cell no longer reached its rail at slow
     CellSpec("tspc15_x1", 3, tspc.tspc15_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_load_pf=LOADS_PF[2]),
-    # with a 0.33 ns CLK edge at fast its header P1 and clocked feet conduct together (measured)
+    # its CLK edge stops at the reference slew, as characterised since issue 5
 
     CellSpec("lrff_x1", 3, tspc.lrff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_clk_slew_ns=REF_CLK_SLEW_NS),

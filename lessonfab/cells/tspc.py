@@ -10,14 +10,12 @@ P1; the keepers of A (N7 with P3, N6 with P4, the feet N5 with P6 and P7, then P
 Y and P8 restoring QB from Q; widened steps around P5 and P8 leave room for Y, Q and
 QB to pass their pads); the pass devices N2 (X -> Y) and N8 (X -> QB) with P9 (Q from QB).
 
-lrff_x1 (schematic cdl/lrff_x1.cdl): a 19-transistor single-phase flip-flop. The
-clocked feet N3, N5 and the header P1 hang on the CLK poly rail along the cell
-bottom. Islands, left to right: the input stage (A = !D, N1 and P2 on K); the header
-P1 over the foot N3 beside stage 2 (X = !A, P3 from K, N2 on m2): K and m2 share a
-column, K runs back to P2 over the supply column; the X keeper (P8-P9 from VDD,
-N9-N10 on the foot m2, which runs under it on track 1); stage 3 (S = !X, N5 on S over
-N4); the S keeper (P6-P7, N7-N8 from Q); the output Q = !S. The keepers are 330 nm
-islands, the least width with a contact on the diffusion track.
+lrff_x1 (schematic cdl/lrff_x1.cdl): a 19-transistor static single-phase flip-flop,
+tspc15_x1's master with a static slave latch and an output inverter. P1 (two fingers),
+N4 and N5 hang on the CLK poly rail, the X gates on a top poly rail. Islands, left to
+right: the inverter X = !A (N1, P2); P1; the keepers of A (N3 with P3, N6 with P4, the
+foot N5 with P5, P6); the slave (N4 passing X into QB, QB = !S by N7 and P7-P8, S = !QB
+by N8 and P10-P9); the output Q = !QB.
 """
 from ..draw.grid import Split, Wide, build_grid
 from ..draw.stack import Diff, Gate, Island
@@ -29,9 +27,10 @@ SIZES = {
     "tspc_pass": {"wn": 330, "wp": 1200},    # P1, two fingers (PMOS only: wn places no device)
     "tspc_keep": {"wn": 330, "wp": 330},     # N7 N6, N5 (two fingers); P3 P4 P6 P7 P5 P8
     "tspc_slave": {"wn": 330, "wp": 800},    # N2, N8 (two fingers); P9
-    "lrff_front": {"wn": 400, "wp": 560},    # N1 N2 N3, P1 P2 P3
-    "lrff_main": {"wn": 460, "wp": 560},     # N4 N5 N6, P4 P5
-    "lrff_keep": {"wn": 330, "wp": 330},     # N7-N10, P6-P9
+    "lrff_inv": {"wn": 460, "wp": 1200},     # N1, P2
+    "lrff_keep": {"wn": 460, "wp": 330},     # N3 N6 N5; P3-P6
+    "lrff_slave": {"wn": 460, "wp": 330},    # N4 N7 N8; P7-P10
+    "lrff_out": {"wn": 460, "wp": 560},      # N9, P11
 }
 
 SUP = Diff("VSS", "VDD")
@@ -57,15 +56,18 @@ def tspc15_x1():
 
 
 def _lrff_islands():
-    f, m, k = SIZES["lrff_front"], SIZES["lrff_main"], SIZES["lrff_keep"]
-    input_ = Island(f["wn"], f["wp"], [Diff("A", "A"), Gate("D"), Diff("VSS", "K")])
-    stage2 = Island(f["wn"], f["wp"], [SUP, Gate("CLK"), Diff("m2", "K"), Gate("A"), Diff("X", "X")])
-    keep_x = Island(k["wn"], k["wp"], [Diff("X", "X"), Gate("S"), Diff(None, None), Gate("S"), Diff("m2", "VDD")])
-    stage3 = Island(m["wn"], m["wp"], [SUP, Gate("X"), Diff(None, "S"), Split("CLK", None), Diff("S", None)])
-    keep_s = Island(k["wn"], k["wp"], [Diff("S", "S"), Gate("Q"), Diff(None, None), Gate("Q"), SUP])
-    out = Island(m["wn"], m["wp"], [SUP, Gate("S"), Diff("Q", "Q")])
-    return [input_, stage2, keep_x, stage3, keep_s, out]
+    i, a, k, s, o = (SIZES[n] for n in ("lrff_inv", "tspc_pass", "lrff_keep", "lrff_slave", "lrff_out"))
+    inv = Island(i["wn"], i["wp"], [Diff("X", "X"), Gate("A"), SUP])
+    pass_ = Island(a["wn"], a["wp"], [Diff(None, "D"), Split(None, "CLK"), Diff(None, "A"), Split(None, "CLK"),
+                                      Diff(None, "D")])
+    keep = Island(k["wn"], k["wp"], [Diff("A", "A"), Gate("X"), Diff("VSS", None), Gate("X"), Diff("m", None),
+                                     Split("CLK", "X"), Diff("S", None), Split(None, "X"), Diff(None, "VDD")])
+    slave = Island(s["wn"], s["wp"], [Diff("X", None), Split("CLK", None), Diff("QB", "QB"), Gate("S"),
+                                      Diff("VSS", None), Split(None, "S"), Diff("VSS", "VDD"), Gate("QB"),
+                                      Diff("S", None), Split(None, "QB"), Diff(None, "S")])
+    out = Island(o["wn"], o["wp"], [SUP, Gate("QB"), Diff("Q", "Q")])
+    return [inv, pass_, keep, slave, out]
 
 
 def lrff_x1():
-    return build_grid("lrff_x1", _lrff_islands(), ["CLK", "D", "Q"], rails=("CLK", None))
+    return build_grid("lrff_x1", _lrff_islands(), ["CLK", "D", "Q"], rails=("CLK", "X"))

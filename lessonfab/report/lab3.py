@@ -148,6 +148,38 @@ def write() -> None:
               "process, supply and sizing: these are not comparable with the tables above.", "",
               paper_table(), ""]
     (ROOT / "reports" / "lab3.md").write_text("\n".join(parts))
+    readme = ROOT / "labs" / "lab3" / "README.md"
+    text = readme.read_text()
+    i, j = text.index(README_BEGIN) + len(README_BEGIN), text.index(README_END)
+    readme.write_text(text[:i] + "\n" + figures() + "\n" + text[j:])
+
+
+README_BEGIN, README_END = "<!-- BEGIN GENERATED: lab 3 figures -->", "<!-- END GENERATED: lab 3 figures -->"
+
+
+def figures() -> str:
+    """The numbers behind the choices, for the handout: after extraction, same benches."""
+    cols = {c: {k: column(c, k) for k in CORNERS} for c in CELLS}
+    ret = {c: _json(BUILD / "lab3" / f"{c}_retention.json")["cases"] for c in CELLS}
+    rows = [("area um^2", lambda c: f"{cols[c]['typ']['area']:.2f}"),
+            ("static current, worst state, typ / slow nA",
+             lambda c: f"{cols[c]['typ']['static_max_na']:.2f} / {cols[c]['slow']['static_max_na']:.2f}"),
+            ("clock-to-Q rise / fall, typ ns",
+             lambda c: f"{cols[c]['typ']['clk_to_q_rise']:.3f} / {cols[c]['typ']['clk_to_q_fall']:.3f}"),
+            ("clock-to-Q rise / fall, slow ns",
+             lambda c: f"{cols[c]['slow']['clk_to_q_rise']:.3f} / {cols[c]['slow']['clk_to_q_fall']:.3f}"),
+            ("highest clock captured, typ / slow GHz",
+             lambda c: f"{cols[c]['typ']['fmax']:.2f} / {cols[c]['slow']['fmax']:.2f}"),
+            ("states kept with the clock stopped 1 ms (slow)",
+             lambda c: f"{sum(x['lost_after_s'] is None for x in ret[c])} of {len(ret[c])}")]
+    before = TSPC15_CLK_TO_Q_BEFORE
+    lines = [f"Measured by `make` after extraction (CLK slew {REF_SLEW} ns, Q load {REF_LOAD} pF for clock-to-Q); "
+             f"tspc15_x1 as issue 5 left it: clock-to-Q {before[('typ', 'rise')]} / {before[('typ', 'fall')]} ns "
+             f"typ, {before[('slow', 'rise')]} / {before[('slow', 'fall')]} ns slow, microamps with CLK high "
+             "(issue 12).", "",
+             "| figure | " + " | ".join(CELLS) + " |", "|---" * (len(CELLS) + 1) + "|"]
+    lines += [f"| {label} | " + " | ".join(f(c) for c in CELLS) + " |" for label, f in rows]
+    return "\n".join(lines)
 
 
 # issue 12's bounds; tspc15_x1's clock-to-Q before it (reports/lab3.md at d5a67e2, typ and slow,
@@ -155,12 +187,9 @@ def write() -> None:
 STATIC_BOUND_NA = {"typ": 2.0, "slow": 10.0}
 TSPC15_CLK_TO_Q_BEFORE = {("typ", "rise"): 0.4165, ("typ", "fall"): 0.3532,
                           ("slow", "rise"): 0.6399, ("slow", "fall"): 0.6475}
-WIDEN = 1.5
-
-
 def targets() -> list:
     """Issue 12's figures for lab 3's flip-flops, from the main job's measurements."""
-    from ..grade.seqchecks import widened_feet
+    from ..grade.seqchecks import WIDEN, widened_feet
     from .unmet import Target
     src = "issue 12"
     out = []

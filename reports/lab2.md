@@ -1,6 +1,6 @@
 # Lab 2: tgff_x1 beside the kit's flip-flops
 
-Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracted netlists: ours, and the kit's cells extracted from the kit's own GDS. CLK and D slew 0.174 ns (20-80 %), Q load 0.0234 pF for clock-to-Q, 5 fF for setup/hold and energy; setup/hold criterion: clock-to-Q pushed out by 10 %. Energy per cycle from VDD at 250 MHz. 'kit Liberty' columns are the kit's own tables at the same point (interpolated).
+Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracted netlists: ours, and the kit's cells extracted from the kit's own GDS. CLK and D slew 0.174 ns (20-80 %), Q load 0.0234 pF for clock-to-Q, 5 fF for setup/hold and energy; setup/hold criterion: clock-to-Q pushed out by 10 %. Energy per cycle from VDD at 250 MHz. Static power and current: each (CLK, D, Q) state reached by a capture sequence and held 100 us (lessonfab/char/static.py). 'kit Liberty' columns are the kit's own tables at the same point (interpolated).
 
 ### typ
 
@@ -16,7 +16,8 @@ Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracte
 | CLK capacitance fF | 2.54 | 4.41 | 2.77 | 4.41 | 2.80 |
 | energy/cycle, D idle, fJ | 19.2 | 26.4 | - | 26.4 | - |
 | energy/cycle, D activity 0.5, fJ | 30.2 | 45.0 | - | 47.2 | - |
-| leakage (mean of states) pW | 343 | 615 | 511 | 675 | 567 |
+| static power, mean of states after 100 us, pW | 263 | 505 | 511 | 565 | 567 |
+| static current, worst state (1 us, 100 us), nA | 0.25 | 0.49 | - | 0.56 | - |
 
 ### slow
 
@@ -32,6 +33,7 @@ Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracte
 | CLK capacitance fF | 2.43 | 4.22 | 2.59 | 4.22 | 2.61 |
 | energy/cycle, D idle, fJ | 15.5 | 21.3 | - | 21.3 | - |
 | energy/cycle, D activity 0.5, fJ | 24.4 | 36.2 | - | 37.9 | - |
-| leakage (mean of states) pW | 1395 | 2595 | 2384 | 2881 | 2634 |
+| static power, mean of states after 100 us, pW | 1372 | 2485 | 2384 | 2789 | 2634 |
+| static current, worst state (1 us, 100 us), nA | 1.54 | 2.65 | - | 2.97 | - |
 
 Goals (reported as measured): area 0.69x sg13g2_dfrbpq_1 (goal at most 0.60x: not met); clock-to-Q at typ 0.3644 ns vs 0.2972 ns on the same bench (goal no worse: not met).
