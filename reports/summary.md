@@ -4,9 +4,17 @@ Row height 3.36 um, site 0.48 um; kit sg13g2_stdcell rows are 3.78 um. DRC: the 
 
 | cell | sites | width um | area um^2 | DRC errors | LVS | kit peer | kit area um^2 | area ratio | least XOR vs any kit cell um^2 |
 |---|---|---|---|---|---|---|---|---|---|
+| inv_x1 | 3 | 1.44 | 4.84 | 0 | match | sg13g2_inv_1 | 5.44 | 0.89 | 4.38 (sg13g2_fill_1) |
+| inv_x2 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_inv_2 | 7.26 | 0.89 | 6.64 (sg13g2_fill_1) |
+| buf_x2 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_buf_2 | 9.07 | 1.07 | 9.34 (sg13g2_o21ai_1) |
+| tiehi | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tiehi | 7.26 | 0.67 | 4.19 (sg13g2_fill_1) |
+| tielo | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tielo | 7.26 | 0.67 | 3.80 (sg13g2_fill_1) |
 | tgff_x1 | 21 | 10.08 | 33.87 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.69 | 30.78 (sg13g2_fill_1) |
 | tspc15_x1 | 18 | 8.64 | 29.03 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.59 | 24.17 (sg13g2_fill_1) |
 | lrff_x1 | 20 | 9.60 | 32.26 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.66 | 26.91 (sg13g2_fill_1) |
+| tap | 3 | 1.44 | 4.84 | 0 (alone 0) | match | - | - | - | 1.77 (sg13g2_fill_1) |
+| fill1 | 1 | 0.48 | 1.61 | 0 (alone 0) | match | sg13g2_fill_1 | 1.81 | 0.89 | 1.09 (sg13g2_fill_1) |
+| fill2 | 2 | 0.96 | 3.23 | 0 (alone 0) | match | sg13g2_fill_2 | 3.63 | 0.89 | 1.36 (sg13g2_fill_1) |
 
 Abutment array: 3 rows (middle row flipped), lengths 585.6, 460.8, 460.8 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
 
