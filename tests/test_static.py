@@ -36,7 +36,8 @@ def test_grader_fails_the_issue5_tspc15_on_static_current(tmp_path):
     grader check names a clock-high state drawing microamps."""
     from lessonfab.grade.seqchecks import static_current
     name, ok, msg = static_current("tspc15_x1", CASES / "tspc15_x1_issue5.cdl", "typ", 2.0, tmp_path)
-    assert not ok and re.search(r"worst state CLK & \S+ & \S+: \d{4}", msg), msg
+    m = re.search(r"worst state (CLK & \S+ & \S+): ([\d.e+]+) nA", msg)
+    assert not ok and m and float(m.group(2)) > 1000, msg
 
 
 def test_grader_widened_feet_check(manifest):

@@ -21,7 +21,7 @@ half-on stack between the rails. The connections, each a choice where the paper 
 
 | device | terminals (drain, gate, source) | choice | why |
 |---|---|---|---|
-| P1 | A, CLK, D | a PMOS pass gate from D into the master node A, two fingers (2.4 um) | the paper's isolation device: while CLK is high it cuts A from D. It passes a 0 only down to about \|Vtp\|, and it has to overpower A's keeper to write one: one 1.2 um finger missed 250 MHz at slow on the schematic, two reach 400 MHz (`sweep.md`) |
+| P1 | A, CLK, D | a PMOS pass gate from D into the master node A, two fingers (2.4 um) | the paper's isolation device: while CLK is high it cuts A from D. It passes a 0 only down to about \|Vtp\|, and it has to overpower A's keeper to write one: with one 1.2 um finger the schematic reaches 0.53 GHz at slow, with two 0.78 GHz (`sweep.md`); an earlier connection with a three-PMOS keeper missed 250 MHz at slow with one finger |
 | P2, N1 | X, A, VDD / X, A, VSS | X = !A, static | X gates NMOS (N6, N7), so it is driven in every state. P2 (1.2 um) four times N1 puts the inverter's threshold above the low level P1 leaves on A |
 | N7 | A, X, VSS | A's keeper for 0 | completes the 0 P1 leaves near \|Vtp\| and holds it while CLK is high |
 | P3, P4, P6, P7, P5 | A..VDD, gates X, X, X, X, Y | A's keeper for 1: five minimum PMOS in series, the top one gated by Y | a long, weak pull-up (the template has one gate length, so length is made by stacking): it holds A high against leakage yet lets P1 write a 0. Its top device on Y (X sampled while CLK is high) uses the paper's ninth PMOS where it costs no wire |
