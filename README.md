@@ -31,7 +31,7 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
 | pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
-| seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
+| seq char | `lessonfab/char/sequential.py`, `lessonfab/char/static.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance; static current per state, each (CLK, D, Q) state reached by a capture sequence and held 1 us and 100 us (also for latches); a cell that loses a state or draws > 10 nA is `dont_use` in the Liberty |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`) |
 | report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`) |
 | flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
@@ -48,8 +48,9 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
   `../shared/reference/001_85581764d2ef836f.txt` (section 3), with lrff_x1 (19 devices) and
   tgff_x1 beside it: handout with the table of circuit choices, solution, stub, and the
   sizing sweep (`python labs/lab3/sweep.py` writes `labs/lab3/sweep.md`);
-  `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout
-  and requires capture at 250 MHz at typ and slow.
+  `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout,
+  checks N5 and N8 at least 1.5x N2 there, and requires capture at 250 MHz and static
+  current under 2 nA (typ) / 10 nA (slow) in every state, after extraction.
 - Each lab's reference solution is graded alone at the end of `make`; the verdict and the
   time are in `reports/summary.md`. Fault cases (`tests/cases/labN/`) must fail on the
   right check: swapped pins or D/CLK, a floating keeper gate, an edited rule row, a
