@@ -74,7 +74,7 @@ STEPS = {"drc_batch": stages.drc_batch, "drc": stages.drc, "drc_alone": stages.d
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
          "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
          "kitbench": stages.kitbench, "chain": stages.chain, "latchbench": stages.latchbench,
-         "latchcons": stages.latchcons}
+         "latchcons": stages.latchcons, "static": stages.static}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -93,7 +93,7 @@ def verdict(kind: str, res: dict) -> tuple:
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
-    if kind in ("ffbench", "lab3", "kitbench", "latchbench"):
+    if kind in ("ffbench", "lab3", "kitbench", "latchbench", "static"):
         return "bench done", True
     if kind == "chain":
         if "errors" in res:
@@ -197,7 +197,11 @@ def main(argv=None) -> int:
     ff_kit = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
     ff_ours = [n for n in made if REGISTRY[n].kind == "seq"]
     if ff_ours and not a.no_char:   # lab 2 comparison: the kit's flip-flops on our bench
+        from .report.ffcompare import netlist
+        for k in ff_kit:   # extracted once here, so the jobs below never extract it side by side
+            netlist(k)
         jobs += [("ffbench", k, f"ffbench_{c}", (k, c)) for k in ff_kit for c in ("typ", "slow")]
+        jobs += [("static", k, f"static_{c}", (k, c)) for k in ff_kit for c in ("typ", "slow")]
     if not a.no_char:   # lab 5 report: the kit peers of the lab 5 cells on the same bench (cached)
         from .char.arcs import arcs
         peers = {(REGISTRY[n].kit_peer, arcs(REGISTRY[n])[0].pin) for n in made if REGISTRY[n].lab == 5}
@@ -224,7 +228,8 @@ def main(argv=None) -> int:
                      for k in ("setup", "hold") for e in ("rise", "fall")]
             for c in CORNERS:   # the flip-flop bench reads these results
                 waiting[(n, c)] = {f"char_{c}"} | {f"{k}_{e}_{c}" for k in ("setup", "hold") for e in ("rise", "fall")}
-            more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
+            more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "capture250", "retention")]
+            more += [("static", n, f"static_{c}", (n, c)) for c in CORNERS]
         if REGISTRY[n].kind == "latch":
             more += [("latchcons", n, f"{k}_{c}", (n, c, k)) for c in CORNERS for k in ("setup", "hold", "pulse")]
         if REGISTRY[n].has_devices:
@@ -321,9 +326,17 @@ def write_views() -> dict:
     for c, p in libs.items():
         views[f"sta_{c}"] = viewcheck.sta_reads(p)
         views[f"yosys_{c}"] = viewcheck.yosys_reads(p)
+    seqs = tuple(n for n, s in REGISTRY.items() if s.kind == "seq")
+    text = libs["typ"].read_text()
+    avoid = {n for n in seqs if liberty.marked_dont_use(text, n)}
+    picked = viewcheck.yosys_default_dff(libs["typ"], seqs)
+    views["dfflibmap_default"] = {"ok": picked is not None and picked not in avoid,
+                                  "detail": f"dfflibmap alone maps $dff onto {picked} (dont_use: {sorted(avoid) or 'none'})"}
     for n, s in REGISTRY.items():
         if s.kind == "seq":
-            others = tuple(o for o, x in REGISTRY.items() if x.kind == "seq" and o != n)
+            if n in avoid:   # marked dont_use: only instantiated on purpose, never mapped onto
+                continue
+            others = tuple(o for o in seqs if o != n)
             views[f"dfflibmap_{n}"] = viewcheck.yosys_maps_dff(libs["typ"], n, others)
             for c in ("typ", "slow"):
                 views[f"sta_ff_{n}_{c}"] = viewcheck.sta_times_ff(libs[c], n)

@@ -5,28 +5,30 @@ Run as a student would: python solution.py OUTDIR  -> writes OUTDIR/tspc15_x1.gd
 The stub handed to students (stub.py) is generated from this file by removing the
 part between the BEGIN STUDENT / END STUDENT markers (python -m lessonfab.grade.stub).
 Besides the islands (the order of the devices along the shared diffusions) the
-student draws the storage stage's keeper by hand: the Metal1 of net QB, from QB's
-diffusions (the output of QB = !Q) to the three keeper gates P4, P3, P7
-(draw/grid.py, Wire). The router draws the rest around it; a wire to a wrong place is
-a wrong connection, and LVS names it.
+student draws one local connection by hand: the Metal1 of net m5, joining the two
+fingers of the clocked foot N5 (their shared node with N6) under the storage island
+on the track below the NMOS diffusions (draw/grid.py, Wire). The router draws the rest
+around it; a wire to a wrong place is a wrong connection, and LVS names it.
 """
 import sys
 from pathlib import Path
 
-from lessonfab.draw.canvas import write_gds
 from lessonfab import template as T
-from lessonfab.draw.grid import Split, Wire, build_grid, columns
+from lessonfab.draw.canvas import write_gds
+from lessonfab.draw.grid import Split, Wide, Wire, build_grid, columns
 from lessonfab.draw.stack import Diff, Gate, Island
 
 # Device sizes (nm), as in the schematic: (NMOS, PMOS) width of each island.
-SIZES = {"pass": {"wn": 300, "wp": 800}, "stage": {"wn": 460, "wp": 800}, "keep": {"wn": 460, "wp": 330}}
+SIZES = {"inv": {"wn": 330, "wp": 1200}, "pass": {"wn": 330, "wp": 1200}, "keep": {"wn": 330, "wp": 330},
+         "slave": {"wn": 330, "wp": 800}}
 SUP = Diff("VSS", "VDD")
 
 
 def tspc15_x1():
-    """Three islands: the pass gate P1 (PMOS only), the two dynamic stages X = !A and
-    Q = !X sharing their supply column, the storage (keeper P4-P3-P7 and QB = !Q). The
-    three clocked NMOS feet and P1 hang on one CLK poly rail along the cell bottom."""
+    """Four islands: the inverter X = !A; P1 as two PMOS fingers; the keepers of A with
+    the feet N5 (two fingers) over N6; the pass devices N2 and N8 (two fingers) with P9.
+    Every clocked gate hangs on a CLK poly rail along the cell bottom, every X gate on an
+    X poly rail along the top. The two N5 fingers' node m5 is drawn by hand."""
     # BEGIN STUDENT
     # Your code here: build the cell and return its Canvas.
     raise NotImplementedError("draw the cell here")

@@ -15,6 +15,10 @@ needs Metal1 only from its driver to one contact on the rail (its driver's own
 diffusion column may take it, on the track beside the rail). A split gate's half
 may hang on the rail across the other band when that band has no device and no
 Activ at its column or beside it (e.g. a lone PMOS pass gate on the bottom rail).
+A gate of a rail's net in an island too wide to hang under that rail (a widened
+clocked device) stays off it and is routed on Metal1 like any other gate; a
+diffusion of the net in such an island neither extends the rail nor takes a pad
+on it (it is joined to the rail on Metal1).
 Gate pads of one net that land side by side share their poly: a contact closer than
 Cnt.b to another is dropped, pads closer than Gat.b are filled to one block (or the
 net is routed again from the next seed).
@@ -234,17 +238,20 @@ class _Rails:
                   for r in self.keys}
         self.track = {r: T.TRACK_BELOW_N if r[0] == "n" else T.TRACK_ABOVE_P for r in self.keys}
         self.gates = {}     # (column, half) -> rail key
+        self.drivers = set()   # (column, rail key): diffusions of a rail's net that may take a pad on it
         xs = {r: [] for r in self.keys}
-        for i, col, _ in cols:
+        for i, col, isl in cols:
             if isinstance(col, Diff):
                 for r in self.keys:
-                    if getattr(col, r[0]) == r[1]:
+                    if getattr(col, r[0]) == r[1] and self.fits(isl, r[0]):
                         xs[r].append(x(i))
+                        self.drivers.add((i, r))
                 continue
             for h, net, _ in _halves(col):
                 for r in self.keys:
                     side = r[0]
-                    if net is not None and net == r[1] and (h in ("g", side) or self.across(i, col, side, active)):
+                    if net is not None and net == r[1] and self.fits(isl, side) and (
+                            h in ("g", side) or self.across(i, col, side, active)):
                         self.gates[(i, h)] = r
                         xs[r].append(x(i))
         for i, net in straps:
@@ -264,6 +271,26 @@ class _Rails:
                 if a < b and a[0] == b[0] and sa and sb and sa[0] < sb[1] + reach and sb[0] < sa[1] + reach:
                     bad.append((a[1], b[1]))
         return bad
+
+    @staticmethod
+    def fits(isl, side) -> bool:
+        """Can the island's Activ on this side hang under the rail? A gate of the rail's
+        net in an island too wide for it (a widened clocked device) stays off the rail:
+        it is contacted and routed on Metal1 like any other gate, and the island must
+        then lie outside the rail's span."""
+        if side == "n":
+            return isl.wn <= T.N_ACTIV_TOP - T.RAIL_N_ACTIV_LO
+        return isl.wp <= T.RAIL_P_ACTIV_HI - T.P_ACTIV_BOT
+
+    @staticmethod
+    def fits(isl, side) -> bool:
+        """Can the island's Activ on this side hang under the rail? A gate of the rail's
+        net in an island too wide for it (a widened clocked device) stays off the rail:
+        it is contacted and routed on Metal1 like any other gate, and the island must
+        then lie outside the rail's span."""
+        if side == "n":
+            return isl.wn <= T.N_ACTIV_TOP - T.RAIL_N_ACTIV_LO
+        return isl.wp <= T.RAIL_P_ACTIV_HI - T.P_ACTIV_BOT
 
     @staticmethod
     def across(i, col, side, active) -> bool:
@@ -532,7 +559,7 @@ def _build(name, items, pins, widen, rails, rounds, seed, wires=(), bars=(), rai
                 group(net, Group("fixed", (Cand((i, t)),), (i, side)))
                 # a rail net's own diffusion may take a pad beside its rail
                 r = (side, net)
-                if r in rl.track and _pad_fits(rl.track[r], bands) and all(
+                if (i, r) in rl.drivers and _pad_fits(rl.track[r], bands) and all(
                         abs(_x(g) - _x(i)) - T.POLY_PAD // 2 - T.GATE_L // 2 >= rule("Gat_b")
                         for g in (i - 1, i + 1) if g in gates):
                     rail_cands[r].append(Cand((i, rl.track[r]), (), (i, i, ("rail", r))))
@@ -550,7 +577,10 @@ def _build(name, items, pins, widen, rails, rounds, seed, wires=(), bars=(), rai
                 y = T.track_y(t)
                 lo, hi = extent(i, half, bands, band)
                 own = _covered((min(lo, y - T.POLY_PAD // 2), max(hi, y + T.POLY_PAD // 2))) - static[i]
-                own = tuple(("jog", i, u) for u in sorted(own))
+                # keyed by half: the two halves of one split gate may both reach a track
+                # (each keeps Gat.b from the other, checked when drawn); a pad jogged
+                # there claims every half's key
+                own = tuple(("jog", i, u, half) for u in sorted(own))
                 if half != "g":
                     own += _zones(i, t)
                 on_rail_track = side and t == rl.track[side]
@@ -566,7 +596,7 @@ def _build(name, items, pins, widen, rails, rounds, seed, wires=(), bars=(), rai
                     if far not in gates:
                         cands.append(Cand((d, t), own, (i, d, half)))
                     elif t not in static[far]:
-                        cands.append(Cand((d, t), own + (("jog", far, t),), (i, d, half)))
+                        cands.append(Cand((d, t), own + tuple(("jog", far, t, h) for h in "gnp"), (i, d, half)))
                     elif isinstance(gates[far][0], Gate) and half == "g" and gates[far][0].net == net:
                         cands.append(Cand((d, t), own, (i, far, half)))   # one bar joins both gates
             cands = tuple(cd for cd in cands if cd.node in grid.nodes and not near_bar(cd, net))

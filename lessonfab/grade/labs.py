@@ -31,6 +31,8 @@ class Lab:
     tool_time_s: int = 300     # each DRC and LVS run
     tool_memory_mb: int = 8192 # each process of a DRC or LVS run (address space)
     checks: tuple = ()         # more check functions, run last
+    widened_feet: bool = False  # lab 3: N5, N8 at least 1.5x N2 in the layout (grade/seqchecks.py)
+    static_bound_na: tuple = ()  # ((corner, nA), ...): every state's static current under it
     schematic: object = None   # g -> the CDL text LVS compares with (default: the cell's own CDL); ValueError
                                # when the submission's declared sizes are unusable
 
@@ -45,6 +47,11 @@ TSPC15_DEVICES = (("total", 15), ("nmos", 6), ("pmos", 9), ("clock_gates", 4), (
 
 # lab 4's cell: 12 devices (cdl/cfglat_x1.cdl), no gate on CLK
 CFGLAT_DEVICES = (("total", 12), ("nmos", 6), ("pmos", 6), ("clock_gates", 0))
+
+
+def seq_checks(g) -> list:
+    from .seqchecks import checks
+    return checks(g)
 
 
 def lab4_checks(g) -> list:
@@ -65,7 +72,8 @@ LABS = {
                 grade_limit_s=180),
     "lab2": Lab("lab2", "tgff_x1", ("tgff_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, capture_mhz=250),
     "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
-                devices=TSPC15_DEVICES, capture_mhz=250),
+                devices=TSPC15_DEVICES, capture_mhz=250, widened_feet=True,
+                static_bound_na=(("typ", 2.0), ("slow", 10.0)), checks=(seq_checks,)),
     "lab4": Lab("lab4", "cfglat_x1", ("cfglat_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
                 devices=CFGLAT_DEVICES, checks=(lab4_checks,)),
     # lab 5: the configured multiplexer; its function check drives SN as !S (a latch's Q and QN)

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 OUT = ROOT / "reports" / "unmet.md"
 
 # modules that state targets (add yours: one function, targets())
-PROVIDERS = ("lessonfab.report.lab2", "lessonfab.grade.timing", "lessonfab.report.lab4", "lessonfab.report.lab5",
-             "lessonfab.report.montecarlo")
+PROVIDERS = ("lessonfab.report.lab2", "lessonfab.report.lab3", "lessonfab.grade.timing", "lessonfab.report.lab4",
+             "lessonfab.report.lab5", "lessonfab.report.montecarlo")
 
 
 @dataclass(frozen=True)

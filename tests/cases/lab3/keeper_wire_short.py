@@ -1,5 +1,6 @@
-"""A student's tspc15_x1 whose hand-drawn keeper wire (net QB) stops one column short of
-QB's diffusions: the keeper gates float away from QB, a wrong connection LVS names."""
+"""A student's tspc15_x1 whose hand-drawn wire (net m5, the node of the two N5 fingers)
+stops one column short of the second finger's diffusion: that finger's node floats
+away from m5, a wrong connection LVS names."""
 import sys
 from pathlib import Path
 
@@ -10,8 +11,7 @@ from lessonfab.draw.grid import Wire, build_grid, columns
 
 islands = _tspc_islands()
 at = columns(islands)
-first_gate, qb = at[2, 2], at[2, 10]
-wires = [Wire("QB", ((qb, T.TRACK_NDIFF), (qb, T.TRACK_PDIFF))),
-         Wire("QB", ((first_gate, T.TRACK_GATE), (qb - 2, T.TRACK_GATE)))]
-cell = build_grid("tspc15_x1", islands, ["CLK", "D", "Q"], rails=("CLK", None), wires=wires)
+first, second = at[2, 4], at[2, 8]
+wires = [Wire("m5", ((first, T.TRACK_NDIFF), (first, T.TRACK_BELOW_N), (second - 1, T.TRACK_BELOW_N)))]
+cell = build_grid("tspc15_x1", islands, ["CLK", "D", "Q"], rails=("CLK", "X"), wires=wires)
 write_gds([cell.to_gdstk()], Path(sys.argv[1]) / "tspc15_x1.gds")

@@ -34,7 +34,7 @@ package): the grader runs student code only inside it and says so in one line wh
 | context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
 | pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
-| seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
+| seq char | `lessonfab/char/sequential.py`, `lessonfab/char/static.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance; static current per state, each (CLK, D, Q) state reached by a capture sequence and held 1 us and 100 us (also for latches); a cell that loses a state or draws > 10 nA is `dont_use` in the Liberty |
 | Monte Carlo | `lessonfab/char/montecarlo.py`, `mcrun.py`, `mcbench.py`, `mcff.py`, `mclatch.py`, `mcsearch.py`, `mcstats.py`, `sigmavt.py` | the kit's mismatch sections (`mos_tt_mismatch`, `mos_ss_mismatch`) on the extracted flip-flops and latches: clock-to-Q (D -> Q), setup per sample, capture at 250 MHz and at the highest characterised clock, the 1 ms clock stop at slow; one seed per sample (`setseed`/`reset`), repeatable alone; `make montecarlo` writes `reports/montecarlo.md` (see "Monte Carlo") |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F] [--keep]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`); see "The grader" |
 | report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`); every lab 5 cell beside its kit peer on one bench, kit results cached per kit version (`reports/lab5.md`); targets not met (`reports/unmet.md`) |
@@ -55,8 +55,9 @@ package): the grader runs student code only inside it and says so in one line wh
   `../shared/reference/001_85581764d2ef836f.txt` (section 3), with lrff_x1 (19 devices) and
   tgff_x1 beside it: handout with the table of circuit choices, solution, stub, and the
   sizing sweep (`python labs/lab3/sweep.py` writes `labs/lab3/sweep.md`);
-  `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout
-  and requires capture at 250 MHz at typ and slow.
+  `python -m lessonfab.grade lab3 GEN` also counts devices and clock gates in the layout,
+  checks N5 and N8 at least 1.5x N2 there, and requires capture at 250 MHz and static
+  current under 2 nA (typ) / 10 nA (slow) in every state, after extraction.
 - `labs/lab5/`: cfgmux2_x1, a configured transmission-gate 2:1 multiplexer (select bit S
   and its complement SN from a configuration latch's Q/QN, restoring output), with
   cfgmux4_x1 (two encoded bits S0/S0N, S1/S1N) and sbtbuf_x2 (tri-state driver, enable EN
