@@ -17,7 +17,6 @@ number.
 import dataclasses
 import os
 import re
-import shutil
 import subprocess
 import threading
 import time
@@ -27,7 +26,7 @@ from pathlib import Path
 from ..verify.lvs import subckt_ports
 from ..verify.tools import pdk, tool
 from .corners import CORNERS, Corner
-from .spice import cdl_as_spice, models, render
+from .spice import cdl_as_spice, models, render, spiceinit
 
 # the kit's mismatch sections of cornerMOSlv.lib (read in place), per corner of ours
 SECTIONS = {"typ": "mos_tt_mismatch", "slow": "mos_ss_mismatch"}
@@ -135,7 +134,7 @@ def ngspice(text: str, work: Path, key: str = "", timeout: int = TIMEOUT_S) -> s
     """Run a deck; returns ngspice's stdout. Its CPU time (from the kernel's rusage of the
     process) is added to CPU[key]."""
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk() / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
+    spiceinit(work)
     (work / "deck.sp").write_text(text)
     # one thread per ngspice, no spinning at OpenMP barriers (as spice.run_deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk().parent), OMP_NUM_THREADS="1",

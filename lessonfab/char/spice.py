@@ -30,10 +30,21 @@ def models(corner: Corner) -> str:
     return f".lib {lib} {corner.lib}"
 
 
+def spiceinit(d: Path) -> Path:
+    """The kit's .spiceinit beside a deck (it loads the PSP models), with OpenMP held to
+    one thread: ngspice evaluates the OSDI models on two threads by default, which costs
+    about a quarter more CPU for these small circuits (measured: 0.70 -> 0.54 CPU s per
+    flip-flop constraint run) while the main job already runs one ngspice per core."""
+    text = (pdk() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    out = d / ".spiceinit"
+    out.write_text(text + "\n* lesson-fabric: one OpenMP thread per ngspice (see char/spice.py)\nset num_threads=1\n")
+    return out
+
+
 def run_deck(deck: str, workdir: Path | None = None, timeout: int = 600) -> str:
     d = Path(workdir or tempfile.mkdtemp(prefix="lf_spice_"))
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
+    spiceinit(d)
     (d / "deck.sp").write_text(deck)
     # one thread per ngspice, and no spinning at OpenMP barriers: the main job runs one
     # ngspice per core already (measured here: 8 runs side by side 10 s each without

@@ -74,10 +74,10 @@ LABS = {
     "lab3": Lab("lab3", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
                 devices=TSPC15_DEVICES, capture_mhz=250, widened_feet=True,
                 static_bound_na=(("typ", 2.0), ("slow", 10.0)), checks=(seq_checks,)),
-    "lab4": Lab("lab4", "cfglat_x1", ("cfglat_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25, 240,
+    "lab4": Lab("lab4", "cfglat_x1", ("cfglat_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
                 devices=CFGLAT_DEVICES, checks=(lab4_checks,)),
     # lab 5: the configured multiplexer; its function check drives SN as !S (a latch's Q and QN)
-    "lab5": Lab("lab5", "cfgmux2_x1", ("cfgmux2_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25, 240),
+    "lab5": Lab("lab5", "cfgmux2_x1", ("cfgmux2_x1", "inv_x1", "buf_x2", "tiehi", "fill1"), 1.25),
     # lab 7 (issue 17): tspc15_x1's keeper stage sized for a yield at slow, graded by Monte Carlo
     "lab7": Lab("lab7", "tspc15_x1", ("tspc15_x1", "tgff_x1", "inv_x1", "tielo", "fill1"), 1.25,
                 devices=TSPC15_DEVICES, capture_mhz=250, checks=(keeper.check,), schematic=keeper.schematic,
