@@ -57,7 +57,8 @@ def generate(name: str) -> dict:
 
 STEPS = {"drc": stages.drc, "drc_alone": stages.drc, "lvs": stages.lvs, "pex": stages.pex,
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
-         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3}
+         "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
+         "clear_constraint": stages.clear_constraint}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -75,7 +76,7 @@ def verdict(kind: str, res: dict) -> tuple:
         return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
     if kind in ("ffbench", "lab3"):
         return "bench done", True
-    if kind == "constraint":
+    if kind in ("constraint", "clear_constraint"):
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
         return "tables written" + (f", {len(res['retries'])} retries" if res["retries"] else ""), True
@@ -161,8 +162,11 @@ def main(argv=None) -> int:
         if REGISTRY[n].kind == "seq":   # the long constraint searches first
             more += [("constraint", n, f"{k}_{e}_{c}", (n, c, k, e)) for c in CORNERS
                      for k in ("setup", "hold") for e in ("rise", "fall")]
+            if REGISTRY[n].clear:   # recovery and removal of the asynchronous clear
+                more += [("clear_constraint", n, f"{k}_{c}", (n, c, k)) for c in CORNERS for k in ("recovery", "removal")]
             more += [("ffbench", n, f"ffbench_{c}", (n, c)) for c in ("typ", "slow")]
-            more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
+            if n in lab3_cells():   # lab 3's measurements (fmax, retention) of lab 3's flip-flops
+                more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "retention")]
         if REGISTRY[n].has_devices:
             more += [("char", n, f"char_{c}", (n, c)) for c in CORNERS]
         return more
@@ -210,6 +214,11 @@ def main(argv=None) -> int:
     return 0
 
 
+def lab3_cells() -> tuple:
+    from .report.lab3 import CELLS
+    return CELLS
+
+
 def write_views() -> dict:
     """Liberty (three corners), LEF and Verilog into build/lib; then the checks
     that read them back."""
@@ -232,10 +241,18 @@ def write_views() -> dict:
             views[f"dfflibmap_{n}"] = viewcheck.yosys_maps_dff(libs["typ"], n, others)
             for c in ("typ", "slow"):
                 views[f"sta_ff_{n}_{c}"] = viewcheck.sta_times_ff(libs[c], n)
+            if s.clear:   # an asynchronous clear: Yosys maps $_DFF_PN0_ onto it, OpenSTA times it
+                views[f"dfflibmap_clear_{n}"] = viewcheck.yosys_maps_clear_dff(libs["typ"], n)
+                for c in ("typ", "slow"):
+                    views[f"sta_clear_{n}_{c}"] = viewcheck.sta_times_ff_clear(libs[c], n, s.clear)
     if "tgff_x1" in REGISTRY:
         from .report import lab2
         lab2.write()
         views["lab2_report"] = {"detail": "reports/lab2.md and labs/lab2/README.md table written"}
+    if "tgffr_x1" in REGISTRY:
+        from .report import dfr
+        dfr.write()
+        views["dfr_report"] = {"detail": "reports/dfr.md written"}
     if "tspc15_x1" in REGISTRY:
         from .report import lab3
         lab3.write()

@@ -3,7 +3,7 @@ import json
 from pathlib import Path
 
 from .cells import REGISTRY
-from .char import sequential
+from .char import clear, sequential
 from .char.characterise import characterise
 from .char.functional import check as functional_check
 from .verify.drc import run_drc
@@ -47,6 +47,8 @@ def char(cell: str, corner: str) -> dict:
         r = {"cell": cell, "corner": corner, "kind": "seq", "log": log,
              "clock": sequential.clock_bench(cell, net.resolve(), corner, work / "clock", log),
              "leakage": sequential.leakage(cell, net.resolve(), corner, work / "leak", log)}
+        if REGISTRY[cell].clear:
+            add_clear(r, cell, net.resolve(), corner, work, log)
     else:
         r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
     out = BUILD / "char" / corner / f"{cell}.json"
@@ -63,6 +65,26 @@ def constraint(cell: str, corner: str, kind: str, edge: str) -> dict:
     table = sequential.constraint_table(cell, net, corner, BUILD / "char" / corner / cell / f"{kind}_{edge}",
                                         log, kind, edge == "rise")
     out = BUILD / "char" / corner / f"{cell}.{kind}_{edge}.json"
+    out.write_text(json.dumps({"table": table, "log": log}))
+    return {"json": rel(out), "retries": log, "seconds": round(time.time() - t0, 1)}
+
+
+def add_clear(r: dict, cell: str, net: Path, corner: str, work: Path, log: list) -> None:
+    """A flip-flop's asynchronous clear: the clear arc, its pin capacitance and the
+    leakage in the clear states (recovery/removal are jobs of their own)."""
+    pin = REGISTRY[cell].clear
+    r["clear"] = clear.clear_bench(cell, net, corner, work / "clear", log)
+    r["leakage"] = clear.with_clear(r["leakage"], clear.clear_leakage(cell, net, corner, work / "clear_leak", log), pin)
+
+
+def clear_constraint(cell: str, corner: str, kind: str) -> dict:
+    """The recovery or removal table of a flip-flop's clear pin to CLK."""
+    import time
+    t0 = time.time()
+    net = (BUILD / "pex" / cell / f"{cell}_c.spice").resolve()
+    log = []
+    table = clear.constraint_tables(cell, net, corner, BUILD / "char" / corner / cell / kind, log, kind)
+    out = BUILD / "char" / corner / f"{cell}.{kind}.json"
     out.write_text(json.dumps({"table": table, "log": log}))
     return {"json": rel(out), "retries": log, "seconds": round(time.time() - t0, 1)}
 

@@ -14,9 +14,10 @@ from lessonfab.verify.damage import cut_net, swap_pin_labels
 from lessonfab.verify.lvs import context_netlist, run_lvs
 from lessonfab.verify.pex import extract
 
-SWAP = [(n, "D", "CLK") for n in ("tgff_x1", "tspc15_x1", "lrff_x1") if n in REGISTRY]
-CUT = [(n, net) for n, net in (("buf_x2", "n1"), ("tgff_x1", "m"), ("tspc15_x1", "X"), ("lrff_x1", "X"))
-       if n in REGISTRY]
+SWAP = [(n, "D", "CLK") for n in ("tgff_x1", "tspc15_x1", "lrff_x1", "tgffr_x1") if n in REGISTRY] + \
+    [(n, "D", "RESET_B") for n in ("tgffr_x1",) if n in REGISTRY]
+CUT = [(n, net) for n, net in (("buf_x2", "n1"), ("tgff_x1", "m"), ("tspc15_x1", "X"), ("lrff_x1", "X"),
+                               ("tgffr_x1", "m"), ("tgffr_x1", "RESET_B")) if n in REGISTRY]
 
 
 def lvs_and_function(name, bad, work):

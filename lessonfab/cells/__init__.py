@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..char.tables import LOADS_PF, SLEWS_NS
-from . import inv, tap, tgff, tie, tspc
+from . import inv, tap, tgff, tgffr, tie, tspc
 
 REF_CLK_SLEW_NS = SLEWS_NS[1]   # 0.174 ns, the reference slew of every table
 
@@ -23,6 +23,7 @@ class CellSpec:
     seq: tuple = ()           # flip-flops: (clock pin, data pin, output pin), rising edge
     max_clk_slew_ns: float | None = None   # flip-flops: the slowest clock edge characterised
     max_load_pf: float | None = None       # the largest output load characterised
+    clear: str | None = None  # flip-flops: asynchronous active-low clear pin (Q = 0 while it is 0)
 
     @property
     def has_devices(self) -> bool:
@@ -58,6 +59,8 @@ REGISTRY = {s.name: s for s in (
 
     CellSpec("lrff_x1", 3, tspc.lrff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_clk_slew_ns=REF_CLK_SLEW_NS),
+    CellSpec("tgffr_x1", 5, tgffr.tgffr_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
+             inputs=("CLK", "D", "RESET_B"), seq=("CLK", "D", "Q"), clear="RESET_B"),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),

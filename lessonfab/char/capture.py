@@ -33,6 +33,7 @@ def _deck(cell, netlist_path, corner, clk, d, meas, tstop, title, tmax, digits=6
     ports = subckt_ports(Path(netlist_path).read_text(), cell)
     nodes = {p: p.lower() for p in ports}
     nodes.update({"VDD": "vdd", "VSS": "vss", "CLK": "clk", "D": "d", "Q": "q"})
+    nodes.update({p: "vdd" for p in ("RESET_B", "SET_B") if p in ports})   # asynchronous controls held inactive
     return render("capture.sp.j2", cell=cell, title=title, corner=corner, models=models(corner),
                   netlist=_netlist(Path(netlist_path)), ports=ports, nodes=nodes, clk=clk, d=d,
                   load=LOAD, meas=meas, step="1p", tstop=f"{tstop:.{digits}e}", tmax=tmax)

@@ -135,24 +135,47 @@ def seq_vectors() -> tuple:
     return clk, d, samples
 
 
+# Asynchronous clear (active low), in the same timeline: pulses while CLK is high with
+# Q = 1 (after edge 1), while CLK is low with Q = 1 (after edge 6), and one held across
+# the rising edge 3 that would capture D = 1; the extra samples read Q during and after
+# each pulse. Every release is at least 1.5 ns from a rising edge (recovery/removal are
+# characterised apart).
+CLEAR_PULSES = ((1, 1.0e-9, 2.0e-9), (6, 5.0e-9, 6.0e-9), (3, -1.0e-9, 1.5e-9))   # (edge, from, to)
+CLEAR_SAMPLES = ((1, 1.9e-9), (6, 5.9e-9), (6, 6.5e-9), (3, 1.0e-9), (3, 2.0e-9))
+
+
+def clear_vectors() -> tuple:
+    """(clear pin edges [(t, slew, level)], extra sample times), level 0 = asserted."""
+    t = lambda k: (k + 1) * SEQ_PERIOD
+    edges = []
+    for k, a, b in sorted(CLEAR_PULSES, key=lambda p: t(p[0]) + p[1]):
+        edges += [(t(k) + a, SLEW, 0), (t(k) + b, SLEW, 1)]
+    return edges, [t(k) + dt for k, dt in CLEAR_SAMPLES]
+
+
 def check_seq(cell, netlist, corner, work, log) -> FuncResult:
     spec = REGISTRY[cell]
     clk_pin, d_pin, q_pin = spec.seq
     ports = subckt_ports(spec.cdl.read_text(), cell)
     clk, d, samples = seq_vectors()
+    rb = []
+    if spec.clear:   # the reset is exercised too (held inactive from t = 0 otherwise)
+        rb, extra = clear_vectors()
+        samples = sorted(samples + extra)
     half = None
 
-    def wave(edges, shift):
+    def wave(edges, shift, lvl=0):
         # PWL edges start at their 50 % time minus half the edge length
         from .edges import duration
         h = duration(SLEW) / 2
-        return waveform([(t - h + shift * 1e-12, s, corner.vdd * b) for t, s, b in edges], 0.0)
+        return waveform([(t - h + shift * 1e-12, s, corner.vdd * b) for t, s, b in edges], 0.0 if not lvl else corner.vdd)
 
     def make(shift):
         nodes = {p: p for p in ports}
         nodes.update({"VDD": "vdd", "VSS": "vss"})
         return render("func.sp.j2", cell=cell, corner=corner, models=models(corner), netlist=netlist,
-                      waves={clk_pin: wave(clk, shift), d_pin: wave(d, shift)}, ports=ports, nodes=nodes,
+                      waves={clk_pin: wave(clk, shift), d_pin: wave(d, shift),
+                             **({spec.clear: wave(rb, shift, 1)} if spec.clear else {})}, ports=ports, nodes=nodes,
                       outputs=[q_pin], samples=samples, period=SEQ_PERIOD, slew=SLEW, load=LOAD,
                       tstop=samples[-1] + SEQ_PERIOD / 2)
     m = run_with_retry(make, work / "spice", log)
@@ -160,12 +183,14 @@ def check_seq(cell, netlist, corner, work, log) -> FuncResult:
     # the model sees the same edges (50 % times, in ps)
     steps, t_prev = [], 0
     events = sorted([(round(t * 1e12), clk_pin, b) for t, _, b in clk] + [(round(t * 1e12), d_pin, b) for t, _, b in d]
+                    + [(round(t * 1e12), spec.clear, b) for t, _, b in rb]
                     + [(round(t * 1e12), None, k) for k, t in enumerate(samples)])
     for t, pin, val in events:
         steps.append({"wait": t - t_prev, "set": {pin: val} if pin else {}, "sample": None if pin else val})
         t_prev = t
-    tb = render("tb.v.j2", cell=cell, inputs=(clk_pin, d_pin), outputs=[q_pin], ports=[clk_pin, d_pin, q_pin],
-                first={clk_pin: 0, d_pin: 0}, steps=steps)
+    pins = (clk_pin, d_pin) + ((spec.clear,) if spec.clear else ())
+    tb = render("tb.v.j2", cell=cell, inputs=pins, outputs=[q_pin], ports=list(pins) + [q_pin],
+                first={clk_pin: 0, d_pin: 0, **({spec.clear: 1} if spec.clear else {})}, steps=steps)
     vl = _run_icarus(cell, tb, work / "verilog", [q_pin])
     bad = [k for k, (a, b) in enumerate(zip(sp, vl)) if a != b]
     ok = len(sp) == len(vl) == len(samples) and not bad

@@ -11,7 +11,10 @@ two signals), so the block is built of:
 - per flip-flop kind, a Johnson counter (a ring of JC flops closed through an
   inverting cell); it has no reset, so the testbench forces its first D net for
   JC cycles and then lets it run;
-- per tie cell and flip-flop kind, a flop loading the tie's constant.
+- per tie cell and flip-flop kind, a flop loading the tie's constant;
+- flip-flops with an asynchronous clear have it on the block input `rst_n`: the
+  testbench holds it low from the start and checks that those flip-flops read 0 under
+  it (their Johnson counters, a tie-1 flop) before it releases it.
 Cells are instantiated through thin wrappers `lf_<cell>`: `wrappers_lf.v` makes them
 our cells (for our platform), `wrappers_rtl.v` behavioural (RTL simulation and the
 stock-kit comparison)."""
@@ -82,9 +85,19 @@ def logic_inst(cell: str, iname: str, a: str, y: str) -> str:
     return inst(cell, iname, conn)
 
 
+RST = "rst_n"
+RST_CYCLES = 2     # cycles the testbench holds rst_n low
+
+
 def ff_inst(cell: str, iname: str, clk: str, d: str, q: str) -> str:
-    c, dp, qp = REGISTRY[cell].seq
-    return inst(cell, iname, {c: clk, dp: d, qp: q})
+    s = REGISTRY[cell]
+    c, dp, qp = s.seq
+    return inst(cell, iname, {c: clk, dp: d, qp: q, **({s.clear: RST} if s.clear else {})})
+
+
+def cleared() -> list:
+    """Flip-flop kinds with an asynchronous clear (on rst_n)."""
+    return [n for n in of_kind("seq") if REGISTRY[n].clear]
 
 
 def chain_plan() -> dict:
@@ -109,7 +122,8 @@ def block_v() -> str:
     plan = chain_plan()
     outs = [f"output [{BITS - 1}:0] sr_{ff}" for ff in ffs] + [f"output [{JC - 1}:0] jc_{ff}" for ff in ffs] + \
         [f"output tq_{t}_{ff}" for t in ties for ff in ffs]
-    L = [HEADER, f"module {TOP} (\n  input clk,\n  input [{BITS - 1}:0] din,\n  " + ",\n  ".join(outs) + "\n);"]
+    rst = f"  input {RST},\n" if cleared() else ""
+    L = [HEADER, f"module {TOP} (\n  input clk,\n{rst}  input [{BITS - 1}:0] din,\n  " + ",\n  ".join(outs) + "\n);"]
     drv = driver()
     for b in range(BITS):
         L.append(f"  wire d{b};")
@@ -160,6 +174,9 @@ def wrappers(behavioural: bool) -> str:
         L.append(f"module lf_{n} ({decl});")
         if not behavioural:
             L.append(f"  {n} u (" + ", ".join(f".{p}({p})" for _, p in pins(n)) + ");")
+        elif s.kind == "seq" and s.clear:
+            c, d, q = s.seq
+            L.append(f"  always @(posedge {c} or negedge {s.clear}) {q} <= !{s.clear} ? 1'b0 : {d};")
         elif s.kind == "seq":
             c, d, q = s.seq
             L.append(f"  always @(posedge {c}) {q} <= {d};")
@@ -175,7 +192,10 @@ def testbench() -> str:
     `+define+GATE` for the routed netlist (same ports, same force net)."""
     ffs, ties = of_kind("seq"), of_kind("tie")
     plan = chain_plan()
-    L = [HEADER, "`timescale 1ns/1ps", "module tb;", "  reg clk = 0;", f"  reg [{BITS - 1}:0] din = 0;",
+    L = [HEADER, "`timescale 1ns/1ps", "module tb;", "  reg clk = 0;", f"  reg [{BITS - 1}:0] din = 0;"]
+    if cleared():
+        L.append(f"  reg {RST} = 0;")
+    L += [
          "  integer errors = 0, checks = 0, cyc;",
          f"  reg [{BITS - 1}:0] hist [0:{DEPTH}];", "  integer k;"]
     for ff in ffs:
@@ -184,7 +204,7 @@ def testbench() -> str:
         L.append(f"  reg [{JC - 1}:0] jm_{ff};")
         for t in ties:
             L.append(f"  wire tq_{t}_{ff};")
-    conn = ["    .clk(clk)", "    .din(din)"] + [f"    .sr_{ff}(sr_{ff})" for ff in ffs] + \
+    conn = ["    .clk(clk)"] + ([f"    .{RST}({RST})"] if cleared() else []) + ["    .din(din)"] + [f"    .sr_{ff}(sr_{ff})" for ff in ffs] + \
         [f"    .jc_{ff}(jc_{ff})" for ff in ffs] + [f"    .tq_{t}_{ff}(tq_{t}_{ff})" for t in ties for ff in ffs]
     L.append(f"  {TOP} dut (\n" + ",\n".join(conn) + "\n  );")
     L.append("  always #5 clk = ~clk;   // 10 ns: function, not speed (STA checks speed)")
@@ -199,6 +219,14 @@ def testbench() -> str:
         L.append(f"    force dut.jc_{ff}_d0 = 1'b0;")
     L.append(f"    for (cyc = 0; cyc < {3 * DEPTH + 60}; cyc = cyc + 1) begin")
     L.append("      @(negedge clk);")
+    if cleared():   # under rst_n every cleared flop reads 0, whatever its D and the clock did
+        L.append(f"      if (cyc < {RST_CYCLES}) begin")
+        for ff in cleared():
+            L.append(f"        check(jc_{ff}, {JC}'b0, \"jc_{ff} in reset\");")
+            for t in ties:
+                L.append(f"        check(tq_{t}_{ff}, 1'b0, \"tq_{t}_{ff} in reset\");")
+        L.append("      end")
+        L.append(f"      if (cyc == {RST_CYCLES}) {RST} = 1;")
     L.append(f"      if (cyc == {JC + 1}) begin")
     for ff in ffs:
         L.append(f"        release dut.jc_{ff}_d0; jm_{ff} = 0;")
@@ -208,19 +236,19 @@ def testbench() -> str:
         L.append(f"        jm_{ff} = {{jm_{ff}[{JC - 2}:0], ~jm_{ff}[{JC - 1}]}};")
         L.append(f"        check(jc_{ff}, jm_{ff}, \"jc_{ff}\");")
     L.append("      end")
-    L.append("      if (cyc > 1) begin")
     for ff in ffs:
+        # a cleared flop starts counting once rst_n is released
+        late = RST_CYCLES if REGISTRY[ff].clear else 0
+        L.append(f"      if (cyc > {1 + late}) begin")
         for t in ties:
             v = evaluate(REGISTRY[t].outputs[0][1], {})
             L.append(f"        check(tq_{t}_{ff}, 1'b{v}, \"tq_{t}_{ff}\");")
-    L.append("      end")
-    L.append(f"      if (cyc > {DEPTH}) begin")
-    for ff in ffs:
         f = plan[ff][1]
         want = {(0, 1): f"hist[{DEPTH - 1}]", (1, 0): f"{{~hist[{DEPTH - 1}]}}",   # {} keeps the inversion to its own width
                 (0, 0): f"{BITS}'b0", (1, 1): f"{{{BITS}{{1'b1}}}}"}[f]
+        L.append(f"      end\n      if (cyc > {DEPTH + late}) begin")
         L.append(f"        check(sr_{ff}, {want}, \"sr_{ff}\");")
-    L.append("      end")
+        L.append("      end")
     L.append(f"      for (k = {DEPTH}; k > 0; k = k - 1) hist[k] = hist[k - 1];")
     L.append("      din = $random; hist[0] = din;")
     L.append("    end")

@@ -48,9 +48,49 @@ def bench(dut: str, corner: str) -> dict:
             out[f"{kind}_{edge}"] = S.constraint(dut, net, corner, work / f"{kind}_{edge}", log, kind,
                                                  edge == "rise", REF_SLEW, REF_SLEW)
     out.update(S.energy_per_cycle(dut, net, corner, work / "energy", log))
+    if dut in cleared():
+        out.update(clear_figures(dut, net, corner, work, log))
     leak = S.leakage(dut, net, corner, work / "leak", log)
     out["leakage_pw"] = sum(l["power_pw"] for l in leak) / len(leak)
     out["log"] = log
+    return out
+
+
+def cleared() -> set:
+    """Our flip-flops with an asynchronous clear and their kit peers: the bench measures
+    their clear figures too."""
+    return {n for n, s in REGISTRY.items() if s.clear} | {s.kit_peer for s in REGISTRY.values() if s.clear}
+
+
+def clear_figures(dut: str, net: Path, corner: str, work: Path, log: list) -> dict:
+    """RESET_B -> Q (clear) at RESET_B slew REF_SLEW and load REF_LOAD; recovery and
+    removal of RESET_B to CLK at both slews REF_SLEW; RESET_B capacitance."""
+    from ..char import clear
+    cb = clear.clear_bench(dut, net, corner, work / "clear", log, slews=(REF_SLEW,), loads=(REF_LOAD,))
+    out = {"clear_fall": cb["cell_fall"][0][0], "rb_cap_pf": (cb["pin_cap"]["rise"] + cb["pin_cap"]["fall"]) / 2}
+    for kind in ("recovery", "removal"):
+        out[kind] = clear.constraint(dut, net, corner, work / kind, log, kind, REF_SLEW, REF_SLEW)
+    return out
+
+
+def kit_clear_liberty(cell: str, corner: str) -> dict:
+    """The kit's own clear figures at the bench's point: the clear arc (interpolated),
+    recovery/removal (rise_constraint), RESET_B capacitance."""
+    from ..verify.viewcheck import liberty_table
+    lib = kit_lib(corner)
+    i1, i2, v = liberty_table(lib, cell, "Q", "RESET_B", "cell_fall")
+    out = {"clear_fall": lookup(i1, i2, v, REF_SLEW, REF_LOAD)}
+    m = re.search(rf"cell \({cell}\) \{{(.*?)\n  \}}", lib, re.S).group(1)
+    p = re.search(r"pin \(RESET_B\) \{(.*?)\n    \}", m, re.S).group(1)
+    out["rb_cap_pf"] = float(re.search(r"\bcapacitance : ([\d.e-]+);", p).group(1))
+    for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", p, re.S):
+        kind = re.search(r"timing_type : (\w+)_rising", t.group(1))
+        if kind and kind.group(1) in ("recovery", "removal"):
+            c = re.search(r"rise_constraint \(\w+\) \{(.*?values \(.*?\);)", t.group(1), re.S).group(1)
+            a = [float(x) for x in re.search(r'index_1 \("([^"]+)"\)', c).group(1).split(",")]
+            b = [float(x) for x in re.search(r'index_2 \("([^"]+)"\)', c).group(1).split(",")]
+            rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', c.split("values", 1)[1])]
+            out[kind.group(1)] = lookup(a, b, rows, REF_SLEW, REF_SLEW)
     return out
 
 
@@ -96,13 +136,16 @@ ROWS = (("area um^2", "area", "{:.2f}"), ("clock-to-Q rise ns", "clk_to_q_rise",
         ("hold D fall ns", "hold_fall", "{:.4f}"), ("CLK capacitance fF", "clk_cap_ff", "{:.2f}"),
         ("energy/cycle, D idle, fJ", "idle_fj", "{:.1f}"), ("energy/cycle, D activity 0.5, fJ", "active_fj", "{:.1f}"),
         ("leakage (mean of states) pW", "leakage_pw", "{:.0f}"))
+# the clear figures, for flip-flops with RESET_B (reports/dfr.md)
+CLEAR_ROWS = (("RESET_B -> Q (clear) ns", "clear_fall", "{:.4f}"), ("recovery RESET_B to CLK ns", "recovery", "{:.4f}"),
+              ("removal RESET_B to CLK ns", "removal", "{:.4f}"), ("RESET_B capacitance fF", "rb_cap_ff", "{:.2f}"))
 
 
-def table(columns: list, corner: str) -> str:
+def table(columns: list, corner: str, rows=ROWS) -> str:
     """columns: [(heading, dict of measured values)]"""
     head = "| quantity | " + " | ".join(h for h, _ in columns) + " |"
     lines = [head, "|---" * (len(columns) + 1) + "|"]
-    for label, key, f in ROWS:
+    for label, key, f in rows:
         cells = []
         for _, vals in columns:
             x = vals.get(key)
@@ -115,6 +158,8 @@ def normalise(vals: dict, area: float) -> dict:
     v = dict(vals, area=area)
     if "clk_cap_pf" in v:
         v["clk_cap_ff"] = v["clk_cap_pf"] * 1000
+    if "rb_cap_pf" in v:
+        v["rb_cap_ff"] = v["rb_cap_pf"] * 1000
     if "idle_pj" in v:
         v["idle_fj"] = v["idle_pj"] * 1000
         v["active_fj"] = v["active_0p5_pj"] * 1000

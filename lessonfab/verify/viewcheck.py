@@ -112,3 +112,49 @@ def sta_times_ff(lib: Path, cell: str, clk: str = "CLK", d: str = "D", q: str = 
     ok = p.returncode == 0 and len(slacks) == 2 and "setup" in out.lower() and "hold" in out.lower()
     return {"ok": ok, "detail": f"f1 -> f2 at 250 MHz: setup slack {slacks[0][0]} ns, hold slack {slacks[1][0]} ns"
             if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}"}
+
+
+def yosys_maps_clear_dff(lib: Path, cell: str) -> dict:
+    """A register with an asynchronous active-low reset (Yosys $_DFF_PN0_) maps onto our
+    flip-flop with a clear, with every cell of the library allowed: no other cell can
+    implement it, and nothing may stay unmapped."""
+    import os
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "r.v").write_text("module r(input clk, input rst_n, input d, output reg q);\n"
+                                  "  always @(posedge clk or negedge rst_n)\n"
+                                  "    if (!rst_n) q <= 1'b0; else q <= d;\nendmodule\n")
+        p = subprocess.run([tool("yosys"), "-p", f"read_verilog r.v; proc; techmap; opt; stat; "
+                            f"dfflibmap -liberty {lib}; stat"], cwd=d, capture_output=True, text=True,
+                           timeout=120, env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
+        before, after = (p.stdout.split("Printing statistics") + ["", ""])[1:3]
+        ok = (p.returncode == 0 and "$_DFF_PN0_" in before and "$_DFF_" not in after
+              and re.search(rf"^\s*1\s+.*\b{cell}\b|\b{cell}\b\s+1\b", after, re.M) is not None)
+    return {"ok": bool(ok), "detail": f"dfflibmap mapped $_DFF_PN0_ onto {cell}" if ok else
+            f"dfflibmap did not map $_DFF_PN0_ onto {cell}: {(p.stderr or p.stdout).strip()[-300:]}"}
+
+
+def sta_times_ff_clear(lib: Path, cell: str, clear: str, clk: str = "CLK", d: str = "D", q: str = "Q") -> dict:
+    """OpenSTA times the clear of two of our flip-flops at 250 MHz: recovery and removal
+    checks of RESET_B against CLK, and a path through the clear arc (rst_n -> f1/Q ->
+    f2/D), each with a slack."""
+    with tempfile.TemporaryDirectory() as t:
+        Path(t, "top.v").write_text(
+            f"module top(input clk, input rst_n, input din, output dout);\n  wire q1;\n"
+            f"  {cell} f1 (.{clk}(clk), .{d}(din), .{clear}(rst_n), .{q}(q1));\n"
+            f"  {cell} f2 (.{clk}(clk), .{d}(q1), .{clear}(rst_n), .{q}(dout));\nendmodule\n")
+        Path(t, "run.tcl").write_text(
+            f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+            "create_clock -name clk -period 4 [get_ports clk]\nset_input_delay 0.5 -clock clk [get_ports {din rst_n}]\n"
+            "set_output_delay 0 -clock clk [get_ports dout]\nset_input_transition 0.174 [all_inputs]\n"
+            f"report_checks -to f2/{clear} -digits 4\nreport_checks -to f2/{clear} -path_delay min -digits 4\n"
+            f"report_checks -from [get_ports rst_n] -through f1/{q} -to f2/{d} -digits 4\nexit\n")
+        p = subprocess.run([tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=t, capture_output=True,
+                           text=True, timeout=120)
+    out = p.stdout + p.stderr
+    slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
+    low = out.lower()
+    ok = (p.returncode == 0 and len(slacks) == 3 and "recovery" in low and "removal" in low
+          and re.search(rf"f1/{q} \(\S*{cell}\)", out) is not None and f"{clear} (in)" not in out)
+    return {"ok": ok, "detail": f"recovery slack {slacks[0][0]} ns, removal slack {slacks[1][0]} ns, "
+            f"rst_n -> f1/{q} -> f2/{d} slack {slacks[2][0]} ns at 250 MHz" if ok else
+            f"OpenSTA could not time the clear of {cell}: {out.strip()[-400:]}", "raw": out[-4000:]}

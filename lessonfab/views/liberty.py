@@ -61,7 +61,7 @@ def seq_view(view: dict, spec, char: dict) -> dict:
     setup/hold tables, Q with rising_edge tables (IQ)."""
     clk, d, q = spec.seq
     cb = char["clock"]
-    view["seq"] = {"clock": clk, "data": d}
+    view["seq"] = {"clock": clk, "data": d, "clear": f"!{spec.clear}" if spec.clear else None}
     view["leakage"] = fmt(sum(l["power_pw"] for l in char["leakage"]) / len(char["leakage"]))
     view["leakage_states"] = [{"value": fmt(l["power_pw"]), "when": l["when"].replace(" ", "")}
                               for l in char["leakage"]]
@@ -88,7 +88,28 @@ def seq_view(view: dict, spec, char: dict) -> dict:
            **{t: [row(r) for r in cb[t]] for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                                   "rise_power", "fall_power")}}
     view["outputs"].append({"name": q, "function": "IQ", "arcs": [arc], "max_load": fmt(max(loads))})
+    if spec.clear:
+        clear_view(view, spec, char, cons)
     return view
+
+
+def clear_view(view: dict, spec, char: dict, cons) -> None:
+    """The asynchronous clear: its pin with recovery/removal to CLK (rise_constraint:
+    RESET_B rising), and the clear arc on Q (RESET_B falling -> Q falling)."""
+    cb = char["clear"]
+    c = cb["pin_cap"]
+    idx = row(cons) if cons != CONSTRAINT_SLEWS_NS else None
+    view["inputs"].append({
+        "name": spec.clear, "cap": fmt((c["rise"] + c["fall"]) / 2), "rise": fmt(c["rise"]), "fall": fmt(c["fall"]),
+        "clock": False, "max_transition": fmt(max(cb["slews"])),
+        "constraints": [{"type": f"{kind}_rising", "index": idx, "rise_constraint": [row(r) for r in char[kind]]}
+                        for kind in ("recovery", "removal")]})
+    own = (tuple(cb["slews"]), tuple(cb["loads"])) != (CLK_SLEWS_NS, LOADS_PF)
+    view["outputs"][-1]["arcs"].append({
+        "pin": spec.clear, "sense": "positive_unate", "type": "clear", "delay_template": "CLK_DELAY_4x5",
+        "power_template": "CLK_POWER_4x5", "index_1": row(cb["slews"]) if own else None,
+        "index_2": row(cb["loads"]) if own else None,
+        **{t: [row(r) for r in cb[t]] for t in ("cell_fall", "fall_transition", "fall_power")}})
 
 
 def write(corner_name: str, char_dir: Path, out: Path) -> Path:
@@ -102,6 +123,8 @@ def write(corner_name: str, char_dir: Path, out: Path) -> Path:
                 for edge in ("rise", "fall"):
                     t = char_dir / corner_name / f"{name}.{kind}_{edge}.json"
                     char[f"{kind}_{edge}"] = json.loads(t.read_text())["table"]
+            for kind in ("recovery", "removal") if spec.clear else ():
+                char[kind] = json.loads((char_dir / corner_name / f"{name}.{kind}.json").read_text())["table"]
         cells.append(cell_view(name, char))
     text = ENV.get_template("liberty.lib.j2").render(
         corner=corner, cells=cells, slews=row(SLEWS_NS), loads=row(LOADS_PF),

@@ -45,7 +45,25 @@ def specify_seq(name: str, chars: dict, char_dir: Path) -> str:
             f"{REF_SLEW} ns, load {REF_LOAD} pF; setup/hold at D and CLK slew {REF_SLEW} ns\n"
             f"    (posedge {clk} => ({q} +: {d})) = ({trip['rise']}, {trip['fall']});\n"
             f"    $setup({d}, posedge {clk}, {cons['setup']});\n"
-            f"    $hold(posedge {clk}, {d}, {cons['hold']});\n  endspecify\n")
+            f"    $hold(posedge {clk}, {d}, {cons['hold']});\n" + specify_clear(name, chars, char_dir) + "  endspecify\n")
+
+
+def specify_clear(name: str, chars: dict, char_dir: Path) -> str:
+    """The asynchronous clear: its arc to Q (falling only) and recovery/removal to CLK."""
+    spec = REGISTRY[name]
+    if not spec.clear:
+        return ""
+    clk, _, q = spec.seq
+    rb = spec.clear
+    cb = chars["typ"]["clear"]
+    si, ci = cb["slews"].index(REF_SLEW), constraint_slews(name).index(REF_SLEW)
+    fall = ":".join(ceil_ps(chars[c]["clear"]["cell_fall"][si][REF[1]]) for c in ORDER)
+    cons = {k: ":".join(ceil_ps(max(json.loads((char_dir / c / f"{name}.{k}.json").read_text())["table"][ci][ci], 0.0))
+                        for c in ORDER) for k in ("recovery", "removal")}
+    return (f"    // clear: {rb} falling to {q} at {rb} slew {REF_SLEW} ns; recovery/removal at {REF_SLEW} ns\n"
+            f"    (negedge {rb} => ({q} +: 1'b0)) = ({fall}, {fall});\n"
+            f"    $recovery(posedge {rb}, posedge {clk}, {cons['recovery']});\n"
+            f"    $removal(posedge {rb}, posedge {clk}, {cons['removal']});\n")
 
 
 def specify(name: str, chars: dict) -> str:

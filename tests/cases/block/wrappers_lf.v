@@ -23,3 +23,6 @@ endmodule
 module lf_lrff_x1 (input CLK, input D, output Q);
   lrff_x1 u (.CLK(CLK), .D(D), .Q(Q));
 endmodule
+module lf_tgffr_x1 (input CLK, input D, input RESET_B, output Q);
+  tgffr_x1 u (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q));
+endmodule

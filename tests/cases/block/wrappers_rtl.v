@@ -23,3 +23,6 @@ endmodule
 module lf_lrff_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK) Q <= D;
 endmodule
+module lf_tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
+  always @(posedge CLK or negedge RESET_B) Q <= !RESET_B ? 1'b0 : D;
+endmodule

@@ -1,0 +1,8 @@
+// tgffr_x1: positive-edge D flip-flop with asynchronous active-low reset: Q = D at the
+// rising edge of CLK; Q = 0 while RESET_B = 0. No QN.
+`timescale 1ns/1ps
+module tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else Q <= D;
+endmodule

@@ -32,11 +32,26 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
 | seq char | `lessonfab/char/sequential.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance, leakage per state |
+| clear char | `lessonfab/char/clear.py` | flip-flops with an asynchronous active-low clear (RESET_B): the clear arc RESET_B -> Q, RESET_B capacitance, recovery and removal to CLK (3 probes per ngspice run, to 2 ps), leakage in the clear states |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`) |
-| report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`) |
+| report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`); tgffr_x1 with its clear figures beside sg13g2_dfrbpq_1 (`reports/dfr.md`) |
 | flow | `lessonfab/flow/` | an ORFS platform generated from our views into `build/platform/`, the block design generated from the registry, ORFS, sign-off (kit DRC/LVS), OpenSTA, simulation, `reports/block.md` |
 | views | `lessonfab/views/` | Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), LEF (SITE `lf_core` 0.48 x 3.36), Verilog with (fast:typ:slow) specify delays |
 | build | `lessonfab/build.py` | the main job |
+
+## Cells for real designs (issue 14)
+
+- `tgffr_x1` (lab 5, kit peer sg13g2_dfrbpq_1): tgff_x1's static master-slave flip-flop
+  with an asynchronous active-low reset RESET_B (Q = 0 while RESET_B = 0). The master
+  inverter is a NAND with RESET_B, the slave feedback has RESET_B in its pull-down and a
+  PMOS on RESET_B pulls the slave node up, so both latches hold the reset in either clock
+  phase (26 devices, `cells/cdl/tgffr_x1.cdl`). All twenty latch devices share one
+  island (`cells/tgffr.py` says how the order was found). Liberty `ff` with
+  `clear : "!RESET_B"`, recovery/removal on RESET_B, the clear arc on Q; Yosys
+  `dfflibmap` maps `$_DFF_PN0_` onto it and OpenSTA times its reset checks
+  (`tests/test_dfr.py`). The function check after extraction drives RESET_B (pulses
+  with CLK high, with CLK low, and held across a rising edge). In the routed block its
+  RESET_B is the block input `rst_n`.
 
 ## Labs
 
@@ -126,5 +141,5 @@ block or from `lib/` fails with a one-line fix (`make && make lib`, then
 `python -m lessonfab.flow.design`).
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
-uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/block.md`.
+uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/dfr.md`, `reports/block.md`.
 Reference documents live in `../shared/reference` (see its INDEX.md).
