@@ -1018,6 +1018,354 @@ MACRO lrff_x1
   END
 END lrff_x1
 
+MACRO tgffr_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tgffr_x1 0 0 ;
+  SIZE 11.04 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE lf_core ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.125 0.74 0.385 0.94 ;
+        RECT 0.155 0.84 0.355 1.26 ;
+        RECT 0.155 1.16 0.355 1.36 ;
+        RECT 0.155 1.26 0.355 1.68 ;
+        RECT 0.155 1.58 0.355 1.78 ;
+        RECT 0.155 1.68 0.355 2.1 ;
+        RECT 0.125 2 0.385 2.2 ;
+        RECT 0.155 2.1 0.355 2.52 ;
+        RECT 0.125 2.42 0.385 2.62 ;
+        RECT 0.095 1.155 0.385 1.365 ;
+    END
+  END Q
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.27 1.16 9.53 1.36 ;
+        RECT 9.4 1.16 9.655 1.36 ;
+        RECT 9.555 1.16 9.755 1.36 ;
+        RECT 9.215 1.155 9.755 1.365 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.85 0.32 7.05 0.52 ;
+        RECT 6.95 0.32 7.205 0.52 ;
+        RECT 6.85 0.42 7.05 0.84 ;
+        RECT 6.82 0.74 7.08 0.94 ;
+        RECT 7.105 0.32 7.305 0.52 ;
+        RECT 7.205 0.32 7.46 0.52 ;
+        RECT 7.36 0.32 7.56 0.52 ;
+        RECT 7.46 0.32 7.715 0.52 ;
+        RECT 7.615 0.32 7.815 0.52 ;
+        RECT 7.715 0.32 7.97 0.52 ;
+        RECT 7.87 0.32 8.07 0.52 ;
+        RECT 7.87 0.42 8.07 0.84 ;
+        RECT 7.87 0.74 8.07 0.94 ;
+        RECT 7.87 0.84 8.07 1.26 ;
+        RECT 7.87 1.16 8.07 1.36 ;
+        RECT 7.87 1.26 8.07 1.68 ;
+        RECT 7.87 1.58 8.07 1.78 ;
+        RECT 7.87 1.68 8.07 2.1 ;
+        RECT 7.87 2 8.07 2.2 ;
+        RECT 7.87 2.1 8.07 2.52 ;
+        RECT 7.84 2.42 8.1 2.62 ;
+        RECT 7.775 1.155 8.07 1.365 ;
+    END
+  END D
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.57 1.58 4.83 1.78 ;
+        RECT 4.7 1.58 4.955 1.78 ;
+        RECT 4.855 1.58 5.055 1.78 ;
+        RECT 4.955 1.58 5.21 1.78 ;
+        RECT 5.11 1.58 5.31 1.78 ;
+        RECT 5.21 1.58 5.465 1.78 ;
+        RECT 5.365 1.58 5.565 1.78 ;
+        RECT 5.465 1.58 5.72 1.78 ;
+        RECT 5.59 1.58 5.85 1.78 ;
+        RECT 4.57 1.575 5.85 1.785 ;
+    END
+  END RESET_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 11.04 3.5 ;
+        RECT 0.635 2.42 0.895 2.62 ;
+        RECT 0.665 2.52 0.865 2.94 ;
+        RECT 0.665 2.84 0.865 3.04 ;
+        RECT 0.665 2.94 0.865 3.36 ;
+        RECT 1.965 2.42 2.225 2.62 ;
+        RECT 1.995 2.52 2.195 2.94 ;
+        RECT 1.995 2.84 2.195 3.04 ;
+        RECT 1.995 2.94 2.195 3.36 ;
+        RECT 4.825 2.42 5.085 2.62 ;
+        RECT 4.855 2.52 5.055 2.94 ;
+        RECT 4.855 2.84 5.055 3.04 ;
+        RECT 4.855 2.94 5.055 3.36 ;
+        RECT 6 2.42 6.26 2.62 ;
+        RECT 6.03 2.52 6.23 2.94 ;
+        RECT 6.03 2.84 6.23 3.04 ;
+        RECT 6.03 2.94 6.23 3.36 ;
+        RECT 9.525 2.42 9.785 2.62 ;
+        RECT 9.555 2.52 9.755 2.94 ;
+        RECT 9.555 2.84 9.755 3.04 ;
+        RECT 9.555 2.94 9.755 3.36 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 11.04 0.14 ;
+        RECT 0.635 0.74 0.895 0.94 ;
+        RECT 0.765 0.74 1.02 0.94 ;
+        RECT 0.92 0.74 1.12 0.94 ;
+        RECT 1.02 0.74 1.275 0.94 ;
+        RECT 1.175 0.32 1.375 0.52 ;
+        RECT 1.175 0.42 1.375 0.84 ;
+        RECT 1.175 0 1.375 0.42 ;
+        RECT 1.145 0.74 1.405 0.94 ;
+        RECT 4.855 0.32 5.055 0.52 ;
+        RECT 4.855 0.42 5.055 0.84 ;
+        RECT 4.855 0 5.055 0.42 ;
+        RECT 4.825 0.74 5.085 0.94 ;
+        RECT 8.38 0.32 8.58 0.52 ;
+        RECT 8.38 0.42 8.58 0.84 ;
+        RECT 8.38 0 8.58 0.42 ;
+        RECT 8.35 0.74 8.61 0.94 ;
+        RECT 9.555 0.32 9.755 0.52 ;
+        RECT 9.555 0.42 9.755 0.84 ;
+        RECT 9.555 0 9.755 0.42 ;
+        RECT 9.525 0.74 9.785 0.94 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.635 1.16 0.895 1.36 ;
+      RECT 0.765 1.16 1.02 1.36 ;
+      RECT 0.92 1.16 1.12 1.36 ;
+      RECT 1.02 1.16 1.275 1.36 ;
+      RECT 1.145 1.16 1.405 1.36 ;
+      RECT 1.175 1.58 1.375 1.78 ;
+      RECT 1.275 1.58 1.685 1.78 ;
+      RECT 1.175 1.68 1.375 2.1 ;
+      RECT 1.175 2 1.375 2.2 ;
+      RECT 1.175 2.1 1.375 2.52 ;
+      RECT 1.145 2.42 1.405 2.62 ;
+      RECT 1.585 1.58 1.785 1.78 ;
+      RECT 1.685 1.58 2.095 1.78 ;
+      RECT 1.585 2 1.785 2.2 ;
+      RECT 1.685 2 2.095 2.2 ;
+      RECT 1.585 2.1 1.785 2.52 ;
+      RECT 1.585 2.42 1.785 2.62 ;
+      RECT 1.585 2.52 1.785 2.94 ;
+      RECT 1.555 2.84 1.815 3.04 ;
+      RECT 1.965 0.32 2.225 0.52 ;
+      RECT 2.095 0.32 2.35 0.52 ;
+      RECT 1.965 0.74 2.225 0.94 ;
+      RECT 1.995 0.84 2.195 1.26 ;
+      RECT 1.995 1.16 2.195 1.36 ;
+      RECT 1.995 1.26 2.195 1.68 ;
+      RECT 1.995 1.58 2.195 1.78 ;
+      RECT 2.095 1.58 2.35 1.78 ;
+      RECT 1.995 2 2.195 2.2 ;
+      RECT 2.095 2 2.35 2.2 ;
+      RECT 2.25 0.32 2.45 0.52 ;
+      RECT 2.35 0.32 2.605 0.52 ;
+      RECT 2.22 1.58 2.48 1.78 ;
+      RECT 2.35 1.58 2.605 1.78 ;
+      RECT 2.25 2 2.45 2.2 ;
+      RECT 2.35 2 2.605 2.2 ;
+      RECT 2.505 0.32 2.705 0.52 ;
+      RECT 2.605 0.32 2.86 0.52 ;
+      RECT 2.475 0.74 2.735 0.94 ;
+      RECT 2.505 0.84 2.705 1.26 ;
+      RECT 2.505 1.16 2.705 1.36 ;
+      RECT 2.605 1.16 2.86 1.36 ;
+      RECT 2.505 1.58 2.705 1.78 ;
+      RECT 2.605 1.58 2.86 1.78 ;
+      RECT 2.505 2 2.705 2.2 ;
+      RECT 2.505 2.1 2.705 2.52 ;
+      RECT 2.505 2.42 2.705 2.62 ;
+      RECT 2.605 2.42 2.86 2.62 ;
+      RECT 2.76 0.32 2.96 0.52 ;
+      RECT 2.86 0.32 3.115 0.52 ;
+      RECT 2.76 1.16 2.96 1.36 ;
+      RECT 2.86 1.16 3.115 1.36 ;
+      RECT 2.76 1.58 2.96 1.78 ;
+      RECT 2.86 1.58 3.115 1.78 ;
+      RECT 2.76 2.42 2.96 2.62 ;
+      RECT 2.86 2.42 3.115 2.62 ;
+      RECT 3.015 0.32 3.215 0.52 ;
+      RECT 3.015 0.42 3.215 0.84 ;
+      RECT 2.985 0.74 3.245 0.94 ;
+      RECT 3.015 1.16 3.215 1.36 ;
+      RECT 3.115 1.16 3.37 1.36 ;
+      RECT 3.015 1.58 3.215 1.78 ;
+      RECT 3.115 1.58 3.37 1.78 ;
+      RECT 2.985 2.42 3.245 2.62 ;
+      RECT 3.015 2.52 3.215 2.94 ;
+      RECT 3.015 2.84 3.215 3.04 ;
+      RECT 3.115 2.84 3.37 3.04 ;
+      RECT 3.27 1.16 3.47 1.36 ;
+      RECT 3.37 1.16 3.625 1.36 ;
+      RECT 3.27 1.58 3.47 1.78 ;
+      RECT 3.37 1.58 3.625 1.78 ;
+      RECT 3.27 2.84 3.47 3.04 ;
+      RECT 3.37 2.84 3.625 3.04 ;
+      RECT 3.525 1.16 3.725 1.36 ;
+      RECT 3.625 1.16 3.88 1.36 ;
+      RECT 3.525 1.58 3.725 1.78 ;
+      RECT 3.625 1.58 3.88 1.78 ;
+      RECT 3.495 2.42 3.755 2.62 ;
+      RECT 3.625 2.42 3.88 2.62 ;
+      RECT 3.525 2.84 3.725 3.04 ;
+      RECT 3.625 2.84 3.88 3.04 ;
+      RECT 3.78 1.16 3.98 1.36 ;
+      RECT 3.88 1.16 4.29 1.36 ;
+      RECT 3.75 1.58 4.01 1.78 ;
+      RECT 3.78 2 3.98 2.2 ;
+      RECT 3.88 2 4.29 2.2 ;
+      RECT 3.78 2.1 3.98 2.52 ;
+      RECT 3.78 2.42 3.98 2.62 ;
+      RECT 3.78 2.84 3.98 3.04 ;
+      RECT 3.88 2.84 4.29 3.04 ;
+      RECT 4.19 1.16 4.39 1.36 ;
+      RECT 4.19 1.26 4.39 1.68 ;
+      RECT 4.19 1.58 4.39 1.78 ;
+      RECT 4.19 1.68 4.39 2.1 ;
+      RECT 4.19 2 4.39 2.2 ;
+      RECT 4.29 2 4.7 2.2 ;
+      RECT 4.16 2.42 4.42 2.62 ;
+      RECT 4.19 2.52 4.39 2.94 ;
+      RECT 4.19 2.84 4.39 3.04 ;
+      RECT 4.6 2 4.8 2.2 ;
+      RECT 4.7 2 4.955 2.2 ;
+      RECT 4.855 2 5.055 2.2 ;
+      RECT 4.955 2 5.21 2.2 ;
+      RECT 5.08 1.16 5.34 1.36 ;
+      RECT 5.21 1.16 5.465 1.36 ;
+      RECT 5.11 2 5.31 2.2 ;
+      RECT 5.21 2 5.465 2.2 ;
+      RECT 5.365 1.16 5.565 1.36 ;
+      RECT 5.465 1.16 5.72 1.36 ;
+      RECT 5.365 2 5.565 2.2 ;
+      RECT 5.465 2 5.72 2.2 ;
+      RECT 5.365 2.1 5.565 2.52 ;
+      RECT 5.335 2.42 5.595 2.62 ;
+      RECT 5.62 0.32 5.82 0.52 ;
+      RECT 5.72 0.32 6.13 0.52 ;
+      RECT 5.62 0.42 5.82 0.84 ;
+      RECT 5.62 0.74 5.82 0.94 ;
+      RECT 5.62 0.84 5.82 1.26 ;
+      RECT 5.62 1.16 5.82 1.36 ;
+      RECT 5.62 2 5.82 2.2 ;
+      RECT 5.72 2 6.13 2.2 ;
+      RECT 6.03 0.32 6.23 0.52 ;
+      RECT 6.13 0.32 6.54 0.52 ;
+      RECT 6 0.74 6.26 0.94 ;
+      RECT 6.03 0.84 6.23 1.26 ;
+      RECT 6.03 1.16 6.23 1.36 ;
+      RECT 6.03 1.26 6.23 1.68 ;
+      RECT 6.03 1.58 6.23 1.78 ;
+      RECT 6.13 1.58 6.54 1.78 ;
+      RECT 6.03 1.68 6.23 2.1 ;
+      RECT 6.03 2 6.23 2.2 ;
+      RECT 6.13 2 6.54 2.2 ;
+      RECT 6.44 0.32 6.64 0.52 ;
+      RECT 6.44 0.42 6.64 0.84 ;
+      RECT 6.44 0.74 6.64 0.94 ;
+      RECT 6.44 0.84 6.64 1.26 ;
+      RECT 6.44 1.16 6.64 1.36 ;
+      RECT 6.54 1.16 6.95 1.36 ;
+      RECT 6.41 1.58 6.67 1.78 ;
+      RECT 6.44 1.68 6.64 2.1 ;
+      RECT 6.44 2 6.64 2.2 ;
+      RECT 6.44 2.1 6.64 2.52 ;
+      RECT 6.44 2.42 6.64 2.62 ;
+      RECT 6.54 2.42 6.95 2.62 ;
+      RECT 6.85 1.16 7.05 1.36 ;
+      RECT 6.85 1.26 7.05 1.68 ;
+      RECT 6.85 1.58 7.05 1.78 ;
+      RECT 6.95 1.58 7.205 1.78 ;
+      RECT 6.85 2.42 7.05 2.62 ;
+      RECT 6.85 2.52 7.05 2.94 ;
+      RECT 6.85 2.84 7.05 3.04 ;
+      RECT 6.95 2.84 7.205 3.04 ;
+      RECT 7.105 1.58 7.305 1.78 ;
+      RECT 7.205 1.58 7.46 1.78 ;
+      RECT 7.105 2.84 7.305 3.04 ;
+      RECT 7.205 2.84 7.46 3.04 ;
+      RECT 7.33 0.74 7.59 0.94 ;
+      RECT 7.36 0.84 7.56 1.26 ;
+      RECT 7.36 1.16 7.56 1.36 ;
+      RECT 7.36 1.26 7.56 1.68 ;
+      RECT 7.36 1.58 7.56 1.78 ;
+      RECT 7.36 1.68 7.56 2.1 ;
+      RECT 7.36 2 7.56 2.2 ;
+      RECT 7.36 2.1 7.56 2.52 ;
+      RECT 7.33 2.42 7.59 2.62 ;
+      RECT 7.36 2.84 7.56 3.04 ;
+      RECT 7.46 2.84 7.715 3.04 ;
+      RECT 7.615 2.84 7.815 3.04 ;
+      RECT 7.715 2.84 7.97 3.04 ;
+      RECT 7.87 2.84 8.07 3.04 ;
+      RECT 7.97 2.84 8.225 3.04 ;
+      RECT 8.125 2.84 8.325 3.04 ;
+      RECT 8.225 2.84 8.48 3.04 ;
+      RECT 8.35 1.58 8.61 1.78 ;
+      RECT 8.38 1.68 8.58 2.1 ;
+      RECT 8.38 2 8.58 2.2 ;
+      RECT 8.38 2.1 8.58 2.52 ;
+      RECT 8.38 2.42 8.58 2.62 ;
+      RECT 8.38 2.52 8.58 2.94 ;
+      RECT 8.38 2.84 8.58 3.04 ;
+      RECT 8.86 0.32 9.12 0.52 ;
+      RECT 8.89 0.42 9.09 0.84 ;
+      RECT 8.86 0.74 9.12 0.94 ;
+      RECT 8.89 2 9.09 2.2 ;
+      RECT 8.99 2 9.4 2.2 ;
+      RECT 8.89 2.1 9.09 2.52 ;
+      RECT 8.86 2.42 9.12 2.62 ;
+      RECT 9.3 1.58 9.5 1.78 ;
+      RECT 9.4 1.58 9.655 1.78 ;
+      RECT 9.3 1.68 9.5 2.1 ;
+      RECT 9.3 2 9.5 2.2 ;
+      RECT 9.555 1.58 9.755 1.78 ;
+      RECT 9.655 1.58 9.91 1.78 ;
+      RECT 9.78 1.58 10.04 1.78 ;
+      RECT 10.19 0.74 10.45 0.94 ;
+      RECT 10.22 0.84 10.42 1.26 ;
+      RECT 10.22 1.16 10.42 1.36 ;
+      RECT 10.22 1.26 10.42 1.68 ;
+      RECT 10.22 1.58 10.42 1.78 ;
+      RECT 10.22 1.68 10.42 2.1 ;
+      RECT 10.22 2 10.42 2.2 ;
+      RECT 10.22 2.1 10.42 2.52 ;
+      RECT 10.19 2.42 10.45 2.62 ;
+      RECT 10.22 2.52 10.42 2.94 ;
+      RECT 10.19 2.84 10.45 3.04 ;
+  END
+END tgffr_x1
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -71,6 +71,24 @@ module lrff_x1 (input CLK, input D, output reg Q);
   endspecify
 endmodule
 
+// tgffr_x1: positive-edge D flip-flop with asynchronous active-low reset: Q = D at the
+// rising edge of CLK; Q = 0 while RESET_B = 0. No QN.
+module tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else Q <= D;
+  specify
+    // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
+    (posedge CLK => (Q +: D)) = (0.293:0.428:0.666, 0.265:0.393:0.597);
+    $setup(D, posedge CLK, 0.062:0.080:0.108);
+    $hold(posedge CLK, D, 0.072:0.105:0.151);
+    // clear: RESET_B falling to Q at RESET_B slew 0.174 ns; recovery/removal at 0.174 ns
+    (negedge RESET_B => (Q +: 1'b0)) = (0.190:0.268:0.385, 0.190:0.268:0.385);
+    $recovery(posedge RESET_B, posedge CLK, 0.008:0.000:0.000);
+    $removal(posedge RESET_B, posedge CLK, 0.043:0.076:0.125);
+  endspecify
+endmodule
+
 // tap: no logic (rails and wells only)
 module tap ();
 endmodule

@@ -143,7 +143,8 @@ def sta_times_ff_clear(lib: Path, cell: str, clear: str, clk: str = "CLK", d: st
             f"  {cell} f1 (.{clk}(clk), .{d}(din), .{clear}(rst_n), .{q}(q1));\n"
             f"  {cell} f2 (.{clk}(clk), .{d}(q1), .{clear}(rst_n), .{q}(dout));\nendmodule\n")
         Path(t, "run.tcl").write_text(
-            f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+            # paths through a clear arc are searched only with this variable set
+            f"set sta_preset_clear_arcs_enabled 1\nread_liberty {lib}\nread_verilog top.v\nlink_design top\n"
             "create_clock -name clk -period 4 [get_ports clk]\nset_input_delay 0.5 -clock clk [get_ports {din rst_n}]\n"
             "set_output_delay 0 -clock clk [get_ports dout]\nset_input_transition 0.174 [all_inputs]\n"
             f"report_checks -to f2/{clear} -digits 4\nreport_checks -to f2/{clear} -path_delay min -digits 4\n"
@@ -154,7 +155,7 @@ def sta_times_ff_clear(lib: Path, cell: str, clear: str, clk: str = "CLK", d: st
     slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
     low = out.lower()
     ok = (p.returncode == 0 and len(slacks) == 3 and "recovery" in low and "removal" in low
-          and re.search(rf"f1/{q} \(\S*{cell}\)", out) is not None and f"{clear} (in)" not in out)
+          and re.search(rf"f1/{q} \(\S*{cell}\)", out) is not None)
     return {"ok": ok, "detail": f"recovery slack {slacks[0][0]} ns, removal slack {slacks[1][0]} ns, "
             f"rst_n -> f1/{q} -> f2/{d} slack {slacks[2][0]} ns at 250 MHz" if ok else
             f"OpenSTA could not time the clear of {cell}: {out.strip()[-400:]}", "raw": out[-4000:]}

@@ -12,20 +12,21 @@ Row height 3.36 um, site 0.48 um; kit sg13g2_stdcell rows are 3.78 um. DRC: the 
 | tgff_x1 | 21 | 10.08 | 33.87 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.69 | 30.78 (sg13g2_fill_1) |
 | tspc15_x1 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.46 | 17.70 (sg13g2_fill_1) |
 | lrff_x1 | 17 | 8.16 | 27.42 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.56 | 21.40 (sg13g2_fill_1) |
+| tgffr_x1 | 23 | 11.04 | 37.09 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.76 | 33.98 (sg13g2_fill_1) |
 | tap | 3 | 1.44 | 4.84 | 0 (alone 0) | match | - | - | - | 1.77 (sg13g2_fill_1) |
 | fill1 | 1 | 0.48 | 1.61 | 0 (alone 0) | match | sg13g2_fill_1 | 1.81 | 0.89 | 1.09 (sg13g2_fill_1) |
 | fill2 | 2 | 0.96 | 3.23 | 0 (alone 0) | match | sg13g2_fill_2 | 3.63 | 0.89 | 1.36 (sg13g2_fill_1) |
 
-Abutment array: 3 rows (middle row flipped), lengths 471.4, 421.0, 419.5 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
+Abutment array: 3 rows (middle row flipped), lengths 784.8, 596.2, 596.2 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
 
 
 Grading one submission (each lab's reference solution, graded alone by `python -m lessonfab.grade`, on 8 cores; goals: lab 1 under 2 min, lab 3 under 4 min):
 
 | lab | cell | verdict | seconds |
 |---|---|---|---|
-| lab1 | inv_x1 | passed | 26.2 |
-| lab2 | tgff_x1 | passed | 54.8 |
-| lab3 | tspc15_x1 | passed | 45.1 |
+| lab1 | inv_x1 | passed | 34.0 |
+| lab2 | tgff_x1 | passed | 82.3 |
+| lab3 | tspc15_x1 | passed | 82.9 |
 
 Timing after extraction (C-only), input slew 0.174 ns (20-80 %), load 0.0234 pF; ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.
 
