@@ -74,7 +74,8 @@ STEPS = {"drc_batch": stages.drc_batch, "drc": stages.drc, "drc_alone": stages.d
          "char": stages.char, "func": stages.func, "uniqueness": stages.uniqueness,
          "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
          "kitbench": stages.kitbench, "chain": stages.chain, "latchbench": stages.latchbench,
-         "latchcons": stages.latchcons, "static": stages.static}
+         "latchcons": stages.latchcons, "static": stages.static,
+         "clear_constraint": stages.clear_constraint}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -107,7 +108,7 @@ def verdict(kind: str, res: dict) -> tuple:
             for lv in ("high", "low")), True
     if kind == "latchcons":
         return "table written", True
-    if kind == "constraint":
+    if kind in ("constraint", "clear_constraint"):
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
         return "tables written" + (f", {len(res['retries'])} retries" if res["retries"] else ""), True
@@ -213,7 +214,7 @@ def main(argv=None) -> int:
 
     def follow(job, res):
         kind, n, tag = job[0], job[1], job[2]
-        if kind in ("char", "constraint") and REGISTRY[n].kind == "seq":
+        if kind in ("char", "constraint", "clear_constraint") and REGISTRY[n].kind == "seq":
             corner = tag.rsplit("_", 1)[1]
             left = waiting[(n, corner)]
             left.discard(tag)
@@ -227,8 +228,12 @@ def main(argv=None) -> int:
             more += [("constraint", n, f"{k}_{e}_{c}", (n, c, k, e)) for c in CORNERS
                      for k in ("setup", "hold") for e in ("rise", "fall")]
             for c in CORNERS:   # the flip-flop bench reads these results
-                waiting[(n, c)] = {f"char_{c}"} | {f"{k}_{e}_{c}" for k in ("setup", "hold") for e in ("rise", "fall")}
-            more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "capture250", "retention")]
+                waiting[(n, c)] = {f"char_{c}"} | {f"{k}_{e}_{c}" for k in ("setup", "hold") for e in ("rise", "fall")} \
+                    | ({f"{k}_{c}" for k in ("recovery", "removal")} if REGISTRY[n].clear else set())
+            if REGISTRY[n].clear:   # recovery and removal of the asynchronous clear
+                more += [("clear_constraint", n, f"{k}_{c}", (n, c, k)) for c in CORNERS for k in ("recovery", "removal")]
+            if n in lab3_cells():   # lab 3's measurements (fmax, retention) of lab 3's flip-flops
+                more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "capture250", "retention")]
             more += [("static", n, f"static_{c}", (n, c)) for c in CORNERS]
         if REGISTRY[n].kind == "latch":
             more += [("latchcons", n, f"{k}_{c}", (n, c, k)) for c in CORNERS for k in ("setup", "hold", "pulse")]
@@ -307,6 +312,11 @@ def main(argv=None) -> int:
     return 0
 
 
+def lab3_cells() -> tuple:
+    from .report.lab3 import CELLS
+    return CELLS
+
+
 def write_views() -> dict:
     """Liberty (three corners), LEF and Verilog into build/lib; then the checks
     that read them back."""
@@ -347,6 +357,11 @@ def write_views() -> dict:
             data = [p for p in s.free_inputs if p != en][0]
             for c in ("typ", "slow"):
                 views[f"sta_tristate_{n}_{c}"] = viewcheck.sta_times_tristate(libs[c], n, data, en, s.outputs[0][0])
+    for n, s in REGISTRY.items():
+        if s.clear:   # an asynchronous clear: Yosys maps $_DFF_PN0_ onto it, OpenSTA times it
+            views[f"dfflibmap_clear_{n}"] = viewcheck.yosys_maps_clear_dff(libs["typ"], n)
+            for c in ("typ", "slow"):
+                views[f"sta_clear_{n}_{c}"] = viewcheck.sta_times_ff_clear(libs[c], n, s.clear)
     if any(s.lab == 5 for s in REGISTRY.values()):
         from .report import lab5
         lab5.write()
@@ -355,6 +370,10 @@ def write_views() -> dict:
         from .report import lab2
         lab2.write()
         views["lab2_report"] = {"detail": "reports/lab2.md and labs/lab2/README.md table written"}
+    if "tgffr_x1" in REGISTRY:
+        from .report import dfr
+        dfr.write()
+        views["dfr_report"] = {"detail": "reports/dfr.md written"}
     if "tspc15_x1" in REGISTRY:
         from .report import lab3
         lab3.write()

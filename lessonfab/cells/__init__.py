@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..char.tables import LOADS_PF, SLEWS_NS
-from . import cfglat, inv, switch, tap, tgff, tie, tspc
+from . import cfglat, inv, switch, tap, tgff, tgffr, tie, tspc
 
 REF_CLK_SLEW_NS = SLEWS_NS[1]   # 0.174 ns, the reference slew of every table
 
@@ -24,6 +24,7 @@ class CellSpec:
                               # latches: (enable pin, data pin, output pin), open while high
     max_clk_slew_ns: float | None = None   # flip-flops: the slowest clock edge characterised
     max_load_pf: float | None = None       # the largest output load characterised
+    clear: str | None = None  # flip-flops: asynchronous active-low clear pin (Q = 0 while it is 0)
     # configured cells (lab 5): configuration inputs held while the fabric runs (no timing
     # arcs, dont_use for synthesis), pins that always carry the complement of another
     # (a configuration latch's QN beside its Q), and a three-state output's disable
@@ -98,6 +99,8 @@ REGISTRY = {s.name: s for s in (
     # QN, so QN's load slows Q: at 0.3 pF on both, Q took 3.2 ns at typ, measured)
     CellSpec("cfglat_x1", 4, cfglat.cfglat_x1, "sg13g2_dlhq_1", "latch", outputs=(("Q", "IQ"), ("QN", "IQN")),
              inputs=("D", "WE"), seq=("WE", "D", "Q"), max_load_pf=LOADS_PF[2]),
+    CellSpec("tgffr_x1", 5, tgffr.tgffr_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
+             inputs=("CLK", "D", "RESET_B"), seq=("CLK", "D", "Q"), clear="RESET_B"),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),
