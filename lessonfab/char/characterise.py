@@ -27,7 +27,8 @@ from .spice import models, render, run_with_retry
 from .tables import LOADS_PF, SLEWS_NS
 
 T0 = 0.2e-9           # first edge start, s
-TMAX = "4p"          # largest time step (finer than the fastest output edge needs)
+TMAX_PS = (4, 20)    # largest time step: slew/125 within these bounds (4 ps at the fastest input
+                     # edges; 20 ps at 2.5 ns moved the delays and transitions by < 0.8 %, measured)
 SETTLE = 4e-9         # time for an output to settle after its input edge (longer where it did not)
 END_GAP = 0.1e-9     # measure windows end this much before the next edge / the end
 PIN_CAP_POINT = (0, 0)  # (slew index, load index) where pin capacitance is read
@@ -57,6 +58,10 @@ def spec_ports(cell: str) -> tuple:
     return spec, subckt_ports(spec.cdl.read_text(), cell)
 
 
+def row_tmax(slew_ns: float) -> str:
+    return f"{min(max(slew_ns * 1000 / 125, TMAX_PS[0]), TMAX_PS[1]):.1f}p"
+
+
 def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float, slew: float,
              loads=LOADS_PF, settle: float = SETTLE) -> tuple:
     """The bench for one arc at one input slew over the loads (one instance per load);
@@ -81,7 +86,7 @@ def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float, slew: float
     lo, hi = 0.2, 0.8
     deck = render("arcs.sp.j2", cell=cell, pin=arc.pin, out=arc.out, corner=corner,
                   models=models(corner), netlist=netlist, points=pts, ports=ports, side=side,
-                  lo=lo, hi=hi, step="1p", tmax=TMAX, tstop=f"{t2 + half:.4e}")
+                  lo=lo, hi=hi, step="1p", tmax=row_tmax(slew), tstop=f"{t2 + half:.4e}")
     return deck, pts
 
 
@@ -90,24 +95,43 @@ SETTLED = 0.01    # an edge's window ends with its output this close to its rail
 
 
 def measure_row(cell: str, netlist: Path, corner, arc, work: Path, log: list, slew: float, loads) -> list:
-    """Measures of one slew row: [(point, measures)]. The output must settle to its rail
-    (SETTLED) within the settle time; a row where it did not runs again with a longer one."""
+    """Measures of one slew row: [(point, measures)], in the order of loads. The output
+    must settle to its rail (SETTLED) within the settle time; the loads where it did not
+    run again, alone, with a longer one."""
     v = corner.vdd
-    for settle in SETTLE_TRIES:
+    done, todo = {}, list(loads)
+    for n, settle in enumerate(SETTLE_TRIES):
         box = {}
 
         def make(shift):
-            deck, box["pts"] = arc_deck(cell, netlist, corner, arc, shift, slew, loads, settle)
+            deck, box["pts"] = arc_deck(cell, netlist, corner, arc, shift, slew, todo, settle)
             return deck
-        m = run_with_retry(make, work, log)
-        late = [p.k for p in box["pts"] for edge, d in ((1, p.dir1), (2, p.dir2))
-                if m.get(f"vend{edge}_{p.k}") is not None
-                and abs(m[f"vend{edge}_{p.k}"] - (v if d == "rise" else 0.0)) > SETTLED * v]
+        m = run_with_retry(make, work / f"try{n}" if n else work, log)
+        late = []
+        for p in box["pts"]:
+            if any(m.get(f"vend{e}_{p.k}") is not None and abs(m[f"vend{e}_{p.k}"] - (v if d == "rise" else 0.0))
+                   > SETTLED * v for e, d in ((1, p.dir1), (2, p.dir2))):
+                late.append(p.load)
+            else:   # keep its measures under the load's index in the full row
+                j = _load_index(loads, p.load)
+                done[j] = (p, {f"{name}_{j}": x for name, _, idx, x in
+                               ((*key.rpartition("_"), x) for key, x in m.items()) if idx == str(p.k)})
         if not late:
-            return [(p, m) for p in box["pts"]]
-        log.append(f"{work.name}: output not settled after {settle * 1e9:.0f} ns at points {late}; longer settle")
+            out = []
+            for j in range(len(loads)):
+                p, mm = done[j]
+                p.k = j
+                out.append((p, mm))
+            return out
+        log.append(f"{work.name}: output not settled after {settle * 1e9:.0f} ns at loads {late} F; those again, "
+                   "longer")
+        todo = [c for c in loads if any(abs(c * 1e-12 - x) < 1e-18 for x in late)]
     raise RuntimeError(f"{cell} {corner.name} {arc.pin}->{arc.out} slew {slew} ns: output never reached its rail "
                        f"within {SETTLE_TRIES[-1] * 1e9:.0f} ns; see {work}/ngspice.log")
+
+
+def _load_index(loads, load_f: float) -> int:
+    return min(range(len(loads)), key=lambda j: abs(loads[j] * 1e-12 - load_f))
 
 
 def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,

@@ -23,7 +23,7 @@ PUSH_OUT = 0.10
 TMAX = "10p"            # largest time step
 REF_OFFSET = 3.0         # ns
 MAX_SPAN = 4.0           # ns, widest search
-RESOLUTION = 0.0005      # ns: the bracket is narrowed below 1 ps
+RESOLUTION = 0.001       # ns: the bracket is narrowed to 1 ps
 SETTLE = 3e-9            # after the slowest edge, before the next (longer where Q had not settled)
 SETTLED = 0.01           # Q this close to its rail (of VDD) at the end of an energy window
 SETTLE_TRIES = (SETTLE, 4 * SETTLE)
@@ -187,6 +187,7 @@ def constraint_table(cell, netlist, corner_name, work, log, kind, d_rises) -> li
     criterion and resolution."""
     axis = constraint_slews(cell)
     t = [[None] * len(axis) for _ in axis]
+    refs = {}    # clock-to-Q with D long settled depends on the CLK slew only: once per column
     for i, ds in enumerate(axis):
         for j, cs in enumerate(axis):
             if i and j:
@@ -195,7 +196,8 @@ def constraint_table(cell, netlist, corner_name, work, log, kind, d_rises) -> li
                 hint = 2 * t[i][j - 1] - t[i][j - 2]
             else:
                 hint = t[i][j - 1] if j else (t[i - 1][j] if i else None)
-            t[i][j] = constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, d_rises, ds, cs, hint=hint)
+            t[i][j] = constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, d_rises, ds, cs, hint=hint,
+                                 refs=refs)
     return t
 
 
@@ -234,7 +236,7 @@ HINT_SPAN = 0.02   # ns: the first bracket around a predicted value
 
 
 def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk_slew,
-               lo=-0.4, hi=0.6, hint=None) -> float:
+               lo=-0.4, hi=0.6, hint=None, refs=None) -> float:
     """Setup or hold time (ns) at one (D slew, CLK slew): the least offset that passes
     (Q captures and clock-to-Q is pushed out at most PUSH_OUT), to RESOLUTION.
 
@@ -243,7 +245,9 @@ def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk
     passing side: false position between two ends that both captured (Illinois, so both
     ends move), a secant through the two passing points nearest the boundary while the
     failing end did not capture at all, bisection when neither lands inside the bracket.
-    Each run holds one flip-flop."""
+    Each run holds one flip-flop: flip-flops whose D edges fall at different times in one
+    deck share every time step, and three cost five times one (measured). refs caches the
+    settled clock-to-Q per CLK slew across a table."""
     corner = CORNERS[corner_name]
     v = corner.vdd
     want = v if d_rises else 0.0
@@ -255,8 +259,10 @@ def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk
         runs[0] += 1
         return run_with_retry(lambda s: _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew,
                                                          clk_slew, offsets, s)[0], work / f"r{runs[0]}", log)
-    m = run([REF_OFFSET, lo, hi])
-    ref = m.get("cq_0")
+    refs = {} if refs is None else refs
+    if clk_slew not in refs:
+        refs[clk_slew] = run([REF_OFFSET]).get("cq_0")
+    ref = refs[clk_slew]
     if ref is None:
         raise RuntimeError(f"{cell} {corner_name} {kind}: no capture even with D settled; see {work}")
     limit = (1 + PUSH_OUT) * ref
@@ -270,7 +276,7 @@ def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk
 
     def passes(g):
         return g is not None and g <= 0
-    glo, ghi = margin(m, 1), margin(m, 2)
+    glo, ghi = margin(run([lo]), 0), margin(run([hi]), 0)
     seen = [(lo, glo), (hi, ghi)]
     step = hi - lo
     while passes(glo) or not passes(ghi):       # widen the failing side until lo fails and hi passes
@@ -280,11 +286,11 @@ def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk
         # one side at a time: moving both would jump past a setup of ~2 ns onto the edge before
         if passes(glo):
             hi, ghi, lo = lo, glo, lo - step
-            glo = margin(run([REF_OFFSET, lo]), 1)
+            glo = margin(run([lo]), 0)
             seen.append((lo, glo))
         else:
             lo, glo, hi = hi, ghi, hi + step
-            ghi = margin(run([REF_OFFSET, hi]), 1)
+            ghi = margin(run([hi]), 0)
             seen.append((hi, ghi))
         if hint is None or step > 4 * HINT_SPAN:
             log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
