@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..char.tables import LOADS_PF, SLEWS_NS
-from . import inv, tap, tgff, tie, tspc
+from . import inv, logic, tap, tgff, tie, tspc
 
 REF_CLK_SLEW_NS = SLEWS_NS[1]   # 0.174 ns, the reference slew of every table
 
@@ -58,6 +58,18 @@ REGISTRY = {s.name: s for s in (
 
     CellSpec("lrff_x1", 3, tspc.lrff_x1, "sg13g2_dfrbpq_1", "seq", outputs=(("Q", "IQ"),),
              inputs=("CLK", "D"), seq=("CLK", "D", "Q"), max_clk_slew_ns=REF_CLK_SLEW_NS),
+    # lab 5 / issue 14: what a synthesised design maps onto (lessonfab/cells/logic.py)
+    CellSpec("nand2_x1", 5, logic.nand2_x1, "sg13g2_nand2_1", outputs=(("Y", "!(A&B)"),), inputs=("A", "B")),
+    CellSpec("nor2_x1", 5, logic.nor2_x1, "sg13g2_nor2_1", outputs=(("Y", "!(A|B)"),), inputs=("A", "B")),
+    CellSpec("aoi21_x1", 5, logic.aoi21_x1, "sg13g2_a21oi_1", outputs=(("Y", "!((A1&A2)|B1)"),),
+             inputs=("A1", "A2", "B1")),
+    CellSpec("oai21_x1", 5, logic.oai21_x1, "sg13g2_o21ai_1", outputs=(("Y", "!((A1|A2)&B1)"),),
+             inputs=("A1", "A2", "B1")),
+    CellSpec("nand2_x2", 5, logic.nand2_x2, "sg13g2_nand2_2", outputs=(("Y", "!(A&B)"),), inputs=("A", "B")),
+    CellSpec("nor2_x2", 5, logic.nor2_x2, "sg13g2_nor2_2", outputs=(("Y", "!(A|B)"),), inputs=("A", "B")),
+    CellSpec("inv_x4", 5, logic.inv_x4, "sg13g2_inv_4", outputs=(("Y", "!A"),), inputs=("A",)),
+    CellSpec("buf_x4", 5, logic.buf_x4, "sg13g2_buf_4", outputs=(("X", "A"),), inputs=("A",)),
+    CellSpec("buf_x8", 5, logic.buf_x8, "sg13g2_buf_8", outputs=(("X", "A"),), inputs=("A",)),
     CellSpec("tap", 1, tap.tap, None, "tap"),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),

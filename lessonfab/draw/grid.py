@@ -247,15 +247,19 @@ def _join_pads(c, name, drawn, cuts):
 
 
 def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
-               rounds: int = 200, seed: int = 0) -> Canvas:
+               rounds: int = 200, seed: int = 0, bars=(), deep: bool = False) -> Canvas:
     """widen: half-column indices i after which the step to i + 1 is WIDEN longer.
     rails: (bottom net, top net), each joined by a poly rail (or None).
+    bars: nets whose neighbouring full gates (only diffusion between them) are joined
+    by a poly bar on the gate track, under other nets' Metal1 (a multi-finger stage).
+    deep: a supply contact sits on the track beside its rail when its Activ reaches
+    it, so a wire of another net may pass over the supply column on the diffusion track.
     Routing is deterministic (seed); a drawing once made is handed out as a copy."""
-    key = repr((name, items, pins, sorted(widen), rails, rounds, seed))
+    key = repr((name, items, pins, sorted(widen), rails, rounds, seed, tuple(bars), deep))
     if key not in _MADE:
         for k in range(SEED_TRIES):   # a routing whose gate pads nearly meet: route again
             try:
-                _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed + k)
+                _MADE[key] = _build(name, items, pins, widen, rails, rounds, seed + k, bars, deep)
                 break
             except PadClash as e:
                 err = e
@@ -264,7 +268,44 @@ def build_grid(name: str, items: list, pins: list, widen=(), rails=(None, None),
     return copy.deepcopy(_MADE[key])
 
 
-def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
+def _pad_rect(x, cd) -> Rect:
+    """The poly of a gate-contact candidate: its pad, and the jog back to its gate column."""
+    (j, t), i = cd.node, cd.info[0]
+    y, hp, hg = T.track_y(t), T.POLY_PAD // 2, T.GATE_L // 2
+    return Rect(min(x(j) - hp, x(i) - hg), y - hp, max(x(j) + hp, x(i) + hg), y + hp)
+
+
+PAD_STRIP = 60   # nm: the x resolution of pad zones
+
+
+def _pad_zones(x, cd) -> tuple:
+    """Zones a pad claims: its poly widened by half Gat.b on each side, in PAD_STRIP
+    steps, in the gaps below and above its track (so pads of two nets on one track or
+    on neighbouring tracks never come closer than Gat.b; conservative by a strip)."""
+    r = _pad_rect(x, cd)
+    half = rule("Gat_b") // 2
+    t = cd.node[1]
+    return tuple(("pad", row, k) for row in (t - 1, t)
+                 for k in range((r.x0 - half) // PAD_STRIP, (r.x1 + half - 1) // PAD_STRIP + 1))
+
+
+def bar_runs(cols, bars) -> list:
+    """Runs of full gates of one bar net that follow each other in an island with only
+    diffusion between them: [(net, first gate column, last gate column)], two gates or more."""
+    runs, prev = [], None
+    for i, col, isl in cols:
+        if isinstance(col, Diff):
+            continue
+        net = col.net if isinstance(col, Gate) and col.net in bars else None
+        if net and prev and prev[0] == net and prev[1] is isl and runs and runs[-1][2] == prev[2]:
+            runs[-1] = (net, runs[-1][1], i)
+        elif net:
+            runs.append((net, i, i))
+        prev = (net, isl, i) if net else None
+    return [r for r in runs if r[2] > r[1]]
+
+
+def _build(name, items, pins, widen, rails, rounds, seed, bars=(), deep=False) -> Canvas:
     c = Canvas(name)
     cols, marked = place(items)
     _x = _xs(set(widen) | marked)
@@ -309,8 +350,20 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
     static = {i: set().union(*(_covered(extent(i, h, b, band)) for h, _, band in _halves(col)))
               for i, (col, b) in gates.items()}
     rail_cands = {"n": [], "p": []}
+    hp = T.POLY_PAD // 2
+    bar_of = {}                # gate column -> its bar (net, first, last)
+    bar_rects = []             # (net, Rect) of each bar
+    for run in bar_runs(cols, bars):
+        net, a, b = run
+        for i in range(a, b + 1, 2):
+            bar_of[i] = run
+        y = T.track_y(T.TRACK_GATE)
+        # the bar alone (a pad past its end is checked against other nets' pads when drawn)
+        bar_rects.append((net, Rect(_x(a) - T.GATE_L // 2, y - hp, _x(b) + T.GATE_L // 2, y + hp)))
     for i, col, isl in cols:
         bands = band_of[id(isl)]
+        if i in bar_of:
+            continue
         if isinstance(col, Diff):
             for side, net, t in (("n", col.n, T.TRACK_NDIFF), ("p", col.p, T.TRACK_PDIFF)):
                 if net is None:
@@ -319,6 +372,9 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                     raise LayoutError(f"{name}: {net} on the wrong band")
                 if (i, side) not in active:
                     raise LayoutError(f"{name}: contact on column {i} without a device beside it")
+                beside = {"VSS": T.TRACK_BELOW_N, "VDD": T.TRACK_ABOVE_P}.get(net)
+                if deep and beside is not None and _cont_y(beside, bands[side]) is not None:
+                    t = beside
                 if _cont_y(t, bands[side]) is None:
                     raise LayoutError(f"{name}: no contact on track {t} in the {side} Activ")
                 fixed[(i, t)] = net
@@ -360,7 +416,8 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
                         cands.append(Cand((d, t), own + (("jog", far, t),), (i, d, half)))
                     elif isinstance(gates[far][0], Gate) and half == "g" and gates[far][0].net == net:
                         cands.append(Cand((d, t), own, (i, far, half)))   # one bar joins both gates
-            cands = tuple(cd for cd in cands if cd.node in grid.nodes)
+            cands = tuple(cd for cd in cands if cd.node in grid.nodes
+                          and all(_pad_rect(_x, cd).gap(r) >= rule("Gat_b") for n2, r in bar_rects if n2 != net))
             if side:
                 rail_cands[side] += cands
                 continue
@@ -371,6 +428,23 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         if rl.span[side] is not None:
             cs = tuple(cd for cd in rail_cands[side] if cd.node in grid.nodes)
             group(rl.net[side], Group("gate", cs, ("rail", side), linked=True))
+    for net, a, b in bar_runs(cols, bars):
+        if not _pad_fits(T.TRACK_GATE, gates[a][1]):
+            raise LayoutError(f"{name}: the {net} bar does not fit on the gate track")
+        # a pad on the bar, or just past its end on a diffusion column clear of other gates
+        others = [Rect(_x(i) - T.GATE_L // 2, T.POLY_BOT, _x(i) + T.GATE_L // 2, T.POLY_TOP)
+                  for i, (col, _) in gates.items() if all(h[1] != net for h in _halves(col))]
+        cs = tuple(Cand((j, T.TRACK_GATE), (), (j, j, "bar:" + net)) for j in range(a - 1, b + 2)
+                   if (j, T.TRACK_GATE) in grid.nodes
+                   and T.POLY_EDGE <= _x(j) - hp and _x(j) + hp <= c.width - T.POLY_EDGE
+                   and all(_pad_rect(_x, Cand((j, T.TRACK_GATE), (), (j,))).gap(o) >= rule("Gat_b")
+                           for o in others + [r for n2, r in bar_rects if n2 != net]))
+        group(net, Group("gate", cs, ("bar", a), linked=True))
+    if bars:   # pads of two nets (a bar's among them) keep Gat.b: each claims the strip it needs
+        for n in nets.values():
+            for g in n.groups:
+                if g.kind == "gate":
+                    g.cands = tuple(Cand(cd.node, cd.zones + _pad_zones(_x, cd), cd.info) for cd in g.cands)
     pin_tracks = tuple(t for t in grid.tracks
                        if T.track_y(t) - T.ACCESS_W // 2 - T.RAIL_W // 2 >= rule("M1_b")
                        and T.HEIGHT - T.RAIL_W // 2 - T.track_y(t) - T.ACCESS_W // 2 >= rule("M1_b"))
@@ -430,6 +504,14 @@ def _build(name, items, pins, widen, rails, rounds, seed) -> Canvas:
         tracks = sorted(p.node[1] for p in pads.get((i, "g"), ()) if p.node[0] == i)
         if any(b - a == 1 for a, b in zip(tracks, tracks[1:])):
             raise LayoutError(f"{name}: gate {i} has contacts on neighbouring tracks")
+    for net, a, b in bar_runs(cols, bars):
+        y = T.track_y(T.TRACK_GATE)
+        x0, x1 = _x(a) - hg, _x(b) + hg
+        for j in range(a - 1, b + 2):
+            for pad in pads.get((j, "bar:" + net), ()):
+                pad_at(j, T.TRACK_GATE, net)
+                x0, x1 = min(x0, _x(j) - hp), max(x1, _x(j) + hp)
+        drawn.append((net, c.rect(L.GATPOLY, x0, y - hp, x1, y + hp, net=net)))
     _join_pads(c, name, drawn, cuts)
     for side in "np":
         if rl.span[side] is not None:

@@ -285,9 +285,12 @@ class Router:
                 self._place(net, +1)
             bad_nodes, bad_zones = self._conflicts()
             if not bad_nodes and not bad_zones:
-                self._area_fix()
-                self.rounds = r + 1
-                return {n: net.name for net in self.nets for n in net.nodes}
+                cramped = self._area_fix()
+                if not cramped:
+                    self.rounds = r + 1
+                    return {n: net.name for net in self.nets for n in net.nodes}
+                # a lone node with no room to grow: make its spot dearer and negotiate on
+                bad_nodes = {n for net in cramped for n in net.nodes}
             for n in bad_nodes:
                 self.hist[n] = self.hist.get(n, 0) + 1
             for z in bad_zones:
@@ -298,9 +301,11 @@ class Router:
         err.bad = sorted(bad_nodes)
         raise err
 
-    def _area_fix(self):
-        """A net of a single node gets a second one (M1.d)."""
+    def _area_fix(self) -> list:
+        """A net of a single node gets a second one (M1.d); returns the nets that
+        found no room (nothing is changed then)."""
         taken = {n: net.name for net in self.nets for n in net.nodes}
+        grown, cramped = [], []
         keep = {n: net.name for net in self.nets for n in net.keep}
         for net in self.nets:
             if len(net.nodes) != 1 or net.rail is not None:
@@ -312,6 +317,11 @@ class Router:
                         and all(taken.get((k, u), net.name) == net.name for k in self.g.close.get(j, ()))):
                     net.nodes.add(m)
                     taken[m] = net.name
+                    grown.append((net, m))
                     break
             else:
-                raise RouteError(f"net {net.name}: a single node with no room to grow")
+                cramped.append(net)
+        if cramped:
+            for net, m in grown:
+                net.nodes.discard(m)
+        return cramped

@@ -1,0 +1,11 @@
+* oai21_x1: Y = !((A1 | A2) & B1). NMOS: A1 || A2 in series with B1; PMOS: A1-A2 in series beside B1.
+* NMOS 770 nm: the full band, so the supply contact sits beside the VSS rail and n1 passes over it.
+.SUBCKT oai21_x1 A1 A2 B1 Y VDD VSS
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B
+MN0 n1 A2 VSS VSS sg13_lv_nmos m=1 w=770.00n l=130.00n ng=1
+MN1 n1 A1 VSS VSS sg13_lv_nmos m=1 w=770.00n l=130.00n ng=1
+MN2 Y B1 n1 VSS sg13_lv_nmos m=1 w=770.00n l=130.00n ng=1
+MP0 p1 A2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y A1 p1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 Y B1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,93 @@
+"""Logic and drive cells a synthesised design maps onto (issue 14): NAND, NOR, AOI/OAI,
+XOR/XNOR, MUX, and the stronger inverter and buffers. Schematics: cdl/<cell>.cdl.
+
+Every cell is one row of islands routed by draw/grid.py. Columns are listed left to
+right as Diff(NMOS net, PMOS net) and Gate(net); None is a diffusion without contact
+(a series node). What each layout relies on:
+- multi-finger stages join their gates with a poly bar on the gate track (`bars`),
+  under the output's Metal1;
+- oai21's NMOS fills the band (770 nm) so its VSS contact sits beside the rail and the
+  series node n1 passes over it on the diffusion track (`deep`);
+- Wide steps where a gate contact and a wire must sit side by side.
+"""
+from ..draw.grid import Wide, build_grid
+from ..draw.stack import Diff, Gate, Island
+
+# Device sizes (nm): the only numbers this module states (the kit's peers' widths).
+SIZES = {
+    "x1": {"wn": 740, "wp": 1120},
+    "oai21": {"wn": 770, "wp": 1120},
+    "nand2_x2": {"wn": 720, "wp": 1120},
+}
+
+SUP = Diff("VSS", "VDD")
+
+
+def _isl(size: str, cols: list) -> Island:
+    s = SIZES[size]
+    return Island(s["wn"], s["wp"], cols)
+
+
+def _fingers(a: str, y: str, n: int) -> list:
+    """An n-finger inverter from a supply column: S a Y a S a Y ..."""
+    cols = [SUP]
+    for k in range(n):
+        cols += [Gate(a), Diff(y, y) if k % 2 == 0 else SUP]
+    return cols
+
+
+def nand2_x1():
+    # NMOS Y-A-B-VSS in series; PMOS VDD-A-Y-B-VDD
+    return build_grid("nand2_x1", [_isl("x1", [Diff("Y", "VDD"), Gate("A"), Diff(None, "Y"), Gate("B"), SUP])],
+                      ["A", "B", "Y"])
+
+
+def nor2_x1():
+    return build_grid("nor2_x1", [_isl("x1", [Diff("VSS", "Y"), Gate("A"), Diff("Y", None), Gate("B"), SUP])],
+                      ["A", "B", "Y"])
+
+
+def aoi21_x1():
+    # NMOS VSS-A2-A1-Y-B1-VSS; PMOS p-A2-VDD-A1-p-B1-Y (p joined on track 5)
+    return build_grid("aoi21_x1", [_isl("x1", [Diff("VSS", "p"), Gate("A2"), Diff(None, "VDD"), Gate("A1"), Wide(),
+                                               Diff("Y", "p"), Wide(), Gate("B1"), Diff("VSS", "Y")])],
+                      ["A1", "A2", "B1", "Y"])
+
+
+def oai21_x1():
+    # NMOS n1-A2-VSS-A1-n1-B1-Y; PMOS VDD-A2-A1-Y-B1-VDD
+    return build_grid("oai21_x1", [_isl("oai21", [Diff("n1", "VDD"), Gate("A2"), Diff("VSS", None), Gate("A1"),
+                                                  Diff("n1", "Y"), Gate("B1"), Diff("Y", "VDD")])],
+                      ["A1", "A2", "B1", "Y"], deep=True)
+
+
+def nand2_x2():
+    return build_grid("nand2_x2", [_isl("nand2_x2", [Diff("Y", "Y"), Wide(), Gate("A"), Diff(None, "VDD"), Gate("B"),
+                                                     Diff("VSS", "Y"), Gate("B"), Diff(None, "VDD"), Gate("A"), Wide(),
+                                                     Diff("Y", "Y")])],
+                      ["A", "B", "Y"])
+
+
+def nor2_x2():
+    return build_grid("nor2_x2", [_isl("x1", [SUP, Wide(), Gate("A"), Diff("Y", None), Gate("B"), Diff("VSS", "Y"),
+                                              Gate("B"), Diff("Y", None), Gate("A"), SUP])],
+                      ["A", "B", "Y"])
+
+
+def inv_x4():
+    return build_grid("inv_x4", [_isl("x1", _fingers("A", "Y", 4))], ["A", "Y"], bars=("A",))
+
+
+def _buf(name: str, n: int):
+    """A two-finger input inverter (A -> n1) sharing its supply column with an
+    n-finger output inverter (n1 -> X); the Wide step makes room for n1's gate contact."""
+    cols = [SUP, Gate("A"), Diff("n1", "n1"), Gate("A"), Wide()] + _fingers("n1", "X", n)
+    return build_grid(name, [_isl("x1", cols)], ["A", "X"], bars=("A", "n1"))
+
+
+def buf_x4():
+    return _buf("buf_x4", 4)
+
+
+def buf_x8():
+    return _buf("buf_x8", 8)

@@ -1,0 +1,5 @@
+// buf_x4: X = A
+`timescale 1ns/1ps
+module buf_x4 (input A, output X);
+  assign X = A;
+endmodule

@@ -1,0 +1,5 @@
+// nand2_x2: Y = !(A & B)
+`timescale 1ns/1ps
+module nand2_x2 (input A, input B, output Y);
+  assign Y = ~(A & B);
+endmodule
