@@ -244,31 +244,9 @@ def write_views() -> dict:
 
 
 def timing_rows() -> list:
-    """Delay, input capacitance and leakage beside the kit peer, from both Liberty files."""
-    from .char.corners import CORNERS
-    from .kit import kit_lib
-    from .verify.viewcheck import liberty_table, lookup
-    from .views.verilog import REF_LOAD, REF_SLEW
-    lines = ["", f"Timing after extraction (C-only), input slew {REF_SLEW} ns (20-80 %), load {REF_LOAD} pF; "
-             "ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.", "",
-             "| cell | corner | rise ns | kit rise ns | fall ns | kit fall ns |", "|---|---|---|---|---|---|"]
-    for corner in ("typ", "slow"):
-        path = liberty.lib_path(BUILD, corner)
-        if not path.exists():
-            return []
-        ours, kit = path.read_text(), kit_lib(corner)
-        for name, spec in REGISTRY.items():
-            if spec.kind != "logic":
-                continue
-            out, pin = spec.outputs[0][0], spec.inputs[0]
-            vals = []
-            for text, cell in ((ours, name), (kit, spec.kit_peer)):
-                for table in ("cell_rise", "cell_fall"):
-                    i1, i2, v = liberty_table(text, cell, out, pin, table)
-                    # the kit's load axis differs for bigger cells: interpolate as a timer would
-                    vals.append(f"{lookup(i1, i2, v, REF_SLEW, REF_LOAD):.4f}")
-            lines.append(f"| {name} | {corner} | {vals[0]} | {vals[2]} | {vals[1]} | {vals[3]} |")
-    return lines
+    """Area and delay of every logic cell beside its kit peer (lessonfab/report/logic.py)."""
+    from .report import logic
+    return logic.summary_rows()
 
 
 def write_summary(manifest: dict) -> None:

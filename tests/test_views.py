@@ -115,7 +115,8 @@ def test_extracted_delay_within_the_verilog_model(manifest, name, corner, tmp_pa
     body = re.search(rf"module {name} .*?endmodule", model, re.S).group(0)
     slot = ("fast", "typ", "slow").index(corner)
     for a in arcs(REGISTRY[name]):
-        m = re.search(rf"\({a.pin} => {a.out}\) = \(([\d.:]+), ([\d.:]+)\)", body)
+        cond = re.escape(f"if ({verilog.condition(a.side)}) ") if a.conditional else r"(?<!\) )"
+        m = re.search(rf"{cond}\({a.pin} => {a.out}\) = \(([\d.:]+), ([\d.:]+)\)", body)
         model_rise, model_fall = (float(t.split(":")[slot]) for t in m.groups())
         res = measure_arc(name, (BUILD / "pex" / name / f"{name}_c.spice").resolve(), CORNERS[corner], a,
                           tmp_path, [], slews=(verilog.REF_SLEW,), loads=(verilog.REF_LOAD,))

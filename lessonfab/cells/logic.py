@@ -8,7 +8,9 @@ right as Diff(NMOS net, PMOS net) and Gate(net); None is a diffusion without con
   under the output's Metal1;
 - oai21's NMOS fills the band (770 nm) so its VSS contact sits beside the rail and the
   series node n1 passes over it on the diffusion track (`deep`);
-- Wide steps where a gate contact and a wire must sit side by side.
+- Wide steps where a gate contact and a wire must sit side by side;
+- xnor2 (NAND2 into OAI21) and the other two-stage cells have PMOS 980 nm so gate
+  contacts fit on track 4 as well as on the gate track.
 """
 from ..draw.grid import Wide, build_grid
 from ..draw.stack import Diff, Gate, Island
@@ -16,6 +18,9 @@ from ..draw.stack import Diff, Gate, Island
 # Device sizes (nm): the only numbers this module states (the kit's peers' widths).
 SIZES = {
     "x1": {"wn": 740, "wp": 1120},
+    # PMOS 980 nm: gate contacts fit on track 4 too, which the two-stage cells need
+    "two_stage": {"wn": 740, "wp": 980},
+    "xor2": {"wn": 770, "wp": 980},
     "oai21": {"wn": 770, "wp": 1120},
     "nand2_x2": {"wn": 720, "wp": 1120},
 }
@@ -91,3 +96,26 @@ def buf_x4():
 
 def buf_x8():
     return _buf("buf_x8", 8)
+
+
+def xnor2_x1():
+    """Y = !(A ^ B) = OAI21(A, B, n) with n = NAND2(A, B). Islands: the OAI's n input
+    stage (Y-n-q over VDD-n-Y); then the OAI's A||B pull-down to q beside the NAND
+    (NMOS VSS-A-q-B-VSS-A-x-B-n, PMOS Y-A-m-B-VDD-A-n-B-VDD)."""
+    return build_grid("xnor2_x1", [
+        _isl("two_stage", [Diff("Y", "VDD"), Gate("n"), Diff("q", "Y")]),
+        _isl("two_stage", [Wide(), Diff("VSS", "Y"), Wide(), Gate("A"), Diff("q", None), Gate("B"), SUP, Gate("A"),
+                           Diff(None, "n"), Gate("B"), Diff("n", "VDD")]),
+    ], ["A", "B", "Y"], deep=True)
+
+
+def xor2_x1():
+    """X = A ^ B = AOI21(A, B, n) with n = NOR2(A, B). Islands: the AOI (NMOS
+    VSS-n-X-A-m-B-VSS, PMOS X-n-p-A-VDD-B-p), then the NOR (NMOS VSS-B-n-A-VSS, PMOS
+    n-B-x-A-VDD). NMOS 770 nm: VSS contacts beside the rail leave the diffusion track
+    to wires (`deep`)."""
+    return build_grid("xor2_x1", [
+        _isl("xor2", [Diff("VSS", "X"), Wide(), Gate("n"), Diff("X", "p"), Wide(), Gate("A"), Diff(None, "VDD"),
+                      Gate("B"), Wide(), Diff("VSS", "p")]),
+        _isl("xor2", [Diff("VSS", "n"), Gate("B"), Diff("n", None), Gate("A"), Wide(), SUP]),
+    ], ["A", "B", "X"], deep=True)

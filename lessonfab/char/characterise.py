@@ -114,6 +114,7 @@ def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
             even = (res["rise_power"][i][j] + res["fall_power"][i][j]) / 2
             res["rise_power"][i][j] = res["fall_power"][i][j] = even
     return {"pin": arc.pin, "out": arc.out, "positive": arc.positive, "side": list(arc.side),
+            "conditional": arc.conditional,
             "slews": list(slews), "loads": list(loads), **res, "pin_cap": caps}
 
 

@@ -3,8 +3,8 @@
 `python -m lessonfab.flow.design` rewrites the committed files; a test fails when they
 differ from what REGISTRY gives (a newly registered cell shows up there first).
 
-The library has only single-input logic cells, ties and D flip-flops (no gate joins
-two signals), so the block is built of:
+The block is built of (a multi-input logic cell carries the chain on its first input,
+its other inputs tied to the state that sensitises it):
 - per flip-flop kind, BITS shift registers DEPTH deep, every stage followed by one
   logic cell (all logic cells in turn), fed from `din` through the buffer driving
   every chain's first stage (a real fanout load);
@@ -39,10 +39,18 @@ def of_kind(kind):
     return [n for n, s in REGISTRY.items() if s.kind == kind]
 
 
+def side(name: str) -> dict:
+    """Constant side inputs of a logic cell in a chain: its first input carries the
+    signal, the others hold the state that sensitises it (its first characterised arc),
+    so a nand2 passes the signal inverted and an xor2 passes it at all."""
+    from ..char.arcs import arcs
+    return dict(arcs(REGISTRY[name])[0].side) if len(REGISTRY[name].inputs) > 1 else {}
+
+
 def transfer(name: str) -> tuple:
-    """(out for 0, out for 1) of a logic cell with every input tied to one signal."""
+    """(out for 0, out for 1) of a logic cell with its first input on the signal."""
     s = REGISTRY[name]
-    return tuple(evaluate(s.outputs[0][1], {p: v for p in s.inputs}) for v in (0, 1))
+    return tuple(evaluate(s.outputs[0][1], {**side(name), s.inputs[0]: v}) for v in (0, 1))
 
 
 def compose(f: tuple, g: tuple) -> tuple:
@@ -76,8 +84,9 @@ def inst(cell: str, iname: str, conn: dict) -> str:
 
 
 def logic_inst(cell: str, iname: str, a: str, y: str) -> str:
+    """The cell's first input on a, its side inputs on constants (the flow ties them)."""
     s = REGISTRY[cell]
-    conn = {p: a for p in s.inputs}
+    conn = {s.inputs[0]: a, **{p: f"1'b{v}" for p, v in side(cell).items()}}
     conn[s.outputs[0][0]] = y
     return inst(cell, iname, conn)
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 OUT = ROOT / "reports" / "unmet.md"
 
 # modules that state targets (add yours: one function, targets())
-PROVIDERS = ("lessonfab.report.lab2",)
+PROVIDERS = ("lessonfab.report.lab2", "lessonfab.report.logic")
 
 
 @dataclass(frozen=True)

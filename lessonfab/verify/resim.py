@@ -37,7 +37,7 @@ def check(lib: Path, pex_dir: Path, work: Path, seed: int, cells=None) -> list:
             continue   # flip-flops are re-simulated by their own tests (tests/test_lab2.py)
         for a in arcs(spec)[:1]:
             table = rng.choice(TABLES)
-            i1, i2, vals = liberty_table(text, name, a.out, a.pin, table)
+            i1, i2, vals = liberty_table(text, name, a.out, a.pin, table, when=a.when if a.conditional else None)
             si, li = rng.randrange(len(i1)), rng.randrange(len(i2))
             res = measure_arc(name, (pex_dir / name / f"{name}_c.spice").resolve(), corner, a,
                               work / f"{name}_{seed}", [], slews=(i1[si],), loads=(i2[li],))

@@ -9,14 +9,17 @@ from .tools import tool
 PROBE_CELL, PROBE_IN, PROBE_OUT = "inv_x1", "A", "Y"
 
 
-def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str) -> tuple:
-    """(index_1, index_2, values) of one NLDM table in a Liberty text."""
+def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str, when: str | None = None) -> tuple:
+    """(index_1, index_2, values) of one NLDM table in a Liberty text: the first timing
+    group of that related pin, or the one with `when : "<when>"` when given ("": the
+    first one without a when)."""
     m = re.search(rf"cell \(\"?{cell}\"?\) \{{(.*?)\n  \}}", lib_text, re.S)
     if not m:
         raise ValueError(f"no cell {cell} in the Liberty")
     p = re.search(rf"pin \({pin}\) \{{(.*?)\n    \}}", m.group(1), re.S)
     for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", p.group(1), re.S):
-        if f'related_pin : "{related}"' in t.group(1):
+        cond = re.search(r'when : "([^"]*)"', t.group(1))
+        if f'related_pin : "{related}"' in t.group(1) and (when is None or (cond.group(1) if cond else "") == when):
             v = re.search(rf"{table} \((\w+)\) \{{(.*?values \(.*?\);)", t.group(1), re.S)
             body = v.group(2)
             rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', body.split("values", 1)[1])]
@@ -26,6 +29,31 @@ def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str) 
             i2 = [float(x) for x in re.search(r'index_2 \("([^"]+)"\)', idx).group(1).split(",")]
             return i1, i2, rows
     raise ValueError(f"no timing {related}->{pin} in {cell}")
+
+
+def timing_whens(lib_text: str, cell: str, pin: str, related: str) -> list:
+    """The `when` of every timing group related_pin -> pin (None: unconditional)."""
+    m = re.search(rf"cell \(\"?{cell}\"?\) \{{(.*?)\n  \}}", lib_text, re.S)
+    p = re.search(rf"pin \({pin}\) \{{(.*?)\n    \}}", m.group(1), re.S)
+    out = []
+    for t in re.finditer(r"timing \(\) \{(.*?)\n      \}", p.group(1), re.S):
+        if f'related_pin : "{related}"' in t.group(1):
+            w = re.search(r'when : "([^"]*)"', t.group(1))
+            out.append(w.group(1) if w else None)
+    return out
+
+
+def worst_delay(lib_text: str, cell: str, pin: str, related: str, slew: float, load: float) -> tuple:
+    """(ns, table, when): the largest cell_rise/cell_fall of every timing group
+    related -> pin at (slew, load), interpolated as a timer would."""
+    worst = (-1.0, None, None)
+    for w in timing_whens(lib_text, cell, pin, related):
+        for table in ("cell_rise", "cell_fall"):
+            i1, i2, v = liberty_table(lib_text, cell, pin, related, table, when=w or "")
+            d = lookup(i1, i2, v, slew, load)
+            if d > worst[0]:
+                worst = (d, table, w)
+    return worst
 
 
 def sta_reads(lib: Path) -> dict:

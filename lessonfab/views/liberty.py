@@ -44,16 +44,31 @@ def cell_view(name: str, char: dict | None) -> dict:
                                "rise": fmt(c["rise"]), "fall": fmt(c["fall"]), "clock": False, "constraints": []})
     for out, fn in spec.outputs:
         arcs = []
-        for a in char["arcs"]:
-            if a["out"] != out:
-                continue
-            arcs.append({"pin": a["pin"], "sense": "positive_unate" if a["positive"] else "negative_unate",
-                         "type": "combinational", "delay_template": "DELAY_5x5", "power_template": "POWER_5x5",
-                         **{t: [row(r) for r in a[t]] for t in
-                            ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                             "rise_power", "fall_power")}})
+        for pin in spec.inputs:
+            mine = [a for a in char["arcs"] if a["out"] == out and a["pin"] == pin]
+            for a in mine:
+                arcs.append(_arc(a, a.get("conditional", False)))
+            if len(mine) > 1:   # a non-unate input: the worse of its senses, unconditional, after them
+                worst = {t: [[max(v) for v in zip(*rows)] for rows in zip(*(m[t] for m in mine))]
+                         for t in DELAY_TABLES}
+                arcs.append({**_arc({**mine[0], **worst}, False), "sense": "non_unate", "power": False})
         view["outputs"].append({"name": out, "function": fn, "arcs": arcs})
     return view
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _arc(a: dict, conditional: bool) -> dict:
+    """A combinational timing group (and its internal power); a conditional one (one sense
+    of a non-unate input) states its side state as `when` and `sdf_cond`."""
+    side = [tuple(s) for s in a["side"]]
+    return {"pin": a["pin"], "sense": "positive_unate" if a["positive"] else "negative_unate",
+            "type": "combinational", "delay_template": "DELAY_5x5", "power_template": "POWER_5x5",
+            "when": "&".join(p if v else f"!{p}" for p, v in side) if conditional else None,
+            "sdf_cond": " && ".join(f"{p} == 1'b{v}" for p, v in side) if conditional else None,
+            "power": True,
+            **{t: [row(r) for r in a[t]] for t in DELAY_TABLES + ("rise_power", "fall_power")}}
 
 
 def seq_view(view: dict, spec, char: dict) -> dict:

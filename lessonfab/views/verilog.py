@@ -22,9 +22,16 @@ def ceil_ps(ns: float) -> str:
     return f"{math.ceil(ns * 1000 - 1e-6) / 1000:.3f}"
 
 
-def model_delay(char: dict, arc_pin: str, out: str, edge: str) -> float:
-    (a,) = [a for a in char["arcs"] if a["pin"] == arc_pin and a["out"] == out]
+def model_delay(char: dict, arc_pin: str, out: str, edge: str, side=None) -> float:
+    """The arc's delay at the reference point; side picks one sense of a non-unate input."""
+    (a,) = [a for a in char["arcs"] if a["pin"] == arc_pin and a["out"] == out
+            and (side is None or a["side"] == side)]
     return a[f"cell_{edge}"][REF[0]][REF[1]]
+
+
+def condition(side) -> str:
+    """A side state as a Verilog condition (the Liberty's sdf_cond)."""
+    return " && ".join(f"{p} == 1'b{v}" for p, v in side)
 
 
 def specify_seq(name: str, chars: dict, char_dir: Path) -> str:
@@ -55,9 +62,13 @@ def specify(name: str, chars: dict) -> str:
         for a in chars["typ"]["arcs"]:
             if a["out"] != out:
                 continue
-            trip = {e: ":".join(ceil_ps(model_delay(chars[c], a["pin"], out, e)) for c in ORDER)
+            cond = a.get("conditional", False)
+            side = a["side"] if cond else None
+            trip = {e: ":".join(ceil_ps(model_delay(chars[c], a["pin"], out, e, side)) for c in ORDER)
                     for e in ("rise", "fall")}
-            lines.append(f"    ({a['pin']} => {out}) = ({trip['rise']}, {trip['fall']});")
+            # one sense of a non-unate input: a state-dependent path under its side state
+            pre = f"if ({condition(a['side'])}) " if cond else ""
+            lines.append(f"    {pre}({a['pin']} => {out}) = ({trip['rise']}, {trip['fall']});")
     if not lines:
         return ""
     return ("  specify\n    // (fast:typ:slow) ns at input slew "

@@ -1,0 +1,94 @@
+"""Issue 14's figures for the logic cells (kind "logic"), against their kit peers:
+area (the geometric mean over all of them) and delay at typ, as unmet-list targets and
+as the table in reports/summary.md.
+
+Delay of a cell: the largest cell_rise / cell_fall of every timing group of every input
+(both senses of a non-unate one) at input slew REF_SLEW and load REF_LOAD, read from our
+Liberty (build/lib) and from the kit's sg13g2_stdcell Liberty of the same corner,
+interpolated as a timer would (the kit's load axis differs for its bigger cells).
+"""
+import math
+
+from .. import template as T
+from ..cells import REGISTRY
+from ..kit import kit_lib, kit_sizes
+from ..views.verilog import REF_LOAD, REF_SLEW
+from .unmet import Target
+
+SOURCE = "issue 14"
+AREA_TARGET = 0.75        # geomean of our area / the kit peer's, all logic cells
+DELAY_TARGET = 1.1        # each logic cell's delay / its kit peer's, typ
+
+
+def logic_cells() -> list:
+    return [n for n, s in REGISTRY.items() if s.kind == "logic" and s.kit_peer]
+
+
+def area_ratio(name: str, kit: dict) -> float:
+    w, h = kit[REGISTRY[name].kit_peer]
+    return REGISTRY[name].make().width * T.HEIGHT / 1e6 / (w * h)
+
+
+def geomean(values) -> float:
+    values = list(values)
+    return math.exp(sum(math.log(v) for v in values) / len(values))
+
+
+def cell_delay(lib_text: str, cell: str, spec) -> tuple:
+    """(ns, input pin, table, when) of the cell's worst arc at the reference point."""
+    from ..verify.viewcheck import worst_delay
+    out = spec.outputs[0][0]
+    return max((worst_delay(lib_text, cell, out, p, REF_SLEW, REF_LOAD) + (p,) for p in spec.inputs),
+               key=lambda x: x[0])
+
+
+def delays(corner: str) -> dict:
+    """{cell: (ours ns, kit ns, input pin, table)}; FileNotFoundError without our Liberty."""
+    from ..build import BUILD
+    from ..views import liberty
+    ours = liberty.lib_path(BUILD, corner).read_text()
+    kit = kit_lib(corner)
+    out = {}
+    for n in logic_cells():
+        spec = REGISTRY[n]
+        d, table, _, pin = cell_delay(ours, n, spec)
+        k, _, _, _ = cell_delay(kit, spec.kit_peer, spec)
+        out[n] = (d, k, pin, table)
+    return out
+
+
+def targets() -> list:
+    kit = kit_sizes()
+    cells = logic_cells()
+    g = geomean(area_ratio(n, kit) for n in cells)
+    rows = [Target(f"geomean area of the {len(cells)} logic cells / their kit peers", f"<= {AREA_TARGET}x",
+                   f"{g:.3f}x", "-", g <= AREA_TARGET, SOURCE)]
+    for n, (d, k, pin, table) in delays("typ").items():
+        r = d / k
+        rows.append(Target(f"{n} delay / {REGISTRY[n].kit_peer} (worst arc, {pin} {table}, slew {REF_SLEW} ns, "
+                           f"load {REF_LOAD} pF, kit Liberty)", f"<= {DELAY_TARGET}x",
+                           f"{r:.2f}x ({d:.4f} vs {k:.4f} ns)", "typ", r <= DELAY_TARGET, SOURCE))
+    return rows
+
+
+def summary_rows() -> list:
+    """Markdown lines for reports/summary.md: area and delay beside the kit peer."""
+    kit = kit_sizes()
+    cells = logic_cells()
+    try:
+        d = {c: delays(c) for c in ("typ", "slow")}
+    except FileNotFoundError:
+        return []
+    lines = ["", f"Logic cells beside their kit peers. Delay: the worst arc (every input, both senses of a "
+             f"non-unate one, cell_rise and cell_fall) at input slew {REF_SLEW} ns (20-80 %), load {REF_LOAD} pF, "
+             "from our Liberty (C-only extraction) and the kit's sg13g2_stdcell Liberty of the same corner. "
+             f"Targets (issue 14): geomean area <= {AREA_TARGET}x, delay at typ <= {DELAY_TARGET}x.", "",
+             "| cell | kit peer | area ratio | typ ns | kit typ ns | typ ratio | slow ns | kit slow ns | worst arc (typ) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for n in cells:
+        t, s = d["typ"][n], d["slow"][n]
+        lines.append(f"| {n} | {REGISTRY[n].kit_peer} | {area_ratio(n, kit):.2f} | {t[0]:.4f} | {t[1]:.4f} | "
+                     f"{t[0] / t[1]:.2f} | {s[0]:.4f} | {s[1]:.4f} | {t[2]} {t[3]} |")
+    lines.append(f"| geomean ({len(cells)} cells) | | {geomean(area_ratio(n, kit) for n in cells):.3f} | | | "
+                 f"{geomean(d['typ'][n][0] / d['typ'][n][1] for n in cells):.2f} | | | |")
+    return lines
