@@ -9,8 +9,8 @@ right as Diff(NMOS net, PMOS net) and Gate(net); None is a diffusion without con
 - oai21's NMOS fills the band (770 nm) so its VSS contact sits beside the rail and the
   series node n1 passes over it on the diffusion track (`deep`);
 - Wide steps where a gate contact and a wire must sit side by side;
-- xnor2 (NAND2 into OAI21) and the other two-stage cells have PMOS 980 nm so gate
-  contacts fit on track 4 as well as on the gate track.
+- xor2 (NOR2 into AOI21) has PMOS 980 nm so gate contacts fit on track 4 as well as on
+  the gate track.
 """
 from ..draw.grid import Wide, build_grid
 from ..draw.stack import Diff, Gate, Island
@@ -18,8 +18,9 @@ from ..draw.stack import Diff, Gate, Island
 # Device sizes (nm): the only numbers this module states (the kit's peers' widths).
 SIZES = {
     "x1": {"wn": 740, "wp": 1120},
-    # PMOS 980 nm: gate contacts fit on track 4 too, which the two-stage cells need
-    "two_stage": {"wn": 740, "wp": 980},
+    # NMOS 770 nm (the full band): VSS contacts beside the rail (`deep`)
+    "xnor2": {"wn": 770, "wp": 1120},
+    # and PMOS 980 nm: gate contacts fit on track 4 as well, which xor2 needs
     "xor2": {"wn": 770, "wp": 980},
     "oai21": {"wn": 770, "wp": 1120},
     "nand2_x2": {"wn": 720, "wp": 1120},
@@ -101,11 +102,11 @@ def buf_x8():
 def xnor2_x1():
     """Y = !(A ^ B) = OAI21(A, B, n) with n = NAND2(A, B). Islands: the OAI's n input
     stage (Y-n-q over VDD-n-Y); then the OAI's A||B pull-down to q beside the NAND
-    (NMOS VSS-A-q-B-VSS-A-x-B-n, PMOS Y-A-m-B-VDD-A-n-B-VDD)."""
+    (NMOS VSS-A-q-B-VSS-A-r1-B-n, PMOS Y-A-m-B-VDD-A-n-B-VDD). NMOS 770 nm (`deep`)."""
     return build_grid("xnor2_x1", [
-        _isl("two_stage", [Diff("Y", "VDD"), Gate("n"), Diff("q", "Y")]),
-        _isl("two_stage", [Wide(), Diff("VSS", "Y"), Wide(), Gate("A"), Diff("q", None), Gate("B"), SUP, Gate("A"),
-                           Diff(None, "n"), Gate("B"), Diff("n", "VDD")]),
+        _isl("xnor2", [Diff("Y", "VDD"), Wide(), Gate("n"), Diff("q", "Y")]),
+        _isl("xnor2", [Diff("VSS", "Y"), Gate("A"), Wide(), Diff("q", None), Gate("B"), SUP, Wide(), Gate("A"),
+                       Diff(None, "n"), Gate("B"), Wide(), Diff("n", "VDD")]),
     ], ["A", "B", "Y"], deep=True)
 
 
