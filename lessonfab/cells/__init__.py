@@ -69,6 +69,8 @@ REGISTRY = {s.name: s for s in (
     CellSpec("nor2_x2", 5, logic.nor2_x2, "sg13g2_nor2_2", outputs=(("Y", "!(A|B)"),), inputs=("A", "B")),
     CellSpec("xor2_x1", 5, logic.xor2_x1, "sg13g2_xor2_1", outputs=(("X", "(A^B)"),), inputs=("A", "B")),
     CellSpec("xnor2_x1", 5, logic.xnor2_x1, "sg13g2_xnor2_1", outputs=(("Y", "!(A^B)"),), inputs=("A", "B")),
+    CellSpec("mux2_x1", 5, logic.mux2_x1, "sg13g2_mux2_1", outputs=(("X", "(S&A1)|(!S&A0)"),),
+             inputs=("A0", "A1", "S")),
     CellSpec("inv_x4", 5, logic.inv_x4, "sg13g2_inv_4", outputs=(("Y", "!A"),), inputs=("A",)),
     CellSpec("buf_x4", 5, logic.buf_x4, "sg13g2_buf_4", outputs=(("X", "A"),), inputs=("A",)),
     CellSpec("buf_x8", 5, logic.buf_x8, "sg13g2_buf_8", outputs=(("X", "A"),), inputs=("A",)),

@@ -22,8 +22,13 @@ SIZES = {
     "xnor2": {"wn": 770, "wp": 1120},
     # and PMOS 980 nm: gate contacts fit on track 4 as well, which xor2 needs
     "xor2": {"wn": 770, "wp": 980},
+    # PMOS 990 nm: the widest under a top poly rail (the kit's mux2_1 core has 1 um)
+    "mux2": {"wn": 770, "wp": 990},
     "oai21": {"wn": 770, "wp": 1120},
     "nand2_x2": {"wn": 720, "wp": 1120},
+    "inv_x4": {"fingers": 4},
+    "buf_x4": {"fingers": 4},     # the output stage; the input inverter has two
+    "buf_x8": {"fingers": 8},
 }
 
 SUP = Diff("VSS", "VDD")
@@ -81,22 +86,22 @@ def nor2_x2():
 
 
 def inv_x4():
-    return build_grid("inv_x4", [_isl("x1", _fingers("A", "Y", 4))], ["A", "Y"], bars=("A",))
+    return build_grid("inv_x4", [_isl("x1", _fingers("A", "Y", SIZES["inv_x4"]["fingers"]))], ["A", "Y"], bars=("A",))
 
 
-def _buf(name: str, n: int):
+def _buf(name: str):
     """A two-finger input inverter (A -> n1) sharing its supply column with an
     n-finger output inverter (n1 -> X); the Wide step makes room for n1's gate contact."""
-    cols = [SUP, Gate("A"), Diff("n1", "n1"), Gate("A"), Wide()] + _fingers("n1", "X", n)
+    cols = [SUP, Gate("A"), Diff("n1", "n1"), Gate("A"), Wide()] + _fingers("n1", "X", SIZES[name]["fingers"])
     return build_grid(name, [_isl("x1", cols)], ["A", "X"], bars=("A", "n1"))
 
 
 def buf_x4():
-    return _buf("buf_x4", 4)
+    return _buf("buf_x4")
 
 
 def buf_x8():
-    return _buf("buf_x8", 8)
+    return _buf("buf_x8")
 
 
 def xnor2_x1():
@@ -120,3 +125,17 @@ def xor2_x1():
                       Gate("B"), Wide(), Diff("VSS", "p")]),
         _isl("xor2", [Diff("VSS", "n"), Gate("B"), Diff("n", None), Gate("A"), Wide(), SUP]),
     ], ["A", "B", "X"], deep=True)
+
+
+def mux2_x1():
+    """X = S ? A1 : A0 = !n6, n6 = AOI22(A0, Sb, A1, S) with its true dual as pull-up
+    (A0 || Sb in series with A1 || S), so every core column is a full gate: NMOS
+    VSS-Sb-A0-n6-A1-S-VSS, PMOS q-Sb-VDD-A0-q-A1-n6-S-q. Islands: the S inverter (Sb),
+    the core, the output inverter. S's two gates hang on a poly rail along the cell top,
+    which crosses the Metal1 of Sb and n6 (PMOS 990 nm: the widest under a top rail)."""
+    return build_grid("mux2_x1", [
+        _isl("mux2", [SUP, Gate("S"), Diff("Sb", "Sb")]),
+        _isl("mux2", [Diff("VSS", "q"), Gate("Sb"), Diff(None, "VDD"), Gate("A0"), Diff("n6", "q"), Gate("A1"),
+                      Diff(None, "n6"), Gate("S"), Diff("VSS", "q")]),
+        _isl("mux2", [SUP, Gate("n6"), Diff("X", "X")]),
+    ], ["A0", "A1", "S", "X"], rails=(None, "S"), deep=True)

@@ -275,7 +275,7 @@ def _pad_rect(x, cd) -> Rect:
     return Rect(min(x(j) - hp, x(i) - hg), y - hp, max(x(j) + hp, x(i) + hg), y + hp)
 
 
-PAD_STRIP = 60   # nm: the x resolution of pad zones
+PAD_STRIP = rule("Gat_b") // 3   # the x resolution of pad zones (a third of Gat.b)
 
 
 def _pad_zones(x, cd) -> tuple:

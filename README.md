@@ -26,7 +26,7 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
 | rules | `lessonfab/rules.py`, `lessonfab/layers.py` | rule rows (deck name, json key, section, kind, layers, nm) and layer numbers; tests compare both with the kit's deck files |
 | template | `lessonfab/template.py` | height, tracks, site, rail width, NWell/pSD edges, tie geometry, tap pitch from LU.a/LU.b; each row cites its rules |
 | draw | `lessonfab/draw/` | integer-nm rectangles on the 5 nm grid (off-grid is an error when made), the row frame, shared-diffusion stacks and their Metal1 routing (`stack.py`), grid-routed cells with split gates and poly clock rails for flip-flops (`grid.py`, `route.py`), ties |
-| cells | `lessonfab/cells/` | one generator per cell in a registry; hand-written CDL in `cells/cdl/`, Verilog in `cells/verilog/`; cell modules state device sizes only |
+| cells | `lessonfab/cells/` | one generator per cell in a registry; hand-written CDL in `cells/cdl/`, Verilog in `cells/verilog/`; cell modules state device sizes only; logic and drive cells in `logic.py` |
 | verify | `lessonfab/verify/` | kit `run_drc.py` (full deck, `--no_density`; never `--disable_extra_rules`) counted per rule from the .lyrdb; kit `run_lvs.py`, pass read from its log; damage helpers for negative tests |
 | context | `lessonfab/context.py` | tap \| cell \| tap rows and the abutment array |
 | pex | `lessonfab/verify/pex.py` | Magic (kit magicrc) C-only and RC netlists, port order from the CDL; characterisation reads C-only (RC double counts net cap, measured) |
@@ -60,6 +60,33 @@ imports klayout, default `/opt/eda/bin/python3`) for the kit's `run_drc.py` and
   On a cluster, one grader run per job (for example a Slurm array whose task i runs
   `python -m lessonfab.grade labN submissions/$i.py --json results/$i.json`), then collect
   the JSON files; each job needs the kit, the tools and this repository only.
+
+## Logic and drive cells (issue 14)
+
+`lessonfab/cells/logic.py` draws what a synthesised design maps onto, each beside its
+kit peer: nand2_x1 (sg13g2_nand2_1), nor2_x1 (nor2_1), aoi21_x1 (a21oi_1), oai21_x1
+(o21ai_1), xor2_x1 (xor2_1), xnor2_x1 (xnor2_1), nand2_x2 (nand2_2), nor2_x2 (nor2_2),
+inv_x4 (inv_4), buf_x4 (buf_4), buf_x8 (buf_8). They are grid-routed (`draw/grid.py`)
+with two additions: a poly bar on the gate track joining a multi-finger stage's gates
+under other nets' Metal1 (`bars`), and supply contacts beside the rail when the NMOS fills
+its band, so a wire passes over the supply column (`deep`).
+
+- Arcs (`char/arcs.py`): every input. A unate input has one arc, characterised at the
+  side state a single side-input change would block most often (one series path on, the
+  slow case: aoi21's B1 with one of A1/A2 high). A non-unate input (xor2/xnor2's inputs)
+  has one arc per sense; the Liberty gives each `when` and `sdf_cond`, then an
+  unconditional `timing_sense : non_unate` group with the worse of the two, table point by
+  table point (as the kit's Liberty does); the Verilog model has one state-dependent path
+  (`if (B == 1'b0) (A => X)`) per sense. Leakage per input state.
+- `tests/test_mapping.py`: Yosys `synth; dfflibmap; abc -liberty` maps ORFS's gcd
+  (`$FLOW_HOME/designs/src/gcd/gcd.v`, read in place) onto `lib/`'s typ Liberty alone,
+  with tgff_x1 as its flip-flop (the other flip-flops passed as dont_use: dfflibmap takes
+  the smallest, and the dynamic single-phase ones keep their state only under their own
+  clock limits); a copy of the Liberty without the multi-input cells fails.
+- Figures against the kit (`lessonfab/report/logic.py`, a provider of `reports/unmet.md`,
+  and a table in `reports/summary.md`): geomean area of every logic cell over its kit
+  peer's (target 0.75x) and each cell's delay at typ (target 1.1x): the worst arc (every
+  input, both senses) at 0.174 ns / 0.0234 pF from our Liberty beside the kit's Liberty.
 
 ## Row contract
 
