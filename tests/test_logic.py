@@ -69,8 +69,8 @@ def test_the_unconditional_arc_of_a_non_unate_input_is_the_worse_sense(name):
         _, _, worst = liberty_table(text, name, out, pin, table, when="")
         sides = [liberty_table(text, name, out, pin, table, when=a.when)[2] for a in senses]
         assert worst == [[max(v) for v in zip(*rows)] for rows in zip(*sides)], table
-    sense = re.search(rf'related_pin : "{pin}";\s*timing_sense : (\w+);\s*timing_type : combinational;\s*'
-                      r'(?!when)', text[text.index(f"cell ({name})"):])
+    sense = re.search(rf'related_pin : "{pin}";\s*timing_sense : (\w+);\s*timing_type : combinational;'
+                      r'(?!\s*when)', text[text.index(f"cell ({name})"):])
     assert sense.group(1) == "non_unate"
 
 

@@ -35,16 +35,17 @@ def gcd_source() -> Path:
 
 
 def map_gcd(lib: Path, work: Path) -> dict:
-    """Run the mapping; returns {cell type: count} of the mapped gcd and the log."""
+    """Run the mapping; returns {cell type: count} of the flattened, mapped gcd (flatten's
+    $scopeinfo annotations, which hold no logic, deleted first)."""
     dont_use = [n for n, s in REGISTRY.items() if s.kind == "seq" and n != FLIP_FLOP]
-    script = (f"read_verilog {gcd_source()}; synth -top gcd; "
+    script = (f"read_verilog {gcd_source()}; synth -flatten -top gcd; "
               f"dfflibmap -liberty {lib}" + "".join(f" -dont_use {n}" for n in dont_use) + "; "
-              f"abc -liberty {lib}; opt_clean; tee -q -o stat.json stat -json")
+              f"abc -liberty {lib}; opt_clean; delete t:$scopeinfo; tee -q -o stat.json stat -json")
     p = subprocess.run([tool("yosys"), "-q", "-p", script], cwd=work, capture_output=True, text=True, timeout=600)
     if p.returncode:
         raise AssertionError(f"yosys failed: {(p.stderr or p.stdout).strip()[-500:]}")
     stat = json.loads((work / "stat.json").read_text())
-    (mod,) = stat["modules"].values()
+    mod = stat["modules"]["\\gcd"]
     return {k.lstrip("\\"): v for k, v in mod["num_cells_by_type"].items()}
 
 

@@ -27,8 +27,8 @@ SIZES = {
     "oai21": {"wn": 770, "wp": 1120},
     "nand2_x2": {"wn": 720, "wp": 1120},
     "inv_x4": {"fingers": 4},
-    "buf_x4": {"fingers": 4},     # the output stage; the input inverter has two
-    "buf_x8": {"fingers": 8},
+    "buf_x4": {"fingers": 4, "input_fingers": 2},
+    "buf_x8": {"fingers": 8, "input_fingers": 3},   # two: 1.15x the kit's buf_8 delay (measured)
 }
 
 SUP = Diff("VSS", "VDD")
@@ -90,9 +90,13 @@ def inv_x4():
 
 
 def _buf(name: str):
-    """A two-finger input inverter (A -> n1) sharing its supply column with an
-    n-finger output inverter (n1 -> X); the Wide step makes room for n1's gate contact."""
-    cols = [SUP, Gate("A"), Diff("n1", "n1"), Gate("A"), Wide()] + _fingers("n1", "X", SIZES[name]["fingers"])
+    """An input inverter (A -> n1) sharing its supply column with the output inverter
+    (n1 -> X); the Wide step makes room for n1's gate contact beside A's last gate."""
+    k = SIZES[name]["input_fingers"]
+    cols = []
+    for j in range(k):   # diffusions alternate so the one before the last gate is n1
+        cols += [Diff("n1", "n1") if (k - 1 - j) % 2 == 0 else SUP, Gate("A")]
+    cols += [Wide()] + _fingers("n1", "X", SIZES[name]["fingers"])
     return build_grid(name, [_isl("x1", cols)], ["A", "X"], bars=("A", "n1"))
 
 

@@ -47,10 +47,10 @@ def _half() -> float:
 
 
 def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float,
-             slews=SLEWS_NS, loads=LOADS_PF) -> tuple:
-    """The bench for one arc over slews x loads; returns (deck, points)."""
-    spec = REGISTRY[cell]
-    ports = subckt_ports(spec.cdl.read_text(), cell)
+             slews=SLEWS_NS, loads=LOADS_PF, ports=None) -> tuple:
+    """The bench for one arc over slews x loads; returns (deck, points). ports: the
+    subcircuit's port order for a cell outside the registry (a kit cell on our bench)."""
+    ports = ports or subckt_ports(REGISTRY[cell].cdl.read_text(), cell)
     half = _half()
     t1 = T0 + shift_ps * 1e-12
     t2 = t1 + half
@@ -77,11 +77,11 @@ def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float,
 
 
 def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
-                slews=SLEWS_NS, loads=LOADS_PF) -> dict:
+                slews=SLEWS_NS, loads=LOADS_PF, ports=None) -> dict:
     pts_box = {}
 
     def make(shift):
-        deck, pts = arc_deck(cell, netlist, corner, arc, shift, slews, loads)
+        deck, pts = arc_deck(cell, netlist, corner, arc, shift, slews, loads, ports)
         pts_box["pts"] = pts
         return deck
     m = run_with_retry(make, work, log)

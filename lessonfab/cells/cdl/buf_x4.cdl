@@ -1,4 +1,4 @@
-* buf_x4: X = A. A two-finger input inverter drives a 4-finger output inverter.
+* buf_x4: X = A. A two-finger input inverter drives a four-finger output inverter.
 .SUBCKT buf_x4 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

@@ -1,11 +1,12 @@
-* buf_x8: X = A. A two-finger input inverter drives a 8-finger output inverter.
+* buf_x8: X = A. A three-finger input inverter drives an 8-finger output inverter.
 .SUBCKT buf_x8 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN1 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP0 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP1 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN2 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MN3 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN4 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN5 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
@@ -13,7 +14,7 @@ MN6 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN7 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN8 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN9 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP2 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN10 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP3 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP4 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP5 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
@@ -21,4 +22,5 @@ MP6 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP7 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP8 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP9 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP10 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS

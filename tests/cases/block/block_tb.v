@@ -73,7 +73,7 @@ module tb;
         check(tq_tielo_lrff_x1, 1'b0, "tq_tielo_lrff_x1");
       end
       if (cyc > 8) begin
-        check(sr_tgff_x1, hist[7], "sr_tgff_x1");
+        check(sr_tgff_x1, {~hist[7]}, "sr_tgff_x1");
         check(sr_tspc15_x1, {~hist[7]}, "sr_tspc15_x1");
         check(sr_lrff_x1, {~hist[7]}, "sr_lrff_x1");
       end
