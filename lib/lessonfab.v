@@ -71,6 +71,131 @@ module lrff_x1 (input CLK, input D, output reg Q);
   endspecify
 endmodule
 
+// nand2_x1: Y = !(A & B)
+module nand2_x1 (input A, input B, output Y);
+  assign Y = ~(A & B);
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => Y) = (0.116:0.160:0.216, 0.147:0.194:0.276);
+    (B => Y) = (0.120:0.164:0.222, 0.139:0.190:0.277);
+  endspecify
+endmodule
+
+// nor2_x1: Y = !(A | B)
+module nor2_x1 (input A, input B, output Y);
+  assign Y = ~(A | B);
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => Y) = (0.166:0.235:0.333, 0.111:0.146:0.200);
+    (B => Y) = (0.156:0.229:0.334, 0.115:0.151:0.206);
+  endspecify
+endmodule
+
+// aoi21_x1: Y = !((A1 & A2) | B1)
+module aoi21_x1 (input A1, input A2, input B1, output Y);
+  assign Y = ~((A1 & A2) | B1);
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A1 => Y) = (0.162:0.239:0.350, 0.158:0.208:0.298);
+    (A2 => Y) = (0.168:0.248:0.362, 0.149:0.204:0.299);
+    (B1 => Y) = (0.166:0.236:0.335, 0.112:0.147:0.201);
+  endspecify
+endmodule
+
+// oai21_x1: Y = !((A1 | A2) & B1)
+module oai21_x1 (input A1, input A2, input B1, output Y);
+  assign Y = ~((A1 | A2) & B1);
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A1 => Y) = (0.177:0.252:0.358, 0.140:0.191:0.279);
+    (A2 => Y) = (0.167:0.246:0.359, 0.145:0.198:0.289);
+    (B1 => Y) = (0.118:0.161:0.218, 0.151:0.198:0.281);
+  endspecify
+endmodule
+
+// nand2_x2: Y = !(A & B)
+module nand2_x2 (input A, input B, output Y);
+  assign Y = ~(A & B);
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => Y) = (0.085:0.118:0.160, 0.109:0.144:0.201);
+    (B => Y) = (0.089:0.123:0.165, 0.103:0.141:0.202);
+  endspecify
+endmodule
+
+// nor2_x2: Y = !(A | B)
+module nor2_x2 (input A, input B, output Y);
+  assign Y = ~(A | B);
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => Y) = (0.108:0.159:0.228, 0.087:0.115:0.155);
+    (B => Y) = (0.114:0.161:0.222, 0.081:0.108:0.146);
+  endspecify
+endmodule
+
+// xor2_x1: X = A ^ B
+module xor2_x1 (input A, input B, output X);
+  assign X = A ^ B;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    if (B == 1'b0) (A => X) = (0.190:0.284:0.427, 0.148:0.219:0.328);
+    if (B == 1'b1) (A => X) = (0.179:0.264:0.389, 0.153:0.201:0.287);
+    if (A == 1'b0) (B => X) = (0.180:0.272:0.410, 0.153:0.220:0.322);
+    if (A == 1'b1) (B => X) = (0.185:0.273:0.402, 0.144:0.196:0.287);
+  endspecify
+endmodule
+
+// xnor2_x1: Y = !(A ^ B)
+module xnor2_x1 (input A, input B, output Y);
+  assign Y = ~(A ^ B);
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    if (B == 1'b1) (A => Y) = (0.139:0.201:0.299, 0.159:0.226:0.339);
+    if (B == 1'b0) (A => Y) = (0.179:0.255:0.363, 0.142:0.194:0.285);
+    if (A == 1'b1) (B => Y) = (0.141:0.200:0.292, 0.150:0.216:0.327);
+    if (A == 1'b0) (B => Y) = (0.169:0.250:0.366, 0.148:0.202:0.298);
+  endspecify
+endmodule
+
+// mux2_x1: X = S ? A1 : A0
+module mux2_x1 (input A0, input A1, input S, output X);
+  assign X = S ? A1 : A0;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A0 => X) = (0.163:0.227:0.331, 0.149:0.216:0.318);
+    (A1 => X) = (0.141:0.200:0.293, 0.133:0.191:0.279);
+    if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.139:0.202:0.299, 0.152:0.218:0.318);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.172:0.252:0.380, 0.173:0.255:0.386);
+  endspecify
+endmodule
+
+// inv_x4: Y = !A
+module inv_x4 (input A, output Y);
+  assign Y = ~A;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => Y) = (0.057:0.082:0.111, 0.058:0.079:0.107);
+  endspecify
+endmodule
+
+// buf_x4: X = A
+module buf_x4 (input A, output X);
+  assign X = A;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => X) = (0.094:0.128:0.177, 0.096:0.134:0.186);
+  endspecify
+endmodule
+
+// buf_x8: X = A
+module buf_x8 (input A, output X);
+  assign X = A;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
+    (A => X) = (0.097:0.131:0.179, 0.100:0.139:0.191);
+  endspecify
+endmodule
+
 // tap: no logic (rails and wells only)
 module tap ();
 endmodule

@@ -87,3 +87,44 @@ def test_logic_targets_are_all_stated_and_can_fail():
     assert rows[0].target == "<= 0.75x" and all(r.target == "<= 1.1x" for r in rows[1:])
     # a ratio above the bound is unmet, never met by default
     assert logic.geomean([0.9, 0.9]) > logic.AREA_TARGET
+
+
+# --- the drawings, shape by shape, before any DRC run ----------------------------
+
+def _pairs(c, layer):
+    import itertools
+    shapes = [(r, n) for l, r, n in c.shapes if l == layer]
+    for (a, na), (b, nb) in itertools.combinations(shapes, 2):
+        if na != nb:
+            yield a, b, na, nb
+
+
+@pytest.mark.parametrize("name", logic.logic_cells())
+def test_metal1_and_poly_of_two_nets_keep_their_space(name):
+    from lessonfab import layers as L
+    from lessonfab.rules import rule
+    c = REGISTRY[name].make()
+    assert [(n1, n2) for a, b, n1, n2 in _pairs(c, L.METAL1) if a.gap(b) < rule("M1_b")] == []
+    assert [(n1, n2) for a, b, n1, n2 in _pairs(c, L.GATPOLY) if a.gap(b) < rule("Gat_b")] == []
+
+
+@pytest.mark.parametrize("name", ["inv_x4", "buf_x4", "buf_x8"])
+def test_a_gate_bar_joins_a_stage_with_one_contact(name):
+    """Every finger of a multi-finger stage hangs on one poly bar on the gate track: one
+    gate contact per net (the output's Metal1 crosses the bar)."""
+    from lessonfab import layers as L
+    from lessonfab import template as T
+    c = REGISTRY[name].make()
+    y = T.track_y(T.TRACK_GATE)
+    cuts = [r for r in c.on(L.CONT) if r.y0 < y < r.y1]
+    assert len(cuts) == len(REGISTRY[name].inputs) + (1 if name.startswith("buf") else 0), cuts
+
+
+def test_deep_supply_contacts_sit_beside_the_rail():
+    """oai21's NMOS fills the band: its VSS contact is on track 1, so n1 passes over the
+    supply column on the diffusion track."""
+    from lessonfab import layers as L
+    from lessonfab import template as T
+    c = REGISTRY["oai21_x1"].make()
+    y1 = T.track_y(T.TRACK_BELOW_N)
+    assert any(r.y0 < y1 < r.y1 for r in c.on(L.CONT) if r.y1 < T.track_y(T.TRACK_NDIFF))

@@ -4,36 +4,37 @@ Row height 3.36 um, site 0.48 um; kit sg13g2_stdcell rows are 3.78 um. DRC: the 
 
 | cell | sites | width um | area um^2 | DRC errors | LVS | kit peer | kit area um^2 | area ratio | least XOR vs any kit cell um^2 |
 |---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | 3 | 1.44 | 4.84 | 0 | match | sg13g2_inv_1 | 5.44 | 0.89 | 4.38 (sg13g2_fill_1) |
-| inv_x2 | 4 | 1.92 | 6.45 | 0 | match | sg13g2_inv_2 | 7.26 | 0.89 | 6.64 (sg13g2_fill_1) |
-| buf_x2 | 6 | 2.88 | 9.68 | 0 | match | sg13g2_buf_2 | 9.07 | 1.07 | 9.34 (sg13g2_o21ai_1) |
-| tiehi | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tiehi | 7.26 | 0.67 | 4.19 (sg13g2_fill_1) |
-| tielo | 3 | 1.44 | 4.84 | 0 | match | sg13g2_tielo | 7.26 | 0.67 | 3.80 (sg13g2_fill_1) |
-| tgff_x1 | 21 | 10.08 | 33.87 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.69 | 30.78 (sg13g2_fill_1) |
-| tspc15_x1 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.46 | 17.70 (sg13g2_fill_1) |
-| lrff_x1 | 17 | 8.16 | 27.42 | 0 | match | sg13g2_dfrbpq_1 | 48.99 | 0.56 | 21.40 (sg13g2_fill_1) |
-| tap | 3 | 1.44 | 4.84 | 0 (alone 0) | match | - | - | - | 1.77 (sg13g2_fill_1) |
-| fill1 | 1 | 0.48 | 1.61 | 0 (alone 0) | match | sg13g2_fill_1 | 1.81 | 0.89 | 1.09 (sg13g2_fill_1) |
-| fill2 | 2 | 0.96 | 3.23 | 0 (alone 0) | match | sg13g2_fill_2 | 3.63 | 0.89 | 1.36 (sg13g2_fill_1) |
+| mux2_x1 | 10 | 4.80 | 16.13 | 0 | match | sg13g2_mux2_1 | 18.14 | 0.89 | 15.64 (sg13g2_nand2b_2) |
+| buf_x8 | 14 | 6.72 | 22.58 | 0 | match | sg13g2_buf_8 | 23.59 | 0.96 | 22.54 (sg13g2_and3_2) |
 
-Abutment array: 3 rows (middle row flipped), lengths 471.4, 421.0, 419.5 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
+Abutment array: 3 rows (middle row flipped), lengths 1974.2, 1867.2, 1865.8 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
 
 
 Grading one submission (each lab's reference solution, graded alone by `python -m lessonfab.grade`, on 8 cores; goals: lab 1 under 2 min, lab 3 under 4 min):
 
 | lab | cell | verdict | seconds |
 |---|---|---|---|
-| lab1 | inv_x1 | passed | 26.2 |
-| lab2 | tgff_x1 | passed | 54.8 |
-| lab3 | tspc15_x1 | passed | 45.1 |
+| lab1 | inv_x1 | passed | 114.2 |
+| lab2 | tgff_x1 | passed | 130.2 |
+| lab3 | tspc15_x1 | passed | 153.1 |
 
-Timing after extraction (C-only), input slew 0.174 ns (20-80 %), load 0.0234 pF; ours from build/lib, the kit's from its sg13g2_stdcell Liberty of the same corner.
+Logic cells beside their kit peers. Delay: the worst arc (every input, both senses of a non-unate one, cell_rise and cell_fall) at input slew 0.174 ns (20-80 %), load 0.0234 pF: ours from our Liberty (C-only extraction); the kit peer measured on our bench (its GDS, the same extraction and arcs) and from its sg13g2_stdcell Liberty of the same corner. Targets (issue 14): geomean area <= 0.75x; delay at typ <= 1.1x the kit cell on our bench.
 
-| cell | corner | rise ns | kit rise ns | fall ns | kit fall ns |
-|---|---|---|---|---|---|
-| inv_x1 | typ | 0.1569 | 0.1610 | 0.1436 | 0.1519 |
-| inv_x2 | typ | 0.1105 | 0.0994 | 0.1037 | 0.0959 |
-| buf_x2 | typ | 0.1713 | 0.1533 | 0.1800 | 0.1528 |
-| inv_x1 | slow | 0.2119 | 0.2154 | 0.1959 | 0.2049 |
-| inv_x2 | slow | 0.1487 | 0.1354 | 0.1400 | 0.1308 |
-| buf_x2 | slow | 0.2419 | 0.2158 | 0.2525 | 0.2151 |
+| cell | kit peer | area ratio | typ ns | kit typ ns (bench) | ratio | kit typ ns (Liberty) | ratio | slow ns | kit slow ns (bench) | kit slow ns (Liberty) | worst arc (typ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_x1 | sg13g2_inv_1 | 0.89 | 0.1569 | 0.1569 | 1.00 | 0.1610 | 0.97 | 0.2119 | 0.2119 | 0.2154 | A cell_rise |
+| inv_x2 | sg13g2_inv_2 | 0.89 | 0.1105 | 0.1110 | 1.00 | 0.0994 | 1.11 | 0.1487 | 0.1494 | 0.1354 | A cell_rise |
+| buf_x2 | sg13g2_buf_2 | 1.07 | 0.1800 | 0.1678 | 1.07 | 0.1533 | 1.17 | 0.2525 | 0.2369 | 0.2158 | A cell_fall |
+| nand2_x1 | sg13g2_nand2_1 | 0.89 | 0.1934 | 0.1951 | 0.99 | 0.2012 | 0.96 | 0.2765 | 0.2793 | 0.2834 | A cell_fall |
+| nor2_x1 | sg13g2_nor2_1 | 0.89 | 0.2348 | 0.2364 | 0.99 | 0.2364 | 0.99 | 0.3336 | 0.3352 | 0.3340 | A cell_rise |
+| aoi21_x1 | sg13g2_a21oi_1 | 0.89 | 0.2472 | 0.2454 | 1.01 | 0.2475 | 1.00 | 0.3618 | 0.3585 | 0.3579 | A2 cell_rise |
+| oai21_x1 | sg13g2_o21ai_1 | 0.89 | 0.2513 | 0.2892 | 0.87 | 0.2868 | 0.88 | 0.3583 | 0.4116 | 0.4063 | A1 cell_rise |
+| nand2_x2 | sg13g2_nand2_2 | 0.89 | 0.1432 | 0.1398 | 1.02 | 0.1348 | 1.06 | 0.2015 | 0.2002 | 0.1944 | A cell_fall |
+| nor2_x2 | sg13g2_nor2_2 | 0.89 | 0.1601 | 0.1596 | 1.00 | 0.1616 | 0.99 | 0.2276 | 0.2274 | 0.2282 | B cell_rise |
+| xor2_x1 | sg13g2_xor2_1 | 1.00 | 0.2839 | 0.2747 | 1.03 | 0.2661 | 1.07 | 0.4268 | 0.4089 | 0.3951 | A cell_rise |
+| xnor2_x1 | sg13g2_xnor2_1 | 1.00 | 0.2542 | 0.2517 | 1.01 | 0.2505 | 1.01 | 0.3655 | 0.3579 | 0.3569 | A cell_rise |
+| mux2_x1 | sg13g2_mux2_1 | 0.89 | 0.2545 | 0.2946 | 0.86 | 0.2592 | 0.98 | 0.3856 | 0.4467 | 0.3907 | S cell_fall |
+| inv_x4 | sg13g2_inv_4 | 0.89 | 0.0813 | 0.0827 | 0.98 | 0.0676 | 1.20 | 0.1109 | 0.1128 | 0.0940 | A cell_rise |
+| buf_x4 | sg13g2_buf_4 | 0.89 | 0.1335 | 0.1690 | 0.79 | 0.1612 | 0.83 | 0.1855 | 0.2349 | 0.2217 | A cell_fall |
+| buf_x8 | sg13g2_buf_8 | 0.96 | 0.1389 | 0.1419 | 0.98 | 0.1332 | 1.04 | 0.1908 | 0.1952 | 0.1820 | A cell_fall |
+| geomean (15 cells) | | 0.919 | | | 0.97 | | 1.01 | | | | |
