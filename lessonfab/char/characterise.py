@@ -63,10 +63,11 @@ def row_tmax(slew_ns: float) -> str:
 
 
 def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float, slew: float,
-             loads=LOADS_PF, settle: float = SETTLE) -> tuple:
+             loads=LOADS_PF, settle: float = SETTLE, ports=None) -> tuple:
     """The bench for one arc at one input slew over the loads (one instance per load);
-    returns (deck, points)."""
-    spec, ports = spec_ports(cell)
+    returns (deck, points). ports: the subcircuit's port order for a cell outside the
+    registry (a kit cell on our bench)."""
+    ports = ports or spec_ports(cell)[1]
     half = duration(slew * 1e-9) + settle
     t1 = T0 + shift_ps * 1e-12
     t2 = t1 + half
@@ -94,7 +95,8 @@ SETTLE_TRIES = (SETTLE, 4 * SETTLE, 16 * SETTLE)
 SETTLED = 0.01    # an edge's window ends with its output this close to its rail (of VDD)
 
 
-def measure_row(cell: str, netlist: Path, corner, arc, work: Path, log: list, slew: float, loads) -> list:
+def measure_row(cell: str, netlist: Path, corner, arc, work: Path, log: list, slew: float, loads,
+                ports=None) -> list:
     """Measures of one slew row: [(point, measures)], in the order of loads. The output
     must settle to its rail (SETTLED) within the settle time; the loads where it did not
     run again, alone, with a longer one."""
@@ -104,7 +106,7 @@ def measure_row(cell: str, netlist: Path, corner, arc, work: Path, log: list, sl
         box = {}
 
         def make(shift):
-            deck, box["pts"] = arc_deck(cell, netlist, corner, arc, shift, slew, todo, settle)
+            deck, box["pts"] = arc_deck(cell, netlist, corner, arc, shift, slew, todo, settle, ports)
             return deck
         m = run_with_retry(make, work / f"try{n}" if n else work, log)
         late = []
@@ -135,14 +137,14 @@ def _load_index(loads, load_f: float) -> int:
 
 
 def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
-                slews=SLEWS_NS, loads=LOADS_PF) -> dict:
+                slews=SLEWS_NS, loads=LOADS_PF, ports=None) -> dict:
     v = corner.vdd
     n_s, n_l = len(slews), len(loads)
     res = {k: [[None] * n_l for _ in range(n_s)] for k in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     caps = {}
     for i, slew in enumerate(slews):
-        for p, m in measure_row(cell, netlist, corner, arc, work / f"slew{i}", log, slew, loads):
+        for p, m in measure_row(cell, netlist, corner, arc, work / f"slew{i}", log, slew, loads, ports):
             j = p.k
             for edge, direction in ((1, p.dir1), (2, p.dir2)):
                 d, t = m.get(f"d{edge}_{p.k}"), m.get(f"t{edge}_{p.k}")
@@ -166,6 +168,7 @@ def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
             even = (res["rise_power"][i][j] + res["fall_power"][i][j]) / 2
             res["rise_power"][i][j] = res["fall_power"][i][j] = even
     return {"pin": arc.pin, "out": arc.out, "positive": arc.positive, "side": list(arc.side),
+            "conditional": arc.conditional,
             "slews": list(slews), "loads": list(loads), **res, "pin_cap": caps}
 
 

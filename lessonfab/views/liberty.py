@@ -53,13 +53,14 @@ def cell_view(name: str, char: dict | None) -> dict:
                                "note": note})
     for out, fn in spec.outputs:
         arcs = []
-        for a in char["arcs"]:
-            if a["out"] != out:
-                continue
-            arcs.append({"pin": a["pin"], "sense": "positive_unate" if a["positive"] else "negative_unate",
-                         "type": "combinational", "delay_template": "DELAY_5x5", "power_template": "POWER_5x5",
-                         "tables": [(t, [row(r) for r in a[t]]) for t in DELAY_TABLES],
-                         "power": [(t, [row(r) for r in a[t]]) for t in ("rise_power", "fall_power")]})
+        for pin in spec.inputs:
+            mine = [a for a in char["arcs"] if a["out"] == out and a["pin"] == pin]
+            for a in mine:
+                arcs.append(_arc(a, a.get("conditional", False)))
+            if len(mine) > 1:   # a non-unate input: the worse of its senses, unconditional, after them
+                worst = {t: [[max(v) for v in zip(*rows)] for rows in zip(*(m[t] for m in mine))]
+                         for t in DELAY_TABLES}
+                arcs.append({**_arc({**mine[0], **worst}, False), "sense": "non_unate", "power": []})
         o = {"name": out, "function": fn, "arcs": arcs, "three_state": None}
         if spec.three_state and char.get("tristate"):
             o["three_state"] = spec.three_state
@@ -82,6 +83,18 @@ def tristate_arcs(t: dict) -> list:
            "delay_template": "DISABLE_5", "power_template": None,
            "tables": [(k, [row(t["disable"][k])]) for k in ("cell_rise", "cell_fall")], "power": []}
     return [en, dis]
+
+
+def _arc(a: dict, conditional: bool) -> dict:
+    """A combinational timing group (and its internal power); a conditional one (one sense
+    of a non-unate input) states its side state as `when` and `sdf_cond`."""
+    side = [tuple(s) for s in a["side"]]
+    return {"pin": a["pin"], "sense": "positive_unate" if a["positive"] else "negative_unate",
+            "type": "combinational", "delay_template": "DELAY_5x5", "power_template": "POWER_5x5",
+            "when": "&".join(p if v else f"!{p}" for p, v in side) if conditional else None,
+            "sdf_cond": " && ".join(f"{p} == 1'b{v}" for p, v in side) if conditional else None,
+            "tables": [(t, [row(r) for r in a[t]]) for t in DELAY_TABLES],
+            "power": [(t, [row(r) for r in a[t]]) for t in ("rise_power", "fall_power")]}
 
 
 def seq_view(view: dict, spec, char: dict) -> dict:
