@@ -2,19 +2,24 @@
 
 module block (
   input clk,
+  input rst_n,
   input [3:0] din,
   output [3:0] sr_tgff_x1,
   output [3:0] sr_tspc15_x1,
   output [3:0] sr_lrff_x1,
+  output [3:0] sr_tgffr_x1,
   output [3:0] jc_tgff_x1,
   output [3:0] jc_tspc15_x1,
   output [3:0] jc_lrff_x1,
+  output [3:0] jc_tgffr_x1,
   output tq_tiehi_tgff_x1,
   output tq_tiehi_tspc15_x1,
   output tq_tiehi_lrff_x1,
+  output tq_tiehi_tgffr_x1,
   output tq_tielo_tgff_x1,
   output tq_tielo_tspc15_x1,
   output tq_tielo_lrff_x1,
+  output tq_tielo_tgffr_x1,
   output cfg_cfgmux2_x1,
   output cfg_cfgmux4_x1,
   output cfg_sbtbuf_x2
@@ -376,4 +381,118 @@ module block (
   wire tielo_lrff_x1;
   lf_tielo u_tielo_lrff_x1 (.L_LO(tielo_lrff_x1));
   lf_lrff_x1 u_lrff_x1_tielo (.CLK(clk), .D(tielo_lrff_x1), .Q(tq_tielo_lrff_x1));
+  // tgffr_x1: shift registers, 8 stages, a logic cell after each
+  wire tgffr_x1_q0_0, tgffr_x1_x0_0;
+  lf_tgffr_x1 u_tgffr_x1_sr0_0 (.CLK(clk), .D(d0), .RESET_B(rst_n), .Q(tgffr_x1_q0_0));
+  lf_xor2_x1 u_tgffr_x1_sr0_0_xor2_x1 (.A(tgffr_x1_q0_0), .B(1'b0), .X(tgffr_x1_x0_0));
+  wire tgffr_x1_q0_1, tgffr_x1_x0_1;
+  lf_tgffr_x1 u_tgffr_x1_sr0_1 (.CLK(clk), .D(tgffr_x1_x0_0), .RESET_B(rst_n), .Q(tgffr_x1_q0_1));
+  lf_xnor2_x1 u_tgffr_x1_sr0_1_xnor2_x1 (.A(tgffr_x1_q0_1), .B(1'b1), .Y(tgffr_x1_x0_1));
+  wire tgffr_x1_q0_2, tgffr_x1_x0_2;
+  lf_tgffr_x1 u_tgffr_x1_sr0_2 (.CLK(clk), .D(tgffr_x1_x0_1), .RESET_B(rst_n), .Q(tgffr_x1_q0_2));
+  lf_mux2_x1 u_tgffr_x1_sr0_2_mux2_x1 (.A0(tgffr_x1_q0_2), .A1(1'b0), .S(1'b0), .X(tgffr_x1_x0_2));
+  wire tgffr_x1_q0_3, tgffr_x1_x0_3;
+  lf_tgffr_x1 u_tgffr_x1_sr0_3 (.CLK(clk), .D(tgffr_x1_x0_2), .RESET_B(rst_n), .Q(tgffr_x1_q0_3));
+  lf_inv_x4 u_tgffr_x1_sr0_3_inv_x4 (.A(tgffr_x1_q0_3), .Y(tgffr_x1_x0_3));
+  wire tgffr_x1_q0_4, tgffr_x1_x0_4;
+  lf_tgffr_x1 u_tgffr_x1_sr0_4 (.CLK(clk), .D(tgffr_x1_x0_3), .RESET_B(rst_n), .Q(tgffr_x1_q0_4));
+  lf_buf_x4 u_tgffr_x1_sr0_4_buf_x4 (.A(tgffr_x1_q0_4), .X(tgffr_x1_x0_4));
+  wire tgffr_x1_q0_5, tgffr_x1_x0_5;
+  lf_tgffr_x1 u_tgffr_x1_sr0_5 (.CLK(clk), .D(tgffr_x1_x0_4), .RESET_B(rst_n), .Q(tgffr_x1_q0_5));
+  lf_buf_x8 u_tgffr_x1_sr0_5_buf_x8 (.A(tgffr_x1_q0_5), .X(tgffr_x1_x0_5));
+  wire tgffr_x1_q0_6, tgffr_x1_x0_6;
+  lf_tgffr_x1 u_tgffr_x1_sr0_6 (.CLK(clk), .D(tgffr_x1_x0_5), .RESET_B(rst_n), .Q(tgffr_x1_q0_6));
+  lf_inv_x1 u_tgffr_x1_sr0_6_inv_x1 (.A(tgffr_x1_q0_6), .Y(tgffr_x1_x0_6));
+  wire tgffr_x1_q0_7, tgffr_x1_x0_7;
+  lf_tgffr_x1 u_tgffr_x1_sr0_7 (.CLK(clk), .D(tgffr_x1_x0_6), .RESET_B(rst_n), .Q(tgffr_x1_q0_7));
+  lf_inv_x2 u_tgffr_x1_sr0_7_inv_x2 (.A(tgffr_x1_q0_7), .Y(tgffr_x1_x0_7));
+  assign sr_tgffr_x1[0] = tgffr_x1_x0_7;
+  wire tgffr_x1_q1_0, tgffr_x1_x1_0;
+  lf_tgffr_x1 u_tgffr_x1_sr1_0 (.CLK(clk), .D(d1), .RESET_B(rst_n), .Q(tgffr_x1_q1_0));
+  lf_xor2_x1 u_tgffr_x1_sr1_0_xor2_x1 (.A(tgffr_x1_q1_0), .B(1'b0), .X(tgffr_x1_x1_0));
+  wire tgffr_x1_q1_1, tgffr_x1_x1_1;
+  lf_tgffr_x1 u_tgffr_x1_sr1_1 (.CLK(clk), .D(tgffr_x1_x1_0), .RESET_B(rst_n), .Q(tgffr_x1_q1_1));
+  lf_xnor2_x1 u_tgffr_x1_sr1_1_xnor2_x1 (.A(tgffr_x1_q1_1), .B(1'b1), .Y(tgffr_x1_x1_1));
+  wire tgffr_x1_q1_2, tgffr_x1_x1_2;
+  lf_tgffr_x1 u_tgffr_x1_sr1_2 (.CLK(clk), .D(tgffr_x1_x1_1), .RESET_B(rst_n), .Q(tgffr_x1_q1_2));
+  lf_mux2_x1 u_tgffr_x1_sr1_2_mux2_x1 (.A0(tgffr_x1_q1_2), .A1(1'b0), .S(1'b0), .X(tgffr_x1_x1_2));
+  wire tgffr_x1_q1_3, tgffr_x1_x1_3;
+  lf_tgffr_x1 u_tgffr_x1_sr1_3 (.CLK(clk), .D(tgffr_x1_x1_2), .RESET_B(rst_n), .Q(tgffr_x1_q1_3));
+  lf_inv_x4 u_tgffr_x1_sr1_3_inv_x4 (.A(tgffr_x1_q1_3), .Y(tgffr_x1_x1_3));
+  wire tgffr_x1_q1_4, tgffr_x1_x1_4;
+  lf_tgffr_x1 u_tgffr_x1_sr1_4 (.CLK(clk), .D(tgffr_x1_x1_3), .RESET_B(rst_n), .Q(tgffr_x1_q1_4));
+  lf_buf_x4 u_tgffr_x1_sr1_4_buf_x4 (.A(tgffr_x1_q1_4), .X(tgffr_x1_x1_4));
+  wire tgffr_x1_q1_5, tgffr_x1_x1_5;
+  lf_tgffr_x1 u_tgffr_x1_sr1_5 (.CLK(clk), .D(tgffr_x1_x1_4), .RESET_B(rst_n), .Q(tgffr_x1_q1_5));
+  lf_buf_x8 u_tgffr_x1_sr1_5_buf_x8 (.A(tgffr_x1_q1_5), .X(tgffr_x1_x1_5));
+  wire tgffr_x1_q1_6, tgffr_x1_x1_6;
+  lf_tgffr_x1 u_tgffr_x1_sr1_6 (.CLK(clk), .D(tgffr_x1_x1_5), .RESET_B(rst_n), .Q(tgffr_x1_q1_6));
+  lf_inv_x1 u_tgffr_x1_sr1_6_inv_x1 (.A(tgffr_x1_q1_6), .Y(tgffr_x1_x1_6));
+  wire tgffr_x1_q1_7, tgffr_x1_x1_7;
+  lf_tgffr_x1 u_tgffr_x1_sr1_7 (.CLK(clk), .D(tgffr_x1_x1_6), .RESET_B(rst_n), .Q(tgffr_x1_q1_7));
+  lf_inv_x2 u_tgffr_x1_sr1_7_inv_x2 (.A(tgffr_x1_q1_7), .Y(tgffr_x1_x1_7));
+  assign sr_tgffr_x1[1] = tgffr_x1_x1_7;
+  wire tgffr_x1_q2_0, tgffr_x1_x2_0;
+  lf_tgffr_x1 u_tgffr_x1_sr2_0 (.CLK(clk), .D(d2), .RESET_B(rst_n), .Q(tgffr_x1_q2_0));
+  lf_xor2_x1 u_tgffr_x1_sr2_0_xor2_x1 (.A(tgffr_x1_q2_0), .B(1'b0), .X(tgffr_x1_x2_0));
+  wire tgffr_x1_q2_1, tgffr_x1_x2_1;
+  lf_tgffr_x1 u_tgffr_x1_sr2_1 (.CLK(clk), .D(tgffr_x1_x2_0), .RESET_B(rst_n), .Q(tgffr_x1_q2_1));
+  lf_xnor2_x1 u_tgffr_x1_sr2_1_xnor2_x1 (.A(tgffr_x1_q2_1), .B(1'b1), .Y(tgffr_x1_x2_1));
+  wire tgffr_x1_q2_2, tgffr_x1_x2_2;
+  lf_tgffr_x1 u_tgffr_x1_sr2_2 (.CLK(clk), .D(tgffr_x1_x2_1), .RESET_B(rst_n), .Q(tgffr_x1_q2_2));
+  lf_mux2_x1 u_tgffr_x1_sr2_2_mux2_x1 (.A0(tgffr_x1_q2_2), .A1(1'b0), .S(1'b0), .X(tgffr_x1_x2_2));
+  wire tgffr_x1_q2_3, tgffr_x1_x2_3;
+  lf_tgffr_x1 u_tgffr_x1_sr2_3 (.CLK(clk), .D(tgffr_x1_x2_2), .RESET_B(rst_n), .Q(tgffr_x1_q2_3));
+  lf_inv_x4 u_tgffr_x1_sr2_3_inv_x4 (.A(tgffr_x1_q2_3), .Y(tgffr_x1_x2_3));
+  wire tgffr_x1_q2_4, tgffr_x1_x2_4;
+  lf_tgffr_x1 u_tgffr_x1_sr2_4 (.CLK(clk), .D(tgffr_x1_x2_3), .RESET_B(rst_n), .Q(tgffr_x1_q2_4));
+  lf_buf_x4 u_tgffr_x1_sr2_4_buf_x4 (.A(tgffr_x1_q2_4), .X(tgffr_x1_x2_4));
+  wire tgffr_x1_q2_5, tgffr_x1_x2_5;
+  lf_tgffr_x1 u_tgffr_x1_sr2_5 (.CLK(clk), .D(tgffr_x1_x2_4), .RESET_B(rst_n), .Q(tgffr_x1_q2_5));
+  lf_buf_x8 u_tgffr_x1_sr2_5_buf_x8 (.A(tgffr_x1_q2_5), .X(tgffr_x1_x2_5));
+  wire tgffr_x1_q2_6, tgffr_x1_x2_6;
+  lf_tgffr_x1 u_tgffr_x1_sr2_6 (.CLK(clk), .D(tgffr_x1_x2_5), .RESET_B(rst_n), .Q(tgffr_x1_q2_6));
+  lf_inv_x1 u_tgffr_x1_sr2_6_inv_x1 (.A(tgffr_x1_q2_6), .Y(tgffr_x1_x2_6));
+  wire tgffr_x1_q2_7, tgffr_x1_x2_7;
+  lf_tgffr_x1 u_tgffr_x1_sr2_7 (.CLK(clk), .D(tgffr_x1_x2_6), .RESET_B(rst_n), .Q(tgffr_x1_q2_7));
+  lf_inv_x2 u_tgffr_x1_sr2_7_inv_x2 (.A(tgffr_x1_q2_7), .Y(tgffr_x1_x2_7));
+  assign sr_tgffr_x1[2] = tgffr_x1_x2_7;
+  wire tgffr_x1_q3_0, tgffr_x1_x3_0;
+  lf_tgffr_x1 u_tgffr_x1_sr3_0 (.CLK(clk), .D(d3), .RESET_B(rst_n), .Q(tgffr_x1_q3_0));
+  lf_xor2_x1 u_tgffr_x1_sr3_0_xor2_x1 (.A(tgffr_x1_q3_0), .B(1'b0), .X(tgffr_x1_x3_0));
+  wire tgffr_x1_q3_1, tgffr_x1_x3_1;
+  lf_tgffr_x1 u_tgffr_x1_sr3_1 (.CLK(clk), .D(tgffr_x1_x3_0), .RESET_B(rst_n), .Q(tgffr_x1_q3_1));
+  lf_xnor2_x1 u_tgffr_x1_sr3_1_xnor2_x1 (.A(tgffr_x1_q3_1), .B(1'b1), .Y(tgffr_x1_x3_1));
+  wire tgffr_x1_q3_2, tgffr_x1_x3_2;
+  lf_tgffr_x1 u_tgffr_x1_sr3_2 (.CLK(clk), .D(tgffr_x1_x3_1), .RESET_B(rst_n), .Q(tgffr_x1_q3_2));
+  lf_mux2_x1 u_tgffr_x1_sr3_2_mux2_x1 (.A0(tgffr_x1_q3_2), .A1(1'b0), .S(1'b0), .X(tgffr_x1_x3_2));
+  wire tgffr_x1_q3_3, tgffr_x1_x3_3;
+  lf_tgffr_x1 u_tgffr_x1_sr3_3 (.CLK(clk), .D(tgffr_x1_x3_2), .RESET_B(rst_n), .Q(tgffr_x1_q3_3));
+  lf_inv_x4 u_tgffr_x1_sr3_3_inv_x4 (.A(tgffr_x1_q3_3), .Y(tgffr_x1_x3_3));
+  wire tgffr_x1_q3_4, tgffr_x1_x3_4;
+  lf_tgffr_x1 u_tgffr_x1_sr3_4 (.CLK(clk), .D(tgffr_x1_x3_3), .RESET_B(rst_n), .Q(tgffr_x1_q3_4));
+  lf_buf_x4 u_tgffr_x1_sr3_4_buf_x4 (.A(tgffr_x1_q3_4), .X(tgffr_x1_x3_4));
+  wire tgffr_x1_q3_5, tgffr_x1_x3_5;
+  lf_tgffr_x1 u_tgffr_x1_sr3_5 (.CLK(clk), .D(tgffr_x1_x3_4), .RESET_B(rst_n), .Q(tgffr_x1_q3_5));
+  lf_buf_x8 u_tgffr_x1_sr3_5_buf_x8 (.A(tgffr_x1_q3_5), .X(tgffr_x1_x3_5));
+  wire tgffr_x1_q3_6, tgffr_x1_x3_6;
+  lf_tgffr_x1 u_tgffr_x1_sr3_6 (.CLK(clk), .D(tgffr_x1_x3_5), .RESET_B(rst_n), .Q(tgffr_x1_q3_6));
+  lf_inv_x1 u_tgffr_x1_sr3_6_inv_x1 (.A(tgffr_x1_q3_6), .Y(tgffr_x1_x3_6));
+  wire tgffr_x1_q3_7, tgffr_x1_x3_7;
+  lf_tgffr_x1 u_tgffr_x1_sr3_7 (.CLK(clk), .D(tgffr_x1_x3_6), .RESET_B(rst_n), .Q(tgffr_x1_q3_7));
+  lf_inv_x2 u_tgffr_x1_sr3_7_inv_x2 (.A(tgffr_x1_q3_7), .Y(tgffr_x1_x3_7));
+  assign sr_tgffr_x1[3] = tgffr_x1_x3_7;
+  // tgffr_x1: Johnson counter of 4 (first D net jc_tgffr_x1_d0 is forced by the testbench)
+  wire jc_tgffr_x1_d0;
+  lf_tgffr_x1 u_tgffr_x1_jc0 (.CLK(clk), .D(jc_tgffr_x1_d0), .RESET_B(rst_n), .Q(jc_tgffr_x1[0]));
+  lf_tgffr_x1 u_tgffr_x1_jc1 (.CLK(clk), .D(jc_tgffr_x1[0]), .RESET_B(rst_n), .Q(jc_tgffr_x1[1]));
+  lf_tgffr_x1 u_tgffr_x1_jc2 (.CLK(clk), .D(jc_tgffr_x1[1]), .RESET_B(rst_n), .Q(jc_tgffr_x1[2]));
+  lf_tgffr_x1 u_tgffr_x1_jc3 (.CLK(clk), .D(jc_tgffr_x1[2]), .RESET_B(rst_n), .Q(jc_tgffr_x1[3]));
+  lf_inv_x1 u_tgffr_x1_jcinv (.A(jc_tgffr_x1[3]), .Y(jc_tgffr_x1_d0));
+  wire tiehi_tgffr_x1;
+  lf_tiehi u_tiehi_tgffr_x1 (.L_HI(tiehi_tgffr_x1));
+  lf_tgffr_x1 u_tgffr_x1_tiehi (.CLK(clk), .D(tiehi_tgffr_x1), .RESET_B(rst_n), .Q(tq_tiehi_tgffr_x1));
+  wire tielo_tgffr_x1;
+  lf_tielo u_tielo_tgffr_x1 (.L_LO(tielo_tgffr_x1));
+  lf_tgffr_x1 u_tgffr_x1_tielo (.CLK(clk), .D(tielo_tgffr_x1), .RESET_B(rst_n), .Q(tq_tielo_tgffr_x1));
 endmodule

@@ -4,6 +4,7 @@
 module tb;
   reg clk = 0;
   reg [3:0] din = 0;
+  reg rst_n = 0;
   integer errors = 0, checks = 0, cyc;
   reg [3:0] hist [0:8];
   integer k;
@@ -22,24 +23,34 @@ module tb;
   reg [3:0] jm_lrff_x1;
   wire tq_tiehi_lrff_x1;
   wire tq_tielo_lrff_x1;
+  wire [3:0] sr_tgffr_x1;
+  wire [3:0] jc_tgffr_x1;
+  reg [3:0] jm_tgffr_x1;
+  wire tq_tiehi_tgffr_x1;
+  wire tq_tielo_tgffr_x1;
   wire cfg_cfgmux2_x1;
   wire cfg_cfgmux4_x1;
   wire cfg_sbtbuf_x2;
   block dut (
     .clk(clk),
+    .rst_n(rst_n),
     .din(din),
     .sr_tgff_x1(sr_tgff_x1),
     .sr_tspc15_x1(sr_tspc15_x1),
     .sr_lrff_x1(sr_lrff_x1),
+    .sr_tgffr_x1(sr_tgffr_x1),
     .jc_tgff_x1(jc_tgff_x1),
     .jc_tspc15_x1(jc_tspc15_x1),
     .jc_lrff_x1(jc_lrff_x1),
+    .jc_tgffr_x1(jc_tgffr_x1),
     .tq_tiehi_tgff_x1(tq_tiehi_tgff_x1),
     .tq_tiehi_tspc15_x1(tq_tiehi_tspc15_x1),
     .tq_tiehi_lrff_x1(tq_tiehi_lrff_x1),
+    .tq_tiehi_tgffr_x1(tq_tiehi_tgffr_x1),
     .tq_tielo_tgff_x1(tq_tielo_tgff_x1),
     .tq_tielo_tspc15_x1(tq_tielo_tspc15_x1),
     .tq_tielo_lrff_x1(tq_tielo_lrff_x1),
+    .tq_tielo_tgffr_x1(tq_tielo_tgffr_x1),
     .cfg_cfgmux2_x1(cfg_cfgmux2_x1),
     .cfg_cfgmux4_x1(cfg_cfgmux4_x1),
     .cfg_sbtbuf_x2(cfg_sbtbuf_x2)
@@ -55,12 +66,20 @@ module tb;
     force dut.jc_tgff_x1_d0 = 1'b0;
     force dut.jc_tspc15_x1_d0 = 1'b0;
     force dut.jc_lrff_x1_d0 = 1'b0;
+    force dut.jc_tgffr_x1_d0 = 1'b0;
     for (cyc = 0; cyc < 84; cyc = cyc + 1) begin
       @(negedge clk);
+      if (cyc < 2) begin
+        check(jc_tgffr_x1, 4'b0, "jc_tgffr_x1 in reset");
+        check(tq_tiehi_tgffr_x1, 1'b0, "tq_tiehi_tgffr_x1 in reset");
+        check(tq_tielo_tgffr_x1, 1'b0, "tq_tielo_tgffr_x1 in reset");
+      end
+      if (cyc == 2) rst_n = 1;
       if (cyc == 5) begin
         release dut.jc_tgff_x1_d0; jm_tgff_x1 = 0;
         release dut.jc_tspc15_x1_d0; jm_tspc15_x1 = 0;
         release dut.jc_lrff_x1_d0; jm_lrff_x1 = 0;
+        release dut.jc_tgffr_x1_d0; jm_tgffr_x1 = 0;
       end
       if (cyc > 5) begin
         jm_tgff_x1 = {jm_tgff_x1[2:0], ~jm_tgff_x1[3]};
@@ -69,22 +88,41 @@ module tb;
         check(jc_tspc15_x1, jm_tspc15_x1, "jc_tspc15_x1");
         jm_lrff_x1 = {jm_lrff_x1[2:0], ~jm_lrff_x1[3]};
         check(jc_lrff_x1, jm_lrff_x1, "jc_lrff_x1");
+        jm_tgffr_x1 = {jm_tgffr_x1[2:0], ~jm_tgffr_x1[3]};
+        check(jc_tgffr_x1, jm_tgffr_x1, "jc_tgffr_x1");
       end
       if (cyc > 1) begin
         check(cfg_cfgmux2_x1, din[1], "cfg_cfgmux2_x1");
         check(cfg_cfgmux4_x1, din[3], "cfg_cfgmux4_x1");
         check(cfg_sbtbuf_x2, din[0], "cfg_sbtbuf_x2");
+      end
+      if (cyc > 1) begin
         check(tq_tiehi_tgff_x1, 1'b1, "tq_tiehi_tgff_x1");
         check(tq_tielo_tgff_x1, 1'b0, "tq_tielo_tgff_x1");
+      end
+      if (cyc > 8) begin
+        check(sr_tgff_x1, {~hist[7]}, "sr_tgff_x1");
+      end
+      if (cyc > 1) begin
         check(tq_tiehi_tspc15_x1, 1'b1, "tq_tiehi_tspc15_x1");
         check(tq_tielo_tspc15_x1, 1'b0, "tq_tielo_tspc15_x1");
+      end
+      if (cyc > 8) begin
+        check(sr_tspc15_x1, {~hist[7]}, "sr_tspc15_x1");
+      end
+      if (cyc > 1) begin
         check(tq_tiehi_lrff_x1, 1'b1, "tq_tiehi_lrff_x1");
         check(tq_tielo_lrff_x1, 1'b0, "tq_tielo_lrff_x1");
       end
       if (cyc > 8) begin
-        check(sr_tgff_x1, {~hist[7]}, "sr_tgff_x1");
-        check(sr_tspc15_x1, {~hist[7]}, "sr_tspc15_x1");
         check(sr_lrff_x1, {~hist[7]}, "sr_lrff_x1");
+      end
+      if (cyc > 3) begin
+        check(tq_tiehi_tgffr_x1, 1'b1, "tq_tiehi_tgffr_x1");
+        check(tq_tielo_tgffr_x1, 1'b0, "tq_tielo_tgffr_x1");
+      end
+      if (cyc > 10) begin
+        check(sr_tgffr_x1, {~hist[7]}, "sr_tgffr_x1");
       end
       for (k = 8; k > 0; k = k - 1) hist[k] = hist[k - 1];
       din = $random; hist[0] = din;

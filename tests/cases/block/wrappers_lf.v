@@ -32,3 +32,42 @@ endmodule
 module lf_sbtbuf_x2 (input A, input EN, output Z);
   sbtbuf_x2 u (.A(A), .EN(EN), .Z(Z));
 endmodule
+module lf_tgffr_x1 (input CLK, input D, input RESET_B, output Q);
+  tgffr_x1 u (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q));
+endmodule
+module lf_nand2_x1 (input A, input B, output Y);
+  nand2_x1 u (.A(A), .B(B), .Y(Y));
+endmodule
+module lf_nor2_x1 (input A, input B, output Y);
+  nor2_x1 u (.A(A), .B(B), .Y(Y));
+endmodule
+module lf_aoi21_x1 (input A1, input A2, input B1, output Y);
+  aoi21_x1 u (.A1(A1), .A2(A2), .B1(B1), .Y(Y));
+endmodule
+module lf_oai21_x1 (input A1, input A2, input B1, output Y);
+  oai21_x1 u (.A1(A1), .A2(A2), .B1(B1), .Y(Y));
+endmodule
+module lf_nand2_x2 (input A, input B, output Y);
+  nand2_x2 u (.A(A), .B(B), .Y(Y));
+endmodule
+module lf_nor2_x2 (input A, input B, output Y);
+  nor2_x2 u (.A(A), .B(B), .Y(Y));
+endmodule
+module lf_xor2_x1 (input A, input B, output X);
+  xor2_x1 u (.A(A), .B(B), .X(X));
+endmodule
+module lf_xnor2_x1 (input A, input B, output Y);
+  xnor2_x1 u (.A(A), .B(B), .Y(Y));
+endmodule
+module lf_mux2_x1 (input A0, input A1, input S, output X);
+  mux2_x1 u (.A0(A0), .A1(A1), .S(S), .X(X));
+endmodule
+module lf_inv_x4 (input A, output Y);
+  inv_x4 u (.A(A), .Y(Y));
+endmodule
+module lf_buf_x4 (input A, output X);
+  buf_x4 u (.A(A), .X(X));
+endmodule
+module lf_buf_x8 (input A, output X);
+  buf_x8 u (.A(A), .X(X));
+endmodule

@@ -32,3 +32,42 @@ endmodule
 module lf_sbtbuf_x2 (input A, input EN, output Z);
   assign Z = (~EN) ? 1'bz : (A);
 endmodule
+module lf_tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
+  always @(posedge CLK or negedge RESET_B) Q <= !RESET_B ? 1'b0 : D;
+endmodule
+module lf_nand2_x1 (input A, input B, output Y);
+  assign Y = ~(A&B);
+endmodule
+module lf_nor2_x1 (input A, input B, output Y);
+  assign Y = ~(A|B);
+endmodule
+module lf_aoi21_x1 (input A1, input A2, input B1, output Y);
+  assign Y = ~((A1&A2)|B1);
+endmodule
+module lf_oai21_x1 (input A1, input A2, input B1, output Y);
+  assign Y = ~((A1|A2)&B1);
+endmodule
+module lf_nand2_x2 (input A, input B, output Y);
+  assign Y = ~(A&B);
+endmodule
+module lf_nor2_x2 (input A, input B, output Y);
+  assign Y = ~(A|B);
+endmodule
+module lf_xor2_x1 (input A, input B, output X);
+  assign X = (A^B);
+endmodule
+module lf_xnor2_x1 (input A, input B, output Y);
+  assign Y = ~(A^B);
+endmodule
+module lf_mux2_x1 (input A0, input A1, input S, output X);
+  assign X = (S&A1)|(~S&A0);
+endmodule
+module lf_inv_x4 (input A, output Y);
+  assign Y = ~A;
+endmodule
+module lf_buf_x4 (input A, output X);
+  assign X = A;
+endmodule
+module lf_buf_x8 (input A, output X);
+  assign X = A;
+endmodule
