@@ -205,7 +205,8 @@ def main(argv=None) -> int:
         jobs += [("static", k, f"static_{c}", (k, c)) for k in ff_kit for c in ("typ", "slow")]
     if not a.no_char:   # lab 5 report: the kit peers of the lab 5 cells on the same bench (cached)
         from .char.arcs import arcs
-        peers = {(REGISTRY[n].kit_peer, arcs(REGISTRY[n])[0].pin) for n in made if REGISTRY[n].lab == 5}
+        from .report.lab5 import cells as lab5_cells
+        peers = {(REGISTRY[n].kit_peer, arcs(REGISTRY[n])[0].pin) for n in made if n in lab5_cells()}
         jobs += [("kitbench", p, f"kitbench_{c}", (p, c, pin)) for p, pin in sorted(peers) for c in ("typ", "slow")]
     every = write_lib([REGISTRY[n].make().to_gdstk() for n in made], BUILD / "gds" / "all_cells.gds")
     jobs.append(("uniqueness", "library", "kit_xor", (str(every),)))

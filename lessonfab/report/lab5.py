@@ -43,8 +43,14 @@ DELAY_TARGET = 1.1
 SOURCE = "issue 14"
 
 
+# lab 5's own cells as the mission names them; the drives and further functions a real design
+# needs are compared with their kit peers in reports/summary.md (report/logic.py), the
+# flip-flop with reset in reports/dfr.md
+LAB5_CELLS = ("cfgmux2_x1", "cfgmux4_x1", "sbtbuf_x2", "nand2_x1", "nor2_x1", "aoi21_x1", "xor2_x1")
+
+
 def cells() -> list:
-    return [n for n, s in REGISTRY.items() if s.lab == 5]
+    return [n for n in LAB5_CELLS if n in REGISTRY]
 
 
 def kit_key() -> str:
