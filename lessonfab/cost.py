@@ -98,3 +98,28 @@ def record(name: str, wall_s: float, cpu_s: float) -> None:
 def recorded() -> dict:
     d = BUILD / "cost"
     return {p.stem: json.loads(p.read_text()) for p in sorted(d.glob("*.json"))} if d.is_dir() else {}
+
+
+def targets() -> list:
+    """The CI budget (issue 11) as an unmet-figure row: a speed target lives in a report,
+    not in a timed test (machines are shared and noisy). Measured: the last CI session's
+    CPU (build/cost/ci_session.json, written by tests/test_zz_budget.py), else the main
+    job's alone (a lower bound of what CI spends)."""
+    from .report.unmet import Target
+    from .cells import REGISTRY
+    n = len(REGISTRY)
+    budget = BUDGET_CPU_S_PER_CELL * n
+    rec = recorded().get("ci_session")
+    if rec and rec["cpu_s"] > 0:
+        spent, what = rec["cpu_s"], "CI run (main job and tests)"
+    else:
+        man = BUILD / "manifest.json"
+        if not man.exists():
+            spent, what = None, "CI run"
+        else:
+            spent, what = json.loads(man.read_text())["cost"]["total"]["cpu_s"], "main job alone (tests not yet run)"
+    fig = f"CPU of the {what} for {n} cells"
+    tgt = f"<= {budget / 60:.0f} CPU-min ({BUDGET_CPU_S_PER_CELL:.0f} s per cell: {CI_CORES} cores x {CI_MINUTES} min)"
+    if spent is None:
+        return [Target(fig, tgt, "not measured", "-", False, "issue 11")]
+    return [Target(fig, tgt, f"{spent / 60:.1f} CPU-min ({spent / n:.0f} s per cell)", "-", spent <= budget, "issue 11")]

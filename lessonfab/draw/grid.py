@@ -283,16 +283,6 @@ class _Rails:
         return isl.wp <= T.RAIL_P_ACTIV_HI - T.P_ACTIV_BOT
 
     @staticmethod
-    def fits(isl, side) -> bool:
-        """Can the island's Activ on this side hang under the rail? A gate of the rail's
-        net in an island too wide for it (a widened clocked device) stays off the rail:
-        it is contacted and routed on Metal1 like any other gate, and the island must
-        then lie outside the rail's span."""
-        if side == "n":
-            return isl.wn <= T.N_ACTIV_TOP - T.RAIL_N_ACTIV_LO
-        return isl.wp <= T.RAIL_P_ACTIV_HI - T.P_ACTIV_BOT
-
-    @staticmethod
     def across(i, col, side, active) -> bool:
         """May the other band's half of split gate i hang on this side's rail? Only
         with no device and no Activ on this side at i or beside it (its poly crosses

@@ -59,20 +59,27 @@ def kit_on_bench(name: str, corner: str) -> float:
     from ..kit import kit_gds, kit_subckt
     from ..verify.lvs import subckt_ports
     from .ffcompare import netlist
+    from .lab5 import register_kit
     peer = REGISTRY[name].kit_peer
+    kit_spec = register_kit(peer)
+    # our arcs where the kit cell has our input pins; else (a configured cell's select
+    # pair, a three-state enable of the other polarity) the kit cell's own arcs, with its
+    # own side states (enable on): the worst arc of each cell on the same bench
+    mine = arcs(REGISTRY[name])
+    use = mine if set(REGISTRY[name].inputs) <= set(kit_spec.inputs) else arcs(kit_spec)
     key = hashlib.sha256(kit_gds().read_bytes() + kit_subckt(peer).encode()).hexdigest()[:16]
     cache = BUILD / "kit" / peer / f"bench_{corner}.json"
     if cache.exists():
         c = json.loads(cache.read_text())
-        if c.get("key") == key and c.get("arcs") == [repr(a) for a in arcs(REGISTRY[name])]:
+        if c.get("key") == key and c.get("arcs") == [repr(a) for a in use]:
             return c["worst_ns"]
     net, ports = netlist(peer), subckt_ports(kit_subckt(peer), peer)
     worst = 0.0
-    for a in arcs(REGISTRY[name]):
+    for a in use:
         r = measure_arc(peer, net, CORNERS[corner], a, BUILD / "kit" / peer / f"bench_{corner}_{a.pin}_{int(a.positive)}",
                         [], slews=(REF_SLEW,), loads=(REF_LOAD,), ports=ports)
         worst = max(worst, r["cell_rise"][0][0], r["cell_fall"][0][0])
-    cache.write_text(json.dumps({"key": key, "arcs": [repr(a) for a in arcs(REGISTRY[name])], "worst_ns": worst}))
+    cache.write_text(json.dumps({"key": key, "arcs": [repr(a) for a in use], "worst_ns": worst}))
     return worst
 
 

@@ -222,6 +222,35 @@ def sta_times_latch(lib: Path, cell: str, en: str = "WE", d: str = "D", q: str =
             "create_clock -name we -period 20 [get_ports we]\nset_input_delay 1 -clock we [get_ports din]\n"
             "set_output_delay 0 -clock we [get_ports dout]\nset_input_transition 0.174 [all_inputs]\n"
             "report_checks -to l2/D -digits 4\nreport_checks -through l1/Q -digits 4\nexit\n")
+        p = subprocess.run([tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=t, capture_output=True,
+                           text=True, timeout=120)
+    out = p.stdout + p.stderr
+    slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
+    borrow = re.search(r"actual time borrow\s+(-?[\d.]+)", out)
+    setup = re.search(r"library setup time\s+(-?[\d.]+)", out)
+    ok = (p.returncode == 0 and len(slacks) >= 1 and "l2/D" in out and "l1/Q" in out and "Warning: " not in out
+          and "level-sensitive latch" in out and borrow is not None and setup is not None)
+    return {"ok": ok, "detail": f"l1 -> l2 (enable WE, 50 MHz): l1 and l2 level-sensitive, slack {slacks[0][0]} ns "
+            f"into l2/D after borrowing {borrow.group(1)} ns (the Liberty's setup to WE closing "
+            f"{abs(float(setup.group(1))):.4f} ns)"
+            if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}", "raw": out[-3000:]}
+
+
+def yosys_maps_latch(lib: Path, cell: str) -> dict:
+    """Yosys maps a plain D latch (always @* if (en) q = d) onto the latch by dfflibmap."""
+    import os
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "r.v").write_text("module r(input en, input d, output reg q);\n"
+                                  "  always @* if (en) q = d;\nendmodule\n")
+        p = subprocess.run([tool("yosys"), "-p", f"read_verilog r.v; proc; techmap; dfflibmap -liberty {lib}; stat"], cwd=d,
+                           capture_output=True, text=True, timeout=120,
+                           env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
+        stat = p.stdout.rsplit("Printing statistics", 1)[-1]
+        ok = p.returncode == 0 and re.search(rf"^\s*1\s+.*\b{cell}\b|\b{cell}\b\s+1\b", stat, re.M) is not None
+    return {"ok": bool(ok), "detail": f"dfflibmap mapped a $dlatch onto {cell}" if ok else
+            f"dfflibmap did not map a latch onto {cell}: {(p.stderr or p.stdout).strip()[-200:]}"}
+
+
 def yosys_maps_clear_dff(lib: Path, cell: str) -> dict:
     """A register with an asynchronous active-low reset (Yosys $_DFF_PN0_) maps onto our
     flip-flop with a clear, with every cell of the library allowed: no other cell can
@@ -261,29 +290,6 @@ def sta_times_ff_clear(lib: Path, cell: str, clear: str, clk: str = "CLK", d: st
                            text=True, timeout=120)
     out = p.stdout + p.stderr
     slacks = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", out, re.M)
-    borrow = re.search(r"actual time borrow\s+(-?[\d.]+)", out)
-    setup = re.search(r"library setup time\s+(-?[\d.]+)", out)
-    ok = (p.returncode == 0 and len(slacks) >= 1 and "l2/D" in out and "l1/Q" in out and "Warning: " not in out
-          and "level-sensitive latch" in out and borrow is not None and setup is not None)
-    return {"ok": ok, "detail": f"l1 -> l2 (enable WE, 50 MHz): l1 and l2 level-sensitive, slack {slacks[0][0]} ns "
-            f"into l2/D after borrowing {borrow.group(1)} ns (the Liberty's setup to WE closing "
-            f"{abs(float(setup.group(1))):.4f} ns)"
-            if ok else f"OpenSTA could not time {cell}: {out.strip()[-300:]}", "raw": out[-3000:]}
-
-
-def yosys_maps_latch(lib: Path, cell: str) -> dict:
-    """Yosys maps a plain D latch (always @* if (en) q = d) onto the latch by dfflibmap."""
-    import os
-    with tempfile.TemporaryDirectory() as d:
-        Path(d, "r.v").write_text("module r(input en, input d, output reg q);\n"
-                                  "  always @* if (en) q = d;\nendmodule\n")
-        p = subprocess.run([tool("yosys"), "-p", f"read_verilog r.v; proc; techmap; dfflibmap -liberty {lib}; stat"], cwd=d,
-                           capture_output=True, text=True, timeout=120,
-                           env={"TMPDIR": "/tmp", "PATH": os.environ["PATH"]})
-        stat = p.stdout.rsplit("Printing statistics", 1)[-1]
-        ok = p.returncode == 0 and re.search(rf"^\s*1\s+.*\b{cell}\b|\b{cell}\b\s+1\b", stat, re.M) is not None
-    return {"ok": bool(ok), "detail": f"dfflibmap mapped a $dlatch onto {cell}" if ok else
-            f"dfflibmap did not map a latch onto {cell}: {(p.stderr or p.stdout).strip()[-200:]}"}
     low = out.lower()
     ok = (p.returncode == 0 and len(slacks) == 3 and "recovery" in low and "removal" in low
           and re.search(rf"f1/{q} \(\S*{cell}\)", out) is not None)

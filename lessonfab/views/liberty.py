@@ -254,8 +254,9 @@ def dont_use_why(name: str, build: Path) -> str | None:
                 why.append(f"loses {st['when']} within 100 us at {corner}")
             elif st["current_na"] > STATIC_BOUND_NA:
                 why.append(f"{st['current_na']:.3g} nA in {st['when']} at {corner}")
-    ret = build / "lab3" / f"{name}_retention.json"
-    for case in json.loads(ret.read_text())["cases"]:
+    ret = build / "lab3" / f"{name}_retention.json"   # lab 3's clock-stop bench (its cells only)
+    from ..report.lab3 import CELLS as with_retention
+    for case in (json.loads(ret.read_text())["cases"] if name in with_retention else []):
         if case["lost_after_s"] is not None:
             why.append(f"loses Q = {case['q']} with the clock stopped {'high' if case['clock'] else 'low'} "
                        f"(within {case['lost_after_s'] * 1e6:g} us at slow)")

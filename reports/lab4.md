@@ -61,7 +61,7 @@ cfglat_x1: 14.52 um^2 = 0.47x sg13g2_dlhq_1 (30.84 um^2); target at most 0.5x (1
 | FABulous frame scheme: sg13g2_dlhq_1 per bit (its area) | 30.84 | 1.00 |
 | frame scheme with cfglat_x1 (latch only: frame strobe on WE, data line on D) | 14.52 | 0.47 |
 | chain + latch, tgff_x1 + cfglat_x1 (cells; whole block with taps and wiring) | 48.38 (52.01) | 1.57 (1.69) |
-| chain + latch, tspc15_x1 + cfglat_x1 (cells; whole block with taps and wiring) | 37.09 (40.72) | 1.20 (1.32) |
+| chain + latch, tspc15_x1 + cfglat_x1 (cells; whole block with taps and wiring) | 43.55 (47.17) | 1.41 (1.53) |
 
 ## The two configuration chains (after extraction of the whole block)
 
@@ -70,19 +70,19 @@ Each block: 16 bits in 4 flipped rows (lessonfab/chain), loaded with a seeded pa
 | quantity | cfgchain_tgff (tgff_x1) | cfgchain_tspc (tspc15_x1) |
 |---|---|---|
 | bits, rows | 16, 4 | 16, 4 |
-| block area um^2 (taps and wiring included) | 832.2 | 651.6 |
-| block area per bit um^2 | 52.01 | 40.72 |
-| flip-flop + latch area per bit um^2 (cells only) | 48.38 | 37.09 |
+| block area um^2 (taps and wiring included) | 832.2 | 754.8 |
+| block area per bit um^2 | 52.01 | 47.17 |
+| flip-flop + latch area per bit um^2 (cells only) | 48.38 | 43.55 |
 | kit DRC errors (full deck, no density) | 0 | 0 |
 | kit LVS against the cells' CDL | match | match |
-| load, WE pulse, read back (typ) | every latch and flip-flop right | 8+ wrong (w_q1, w_s2, w_q3, w_s4 ...) |
-| energy to load 16 bits at 50 MHz, VDD, pJ (typ) | 7.81 | 9.80 |
-| energy to load, CLK driver (C_CLK x VDD^2 per edge), pJ (typ) | 2.02 | 3.29 |
-| energy of the WE pulse, VDD + WE driver, pJ (typ) | 0.553 | 0.525 |
-| load, WE pulse, read back (slow) | every latch and flip-flop right | 8+ wrong (w_q1, w_s2, w_q3, w_s4 ...) |
-| energy to load 16 bits at 50 MHz, VDD, pJ (slow) | 5.73 | 2.94 |
-| energy to load, CLK driver (C_CLK x VDD^2 per edge), pJ (slow) | 1.67 | 2.80 |
-| energy of the WE pulse, VDD + WE driver, pJ (slow) | 0.408 | 0.463 |
+| load, WE pulse, read back (typ) | every latch and flip-flop right | 8+ wrong (w_q0, w_s1, w_q3, w_s6 ...) |
+| energy to load 16 bits at 50 MHz, VDD, pJ (typ) | 7.81 | 4.68 |
+| energy to load, CLK driver (C_CLK x VDD^2 per edge), pJ (typ) | 2.02 | 4.68 |
+| energy of the WE pulse, VDD + WE driver, pJ (typ) | 0.553 | 1.902 |
+| load, WE pulse, read back (slow) | every latch and flip-flop right | 8+ wrong (w_q0, w_s1, w_q1, w_q5 ...) |
+| energy to load 16 bits at 50 MHz, VDD, pJ (slow) | 5.73 | 3.80 |
+| energy to load, CLK driver (C_CLK x VDD^2 per edge), pJ (slow) | 1.67 | 3.81 |
+| energy of the WE pulse, VDD + WE driver, pJ (slow) | 0.408 | 0.801 |
 
 ## The clock stopped (slow: mos_ss, 1.08 V, 125 C)
 
@@ -92,5 +92,5 @@ One run per block: load, WE pulse, the clock stands high for 1 ms; it falls, the
 |---|---|---|---|---|---|---|
 | cfgchain_tgff | high, 1 ms | 0 of 16 | 0 of 16 | kept | kept | default |
 | cfgchain_tgff | low, 1 ms | 0 of 16 | 0 of 16 | kept | kept | default |
-| cfgchain_tspc | high, 1 ms | 7 of 16 | 9 of 16 | 10 us | 0.01 us | .option cshunt=1e-15 |
-| cfgchain_tspc | low, 1 ms | 7 of 16 | 7 of 16 | 0.01 us | 0.01 us | .option cshunt=1e-15 |
+| cfgchain_tspc | high, 1 ms | 1 of 16 | 0 of 16 | kept | 0.01 us | default |
+| cfgchain_tspc | low, 1 ms | 1 of 16 | 8 of 16 | 0.01 us | 0.01 us | default |
