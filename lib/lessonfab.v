@@ -45,7 +45,7 @@ module tgff_x1 (input CLK, input D, output reg Q);
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
     (posedge CLK => (Q +: D)) = (0.250:0.364:0.556, 0.249:0.365:0.551);
     $setup(D, posedge CLK, 0.053:0.068:0.089);
-    $hold(posedge CLK, D, 0.071:0.100:0.145);
+    $hold(posedge CLK, D, 0.071:0.101:0.145);
   endspecify
 endmodule
 
@@ -54,9 +54,9 @@ module tspc15_x1 (input CLK, input D, output reg Q);
   always @(posedge CLK) Q <= D;
   specify
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
-    (posedge CLK => (Q +: D)) = (0.288:0.364:0.529, 0.248:0.326:0.491);
+    (posedge CLK => (Q +: D)) = (0.289:0.364:0.529, 0.248:0.326:0.491);
     $setup(D, posedge CLK, 0.303:0.516:0.939);
-    $hold(posedge CLK, D, 0.011:0.050:0.062);
+    $hold(posedge CLK, D, 0.000:0.044:0.058);
   endspecify
 endmodule
 
@@ -66,7 +66,7 @@ module lrff_x1 (input CLK, input D, output reg Q);
   specify
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
     (posedge CLK => (Q +: D)) = (0.275:0.375:0.559, 0.303:0.428:0.651);
-    $setup(D, posedge CLK, 0.318:0.535:0.960);
+    $setup(D, posedge CLK, 0.319:0.535:0.960);
     $hold(posedge CLK, D, 0.000:0.000:0.000);
   endspecify
 endmodule
@@ -101,8 +101,25 @@ module sbtbuf_x2 (input A, input EN, output Z);
   assign Z = EN ? A : 1'bz;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Z) = (0.196:0.287:0.428, 0.161:0.229:0.334);
+    (A => Z) = (0.196:0.287:0.428, 0.161:0.228:0.333);
     (EN => Z) = (0.149:0.222:0.332, 0.098:0.133:0.187, 0.052:0.053:0.054, 0.149:0.222:0.332, 0.145:0.173:0.203, 0.098:0.133:0.187);
+  endspecify
+endmodule
+
+// cfglat_x1: static configuration latch, transparent while WE = 1 (Q = D), holding while WE = 0.
+// QN = !Q. No reset: the state before the first write is unknown (x).
+module cfglat_x1 (input D, input WE, output reg Q, output QN);
+  always @(D or WE) if (WE) Q = D;
+  assign QN = ~Q;
+  specify
+    // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF; setup/hold to WE closing, the least WE pulse
+    (D => Q) = (0.502:0.749:1.065, 0.414:0.588:0.886);
+    (posedge WE => (Q +: D)) = (0.429:0.692:1.039, 0.388:0.570:0.879);
+    (D => QN) = (0.271:0.359:0.505, 0.354:0.516:0.686);
+    (posedge WE => (QN -: D)) = (0.245:0.341:0.498, 0.281:0.459:0.659);
+    $setup(D, negedge WE, 0.251:0.310:0.355);
+    $hold(negedge WE, D, 0.000:0.000:0.000);
+    $width(posedge WE, 0.759:0.759:0.759);
   endspecify
 endmodule
 
@@ -114,8 +131,8 @@ module tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
     else Q <= D;
   specify
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
-    (posedge CLK => (Q +: D)) = (0.293:0.428:0.666, 0.265:0.393:0.597);
-    $setup(D, posedge CLK, 0.062:0.080:0.108);
+    (posedge CLK => (Q +: D)) = (0.293:0.428:0.666, 0.265:0.392:0.597);
+    $setup(D, posedge CLK, 0.062:0.080:0.107);
     $hold(posedge CLK, D, 0.072:0.105:0.151);
     // clear: RESET_B falling to Q at RESET_B slew 0.174 ns; recovery/removal at 0.174 ns
     (negedge RESET_B => (Q +: 1'b0)) = (0.190:0.268:0.385, 0.190:0.268:0.385);
@@ -140,7 +157,7 @@ module nor2_x1 (input A, input B, output Y);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
     (A => Y) = (0.166:0.235:0.333, 0.111:0.146:0.200);
-    (B => Y) = (0.156:0.229:0.334, 0.115:0.151:0.206);
+    (B => Y) = (0.156:0.229:0.333, 0.115:0.151:0.206);
   endspecify
 endmodule
 
@@ -149,8 +166,8 @@ module aoi21_x1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 & A2) | B1);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A1 => Y) = (0.162:0.239:0.350, 0.158:0.208:0.298);
-    (A2 => Y) = (0.168:0.248:0.362, 0.149:0.204:0.299);
+    (A1 => Y) = (0.162:0.238:0.348, 0.158:0.208:0.298);
+    (A2 => Y) = (0.168:0.247:0.360, 0.149:0.204:0.299);
     (B1 => Y) = (0.166:0.236:0.335, 0.112:0.147:0.201);
   endspecify
 endmodule
@@ -161,7 +178,7 @@ module oai21_x1 (input A1, input A2, input B1, output Y);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
     (A1 => Y) = (0.177:0.252:0.358, 0.140:0.191:0.279);
-    (A2 => Y) = (0.167:0.246:0.359, 0.145:0.198:0.289);
+    (A2 => Y) = (0.167:0.245:0.358, 0.145:0.198:0.289);
     (B1 => Y) = (0.118:0.161:0.218, 0.151:0.198:0.281);
   endspecify
 endmodule
@@ -181,7 +198,7 @@ module nor2_x2 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Y) = (0.108:0.159:0.228, 0.087:0.115:0.155);
+    (A => Y) = (0.108:0.158:0.227, 0.087:0.115:0.155);
     (B => Y) = (0.114:0.161:0.222, 0.081:0.108:0.146);
   endspecify
 endmodule
@@ -191,10 +208,10 @@ module xor2_x1 (input A, input B, output X);
   assign X = A ^ B;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    if (B == 1'b0) (A => X) = (0.190:0.284:0.427, 0.148:0.219:0.328);
-    if (B == 1'b1) (A => X) = (0.179:0.264:0.389, 0.153:0.201:0.287);
+    if (B == 1'b0) (A => X) = (0.190:0.284:0.427, 0.148:0.219:0.327);
+    if (B == 1'b1) (A => X) = (0.178:0.263:0.387, 0.153:0.201:0.287);
     if (A == 1'b0) (B => X) = (0.180:0.272:0.410, 0.153:0.220:0.322);
-    if (A == 1'b1) (B => X) = (0.185:0.273:0.402, 0.144:0.196:0.287);
+    if (A == 1'b1) (B => X) = (0.184:0.272:0.399, 0.144:0.196:0.287);
   endspecify
 endmodule
 
@@ -206,7 +223,7 @@ module xnor2_x1 (input A, input B, output Y);
     if (B == 1'b1) (A => Y) = (0.139:0.201:0.299, 0.159:0.226:0.339);
     if (B == 1'b0) (A => Y) = (0.179:0.255:0.363, 0.142:0.194:0.285);
     if (A == 1'b1) (B => Y) = (0.141:0.200:0.292, 0.150:0.216:0.327);
-    if (A == 1'b0) (B => Y) = (0.169:0.250:0.366, 0.148:0.202:0.298);
+    if (A == 1'b0) (B => Y) = (0.169:0.249:0.365, 0.148:0.202:0.298);
   endspecify
 endmodule
 
@@ -215,10 +232,10 @@ module mux2_x1 (input A0, input A1, input S, output X);
   assign X = S ? A1 : A0;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A0 => X) = (0.163:0.227:0.331, 0.149:0.216:0.318);
+    (A0 => X) = (0.163:0.227:0.331, 0.148:0.214:0.315);
     (A1 => X) = (0.141:0.200:0.293, 0.133:0.191:0.279);
     if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.139:0.202:0.299, 0.152:0.218:0.318);
-    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.172:0.252:0.380, 0.173:0.255:0.386);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.172:0.251:0.379, 0.173:0.255:0.386);
   endspecify
 endmodule
 

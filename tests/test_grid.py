@@ -120,15 +120,16 @@ def test_wire_nodes_and_its_errors():
 
 def test_a_hand_drawn_net_is_drawn_as_given_and_routed_around():
     from lessonfab import template as T
-    from lessonfab.cells.tspc import _tspc_islands
+    from lessonfab.cells.tspc import tspc_islands
     from lessonfab.draw.grid import Wire, build_grid, columns
     from lessonfab.draw.stack import LayoutError
-    isl = _tspc_islands()
+    isl = tspc_islands()
     at = columns(isl)
-    qb, first = at[2, 10], at[2, 2]
-    wires = (Wire("QB", ((qb, T.TRACK_NDIFF), (qb, T.TRACK_PDIFF))), Wire("QB", ((first, T.TRACK_GATE), (qb, T.TRACK_GATE))))
-    c = build_grid("tspc15_x1", isl, ["CLK", "D", "Q"], rails=("CLK", None), wires=wires)
-    assert c.routes["QB"] == sorted({n for w in wires for n in w.nodes()})
-    assert all(not set(v) & set(c.routes["QB"]) for k, v in c.routes.items() if k != "QB")
+    first, second = at[2, 4], at[2, 8]    # the keeper island's two Diff("m5", None), as lab 3 draws them
+    wires = (Wire("m5", ((first, T.TRACK_NDIFF), (first, T.TRACK_BELOW_N), (second, T.TRACK_BELOW_N),
+                         (second, T.TRACK_NDIFF))),)
+    c = build_grid("tspc15_x1", isl, ["CLK", "D", "Q"], rails=("CLK", "X"), wires=wires)
+    assert c.routes["m5"] == sorted({n for w in wires for n in w.nodes()})
+    assert all(not set(v) & set(c.routes["m5"]) for k, v in c.routes.items() if k != "m5")
     with pytest.raises(LayoutError, match="not pins, supplies or poly rails"):
-        build_grid("tspc15_x1", isl, ["CLK", "D", "Q"], rails=("CLK", None), wires=(Wire("Q", ((qb, 2), (qb, 3))),))
+        build_grid("tspc15_x1", isl, ["CLK", "D", "Q"], rails=("CLK", "X"), wires=(Wire("Q", ((first, 2), (first, 3))),))

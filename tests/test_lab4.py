@@ -145,7 +145,7 @@ FAULTS = [
     ("we_d_swapped.py", "LVS against the lab's CDL", "do not match"),
     ("we_d_swapped.py", "function after extraction (typ)", "differ"),
     ("floating_keeper.py", "LVS against the lab's CDL", "do not match"),
-    ("qn_missing.py", "pins labelled on the grid", "no label QN"),
+    ("qn_missing.py", "cfglat_x1: pins labelled on the grid", "no label QN"),
     ("strong_keeper.py", "writes against the keeper (slow)", "does not write"),
 ]
 

@@ -76,7 +76,13 @@ def test_liberty_leakage_per_state_is_the_benchs(manifest):
     for name in FLOPS:
         block = re.search(rf"\n  cell \({name}\) \{{(.*?)\n  \}}", text, re.S).group(1)
         lib = {w: float(v) for v, w in re.findall(r'value : ([\d.e+-]+);\s*when : "([^"]+)"', block)}
-        bench = {s["when"].replace(" ", ""): s["power_pw"] for s in static.liberty_states(static.load(BUILD, name, "typ"))}
+        states = static.liberty_states(static.load(BUILD, name, "typ"))
+        if REGISTRY[name].clear:   # the clear released in these states, then the clear states (char/clear.py)
+            import json
+            from lessonfab.char.clear import with_clear
+            char = json.loads((BUILD / "char" / "typ" / f"{name}.json").read_text())
+            states = with_clear(states, char["clear_leakage"], REGISTRY[name].clear)
+        bench = {s["when"].replace(" ", ""): s["power_pw"] for s in states}
         assert lib.keys() == bench.keys()
         assert all(abs(lib[w] - bench[w]) <= 1e-3 * abs(bench[w]) + 1e-6 for w in lib), (name, lib, bench)
 

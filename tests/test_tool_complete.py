@@ -39,6 +39,19 @@ def test_a_drc_run_out_of_time_is_an_error(ctx, tmp_path):
         drc.run_drc(d / "ctx.gds", top, tmp_path / "drc", time_limit_s=3)
 
 
+@pytest.mark.parametrize("output, runs", [
+    ("sg13g2_maximal generated an exception: Command 'klayout ...' returned non-zero exit status 11.", 2),
+    ("main generated an exception: Command 'klayout ...' returned non-zero exit status 1.", 1)])
+def test_a_segfaulted_deck_runs_once_more_and_still_counts_only_when_complete(tmp_path, monkeypatch, output, runs):
+    """A deck killed by SIGSEGV (KLayout 0.30.8 freeing a deep shape store, seen on the
+    routed block) gets one new run; a run that crashes again, or fails otherwise, is an error."""
+    calls = []
+    monkeypatch.setattr(drc, "run_limited", lambda *a, **k: calls.append(1) or Ran(1, output, 1.0))
+    with pytest.raises(drc.DrcIncomplete, match="did not complete"):
+        drc.run_drc(Path("x.gds"), "top", tmp_path / "drc")
+    assert len(calls) == runs
+
+
 def test_an_empty_database_from_a_dead_run_is_not_clean(tmp_path):
     """KLayout died after writing an empty report database (issue 18)."""
     (tmp_path / "x_top_full.lyrdb").write_text("<?xml version='1.0'?><report-database><categories/>"

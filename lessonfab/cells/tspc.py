@@ -36,8 +36,11 @@ SIZES = {
 SUP = Diff("VSS", "VDD")
 
 
-def _tspc_islands():
-    i, a, k, s = (SIZES[n] for n in ("tspc_inv", "tspc_pass", "tspc_keep", "tspc_slave"))
+def tspc_islands(sizes=SIZES):
+    """tspc15_x1's four islands at the widths sizes (SIZES' keys; lab 7 passes its own
+    "tspc_keep"), left to right: the inverter, P1, the keepers of A with the feet N5-N6 and
+    P5, P8, the pass devices with P9."""
+    i, a, k, s = (sizes[n] for n in ("tspc_inv", "tspc_pass", "tspc_keep", "tspc_slave"))
     inv = Island(i["wn"], i["wp"], [Diff("X", "X"), Gate("A"), SUP])
     pass_ = Island(a["wn"], a["wp"], [Diff(None, "D"), Split(None, "CLK"), Diff(None, "A"), Split(None, "CLK"),
                                       Diff(None, "D")])
@@ -51,7 +54,7 @@ def _tspc_islands():
 
 
 def tspc15_x1():
-    return build_grid("tspc15_x1", _tspc_islands(), ["CLK", "D", "Q"], rails=("CLK", "X"))
+    return build_grid("tspc15_x1", tspc_islands(), ["CLK", "D", "Q"], rails=("CLK", "X"))
 
 
 

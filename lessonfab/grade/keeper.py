@@ -1,16 +1,19 @@
-"""Lab 7: size tspc15_x1's keeper stage for a yield at slow (issue 17).
+"""Lab 7: size tspc15_x1's keeper island for a yield at slow (issue 17; the circuit of
+issue 12, lessonfab/cells/cdl/tspc15_x1.cdl).
 
-The student chooses the widths of the storage island (the keeper P4-P3-P7, QB = !Q from
-P8-P5 over N7-N8) and declares them in OUT/sizes.json ({"wn": nm, "wp": nm}); LVS
-compares the layout with tspc15_x1.cdl whose storage devices take the declared widths
-(schematic()), so a drawing that differs from its declaration is a wrong W. Then, on the
-student's extraction, the Monte Carlo bench (char/mcff.py) at slow (mos_ss_mismatch,
-1.08 V, 125 C), N_LAB samples (seeds SEED..): every sample captures at 250 MHz and keeps
-Q = 1 for 1 ms with the clock stopped low and high (a TSPC cell holds Q = 0 only
-dynamically: not asked), and clock-to-Q rise and fall have mean + 3 sigma (a 99.87 %
-yield of a normal spread) within the lab's delay bound (1.25x, as its typ delay check) of
-the library's slow clock-to-Q at the same point; the cell is no larger than the library's
-tspc15_x1.
+The student chooses the widths of the keeper island "tspc_keep" (lessonfab/cells/tspc.py)
+and declares them in OUT/sizes.json ({"wn": nm, "wp": nm}): wn for N7, N6 and the clocked
+foot N5 (two fingers, 2x wn in the CDL), wp for the keeper of A = 1 (P3 P4 P6 P7 P5) and
+P8 (restores QB from Q = 0). LVS compares the layout with tspc15_x1.cdl whose keeper
+devices take the declared widths (schematic()), so a drawing that differs from its
+declaration is a wrong W. Then, on the student's extraction, the Monte Carlo bench
+(char/mcff.py) at slow (mos_ss_mismatch, 1.08 V, 125 C), N_LAB samples (seeds SEED..):
+every sample captures at 250 MHz and holds Q = 0 and Q = 1 for 1 ms with the clock
+stopped high (KEPT: the states this circuit holds statically; with the clock low Q floats
+by design, labs/lab3/README.md: not asked), and
+clock-to-Q rise and fall have mean + 3 sigma (a 99.87 % yield of a normal spread) within
+the lab's delay bound (1.25x, as its typ delay check) of the library's slow clock-to-Q
+at the same point; the cell is no larger than the library's tspc15_x1.
 """
 import json
 import re
@@ -22,19 +25,26 @@ from ..rules import rule
 from ..template import GRID
 
 CELL = "tspc15_x1"
-# the storage island's devices in tspc15_x1.cdl, by the width the student sets
-SIZED = {"wn": ("MN7", "MN8"), "wp": ("MP8", "MP5", "MP7", "MP3", "MP4")}
+# the keeper island's devices in tspc15_x1.cdl, by the width the student sets: device ->
+# fingers (N5 is drawn as two fingers of wn, one device of 2x wn in the CDL)
+SIZED = {"wn": {"MN7": 1, "MN6": 1, "MN5": 2},
+         "wp": {"MP3": 1, "MP4": 1, "MP6": 1, "MP7": 1, "MP5": 1, "MP8": 1}}
+# the clock-stop states the circuit holds statically (retention bench, char/mcbench.py): with
+# CLK high A is held by its keepers (N7; P3-P4-P6-P7-P5), X = !A is static, and Q follows
+# through N8-P9 or N5-N6. With CLK low Q is dynamic by design (labs/lab3/README.md: Q = 1
+# hangs on the floating-low QB, Q = 0 has no pull-down), so no keeper size holds it: not asked.
+KEPT = {"kept_clk1_q0": "Q = 0 with the clock high", "kept_clk1_q1": "Q = 1 with the clock high"}
 N_LAB = 16               # samples the grader runs (the CI size of the bench, N_CI, and a few more)
 SEED = 1
 CORNER = "slow"
 
 
 def declared(out: Path) -> dict:
-    """The student's storage widths {'wn': nm, 'wp': nm} from OUT/sizes.json; ValueError
+    """The student's keeper widths {'wn': nm, 'wp': nm} from OUT/sizes.json; ValueError
     with a one-line reason when missing or wrong."""
     f = Path(out) / "sizes.json"
     if not f.exists():
-        raise ValueError("the generator wrote no sizes.json (the storage island's widths {\"wn\": nm, \"wp\": nm})")
+        raise ValueError("the generator wrote no sizes.json (the keeper island's widths {\"wn\": nm, \"wp\": nm})")
     try:
         d = json.loads(f.read_text())
     except ValueError as e:
@@ -49,12 +59,13 @@ def declared(out: Path) -> dict:
 
 
 def schematic(g) -> str:
-    """tspc15_x1.cdl with the storage devices at the declared widths."""
+    """tspc15_x1.cdl with the keeper island's devices at the declared widths."""
     d = declared(g.out)
     text = REGISTRY[CELL].cdl.read_text()
     for k, names in SIZED.items():
-        for n in names:
-            text, hits = re.subn(rf"^({n}\s.*?\bw=)[\d.]+[nu]", rf"\g<1>{d[k]:.2f}n", text, flags=re.M)
+        for n, fingers in names.items():
+            text, hits = re.subn(rf"^({n}\s.*?\bw=)[\d.]+[nu]", rf"\g<1>{fingers * d[k]:.2f}n", text,
+                                 flags=re.M)
             if hits != 1:
                 raise ValueError(f"{CELL}.cdl: device {n} not found once")
     return text
@@ -95,14 +106,14 @@ def yield_rows(samples: dict, bound: float, margin: float) -> list:
     bad = [s for s, f in samples.items() if not f.get("capture_250")]
     rows.append(("Monte Carlo: captures at 250 MHz (slow)", not bad,
                  f"{rate_text(len(bad), n)} samples fail to capture a 24-bit pattern at 250 MHz"
-                 + (f" (seeds {', '.join(map(str, bad[:5]))}): the keeper wins against N6-N5; make it weaker"
-                    if bad else "")))
-    keys = ("kept_clk0_q1", "kept_clk1_q1")
-    bad = [s for s, f in samples.items() if not all(f.get(k) for k in keys)]
-    rows.append(("Monte Carlo: keeps Q = 1 with the clock stopped (slow)", not bad,
-                 f"{rate_text(len(bad), n)} samples lose Q = 1 within 1 ms with the clock stopped low or high at "
-                 "125 C" + (f" (seeds {', '.join(map(str, bad[:5]))}): the keeper is too weak or not connected"
-                            if bad else "")))
+                 + (f" (seeds {', '.join(map(str, bad[:5]))}): the keepers win against the writes (P1 into A, "
+                    "N8 into QB); make them weaker" if bad else "")))
+    bad = [s for s, f in samples.items() if not all(f.get(k) for k in KEPT)]
+    lost = [v for k, v in KEPT.items() if any(not f.get(k) for f in samples.values())]
+    rows.append(("Monte Carlo: keeps its state with the clock stopped (slow)", not bad,
+                 f"{rate_text(len(bad), n)} samples lose {', '.join(KEPT.values()) if not bad else ', '.join(lost)}"
+                 " within 1 ms at 125 C" + (f" (seeds {', '.join(map(str, bad[:5]))}): a keeper is too weak or "
+                                           "not connected" if bad else "")))
     worst = []
     for k in ("clk_to_q_rise", "clk_to_q_fall"):
         sp = spread([f.get(k) for f in samples.values()])
@@ -130,7 +141,7 @@ def boundary_area(cell) -> float:
 def check(g) -> list:
     """Lab 7's own checks: the yield at slow on the student's extraction, and the area."""
     rows = []
-    names = ("Monte Carlo: captures at 250 MHz (slow)", "Monte Carlo: keeps Q = 1 with the clock stopped (slow)",
+    names = ("Monte Carlo: captures at 250 MHz (slow)", "Monte Carlo: keeps its state with the clock stopped (slow)",
              "Monte Carlo: clock-to-Q at 3 sigma (slow)")
     if g.pex is None:
         rows += [(n, False, "not run: no extraction of the cell", "not run") for n in names]

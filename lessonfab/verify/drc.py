@@ -6,6 +6,7 @@ with its own verdict line to match), each deck's completion line in that deck's 
 readable. Anything else (a crash, a memory or time limit, a database written by a run
 that died) is a DrcIncomplete naming the log, never 0 violations.
 """
+import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
@@ -40,6 +41,8 @@ def done_line(deck: str) -> str:
             else f"KLayout DRC run for tables '{deck}' completed in")
 
 VERDICT = {0: "KLayout DRC Check Passed", 1: "KLayout DRC Check Failed"}
+# a deck's klayout killed by SIGSEGV, as run_drc.py reports it
+SEGFAULT = re.compile(r"returned non-zero exit status (11|139|-11)\.")
 
 
 class DrcIncomplete(RuntimeError):
@@ -121,10 +124,23 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, extra: tuple = (), time_limi
         old.unlink()   # an old run's database or completion line must never count for this one
     cmd = [python_exe(), str(klayout_tech() / "drc" / "run_drc.py"), f"--path={gds}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density", *extra]
-    ran = run_limited(cmd, time_limit_s, memory_mb)
     log = run_dir / "run_drc.log"
-    log.write_text(ran.output)
-    db = completed(run_dir, gds, topcell, ran, expected_decks(extra))
+    for attempt in (1, 2):
+        ran = run_limited(cmd, time_limit_s, memory_mb)
+        log.write_text(ran.output)
+        try:
+            db = completed(run_dir, gds, topcell, ran, expected_decks(extra))
+            break
+        except DrcIncomplete:
+            # KLayout 0.30.8 sometimes segfaults freeing a deep shape store with several
+            # threads (seen here on the routed block's extra deck, 1 run in 4 with 8
+            # threads). One new run, from scratch, when that is all that went wrong; it
+            # counts only if it completes; any other failure is final.
+            if attempt == 2 or ran.timed_out or not SEGFAULT.search(ran.output):
+                raise
+            for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
+                old.unlink()
+            (run_dir / "first_attempt.txt").write_text(ran.output)
     by_rule, where = count_lyrdb([db])
     if (ran.returncode == 0) != (not by_rule):
         raise DrcIncomplete(f"DRC of {topcell}: exit status {ran.returncode} disagrees with {sum(by_rule.values())} "

@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 from lessonfab import template as T
-from lessonfab.cells.tspc import _tspc_islands
+from lessonfab.cells.tspc import tspc_islands
 from lessonfab.draw.canvas import write_gds
 from lessonfab.draw.grid import Wire, build_grid, columns
 
-islands = _tspc_islands()
+islands = tspc_islands()
 at = columns(islands)
 first, second = at[2, 4], at[2, 8]
 wires = [Wire("m5", ((first, T.TRACK_NDIFF), (first, T.TRACK_BELOW_N), (second - 1, T.TRACK_BELOW_N)))]
