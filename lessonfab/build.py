@@ -155,7 +155,7 @@ def run_jobs(jobs: list, n_workers: int, follow) -> tuple:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--cells", nargs="*", default=list(REGISTRY))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cost.cores())
     ap.add_argument("--no-char", action="store_true", help="stop after DRC, LVS and extraction")
     a = ap.parse_args(argv)
     try:
@@ -455,7 +455,7 @@ def write_summary(manifest: dict) -> None:
     from .grade.timing import GOALS_S
     if manifest.get("grading"):
         lines += ["", f"Grading one submission (each lab's reference solution, graded alone by "
-                  f"`python -m lessonfab.grade`, sandboxed, on {os.cpu_count()} cores; goals (issue 18): "
+                  f"`python -m lessonfab.grade`, sandboxed, on {cost.cores()} cores; goals (issue 18): "
                   f"{', '.join(f'{k} under {v} s' for k, v in GOALS_S.items())}):", "",
                   "| lab | cell | verdict | seconds | goal |", "|---|---|---|---|---|"]
         for lab, g in manifest["grading"].items():

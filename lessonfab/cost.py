@@ -20,6 +20,12 @@ CI_CORES, CI_MINUTES, CI_CELLS = 2, 30, 30
 BUDGET_CPU_S_PER_CELL = CI_CORES * CI_MINUTES * 60 / CI_CELLS
 
 
+def cores() -> int:
+    """Cores this process may run on (CI restricts them; os.cpu_count() would not say)."""
+    import os
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def cpu_now() -> float:
     """CPU seconds of this process and of the children it has waited for."""
     s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

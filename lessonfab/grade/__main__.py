@@ -22,6 +22,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict
 from pathlib import Path
 
+from .. import cost
 from ..verify.tools import MissingTool, pdk
 from . import integrity, procs, sandbox
 from .labs import LABS
@@ -125,7 +126,7 @@ def main(argv=None) -> int:
     ap.add_argument("--keep", action="store_true", help="keep the temporary work folder (its path is in the JSON)")
     ap.add_argument("--batch", type=Path, help="grade every *.py in this folder")
     ap.add_argument("--csv", type=Path, default=Path("scores.csv"))
-    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
+    ap.add_argument("--jobs", type=int, default=max(1, cost.cores() // 2))
     a = ap.parse_args(argv)
     try:
         sandbox.bwrap()

@@ -13,6 +13,7 @@ import hashlib
 import json
 from pathlib import Path
 
+from .. import cost
 from .. import template as T
 from ..cells import REGISTRY
 from ..char import latch
@@ -247,6 +248,6 @@ def targets() -> list:
             out.append(Target(fig, "16 of 16 both stops", f"{wrong} wrong readings at the ends", "slow", wrong == 0, src))
     m = BUILD / "manifest.json"
     g = json.loads(m.read_text()).get("grading", {}).get("lab4") if m.exists() else None
-    out.append(Target(f"lab 4 graded (reference solution, {os.cpu_count()} cores)", f"< {GRADE_TARGET_S} s",
+    out.append(Target(f"lab 4 graded (reference solution, {cost.cores()} cores)", f"< {GRADE_TARGET_S} s",
                       f"{g['seconds']} s" if g else "not measured", "-", bool(g) and g["seconds"] < GRADE_TARGET_S, src))
     return out
