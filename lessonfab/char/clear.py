@@ -11,10 +11,10 @@ recovery is the least time from RESET_B (50 %) to CLK (50 %) for which the edge 
 captures with clock-to-Q pushed out by at most PUSH_OUT over RESET_B released long
 before; removal the least time from CLK (50 %) to RESET_B (50 %) for which the edge
 captures nothing (Q stays below 20 % VDD). Both over RESET_B slew x CLK slew; at each
-point a search like setup/hold's bisection, but with SECTIONS probes per ngspice run
-(the bracket shrinks 4x per run), to RESOLUTION. One deck holds only those few
-instances: measured here, 63 flip-flops in one deck ran 30x longer than 9 (every
-instance's edges cut the shared time step).
+point a bisection to RESOLUTION, one flip-flop per probe (instances in one deck share
+every time step: measured here, 63 flip-flops in one deck ran 30x longer than 9), every
+probe of a table in one ngspice process (spice.Session), each search starting from a
+narrow bracket around its neighbour's result (the table is smooth), widened until it holds.
 clear_leakage: leakage in the clear states (RESET_B = 0, every CLK and D, Q = 0).
 """
 from dataclasses import dataclass, field
@@ -23,7 +23,7 @@ from ..cells import REGISTRY
 from .corners import CORNERS
 from .edges import duration, waveform
 from .sequential import PUSH_OUT, REF_OFFSET, _ports, clk_slews, constraint_slews, load_axis
-from .spice import models, render, run_with_retry
+from .spice import models, render, run_with_retry, session
 
 SETTLE = 1.5e-9          # after the slowest edge, before the next event
 # the clear states are forced (RESET_B low drives Q and every inner node): nothing floats,
@@ -33,7 +33,7 @@ LEAK_AVG = 50e-9
 CAPTURE = 4.5e-9         # clear bench: Q = 1 captured into the largest load (slow) before CLK falls
 CLEARED = 3.5e-9         # and Q cleared into it before RESET_B rises again
 LOAD = 5e-15             # Q load while finding recovery and removal
-SECTIONS = 3             # offsets probed per run (one instance each)
+HINT_SPAN = 0.02         # ns: the first bracket around the neighbour's result
 MAX_SPAN = 4.0           # ns, widest search
 RESOLUTION = 0.002       # ns: recovery/removal to 2 ps
 TMAX = "50p"             # pass/fail needs the push-out to 1 %
@@ -149,16 +149,24 @@ def constraint_tables(cell, netlist, corner_name, work, log, kind, axis=None) ->
     """One recovery or removal table (ns) over axis (RESET_B slew) x axis (CLK slew),
     constraint_slews of the cell by default."""
     axis = axis or constraint_slews(cell)
-    return [[constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, rs, cs)
-             for j, cs in enumerate(axis)] for i, rs in enumerate(axis)]
+    t = [[None] * len(axis) for _ in axis]
+    with session():   # every probe of the table in one ngspice process (spice.Session)
+        for i, rs in enumerate(axis):
+            for j, cs in enumerate(axis):
+                hint = t[i][j - 1] if j else (t[i - 1][j] if i else None)
+                t[i][j] = constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, rs, cs, hint=hint)
+    return t
 
 
-def constraint(cell, netlist, corner_name, work, log, kind, rb_slew, clk_slew, lo=-0.2, hi=0.3) -> float:
+def constraint(cell, netlist, corner_name, work, log, kind, rb_slew, clk_slew, lo=-0.2, hi=0.3, hint=None) -> float:
     """Recovery or removal (ns) at one (RESET_B slew, CLK slew): the least offset that
-    passes, SECTIONS probes per run inside the bracket, to RESOLUTION."""
+    passes, by bisection to RESOLUTION, one flip-flop per probe; from [hint +- HINT_SPAN / 2]
+    when a hint is given."""
     corner = CORNERS[corner_name]
     v = corner.vdd
     runs = [0]
+    if hint is not None:
+        lo, hi = hint - HINT_SPAN / 2, hint + HINT_SPAN / 2
 
     def run(offsets):
         runs[0] += 1
@@ -171,27 +179,32 @@ def constraint(cell, netlist, corner_name, work, log, kind, rb_slew, clk_slew, l
         if ref is None:
             raise RuntimeError(f"{cell} {corner_name} recovery: no capture even with RESET_B long released; see {work}")
 
-    def passes(m, k):
+    def passes(x):
+        m = run([x])
         if kind == "recovery":
-            cq, qe = m.get(f"cq_{k}"), m.get(f"qe_{k}")
+            cq, qe = m.get("cq_0"), m.get("qe_0")
             return cq is not None and qe is not None and qe > (1 - LOW) * v and cq <= (1 + PUSH_OUT) * ref
-        qm = m.get(f"qm_{k}")
+        qm = m.get("qm_0")
         return qm is not None and qm < LOW * v
-    m = run([lo, hi])
-    while passes(m, 0) or not passes(m, 1):   # widen the failing side until lo fails and hi passes
+    plo, phi = passes(lo), passes(hi)
+    while plo or not phi:   # widen the failing side, one side at a time, until lo fails and hi passes
         if hi - lo > MAX_SPAN:
             raise RuntimeError(f"{cell} {corner_name} {kind}: no pass/fail bracket in [{lo}, {hi}] ns")
         span = hi - lo
-        lo, hi = (lo - span if passes(m, 0) else lo), (hi + span if not passes(m, 1) else hi)
-        log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
-        m = run([lo, hi])
+        if plo:
+            hi, phi, lo = lo, plo, lo - 2 * span
+            plo = passes(lo)
+        else:
+            lo, plo, hi = hi, phi, hi + 2 * span
+            phi = passes(hi)
+        if hint is None or span > 2 * HINT_SPAN:
+            log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
     while hi - lo > RESOLUTION:
-        xs = [lo + (hi - lo) * s / (SECTIONS + 1) for s in range(1, SECTIONS + 1)]
-        m = run(xs)
-        ok = [x for k, x in enumerate(xs) if passes(m, k)]
-        bad = [x for k, x in enumerate(xs) if not passes(m, k) and (not ok or x < min(ok))]
-        hi = min(ok + [hi])
-        lo = max(bad + [lo])
+        mid = (lo + hi) / 2
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
     return round(hi, 6)
 
 

@@ -25,7 +25,7 @@ from ..cells import REGISTRY
 from ..verify.lvs import subckt_ports
 from .corners import CORNERS
 from .edges import duration, waveform
-from .spice import models, render, run_with_retry
+from .spice import models, render, run_with_retry, session
 
 SETTLE = 3e-9            # s after the slowest edge before the next event
 TMAX = "10p"
@@ -311,39 +311,45 @@ def constraints(cell, netlist, corner_name, work: Path, log: list, kinds=("setup
     v = corner.vdd
     runs = [0]
 
+    seen = {}   # (search, offset) -> verdict: the bracket loop asks an end again after moving the other
+
     def passes(s, off, d):
+        if (s, off) in seen:
+            return seen[(s, off)]
         runs[0] += 1
         m = run_with_retry(lambda sh: _deck(lp, netlist, corner, [_constraint_inst(lp, corner, 0, s, off, sh * 1e-12)],
                                             f"{s.kind} D {'rise' if s.d_rises else 'fall'}, offset {off:.4f} ns",
                                             _constraint_inst(lp, corner, 0, s, off, sh * 1e-12).end, "50p"), d, log)
-        return _passes(m, 0, s, v)
+        seen[(s, off)] = _passes(m, 0, s, v)
+        return seen[(s, off)]
 
     found, last = {}, {}
-    for s in (x for x in searches(slews) if x.kind in kinds):
-        d = work / f"{s.kind}_{'rise' if s.d_rises else 'fall'}_{s.d_slew}_{s.en_slew}"
-        seed = last.get((s.kind, s.d_rises))
-        lo, hi = (seed - SEED_SPAN, seed + SEED_SPAN) if seed is not None else BRACKET
-        floor = duration(s.en_slew * 1e-9) * 1e9 if s.kind == "pulse" else None
-        if floor is not None:
-            # the narrowest pulse that still swings fully: its edges must not overlap
-            lo, hi = max(lo, floor), max(hi, floor + SEED_SPAN)
-            if passes(s, floor, d):
-                found[s] = last[(s.kind, s.d_rises)] = floor
-                continue
-            lo = floor
-        while (floor is None and passes(s, lo, d)) or not passes(s, hi, d):
-            if hi - lo > MAX_SPAN:
-                raise RuntimeError(f"{cell} {corner_name} {s}: no pass/fail bracket in [{lo}, {hi}] ns; see {d}")
-            span = hi - lo
-            lo, hi = (lo - span if floor is None and passes(s, lo, d) else lo), (hi + span if not passes(s, hi, d) else hi)
-            log.append(f"{cell} {corner_name} {s.kind}: widened the search to [{lo:.3f}, {hi:.3f}] ns")
-        while hi - lo > RESOLUTION:
-            mid = (lo + hi) / 2
-            if passes(s, mid, d):
-                hi = mid
-            else:
-                lo = mid
-        found[s] = last[(s.kind, s.d_rises)] = hi
+    with session():   # every probe in one ngspice process (spice.Session)
+        for s in (x for x in searches(slews) if x.kind in kinds):
+            d = work / f"{s.kind}_{'rise' if s.d_rises else 'fall'}_{s.d_slew}_{s.en_slew}"
+            seed = last.get((s.kind, s.d_rises))
+            lo, hi = (seed - SEED_SPAN, seed + SEED_SPAN) if seed is not None else BRACKET
+            floor = duration(s.en_slew * 1e-9) * 1e9 if s.kind == "pulse" else None
+            if floor is not None:
+                # the narrowest pulse that still swings fully: its edges must not overlap
+                lo, hi = max(lo, floor), max(hi, floor + SEED_SPAN)
+                if passes(s, floor, d):
+                    found[s] = last[(s.kind, s.d_rises)] = floor
+                    continue
+                lo = floor
+            while (floor is None and passes(s, lo, d)) or not passes(s, hi, d):
+                if hi - lo > MAX_SPAN:
+                    raise RuntimeError(f"{cell} {corner_name} {s}: no pass/fail bracket in [{lo}, {hi}] ns; see {d}")
+                span = hi - lo
+                lo, hi = (lo - span if floor is None and passes(s, lo, d) else lo), (hi + span if not passes(s, hi, d) else hi)
+                log.append(f"{cell} {corner_name} {s.kind}: widened the search to [{lo:.3f}, {hi:.3f}] ns")
+            while hi - lo > RESOLUTION:
+                mid = (lo + hi) / 2
+                if passes(s, mid, d):
+                    hi = mid
+                else:
+                    lo = mid
+            found[s] = last[(s.kind, s.d_rises)] = hi
     out = {"slews": list(slews), "runs": runs[0]}
     for kind in ("setup", "hold"):
         if kind in kinds:

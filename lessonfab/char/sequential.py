@@ -17,7 +17,7 @@ from ..cells import REGISTRY
 from ..verify.lvs import subckt_ports
 from .corners import CORNERS
 from .edges import duration, waveform
-from .spice import models, render, run_with_retry
+from .spice import models, render, run_with_retry, session
 
 PUSH_OUT = 0.10
 TMAX = "10p"            # largest time step
@@ -143,6 +143,11 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
         return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance", 4.6 * period,
                      TMAX if settle == SETTLE else LONG_TMAX)
     m = {}
+    _clock_rows(make, slews, loads, v, cell, corner_name, work, log, m)
+    return _clock_tables(m, slews, loads, v, cell, corner_name, work)
+
+
+def _clock_rows(make, slews, loads, v, cell, corner_name, work, log, m):
     for i, s in enumerate(slews):   # a row per deck: instances in one deck share every time step
         js = list(range(len(loads)))
         for n, settle in enumerate(SETTLE_TRIES):   # Q must settle within each energy window
@@ -157,6 +162,9 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
                                    f"{[loads[j] for j in js]} pF after {settle * 1e9:.0f} ns; see {work}")
             log.append(f"{cell} {corner_name} clock bench slew {s} ns: Q not settled at loads "
                        f"{[loads[j] for j in js]} pF; again with a longer period")
+
+
+def _clock_tables(m, slews, loads, v, cell, corner_name, work) -> dict:
     out = {t: [[None] * len(loads) for _ in slews] for t in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     for i in range(len(slews)):
@@ -188,6 +196,12 @@ def constraint_table(cell, netlist, corner_name, work, log, kind, d_rises) -> li
     axis = constraint_slews(cell)
     t = [[None] * len(axis) for _ in axis]
     refs = {}    # clock-to-Q with D long settled depends on the CLK slew only: once per column
+    with session():   # every probe of the table in one ngspice process (spice.Session)
+        _fill(t, axis, cell, netlist, corner_name, work, log, kind, d_rises, refs)
+    return t
+
+
+def _fill(t, axis, cell, netlist, corner_name, work, log, kind, d_rises, refs):
     for i, ds in enumerate(axis):
         for j, cs in enumerate(axis):
             if i and j:
@@ -198,7 +212,6 @@ def constraint_table(cell, netlist, corner_name, work, log, kind, d_rises) -> li
                 hint = t[i][j - 1] if j else (t[i - 1][j] if i else None)
             t[i][j] = constraint(cell, netlist, corner_name, work / f"{i}_{j}", log, kind, d_rises, ds, cs, hint=hint,
                                  refs=refs)
-    return t
 
 
 def _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew, clk_slew, offsets, shift):

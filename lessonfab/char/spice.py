@@ -62,6 +62,147 @@ def run_deck(deck: str, workdir: Path | None = None, timeout: int = 600) -> str:
     return out
 
 
+class Session:
+    """One ngspice process (pipe mode) kept over many transients of one circuit: a
+    constraint search runs the same flip-flop a dozen times with only its sources' PWL
+    moved, and ngspice's start (models, OSDI) was a third of each such run (measured:
+    0.19 of 0.64 CPU s per tgff_x1 setup probe; a table of them 55 -> 33 CPU s). Only for
+    small decks: a row of five loaded cells ran slower in a session than in batch runs
+    (xor2_x1's arcs 85 -> 96 CPU s), so the arc benches stay batch runs. A deck is accepted when everything but
+    its PWL sources, .meas and .tran lines equals the loaded circuit; its sources are
+    altered, its .tran and .meas run as commands; the output is what a batch run prints
+    for them (same numbers, checked in tests/test_spice.py). Anything else restarts the
+    session with the new circuit."""
+
+    TIMEOUT_S = 600
+
+    def __init__(self):
+        self.proc, self.header, self.sources, self.n, self.dir = None, None, {}, 0, None
+
+    @staticmethod
+    def split(deck: str):
+        """(circuit lines, {source: PWL text}, tran line, meas lines) or None when the deck
+        needs a batch run (a .control block)."""
+        header, sources, tran, meas = [], {}, None, []
+        for line in deck.splitlines():
+            low = line.strip().lower()
+            if low.startswith(".control"):
+                return None
+            m = re.match(r"^(V\w+)\s+\S+\s+\S+\s+PWL\((.*)\)\s*$", line, re.I)
+            if m:
+                sources[m.group(1).lower()] = m.group(2)
+                header.append(line.split("PWL(")[0])
+            elif low.startswith(".meas"):
+                meas.append(line.strip()[1:])
+            elif low.startswith(".tran"):
+                tran = line.strip()[1:]
+            elif low != ".end" and not low.startswith("*"):   # comments (a title naming the probe) decide nothing
+                header.append(line)
+        return (header, sources, tran, meas) if tran else None
+
+    def _start(self, deck: str, header: list, sources: dict):
+        self.close()
+        self.dir = Path(tempfile.mkdtemp(prefix="lf_ngspice_"))
+        spiceinit(self.dir)
+        body = [l for l in deck.splitlines() if not l.strip().lower().startswith((".meas", ".tran", ".end"))]
+        (self.dir / "circuit.sp").write_text("\n".join(body) + "\n.end\n")
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk().parent), OMP_NUM_THREADS="1",
+                   OMP_WAIT_POLICY="PASSIVE")
+        self.proc = subprocess.Popen([tool("ngspice"), "-p", "circuit.sp"], cwd=self.dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1, env=env)
+        out = self._cmd("")
+        if "rror" in out:
+            raise SpiceError(f"ngspice could not load the circuit: {out.strip()[-300:]}")
+        self.header, self.sources = header, dict(sources)
+
+    def _cmd(self, text: str) -> str:
+        import selectors
+        import time
+        self.n += 1
+        marker = f"@@lf{self.n}@@"
+        try:
+            self.proc.stdin.write(f"{text}\necho {marker}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as e:
+            raise SpiceError(f"the ngspice session ended ({e})") from e
+        # read the raw pipe: a buffered reader may hold the marker while select() waits on the fd
+        fd, buf, end = self.proc.stdout.fileno(), b"", time.time() + self.TIMEOUT_S
+        sel = selectors.DefaultSelector()
+        sel.register(fd, selectors.EVENT_READ)
+        try:
+            while True:
+                lines = buf.decode(errors="replace").splitlines()
+                for i, line in enumerate(lines):
+                    if line.rstrip().endswith(marker) and "echo" not in line:   # not the echoed command
+                        return "\n".join(lines[:i]) + "\n"
+                if not sel.select(timeout=max(0.0, end - time.time())):
+                    self.close()
+                    raise SpiceError(f"the ngspice session gave no answer within {self.TIMEOUT_S} s")
+                chunk = os.read(fd, 65536)
+                if not chunk:
+                    self.close()
+                    raise SpiceError("the ngspice session ended:\n" + "\n".join(lines[-20:]))
+                buf += chunk
+        finally:
+            sel.close()
+
+    def run(self, deck: str, workdir: Path) -> str:
+        """ngspice's output for deck, as run_deck returns it (raises SpiceError alike)."""
+        parts = self.split(deck)
+        if parts is None:
+            return run_deck(deck, workdir)
+        header, sources, tran, meas = parts
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "deck.sp").write_text(deck)
+        try:
+            if self.proc is None or self.proc.poll() is not None or header != self.header \
+                    or sources.keys() != self.sources.keys():
+                self._start(deck, header, sources)
+            cmds = [f"alter @{k}[pwl] = [ {v} ]" for k, v in sources.items() if self.sources.get(k) != v]
+            self.sources.update(sources)
+            out = self._cmd("\n".join(cmds + [tran] + meas + ["destroy all"]))
+        except SpiceError as e:   # the session itself failed: this deck in a batch run of its own
+            self.close()
+            (workdir / "session_error.txt").write_text(str(e))
+            return run_deck(deck, workdir)
+        (workdir / "ngspice.log").write_text(f"(ngspice session in {self.dir})\n" + out)
+        if "imestep too small" in out:
+            raise SpiceError(f"timestep too small (see {workdir}/ngspice.log)")
+        # a measure that finds nothing is a missing value, as in a batch run; any other error is not
+        if [l for l in out.splitlines() if l.strip().startswith("Error") and "measure" not in l]:
+            raise SpiceError(f"ngspice failed in its session; see {workdir}/ngspice.log")
+        return out
+
+    def close(self):
+        if self.proc is not None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=10)
+            except Exception:
+                self.proc.kill()
+                self.proc.wait()
+            self.proc = None
+        if self.dir is not None:
+            shutil.rmtree(self.dir, ignore_errors=True)
+            self.dir = None
+
+
+_SESSION = []   # the session run_with_retry uses inside `with session():` (one per worker process)
+
+
+class session:
+    """Within this block, decks of one circuit run in one ngspice process (Session)."""
+
+    def __enter__(self):
+        _SESSION.append(Session())
+        return _SESSION[-1]
+
+    def __exit__(self, *exc):
+        _SESSION.pop().close()
+        return False
+
+
 def measures(out: str) -> dict:
     """name -> value from ngspice's .meas output lines ("name = value ...")."""
     vals = {}
@@ -81,7 +222,8 @@ def run_with_retry(make_deck, workdir: Path, log: list | None = None) -> dict:
     last = None
     for shift in SHIFTS_PS:
         try:
-            out = run_deck(make_deck(shift), workdir)
+            deck = make_deck(shift)
+            out = _SESSION[-1].run(deck, workdir) if _SESSION else run_deck(deck, workdir)
             if shift and log is not None:
                 log.append(f"{workdir.name}: converged after shifting edges by {shift} ps")
             return measures(out)
