@@ -1,9 +1,9 @@
 """The Monte Carlo bench (issue 17): samples repeat alone with their seed, sigma-Vt of a
 minimum device agrees with the kit's formula, the nominal bench agrees with the
 characterisation, failure counts get their exact interval, and the CI size (N_CI samples
-at slow) catches a keeper left floating and a keeper too strong to be written, in damaged
-copies of the extracted netlists (tests/cases/montecarlo/damage.py), while the intact
-cells pass the same checks."""
+at slow) catches a keeper left floating (lrff_x1) and a keeper too strong to be written
+(tspc15_x1, and cfglat_x1's write-ability), in damaged copies of the extracted netlists
+(tests/cases/montecarlo/damage.py), while the intact cells pass the same checks."""
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +19,11 @@ sys.path.insert(0, str(ROOT / "tests" / "cases" / "montecarlo"))
 import damage  # noqa: E402
 
 SEEDS = list(range(1, N_CI + 1))
-STRONG = 2.4      # keeper width factor: the nominal device still writes, most samples do not (measured)
+# keeper width factors (measured, N_CI samples at slow): the nominal device still writes,
+# some samples do not. tspc15_x1: 2.2x one sample of 12 fails, 2.3x four, 2.4x seven, at
+# 2.5x the nominal device fails too; cfglat_x1: 1.3x none, 1.4x three, 1.5x the nominal fails
+STRONG = 2.3
+CFG_STRONG = 1.4
 
 
 def net(cell):
@@ -88,63 +92,134 @@ def test_histogram_is_a_png(tmp_path):
 
 @pytest.fixture(scope="module")
 def damaged(manifest, tmp_path_factory):
-    """The CI size at slow: tspc15_x1 writing at 250 MHz, intact and with its keeper
-    STRONG x wider; lrff_x1 keeping Q = 1 with the clock stopped low, intact and with its
-    S keeper cut from S. Four runs side by side; the verdicts go to build/montecarlo/
-    ci_damage.json (reports/unmet.md reads them)."""
+    """The CI size at slow on damaged copies of the extracted netlists (damage.py), each
+    beside the intact cell on the same bench: tspc15_x1 writing at 250 MHz with the keeper
+    of its master node A STRONG x wider (and its nominal device); cfglat_x1 written at
+    250 MHz with its keeper CFG_STRONG x wider (and its nominal device); lrff_x1 holding
+    every state with the clock stopped 1 ms, with the keeper of A cut from A; and the intact
+    tspc15_x1 with the clock stopped (the states it holds statically). Nine runs,
+    three side by side; the verdicts go to build/montecarlo/ci_damage.json
+    (reports/unmet.md reads them)."""
+    from lessonfab.char import mclatch
     d = tmp_path_factory.mktemp("mc")
-    t = net("tspc15_x1").read_text()
-    (d / "strong.spice").write_text(damage.strong_keeper(t, STRONG))
-    (d / "float.spice").write_text(damage.float_keeper_of_output(net("lrff_x1").read_text()))
-    cap = lambda cell, n, w, nominal=False: mcff.capture(cell, n, "slow", [0] if nominal else SEEDS, d / w, [],
-                                                          1000 / mcff.CAPTURE_MHZ, "capture_250", nominal=nominal)
+    (d / "strong.spice").write_text(damage.strong_keeper(net("tspc15_x1").read_text(), STRONG))
+    (d / "cfg_strong.spice").write_text(damage.strong_keeper(net("cfglat_x1").read_text(), CFG_STRONG))
+    (d / "float.spice").write_text(damage.float_keeper(net("lrff_x1").read_text()))
+    period = 1000 / mcff.CAPTURE_MHZ
+    cap = lambda bench, cell, n, w, nominal=False: bench(cell, n, "slow", [0] if nominal else SEEDS, d / w, [],
+                                                         period, "capture_250", nominal=nominal)
     ret = lambda cell, n, w: mcff.retention(cell, n, "slow", SEEDS, d / w, [])
-    jobs = {"tspc15 intact": lambda: cap("tspc15_x1", net("tspc15_x1"), "ti"),
-            "tspc15 strong": lambda: cap("tspc15_x1", d / "strong.spice", "ts"),
-            "tspc15 strong nominal": lambda: cap("tspc15_x1", d / "strong.spice", "tn", nominal=True),
+    ff, lat = mcff.capture, mclatch.capture
+    jobs = {"tspc15 intact": lambda: cap(ff, "tspc15_x1", net("tspc15_x1"), "ti"),
+            "tspc15 strong": lambda: cap(ff, "tspc15_x1", d / "strong.spice", "ts"),
+            "tspc15 strong nominal": lambda: cap(ff, "tspc15_x1", d / "strong.spice", "tn", nominal=True),
+            "cfglat intact": lambda: cap(lat, "cfglat_x1", net("cfglat_x1"), "ci"),
+            "cfglat strong": lambda: cap(lat, "cfglat_x1", d / "cfg_strong.spice", "cs"),
+            "cfglat strong nominal": lambda: cap(lat, "cfglat_x1", d / "cfg_strong.spice", "cn", nominal=True),
+            "tspc15 clock stop": lambda: ret("tspc15_x1", net("tspc15_x1"), "tr"),
             "lrff intact": lambda: ret("lrff_x1", net("lrff_x1"), "li"),
             "lrff float": lambda: ret("lrff_x1", d / "float.spice", "lf")}
     with ThreadPoolExecutor(3) as ex:
         futs = {k: ex.submit(f) for k, f in jobs.items()}
         r = {k: f.result() for k, f in futs.items()}
-    fails = lambda res, key: [s for s, f in res.items() if not f[key]]
+    fails = lambda res, keys: [s for s, f in res.items() if not all(f[k] for k in keys)]
+    kept = mcff.held("lrff_x1")
     out = {
         "keeper too strong to be written (tspc15_x1)": {
-            "intact": fails(r["tspc15 intact"], "capture_250"), "damaged": fails(r["tspc15 strong"], "capture_250"),
+            "intact": fails(r["tspc15 intact"], ["capture_250"]),
+            "damaged": fails(r["tspc15 strong"], ["capture_250"]),
             "nominal writes": r["tspc15 strong nominal"][0]["capture_250"]},
+        "keeper too strong to be written (cfglat_x1)": {
+            "intact": fails(r["cfglat intact"], ["capture_250"]),
+            "damaged": fails(r["cfglat strong"], ["capture_250"]),
+            "nominal writes": r["cfglat strong nominal"][0]["capture_250"]},
+        "clock stop (tspc15_x1, intact)": {
+            "held": {k: fails(r["tspc15 clock stop"], [k]) for k in mcff.held("tspc15_x1")},
+            "dynamic": {k: fails(r["tspc15 clock stop"], [k]) for k in mcff.DYNAMIC["tspc15_x1"]}},
         "keeper left floating (lrff_x1)": {
-            "intact": fails(r["lrff intact"], "kept_clk0_q1"), "damaged": fails(r["lrff float"], "kept_clk0_q1")}}
+            "intact": fails(r["lrff intact"], kept), "damaged": fails(r["lrff float"], kept),
+            "lost": sorted(k for k in kept if any(not f[k] for f in r["lrff float"].values()))}}
     for k, x in out.items():
+        if "intact" not in x:
+            continue
         x["caught"] = not x["intact"] and bool(x["damaged"])
         x["detail"] = (f"intact {len(x['intact'])} of {N_CI} fail, damaged {len(x['damaged'])} of {N_CI} fail"
                        + (f" (nominal device {'writes' if x['nominal writes'] else 'fails'})" if "nominal writes" in x
-                          else ""))
+                          else f" ({', '.join(x['lost'])})"))
     (BUILD / "montecarlo").mkdir(exist_ok=True)
-    (BUILD / "montecarlo" / "ci_damage.json").write_text(json.dumps(out, indent=1))
+    (BUILD / "montecarlo" / "ci_damage.json").write_text(json.dumps({k: x for k, x in out.items() if "caught" in x},
+                                                                    indent=1))
     return out
 
 
 def test_ci_size_catches_a_keeper_too_strong_to_be_written(damaged):
+    """tspc15_x1's keeper of A 2.3x wider: P1 no longer writes a 0 into A in some samples
+    (measured: seeds 1, 7, 8, 9 of 12); the nominal device still writes."""
     x = damaged["keeper too strong to be written (tspc15_x1)"]
     assert x["intact"] == [], "the intact cell must write in every sample"
     assert x["damaged"], "the CI size missed a keeper too strong to be written"
     assert x["nominal writes"], "the damage is meant for the Monte Carlo: the nominal device still writes"
 
 
+def test_ci_size_checks_cfglat_write_ability(damaged):
+    """Issue 17: at slow cfglat_x1's keeper loses to the write path in every sample; its
+    keeper 1.4x wider does not in some (measured: seeds 1, 8, 12 of 12) while the nominal
+    device still writes (at 1.5x it does not)."""
+    x = damaged["keeper too strong to be written (cfglat_x1)"]
+    assert x["intact"] == [], "cfglat_x1 must be written through its keeper in every sample"
+    assert x["damaged"], "the CI size missed cfglat_x1's keeper too strong to be written"
+    assert x["nominal writes"], "the damage is meant for the Monte Carlo: the nominal device still writes"
+
+
 def test_ci_size_catches_a_keeper_left_floating(damaged):
+    """lrff_x1 with the keeper of A (N3, P3-P6) cut from A: with the clock stopped high A
+    floats behind P1 and Q = 0 is lost (measured: every sample, and the nominal device)."""
     x = damaged["keeper left floating (lrff_x1)"]
-    assert x["intact"] == [], "the intact cell must keep Q = 1 with the clock stopped low in every sample"
+    assert x["intact"] == [], "the intact cell must keep every state with the clock stopped in every sample"
     assert x["damaged"], "the CI size missed a keeper left floating"
+    assert x["lost"] == ["kept_clk1_q0"], x["lost"]
+
+
+def test_tspc15_holds_only_its_static_states_with_the_clock_stopped(damaged):
+    """The retention keys the library's tspc15_x1 must hold (mcff.held: CLK high) are kept
+    in every sample; with CLK low Q = 0 has no pull-down and is lost in every sample, which
+    is why mcff.DYNAMIC sets it apart (labs/lab3/README.md), as lab 7's grader does."""
+    from lessonfab.grade import keeper
+    x = damaged["clock stop (tspc15_x1, intact)"]
+    assert set(x["held"]) == {"kept_clk1_q0", "kept_clk1_q1"} == set(keeper.KEPT)
+    assert all(v == [] for v in x["held"].values()), x["held"]
+    assert x["dynamic"]["kept_clk0_q0"] == SEEDS, x["dynamic"]
 
 
 def test_damage_finds_the_keepers(manifest):
-    """The helpers edit the keeper they mean: tspc15_x1's P4-P3-P7 (three 0.33 um PMOS in
-    series from Q, gate QB) and lrff_x1's S keeper (the two Q-gated devices on S)."""
+    """The helpers find and edit the keeper they mean, by connections alone: the keeper of
+    the node D is written into (tspc15_x1's and lrff_x1's master node A behind P1,
+    cfglat_x1's m behind its transmission gate), as each CDL draws it."""
+    def gates_of(t, node):          # the nets gating the devices on node
+        return {x["g"] for x in damage.devices(t) if node in (x["d"], x["s"])}
+
+    def shape(t):                   # [(polarity, [width um], [gate net])] per stack
+        return sorted((s[0]["model"][-4:], [x["w"] for x in s], [x["g"] for x in s]) for s in damage.keeper(t))
     t = net("tspc15_x1").read_text()
-    k = damage.keeper(t)
-    assert len(k) == 3 and all(x["w"] == 0.33 for x in k) and len({x["g"] for x in k}) == 1
-    assert damage.strong_keeper(t, STRONG) != t and "keeper_cut" in damage.float_keeper_of_output(
-        net("lrff_x1").read_text())
+    a = damage.storage_node(t)
+    x_ = next(x["d"] if x["s"] in ("VDD", "VSS") else x["s"] for x in damage.devices(t) if x["g"] == a)   # X = !A
+    (n_pol, n_w, n_g), (p_pol, p_w, p_g) = shape(t)
+    # N7: one 0.33 um NMOS gated by X; P3 P4 P6 P7 gated by X, then P5 (on VDD) gated by Y
+    assert (n_pol, n_w, n_g) == ("nmos", [0.33], [x_])
+    assert p_pol == "pmos" and p_w == [0.33] * 5 and p_g[:4] == [x_] * 4 and p_g[4] not in (x_, a, "CLK")
+    assert gates_of(t, a) == {"CLK", x_}                              # P1's two fingers on CLK
+    lr = net("lrff_x1").read_text()
+    (_, n_w, _), (_, p_w, p_g) = shape(lr)
+    assert n_w == [0.46] and p_w == [0.33] * 4 and len(set(p_g)) == 1        # N3; P3-P6 gated by X
+    cfg = net("cfglat_x1").read_text()
+    assert shape(cfg) == [("nmos", [0.46, 0.46], ["QN", "QN"]), ("pmos", [0.56, 0.56], ["QN", "QN"])]
+    # the damaged copies: the keeper widened, or cut from the node (only the write path left on it)
+    ours = {x["name"] for s in damage.keeper(t) for x in s}
+    wide = {x["name"]: x["w"] for x in damage.devices(damage.strong_keeper(t, STRONG))}
+    assert len(ours) == 6 and wide == {x["name"]: round(x["w"] * STRONG, 4) if x["name"] in ours else x["w"]
+                                       for x in damage.devices(t)}
+    cut = damage.float_keeper(lr)
+    assert gates_of(cut, damage.storage_node(lr)) == {"CLK"} and "keeper_cut" in cut
 
 
 def test_issue_17_targets_are_a_provider():

@@ -15,8 +15,14 @@ WIDEN_ROOM = 0.1                # ns: the period leaves room for a bracket widen
 
 
 def pins(cell: str) -> dict:
-    clk, d, q = REGISTRY[cell].seq if cell in REGISTRY else ("CLK", "D", "Q")
-    return {clk: "clk", d: "d", q: "q"}
+    """Our pins -> deck nodes; an asynchronous active-low clear (tgffr_x1's RESET_B) is held
+    inactive on VDD (left on a node of its own it floated and no sample converged)."""
+    spec = REGISTRY.get(cell)
+    clk, d, q = spec.seq if spec else ("CLK", "D", "Q")
+    out = {clk: "clk", d: "d", q: "q"}
+    if spec and spec.clear:
+        out[spec.clear] = "vdd"
+    return out
 
 
 def timing(cell, net, corner, seeds, work, log, nominal=False, **_) -> dict:
@@ -31,6 +37,19 @@ def capture(cell, net, corner, seeds, work, log, period_ns, key, cap=B.TMAX_LEVE
     expect = mk(0).expect
     m = run(cell, net, c, mk, pins(cell), [Sample(s) for s in seeds], work, log)
     return {s: {key: B.samples_wrong(m[s], expect, c.vdd) == 0} for s in seeds}
+
+
+# clock-stop states a flip-flop holds only on a node's charge, by design: the bench still
+# runs them (what it measures is reported), but they are not held statically and no check
+# asks for them. tspc15_x1 with CLK low (labs/lab3/README.md): Q = 0 has no pull-down (N5
+# off), Q = 1 hangs on the floating-low QB through P9.
+DYNAMIC = {"tspc15_x1": ("kept_clk0_q0", "kept_clk0_q1")}
+
+
+def held(cell: str) -> tuple:
+    """The clock-stop keys (kept_clk<level>_q<value>) the cell must hold statically."""
+    return tuple(f"kept_clk{lv}_q{val}" for lv, val in B.RETENTION_CASES
+                 if f"kept_clk{lv}_q{val}" not in DYNAMIC.get(cell, ()))
 
 
 def retention(cell, net, corner, seeds, work, log, nominal=False, **_) -> dict:

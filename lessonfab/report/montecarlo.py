@@ -82,12 +82,17 @@ def figure_table(r: dict) -> list:
 
 
 def failures(r: dict) -> list:
-    """(key, label, failing seeds, n) per pass/fail check and per figure not measured."""
+    """(key, label, failing seeds, n) per pass/fail check and per figure not measured. A
+    clock-stop state the cell holds only dynamically by design (mcff.DYNAMIC) is labelled
+    so: its count is what the bench measured, not a failure of the cell."""
+    from ..char.mcff import DYNAMIC
     out, latch = [], any("kept_en0_q0" in s for s in r["samples"])
     keys = [k for k in CHECKS if any(k in s for s in r["samples"])]
     for k in keys:
         seeds = [s["seed"] for s in r["samples"] if not s.get(k, False)]
         label = LATCH_CHECKS.get(k, CHECKS[k]) if latch else CHECKS[k]
+        if k in DYNAMIC.get(r["cell"], ()):
+            label += " (dynamic by design, labs/lab3/README.md: not a target)"
         if k == "capture_fmax":
             label += f" ({r['context'].get('fmax_ghz', '?')} GHz)" if r.get("context", {}).get("fmax_ghz") else ""
         out.append((k, label, seeds, len(r["samples"])))
@@ -195,7 +200,8 @@ def write(path: Path = OUT) -> None:
 def targets() -> list:
     """Issue 17's stated figures: N >= 200 for every cell named, write-ability of cfglat_x1
     at slow in every sample, sigma-Vt within 10 %, the default run under 15 min on 8
-    cores, the CI size catching both damaged keepers."""
+    cores, the CI size catching both kinds of damaged keeper (tests/test_montecarlo.py: a
+    keeper too strong in tspc15_x1 and cfglat_x1, a keeper left floating in lrff_x1)."""
     from ..cells import REGISTRY
     from ..char.montecarlo import N_DEFAULT, kinds
     from .unmet import Target, not_measured

@@ -1,10 +1,18 @@
 """Damaged copies of an extracted netlist (Magic's ngspice output): a cell's keeper left
-floating, or sized far too strong. The keeper is found by its place, not its name (the
-extracted nets are anonymous): the narrowest PMOS with a drain or source on the storage
-node whose gate is not driven from inside the stage (for tspc15_x1: P4, gate QB)."""
+floating, or sized far too strong.
+
+Magic names the devices X0, X1, ... and the inner nets by position (a_89_106#), so every
+device is found by its connections, never by its name. The storage node is where the
+write path from the data pin ends: the devices with a drain or source on D (tspc15_x1's
+and lrff_x1's P1, two fingers, into the master node A; cfglat_x1's transmission gate
+into m) all lead to it. Its keeper is every other device with a drain or source on that
+node, each with the devices in series behind it up to its rail: tspc15_x1's N7 and the
+stack P3-P4-P6-P7-P5, lrff_x1's N3 and P3-P4-P5-P6, cfglat_x1's NK1-NK2 and PK1-PK2
+(lessonfab/cells/cdl/)."""
 import re
 
 DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+RAILS = {"VDD", "VSS"}
 
 
 def devices(text: str) -> list:
@@ -18,28 +26,44 @@ def devices(text: str) -> list:
     return out
 
 
-def keeper_gate(text: str, storage: str = "Q") -> str:
-    """The gate net of the keeper driving the storage node."""
-    on = [x for x in devices(text) if x["model"] == "sg13_lv_pmos" and storage in (x["d"], x["s"])]
-    if not on:
-        raise ValueError(f"no PMOS on {storage}")
-    return min(on, key=lambda x: x["w"])["g"]
+def other(x: dict, node: str) -> str:
+    """The device's channel terminal that is not node."""
+    return x["s"] if x["d"] == node else x["d"]
 
 
-def keeper(text: str, storage: str = "Q") -> list:
-    """The keeper stack: PMOS devices in series from the storage node to VDD along the
-    narrowest PMOS on it."""
-    devs = [x for x in devices(text) if x["model"] == "sg13_lv_pmos"]
-    first = min((x for x in devs if storage in (x["d"], x["s"])), key=lambda x: x["w"])
-    chain, node = [first], first["s"] if first["d"] == storage else first["d"]
-    while node != "VDD":
-        nxt = [x for x in devs if x not in chain and node in (x["d"], x["s"])]
-        if len(nxt) != 1:
-            raise ValueError(f"keeper stack branches at {node}")
-        x = nxt[0]
-        chain.append(x)
-        node = x["s"] if x["d"] == node else x["d"]
+def storage_node(text: str, data: str = "D") -> str:
+    """The node the write path from the data pin leads to (every device on D ends there)."""
+    ends = {other(x, data) for x in devices(text) if data in (x["d"], x["s"])}
+    if len(ends) != 1 or ends & RAILS:
+        raise ValueError(f"the devices on {data} do not lead to one storage node: {sorted(ends)}")
+    return ends.pop()
+
+
+def _stack(devs: list, first: dict, node: str) -> list:
+    """first and the devices in series behind it, up to a rail: every inner node joins
+    exactly two channels of the same polarity and gates nothing."""
+    chain, n = [first], other(first, node)
+    while n not in RAILS:
+        nxt = [x for x in devs if x not in chain and n in (x["d"], x["s"])]
+        if len(nxt) != 1 or nxt[0]["model"] != first["model"] or any(x["g"] == n for x in devs):
+            raise ValueError(f"the keeper stack from {first['name']} branches at {n}")
+        chain.append(nxt[0])
+        n = other(nxt[0], n)
     return chain
+
+
+def keeper(text: str, data: str = "D") -> list:
+    """The keeper of the storage node: one stack per device on the node outside the write
+    path, each [device on the node, ..., device on its rail]."""
+    node, devs = storage_node(text, data), devices(text)
+    firsts = [x for x in devs if node in (x["d"], x["s"]) and data not in (x["d"], x["s"])]
+    if not firsts:
+        raise ValueError(f"nothing keeps {node}")
+    return [_stack(devs, f, node) for f in firsts]
+
+
+def _line(x: dict, d: str = None, s: str = None, rest: str = None) -> str:
+    return f"{x['name']} {d or x['d']} {x['g']} {s or x['s']} {x['b']} {x['model']} {rest or x['rest']}"
 
 
 def _rewrite(text: str, changes: dict) -> str:
@@ -49,38 +73,25 @@ def _rewrite(text: str, changes: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def float_keeper(text: str, storage: str = "Q") -> str:
-    """The keeper's output cut from the storage node (left floating on its own net)."""
-    k = keeper(text, storage)[0]
-    d, s = ("keeper_cut" if k["d"] == storage else k["d"]), ("keeper_cut" if k["s"] == storage else k["s"])
-    return _rewrite(text, {k["line"]: f"{k['name']} {d} {k['g']} {s} {k['b']} {k['model']} {k['rest']}"})
-
-
-def strong_keeper(text: str, factor: float, storage: str = "Q") -> str:
-    """Every device of the keeper stack factor times wider (its junctions left as drawn)."""
-    ch = {}
-    for k in keeper(text, storage):
-        rest = re.sub(r"\bw=([\d.]+)u", lambda m: f"w={float(m.group(1)) * factor:.4f}u", k["rest"])
-        ch[k["line"]] = f"{k['name']} {k['d']} {k['g']} {k['s']} {k['b']} {k['model']} {rest}"
+def float_keeper(text: str, data: str = "D") -> str:
+    """The keeper cut from the node it holds: its devices on the storage node moved onto a
+    net of their own (keeper_cut), so the node is left with its write path alone."""
+    node, ch = storage_node(text, data), {}
+    for stack in keeper(text, data):
+        x = stack[0]
+        ch[x["line"]] = _line(x, "keeper_cut" if x["d"] == node else x["d"], "keeper_cut" if x["s"] == node else x["s"])
     return _rewrite(text, ch)
 
 
-def gated_by(text: str, net: str) -> list:
-    return [x for x in devices(text) if x["g"] == net]
-
-
-def float_keeper_of_output(text: str, out: str = "Q") -> str:
-    """A keeper driven by the output (lrff_x1: S held by Q through two devices in series on
-    each side) cut from the node it holds: the node the output-gated devices not on a rail
-    share is replaced, on those devices, by a net of its own."""
-    devs = [x for x in gated_by(text, out) if not {"VDD", "VSS"} & {x["d"], x["s"]}]
-    nodes = [{x["d"], x["s"]} for x in devs]
-    shared = set.intersection(*nodes) if nodes else set()
-    if len(devs) != 2 or len(shared) != 1:
-        raise ValueError(f"no keeper driven by {out}: {[x['name'] for x in devs]}")
-    held = shared.pop()
+def strong_keeper(text: str, factor: float, data: str = "D", model: str | None = None) -> str:
+    """Every keeper device (of one polarity, model sg13_lv_pmos / sg13_lv_nmos, or both)
+    factor times wider; its junction areas left as drawn."""
     ch = {}
-    for x in devs:
-        d, s = ("keeper_cut" if x["d"] == held else x["d"]), ("keeper_cut" if x["s"] == held else x["s"])
-        ch[x["line"]] = f"{x['name']} {d} {x['g']} {s} {x['b']} {x['model']} {x['rest']}"
+    for stack in keeper(text, data):
+        for x in stack:
+            if model in (None, x["model"]):
+                rest = re.sub(r"\bw=([\d.]+)u", lambda m: f"w={float(m.group(1)) * factor:.4f}u", x["rest"])
+                ch[x["line"]] = _line(x, rest=rest)
+    if not ch:
+        raise ValueError(f"no keeper device of {model}")
     return _rewrite(text, ch)
