@@ -13,7 +13,10 @@ stopped high (KEPT: the states this circuit holds statically; with the clock low
 by design, labs/lab3/README.md: not asked), and
 clock-to-Q rise and fall have mean + 3 sigma (a 99.87 % yield of a normal spread) within
 the lab's delay bound (1.25x, as its typ delay check) of the library's slow clock-to-Q
-at the same point; the cell is no larger than the library's tspc15_x1.
+at the same point; the cell is no larger than the library's tspc15_x1. Measured
+(labs/lab7/README.md, the grader's 16 samples): a wp too wide shows first in Q's rise
+(P8 holds QB up against N8), whose mean + 3 sigma passes the bound at 350 nm and fails
+from 370 nm while every nominal check still passes up to 410 nm.
 """
 import json
 import re
@@ -33,7 +36,13 @@ SIZED = {"wn": {"MN7": 1, "MN6": 1, "MN5": 2},
 # CLK high A is held by its keepers (N7; P3-P4-P6-P7-P5), X = !A is static, and Q follows
 # through N8-P9 or N5-N6. With CLK low Q is dynamic by design (labs/lab3/README.md: Q = 1
 # hangs on the floating-low QB, Q = 0 has no pull-down), so no keeper size holds it: not asked.
+# (char/mcff.py's held(CELL); tests/test_montecarlo.py checks the two agree)
 KEPT = {"kept_clk1_q0": "Q = 0 with the clock high", "kept_clk1_q1": "Q = 1 with the clock high"}
+# what a clock-to-Q past the bound says about the keeper island (measured: labs/lab7/README.md)
+SLOW_WHY = {"clk_to_q_rise": "Q rises only once N8 has pulled QB down against P8, which holds QB up while Q = 0; "
+                             "a wider wp slows and spreads Q's rise: make it narrower",
+            "clk_to_q_fall": "Q falls through N5-N6 (wn) against P9 while N8 passes X into QB: a wider wn "
+                             "pulls Q down sooner"}
 N_LAB = 16               # samples the grader runs (the CI size of the bench, N_CI, and a few more)
 SEED = 1
 CORNER = "slow"
@@ -106,14 +115,16 @@ def yield_rows(samples: dict, bound: float, margin: float) -> list:
     bad = [s for s, f in samples.items() if not f.get("capture_250")]
     rows.append(("Monte Carlo: captures at 250 MHz (slow)", not bad,
                  f"{rate_text(len(bad), n)} samples fail to capture a 24-bit pattern at 250 MHz"
-                 + (f" (seeds {', '.join(map(str, bad[:5]))}): the keepers win against the writes (P1 into A, "
-                    "N8 into QB); make them weaker" if bad else "")))
+                 + (f" (seeds {', '.join(map(str, bad[:5]))}): Q left its value by more than 10 % of the "
+                    "supply: a keeper that wins against its write (P1 into A, N8 into QB: make wp narrower), or "
+                    "a Q = 0 pushed below VSS by CLK's fall through a wide N5 (make wn narrower)" if bad else "")))
     bad = [s for s, f in samples.items() if not all(f.get(k) for k in KEPT)]
     lost = [v for k, v in KEPT.items() if any(not f.get(k) for f in samples.values())]
     rows.append(("Monte Carlo: keeps its state with the clock stopped (slow)", not bad,
                  f"{rate_text(len(bad), n)} samples lose {', '.join(KEPT.values()) if not bad else ', '.join(lost)}"
                  " within 1 ms at 125 C" + (f" (seeds {', '.join(map(str, bad[:5]))}): a keeper is too weak or "
-                                           "not connected" if bad else "")))
+                                           "not connected, or the value was never written (see the capture check)"
+                                           if bad else "")))
     worst = []
     for k in ("clk_to_q_rise", "clk_to_q_fall"):
         sp = spread([f.get(k) for f in samples.values()])
@@ -126,7 +137,7 @@ def yield_rows(samples: dict, bound: float, margin: float) -> list:
     else:
         msg = (f"{k.replace('_', ' ')}: mean {sp['mean']:.4f} ns, sigma {sp['sigma']:.4f} ns, mean + 3 sigma "
                f"{sp['mean_3sigma']:.4f} ns vs bound {bound:.4f} ns ({margin}x the library's slow clock-to-Q)"
-               + ("" if ok else ": the keeper slows Q's fall; make it weaker"))
+               + ("" if ok else f": {SLOW_WHY[k]}"))
     rows.append(("Monte Carlo: clock-to-Q at 3 sigma (slow)", ok, msg))
     return rows
 
