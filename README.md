@@ -82,10 +82,11 @@ package): the grader runs student code only inside it and says so in one line wh
   (static configuration); sbtbuf_x2's Z has `three_state : "!EN"` with enable and
   disable arcs, timed by OpenSTA in the main job. `reports/lab5.md` sets each lab 5 cell
   beside its kit peer (sg13g2_mux2_1, mux4_1, ebufn_2, ...) at typ and slow.
-- `labs/lab7/`: tspc15_x1's storage stage sized for a yield at slow: the student declares
-  the storage island's widths (`sizes.json`, the lab's schematic takes them) and the
+- `labs/lab7/`: tspc15_x1's keeper island sized for a yield at slow: the student declares
+  the keeper island's widths (`sizes.json`, the lab's schematic takes them) and the
   grader runs the Monte Carlo bench (16 samples, `mos_ss_mismatch`) on the student's
-  extraction: capture at 250 MHz and Q = 1 kept 1 ms in every sample, clock-to-Q mean +
+  extraction: capture at 250 MHz, and Q = 0 and Q = 1 kept 1 ms with the clock stopped
+  high, in every sample (with the clock low Q is dynamic by design), clock-to-Q mean +
   3 sigma within 1.25x the library's slow clock-to-Q, area no larger than the library
   cell's (`lessonfab/grade/keeper.py`); `python -m lessonfab.grade lab7 GEN`.
 - `labs/lab4/`: cfglat_x1, the static configuration latch (write enable WE, outputs Q and
@@ -242,8 +243,10 @@ mean, sigma, mean + 3 sigma and worst, failure counts with their exact 95 % inte
 (0 of 200 is "< 1.5 %"), the estimates against N, the ngspice CPU per bench, and PNG
 histograms under `build/montecarlo/hist/`; `lessonfab/char/sigmavt.py` checks sigma-Vt of
 a minimum device against the kit's formula. The tests run the CI size (12 samples at slow)
-on damaged extractions (`tests/cases/montecarlo/damage.py`): a keeper too strong to be
-written (the nominal device still writes) and a keeper left floating are both caught, the
+on damaged extractions (`tests/cases/montecarlo/damage.py`, which finds the keeper of
+the node D is written into by its connections): tspc15_x1's keeper 2.3x wide and
+cfglat_x1's 1.4x wide (write-ability at slow: some samples cannot be written while the
+nominal device still writes) and lrff_x1's keeper cut from its node are all caught, the
 intact cells pass.
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
