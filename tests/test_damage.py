@@ -34,13 +34,25 @@ def lvs_and_function(name, bad, work):
     return lvs.match, func.ok, func.detail
 
 
+@pytest.fixture(scope="module")
+def damaged(manifest, tmp_path_factory):
+    """Every damaged copy through LVS and the function check, side by side on the cores
+    this run may use (each is a few tool runs in a row, ~20 s)."""
+    from lessonfab import cost
+    jobs = {("swap", n, a, b): swap_pin_labels(REGISTRY[n].make(), a, b) for n, a, b in SWAP}
+    jobs.update({("cut", n, net): cut_net(REGISTRY[n].make(), net) for n, net in CUT})
+    with ThreadPoolExecutor(cost.cores()) as ex:
+        futs = {k: ex.submit(lvs_and_function, k[1], bad, tmp_path_factory.mktemp(k[0])) for k, bad in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
 @pytest.mark.parametrize("name, a, b", SWAP)
-def test_swapped_inputs_fail_lvs_and_simulation(manifest, tmp_path, name, a, b):
-    lvs_ok, func_ok, detail = lvs_and_function(name, swap_pin_labels(REGISTRY[name].make(), a, b), tmp_path)
+def test_swapped_inputs_fail_lvs_and_simulation(damaged, name, a, b):
+    lvs_ok, func_ok, detail = damaged[("swap", name, a, b)]
     assert lvs_ok is False and func_ok is False, (name, detail)
 
 
 @pytest.mark.parametrize("name, net", CUT)
-def test_cut_inner_node_fails_lvs_and_simulation(manifest, tmp_path, name, net):
-    lvs_ok, func_ok, detail = lvs_and_function(name, cut_net(REGISTRY[name].make(), net), tmp_path)
+def test_cut_inner_node_fails_lvs_and_simulation(damaged, name, net):
+    lvs_ok, func_ok, detail = damaged[("cut", name, net)]
     assert lvs_ok is False and func_ok is False, (name, net, detail)

@@ -21,21 +21,33 @@ def worst_state(rows):
     return when, na, kept
 
 
-def test_damaged_copy_with_a_floating_node_is_caught(tmp_path):
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    """The three long benches of this file side by side on the cores this run may use."""
+    from concurrent.futures import ThreadPoolExecutor
+    from lessonfab import cost
+    from lessonfab.grade.seqchecks import static_current
+    d = tmp_path_factory.mktemp("static")
+    jobs = {"bad": lambda: static.flip_flop("tgff_x1", CASES / "tgff_x1_no_master_keeper.cdl", "typ", d / "bad"),
+            "good": lambda: static.flip_flop("tgff_x1", REGISTRY["tgff_x1"].cdl, "typ", d / "good"),
+            "issue5": lambda: static_current("tspc15_x1", CASES / "tspc15_x1_issue5.cdl", "typ", 2.0, d / "i5")}
+    with ThreadPoolExecutor(cost.cores()) as ex:
+        futs = {k: ex.submit(f) for k, f in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def test_damaged_copy_with_a_floating_node_is_caught(benches):
     """tgff_x1 without its master's clocked feedback: m floats while CLK = 1; the bench
     names a clock-high state above the bound, while the library cell stays under 2 nA."""
-    rows = static.flip_flop("tgff_x1", CASES / "tgff_x1_no_master_keeper.cdl", "typ", tmp_path / "bad")
-    when, na, _ = worst_state(rows)
+    when, na, _ = worst_state(benches["bad"])
     assert na > STATIC_BOUND_NA and when.startswith("CLK "), (when, na)
-    good = static.flip_flop("tgff_x1", REGISTRY["tgff_x1"].cdl, "typ", tmp_path / "good")
-    assert worst_state(good)[1] < 2.0
+    assert worst_state(benches["good"])[1] < 2.0
 
 
-def test_grader_fails_the_issue5_tspc15_on_static_current(tmp_path):
+def test_grader_fails_the_issue5_tspc15_on_static_current(benches):
     """The cell as issue 5 left it (A floats while CLK = 1, what issue 12 measured): lab 3's
     grader check names a clock-high state drawing microamps."""
-    from lessonfab.grade.seqchecks import static_current
-    name, ok, msg = static_current("tspc15_x1", CASES / "tspc15_x1_issue5.cdl", "typ", 2.0, tmp_path)
+    name, ok, msg = benches["issue5"]
     m = re.search(r"worst state (CLK & \S+ & \S+): ([\d.e+]+) nA", msg)
     assert not ok and m and float(m.group(2)) > 1000, msg
 

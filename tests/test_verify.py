@@ -67,10 +67,22 @@ def _lvs_no_contact(name):
     return run_lvs(gds, net, top, BUILD / "damage" / "lvs" / top)
 
 
-def test_drc_catches_a_space_cut_5nm_below_m1b():
-    """In one batched run (as the main job checks the library): each damaged cell's band
-    reports M1.b, and a clean copy of a cell placed between them reports nothing, so a
-    marker is never credited to the wrong cell."""
+def _renamed(cells: list, top, prefix: str) -> list:
+    """Library cells under a band's own names, so one batch can hold clean and damaged
+    copies of a cell side by side."""
+    for c in cells:
+        if c is not top:
+            c.name = f"{prefix}_{c.name}"
+    return [c for c in cells if c is not top]
+
+
+@pytest.fixture(scope="module")
+def drc_batch():
+    """The DRC negative and positive cases of this file in one batched run of the full
+    deck (verify/drcbatch.py), as the main job checks the library: each damaged cell with
+    a Metal1 space cut 5 nm below M1.b, a clean copy between them, a row of inverters
+    with taps only at its ends, and the tap-offset rows."""
+    from lessonfab.context import tap_offsets
     from lessonfab.verify.drcbatch import run_batch
     bands, extra = [], []
     for name in DAMAGE_CELLS:
@@ -86,7 +98,20 @@ def test_drc_catches_a_space_cut_5nm_below_m1b():
                     c.name = f"{name}_clean"
             bands.append(("clean", clean))
             extra += cells
-    r = run_batch(bands, extra, BUILD / "damage" / "m1cut_batch.gds", BUILD / "damage" / "drc" / "m1cut_batch")
+    top, cells = lu_row()
+    bands.append(("lu_row", top))
+    extra += _renamed(cells, top, "lu")
+    top, cells = tap_offsets()
+    bands.append(("tap_offsets", top))
+    extra += _renamed(cells, top, "offs")
+    return run_batch(bands, extra, BUILD / "damage" / "verify_batch.gds", BUILD / "damage" / "drc" / "verify_batch")
+
+
+def test_drc_catches_a_space_cut_5nm_below_m1b(drc_batch):
+    """In one batched run (as the main job checks the library): each damaged cell's band
+    reports M1.b, and a clean copy of a cell placed between them reports nothing, so a
+    marker is never credited to the wrong cell."""
+    r = drc_batch
     for name in DAMAGE_CELLS:
         assert r.by_band[name].get("M1.b", 0) >= 1, (name, r.by_band[name])
     assert r.by_band["clean"] == {} and not r.stray, (r.by_band, r.stray)
@@ -109,9 +134,8 @@ def test_lvs_catches_a_wrong_width_in_the_schematic():
     assert run_lvs(gds, net, top.name, BUILD / "damage" / "lvs" / "wrong_w").match is False
 
 
-def test_latch_up_caught_when_taps_are_too_far_apart():
-    """A row of inverters longer than twice the tap pitch with taps only at its
-    ends breaks LU.b: the pitch rule is real, so the derived pitch matters."""
+def lu_row():
+    """A row of inverters longer than twice the tap pitch with taps only at its ends."""
     inv = REGISTRY["inv_x1"].make()
     tap = REGISTRY["tap"].make().to_gdstk()
     cell = inv.to_gdstk()
@@ -121,9 +145,13 @@ def test_latch_up_caught_when_taps_are_too_far_apart():
     for c, w in [(tap, T.TAP_SITES * T.SITE)] + [(cell, inv.width)] * n + [(tap, 0)]:
         top.add(gdstk.Reference(c, (x / 1000, 0)))
         x += w
-    gds = write_lib([top, cell, tap], BUILD / "damage" / "lu_row.gds")
-    r = run_drc(gds, "lu_row", BUILD / "damage" / "drc" / "lu_row")
-    assert r.by_rule.get("LU.b", 0) >= 1, r.by_rule
+    return top, [top, cell, tap]
+
+
+def test_latch_up_caught_when_taps_are_too_far_apart(drc_batch):
+    """A row of inverters longer than twice the tap pitch with taps only at its
+    ends breaks LU.b: the pitch rule is real, so the derived pitch matters."""
+    assert drc_batch.by_band["lu_row"].get("LU.b", 0) >= 1, drc_batch.by_band["lu_row"]
 
 
 # --- bad input ------------------------------------------------------------------
@@ -164,9 +192,5 @@ def test_xor_finds_a_copied_cell(tmp_path):
     assert r["inv_x1"]["equal"] is True and r["inv_x1"]["kit_cell"] == "sg13g2_copied"
 
 
-def test_taps_in_adjacent_rows_at_any_offset_are_clean(tmp_path):
-    from lessonfab.context import tap_offsets
-    top, cells = tap_offsets()
-    gds = write_lib(cells, tmp_path / "tap_offsets.gds")
-    r = run_drc(gds, top.name, tmp_path / "drc")
-    assert r.clean, (r.by_rule, r.markers[:5])
+def test_taps_in_adjacent_rows_at_any_offset_are_clean(drc_batch):
+    assert drc_batch.by_band["tap_offsets"] == {}, (drc_batch.by_band["tap_offsets"], drc_batch.markers["tap_offsets"][:5])
