@@ -15,6 +15,7 @@ from pathlib import Path
 from .. import template as T
 from ..cells import REGISTRY
 from ..char import sequential as S
+from ..char.spice import session
 from ..kit import kit_gds, kit_lib, kit_sizes, kit_subckt
 from ..verify.lvs import subckt_ports
 from ..verify.pex import extract
@@ -52,13 +53,14 @@ def bench(dut: str, corner: str) -> dict:
     cb = S.clock_bench(dut, net, corner, work / "clock", log, slews=(REF_SLEW,), loads=(REF_LOAD,))
     out = {"clk_to_q_rise": cb["cell_rise"][0][0], "clk_to_q_fall": cb["cell_fall"][0][0],
            "clk_cap_pf": (cb["pin_caps"]["CLK"]["rise"] + cb["pin_caps"]["CLK"]["fall"]) / 2}
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            out[f"{kind}_{edge}"] = S.constraint(dut, net, corner, work / f"{kind}_{edge}", log, kind,
-                                                 edge == "rise", REF_SLEW, REF_SLEW)
+    with session():   # the constraint searches' probes in one ngspice process (char/spice.py Session)
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                out[f"{kind}_{edge}"] = S.constraint(dut, net, corner, work / f"{kind}_{edge}", log, kind,
+                                                     edge == "rise", REF_SLEW, REF_SLEW)
+        if dut in cleared():
+            out.update(clear_figures(dut, net, corner, work, log))
     out.update(S.energy_per_cycle(dut, net, corner, work / "energy", log))
-    if dut in cleared():
-        out.update(clear_figures(dut, net, corner, work, log))
     out["log"] = log
     return out
 
