@@ -29,6 +29,14 @@ from .tables import LOADS_PF, SLEWS_NS
 T0 = 0.2e-9           # first edge start, s
 TMAX_PS = (4, 20)    # largest time step: slew/125 within these bounds (4 ps at the fastest input
                      # edges; 20 ps at 2.5 ns moved the delays and transitions by < 0.8 %, measured)
+# The step a row needs is set by its fastest output edge, the one into the smallest load
+# (1 fF): loads from LOADED_PF up run in a deck of their own at a step of slew/50 within
+# LOADED_TMAX_PS. Measured against a 1 ps step on xor2_x1 (typ), inv_x1 (slow) and nand2_x1
+# (fast): at 10-15 ps the delays and transitions of those loads moved by <= 0.3 % and
+# their charges by <= 0.2 % (the 1 fF load by up to 1.4 % at 10 ps), and the row's cost
+# halves (its loaded instances no longer step at 4 ps).
+LOADED_PF = 0.005
+LOADED_TMAX_PS = (10, 15)
 SETTLE = 4e-9         # time for an output to settle after its input edge (longer where it did not)
 END_GAP = 0.1e-9     # measure windows end this much before the next edge / the end
 PIN_CAP_POINT = (0, 0)  # (slew index, load index) where pin capacitance is read
@@ -58,7 +66,9 @@ def spec_ports(cell: str) -> tuple:
     return spec, subckt_ports(spec.cdl.read_text(), cell)
 
 
-def row_tmax(slew_ns: float) -> str:
+def row_tmax(slew_ns: float, loaded: bool = False) -> str:
+    if loaded:
+        return f"{min(max(slew_ns * 1000 / 50, LOADED_TMAX_PS[0]), LOADED_TMAX_PS[1]):.1f}p"
     return f"{min(max(slew_ns * 1000 / 125, TMAX_PS[0]), TMAX_PS[1]):.1f}p"
 
 
@@ -87,7 +97,8 @@ def arc_deck(cell: str, netlist: Path, corner, arc, shift_ps: float, slew: float
     lo, hi = 0.2, 0.8
     deck = render("arcs.sp.j2", cell=cell, pin=arc.pin, out=arc.out, corner=corner,
                   models=models(corner), netlist=netlist, points=pts, ports=ports, side=side,
-                  lo=lo, hi=hi, step="1p", tmax=row_tmax(slew), tstop=f"{t2 + half:.4e}")
+                  lo=lo, hi=hi, step="1p", tmax=row_tmax(slew, min(loads) >= LOADED_PF),
+                  tstop=f"{t2 + half:.4e}")
     return deck, pts
 
 
@@ -143,9 +154,18 @@ def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
     res = {k: [[None] * n_l for _ in range(n_s)] for k in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     caps = {}
+    light = [c for c in loads if c < LOADED_PF]
+    groups = [g for g in (light, [c for c in loads if c >= LOADED_PF]) if g]
     for i, slew in enumerate(slews):
-        for p, m in measure_row(cell, netlist, corner, arc, work / f"slew{i}", log, slew, loads, ports):
-            j = p.k
+        row = []
+        for n, group in enumerate(groups):   # the light loads at the fine step, the rest coarser
+            first = loads.index(group[0])
+            for p, m in measure_row(cell, netlist, corner, arc, work / f"slew{i}" / f"g{n}", log, slew, group,
+                                    ports):
+                k = first + p.k
+                row.append((p, {f"{key.rpartition('_')[0]}_{k}": x for key, x in m.items()}, k))
+        for p, m, k in row:
+            p.k = j = k
             for edge, direction in ((1, p.dir1), (2, p.dir2)):
                 d, t = m.get(f"d{edge}_{p.k}"), m.get(f"t{edge}_{p.k}")
                 vend = m.get(f"vend{edge}_{p.k}")
@@ -153,7 +173,7 @@ def measure_arc(cell: str, netlist: Path, corner, arc, work: Path, log: list,
                 if d is None or t is None or vend is None or abs(vend - want) > 0.05 * v:
                     raise RuntimeError(f"{cell} {corner.name} {arc.pin}->{arc.out} slew {slew} ns load {p.load} F: "
                                        f"output did not reach its rail (end {vend} V) or a measure failed; "
-                                       f"see {work}/slew{i}/ngspice.log")
+                                       f"see {work}/slew{i}/g*/ngspice.log")
                 energy = -m[f"q{edge}_{p.k}"] * v
                 if direction == "rise":   # what the supply gave the load over the window
                     energy -= p.load * v * (vend - m[f"vbeg{edge}_{p.k}"])

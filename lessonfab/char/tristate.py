@@ -20,7 +20,7 @@ No internal energy is given for the enable pin: it is a configuration bit.
 """
 from pathlib import Path
 
-from .characterise import END_GAP, PIN_CAP_POINT, T0, row_tmax, spec_ports
+from .characterise import END_GAP, LOADED_PF, PIN_CAP_POINT, T0, row_tmax, spec_ports
 from .edges import duration, waveform
 from .spice import models, render, run_with_retry
 from .tables import LOADS_PF, SLEWS_NS
@@ -74,23 +74,30 @@ def measure_tristate(cell: str, netlist: Path, corner, work: Path, log: list, sl
     caps = {}
     # one deck per enable slew (its instances share every time step: one deck of the whole
     # table ran at the fastest row's step for as long as the slowest row needed, 128 s at slow)
+    # and, as the arc benches, the light loads at the fine step, the rest at a coarser one
+    groups = [g for g in ([c for c in loads if c < LOADED_PF], [c for c in loads if c >= LOADED_PF]) if g]
     for i, s in enumerate(slews):
-        pts, ports, pin, out, tstop = _points(cell, corner, [s], loads, R_HOLD, False)
-        w = work / "enable" / f"slew{i}"
-        m = run_with_retry(lambda shift: render("tristate.sp.j2", cell=cell, what="enable", out=out, pin=pin,
-                                                corner=corner, models=models(corner), netlist=netlist, points=pts,
-                                                ports=ports, move=DISABLE_MOVE, tstop=f"{tstop:.4e}",
-                                                tmax=row_tmax(s)), w, log)
-        for p in pts:
-            d, t, vend = m.get(f"d_{p['k']}"), m.get(f"t_{p['k']}"), m.get(f"vend_{p['k']}")
-            want = v if p["data"] else 0.0
-            if d is None or t is None or vend is None or abs(vend - want) > 0.05 * v:
-                raise RuntimeError(f"{cell} {corner.name} {pin} enable point {p['k']}: {out} did not reach its rail "
-                                   f"(end {vend} V) or a measure failed; see {w}/ngspice.log")
-            res[f"cell_{p['dir']}"][i][p["j"]] = d * 1e9
-            res[f"{p['dir']}_transition"][i][p["j"]] = abs(t) * 1e9
-            if (i, p["j"]) == PIN_CAP_POINT and p["data"]:
-                caps[p["en_dir"]] = abs(m[f"qin1_{p['k']}"]) / v * 1e12
+        for n, group in enumerate(groups):
+            first = list(loads).index(group[0])
+            pts, ports, pin, out, tstop = _points(cell, corner, [s], group, R_HOLD, False)
+            w = work / "enable" / f"slew{i}" / f"g{n}"
+            m = run_with_retry(lambda shift: render("tristate.sp.j2", cell=cell, what="enable", out=out, pin=pin,
+                                                    corner=corner, models=models(corner), netlist=netlist,
+                                                    points=pts, ports=ports, move=DISABLE_MOVE,
+                                                    tstop=f"{tstop:.4e}", tmax=row_tmax(s, n == len(groups) - 1
+                                                                                        and group[0] >= LOADED_PF)),
+                               w, log)
+            for p in pts:
+                d, t, vend = m.get(f"d_{p['k']}"), m.get(f"t_{p['k']}"), m.get(f"vend_{p['k']}")
+                want = v if p["data"] else 0.0
+                if d is None or t is None or vend is None or abs(vend - want) > 0.05 * v:
+                    raise RuntimeError(f"{cell} {corner.name} {pin} enable point {p['k']}: {out} did not reach its "
+                                       f"rail (end {vend} V) or a measure failed; see {w}/ngspice.log")
+                j = first + p["j"]
+                res[f"cell_{p['dir']}"][i][j] = d * 1e9
+                res[f"{p['dir']}_transition"][i][j] = abs(t) * 1e9
+                if (i, j) == PIN_CAP_POINT and p["data"]:
+                    caps[p["en_dir"]] = abs(m[f"qin1_{p['k']}"]) / v * 1e12
     dpts, _, _, _, tstop = _points(cell, corner, slews, loads[:1], R_PULL, True)
     md = run_with_retry(lambda shift: render("tristate.sp.j2", cell=cell, what="disable", out=out, pin=pin,
                                              corner=corner, models=models(corner), netlist=netlist, points=dpts,

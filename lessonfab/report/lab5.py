@@ -54,7 +54,10 @@ def cells() -> list:
 
 
 def kit_key() -> str:
+    from ..char import characterise, tristate
     h = hashlib.sha256(BENCH.encode())
+    for mod in (characterise, tristate):   # the bench's own code: a changed bench measures the kit again
+        h.update(Path(mod.__file__).read_bytes())
     base = pdk() / "libs.ref" / "sg13g2_stdcell"
     for f in (kit_gds(), base / "cdl" / "sg13g2_stdcell.cdl", base / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib",
               pdk() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"):

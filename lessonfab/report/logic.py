@@ -67,7 +67,11 @@ def kit_on_bench(name: str, corner: str) -> float:
     # own side states (enable on): the worst arc of each cell on the same bench
     mine = arcs(REGISTRY[name])
     use = mine if set(REGISTRY[name].inputs) <= set(kit_spec.inputs) else arcs(kit_spec)
-    key = hashlib.sha256(kit_gds().read_bytes() + kit_subckt(peer).encode()).hexdigest()[:16]
+    import inspect
+    from ..char import characterise
+    # the kit's files and the bench's own code: a changed bench measures the kit cell again
+    key = hashlib.sha256(kit_gds().read_bytes() + kit_subckt(peer).encode()
+                         + inspect.getsource(characterise).encode()).hexdigest()[:16]
     cache = BUILD / "kit" / peer / f"bench_{corner}.json"
     if cache.exists():
         c = json.loads(cache.read_text())
