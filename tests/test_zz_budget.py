@@ -35,5 +35,6 @@ def test_ci_run_cpu_is_measured_and_listed_when_over_budget(manifest):
     assert spent > 0
     rows = [t for t in unmet.write() if t.source == "issue 11" and t.figure.startswith("CPU of the CI run")]
     assert bool(rows) == (spent > budget), (spent, budget, rows)
-    if rows:
-        assert f"{spent / 60:.1f} CPU-min" in rows[0].measured
+    if rows:   # the list states the figure as recorded (rounded to 0.1 s on the way)
+        recorded = cost.recorded()["ci_session"]["cpu_s"]
+        assert f"{recorded / 60:.1f} CPU-min" in rows[0].measured
