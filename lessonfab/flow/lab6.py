@@ -115,6 +115,23 @@ def sdc(d: Design) -> str:
             f"set_output_delay [expr $clk_period * {d.io_fraction}] -clock core_clock [all_outputs]\n")
 
 
+def non_static_flip_flops(lib: Path | None = None) -> list:
+    """Flip-flops flow B must not map onto: dont_use in our typ Liberty (they lose a
+    state, measured: tspc15_x1) or held to their own clock limits (lrff_x1's CLK slew),
+    which a synthesised design's clock tree is not held to. dfflibmap would otherwise take
+    the smallest."""
+    from ..cells import REGISTRY
+    text = (lib or platform.LIB / platform.CORNER_LIBS["typ"]).read_text()
+    out = []
+    for n, s in REGISTRY.items():
+        if s.kind != "seq":
+            continue
+        body = re.search(rf"\n  cell \({n}\) \{{(.*?)\n    pin", text, re.S)
+        if s.max_clk_slew_ns is not None or (body and "dont_use : true" in body.group(1)):
+            out.append(n)
+    return out
+
+
 def config(d: Design, flow: str, work: Path) -> Path:
     work.mkdir(parents=True, exist_ok=True)
     (work / "constraint.sdc").write_text(sdc(d))
@@ -123,6 +140,8 @@ def config(d: Design, flow: str, work: Path) -> Path:
              f"export PLATFORM = {FLOWS[flow]}"]
     if flow == "B":
         lines.append(f"export PLATFORM_DIR = {PLATFORM_DIR}")
+        # static flip-flops only (the platform adds its tap and fill cells to this list)
+        lines.append(f"export DONT_USE_CELLS = {' '.join(non_static_flip_flops())}")
     lines += [f"export VERILOG_FILES = {' '.join(map(str, verilog))}", f"export SDC_FILE = {work / 'constraint.sdc'}",
               f"export CORE_UTILIZATION = {d.core_utilization}", f"export PLACE_DENSITY = {d.place_density}",
               "export USE_FILL = 1", ""]
@@ -175,6 +194,8 @@ def simulate(d: Design, sources: list, work: Path, name: str, gate: bool, vcd: P
     vvp, log = work / f"{name}.vvp", work / f"{name}.log"
     defs = [f"-P{d.tb_top}.PERIOD={d.period_ns}"] + (["-DGATE"] if gate else []) + \
            ([f'-DVCD="{vcd}"'] if vcd else [])
+    if re.search(r"parameter\s+IO_FRACTION\b", d.testbench.read_text()):
+        defs.append(f"-P{d.tb_top}.IO_FRACTION={d.io_fraction}")   # the SDC's input/output delay
     p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), *defs, "-s", d.tb_top,
                         str(d.testbench), *map(str, sources)], capture_output=True, text=True)
     if p.returncode != 0:

@@ -115,7 +115,8 @@ export FAST_LIB_FILES = {d}/lib/{CORNER_LIBS['fast']}
 export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = {d}/gds/lessonfab.gds
 export CDL_FILE = {d}/cdl/lessonfab.cdl
-export DONT_USE_CELLS = {' '.join(cells_of('tap', 'fill'))}
+# += : a design config (read before this file) may add its own dont_use cells
+export DONT_USE_CELLS += {' '.join(cells_of('tap', 'fill'))}
 export FILL_CELLS = {' '.join(fills)}
 
 # synthesis

@@ -2,9 +2,14 @@
 // muxes, output flip-flop, switch-box enable) shift the bits in, pulse cfg_we, then
 // drive random inputs and check out and sb_out against the configuration's function.
 // The same bench runs the RTL and every gate-level netlist. Prints PASS or FAILED.
+// Timing as the SDC states it (lessonfab/flow/lab6.py sdc()): the inputs change
+// IO_FRACTION x PERIOD after the rising clk edge and the outputs are checked
+// IO_FRACTION x PERIOD before the next one (input and output delay); the flows pass
+// PERIOD and IO_FRACTION with -P.
 `timescale 1ns/1ps
 module tile_tb;
   parameter PERIOD = 10.0;
+  parameter IO_FRACTION = 0.2;
   parameter NCFG = 26;
   parameter CONFIGS = 6;
   parameter VECTORS = 24;
@@ -63,17 +68,22 @@ module tile_tb;
       if (n == 1) cfg[25:24] = 2'b11;          // registered, driving the switch box
       if (n == 2) cfg[25:24] = 2'b00;          // combinational, switch box released
       load(cfg);
-      prev = out;
-      for (v = 0; v < VECTORS; v = v + 1) begin
-        in = $random(seed);
+      for (j = 0; j < 4; j = j + 1) a[j] = sel(in, j, cfg[17 + 2 * j -: 2]);
+      prev = cfg[a];                             // the first edge takes the present inputs' value
+      // one clk cycle per vector and one more with the inputs held (the last vector's
+      // registered value): edge at 0, inputs at IO*P, outputs checked at (1 - IO)*P,
+      // when combinational shows this vector's value and registered the last edge's
+      for (v = 0; v <= VECTORS; v = v + 1) begin
+        clk = 1;
+        #(IO_FRACTION * PERIOD);
+        if (v < VECTORS) in = $random(seed);
         for (j = 0; j < 4; j = j + 1) a[j] = sel(in, j, cfg[17 + 2 * j -: 2]);
         want = cfg[a];
-        #(PERIOD / 4);                           // before the edge: combinational shows the new
-        check(n, v, cfg[24] ? prev : want);      // value, registered still the last edge's
-        #(PERIOD / 4) clk = 1;                   // the flip-flop takes this vector's LUT output
-        #(PERIOD / 2) clk = 0;
-        check(n, v, want);
-        prev = want;
+        #(PERIOD / 2 - IO_FRACTION * PERIOD) clk = 0;
+        #(PERIOD / 2 - IO_FRACTION * PERIOD);
+        check(n, v, cfg[24] ? prev : want);
+        #(IO_FRACTION * PERIOD);
+        prev = want;                             // the next edge takes it
       end
       // the chain shifts the configuration out again unchanged
       for (k = NCFG - 1; k >= 0; k = k - 1) begin
