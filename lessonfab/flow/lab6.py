@@ -37,6 +37,7 @@ CASES = ROOT / "tests" / "cases" / "lab6"
 WORK = BUILD / "lab6"
 CI_WORK = WORK / "ci"        # CI's share runs apart: the full run's results stay
 KIT_CELLS = "sg13g2_stdcell"
+SIM_LIMIT_S = 600            # one testbench run (gate level: seconds here); past it, no verdict
 
 
 class Failed(RuntimeError):
@@ -211,7 +212,11 @@ def simulate(d: Design, sources: list, work: Path, name: str, gate: bool, vcd: P
     if p.returncode != 0:
         log.write_text(p.stdout + p.stderr)
         return {"ok": False, "detail": f"iverilog failed: read {log}", "log": str(log)}
-    q = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=1800)
+    try:
+        q = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=SIM_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        log.write_text(p.stdout + p.stderr + f"\nvvp stopped after {SIM_LIMIT_S} s\n")
+        return {"ok": False, "detail": f"no verdict within {SIM_LIMIT_S} s: read {log}", "log": str(log)}
     log.write_text(p.stdout + p.stderr + q.stdout + q.stderr)
     last = [l for l in q.stdout.splitlines() if l.startswith(("PASS", "FAILED"))]
     ok = bool(last) and last[-1].startswith("PASS")
@@ -405,7 +410,7 @@ def main(argv=None) -> int:
         print(f"[lab6] wrote {out}")
     for b in bad:
         print(f"lab6: {b}", file=sys.stderr)
-    print(f"[lab6] {'PASS' if not bad else 'FAIL'}: {len(results) - 1} flow runs in {results['run']['wall_s']:.0f} s "
+    print(f"[lab6] {'PASS' if not bad else 'FAIL'}: {sum(1 for k in results if k[-2:] in ('/A', '/B'))} flow runs in {results['run']['wall_s']:.0f} s "
           f"wall, {results['run']['cpu_s']:.0f} s CPU")
     return 0 if not bad else 1
 

@@ -38,8 +38,10 @@ module gcd_tb;
       if (k % 5 == 0) b = a * (k % 7 + 1);        // some multiples, some equal
       @(negedge clk);
       req_msg = {a, b}; req_val = 1;
-      cycles = 0;
-      while (!req_rdy) begin @(negedge clk); cycles = cycles + 1; end
+      cycles = 0;                                 // every wait is bounded: a wrong netlist that
+      while (!req_rdy && cycles < 5000) begin     // never gets ready fails, it does not hang
+        @(negedge clk); cycles = cycles + 1;
+      end
       @(negedge clk); req_val = 0;
       cycles = 0;
       while (!resp_val && cycles < 5000) begin @(negedge clk); cycles = cycles + 1; end
