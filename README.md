@@ -13,6 +13,8 @@ make          # set up (venv with gdstk, jinja2, pytest), rebuild every cell fro
 make test     # the test suite (what .ci/run calls): the main job, then every check, the
               # routed block and the graders' fault cases
 make block    # the routed block alone, with the stock-kit comparison (see below)
+make lab6     # lab 6: the fabric tile and ORFS's gcd, each through the kit's cells and ours,
+              # flow B signed off with the kit's DRC and LVS; writes reports/lab6.md
 ```
 
 `make` needs the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python that
@@ -82,6 +84,19 @@ package): the grader runs student code only inside it and says so in one line wh
   (static configuration); sbtbuf_x2's Z has `three_state : "!EN"` with enable and
   disable arcs, timed by OpenSTA in the main job. `reports/lab5.md` sets each lab 5 cell
   beside its kit peer (sg13g2_mux2_1, mux4_1, ebufn_2, ...) at typ and slow.
+- `labs/lab6/`: a fabric tile (`tests/cases/lab6/tile`: LUT4 on cfglat_x1 latches, cfgmux4_x1
+  input muxes, an output flip-flop, sbtbuf_x2, a configuration chain) and ORFS's gcd (read
+  in place), each synthesised and routed on the kit's sg13g2_stdcell (flow A, stock ORFS
+  platform) and on our library (flow B, our platform; static flip-flops only); every
+  synthesised and routed netlist runs the design's testbench, flow B's GDS is signed off
+  with the kit's DRC and LVS. `make lab6` (`lessonfab/flow/lab6.py`) writes
+  `reports/lab6.md`: areas, cells by type and class, wire length, slack and TNS at typ and
+  slow, power from each routed netlist's VCD, run times, B/A beside the EZ130 anchor (goal
+  <= 0.65x area, <= 0.61x energy: rows of `reports/unmet.md` while above). No grader
+  verdict: the handout asks for the differences cell by cell and one change measured.
+  `make lab6 DESIGNS=name` runs one folder of `tests/cases/lab6` alone (its report in
+  `build/lab6/`). CI (`tests/test_lab6.py`) runs flow B of the tile to sign-off and both
+  syntheses of gcd (`python -m lessonfab.flow.lab6 --ci`, in `build/lab6/ci`).
 - `labs/lab7/`: tspc15_x1's keeper island sized for a yield at slow: the student declares
   the keeper island's widths (`sizes.json`, the lab's schematic takes them) and the
   grader runs the Monte Carlo bench (16 samples, `mos_ss_mismatch`) on the student's
@@ -251,6 +266,6 @@ intact cells pass.
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
 uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/lab4.md`, `reports/lab5.md`,
-`reports/dfr.md`, `reports/block.md`, `reports/unmet.md`. The routed ORFS block uses the row cells of kinds
+`reports/dfr.md`, `reports/block.md`, `reports/lab6.md`, `reports/unmet.md`. The routed ORFS block uses the row cells of kinds
 logic, seq and tie; cfglat_x1 (kind latch) is exercised in lab 4's own chain blocks.
 Reference documents live in `../shared/reference` (see its INDEX.md).
