@@ -90,10 +90,11 @@ the report you regenerated. For each design it has:
 4. **Timing.** Read the worst setup path at slow in `sta_slow.log` of each flow. Which
    cells are on it, and which of them is slower or faster than its kit peer? Does either
    flow miss the stated clock at slow, and by how much (TNS)?
-5. **Energy.** Which power group makes most of the difference between the flows? Flow B's
-   internal power and its switching power move in opposite directions: explain each
-   (where does a cell's internal energy come from in its Liberty, and what does a net's
-   switching power depend on?). Why may energy B/A of the tile differ from gcd's?
+5. **Energy.** Which power group makes most of the difference between the flows? Compare
+   internal and switching power separately and explain each ratio (where does a cell's
+   internal energy come from in its Liberty, and what does a net's switching power depend
+   on: the number of nets, their length, the pins they drive?). Why may energy B/A of the
+   tile differ from gcd's?
 6. **The anchor.** What would have to change for flow B to reach 0.65x area on gcd? Give
    the two or three largest contributions from your tables, with numbers.
 
