@@ -233,15 +233,19 @@ def write(results: dict, ci: bool = False, out: Path | None = None) -> Path:
                   "the tile with sign-off and both syntheses of gcd. `make lab6` runs both flows of every design "
                   "to the end and writes reports/lab6.md.", ""]
     summary = ["## B/A beside the anchor", "",
-               "| design | clock ns | area B/A | energy B/A | goal (<= {:.2f}x area, <= {:.2f}x energy) |".format(
-                   GOAL_AREA, GOAL_ENERGY), "|---|---|---|---|---|"]
+               "| design | clock ns | synthesised area B/A | **placed area B/A** (taps included) | **energy B/A** | "
+               "goal (<= {:.2f}x area, <= {:.2f}x energy) |".format(GOAL_AREA, GOAL_ENERGY), "|---|---|---|---|---|---|"]
+
+    def x(v):
+        return "-" if v is None else f"{v:.2f}x"
     for n in names:
         a, b = results.get(f"{n}/A"), results.get(f"{n}/B")
         ar, er = ratios(a, b)
+        sa, sb = _get(a, "synth", "cell_area_um2"), _get(b, "synth", "cell_area_um2")
         period = (a or b or results[f"{n}/rtl"])["period_ns"]
-        summary.append(f"| {n} | {period} | {_f(ar)}x | {_f(er)}x | area {verdict(ar, GOAL_AREA)}, "
-                       f"energy {verdict(er, GOAL_ENERGY)} |")
-    summary += [f"| anchor: {ANCHOR} (published) | - | {ANCHOR_AREA:.2f}x | {ANCHOR_ENERGY:.2f}x | - |", "",
+        summary.append(f"| {n} | {period} | {x(sb / sa if sa and sb is not None else None)} | {x(ar)} | {x(er)} | "
+                       f"area {verdict(ar, GOAL_AREA)}, energy {verdict(er, GOAL_ENERGY)} |")
+    summary += [f"| anchor: {ANCHOR} (published) | - | - | {ANCHOR_AREA:.2f}x | {ANCHOR_ENERGY:.2f}x | - |", "",
                 "A ratio above the goal is a row of reports/unmet.md (lessonfab/flow/lab6report.py targets()).", ""]
     lines += summary
     for n in names:
