@@ -11,7 +11,7 @@ kit's DRC deck, and verified with the kit's own DRC and LVS.
 make          # set up (venv with gdstk, jinja2, pytest), rebuild every cell from source,
               # run the kit's DRC and LVS on each, write build/manifest.json and reports/summary.md
 make test     # the test suite (what .ci/run calls): the main job, then every check, the
-              # routed block and the graders' fault cases
+              # routed block, lab 6's CI share (tests/test_lab6.py) and the graders' fault cases
 make block    # the routed block alone, with the stock-kit comparison (see below)
 make lab6     # lab 6: the fabric tile and ORFS's gcd, each through the kit's cells and ours,
               # flow B signed off with the kit's DRC and LVS; writes reports/lab6.md
