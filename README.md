@@ -242,6 +242,29 @@ netlist. The same RTL also goes through the stock ihp-sg13g2 platform with the k
 block or from `lib/` fails with a one-line fix (`make && make lib`, then
 `python -m lessonfab.flow.design`).
 
+## Verification cost (issue 11)
+
+`make` records wall and CPU seconds of every job (DRC, LVS, extraction, function,
+characterisation per corner, setup/hold, static current, kit benches, chains, grading)
+and writes the stage table and the CPU per cell into `reports/summary.md`; the tests'
+slowest durations are printed by `make test`; `tests/test_zz_budget.py` records the
+whole CI run's CPU (main job, tests, routed block) and puts it in `reports/unmet.md`
+while it is over the budget (2 cores x 30 min for 30 cells: 120 CPU s per cell).
+What keeps it down, every check kept:
+- `make test` reuses `build/` when it was built from the same sources (`build.source_key`);
+  CI builds once. Kit cells on our benches are cached in `build/` keyed by the kit's files
+  and the bench's code.
+- One KLayout DRC run for every cell context, the lone tap and fill cells and the
+  abutment array (`verify/drcbatch.py`); the tests' DRC cases share one batch too.
+- One ngspice run per arc and slew row (all loads as instances), the 1 fF load at the
+  fine time step and the loaded ones at a coarser one (`char/characterise.py`,
+  measured within 0.3 %); the three-state bench one deck per row.
+- The probes of every setup/hold, recovery/removal and latch search in one ngspice
+  process (`char/spice.py` Session: only the sources change between probes; the same
+  numbers as batch runs, `tests/test_spice.py`), each search from its neighbour's result.
+- Jobs on every core this process may use (`sched_getaffinity`); the tests' long cases
+  (damage, static benches, graders) side by side.
+
 ## Monte Carlo (`make montecarlo`, issue 17)
 
 `make montecarlo [N=200] [JOBS=nproc]` (after `make`: it reads `build/pex/`) runs every
