@@ -15,11 +15,19 @@ complement, then the same output stage. One S0 bar runs under both pairs; S0N an
 each own a bottom and a top rail segment with a strap; S1 has its own bar.
 
 sbtbuf_x2: a configured tri-state driver, Z = A while EN = 1, released while EN = 0.
-EN and its complement enb (made here, so the enable arcs are the cell's own) gate the
-inner devices of three stacked fingers VSS-[ab]-[EN]-Z / VDD-[ab]-[enb]-Z; EN
-and enb hang on the bottom and top rails, the three ab gates on one bar under Z.
+The output is one unstacked finger whose NMOS and PMOS gates are driven apart: pu =
+NAND(A, EN) drives the PMOS (VDD-[pu]-Z), pd = NOR(A, enb) the NMOS (VSS-[pd]-Z),
+enb = !EN (made here, so the enable arcs are the cell's own). While EN = 0, pu = 1 and
+pd = 0: both output devices are off. A stacked driver (VSS-[ab]-[EN]-Z) needs twice the
+width for the same drive; this one spends two small gates instead (measured in
+reports/lab5.md). Islands, left to right: the output finger and the NOR (NMOS
+VSS-A-pd-enb-VSS, PMOS VDD-A-y-enb-pd), their widths; the enable inverter sharing its
+supply column with the NAND (NMOS enb-EN-VSS-EN-x-A-pu, PMOS enb-EN-VDD-EN-pu-A-VDD).
+pu hangs on the top poly rail from the NAND's PMOS column to the output gate; the other
+gates are contacted on Metal1 (PMOS 750 nm: the widest that leaves track 4 to gate
+contacts under the rail). Wide marks where the router needs the room.
 """
-from ..draw.grid import Space, Split, Strap, build_grid
+from ..draw.grid import Space, Split, Strap, Wide, build_grid
 from ..draw.stack import Diff, Gate, Island
 
 # Device sizes (nm): the only numbers this module states.
@@ -27,12 +35,11 @@ SIZES = {
     "tg": {"wn": 400, "wp": 400},          # transmission gates (PMOS under a rail next to a bar)
     "restore": {"wn": 400, "wp": 560},     # xb = !m
     "out": {"wn": 740, "wp": 1120},        # X = !xb, as inv_x1
-    "sbt_in": {"wn": 400, "wp": 560},      # enb = !EN, ab = !A
-    "sbt_out": {"wn": 460, "wp": 460, "fingers": 3},   # stacked output fingers (under the rails, beside the bar)
+    "sbt_front": {"wn": 770, "wp": 560},   # enb = !EN and pu = NAND(A, EN)
+    "sbt_out": {"wn": 770, "wp": 750},     # the output finger and pd = NOR(A, enb) (PMOS under the pu rail)
 }
 
 SUP = Diff("VSS", "VDD")
-NONE = Diff(None, None)
 
 
 def _pair(a: str, b: str, out: str, s: str, sn: str) -> Island:
@@ -61,14 +68,11 @@ def cfgmux4_x1():
                       rails=(("S0N", "S1N"), ("S0N", "S1N")), bars=("S0", "S1"))
 
 
-def _fingers(n: int) -> list:
-    """Columns of n stacked fingers: VSS/VDD | ab | - | EN/enb | Z | EN/enb | - | ab | VSS/VDD ..."""
-    one = [SUP, Gate("ab"), NONE, Split("EN", "enb"), Diff("Z", "Z"), Split("EN", "enb"), NONE, Gate("ab")]
-    return (one * n)[: len(one) // 2 * n + 1]
-
-
 def sbtbuf_x2():
-    i, o = SIZES["sbt_in"], SIZES["sbt_out"]
-    items = [Space(), Island(i["wn"], i["wp"], [Diff("enb", "enb"), Gate("EN"), SUP, Gate("A"), Diff("ab", "ab")]),
-             Island(o["wn"], o["wp"], _fingers(o["fingers"]))]
-    return build_grid("sbtbuf_x2", items, ["A", "EN", "Z"], rails=("EN", "enb"), bars=("ab",), rail_reach=True)
+    f, o = SIZES["sbt_front"], SIZES["sbt_out"]
+    out = [Diff("Z", "Z"), Wide(), Split("pd", "pu"), SUP, Gate("A"), Diff("pd", None), Gate("enb"), Wide(),
+           Diff("VSS", "pd")]
+    front = [Diff("enb", "enb"), Wide(), Gate("EN"), Wide(), SUP, Gate("EN"), Wide(), Diff(None, "pu"), Wide(),
+             Gate("A"), Diff("pu", "VDD")]
+    return build_grid("sbtbuf_x2", [Island(o["wn"], o["wp"], out), Island(f["wn"], f["wp"], front)], ["A", "EN", "Z"],
+                      rails=(None, "pu"))

@@ -17,7 +17,7 @@ extraction at typ and slow, and plan its 4:1 sibling. You learn:
 |---|---|---|---|
 | `cfgmux2_x1` (`lessonfab/cells/cdl/cfgmux2_x1.cdl`) | TG0 passes A0 to m while S = 0 (NMOS on SN, PMOS on S), TG1 passes A1 while S = 1 (NMOS on S, PMOS on SN) | one configuration bit in both polarities: S and SN, a configuration latch's Q and QN (cfglat_x1 of lab 4 offers both) | restored: xb = !m (400/560 nm), X = !xb (740/1120 nm, as inv_x1) |
 | `cfgmux4_x1` (`cfgmux4_x1.cdl`) | a two-level TG tree: S0 picks within the pairs A0/A1 and A2/A3, S1 between the pairs | two **encoded** bits, each with its complement: S0/S0N, S1/S1N (two latches). One-hot (S0..S3 and four complements) would need four latches per multiplexer and eight select pins; encoded needs two latches and four pins, at the price of a second TG in series | the same restoring stage |
-| `sbtbuf_x2` (`sbtbuf_x2.cdl`) | a tri-state driver: ab = !A, enb = !EN, three stacked fingers VSS-[ab]-[EN]-Z and VDD-[ab]-[enb]-Z | EN, one configuration bit, active high; the cell makes enb itself so its enable and disable arcs are its own (one pin to time in OpenSTA) | Liberty `three_state : "!EN"` |
+| `sbtbuf_x2` (`sbtbuf_x2.cdl`) | a tri-state driver: enb = !EN, pu = NAND(A, EN) on the output PMOS, pd = NOR(A, enb) on the output NMOS (one unstacked finger; EN = 0 turns both off). A stacked finger VSS-[ab]-[EN]-Z needs twice the width for the same drive: the stacked version (three fingers, 12 sites) was 1.43x sg13g2_ebufn_2's delay, this one is 11 sites and within 1.1x | EN, one configuration bit, active high; the cell makes enb itself so its enable and disable arcs are its own (one pin to time in OpenSTA) | Liberty `three_state : "!EN"` |
 
 Why restore: a TG passes a full level but no current of its own; a wire of a few hundred
 fF behind two TGs in series (cfgmux4) would be charged through their resistance, and
