@@ -15,7 +15,7 @@ module inv_x2 (input A, output Y);
   assign Y = ~A;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Y) = (0.080:0.111:0.149, 0.078:0.104:0.141);
+    (A => Y) = (0.080:0.111:0.149, 0.078:0.104:0.140);
   endspecify
 endmodule
 
@@ -101,8 +101,8 @@ module sbtbuf_x2 (input A, input EN, output Z);
   assign Z = EN ? A : 1'bz;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Z) = (0.196:0.287:0.428, 0.161:0.228:0.333);
-    (EN => Z) = (0.149:0.222:0.332, 0.098:0.133:0.187, 0.052:0.053:0.054, 0.149:0.222:0.332, 0.145:0.173:0.203, 0.098:0.133:0.187);
+    (A => Z) = (0.134:0.199:0.298, 0.136:0.202:0.305);
+    (EN => Z) = (0.135:0.201:0.302, 0.142:0.212:0.324, 0.164:0.202:0.253, 0.135:0.201:0.302, 0.132:0.156:0.181, 0.142:0.212:0.324);
   endspecify
 endmodule
 
@@ -136,8 +136,8 @@ module tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
     $hold(posedge CLK, D, 0.072:0.105:0.151);
     // clear: RESET_B falling to Q at RESET_B slew 0.174 ns; recovery/removal at 0.174 ns
     (negedge RESET_B => (Q +: 1'b0)) = (0.190:0.268:0.385, 0.190:0.268:0.385);
-    $recovery(posedge RESET_B, posedge CLK, 0.008:0.000:0.000);
-    $removal(posedge RESET_B, posedge CLK, 0.043:0.076:0.125);
+    $recovery(posedge RESET_B, posedge CLK, 0.007:0.000:0.000);
+    $removal(posedge RESET_B, posedge CLK, 0.041:0.077:0.124);
   endspecify
 endmodule
 
@@ -157,7 +157,7 @@ module nor2_x1 (input A, input B, output Y);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
     (A => Y) = (0.166:0.235:0.333, 0.111:0.146:0.200);
-    (B => Y) = (0.156:0.229:0.333, 0.115:0.151:0.206);
+    (B => Y) = (0.156:0.229:0.333, 0.115:0.151:0.205);
   endspecify
 endmodule
 
@@ -167,7 +167,7 @@ module aoi21_x1 (input A1, input A2, input B1, output Y);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
     (A1 => Y) = (0.162:0.238:0.348, 0.158:0.208:0.298);
-    (A2 => Y) = (0.168:0.247:0.360, 0.149:0.204:0.299);
+    (A2 => Y) = (0.168:0.247:0.360, 0.149:0.203:0.299);
     (B1 => Y) = (0.166:0.236:0.335, 0.112:0.147:0.201);
   endspecify
 endmodule
@@ -220,7 +220,7 @@ module xnor2_x1 (input A, input B, output Y);
   assign Y = ~(A ^ B);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    if (B == 1'b1) (A => Y) = (0.139:0.201:0.299, 0.159:0.226:0.339);
+    if (B == 1'b1) (A => Y) = (0.139:0.201:0.298, 0.159:0.226:0.339);
     if (B == 1'b0) (A => Y) = (0.179:0.255:0.363, 0.142:0.194:0.285);
     if (A == 1'b1) (B => Y) = (0.141:0.200:0.292, 0.150:0.216:0.327);
     if (A == 1'b0) (B => Y) = (0.169:0.249:0.365, 0.148:0.202:0.298);
@@ -244,7 +244,7 @@ module inv_x4 (input A, output Y);
   assign Y = ~A;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Y) = (0.057:0.082:0.111, 0.058:0.079:0.107);
+    (A => Y) = (0.057:0.082:0.111, 0.058:0.079:0.106);
   endspecify
 endmodule
 

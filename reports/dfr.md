@@ -19,8 +19,8 @@ Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracte
 | static power, mean of states after 100 us, pW | 310 | 505 | 511 |
 | static current, worst state (1 us, 100 us), nA | 0.33 | 0.49 | - |
 | RESET_B -> Q (clear) ns | 0.2675 | 0.3576 | 0.3548 |
-| recovery RESET_B to CLK ns | -0.0027 | 0.2062 | 0.1450 |
-| removal RESET_B to CLK ns | 0.0754 | -0.1590 | -0.1264 |
+| recovery RESET_B to CLK ns | -0.0044 | 0.2062 | 0.1450 |
+| removal RESET_B to CLK ns | 0.0763 | -0.1590 | -0.1264 |
 | RESET_B capacitance fF | 4.89 | 7.49 | 5.09 |
 
 ### slow
@@ -40,8 +40,8 @@ Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracte
 | static power, mean of states after 100 us, pW | 1603 | 2485 | 2384 |
 | static current, worst state (1 us, 100 us), nA | 1.69 | 2.65 | - |
 | RESET_B -> Q (clear) ns | 0.3845 | 0.5459 | 0.5250 |
-| recovery RESET_B to CLK ns | -0.0047 | 0.3352 | 0.2328 |
-| removal RESET_B to CLK ns | 0.1242 | -0.2498 | -0.1993 |
+| recovery RESET_B to CLK ns | -0.0053 | 0.3352 | 0.2328 |
+| removal RESET_B to CLK ns | 0.1236 | -0.2488 | -0.1993 |
 | RESET_B capacitance fF | 4.70 | 7.24 | 4.74 |
 
 Targets (issue 14): area 0.76x sg13g2_dfrbpq_1 (at most 0.75x: not met); clock-to-Q at typ 0.4273 ns vs 0.2972 ns on the same bench, 1.44x (at most 1.10x: not met). Unmet ones are rows of reports/unmet.md.
