@@ -13,16 +13,20 @@ Constant-current threshold (|Vgs| of a diode-connected device at 100 nA x W/L) o
 
 ## The run
 
-3 cells (tgff_x1, tspc15_x1, lrff_x1) x 2 corners, N = 200 samples each (seeds 1..200): 2447 s wall with 3 ngspice jobs, 4905 CPU s. ngspice CPU seconds per bench:
+5 cells (tgff_x1, tspc15_x1, lrff_x1, cfglat_x1, tgffr_x1) x 2 corners, N = 200 samples each (seeds 1..200): 1050 s wall with 6 ngspice jobs, 6067 CPU s. ngspice CPU seconds per bench:
 
 | cell | corner | capture_250 | capture_fmax | retention | setup | timing |
 |---|---|---|---|---|---|---|
-| tgff_x1 | typ | 172.5 | 111.4 | - | 442.1 | 91.3 |
-| tgff_x1 | slow | 164.0 | 118.8 | 68.3 | 449.4 | 68.5 |
-| tspc15_x1 | typ | 111.0 | 85.9 | - | 419.4 | 44.4 |
-| tspc15_x1 | slow | 110.6 | 139.1 | 68.0 | 491.8 | 45.5 |
-| lrff_x1 | typ | 144.5 | 100.6 | - | 451.2 | 58.0 |
-| lrff_x1 | slow | 133.1 | 120.2 | 72.3 | 527.4 | 68.6 |
+| tgff_x1 | typ | 113.8 | 91.0 | - | 372.2 | 85.5 |
+| tgff_x1 | slow | 106.3 | 100.1 | 70.1 | 346.1 | 67.2 |
+| tspc15_x1 | typ | 88.3 | 64.9 | - | 335.1 | 62.7 |
+| tspc15_x1 | slow | 80.6 | 87.9 | 60.1 | 325.0 | 60.8 |
+| lrff_x1 | typ | 97.5 | 76.0 | - | 427.2 | 63.1 |
+| lrff_x1 | slow | 83.1 | 110.0 | 73.7 | 497.9 | 70.6 |
+| cfglat_x1 | typ | 57.8 | - | - | 225.7 | 26.8 |
+| cfglat_x1 | slow | 58.8 | - | 26.1 | 208.2 | 26.4 |
+| tgffr_x1 | typ | 141.0 | - | - | 464.0 | 78.7 |
+| tgffr_x1 | slow | 137.8 | - | 89.2 | 410.9 | 76.3 |
 
 ## tgff_x1 at typ (mos_tt_mismatch, 1.2 V, 25 C)
 
@@ -96,17 +100,17 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.4043 | 0.4042 | 0.0079 | 0.4279 | 0.4340 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_rise.png) 0.3846..0.4340, 24 bins |
-| clock-to-Q fall ns | 0.3459 | 0.3479 | 0.0130 | 0.3868 | 0.3845 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_fall.png) 0.3157..0.3845, 24 bins |
-| setup, D rise ns | 0.1834 | 0.1838 | 0.0021 | 0.1902 | 0.1892 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_rise.png) 0.1777..0.1892, 24 bins |
-| setup, D fall ns | 1.0901 | 1.0968 | 0.0899 | 1.3665 | 1.3410 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_fall.png) 0.8610..1.3410, 24 bins |
+| clock-to-Q rise ns | 0.3637 | 0.3636 | 0.0128 | 0.4019 | 0.3989 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_rise.png) 0.3373..0.3989, 24 bins |
+| clock-to-Q fall ns | 0.3261 | 0.3257 | 0.0096 | 0.3545 | 0.3522 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_clk_to_q_fall.png) 0.3030..0.3522, 24 bins |
+| setup, D rise ns | 0.2921 | 0.2900 | 0.0086 | 0.3158 | 0.3117 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_rise.png) 0.2629..0.3117, 24 bins |
+| setup, D fall ns | 0.5192 | 0.5204 | 0.0258 | 0.5978 | 0.5848 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_typ_setup_fall.png) 0.4515..0.5848, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
-| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.621 GHz) | 69 of 200 (27.9 % .. 41.5 %) | 2, 3, 7, 9, 10, 15, 17, 18 | pass |
+| captures a 24-bit pattern at 250 MHz | 40 of 200 (14.7 % .. 26.2 %) | 2, 13, 15, 24, 42, 43, 49, 51 | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.914 GHz) | 0 of 200 (< 1.5 %) | - | pass |
 | clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 | clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 | setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
@@ -116,13 +120,11 @@ Convergence against N (the first N samples):
 
 | estimate | N = 25 | N = 50 | N = 100 | N = 200 |
 |---|---|---|---|---|
-| clock-to-Q rise mean / sigma ns | 0.4049 / 0.0085 | 0.4046 / 0.0079 | 0.4043 / 0.0077 | 0.4042 / 0.0079 |
-| clock-to-Q fall mean / sigma ns | 0.3518 / 0.0121 | 0.3509 / 0.0116 | 0.3491 / 0.0134 | 0.3479 / 0.0130 |
-| setup, D rise mean / sigma ns | 0.1841 / 0.0023 | 0.1835 / 0.0024 | 0.1839 / 0.0023 | 0.1838 / 0.0021 |
-| setup, D fall mean / sigma ns | 1.1300 / 0.0848 | 1.1114 / 0.0893 | 1.1003 / 0.0926 | 1.0968 / 0.0899 |
-| captures a 24-bit pattern at the highest characterised clock (0.621 GHz): failures | 13 of 25 (31.3 % .. 72.2 %) | 20 of 50 (26.4 % .. 54.8 %) | 37 of 100 (27.6 % .. 47.2 %) | 69 of 200 (27.9 % .. 41.5 %) |
-
-Notes from the run: tspc15_x1 typ capture_250 seed 78: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 typ capture_250 seed 93: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 typ capture_250 seed 200: converged with edges shifted 3 ps, step cap x1.0
+| clock-to-Q rise mean / sigma ns | 0.3628 / 0.0150 | 0.3625 / 0.0131 | 0.3626 / 0.0126 | 0.3636 / 0.0128 |
+| clock-to-Q fall mean / sigma ns | 0.3289 / 0.0090 | 0.3273 / 0.0095 | 0.3266 / 0.0096 | 0.3257 / 0.0096 |
+| setup, D rise mean / sigma ns | 0.2893 / 0.0051 | 0.2899 / 0.0061 | 0.2900 / 0.0073 | 0.2900 / 0.0086 |
+| setup, D fall mean / sigma ns | 0.5293 / 0.0234 | 0.5216 / 0.0258 | 0.5198 / 0.0270 | 0.5204 / 0.0258 |
+| captures a 24-bit pattern at 250 MHz: failures | 4 of 25 (4.5 % .. 36.1 %) | 7 of 50 (5.8 % .. 26.7 %) | 19 of 100 (11.8 % .. 28.1 %) | 40 of 200 (14.7 % .. 26.2 %) |
 
 ## tspc15_x1 at slow (mos_ss_mismatch, 1.08 V, 125 C)
 
@@ -130,20 +132,20 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.6223 | 0.6220 | 0.0121 | 0.6582 | 0.6739 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_rise.png) 0.5963..0.6739, 24 bins |
-| clock-to-Q fall ns | 0.5846 | 0.5912 | 0.0352 | 0.6968 | 0.7032 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_fall.png) 0.5160..0.7032, 24 bins |
-| setup, D rise ns | 0.2112 | 0.2114 | 0.0027 | 0.2194 | 0.2181 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_rise.png) 0.2039..0.2181, 24 bins |
-| setup, D fall ns | 1.9707 | 1.9540 | 0.1543 | 2.4168 | 2.4880 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_fall.png) 1.5808..2.4880, 24 bins |
+| clock-to-Q rise ns | 0.5294 | 0.5295 | 0.0231 | 0.5988 | 0.5912 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_rise.png) 0.4831..0.5912, 24 bins |
+| clock-to-Q fall ns | 0.4918 | 0.4911 | 0.0188 | 0.5476 | 0.5444 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_clk_to_q_fall.png) 0.4476..0.5444, 24 bins |
+| setup, D rise ns | 0.3701 | 0.3689 | 0.0132 | 0.4084 | 0.4071 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_rise.png) 0.3330..0.4071, 24 bins |
+| setup, D fall ns | 0.9415 | 0.9442 | 0.0584 | 1.1193 | 1.0992 | 200 of 200 | [png](../build/montecarlo/hist/tspc15_x1_slow_setup_fall.png) 0.8020..1.0992, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
 | captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.348 GHz) | 94 of 200 (39.9 % .. 54.2 %) | 1, 2, 3, 4, 7, 9, 10, 12 | pass |
-| keeps Q = 0, CLK stopped low 1 ms | 200 of 200 (> 98.5 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
-| keeps Q = 1, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
-| keeps Q = 0, CLK stopped high 1 ms | 200 of 200 (> 98.5 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
+| captures a 24-bit pattern at the highest characterised clock (0.538 GHz) | 76 of 200 (31.2 % .. 45.1 %) | 1, 3, 7, 8, 9, 11, 15, 18 | pass |
+| keeps Q = 0, CLK stopped low 1 ms (dynamic by design, labs/lab3/README.md: not a target) | 200 of 200 (> 98.5 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
+| keeps Q = 1, CLK stopped low 1 ms (dynamic by design, labs/lab3/README.md: not a target) | 23 of 200 (7.4 % .. 16.8 %) | 6, 31, 32, 36, 38, 40, 44, 58 | pass |
+| keeps Q = 0, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
 | keeps Q = 1, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
 | clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 | clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
@@ -154,15 +156,13 @@ Convergence against N (the first N samples):
 
 | estimate | N = 25 | N = 50 | N = 100 | N = 200 |
 |---|---|---|---|---|
-| clock-to-Q rise mean / sigma ns | 0.6224 / 0.0134 | 0.6221 / 0.0122 | 0.6219 / 0.0117 | 0.6220 / 0.0121 |
-| clock-to-Q fall mean / sigma ns | 0.6023 / 0.0308 | 0.5990 / 0.0317 | 0.5935 / 0.0358 | 0.5912 / 0.0352 |
-| setup, D rise mean / sigma ns | 0.2117 / 0.0029 | 0.2111 / 0.0029 | 0.2116 / 0.0029 | 0.2114 / 0.0027 |
-| setup, D fall mean / sigma ns | 2.0012 / 0.1346 | 1.9741 / 0.1458 | 1.9592 / 0.1590 | 1.9540 / 0.1543 |
-| captures a 24-bit pattern at the highest characterised clock (0.348 GHz): failures | 17 of 25 (46.5 % .. 85.1 %) | 25 of 50 (35.5 % .. 64.5 %) | 48 of 100 (37.9 % .. 58.2 %) | 94 of 200 (39.9 % .. 54.2 %) |
-| keeps Q = 0, CLK stopped low 1 ms: failures | 25 of 25 (> 88.7 %) | 50 of 50 (> 94.2 %) | 100 of 100 (> 97.0 %) | 200 of 200 (> 98.5 %) |
-| keeps Q = 0, CLK stopped high 1 ms: failures | 25 of 25 (> 88.7 %) | 50 of 50 (> 94.2 %) | 100 of 100 (> 97.0 %) | 200 of 200 (> 98.5 %) |
-
-Notes from the run: tspc15_x1 slow retention seed 8: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 11: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 slow retention seed 23: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 slow retention seed 15: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 29: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 111: converged with edges shifted 3 ps, step cap x1.0; tspc15_x1 slow retention seed 105: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 107: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 130: converged with edges shifted 0 ps, step cap x0.2; tspc15_x1 slow retention seed 142: converged with edges shifted 0 ps, step cap x0.2; ...
+| clock-to-Q rise mean / sigma ns | 0.5286 / 0.0266 | 0.5279 / 0.0232 | 0.5279 / 0.0230 | 0.5295 / 0.0231 |
+| clock-to-Q fall mean / sigma ns | 0.4962 / 0.0172 | 0.4933 / 0.0185 | 0.4924 / 0.0183 | 0.4911 / 0.0188 |
+| setup, D rise mean / sigma ns | 0.3673 / 0.0097 | 0.3679 / 0.0106 | 0.3684 / 0.0122 | 0.3689 / 0.0132 |
+| setup, D fall mean / sigma ns | 0.9605 / 0.0548 | 0.9452 / 0.0588 | 0.9423 / 0.0618 | 0.9442 / 0.0584 |
+| captures a 24-bit pattern at the highest characterised clock (0.538 GHz): failures | 13 of 25 (31.3 % .. 72.2 %) | 20 of 50 (26.4 % .. 54.8 %) | 38 of 100 (28.5 % .. 48.3 %) | 76 of 200 (31.2 % .. 45.1 %) |
+| keeps Q = 0, CLK stopped low 1 ms (dynamic by design, labs/lab3/README.md: not a target): failures | 25 of 25 (> 88.7 %) | 50 of 50 (> 94.2 %) | 100 of 100 (> 97.0 %) | 200 of 200 (> 98.5 %) |
+| keeps Q = 1, CLK stopped low 1 ms (dynamic by design, labs/lab3/README.md: not a target): failures | 1 of 25 (0.1 % .. 20.4 %) | 7 of 50 (5.8 % .. 26.7 %) | 13 of 100 (7.1 % .. 21.2 %) | 23 of 200 (7.4 % .. 16.8 %) |
 
 ## lrff_x1 at typ (mos_tt_mismatch, 1.2 V, 25 C)
 
@@ -170,17 +170,17 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.4401 | 0.4434 | 0.0247 | 0.5175 | 0.5231 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_rise.png) 0.3948..0.5231, 24 bins |
-| clock-to-Q fall ns | 0.5840 | 0.5850 | 0.0246 | 0.6589 | 0.6679 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_fall.png) 0.5214..0.6679, 24 bins |
-| setup, D rise ns | 0.3743 | 0.3831 | 0.0376 | 0.4958 | 0.6137 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_rise.png) 0.3346..0.6137, 24 bins |
-| setup, D fall ns | 0.1802 | 0.1801 | 0.0039 | 0.1917 | 0.1903 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_fall.png) 0.1678..0.1903, 24 bins |
+| clock-to-Q rise ns | 0.3752 | 0.3746 | 0.0095 | 0.4030 | 0.3968 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_rise.png) 0.3526..0.3968, 24 bins |
+| clock-to-Q fall ns | 0.4292 | 0.4298 | 0.0091 | 0.4572 | 0.4577 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_clk_to_q_fall.png) 0.4053..0.4577, 24 bins |
+| setup, D rise ns | 0.2772 | 0.2758 | 0.0058 | 0.2932 | 0.2901 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_rise.png) 0.2598..0.2901, 24 bins |
+| setup, D fall ns | 0.5394 | 0.5389 | 0.0316 | 0.6338 | 0.6271 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_typ_setup_fall.png) 0.4462..0.6271, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
 | captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.64 GHz) | 0 of 200 (< 1.5 %) | - | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.771 GHz) | 0 of 200 (< 1.5 %) | - | pass |
 | clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 | clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 | setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
@@ -190,12 +190,12 @@ Convergence against N (the first N samples):
 
 | estimate | N = 25 | N = 50 | N = 100 | N = 200 |
 |---|---|---|---|---|
-| clock-to-Q rise mean / sigma ns | 0.4406 / 0.0219 | 0.4385 / 0.0233 | 0.4421 / 0.0248 | 0.4434 / 0.0247 |
-| clock-to-Q fall mean / sigma ns | 0.5890 / 0.0280 | 0.5821 / 0.0271 | 0.5857 / 0.0253 | 0.5850 / 0.0246 |
-| setup, D rise mean / sigma ns | 0.3861 / 0.0511 | 0.3825 / 0.0451 | 0.3821 / 0.0395 | 0.3831 / 0.0376 |
-| setup, D fall mean / sigma ns | 0.1820 / 0.0031 | 0.1813 / 0.0034 | 0.1803 / 0.0038 | 0.1801 / 0.0039 |
+| clock-to-Q rise mean / sigma ns | 0.3720 / 0.0099 | 0.3746 / 0.0099 | 0.3735 / 0.0096 | 0.3746 / 0.0095 |
+| clock-to-Q fall mean / sigma ns | 0.4279 / 0.0090 | 0.4294 / 0.0086 | 0.4294 / 0.0091 | 0.4298 / 0.0091 |
+| setup, D rise mean / sigma ns | 0.2761 / 0.0043 | 0.2757 / 0.0049 | 0.2750 / 0.0060 | 0.2758 / 0.0058 |
+| setup, D fall mean / sigma ns | 0.5476 / 0.0247 | 0.5393 / 0.0279 | 0.5396 / 0.0321 | 0.5389 / 0.0316 |
 
-Notes from the run: lrff_x1 typ capture_250 seed 183: converged with edges shifted 0 ps, step cap x0.2
+Notes from the run: lrff_x1 typ capture_250 seed 72: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 typ capture_250 seed 73: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 typ capture_250 seed 86: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 typ capture_250 seed 174: converged with edges shifted 3 ps, step cap x1.0
 
 ## lrff_x1 at slow (mos_ss_mismatch, 1.08 V, 125 C)
 
@@ -203,21 +203,21 @@ clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234
 
 | figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
 |---|---|---|---|---|---|---|---|
-| clock-to-Q rise ns | 0.6495 | 0.6523 | 0.0326 | 0.7501 | 0.7497 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_rise.png) 0.5854..0.7497, 24 bins |
-| clock-to-Q fall ns | 0.8805 | 0.8825 | 0.0393 | 1.0004 | 1.0160 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_fall.png) 0.7848..1.0160, 24 bins |
-| setup, D rise ns | 0.5275 | 0.5317 | 0.0304 | 0.6230 | 0.6635 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_rise.png) 0.4761..0.6635, 24 bins |
-| setup, D fall ns | 0.2453 | 0.2735 | 0.0429 | 0.4021 | 0.3718 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_fall.png) 0.2296..0.3718, 24 bins |
+| clock-to-Q rise ns | 0.5603 | 0.5595 | 0.0160 | 0.6077 | 0.5988 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_rise.png) 0.5211..0.5988, 24 bins |
+| clock-to-Q fall ns | 0.6518 | 0.6533 | 0.0162 | 0.7017 | 0.7045 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_clk_to_q_fall.png) 0.6101..0.7045, 24 bins |
+| setup, D rise ns | 0.3195 | 0.3193 | 0.0082 | 0.3439 | 0.3438 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_rise.png) 0.2967..0.3438, 24 bins |
+| setup, D fall ns | 0.9631 | 0.9633 | 0.0737 | 1.1844 | 1.1821 | 200 of 200 | [png](../build/montecarlo/hist/lrff_x1_slow_setup_fall.png) 0.7464..1.1821, 24 bins |
 
 Pass/fail checks (a clock stop of 1 ms is run at slow only):
 
 | check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
 |---|---|---|---|
 | captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
-| captures a 24-bit pattern at the highest characterised clock (0.485 GHz) | 1 of 200 (0.013 % .. 2.8 %) | 14 | pass |
+| captures a 24-bit pattern at the highest characterised clock (0.512 GHz) | 82 of 200 (34.1 % .. 48.2 %) | 3, 9, 14, 19, 20, 21, 22, 23 | pass |
 | keeps Q = 0, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
 | keeps Q = 1, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
 | keeps Q = 0, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
-| keeps Q = 1, CLK stopped high 1 ms | 200 of 200 (> 98.5 %) | 1, 2, 3, 4, 5, 6, 7, 8 | fail |
+| keeps Q = 1, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
 | clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 | clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
 | setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
@@ -227,12 +227,137 @@ Convergence against N (the first N samples):
 
 | estimate | N = 25 | N = 50 | N = 100 | N = 200 |
 |---|---|---|---|---|
-| clock-to-Q rise mean / sigma ns | 0.6476 / 0.0270 | 0.6446 / 0.0293 | 0.6505 / 0.0320 | 0.6523 / 0.0326 |
-| clock-to-Q fall mean / sigma ns | 0.8890 / 0.0452 | 0.8787 / 0.0432 | 0.8835 / 0.0404 | 0.8825 / 0.0393 |
-| setup, D rise mean / sigma ns | 0.5331 / 0.0347 | 0.5307 / 0.0336 | 0.5305 / 0.0325 | 0.5317 / 0.0304 |
-| setup, D fall mean / sigma ns | 0.2808 / 0.0479 | 0.2767 / 0.0468 | 0.2743 / 0.0449 | 0.2735 / 0.0429 |
-| captures a 24-bit pattern at the highest characterised clock (0.485 GHz): failures | 1 of 25 (0.1 % .. 20.4 %) | 1 of 50 (0.051 % .. 10.6 %) | 1 of 100 (0.025 % .. 5.4 %) | 1 of 200 (0.013 % .. 2.8 %) |
-| keeps Q = 1, CLK stopped high 1 ms: failures | 25 of 25 (> 88.7 %) | 50 of 50 (> 94.2 %) | 100 of 100 (> 97.0 %) | 200 of 200 (> 98.5 %) |
+| clock-to-Q rise mean / sigma ns | 0.5547 / 0.0172 | 0.5590 / 0.0165 | 0.5576 / 0.0161 | 0.5595 / 0.0160 |
+| clock-to-Q fall mean / sigma ns | 0.6498 / 0.0160 | 0.6526 / 0.0152 | 0.6524 / 0.0160 | 0.6533 / 0.0162 |
+| setup, D rise mean / sigma ns | 0.3200 / 0.0067 | 0.3196 / 0.0069 | 0.3185 / 0.0086 | 0.3193 / 0.0082 |
+| setup, D fall mean / sigma ns | 0.9788 / 0.0555 | 0.9632 / 0.0646 | 0.9652 / 0.0741 | 0.9633 / 0.0737 |
+| captures a 24-bit pattern at the highest characterised clock (0.512 GHz): failures | 10 of 25 (21.1 % .. 61.3 %) | 20 of 50 (26.4 % .. 54.8 %) | 43 of 100 (33.1 % .. 53.3 %) | 82 of 200 (34.1 % .. 48.2 %) |
 
-Notes from the run: lrff_x1 slow capture_250 seed 169: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 1: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 24: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 49: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 92: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 118: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 145: converged with edges shifted 3 ps, step cap x1.0; lrff_x1 slow retention seed 195: converged with edges shifted 3 ps, step cap x1.0
+## cfglat_x1 at typ (mos_tt_mismatch, 1.2 V, 25 C)
+
+D -> Q rise (open): D slew 0.174 ns, Q and QN load 0.0234 pF, D -> Q fall (open): D slew 0.174 ns, Q and QN load 0.0234 pF, setup, D rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %, setup, D fall: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %.
+
+| figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
+|---|---|---|---|---|---|---|---|
+| D -> Q rise (open) ns | 0.7519 | 0.7510 | 0.0352 | 0.8566 | 0.8576 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_typ_d_to_q_rise.png) 0.6633..0.8576, 24 bins |
+| D -> Q fall (open) ns | 0.5896 | 0.5892 | 0.0139 | 0.6307 | 0.6302 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_typ_d_to_q_fall.png) 0.5543..0.6302, 24 bins |
+| setup, D rise ns | 0.3129 | 0.3125 | 0.0225 | 0.3801 | 0.3794 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_typ_setup_rise.png) 0.2444..0.3794, 24 bins |
+| setup, D fall ns | 0.2875 | 0.2880 | 0.0083 | 0.3130 | 0.3109 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_typ_setup_fall.png) 0.2659..0.3109, 24 bins |
+
+Pass/fail checks (a clock stop of 1 ms is run at slow only):
+
+| check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
+|---|---|---|---|
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| D -> Q rise (open) measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| D -> Q fall (open) measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+
+Convergence against N (the first N samples):
+
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| D -> Q rise (open) mean / sigma ns | 0.7577 / 0.0263 | 0.7478 / 0.0263 | 0.7478 / 0.0318 | 0.7510 / 0.0352 |
+| D -> Q fall (open) mean / sigma ns | 0.5857 / 0.0127 | 0.5893 / 0.0145 | 0.5918 / 0.0144 | 0.5892 / 0.0139 |
+| setup, D rise mean / sigma ns | 0.3184 / 0.0180 | 0.3118 / 0.0175 | 0.3113 / 0.0205 | 0.3125 / 0.0225 |
+| setup, D fall mean / sigma ns | 0.2884 / 0.0081 | 0.2889 / 0.0082 | 0.2894 / 0.0089 | 0.2880 / 0.0083 |
+
+Notes from the run: cfglat_x1 typ capture_250 seed 78: converged with edges shifted 3 ps, step cap x1.0
+
+## cfglat_x1 at slow (mos_ss_mismatch, 1.08 V, 125 C)
+
+D -> Q rise (open): D slew 0.174 ns, Q and QN load 0.0234 pF, D -> Q fall (open): D slew 0.174 ns, Q and QN load 0.0234 pF, setup, D rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %, setup, D fall: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %.
+
+| figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
+|---|---|---|---|---|---|---|---|
+| D -> Q rise (open) ns | 1.0695 | 1.0685 | 0.0511 | 1.2218 | 1.2072 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_slow_d_to_q_rise.png) 0.9541..1.2072, 24 bins |
+| D -> Q fall (open) ns | 0.8875 | 0.8870 | 0.0236 | 0.9578 | 0.9536 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_slow_d_to_q_fall.png) 0.8321..0.9536, 24 bins |
+| setup, D rise ns | 0.3598 | 0.3588 | 0.0306 | 0.4506 | 0.4587 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_slow_setup_rise.png) 0.2732..0.4587, 24 bins |
+| setup, D fall ns | 0.3461 | 0.3459 | 0.0118 | 0.3814 | 0.3785 | 200 of 200 | [png](../build/montecarlo/hist/cfglat_x1_slow_setup_fall.png) 0.3158..0.3785, 24 bins |
+
+Pass/fail checks (a clock stop of 1 ms is run at slow only):
+
+| check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
+|---|---|---|---|
+| writes a 24-bit pattern at 250 MHz (write-ability: the keeper loses to the write path) | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 0, enable closed 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 1, enable closed 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| D -> Q rise (open) measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| D -> Q fall (open) measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+
+Convergence against N (the first N samples):
+
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| D -> Q rise (open) mean / sigma ns | 1.0760 / 0.0389 | 1.0621 / 0.0377 | 1.0632 / 0.0464 | 1.0685 / 0.0511 |
+| D -> Q fall (open) mean / sigma ns | 0.8817 / 0.0224 | 0.8874 / 0.0249 | 0.8913 / 0.0248 | 0.8870 / 0.0236 |
+| setup, D rise mean / sigma ns | 0.3653 / 0.0252 | 0.3567 / 0.0236 | 0.3568 / 0.0280 | 0.3588 / 0.0306 |
+| setup, D fall mean / sigma ns | 0.3463 / 0.0115 | 0.3470 / 0.0117 | 0.3479 / 0.0127 | 0.3459 / 0.0118 |
+
+## tgffr_x1 at typ (mos_tt_mismatch, 1.2 V, 25 C)
+
+clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234 pF, D settled, clock-to-Q fall: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234 pF, D settled, setup, D rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %, setup, D fall: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %.
+
+| figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
+|---|---|---|---|---|---|---|---|
+| clock-to-Q rise ns | 0.4292 | 0.4296 | 0.0077 | 0.4526 | 0.4488 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_typ_clk_to_q_rise.png) 0.4098..0.4488, 24 bins |
+| clock-to-Q fall ns | 0.3925 | 0.3923 | 0.0083 | 0.4171 | 0.4189 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_typ_clk_to_q_fall.png) 0.3712..0.4189, 24 bins |
+| setup, D rise ns | 0.0441 | 0.0446 | 0.0091 | 0.0720 | 0.0674 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_typ_setup_rise.png) 0.0191..0.0674, 24 bins |
+| setup, D fall ns | 0.0796 | 0.0797 | 0.0062 | 0.0983 | 0.0996 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_typ_setup_fall.png) 0.0638..0.0996, 24 bins |
+
+Pass/fail checks (a clock stop of 1 ms is run at slow only):
+
+| check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
+|---|---|---|---|
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+
+Convergence against N (the first N samples):
+
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.4320 / 0.0068 | 0.4307 / 0.0072 | 0.4303 / 0.0078 | 0.4296 / 0.0077 |
+| clock-to-Q fall mean / sigma ns | 0.3932 / 0.0094 | 0.3927 / 0.0086 | 0.3927 / 0.0084 | 0.3923 / 0.0083 |
+| setup, D rise mean / sigma ns | 0.0443 / 0.0098 | 0.0439 / 0.0103 | 0.0444 / 0.0096 | 0.0446 / 0.0091 |
+| setup, D fall mean / sigma ns | 0.0783 / 0.0054 | 0.0792 / 0.0055 | 0.0787 / 0.0061 | 0.0797 / 0.0062 |
+
+## tgffr_x1 at slow (mos_ss_mismatch, 1.08 V, 125 C)
+
+clock-to-Q rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234 pF, D settled, clock-to-Q fall: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), Q load 0.0234 pF, D settled, setup, D rise: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %, setup, D fall: CLK and D slew 0.174 ns (20-80 %, S-shaped edge), load 5 fF, clock-to-Q pushed out 10 %.
+
+| figure | nominal | mean | sigma | mean + 3 sigma | worst | measured | histogram |
+|---|---|---|---|---|---|---|---|
+| clock-to-Q rise ns | 0.6666 | 0.6675 | 0.0127 | 0.7056 | 0.6997 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_slow_clk_to_q_rise.png) 0.6348..0.6997, 24 bins |
+| clock-to-Q fall ns | 0.5968 | 0.5964 | 0.0135 | 0.6369 | 0.6411 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_slow_clk_to_q_fall.png) 0.5626..0.6411, 24 bins |
+| setup, D rise ns | 0.0748 | 0.0753 | 0.0150 | 0.1202 | 0.1110 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_slow_setup_rise.png) 0.0348..0.1110, 24 bins |
+| setup, D fall ns | 0.1071 | 0.1068 | 0.0087 | 0.1330 | 0.1339 | 200 of 200 | [png](../build/montecarlo/hist/tgffr_x1_slow_setup_fall.png) 0.0849..0.1339, 24 bins |
+
+Pass/fail checks (a clock stop of 1 ms is run at slow only):
+
+| check | failing samples (95 % confidence) | failing seeds (first 8) | nominal device |
+|---|---|---|---|
+| captures a 24-bit pattern at 250 MHz | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 0, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 1, CLK stopped low 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 0, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| keeps Q = 1, CLK stopped high 1 ms | 0 of 200 (< 1.5 %) | - | pass |
+| clock-to-Q rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| clock-to-Q fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D rise measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+| setup, D fall measured (Q captured; setup: a bracket found) | 0 of 200 (< 1.5 %) | - | - |
+
+Convergence against N (the first N samples):
+
+| estimate | N = 25 | N = 50 | N = 100 | N = 200 |
+|---|---|---|---|---|
+| clock-to-Q rise mean / sigma ns | 0.6710 / 0.0110 | 0.6689 / 0.0117 | 0.6684 / 0.0127 | 0.6675 / 0.0127 |
+| clock-to-Q fall mean / sigma ns | 0.5979 / 0.0148 | 0.5968 / 0.0139 | 0.5969 / 0.0135 | 0.5964 / 0.0135 |
+| setup, D rise mean / sigma ns | 0.0744 / 0.0151 | 0.0745 / 0.0165 | 0.0751 / 0.0156 | 0.0753 / 0.0150 |
+| setup, D fall mean / sigma ns | 0.1045 / 0.0076 | 0.1064 / 0.0079 | 0.1056 / 0.0086 | 0.1068 / 0.0087 |
 
