@@ -34,7 +34,7 @@ SUBMISSIONS = {
     "a pin no via can reach": (CASES / "pin_no_via.py", {}, "inv_x1: pins labelled on the grid", "fail",
                                "pin A: no Via1 can land on it"),
     "DRC and LVS crash": (SOLUTION, {"tool_memory_mb": 300}, "DRC", "error", "DRC of grade_lab1 did not complete"),
-    "runs past the overall limit": (SOLUTION, {"grade_limit_s": 20}, "overall time limit", "fail",
+    "runs past the overall limit": (CASES / "slow_after_writing.py", {"grade_limit_s": 20}, "overall time limit", "fail",
                                     "grading stopped after 20 s"),
 }
 
