@@ -7,8 +7,10 @@ cached under build/kit/lab5/<key>/, key = hash of the kit files they read (GDS, 
 typ Liberty, the ngspice model library) and of BENCH, so they run once per kit version.
 
 Rows: area; delay of the first data arc (ours: arcs()[0], the kit's: the arc of the same
-pin) at input slew REF_SLEW and load REF_LOAD, rise and fall; its internal energy per
-output rise + fall at that point; static current (mean over input states, the
+pin) at input slew REF_SLEW and load REF_LOAD, rise and fall; the input capacitance of
+that pin (mean of its rise and fall charge at the table's first point, where the
+Liberty's pin capacitance is read: a cell that wins its delay by loading its driver
+shows here); its internal energy per output rise + fall at that point; static current (mean over input states, the
 configured cells' states with every complement pin at its inverse); for three-state
 cells the enable delay at the same point. Corners typ and slow.
 
@@ -37,7 +39,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build"
 OUT = ROOT / "reports" / "lab5.md"
 REPORT_CORNERS = ("typ", "slow")
-BENCH = "lab5-bench-1"      # change when the bench changes: the kit cache is rebuilt
+BENCH = "lab5-bench-2"      # change when the bench changes: the kit cache is rebuilt
 AREA_TARGET = {"cfgmux4_x1": 0.5}
 DELAY_TARGET = 1.1
 SOURCE = "issue 14"
@@ -115,6 +117,8 @@ def measure_kit(peer: str, corner: str, pin: str) -> dict:
     r = C.measure_arc(peer, net, CORNERS[corner], a, work / "arc", log, slews=(REF_SLEW,), loads=(REF_LOAD,))
     out = {"pin": a.pin, "rise": r["cell_rise"][0][0], "fall": r["cell_fall"][0][0],
            "energy_pj": r["rise_power"][0][0] + r["fall_power"][0][0]}
+    c = C.measure_arc(peer, net, CORNERS[corner], a, work / "cap", log, slews=SLEWS_NS[:1], loads=LOADS_PF[:1])
+    out["cap_pf"] = (c["pin_cap"]["rise"] + c["pin_cap"]["fall"]) / 2   # at the point ours is read
     leak = C.measure_leakage(peer, net, CORNERS[corner], work / "leak", log)
     out["static_na"] = sum(l["power_pw"] for l in leak) / len(leak) / CORNERS[corner].vdd / 1e3
     if spec.three_state:
@@ -134,6 +138,8 @@ def ours(cell: str, corner: str) -> dict:
     i, j = SLEWS_NS.index(REF_SLEW), LOADS_PF.index(REF_LOAD)
     out = {"pin": a["pin"], "rise": a["cell_rise"][i][j], "fall": a["cell_fall"][i][j],
            "energy_pj": a["rise_power"][i][j] + a["fall_power"][i][j]}
+    cap = ch["pin_caps"][a["pin"]]
+    out["cap_pf"] = (cap["rise"] + cap["fall"]) / 2
     out["static_na"] = sum(l["power_pw"] for l in ch["leakage"]) / len(ch["leakage"]) / CORNERS[corner].vdd / 1e3
     if "tristate" in ch:
         out["enable_rise"] = ch["tristate"]["enable"]["cell_rise"][REF[0]][REF[1]]
@@ -155,8 +161,9 @@ def pair(cell: str, corner: str) -> tuple:
 
 def table(corner: str) -> str:
     lines = ["| cell | kit peer | area um^2 | kit um^2 | ratio | arc | rise ns | kit rise ns | fall ns | kit fall ns "
-             "| delay ratio (worse edge) | energy fJ | kit fJ | static nA | kit nA | enable rise/fall ns | kit |",
-             "|" + "---|" * 17]
+             "| delay ratio (worse edge) | input fF | kit fF | energy fJ | kit fJ | static nA | kit nA "
+             "| enable rise/fall ns | kit |",
+             "|" + "---|" * 19]
     for cell in cells():
         peer = REGISTRY[cell].kit_peer
         m, k = pair(cell, corner)
@@ -165,7 +172,8 @@ def table(corner: str) -> str:
             if "enable_rise" in m and "enable_rise" in k else ("-", "-")
         lines.append(f"| {cell} | {peer} | {area(cell):.2f} | {area(peer):.2f} | {area(cell) / area(peer):.2f} | "
                      f"{m['pin']} -> {REGISTRY[cell].outputs[0][0]} | {m['rise']:.4f} | {k['rise']:.4f} | "
-                     f"{m['fall']:.4f} | {k['fall']:.4f} | {ratio:.2f} | {m['energy_pj'] * 1e3:.1f} | "
+                     f"{m['fall']:.4f} | {k['fall']:.4f} | {ratio:.2f} | {m['cap_pf'] * 1e3:.2f} | {k['cap_pf'] * 1e3:.2f} | "
+                     f"{m['energy_pj'] * 1e3:.1f} | "
                      f"{k['energy_pj'] * 1e3:.1f} | {m['static_na']:.3f} | {k['static_na']:.3f} | {en[0]} | {en[1]} |")
     return "\n".join(lines)
 
@@ -176,7 +184,8 @@ def write() -> None:
              "sg13g2_stdcell peer, both on one bench: Magic C-only extraction (ours from our GDS, the kit's from its "
              "own GDS), ngspice with the kit's models, tanh input edges. Delay of the first data arc (50 % to 50 %) "
              f"at input slew {REF_SLEW} ns (20-80 %) and load {REF_LOAD} pF, the other inputs holding the arc open "
-             "(select bits at the value that passes this input, enable on); energy: internal energy of that arc "
+             "(select bits at the value that passes this input, enable on); input: that pin's capacitance (mean of "
+             "rise and fall, at the first table point, as in the Liberty); energy: internal energy of that arc "
              "per output rise plus fall at the same point (the load's C V^2 excluded); static current: mean supply "
              "current over the input states (the configured cells' complement pins at their inverse). Enable: "
              "the three-state enable delay at the same point. Kit measurements are cached per kit version "
