@@ -35,6 +35,15 @@ M2_PITCH = 480
 M2_OFFSET = SITE // 2         # Metal2 tracks over site centres
 RAIL_W = 280                  # Metal1 rail width
 
+# The routing grid the ORFS platform makes (flow/platform.py make_tracks.tcl) and the LEF
+# states: (x_offset, x_pitch, y_offset, y_pitch) nm per layer. Metal1 runs along the y
+# tracks (the cell's tracks, y = 0 on the VSS rail), Metal2 along the x tracks (site
+# centres); a pin's Via1 access points are the crossings (views/access.py).
+ROUTING_TRACKS = {
+    "Metal1": (M2_OFFSET, M2_PITCH, 0, TRACK),
+    "Metal2": (M2_OFFSET, M2_PITCH, 0, TRACK),
+}
+
 # Named Metal1 tracks (index from the VSS rail).
 TRACK_VSS = 0
 TRACK_N = 2                   # inside the NMOS band

@@ -57,6 +57,27 @@ class Canvas:
         return all(o.gap(r) >= rule("M1_b") for l, o, n in self.shapes
                    if l == L.METAL1 and n != net)
 
+    def no_notch(self, rs, net, more=()) -> bool:
+        """True when rectangles rs added to net's Metal1 (and `more` of its shapes not drawn yet)
+        leave no gap narrower than M1.b between two of its parts that the net's Metal1 does not fill."""
+        own = [o for l, o, n in self.shapes if l == L.METAL1 and n == net] + list(more) + list(rs)
+        filled = None
+        for r in rs:
+            for o in own:
+                if not 0 < o.gap(r) < rule("M1_b"):
+                    continue
+                (x0, x1), (y0, y1) = (sorted((max(r.x0, o.x0), min(r.x1, o.x1))),
+                                      sorted((max(r.y0, o.y0), min(r.y1, o.y1))))
+                if x1 == x0:
+                    x0, x1 = x0 - GRID, x1 + GRID
+                if y1 == y0:
+                    y0, y1 = y0 - GRID, y1 + GRID
+                if filled is None:
+                    filled = gdstk.boolean([_poly(q) for q in own], [], "or", precision=1e-4)
+                if gdstk.boolean([_poly(Rect(x0, y0, x1, y1))], filled, "not", precision=1e-4):
+                    return False
+        return True
+
     def to_gdstk(self) -> gdstk.Cell:
         cell = gdstk.Cell(self.name)
         for layer, r, _ in self.shapes:
@@ -66,6 +87,10 @@ class Canvas:
             cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=L.METAL1_TEXT.layer,
                                  texttype=L.METAL1_TEXT.datatype))
         return cell
+
+
+def _poly(r: Rect):
+    return gdstk.rectangle((r.x0 / 1000, r.y0 / 1000), (r.x1 / 1000, r.y1 / 1000))
 
 
 def write_gds(cells, path):

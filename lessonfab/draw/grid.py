@@ -821,6 +821,19 @@ def _build(name, items, pins, widen, rails, rounds, seed, wires=(), bars=(), rai
         for (i0, t0), (i1, t1) in zip(w.path, w.path[1:]):
             (x0, x1), (y0, y1) = sorted((_x(i0), _x(i1))), sorted((T.track_y(t0), T.track_y(t1)))
             c.rect(L.METAL1, x0 - hw, y0 - hw, x1 + hw, y1 + hw, net=w.net)
+    def grow(net, t, x0, x1):
+        """x0..x1 on track t run over the net's own nodes it overlaps or nearly meets (no notch
+        narrower than M1.b where its edges meet theirs)."""
+        grown = True
+        while grown:
+            grown = False
+            for i in grid.cols:
+                a = hl if (i, t) in contacts else hw
+                if (owner.get((i, t)) == net and (x0 - rule("M1_b") < _x(i) + a < x0 or x1 < _x(i) - a < x1 + rule("M1_b"))):
+                    x0, x1, grown = min(x0, _x(i) - a), max(x1, _x(i) + a), True
+        return x0, x1
+
+    lands = {}
     for net in pins:
         (g,) = [g for g in nets[net].groups if g.kind == "pin"]
         sx, t = g.done
@@ -834,13 +847,78 @@ def _build(name, items, pins, widen, rails, rounds, seed, wires=(), bars=(), rai
             if owner.get((i, t)) == net and abs(_x(i) - sx) < T.ACCESS_KEEP:
                 a = hl if (i, t) in contacts else hw
                 x0, x1 = min(x0, _x(i) - a), max(x1, _x(i) + a)
-        grown = True
-        while grown:
-            grown = False
-            for i in grid.cols:
-                a = hl if (i, t) in contacts else hw
-                if (owner.get((i, t)) == net and (x0 - rule("M1_b") < _x(i) + a < x0 or x1 < _x(i) - a < x1 + rule("M1_b"))):
-                    x0, x1, grown = min(x0, _x(i) - a), max(x1, _x(i) + a), True
+        lands[net] = (land, t, *grow(net, t, x0, x1))
+    # a second Via1 access point where the layout leaves room: a landing on a site centre of a pin
+    # track (nearest the first one first), grown over the net's own nodes like the first, joined
+    # to the first where they would nearly meet on one track; it must cover one of the net's own
+    # nodes, keep M1.b from every other net's Metal1 and the other pins' landings, M1_EDGE from
+    # the cell's sides, and meet or keep M1.b from the net's own Metal1 (no notch)
+    extra = {}
+
+    def second(net, s2, t2):
+        """The landing at (s2, t2) as (joined, [Rect, ...]), or None where it does not fit: on a
+        track where the net has no node under it, a stub along a column from the net's node on the
+        next track joins it."""
+        land, t, x0, x1 = lands[net]
+        others = [r for l, r, n in c.shapes if l == L.METAL1 and n != net] + \
+                 [Rect(a0, o.y0, a1, o.y1) for n, (o, _, a0, a1) in lands.items() if n != net] + \
+                 [r for n, (_, rs) in extra.items() if n != net for r in rs]
+        own = c.on(L.METAL1, net) + [Rect(x0, land.y0, x1, land.y1)]
+        y = T.track_y(t2)
+        e0, e1 = s2 - T.ACCESS_L // 2, s2 + T.ACCESS_L // 2
+        for i in grid.cols:
+            if owner.get((i, t2)) == net and abs(_x(i) - s2) < T.ACCESS_KEEP:
+                a = hl if (i, t2) in contacts else hw
+                e0, e1 = min(e0, _x(i) - a), max(e1, _x(i) + a)
+        joined = t2 == t and min(e1, x1) - max(e0, x0) > -rule("M1_b")
+        if joined:
+            e0, e1 = min(e0, x0), max(e1, x1)
+        ways = []
+        if joined or any(owner.get((i, t2)) == net and e0 <= _x(i) <= e1 for i in grid.cols):
+            ways.append((e0, e1, None))
+        else:
+            ways += [(min(e0, _x(i) - hw), max(e1, _x(i) + hw), (i, u)) for i in grid.cols for u in (t2 - 1, t2 + 1)
+                     if owner.get((i, u)) == net and (i, t2) not in owner and abs(_x(i) - s2) < T.ACCESS_KEEP]
+        for f0, f1, stub in ways:
+            f0, f1 = grow(net, t2, f0, f1)
+            if not (T.M1_EDGE <= f0 and f1 <= c.width - T.M1_EDGE):
+                continue
+            rs = [Rect(f0, y - T.ACCESS_W // 2, f1, y + T.ACCESS_W // 2)]
+            if stub:
+                yu = T.track_y(stub[1])
+                rs.append(Rect(_x(stub[0]) - hw, min(y, yu), _x(stub[0]) + hw, max(y, yu)))
+            if any(o.gap(r) < rule("M1_b") for o in others for r in rs):
+                continue
+            if not c.no_notch(rs, net, own[-1:]):
+                continue
+            return joined, rs
+        return None
+
+    def spots(net):
+        land, t, _, _ = lands[net]
+        sx = (land.x0 + land.x1) // 2
+        return sorted(((s2, t2) for t2 in pin_tracks for s2 in grid.sites if (s2, t2) != (sx, t)),
+                      key=lambda p: (abs(p[1] - t), abs(p[0] - sx)))
+
+    # the pins with the fewest places first, so one pin's second landing leaves another its only one
+    fits = {net: [p for p in spots(net) if second(net, *p)] for net in pins}
+    for net in sorted(pins, key=lambda n: (len(fits[n]), pins.index(n))):
+        for p in fits[net]:
+            got = second(net, *p)
+            if got is None:
+                continue
+            joined, rs = got
+            if joined:
+                land, t, _, _ = lands[net]
+                lands[net] = (land, t, rs[0].x0, rs[0].x1)
+            else:
+                extra[net] = (False, rs)
+            break
+    for net, (_, rs) in extra.items():
+        for r in rs:
+            c.rect(L.METAL1, r.x0, r.y0, r.x1, r.y1, net=net)
+    for net in pins:
+        land, t, x0, x1 = lands[net]
         c.rect(L.METAL1, x0, land.y0, x1, land.y1, net=net)
         pin(c, net, land)
     power_pins(c)

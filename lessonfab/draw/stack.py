@@ -191,6 +191,8 @@ def build(name: str, islands: list, pins: list, min_sites: int = 1) -> Canvas:
             c.rect(L.METAL1, bar.x0, bar.y0, bar.x1, bar.y1, net=net)
 
     access = {net: _access(c, net) for net in pins}
+    for net in pins:    # after every first landing: a second one may not take another pin's place
+        _second_access(c, net, access[net])
     for net in pins:
         pin(c, net, access[net])
     power_pins(c)
@@ -215,3 +217,22 @@ def _access(c: Canvas, net: str) -> Rect:
                     c.rect(L.METAL1, r.x0, r.y0, r.x1, r.y1, net=net)
                     return r
     raise LayoutError(f"{c.name}: no pin access for {net}")
+
+
+def _second_access(c: Canvas, net: str, r: Rect) -> Rect | None:
+    """A second Via1 access point: the landing r runs on by one grid step, along its track
+    (one Metal2 pitch) or across to the next track, as one strip ACCESS_W wide, where the
+    strip stays inside the cell, keeps M1.b from every other net and leaves no notch narrower
+    than M1.b in the net's own Metal1. None where no step fits."""
+    sx, ty = (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2
+    hw, hl = T.ACCESS_W // 2, T.ACCESS_L // 2
+    steps = [Rect(min(sx, sx + d) - hl, ty - hw, max(sx, sx + d) + hl, ty + hw) for d in (T.M2_PITCH, -T.M2_PITCH)]
+    steps += [Rect(sx - hw, min(ty, ty + d) - hl, sx + hw, max(ty, ty + d) + hl) for d in (T.TRACK, -T.TRACK)]
+    for s in steps:
+        if not _inside(c, s) or not c.m1_clear(s, net):
+            continue
+        if not c.no_notch([s], net):
+            continue
+        c.rect(L.METAL1, s.x0, s.y0, s.x1, s.y1, net=net)
+        return s
+    return None

@@ -10,6 +10,7 @@ from pathlib import Path
 from .. import template as T
 from ..cells import REGISTRY
 from ..rules import rule
+from ..views import access
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -85,10 +86,7 @@ def pdn_tcl() -> str:
 
 def make_tracks_tcl() -> str:
     kit = (kit_platform() / "make_tracks.tcl").read_text()
-    ours = {
-        "Metal1": f"make_tracks Metal1 -x_offset {um(T.SITE // 2)} -x_pitch {um(T.SITE)} -y_offset 0 -y_pitch {um(T.TRACK)}",
-        "Metal2": f"make_tracks Metal2 -x_offset {um(T.SITE // 2)} -x_pitch {um(T.SITE)} -y_offset 0 -y_pitch {um(T.TRACK)}",
-    }
+    ours = {line.split()[1]: line for line in access.make_tracks_lines()}   # template.ROUTING_TRACKS
     out = []
     for line in kit.splitlines():
         parts = line.split()

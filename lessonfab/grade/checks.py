@@ -8,6 +8,7 @@ from .. import layers as L
 from .. import template as T
 from ..cells import REGISTRY
 from ..rules import rule
+from ..views import access
 
 
 def _size(rep) -> int:
@@ -59,38 +60,18 @@ def boundary_check(cell) -> tuple:
         "" if ok else f"; expected origin (0, 0), height {T.HEIGHT} nm, width a multiple of {T.SITE} nm")
 
 
-def via1_landings():
-    """The two Metal1 rectangles (w, h in nm) a Via1 needs around it: V1.c on every side and V1.c1 on two
-    opposite sides, either way round."""
-    v = rule("V1_a")
-    a, b = v + 2 * rule("V1_c"), v + 2 * rule("V1_c1")
-    return ((a, b), (b, a))
-
-
-def _inside(rect, region) -> bool:
-    return not gdstk.boolean(rect, region, "not", precision=1e-4)
-
-
 def access_point(name: str, label_xy, metal, pins):
     """A grid point (site centre, track) whose Via1 landing lies inside the label's own
-    Metal1 shape and its pin shape; (x, y) nm or None."""
+    Metal1 shape and its pin shape (views/access.py); (x, y) nm or None."""
     lx, ly = label_xy
     own = [p for p in metal if p.contain((lx / 1000, ly / 1000))]
     if not own:
         return None
-    (x0, y0), (x1, y1) = (min(p.bounding_box()[0][0] for p in own), min(p.bounding_box()[0][1] for p in own)), \
-                         (max(p.bounding_box()[1][0] for p in own), max(p.bounding_box()[1][1] for p in own))
-    for ty in range(0, T.HEIGHT + 1, T.TRACK):
-        if not y0 * 1000 - T.TRACK <= ty <= y1 * 1000 + T.TRACK:
-            continue
-        sx = T.M2_OFFSET
-        while sx <= x1 * 1000 + T.SITE:
-            for w, h in via1_landings():
-                r = gdstk.rectangle(((sx - w / 2) / 1000, (ty - h / 2) / 1000), ((sx + w / 2) / 1000, (ty + h / 2) / 1000))
-                if _inside([r], own) and _inside([r], pins):
-                    return sx, ty
-            sx += T.SITE
-    return None
+    region = gdstk.boolean(own, pins, "and", precision=1e-4)
+    x1 = max(p.bounding_box()[1][0] for p in own) * 1000
+    xs = access.grid_xs(T.M2_OFFSET, T.SITE, round(x1) + T.SITE)
+    ys = access.grid_ys(0, T.TRACK, T.HEIGHT)
+    return next(access.points(region, xs, ys), None)
 
 
 def pin_check(cell, name: str) -> tuple:
@@ -118,7 +99,7 @@ def pin_check(cell, name: str) -> tuple:
             problems.append(f"pin {pname} at ({x / 1000:g}, {y / 1000:g}) um is off the grid (tracks every "
                             f"{T.TRACK / 1000:g} um, site centres {T.M2_OFFSET / 1000:g} + k * {T.SITE / 1000:g} um)")
         if access_point(pname, (x, y), metal, pins) is None:
-            (a, b), _ = via1_landings()
+            (a, b), _ = access.via1_landings()
             problems.append(f"pin {pname}: no Via1 can land on it: no grid point inside its Metal1 shape has room "
                             f"for a Via1 ({rule('V1_a') / 1000:g} um, V1.a) with its Metal1 enclosure "
                             f"({a / 1000:g} x {b / 1000:g} um, V1.c/V1.c1); widen the pin's Metal1 around a site "

@@ -12,7 +12,7 @@ import gdstk
 from .. import layers as L
 from .. import template as T
 from ..cells import REGISTRY
-from . import antenna
+from . import access, antenna
 
 SITE_NAME = "lf_core"
 CLASS = {"logic": "CORE", "seq": "CORE", "latch": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -59,6 +59,13 @@ def macro(name: str) -> str:
 
 def write(out: Path) -> Path:
     text = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            "# Routing grid (template.ROUTING_TRACKS; the ORFS platform's make_tracks.tcl holds the same",
+            "# commands): Metal1 runs on the y tracks, Metal2 on the x tracks, in um from the cell origin.",
+            *(f"#   {line}" for line in access.make_tracks_lines()),
+            "# A Via1 access point of a signal pin is a Metal2 x track over a Metal1 y track where a Via1",
+            "# and its Metal1 enclosure (V1.a, V1.c/V1.c1) lie inside the pin's Metal1 and its Metal2 landing",
+            f"# is clear of other Metal2: at least {access.MIN_POINTS} per pin where the cell's width allows",
+            "# (tests/test_access.py; the pins below it are rows of reports/unmet.md).", "",
             f"SITE {SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY Y ;",
             f"  SIZE {um(T.SITE)} BY {um(T.HEIGHT)} ;", f"END {SITE_NAME}", ""]
     for name in REGISTRY:
@@ -78,6 +85,34 @@ def read_pins(lef_text: str) -> dict:
             cell[p.group(1)] = {tuple(round(float(v) * 1000) for v in r.groups())
                                 for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", p.group(2))}
     return pins
+
+
+def _layer_rects(body: str) -> dict:
+    """{layer: [(x0, y0, x1, y1) nm]} from a PORT or OBS body (each RECT under the LAYER before it)."""
+    out, layer = {}, None
+    for m in re.finditer(r"LAYER (\S+)\s*;|RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", body):
+        if m.group(1):
+            layer = m.group(1)
+        else:
+            out.setdefault(layer, []).append(tuple(round(float(v) * 1000) for v in m.groups()[1:]))
+    return out
+
+
+def read_macros(lef_text: str) -> dict:
+    """{macro: {"size": (w, h) nm, "pins": {pin: {"use": USE, "layers": {layer: rects}}},
+    "obs": {layer: rects}}} from a LEF's MACROs (rectangles in nm)."""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", lef_text, re.M | re.S):
+        body = m.group(2)
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body)
+        pins = {}
+        for p in re.finditer(r"^\s*PIN (\S+)(.*?)^\s*END \1", body, re.M | re.S):
+            use = re.search(r"USE (\S+)\s*;", p.group(2))
+            pins[p.group(1)] = {"use": use.group(1) if use else "SIGNAL", "layers": _layer_rects(p.group(2))}
+        obs = re.search(r"^\s*OBS\b(.*?)^\s*END\s*$", body, re.M | re.S)
+        out[m.group(1)] = {"size": tuple(round(float(v) * 1000) for v in size.groups()), "pins": pins,
+                           "obs": _layer_rects(obs.group(1)) if obs else {}}
+    return out
 
 
 def gds_pins(gds: Path, cell: str) -> tuple:

@@ -194,6 +194,28 @@ or a tap beside them); taps at most 39.84 um apart; rows flip N/FS to share rail
   centre so abutted taps never merge contacts. Taps are at most 39.84 um apart
   (derived from LU.a/LU.b = 20 um).
 
+## Routing grid and pin access (issue 15)
+
+- The grid (`template.ROUTING_TRACKS`, written into the platform's `make_tracks.tcl` and
+  stated in the LEF's header as the same `make_tracks` lines): Metal1 horizontal tracks at
+  y = 0 + k x 0.42 um (the cell's tracks, y = 0 on the VSS rail), Metal2 vertical tracks at
+  x = 0.24 + k x 0.48 um (the site centres), from each cell's origin.
+- A Via1 access point of a signal pin is a Metal2 track over a Metal1 track where a Via1
+  (V1.a) with its Metal1 enclosure (V1.c all round, V1.c1 on two opposite sides: 0.21 x
+  0.29 um either way round) lies inside the pin's Metal1, and its Metal2 landing keeps Mn.b
+  from the cell's other Metal2 (none today). The generators give every pin a second one
+  where the layout leaves room, with Metal1 only: the pin's landing runs on by one Metal2
+  pitch along its track, or a second landing sits on another site centre over the net's
+  own Metal1 (in grid cells also on the next track, joined by a stub along a column), each
+  kept M1.b from other nets, M1_EDGE from the sides and without notches (`draw/grid.py`,
+  `draw/stack.py`).
+- `tests/test_access.py` counts the points per pin from `build/lib/lessonfab.lef` on the
+  grid its header states (checked equal to the platform's) and fails naming a pin below 2
+  that `views/access.py` `SHORT` does not list with its count; each listed pin is a row of
+  `reports/unmet.md` ("pin access points >= 2 | measured N"). A damaged LEF
+  (`tests/cases/access/short.lef`) shows a one-point pin, a pin short of the enclosure and
+  a point taken by Metal2 are named. The grader's pin check (one point) uses the same code.
+
 ## How cells are checked
 
 - DRC: each cell between two taps (tap | cell | tap); tap, fill1 and fill2 also alone;
