@@ -24,6 +24,11 @@ fF behind two TGs in series (cfgmux4) would be charged through their resistance,
 every multiplexer downstream would add more. The two inverters isolate the wire from
 the TGs and give the next stage a sharp edge (measured in `reports/lab5.md`: the data
 arc's delay at 23.4 fF is the TGs plus one small and one x1 inverter).
+What the restoring stage does not hide: a data input drives the TG's diffusion and, through
+the on TG, the first inverter's gate, so the driver of A0 sees more than a gate. The
+report's "input fF" column puts each pin's capacitance beside the kit peer's, whose
+multiplexers buffer their inputs: compare delays at the same load and then ask who pays
+for the TG's charge.
 
 How the select inputs are modelled (Liberty and Verilog): they are static configuration.
 Each is an input pin with its measured capacitance and **no timing arc**; the function is
