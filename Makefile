@@ -58,8 +58,8 @@ datasheet: setup
 lab6: setup
 	$(PY) -m lessonfab.flow.lab6 $(if $(DESIGNS),--designs $(DESIGNS))
 
-# Monte Carlo under the kit's mismatch models (issue 17): every flip-flop and latch of the
-# registry, typ and slow, N samples (default 200), JOBS ngspice at a time; after make
+# Monte Carlo under the kit's mismatch models (issue 17): every flip-flop, latch and
+# configured multiplexer of the registry, typ and slow, N samples (default 200), JOBS ngspice at a time; after make
 # (it reads build/pex); writes build/montecarlo/ and reports/montecarlo.md
 JOBS ?= $(shell nproc)
 N ?= 200

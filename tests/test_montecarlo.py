@@ -1,9 +1,11 @@
 """The Monte Carlo bench (issue 17): samples repeat alone with their seed, sigma-Vt of a
 minimum device agrees with the kit's formula, the nominal bench agrees with the
 characterisation, failure counts get their exact interval, and the CI size (N_CI samples
-at slow) catches a keeper left floating (lrff_x1) and a keeper too strong to be written
-(tspc15_x1, and cfglat_x1's write-ability), in damaged copies of the extracted netlists
-(tests/cases/montecarlo/damage.py), while the intact cells pass the same checks."""
+at slow) catches a keeper left floating (lrff_x1), a keeper too strong to be written
+(tspc15_x1, and cfglat_x1's write-ability) and a configured multiplexer's transmission
+gate missing a device (cfgmux2_x1), in damaged copies of the extracted netlists
+(tests/cases/montecarlo/damage.py), while the intact cells pass the same checks; the
+configured multiplexers' delays at the CI size lie by their characterised values."""
 import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,9 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from lessonfab.build import BUILD, ROOT
-from lessonfab.char import mcff, mcstats, sigmavt
+from lessonfab.char import mcff, mcmux, mcstats, montecarlo, sigmavt
 from lessonfab.char.mcsearch import Search, passes, resolution
 from lessonfab.char.montecarlo import N_CI
+from lessonfab.report import montecarlo as report
 
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "montecarlo"))
 import damage  # noqa: E402
@@ -24,6 +27,12 @@ SEEDS = list(range(1, N_CI + 1))
 # 2.5x the nominal device fails too; cfglat_x1: 1.3x none, 1.4x three, 1.5x the nominal fails
 STRONG = 2.3
 CFG_STRONG = 1.4
+MUXES = ("cfgmux2_x1", "cfgmux4_x1")
+# a configured multiplexer's delay (CI size, slow) against its characterised value at the
+# same point (REF_SLEW, REF_LOAD): the samples' mean within MEAN_NEAR, every sample within
+# SAMPLE_NEAR (measured: nominal within 0.6 %, sigma about 2 % of the delay)
+MEAN_NEAR = 0.03
+SAMPLE_NEAR = 0.10
 
 
 def net(cell):
@@ -146,10 +155,17 @@ def damaged(manifest, tmp_path_factory):
         x["detail"] = (f"intact {len(x['intact'])} of {N_CI} fail, damaged {len(x['damaged'])} of {N_CI} fail"
                        + (f" (nominal device {'writes' if x['nominal writes'] else 'fails'})" if "nominal writes" in x
                           else f" ({', '.join(x['lost'])})"))
-    (BUILD / "montecarlo").mkdir(exist_ok=True)
-    (BUILD / "montecarlo" / "ci_damage.json").write_text(json.dumps({k: x for k, x in out.items() if "caught" in x},
-                                                                    indent=1))
+    record({k: x for k, x in out.items() if "caught" in x})
     return out
+
+
+def record(verdicts: dict):
+    """Add verdicts to build/montecarlo/ci_damage.json (reports/unmet.md reads them; each
+    fixture writes its own keys)."""
+    f = BUILD / "montecarlo" / "ci_damage.json"
+    f.parent.mkdir(exist_ok=True)
+    old = json.loads(f.read_text()) if f.exists() else {}
+    f.write_text(json.dumps({**old, **verdicts}, indent=1))
 
 
 def test_ci_size_catches_a_keeper_too_strong_to_be_written(damaged):
@@ -232,5 +248,111 @@ def test_issue_17_targets_are_a_provider():
         assert {r.corner for r in rows if r.figure.startswith(f"{cell} Monte Carlo")} == {"typ", "slow"}
     figs = " | ".join(r.figure for r in rows)
     for words in ("cfglat_x1 write-ability", "sigma-Vt of a minimum sg13_lv_nmos", "wall time on 8 cores",
-                  "CI size catches"):
+                  "CI size catches", "cfgmux2_x1 X follows the selected input", "cfgmux4_x1 X follows the selected input",
+                  "missing transmission-gate device"):
         assert words in figs
+    for cell in report.ISSUE_CELLS_WHEN_THEY_EXIST:        # they exist: measured, not "no bench"
+        assert not any(r.figure.startswith(f"{cell} Monte Carlo") and "no Monte Carlo bench" in r.measured
+                       for r in rows)
+
+
+@pytest.fixture(scope="module")
+def muxes(manifest, tmp_path_factory):
+    """The CI size at slow on both configured multiplexers, every configuration, as
+    `make montecarlo` runs them (run_cells: the nominal device, then the samples), and
+    cfgmux2_x1 with the PMOS of A0's transmission gate removed (A0 selected: the NMOS alone
+    pulls m up, a threshold short of VDD). The verdict goes to build/montecarlo/ci_damage.json."""
+    d = tmp_path_factory.mktemp("mux")
+    intact = montecarlo.run_cells(list(MUXES), ("slow",), N_CI, jobs=3, work=d / "intact", out=None, quiet=True)
+    (d / "tg.spice").write_text(damage.remove_tg_device(net("cfgmux2_x1").read_text(), "A0", "sg13_lv_pmos"))
+    damaged = montecarlo.run_cells(["cfgmux2_x1"], ("slow",), N_CI, jobs=3, nets={"cfgmux2_x1": d / "tg.spice"},
+                                   work=d / "damaged", out=None, only=("timing_A0", "pass_250_A0"), quiet=True)
+    key = mcmux.pass_key("A0")
+    fails = lambda r: [s["seed"] for s in r["samples"] if not s[key]]
+    r, rd = intact["cfgmux2_x1", "slow"], damaged["cfgmux2_x1", "slow"]
+    x = {"intact": fails(r), "damaged": fails(rd), "nominal passes": rd["nominal"][key]}
+    x["caught"] = not x["intact"] and bool(x["damaged"])
+    x["detail"] = (f"intact {len(x['intact'])} of {N_CI} fail, damaged {len(x['damaged'])} of {N_CI} fail "
+                   f"(nominal device {'passes' if x['nominal passes'] else 'fails'})")
+    record({report.CI_DAMAGE[3]: x})
+    return {"intact": intact, "damaged": rd, "tg": x}
+
+
+def liberty(cell: str, pin: str, edge: str, corner: str = "slow") -> float:
+    """The characterised delay (ns) of pin -> X at the reference point (the Liberty's table)."""
+    from lessonfab.views.verilog import model_delay
+    return model_delay(json.loads((BUILD / "char" / corner / f"{cell}.json").read_text()), pin, "X", edge)
+
+
+def near(vals: list, want: float) -> bool:
+    """Every sample measured, their mean within MEAN_NEAR and each within SAMPLE_NEAR of want."""
+    if not vals or None in vals:
+        return False
+    mean = sum(vals) / len(vals)
+    return abs(mean / want - 1) <= MEAN_NEAR and all(abs(v / want - 1) <= SAMPLE_NEAR for v in vals)
+
+
+def test_mux_configurations_are_the_characterised_arcs():
+    """One configuration per data input, its selects and side inputs as the Liberty's arc."""
+    assert [c for c in montecarlo.cells() if montecarlo.bench_kind(c) == "mux"] == list(MUXES)
+    assert mcmux.configs("cfgmux2_x1") == [("A0", {"A1": 0, "S": 0, "SN": 1}), ("A1", {"A0": 0, "S": 1, "SN": 0})]
+    sel = {p: mcmux.select_text("cfgmux4_x1", p) for p, _ in mcmux.configs("cfgmux4_x1")}
+    assert sel == {"A0": "S0 = 0, S1 = 0", "A1": "S0 = 1, S1 = 0", "A2": "S0 = 0, S1 = 1", "A3": "S0 = 1, S1 = 1"}
+
+
+def test_ci_size_mux_delays_lie_by_the_liberty(muxes):
+    """Every configuration's A -> X rise and fall at slow: each of the N_CI samples within
+    10 % and their mean within 3 % of the characterised value; the nominal device within 3 %.
+    The same check rejects the damaged copy's A0 rise (the NMOS alone pulls m up: 1.2 to
+    1.9 ns against 0.35 ns, measured on 6 samples)."""
+    for cell in MUXES:
+        r = muxes["intact"][cell, "slow"]
+        for pin, _ in mcmux.configs(cell):
+            for edge in ("rise", "fall"):
+                k, want = f"{pin.lower()}_to_x_{edge}", liberty(cell, pin, edge)
+                vals = [s[k] for s in r["samples"]]
+                assert near(vals, want), (cell, k, want, vals)
+                assert r["nominal"][k] == pytest.approx(want, rel=MEAN_NEAR), (cell, k, r["nominal"][k], want)
+                assert mcstats.spread(vals)["sigma"] > 0          # the samples differ
+    rd = muxes["damaged"]
+    assert not near([s["a0_to_x_rise"] for s in rd["samples"]], liberty("cfgmux2_x1", "A0", "rise"))
+
+
+def test_ci_size_mux_follows_the_selected_input_at_250_mhz(muxes):
+    """The intact multiplexers: X at the selected input's level 2 ns after each edge, in every
+    configuration and sample (and the nominal device)."""
+    for cell in MUXES:
+        r = muxes["intact"][cell, "slow"]
+        keys = report.mux_keys(r)
+        assert len(keys) == len(mcmux.configs(cell))
+        assert all(s[k] for s in r["samples"] for k in keys), cell
+        assert all(r["nominal"][k] for k in keys)
+
+
+def test_ci_size_catches_a_missing_transmission_gate_device(muxes):
+    """cfgmux2_x1 without the PMOS of A0's gate: A0 rising reaches X in 1.5 ns on the nominal
+    device (within the 2 ns read) but later than 2 ns in some samples (measured: seeds 1, 3
+    and 12 of 12); the intact cell passes every sample."""
+    x = muxes["tg"]
+    assert x["intact"] == [], "the intact cfgmux2_x1 must follow A0 in every sample"
+    assert x["damaged"], "the CI size missed a transmission gate without its PMOS"
+    assert x["nominal passes"], "the damage is meant for the Monte Carlo: the nominal device still passes"
+
+
+def test_a_mux_sample_repeats_alone(muxes, capsys):
+    """`--seeds 5` repeats sample 5 of the CI run alone: the same figures to the last digit."""
+    assert montecarlo.main(["--cells", "cfgmux2_x1", "--corners", "slow", "--seeds", "5"]) == 0
+    alone = json.loads(capsys.readouterr().out.strip().splitlines()[-1])
+    together = next(s for s in muxes["intact"]["cfgmux2_x1", "slow"]["samples"] if s["seed"] == 5)
+    assert alone == {"cell": "cfgmux2_x1", "corner": "slow", **together}
+
+
+def test_remove_tg_device_removes_the_device_it_means(manifest):
+    """The gate on A0 is one NMOS (gated by SN) and one PMOS (gated by S); the damaged copy
+    lacks the PMOS alone."""
+    t = net("cfgmux2_x1").read_text()
+    tg = {x["model"][-4:]: x["g"] for x in damage.transmission_gate(t, "A0")}
+    assert tg == {"nmos": "SN", "pmos": "S"}
+    cut = damage.remove_tg_device(t, "A0", "sg13_lv_pmos")
+    assert len(damage.devices(cut)) == len(damage.devices(t)) - 1
+    assert {x["model"][-4:]: x["g"] for x in damage.devices(cut) if "A0" in (x["d"], x["s"])} == {"nmos": "SN"}

@@ -1,15 +1,17 @@
-"""Monte Carlo of the storage cells under the kit's mismatch models (issue 17).
+"""Monte Carlo of the storage cells and the configured multiplexers under the kit's
+mismatch models (issue 17).
 
     python -m lessonfab.char.montecarlo [--cells A B] [--corners typ slow] [-n 200]
            [--seed 1] [--jobs 8] [--chunk 10] [--netlist F --cell A] [--seeds 17 42]
 
-Per cell (every registry cell of kind "seq" or "latch", on its extracted netlist
+Per cell (every registry cell of kind "seq" or "latch", and every configured multiplexer:
+kind "logic" with configuration inputs, cfgmux2_x1 and cfgmux4_x1; on its extracted netlist
 build/pex/<cell>/<cell>_c.spice) and corner (typ: mos_tt_mismatch, slow: mos_ss_mismatch,
 read in place from cornerMOSlv.lib): the nominal device once (the plain section), then N
 samples, sample i drawn from seed (seed + i) by ngspice's own setseed: --seeds S repeats
 sample S alone and prints its figures (the same figures; a setup to its search's
-resolution, as a chunk's trial period can grow for another sample's widened bracket). The benches of a kind are in KINDS (flip-flops
-char/mcff.py, latches char/mclatch.py); each runs on chunks of samples, the chunks in
+resolution, as a chunk's trial period can grow for another sample's widened bracket). The benches of a kind are in kinds() (flip-flops
+char/mcff.py, latches char/mclatch.py, configured multiplexers char/mcmux.py); each runs on chunks of samples, the chunks in
 parallel (--jobs ngspice at a time), progress on stderr. Results: build/montecarlo/
 <cell>_<corner>.json (every sample's figures with its seed); reports/montecarlo.md is
 written from them by lessonfab.report.montecarlo.
@@ -31,6 +33,7 @@ BUILD = ROOT / "build"
 OUT = BUILD / "montecarlo"
 N_DEFAULT = 200          # issue 17: N >= 200
 N_CI = 12                # the test size (tests/test_montecarlo.py): it still catches both damaged keepers
+                         # and cfgmux2_x1's transmission gate without its PMOS (3 of 12)
 SEED = 1
 CHUNK = 10
 CORNERS = ("typ", "slow")
@@ -46,13 +49,25 @@ class Job:
 
 
 def kinds() -> dict:
-    from . import mcff, mclatch
-    return {"seq": mcff.jobs, "latch": mclatch.jobs}
+    from . import mcff, mclatch, mcmux
+    return {"seq": mcff.jobs, "latch": mclatch.jobs, "mux": mcmux.jobs}
+
+
+def bench_kind(cell: str) -> str | None:
+    """The benches a registry cell takes (a key of kinds()): its kind for a flip-flop or a
+    latch, "mux" for a configured multiplexer (mcmux.configured), None for the rest."""
+    from .mcmux import configured
+    s = REGISTRY.get(cell)
+    if s is None:
+        return None
+    if configured(cell):
+        return "mux"
+    return s.kind if s.kind in kinds() else None
 
 
 def cells() -> list:
     """Every registry cell the bench knows how to run."""
-    return [n for n, s in REGISTRY.items() if s.kind in kinds()]
+    return [n for n in REGISTRY if bench_kind(n)]
 
 
 def netlist(cell: str) -> Path:
@@ -89,7 +104,7 @@ def run_cells(names: list, corners=CORNERS, n: int = N_DEFAULT, seed: int = SEED
     seeds = list(range(seed, seed + n))
     plan = {}
     for cell in names:
-        kind = REGISTRY[cell].kind if cell in REGISTRY else "seq"
+        kind = bench_kind(cell) if cell in REGISTRY else "seq"
         for corner in corners:
             js = [j for j in kinds()[kind](cell, corner) if corner in j.corners and (only is None or j.name in only)]
             plan[cell, corner] = js
@@ -147,7 +162,7 @@ def _chunk(cell, corner, job, net, work, r, seeds):
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lessonfab.char.montecarlo", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cells", nargs="*", help="default: every flip-flop and latch of the registry")
+    ap.add_argument("--cells", nargs="*", help="default: every flip-flop, latch and configured multiplexer of the registry")
     ap.add_argument("--corners", nargs="*", default=list(CORNERS), choices=CORNERS)
     ap.add_argument("-n", type=int, default=N_DEFAULT, help=f"samples (default {N_DEFAULT})")
     ap.add_argument("--seed", type=int, default=SEED, help="first seed: sample i is seed + i")
@@ -158,9 +173,10 @@ def main(argv=None) -> int:
     ap.add_argument("--no-report", action="store_true")
     a = ap.parse_args(argv)
     names = a.cells or cells()
-    bad = [c for c in names if c not in REGISTRY or REGISTRY[c].kind not in kinds()]
+    bad = [c for c in names if bench_kind(c) is None]
     if bad:
-        print(f"error: not a flip-flop or latch of the registry: {', '.join(bad)}", file=sys.stderr)
+        print(f"error: not a flip-flop, latch or configured multiplexer of the registry: {', '.join(bad)}",
+              file=sys.stderr)
         return 2
     try:
         nets = {names[0]: a.netlist.resolve()} if a.netlist else {c: netlist(c) for c in names}

@@ -1,5 +1,7 @@
 """Damaged copies of an extracted netlist (Magic's ngspice output): a cell's keeper left
-floating, or sized far too strong.
+floating, or sized far too strong; a configured multiplexer's transmission gate with one
+of its two devices removed (remove_tg_device: the gate on a data input is the two devices
+with a drain or source on that pin).
 
 Magic names the devices X0, X1, ... and the inner nets by position (a_89_106#), so every
 device is found by its connections, never by its name. The storage node is where the
@@ -95,3 +97,20 @@ def strong_keeper(text: str, factor: float, data: str = "D", model: str | None =
     if not ch:
         raise ValueError(f"no keeper device of {model}")
     return _rewrite(text, ch)
+
+
+def transmission_gate(text: str, data: str) -> list:
+    """The devices of the transmission gate on a data input: every device with a drain or
+    source on it (a configured multiplexer's NMOS and PMOS of that input's gate)."""
+    tg = [x for x in devices(text) if data in (x["d"], x["s"])]
+    if sorted(x["model"] for x in tg) != ["sg13_lv_nmos", "sg13_lv_pmos"]:
+        raise ValueError(f"{data} does not feed one transmission gate: {[x['name'] for x in tg]}")
+    return tg
+
+
+def remove_tg_device(text: str, data: str, model: str) -> str:
+    """The transmission gate on data with its device of model (sg13_lv_nmos or
+    sg13_lv_pmos) removed (its line commented out): the other device alone passes data,
+    one threshold short of one rail."""
+    (x,) = [x for x in transmission_gate(text, data) if x["model"] == model]
+    return _rewrite(text, {x["line"]: f"* removed (damage.remove_tg_device): {text.splitlines()[x['line']]}"})

@@ -38,7 +38,7 @@ package): the grader runs student code only inside it and says so in one line wh
 | char | `lessonfab/char/` | ngspice benches (jinja2, `char/templates/`): 5x5 NLDM per arc and corner, leakage per state, pin capacitance; functional check against the Verilog model in Icarus |
 | seq char | `lessonfab/char/sequential.py`, `lessonfab/char/static.py` | flip-flops: clock-to-Q, setup/hold by bisection (clock-to-Q pushed out 10 %, < 1 ps), energy, pin capacitance; static current per state, each (CLK, D, Q) state reached by a capture sequence and held 1 us and 100 us (also for latches); a cell that loses a state or draws > 10 nA is `dont_use` in the Liberty |
 | clear char | `lessonfab/char/clear.py` | flip-flops with an asynchronous active-low clear (RESET_B): the clear arc RESET_B -> Q, RESET_B capacitance, recovery and removal to CLK (3 probes per ngspice run, to 2 ps), leakage in the clear states |
-| Monte Carlo | `lessonfab/char/montecarlo.py`, `mcrun.py`, `mcbench.py`, `mcff.py`, `mclatch.py`, `mcsearch.py`, `mcstats.py`, `sigmavt.py` | the kit's mismatch sections (`mos_tt_mismatch`, `mos_ss_mismatch`) on the extracted flip-flops and latches: clock-to-Q (D -> Q), setup per sample, capture at 250 MHz and at the highest characterised clock, the 1 ms clock stop at slow; one seed per sample (`setseed`/`reset`), repeatable alone; `make montecarlo` writes `reports/montecarlo.md` (see "Monte Carlo") |
+| Monte Carlo | `lessonfab/char/montecarlo.py`, `mcrun.py`, `mcbench.py`, `mcff.py`, `mclatch.py`, `mcmux.py`, `mcsearch.py`, `mcstats.py`, `sigmavt.py` | the kit's mismatch sections (`mos_tt_mismatch`, `mos_ss_mismatch`) on the extracted flip-flops, latches and configured multiplexers: clock-to-Q (D -> Q), setup per sample, capture at 250 MHz and at the highest characterised clock, the 1 ms clock stop at slow; per multiplexer configuration (selects held), A -> X delay and X following the selected input at 250 MHz; one seed per sample (`setseed`/`reset`), repeatable alone; `make montecarlo` writes `reports/montecarlo.md` (see "Monte Carlo") |
 | grade | `lessonfab/grade/` | `python -m lessonfab.grade labN GEN [--json F] [--keep]` or `--batch DIR`; stubs from solutions (`python -m lessonfab.grade.stub labs/labN/solution.py`); see "The grader" |
 | report | `lessonfab/report/` | flip-flops beside the kit's on one bench (`reports/lab2.md`, and the table in `labs/lab2/README.md`); lab 3's flip-flops side by side (`reports/lab3.md`); every lab 5 cell beside its kit peer on one bench, kit results cached per kit version (`reports/lab5.md`); targets not met (`reports/unmet.md`) |
 | chain | `lessonfab/chain/` | lab 4's configuration-chain blocks (16 bits: a flip-flop shift chain and a cfglat_x1 per bit, tgff_x1 and tspc15_x1 versions): generated rows of tap \| cells \| tap wired on Metal2/Metal3, kit DRC and LVS (schematic from the cells' CDL), one flat C-only extraction simulated at typ and slow and with the clock stopped 1 ms high and 1 ms low at slow |
@@ -268,7 +268,8 @@ What keeps it down, every check kept:
 ## Monte Carlo (`make montecarlo`, issue 17)
 
 `make montecarlo [N=200] [JOBS=nproc]` (after `make`: it reads `build/pex/`) runs every
-flip-flop (`kind` "seq") and latch (`kind` "latch") of the registry on its extracted
+flip-flop (`kind` "seq"), latch (`kind` "latch") and configured multiplexer (`kind` "logic"
+with configuration inputs: cfgmux2_x1, cfgmux4_x1) of the registry on its extracted
 netlist with the kit's mismatch sections, read in place: typ = `mos_tt_mismatch`, slow =
 `mos_ss_mismatch` (process variation is a separate section, `mos_tt_stat`, that does not
 combine with them as shipped: not included). Sample i is seed (1 + i): `setseed`, `reset`,
@@ -276,7 +277,13 @@ one transient, so `python -m lessonfab.char.montecarlo --cells C --corners slow 
 repeats a sample alone; `--netlist F` runs another extraction of one cell. Per cell and
 corner: clock-to-Q (D -> Q for a latch), setup (searched per sample, same criterion as the
 Liberty's), capture of a 24-bit pattern at 250 MHz and at the highest characterised clock,
-and at slow the 1 ms clock stop; the nominal device on the same benches. The report gives
+and at slow the 1 ms clock stop; for a configured multiplexer, per configuration (one data
+input selected, the selects DC sources held for the whole transient, the side state of
+its characterised arc: `lessonfab/char/mcmux.py`), A -> X rise and fall at the Liberty's
+reference point (slew 0.174 ns, 23.4 fF) and X following the selected input at 250 MHz
+(the pattern's first 8 bits, every other data input carrying the complement; X within
+10 % of its rail 2 ns after each data edge and at the end of each bit); the nominal
+device on the same benches. The report gives
 mean, sigma, mean + 3 sigma and worst, failure counts with their exact 95 % interval
 (0 of 200 is "< 1.5 %"), the estimates against N, the ngspice CPU per bench, and PNG
 histograms under `build/montecarlo/hist/`; `lessonfab/char/sigmavt.py` checks sigma-Vt of
@@ -285,7 +292,11 @@ on damaged extractions (`tests/cases/montecarlo/damage.py`, which finds the keep
 the node D is written into by its connections): tspc15_x1's keeper 2.3x wide and
 cfglat_x1's 1.4x wide (write-ability at slow: some samples cannot be written while the
 nominal device still writes) and lrff_x1's keeper cut from its node are all caught, the
-intact cells pass.
+intact cells pass; both multiplexers at the CI size have every configuration's delays
+within 10 % of the characterised value (their mean within 3 %) and follow at 250 MHz in
+every sample, while cfgmux2_x1 with the PMOS of A0's transmission gate removed (the
+nominal device still passes, 1.5 ns) fails in some samples (3 of 12). The multiplexers
+alone at N = 200, typ and slow: 644 CPU s (327 s on 2 jobs).
 
 Reports: `reports/summary.md` (area against the kit's sg13g2_stdcell cells, DRC, LVS,
 uniqueness, grading times), `reports/lab2.md`, `reports/lab3.md`, `reports/lab4.md`, `reports/lab5.md`,
