@@ -93,7 +93,7 @@ def verdict(kind: str, res: dict) -> tuple:
         ok = not res["equal"]
         return ("no cell equals a kit cell" if ok else f"EQUAL TO A KIT CELL: {res['equal']}"), ok
     if kind == "pex":
-        return f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})", True
+        return (f"C and RC netlists (RC/C cap {res['rc_over_c_cap']})" if res["rc"] else "C netlist"), True
     if kind in ("ffbench", "lab3", "kitbench", "latchbench", "static"):
         return "bench done", True
     if kind == "chain":
@@ -113,7 +113,7 @@ def verdict(kind: str, res: dict) -> tuple:
     if kind == "char":
         return "tables written" + (f", {len(res['retries'])} retries" if res["retries"] else ""), True
     if kind == "func":
-        return ("matches the Verilog model" if res["ok"] else f"FAILS: {res['detail']}") + \
+        return (f"matches {res.get('what', 'the Verilog model')}" if res["ok"] else f"FAILS: {res['detail']}") + \
             (f" ({res['detail']})" if res["ok"] and res["detail"] else ""), res["ok"]
     return "done", True
 

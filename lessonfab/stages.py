@@ -57,10 +57,13 @@ def lvs(gds: str, top: str, netlist: str) -> dict:
 
 def pex(cell: str) -> dict:
     spec = REGISTRY[cell]
-    p = extract(cell, BUILD / "gds" / f"{cell}.gds", spec.cdl, BUILD / "pex" / cell)
+    # the antenna diode: C only. Magic 8.3.629's extresist dies on the dantenna device
+    # (SIGSEGV, exit 139, measured); the cell has no wire worth a resistance anyway
+    modes = ("c",) if spec.kind == "antenna" else ("c", "rc")
+    p = extract(cell, BUILD / "gds" / f"{cell}.gds", spec.cdl, BUILD / "pex" / cell, modes)
     outs = [o for o, _ in spec.outputs]
     ratio = {o: round(double_counting(p, o), 3) for o in outs}
-    return {"c_only": rel(p.c_only), "rc": rel(p.rc), "rc_over_c_cap": ratio}
+    return {"c_only": rel(p.c_only), "rc": rel(p.rc) if p.rc else None, "rc_over_c_cap": ratio}
 
 
 def char(cell: str, corner: str) -> dict:
@@ -77,6 +80,13 @@ def char(cell: str, corner: str) -> dict:
              "clock": sequential.clock_bench(cell, net.resolve(), corner, work / "clock", log)}
         if REGISTRY[cell].clear:   # the clear arc and the leakage in the clear states
             add_clear(r, cell, net.resolve(), corner, work, log)
+    elif REGISTRY[cell].kind == "antenna":   # the extracted dantenna needs the kit's diode models
+        from .char.functional import diode_models
+        work = BUILD / "char" / corner / cell
+        work.mkdir(parents=True, exist_ok=True)
+        wrapped = work / f"{cell}_c_diode.spice"
+        wrapped.write_text(f"{diode_models()}\n.include {net.resolve()}\n")
+        r = characterise(cell, wrapped.resolve(), corner, work)
     else:
         r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
     out = BUILD / "char" / corner / f"{cell}.json"
@@ -120,7 +130,8 @@ def clear_constraint(cell: str, corner: str, kind: str) -> dict:
 def func(cell: str, corner: str) -> dict:
     net = BUILD / "pex" / cell / f"{cell}_c.spice"
     r = functional_check(cell, net.resolve(), corner, BUILD / "func" / cell / corner)
-    return {"ok": r.ok, "detail": r.detail, "spice": r.spice, "verilog": r.verilog}
+    return {"ok": r.ok, "detail": r.detail, "spice": r.spice, "verilog": r.verilog,
+            "what": "the Verilog model" if REGISTRY[cell].has_function else "its device check"}
 
 
 def static(cell: str, corner: str) -> dict:

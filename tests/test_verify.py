@@ -134,6 +134,19 @@ def test_lvs_catches_a_wrong_width_in_the_schematic():
     assert run_lvs(gds, net, top.name, BUILD / "damage" / "lvs" / "wrong_w").match is False
 
 
+def test_lvs_catches_a_wrong_antenna_diode_area():
+    """The kit's LVS compares the dantenna's area and perimeter (1 %): a schematic diode
+    2 % smaller fails; the drawn one, as written in cells/cdl/antenna.cdl, matches."""
+    top, cells, order = between_taps("antenna")
+    gds = write_lib(cells, BUILD / "damage" / "antenna_area.gds")
+    cdl = {n: REGISTRY[n].cdl.read_text() for n in order}
+    assert "dantenna" in cdl["antenna"] and "a=577.5f" in cdl["antenna"]
+    cdl["antenna"] = cdl["antenna"].replace("a=577.5f", "a=566.0f")
+    net = BUILD / "damage" / "antenna_area.cdl"
+    net.write_text(context_netlist(top.name, order, cdl))
+    assert run_lvs(gds, net, top.name, BUILD / "damage" / "lvs" / "antenna_area").match is False
+
+
 def lu_row():
     """A row of inverters longer than twice the tap pitch with taps only at its ends."""
     inv = REGISTRY["inv_x1"].make()

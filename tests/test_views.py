@@ -156,6 +156,38 @@ def test_lef_gives_antenna_areas_for_every_signal_pin():
             assert re.search(r"ANTENNA(GATE|DIFF)AREA [\d.]+ LAYER Metal1 ;", p), (name, pin)
 
 
+ANTENNA = [n for n, s in REGISTRY.items() if s.kind == "antenna"]
+
+
+def test_registry_has_an_antenna_cell():
+    assert ANTENNA, "no cell of kind antenna: the router cannot repair antenna violations"
+
+
+@pytest.mark.parametrize("name", ANTENNA)
+def test_antenna_cell_views(name):
+    """LEF CLASS CORE ANTENNACELL with the diode's diffusion area on its pin (the drawn
+    N+ Activ under Recog diode); Liberty without a function, dont_use, pin capacitance
+    from the extraction with the kit's dantenna model; an empty Verilog module."""
+    from lessonfab.views.antenna import areas
+    spec = REGISTRY[name]
+    (pin,) = spec.inputs
+    assert spec.outputs == () and not spec.has_function and spec.has_devices
+    text = lef.write(BUILD / "antenna_check" / "lessonfab.lef").read_text()
+    block = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", text, re.M | re.S).group(1)
+    assert "CLASS CORE ANTENNACELL ;" in block
+    diff = float(re.search(rf"PIN {pin}\n.*?ANTENNADIFFAREA ([\d.]+) LAYER Metal1 ;", block, re.S).group(1))
+    assert diff == pytest.approx(areas(spec.make())[pin]["diff"], abs=1e-4) and diff > 0.5
+    assert "ANTENNAGATEAREA" not in block
+    for corner in CORNERS:
+        from lessonfab.views.liberty import lib_path
+        lib = lib_path(BUILD, corner).read_text()
+        cell = re.search(rf"\n  cell \({name}\) \{{(.*?)\n  \}}", lib, re.S).group(1)
+        assert "function" not in cell and "dont_use : true;" in cell and "direction : \"output\"" not in cell
+        cap = float(re.search(r"capacitance : ([\d.e-]+);", cell).group(1))
+        assert 1e-4 < cap < 0.05, (corner, cap)
+    assert re.search(rf"module {name} \(input {pin}\);\s*endmodule", spec.verilog.read_text())
+
+
 def test_antenna_gate_area_is_the_drawn_channel_area():
     """inv_x1's input drives one NMOS and one PMOS of the sizes its module states."""
     from lessonfab.cells.inv import SIZES

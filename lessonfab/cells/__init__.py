@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..char.tables import LOADS_PF, SLEWS_NS
-from . import cfglat, inv, logic, switch, tap, tgff, tgffr, tie, tspc
+from . import antenna, cfglat, inv, logic, switch, tap, tgff, tgffr, tie, tspc
 
 REF_CLK_SLEW_NS = SLEWS_NS[1]   # 0.174 ns, the reference slew of every table
 
@@ -17,7 +17,7 @@ class CellSpec:
     lab: int
     make: Callable
     kit_peer: str | None      # sg13g2_stdcell cell of the same function
-    kind: str = "logic"       # logic | seq | latch | tie | tap | fill
+    kind: str = "logic"       # logic | seq | latch | tie | tap | fill | antenna
     outputs: tuple = ()       # ((pin, Liberty function), ...)
     inputs: tuple = ()        # input pins in port order
     seq: tuple = ()           # flip-flops: (clock pin, data pin, output pin), rising edge;
@@ -52,6 +52,12 @@ class CellSpec:
 
     @property
     def has_devices(self) -> bool:
+        return self.kind in ("logic", "seq", "latch", "tie", "antenna")
+
+    @property
+    def has_function(self) -> bool:
+        """A cell with a Boolean function (outputs, a Verilog model to check against);
+        the antenna diode has devices but no function: its pin carries capacitance only."""
         return self.kind in ("logic", "seq", "latch", "tie")
 
     @property
@@ -118,6 +124,9 @@ REGISTRY = {s.name: s for s in (
     CellSpec("buf_x4", 5, logic.buf_x4, "sg13g2_buf_4", outputs=(("X", "A"),), inputs=("A",)),
     CellSpec("buf_x8", 5, logic.buf_x8, "sg13g2_buf_8", outputs=(("X", "A"),), inputs=("A",)),
     CellSpec("tap", 1, tap.tap, None, "tap"),
+    # issue 15: the antenna diode (N+ under Recog diode, the kit's dantenna) for the
+    # router's antenna repair; no function, its pin A carries capacitance only
+    CellSpec("antenna", 1, antenna.antenna, "sg13g2_antennanp", "antenna", inputs=("A",)),
     CellSpec("fill1", 1, tap.fill1, "sg13g2_fill_1", "fill"),
     CellSpec("fill2", 1, tap.fill2, "sg13g2_fill_2", "fill"),
 )}

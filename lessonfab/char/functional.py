@@ -10,6 +10,11 @@ is terminated by TERM_OHM to VDD/2: a driven output still reads 0 or 1, a releas
 one settles to the middle and reads z (between 40 and 60 % VDD), as the model's 1'bz.
 Tie cells: the output's DC level must be within TIE_MARGIN of its rail.
 Tap and fill: no devices in the extracted netlist and supply current below LEAK_BOUND.
+Antenna diode (no function): exactly one device, the kit's dantenna, between VSS and A;
+with A at VDD it blocks (A's reverse current below LEAK_BOUND_A, the supply current below
+LEAK_BOUND), with A pulled FORWARD_V below VSS it conducts (at least FORWARD_RATIO times
+the reverse current; measured 2000-4100x at the three corners):
+the diode is there, on A, the right way round, in the extracted netlist.
 """
 import re
 import subprocess
@@ -30,6 +35,9 @@ SLEW = 0.1e-9
 LOAD = 10e-15
 TIE_MARGIN = 0.05      # fraction of VDD
 LEAK_BOUND = 1e-12     # A, tap and fill cells
+LEAK_BOUND_A = 10e-9   # A, antenna diode reverse current at VDD (measured 0.68 nA at slow, 125 C)
+FORWARD_V = 0.8        # V below VSS: the antenna diode forward biased
+FORWARD_RATIO = 100    # least forward current at FORWARD_V over the reverse current at VDD
 TERM_OHM = 20e3        # three-state outputs: termination to VDD/2 (20 kohm x 10 fF = 0.2 ns)
 
 
@@ -281,6 +289,8 @@ def check(cell: str, netlist: Path, corner_name: str, work: Path) -> FuncResult:
         return check_seq(cell, netlist, corner, work, log)
     if spec.kind == "latch":
         return check_latch(cell, netlist, corner, work, log)
+    if spec.kind == "antenna":
+        return check_antenna(cell, netlist, corner, work, log)
     if spec.kind in ("tap", "fill"):
         text = Path(netlist).read_text()
         devices = [l for l in text.splitlines() if l[:1] and l[0].upper() in "XMRD"]
@@ -306,3 +316,34 @@ def check(cell: str, netlist: Path, corner_name: str, work: Path) -> FuncResult:
     ok = len(sp) == len(vl) == len(vecs) and not bad
     detail = "" if ok else f"vectors {bad} differ: spice {[sp[k] for k in bad]} verilog {[vl[k] for k in bad if k < len(vl)]}"
     return FuncResult(cell, corner_name, ok, sp, vl, detail)
+
+
+def diode_models() -> str:
+    """The kit's diode models (dantenna); corner-free (the corner sections of
+    cornerDIO.lib differ only in the Schottky diode's parameters)."""
+    from ..verify.tools import pdk
+    return f".include {pdk() / 'libs.tech' / 'ngspice' / 'models' / 'diodes.lib'}"
+
+
+def check_antenna(cell, netlist, corner, work, log) -> FuncResult:
+    spec = REGISTRY[cell]
+    text = Path(netlist).read_text()
+    devices = [l.split() for l in text.splitlines() if l[:1] and l[0].upper() in "XMRD"]
+    diode = [d for d in devices if "dantenna" in d]
+    if len(devices) != 1 or len(diode) != 1 or diode[0][1:3] != ["VSS", "A"]:
+        return FuncResult(cell, corner.name, False, detail=f"extracted devices {[' '.join(d[:4]) for d in devices]}: "
+                                                           "want one dantenna from VSS to A")
+    ports = subckt_ports(spec.cdl.read_text(), cell)
+    deck = "\n".join([f"* {cell}: antenna diode, reverse (A at VDD) and forward (A {FORWARD_V} V below VSS)",
+                      models(corner), diode_models(), f".include {netlist}", f".temp {corner.temp}",
+                      f"VDD vdd 0 {corner.vdd}", "VSS vss 0 0", f"VREV arev 0 {corner.vdd}", f"VFWD afwd 0 {-FORWARD_V}",
+                      "XREV " + " ".join({"A": "arev", "VDD": "vdd", "VSS": "vss"}[p] for p in ports) + f" {cell}",
+                      "XFWD " + " ".join({"A": "afwd", "VDD": "vdd", "VSS": "vss"}[p] for p in ports) + f" {cell}",
+                      ".meas tran irev avg i(VREV) from=1n to=2n", ".meas tran ifwd avg i(VFWD) from=1n to=2n",
+                      ".meas tran isupply avg i(VDD) from=1n to=2n", ".tran 10p 2n", ".end", ""])
+    m = run_with_retry(lambda s: deck, work, log)
+    irev, ifwd, isup = (abs(m.get(k) or 0.0) for k in ("irev", "ifwd", "isupply"))
+    ok = 0 < irev < LEAK_BOUND_A and isup < LEAK_BOUND and ifwd > FORWARD_RATIO * irev
+    return FuncResult(cell, corner.name, ok, detail=f"A at VDD: {irev:.3e} A (bound {LEAK_BOUND_A:.0e}); A at "
+                                                    f"-{FORWARD_V} V: {ifwd:.3e} A (least {FORWARD_RATIO}x); "
+                                                    f"supply {isup:.3e} A")

@@ -38,7 +38,9 @@ def function(spec, cell) -> str:
         return f"{q} = {d} at the rising edge of {clk}"
     if spec.outputs:
         return "; ".join(f"{o} = {fn}" for o, fn in spec.outputs)
-    return {"tap": "well and substrate ties (no logic)", "fill": "filler (no devices)"}.get(spec.kind, spec.kind)
+    return {"tap": "well and substrate ties (no logic)", "fill": "filler (no devices)",
+            "antenna": f"antenna diode on {', '.join(spec.inputs)} (N+ to substrate, the kit's dantenna; no logic)"
+            }.get(spec.kind, spec.kind)
 
 
 def values(lib, tmpl, cell: str) -> list:

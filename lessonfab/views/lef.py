@@ -15,7 +15,8 @@ from ..cells import REGISTRY
 from . import antenna
 
 SITE_NAME = "lf_core"
-CLASS = {"logic": "CORE", "seq": "CORE", "latch": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "seq": "CORE", "latch": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER",
+         "antenna": "CORE ANTENNACELL"}
 TIE_CLASS = {"1": "CORE TIEHIGH", "0": "CORE TIELOW"}
 
 
