@@ -57,6 +57,25 @@ def test_missing_cell_check_names_a_missing_cell():
     assert "tgff_x1" in checks.missing_row_cells(text)
 
 
+def test_flat_schematic_keeps_the_antenna_diode():
+    cells = REGISTRY["antenna"].cdl.read_text()
+    top = ".SUBCKT top n VDD VSS\nXd1 n VDD VSS antenna\n.ENDS top\n"
+    flat = lvsnet.flat_netlist(top, cells, "top")
+    assert [l for l in flat.splitlines() if l.startswith("D")] == \
+        ["Dd1_D0 VSS n dantenna m=1 w=750.00n l=770.00n a=577.5f p=3.04u"]
+
+
+def test_platform_turns_antenna_repair_on():
+    mk = platform.config_mk()
+    assert re.search(r"^export SKIP_ANTENNA_REPAIR = 0$", mk, re.M)
+    assert re.search(r"^export SKIP_ANTENNA_REPAIR_POST_DRT = 0$", mk, re.M)
+    assert int(re.search(r"^export MAX_REPAIR_ANTENNAS_ITER_GRT = (\d+)$", mk, re.M).group(1)) > 0
+    assert int(re.search(r"^export MAX_REPAIR_ANTENNAS_ITER_DRT = (\d+)$", mk, re.M).group(1)) > 0
+    # repair_antennas takes the LEF's CORE ANTENNACELL macro: it must be there, not dont-use for the flow
+    assert platform.cells_of("antenna") and not set(platform.cells_of("antenna")) & \
+        set(re.search(r"^export DONT_USE_CELLS \+= (.*)$", mk, re.M).group(1).split())
+
+
 def test_flat_schematic_expands_cells_to_devices():
     cells = REGISTRY["inv_x1"].cdl.read_text() + REGISTRY["tap"].cdl.read_text()
     top = ".SUBCKT top a y VDD VSS\nXu1 a y VDD VSS inv_x1\nXt VDD VSS tap\n.ENDS top\n"
@@ -127,3 +146,24 @@ def test_gate_simulation_catches_a_swapped_cell(results_dir, tmp_path):
     bad = text[:m.start()] + m.group(1) + "buf_x2" + m.group(2).replace(".Y(", ".X(") + text[m.end():]
     (tmp_path / "bad.v").write_text(bad)
     assert not sim.gate(tmp_path / "bad.v", tmp_path)["ok"]
+
+
+def test_no_antenna_violations_after_routing(result):
+    """check_antennas ran on the routed block (its ANT lines and return value read from
+    the log, lessonfab/flow/antenna.py) and found nothing."""
+    a = result["antenna"]
+    log = open(a["log"]).read()
+    assert re.search(r"\[INFO ANT-0002\] Found \d+ net violations", log) and "LESSONFAB_CHECK_ANTENNAS" in log
+    assert a["nets"] == 0 and a["pins"] == 0, a
+    assert a["diodes"] == result["cells_by_master"].get("antenna", 0), a
+
+
+def test_antenna_check_finds_violations_when_the_ratios_are_tightened(result, results_dir, tmp_path):
+    """The same check on the same routed block, with the kit's antenna ratios divided by
+    1000 in a copy of the tech LEF, reports violations: the 0 above comes from a check
+    that can fail."""
+    from lessonfab.flow import antenna
+    tech = antenna.tighten(platform.PLATFORM_DIR / "lef" / "sg13g2_tech.lef", tmp_path / "tight.lef", 1000)
+    bad = antenna.run(tech, platform.PLATFORM_DIR / "lef" / "lessonfab.lef", results_dir / "6_final.def",
+                      tmp_path / "ant")
+    assert bad["nets"] > 0, bad

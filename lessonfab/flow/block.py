@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, design, lvsnet, orfs, platform, signoff, sim, sta
+from . import antenna, checks, design, lvsnet, orfs, platform, signoff, sim, sta
 from .platform import BUILD, PLATFORM, PLATFORM_DIR, ROOT
 
 WORK = BUILD / "block"
@@ -57,7 +57,7 @@ def stage(name: str, times: dict, fn, *args):
     print(f"[block] {name} ...", flush=True)
     try:
         out = fn(*args)
-    except (orfs.StageFailed, RuntimeError, FileNotFoundError, ValueError, KeyError) as e:
+    except (orfs.StageFailed, antenna.CheckFailed, RuntimeError, FileNotFoundError, ValueError, KeyError) as e:
         raise Failed(f"block: stage {name} failed: {e}") from e
     times[name] = round(time.time() - t0, 1)
     return out
@@ -136,6 +136,11 @@ def main(argv=None) -> int:
         gap, ends, tap_ok = checks.tap_ok(def_text)
         res["taps"] = {"max_gap_um": gap / 1000, "rows_end_with_taps": ends, "limit_um": platform.T.TAP_PITCH / 1000,
                        "ok": tap_ok}
+        ant = stage("check_antennas", times, antenna.run, PLATFORM_DIR / "lef" / "sg13g2_tech.lef",
+                    PLATFORM_DIR / "lef" / "lessonfab.lef", r / "6_final.def", OURS / "signoff" / "antenna")
+        diode_cells = platform.cells_of("antenna")
+        ant.update(cells=diode_cells, diodes=sum(res["cells_by_master"].get(n, 0) for n in diode_cells))
+        res["antenna"] = ant
         netlist = (r / "6_final.v").read_text()
         res["missing_row_cells"] = checks.missing_row_cells(netlist)
         sign = OURS / "signoff"
@@ -183,6 +188,9 @@ def verdicts(res: dict) -> list:
     bad = []
     if res["drc"]["errors"]:
         bad.append(f"stage DRC: {res['drc']['errors']} errors {res['drc']['by_rule']}: read {res['drc']['log']}")
+    if res["antenna"]["nets"] or res["antenna"]["pins"]:
+        bad.append(f"stage check_antennas: {res['antenna']['nets']} net, {res['antenna']['pins']} pin violations: "
+                   f"read {res['antenna']['report']}")
     if not res["lvs"]["match"]:
         bad.append(f"stage LVS: no match ({res['lvs']['detail']}): read {res['lvs']['log']}")
     for c, s in res["sta"].items():

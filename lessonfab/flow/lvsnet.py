@@ -62,6 +62,10 @@ def expand(name: str, nets: dict, lib: dict, prefix: str, out: list) -> None:
             d, g, s, b, model = w[1:6]
             mapped = [local(n, nets, prefix) for n in (d, g, s, b)]
             out.append(" ".join([f"M{prefix}{w[0][1:]}".replace("/", "_"), *mapped, model, *w[6:]]))
+        elif kind == "D":   # the antenna diode (dantenna): anode, cathode, model, parameters
+            a, c, model = w[1:4]
+            mapped = [local(n, nets, prefix) for n in (a, c)]
+            out.append(" ".join([f"D{prefix}{w[0][1:]}".replace("/", "_"), *mapped, model, *w[4:]]))
         else:
             raise ValueError(f"{prefix}{w[0]}: device kind {kind} not expected in a cell CDL")
 

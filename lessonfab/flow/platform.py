@@ -119,6 +119,14 @@ export CDL_FILE = {d}/cdl/lessonfab.cdl
 export DONT_USE_CELLS += {' '.join(cells_of('tap', 'fill'))}
 export FILL_CELLS = {' '.join(fills)}
 
+# antenna repair: OpenROAD's repair_antennas takes the CORE ANTENNACELL macro of our LEF
+# ({', '.join(cells_of('antenna'))}, its pin {REGISTRY[one('antenna')].inputs[0]}) after global routing and after detailed
+# routing (the stock platform names no diode either: the LEF class selects it)
+export SKIP_ANTENNA_REPAIR = 0
+export SKIP_ANTENNA_REPAIR_POST_DRT = 0
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
+
 # synthesis
 export TIEHI_CELL_AND_PORT = {tiehi} {REGISTRY[tiehi].outputs[0][0]}
 export TIELO_CELL_AND_PORT = {tielo} {REGISTRY[tielo].outputs[0][0]}

@@ -37,6 +37,9 @@ def write(res: dict) -> Path:
     L += ["", "## Sign-off", "", "| check | result |", "|---|---|",
           f"| DRC errors (full deck, no density) | {res['drc']['errors']} |",
           f"| LVS | {'match' if res['lvs']['match'] else 'MISMATCH'} |",
+          f"| antenna violations (OpenROAD check_antennas on 6_final.def: nets, pins) | "
+          f"{res['antenna']['nets']}, {res['antenna']['pins']} |",
+          f"| antenna diodes placed by repair_antennas ({', '.join(res['antenna']['cells'])}) | {res['antenna']['diodes']} |",
           f"| RTL simulation | {res['sim']['rtl']['detail']} |",
           f"| routed-netlist simulation (lib/lessonfab.v) | {res['sim']['gate']['detail']} |",
           f"| registered row cells missing | {', '.join(res['missing_row_cells']) or 'none'} |",
@@ -46,7 +49,7 @@ def write(res: dict) -> Path:
     if st:
         m = st["metrics"]
         kinds = {k: REGISTRY[k].kind for k in res["cells_by_master"] if k in REGISTRY}
-        logic = sum(n for k, n in res["cells_by_master"].items() if kinds.get(k) not in ("tap", "fill"))
+        logic = sum(n for k, n in res["cells_by_master"].items() if kinds.get(k) not in ("tap", "fill", "antenna"))
         taps = sum(n for k, n in res["cells_by_master"].items() if kinds.get(k) == "tap")
         tap_area = sum(n * REGISTRY[k].make().width * T.HEIGHT / 1e6
                        for k, n in res["cells_by_master"].items() if kinds.get(k) == "tap")
@@ -54,7 +57,7 @@ def write(res: dict) -> Path:
               "Behavioural wrappers synthesised onto the kit's sg13g2_stdcell cells (3.78 um rows); "
               "Yosys may merge what our explicit instances keep (inverter pairs), so the cell mix differs. "
               "Cached in build/block/stock while the RTL does not change; not run in CI.", "",
-              "| platform | cells (no tap, fill) | taps | cell area um^2 (no tap, fill) | core area um^2 | setup WNS ns (typ, ORFS) | wire length um | ORFS s |",
+              "| platform | cells (no tap, fill, antenna diode) | taps | cell area um^2 (no tap, fill) | core area um^2 | setup WNS ns (typ, ORFS) | wire length um | ORFS s |",
               "|---|---|---|---|---|---|---|---|",
               f"| lessonfab (ours) | {logic} | {taps} | {r['cell_area_um2'] - tap_area:.0f} | {r['core_area_um2']:.0f} | "
               f"{r['setup_ws_ns']:.3f} | {r['wirelength_um']} | "
