@@ -182,7 +182,7 @@ def test_antenna_cell_views(name):
         from lessonfab.views.liberty import lib_path
         lib = lib_path(BUILD, corner).read_text()
         cell = re.search(rf"\n  cell \({name}\) \{{(.*?)\n  \}}", lib, re.S).group(1)
-        assert "function" not in cell and "dont_use : true;" in cell and "direction : \"output\"" not in cell
+        assert "function :" not in cell and "dont_use : true;" in cell and "direction : \"output\"" not in cell
         cap = float(re.search(r"capacitance : ([\d.e-]+);", cell).group(1))
         assert 1e-4 < cap < 0.05, (corner, cap)
     assert re.search(rf"module {name} \(input {pin}\);\s*endmodule", spec.verilog.read_text())

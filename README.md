@@ -61,6 +61,27 @@ package): the grader runs student code only inside it and says so in one line wh
   with CLK high, with CLK low, and held across a rising edge). In the routed block its
   RESET_B is the block input `rst_n`.
 
+## The antenna diode and the antenna check (issue 15)
+
+`antenna` (`cells/antenna.py`, kind "antenna", 2 sites): an N+ Activ under the kit's
+diode recognition layer (Recog diode), the kit's `dantenna` from the substrate to pin A,
+0.75 x 0.77 um (`cells/cdl/antenna.cdl`, hand-written; the kit's LVS compares its area
+and perimeter, a 2 % smaller schematic diode fails). Checked like every cell: kit DRC
+between taps and in the abutment array, kit LVS, Magic extraction (C only: Magic's
+extresist dies on the diode), and instead of a function check a device check at each
+corner (one dantenna from VSS to A; A at VDD blocks, A 0.8 V below VSS conducts at least
+100x more). LEF `CLASS CORE ANTENNACELL` with `ANTENNADIFFAREA` on A; Liberty without a
+function, `dont_use`/`dont_touch`, A's capacitance measured on the extraction with the
+kit's `diodes.lib`; an empty Verilog module. Our platform turns ORFS's antenna repair on
+(`SKIP_ANTENNA_REPAIR = 0`, after global and after detailed routing): OpenROAD's
+`repair_antennas` takes the LEF's ANTENNACELL macro. `make block` then runs
+`check_antennas` on the routed `6_final.def` (tech LEF + our LEF, `flow/antenna.py`) and
+records the net and pin violations and the diodes placed in `reports/block.md`; a
+violation fails the block. The count is read only from a check that completed (its
+ANT-0001/ANT-0002 lines and its return value), and `tests/test_block.py` runs the same
+check with the kit's ratios divided by 1000 to see it fail. Placed diodes are in the LVS
+schematic (the flat netlist keeps `D` devices).
+
 ## Labs
 
 - `labs/lab1/`: inv_x1 and the tap cell drawn rectangle by rectangle: handout,
