@@ -86,7 +86,12 @@ def char(cell: str, corner: str) -> dict:
         work.mkdir(parents=True, exist_ok=True)
         wrapped = work / f"{cell}_c_diode.spice"
         wrapped.write_text(f"{diode_models()}\n.include {net.resolve()}\n")
-        r = characterise(cell, wrapped.resolve(), corner, work)
+        from .char import antenna
+        from .char.characterise import measure_leakage
+        log = []   # a diode has no arc; its pin is a junction capacitor (char/antenna.py says why)
+        r = {"cell": cell, "corner": corner, "arcs": [], "log": log,
+             "leakage": measure_leakage(cell, wrapped.resolve(), CORNERS[corner], work / "leak", log),
+             "pin_caps": antenna.pin_cap(cell, wrapped.resolve(), corner, work / "pincap", log)}
     else:
         r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
     out = BUILD / "char" / corner / f"{cell}.json"
