@@ -75,7 +75,7 @@ STEPS = {"drc_batch": stages.drc_batch, "drc": stages.drc, "drc_alone": stages.d
          "constraint": stages.constraint, "ffbench": stages.ffbench, "lab3": stages.lab3,
          "kitbench": stages.kitbench, "chain": stages.chain, "latchbench": stages.latchbench,
          "latchcons": stages.latchcons, "static": stages.static,
-         "clear_constraint": stages.clear_constraint}
+         "clear_constraint": stages.clear_constraint, "pulse": stages.pulse}
 
 
 def verdict(kind: str, res: dict) -> tuple:
@@ -108,7 +108,7 @@ def verdict(kind: str, res: dict) -> tuple:
             for lv in ("high", "low")), True
     if kind == "latchcons":
         return "table written", True
-    if kind in ("constraint", "clear_constraint"):
+    if kind in ("constraint", "clear_constraint", "pulse"):
         return "table written" + (f", {len(res['retries'])} notes" if res["retries"] else ""), True
     if kind == "char":
         return "tables written" + (f", {len(res['retries'])} retries" if res["retries"] else ""), True
@@ -236,6 +236,8 @@ def main(argv=None) -> int:
             if n in lab3_cells():   # lab 3's measurements (fmax, retention) of lab 3's flip-flops
                 more += [("lab3", n, w, (n, w)) for w in ("fmax_typ", "fmax_slow", "capture250", "retention")]
             more += [("static", n, f"static_{c}", (n, c)) for c in CORNERS]
+            # the widest CLK edge, the least CLK (and clear) pulse: char/pulse.py
+            more += [("pulse", n, f"pulse_{c}", (n, c)) for c in CORNERS]
         if REGISTRY[n].kind == "latch":
             more += [("latchcons", n, f"{k}_{c}", (n, c, k)) for c in CORNERS for k in ("setup", "hold", "pulse")]
         if REGISTRY[n].has_devices:

@@ -65,6 +65,8 @@ def stage(kind: str, cell: str, tag: str) -> str:
         return f"setup/hold{c}"
     if kind == "ffbench":
         return "kit comparison benches" if cell.startswith("sg13g2_") else "flip-flop bench (ours)"
+    if kind == "pulse":
+        return f"clock limits (max CLK slew, min pulse width){c}"
     if kind == "lab3":
         return "lab 3 benches (fmax, retention)"
     if kind == "uniqueness":

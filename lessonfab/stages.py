@@ -252,3 +252,23 @@ def latchcons(cell: str, corner: str, kind: str) -> dict:
 
 
 CAPTURE_PERIOD_NS = 4.0     # 250 MHz
+
+
+def pulse(cell: str, corner: str) -> dict:
+    """A flip-flop's clock limits at one corner (char/pulse.py): the widest CLK edge it
+    captures with, its least CLK high and low pulse (and clear pulse); where the widest
+    edge lies beyond the characterised CLK slews, the clock-to-Q tables' row at that slew
+    (the clock bench, one more row) so the Liberty's tables reach its max_transition."""
+    import time
+    from .char import pulse as pl
+    t0 = time.time()
+    net = (BUILD / "pex" / cell / f"{cell}_c.spice").resolve()
+    work, log = BUILD / "char" / corner / cell / "pulse", []
+    r = pl.measure(cell, net, corner, work, log, clear_pin=REGISTRY[cell].clear)
+    bound = r["max_clk_slew"]["bound"]
+    if bound > max(sequential.clk_slews(cell)):
+        r["extra_row"] = sequential.clock_bench(cell, net, corner, work / "clock_row", log, slews=[round(bound, 4)])
+    r["log"] = log
+    out = BUILD / "char" / corner / f"{cell}.pulse.json"
+    out.write_text(json.dumps(r, indent=1))
+    return {"json": rel(out), "retries": log, "seconds": round(time.time() - t0, 1)}

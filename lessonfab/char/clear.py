@@ -22,7 +22,7 @@ from dataclasses import dataclass, field
 from ..cells import REGISTRY
 from .corners import CORNERS
 from .edges import duration, waveform
-from .sequential import PUSH_OUT, REF_OFFSET, _ports, clk_slews, constraint_slews, load_axis
+from .sequential import LIGHT_PF, LIGHT_TMAX, PUSH_OUT, REF_OFFSET, _ports, clk_slews, constraint_slews, load_axis
 from .spice import models, render, run_with_retry, session
 
 SETTLE = 1.5e-9          # after the slowest edge, before the next event
@@ -83,11 +83,13 @@ def clear_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
     t_up = t_rb + span + CLEARED            # RESET_B rises again
     tstop = t_up + span + 0.5e-9
 
-    def make(shift):
+    def make(shift, js):
         pts = []
         s0 = shift * 1e-12
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
+                if j not in js:
+                    continue
                 k = i * len(loads) + j
                 clk = waveform([(t_clk + s0, ck, v), (t_low + s0, ck, 0.0)], 0.0)
                 rb = waveform([(t_rb + s0, s * 1e-9, 0.0), (t_up + s0, s * 1e-9, v)], v)
@@ -102,8 +104,14 @@ def clear_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
                     p.meas += [f"qrbf integ i(VRB0) from={a} to={t_up}",
                                f"qrbr integ i(VRB0) from={t_up} to={tstop}"]
                 pts.append(p)
-        return _deck(cell, netlist, corner, pts, "clear arc RESET_B -> Q, RESET_B capacitance", tstop, ARC_TMAX)
-    m = run_with_retry(make, work, log)
+        light = all(loads[j] < LIGHT_PF for j in js)
+        return _deck(cell, netlist, corner, pts, "clear arc RESET_B -> Q, RESET_B capacitance", tstop,
+                     LIGHT_TMAX if light else ARC_TMAX)
+    # the lightest loads at a fine step in a deck of their own (as sequential.LIGHT_TMAX)
+    light = [j for j in range(len(loads)) if loads[j] < LIGHT_PF]
+    m = {}
+    for g, js in enumerate(x for x in (light, [j for j in range(len(loads)) if j not in light]) if x):
+        m.update(run_with_retry(lambda sh: make(sh, js), work / f"g{g}", log))
     out = {t: [[None] * len(loads) for _ in slews] for t in ("cell_fall", "fall_transition", "fall_power")}
     for i in range(len(slews)):
         for j in range(len(loads)):
@@ -111,7 +119,7 @@ def clear_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
             if (any(m.get(f"{x}_{k}") is None for x in ("cf", "tf", "ef", "q1", "q0"))
                     or m[f"q1_{k}"] < 0.95 * v or m[f"q0_{k}"] > 0.1 * v):
                 raise RuntimeError(f"{cell} {corner_name} clear arc point {k}: Q did not hold 1 and then "
-                                   f"clear; see {work}/ngspice.log")
+                                   f"clear; see {work}/g*/ngspice.log")
             out["cell_fall"][i][j] = m[f"cf_{k}"] * 1e9
             out["fall_transition"][i][j] = m[f"tf_{k}"] * 1e9
             # Q falls: its load discharges into VSS, so all VDD energy is internal

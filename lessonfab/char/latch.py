@@ -29,6 +29,10 @@ from .spice import models, render, run_with_retry, session
 
 SETTLE = 3e-9            # s after the slowest edge before the next event
 TMAX = "10p"
+# Q into 1 fF: at TMAX its 20-80 % transition moved by up to 10 % from one slew to the
+# next (cfglat_x1 fast: rise_transition fell with a slower edge); as the flip-flops' clock
+# bench (sequential.LIGHT_TMAX), loads below LIGHT_PF run at LIGHT_TMAX
+LIGHT_PF, LIGHT_TMAX = 0.005, "2p"
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294)      # enable and D slews (the flip-flops' CLK axis)
 CONSTRAINT_SLEWS_NS = (0.0186, 0.174, 0.3294)
 CONSTRAINT_LOAD = 5e-15
@@ -119,7 +123,7 @@ def _run_each(lp, netlist, corner, make_inst, n, title, work, log, tmax=None, st
     for k in range(n):
         def make(shift, k=k):
             p = make_inst(k, shift)
-            return _deck(lp, netlist, corner, [p], title, p.end, tmax, step)
+            return _deck(lp, netlist, corner, [p], title, p.end, getattr(p, "tmax", None) or tmax, step)
         m.update(run_with_retry(make, work / f"i{k}", log))
     return m
 
@@ -186,6 +190,8 @@ def timing(cell, netlist, corner_name, work: Path, log: list, slews=SLEWS_NS, lo
                        f"qeo integ i(VEN0) from={a(11)} to={a(12)}",
                        f"qec integ i(VEN0) from={a(12)} to={T[12] + step - eps}"]
         p.end = t[12] + step
+        if c < LIGHT_PF:   # outputs into the lightest load switch in ~25 ps: a finer step
+            p.tmax = LIGHT_TMAX
         return p
     m = _run_each(lp, netlist, corner, make_inst, len(points), "D and enable to Q, energy, pin capacitance",
                   work, log)

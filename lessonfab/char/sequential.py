@@ -28,6 +28,12 @@ SETTLE = 3e-9            # after the slowest edge, before the next (longer where
 SETTLED = 0.01           # Q this close to its rail (of VDD) at the end of an energy window
 SETTLE_TRIES = (SETTLE, 4 * SETTLE)
 LONG_TMAX = "20p"        # the longer period's loads are large: their Q edges are slow
+# Q into the lightest load (1 fF) switches in ~25 ps: at TMAX its 20-80 % transition moved
+# by up to 1.2 ps (5 %) from row to row against a 1 ps reference (tgff_x1 fast, measured),
+# so the tables' rise_transition fell with a slower CLK edge. Loads below LIGHT_PF run in a
+# deck of their own at LIGHT_TMAX (as characterise.py does for combinational arcs).
+LIGHT_PF = 0.005
+LIGHT_TMAX = "2p"
 CONSTRAINT_LOAD = 5e-15  # Q load while finding setup and hold
 CONSTRAINT_SETTLE = 1.5e-9
 CONSTRAINT_TMAX = "50p"  # pass/fail only needs the push-out to 1 %
@@ -66,10 +72,11 @@ def _deck(cell, netlist, corner, points, title, tstop, tmax=TMAX):
                   tmax=tmax, tstop=f"{tstop:.4e}")
 
 
-# The kit's first four slews: our flip-flop inputs take at most 0.33 ns. Measured: with a
-# 0.64 ns CLK edge at slow the single-phase tspc15_x1 no longer captures (its pass gate P1
-# and its clocked feet conduct together through the slow edge), so the Liberty states
-# max_transition 0.3294 ns on every flip-flop input and a clock tree must keep to it.
+# The kit's first four slews: the tables and constraints are characterised to 0.33 ns (an
+# issue-5 tspc15_x1 no longer captured with a 0.64 ns CLK edge at slow). The CLK pin's
+# max_transition is measured per cell and corner since issue 15 (char/pulse.py: the widest
+# CLK edge it captures with, up to the kit's 2.5074 ns), and the clock-to-Q tables get one
+# more row at it (stages.pulse); D keeps 0.3294 ns.
 CLK_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294)
 CONSTRAINT_SLEWS_NS = (0.0186, 0.174, 0.3294)             # D slew x CLK slew
 
@@ -140,28 +147,33 @@ def clock_bench(cell, netlist, corner_name, work, log, slews=None, loads=None) -
                            f"qdr integ i(VD0) from={t[0] + period / 2 + 2 * eps} to={t[1] - eps}",
                            f"qdf integ i(VD0) from={t[1] + period / 2 + 2 * eps} to={t[2] - eps}"]
             pts.append(p)
+        light = all(loads[j] < LIGHT_PF for j in js)
         return _deck(cell, netlist, corner, pts, "clock to Q, energy, pin capacitance", 4.6 * period,
-                     TMAX if settle == SETTLE else LONG_TMAX)
+                     LIGHT_TMAX if light else TMAX if settle == SETTLE else LONG_TMAX)
     m = {}
     _clock_rows(make, slews, loads, v, cell, corner_name, work, log, m)
     return _clock_tables(m, slews, loads, v, cell, corner_name, work)
 
 
 def _clock_rows(make, slews, loads, v, cell, corner_name, work, log, m):
+    light = [j for j in range(len(loads)) if loads[j] < LIGHT_PF]
+    groups = [g for g in (light, [j for j in range(len(loads)) if j not in light]) if g]
     for i, s in enumerate(slews):   # a row per deck: instances in one deck share every time step
-        js = list(range(len(loads)))
-        for n, settle in enumerate(SETTLE_TRIES):   # Q must settle within each energy window
-            r = run_with_retry(lambda shift: make(shift, i, s, settle, js), work / f"slew{i}_{n}", log)
-            m.update(r)
-            js = [j for j in js if r.get(f"qs2_{i * len(loads) + j}") is not None and (
-                abs(r[f"qs2_{i * len(loads) + j}"] - v) > SETTLED * v or abs(r[f"qs3_{i * len(loads) + j}"]) > SETTLED * v)]
-            if not js:
-                break
-            if n + 1 == len(SETTLE_TRIES):
-                raise RuntimeError(f"{cell} {corner_name} clock bench slew {s} ns: Q not settled at loads "
-                                   f"{[loads[j] for j in js]} pF after {settle * 1e9:.0f} ns; see {work}")
-            log.append(f"{cell} {corner_name} clock bench slew {s} ns: Q not settled at loads "
-                       f"{[loads[j] for j in js]} pF; again with a longer period")
+        for g, group in enumerate(groups):   # the light loads at the fine step, the rest coarser
+            js = list(group)
+            for n, settle in enumerate(SETTLE_TRIES):   # Q must settle within each energy window
+                r = run_with_retry(lambda shift: make(shift, i, s, settle, js), work / f"slew{i}_{n}" if g else
+                                   work / f"slew{i}_light_{n}", log)
+                m.update(r)
+                js = [j for j in js if r.get(f"qs2_{i * len(loads) + j}") is not None and (
+                    abs(r[f"qs2_{i * len(loads) + j}"] - v) > SETTLED * v or abs(r[f"qs3_{i * len(loads) + j}"]) > SETTLED * v)]
+                if not js:
+                    break
+                if n + 1 == len(SETTLE_TRIES):
+                    raise RuntimeError(f"{cell} {corner_name} clock bench slew {s} ns: Q not settled at loads "
+                                       f"{[loads[j] for j in js]} pF after {settle * 1e9:.0f} ns; see {work}")
+                log.append(f"{cell} {corner_name} clock bench slew {s} ns: Q not settled at loads "
+                           f"{[loads[j] for j in js]} pF; again with a longer period")
 
 
 def _clock_tables(m, slews, loads, v, cell, corner_name, work) -> dict:

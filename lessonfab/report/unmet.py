@@ -17,7 +17,8 @@ OUT = ROOT / "reports" / "unmet.md"
 # modules that state targets (add yours: one function, targets())
 PROVIDERS = ("lessonfab.report.lab2", "lessonfab.report.lab3", "lessonfab.grade.timing", "lessonfab.report.lab4",
              "lessonfab.report.lab5", "lessonfab.report.montecarlo",
-             "lessonfab.report.dfr", "lessonfab.report.logic", "lessonfab.cost", "lessonfab.flow.lab6report")
+             "lessonfab.report.dfr", "lessonfab.report.logic", "lessonfab.cost", "lessonfab.flow.lab6report",
+             "lessonfab.report.clocklimits")
 
 
 @dataclass(frozen=True)

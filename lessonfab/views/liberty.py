@@ -118,6 +118,11 @@ def seq_view(view: dict, spec, char: dict) -> dict:
                "clock": p == clk, "constraints": [], "max_transition": fmt(max(slews))}
         if p == clk:
             pin.update(idle_rise=fmt(cb["clk_power_idle"]["rise"]), idle_fall=fmt(cb["clk_power_idle"]["fall"]))
+            # the widest CLK edge it captures with, and its least high and low pulse (char/pulse.py)
+            pin["max_transition"] = fmt(char["pulse"]["max_clk_slew"]["bound"])
+            mp = char["pulse"]["min_pulse"]
+            pin["mpw"] = {"index": row(mp["slews"]), "tables": [("rise_constraint", row(mp["high"])),
+                                                                 ("fall_constraint", row(mp["low"]))]}
         else:
             for kind in ("setup", "hold"):
                 pin["constraints"].append({"type": f"{kind}_rising",
@@ -125,11 +130,15 @@ def seq_view(view: dict, spec, char: dict) -> dict:
                                            "rise_constraint": [row(r) for r in char[f"{kind}_rise"]],
                                            "fall_constraint": [row(r) for r in char[f"{kind}_fall"]]})
         view["inputs"].append(pin)
+    extra = char["pulse"].get("extra_row")   # the clock bench's row at the widest CLK edge, beyond slews
+    tabs = {t: cb[t] + (extra[t] if extra else []) for t in DELAY_TABLES + ("rise_power", "fall_power")}
+    if extra:
+        slews, own = tuple(slews) + tuple(extra["slews"]), True
     arc = {"pin": clk, "sense": "non_unate", "type": "rising_edge", "delay_template": "CLK_DELAY_4x5",
            "power_template": "CLK_POWER_4x5", "index_1": row(slews) if own else None,
            "index_2": row(loads) if own else None,
-           "tables": [(t, [row(r) for r in cb[t]]) for t in DELAY_TABLES],
-           "power": [(t, [row(r) for r in cb[t]]) for t in ("rise_power", "fall_power")]}
+           "tables": [(t, [row(r) for r in tabs[t]]) for t in DELAY_TABLES],
+           "power": [(t, [row(r) for r in tabs[t]]) for t in ("rise_power", "fall_power")]}
     view["outputs"].append({"name": q, "function": "IQ", "arcs": [arc], "max_load": fmt(max(loads))})
     if spec.clear:
         clear_view(view, spec, char, cons)
@@ -145,6 +154,8 @@ def clear_view(view: dict, spec, char: dict, cons) -> None:
     view["inputs"].append({
         "name": spec.clear, "cap": fmt((c["rise"] + c["fall"]) / 2), "rise": fmt(c["rise"]), "fall": fmt(c["fall"]),
         "clock": False, "max_transition": fmt(max(cb["slews"])),
+        "mpw": {"index": row(char["pulse"]["min_pulse"]["clear_slews"]),
+                "tables": [("fall_constraint", row(char["pulse"]["min_pulse"]["clear"]))]},   # the clear pulse (low)
         "constraints": [{"type": f"{kind}_rising", "index": idx, "rise_constraint": [row(r) for r in char[kind]]}
                         for kind in ("recovery", "removal")]})
     own = (tuple(cb["slews"]), tuple(cb["loads"])) != (CLK_SLEWS_NS, LOADS_PF)
@@ -177,8 +188,8 @@ def latch_view(view: dict, spec, char: dict) -> dict:
                "clock": p == en, "constraints": [], "max_transition": fmt(max(tim["slews"]))}
         if p == en:
             pin.update(idle_rise=fmt(tim["en_idle_pj"]["open"]), idle_fall=fmt(tim["en_idle_pj"]["close"]))
-            pin["mpw"] = {"index": row(cons["slews"]),
-                          "values": row(max(a, b) for a, b in zip(cons["pulse_rise"], cons["pulse_fall"]))}
+            pin["mpw"] = {"index": row(cons["slews"]), "tables": [
+                ("rise_constraint", row(max(a, b) for a, b in zip(cons["pulse_rise"], cons["pulse_fall"])))]}
         else:
             for kind in ("setup", "hold"):
                 pin["constraints"].append({"type": f"{kind}_falling", "index": row(cons["slews"]) if own_cons else None,
@@ -220,6 +231,7 @@ def write(corner_name: str, char_dir: Path, out: Path) -> Path:
         if char and spec.kind == "seq":   # flip-flops: setup/hold tables in their own files
             char["static"] = static.liberty_states(static.load(char_dir.parent, name, corner_name))
             char["dont_use_why"] = dont_use_why(name, char_dir.parent)
+            char["pulse"] = json.loads((char_dir / corner_name / f"{name}.pulse.json").read_text())
             for kind in ("setup", "hold"):
                 for edge in ("rise", "fall"):
                     t = char_dir / corner_name / f"{name}.{kind}_{edge}.json"

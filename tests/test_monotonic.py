@@ -1,0 +1,52 @@
+"""Input-slew monotonicity of every NLDM delay and transition table in the three built
+Liberty files (issue 15; lessonfab/verify/monotonic.py states the measured noise: at most
+0.89 % of a value against the same bench at a 1 ps step, taken as 1 %; a drop of more than
+2 % to the next slower input slew fails unless the 1 ps reference reproduces both values
+within 1 %, i.e. the drop is the cell's own)."""
+import pytest
+
+from lessonfab import build
+from lessonfab.char.corners import CORNERS
+from lessonfab.verify import monotonic
+from lessonfab.views import liberty
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_tables_do_not_fall_with_input_slew(manifest, corner, tmp_path):
+    text = liberty.lib_path(build.BUILD, corner).read_text()
+    assert len(monotonic.tables(text)) > 100      # every cell's tables were read
+    bad = monotonic.check(text, corner, build.BUILD, tmp_path)
+    assert not bad, "\n".join(bad)
+
+
+def _damage(text: str, cell: str, related: str, table: str, factor: float) -> str:
+    """text with the first value of the third row of cell's first `table` under related_pin
+    `related` replaced by the second row's scaled by factor (< 1: a value that falls with a
+    slower input)."""
+    i = text.index(f"\n  cell ({cell}) {{")
+    j = text.index(f'related_pin : "{related}"', i)
+    k = text.index(f"{table} (", j)
+    start = text.index('"', text.index("values", k))
+    rows_end = text.index(");", start)
+    rows = text[start:rows_end].split("\n")
+    n = [r for r in range(len(rows)) if '"' in rows[r]][2]
+    prev = rows[n - 1].strip().strip(",\\ ").strip('"').split(", ")
+    vals = rows[n].strip().strip(",\\ ").strip('"').split(", ")
+    vals[0] = f"{float(prev[0]) * factor:.6g}"
+    new = '"' + ", ".join(vals) + '"'
+    rows[n] = rows[n].replace(rows[n].strip().rstrip(",\\ ").rstrip(), new)
+    return text[:start] + "\n".join(rows) + text[rows_end:]
+
+
+def test_a_damaged_table_is_caught(manifest, tmp_path):
+    """A clock-to-Q value 5 % below the faster slew's (a bench without a fine-step reference)
+    and an inverter's delay value 5 % below the faster slew's (re-simulated: the reference
+    disagrees) both fail."""
+    text = liberty.lib_path(build.BUILD, "typ").read_text()
+    assert not [d for d in monotonic.drops(text) if d[0]["cell"] in ("tgff_x1", "inv_x1")]
+    ff = _damage(text, "tgff_x1", "CLK", "cell_rise", 0.95)
+    bad = monotonic.check(ff, "typ", build.BUILD, tmp_path / "ff")
+    assert any(b.startswith("tgff_x1 CLK->Q rising_edge cell_rise") for b in bad), bad
+    inv = _damage(text, "inv_x1", "A", "cell_fall", 0.95)
+    bad = monotonic.check(inv, "typ", build.BUILD, tmp_path / "inv")
+    assert any(b.startswith("inv_x1 A->Y combinational cell_fall") and "1 ps reference" in b for b in bad), bad
