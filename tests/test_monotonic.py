@@ -1,8 +1,8 @@
 """Input-slew monotonicity of every NLDM delay and transition table in the three built
 Liberty files (issue 15; lessonfab/verify/monotonic.py states the measured noise: at most
-0.89 % of a value against the same bench at a 1 ps step, taken as 1 %; a drop of more than
-2 % to the next slower input slew fails unless the 1 ps reference reproduces both values
-within 1 %, i.e. the drop is the cell's own)."""
+0.51 % of a value against the same bench at a 1 ps step, taken as 0.6 %; a drop of more
+than 1.2 % to the next slower input slew fails unless the 1 ps reference reproduces both
+values within 0.6 %, i.e. the drop is the cell's own)."""
 import pytest
 
 from lessonfab import build
@@ -39,14 +39,16 @@ def _damage(text: str, cell: str, related: str, table: str, factor: float) -> st
 
 
 def test_a_damaged_table_is_caught(manifest, tmp_path):
-    """A clock-to-Q value 5 % below the faster slew's (a bench without a fine-step reference)
-    and an inverter's delay value 5 % below the faster slew's (re-simulated: the reference
-    disagrees) both fail."""
+    """A value 5 % below its faster neighbour fails: in tgffr_x1's clear arc (a bench
+    without the fine-step reference) at once, in an inverter's delay table because the
+    1 ps reference of its bench disagrees."""
     text = liberty.lib_path(build.BUILD, "typ").read_text()
-    assert not [d for d in monotonic.drops(text) if d[0]["cell"] in ("tgff_x1", "inv_x1")]
-    ff = _damage(text, "tgff_x1", "CLK", "cell_rise", 0.95)
+    assert not [d for d in monotonic.drops(text) if d[0]["cell"] in ("tgffr_x1", "inv_x1")
+                and d[0]["related"] in ("RESET_B", "A")]
+    ff = _damage(text, "tgffr_x1", "RESET_B", "cell_fall", 0.95)
     bad = monotonic.check(ff, "typ", build.BUILD, tmp_path / "ff")
-    assert any(b.startswith("tgff_x1 CLK->Q rising_edge cell_rise") for b in bad), bad
+    assert any(b.startswith("tgffr_x1 RESET_B->Q clear cell_fall") and "no fine-step reference" in b
+               for b in bad), bad
     inv = _damage(text, "inv_x1", "A", "cell_fall", 0.95)
     bad = monotonic.check(inv, "typ", build.BUILD, tmp_path / "inv")
     assert any(b.startswith("inv_x1 A->Y combinational cell_fall") and "1 ps reference" in b for b in bad), bad

@@ -27,8 +27,10 @@ from .spice import models, render, run_with_retry
 from .tables import LOADS_PF, SLEWS_NS
 
 T0 = 0.2e-9           # first edge start, s
-TMAX_PS = (4, 20)    # largest time step: slew/125 within these bounds (4 ps at the fastest input
-                     # edges; 20 ps at 2.5 ns moved the delays and transitions by < 0.8 %, measured)
+TMAX_PS = (2, 20)    # largest time step: slew/125 within these bounds (2 ps at the fastest input
+                     # edges; 20 ps at 2.5 ns moved the delays and transitions by < 0.8 %, measured).
+                     # At 4 ps mux2_x1's 16 ps transition into 1 fF (fast) was 2.2 % off a 1 ps
+                     # reference and fell with a slower input (issue 15); at 2 ps 0.4 %
 # The step a row needs is set by its fastest output edge, the one into the smallest load
 # (1 fF): loads from LOADED_PF up run in a deck of their own at a step of slew/50 within
 # LOADED_TMAX_PS. Measured against a 1 ps step on xor2_x1 (typ), inv_x1 (slow) and nand2_x1

@@ -228,36 +228,42 @@ def _least(passes, floor: float, cell, what, work) -> tuple:
 def min_pulses(cell, netlist, corner_name, work: Path, log: list, slews=None, clear_pin=None) -> dict:
     """{'slews', 'high', 'low' (ns per CLK slew), 'clear_slews', 'clear' (RESET_B low, ns),
     'probes'} (see the module's doc)."""
-    corner = CORNERS[corner_name]
-    v = corner.vdd
     slews = list(slews or constraint_slews(cell))
     out = {"slews": slews, "high": [], "low": [], "probes": 0, "resolution_ns": PULSE_RESOLUTION}
 
-    def ff_pass(high, s):
-        def passes(w, d):
-            m = run_with_retry(lambda sh: _pulse_deck(cell, netlist, corner, high, s, w, sh), d, log)
-            q = [m.get(f"qp{k}") for k in range(3)]
-            return all(x is not None for x in q) and q[0] <= MARGIN * v and q[1] >= (1 - MARGIN) * v \
-                and q[2] <= MARGIN * v
-        return passes
     for s in slews:
         for kind, high in (("high", True), ("low", False)):
-            w, n = _least(ff_pass(high, s), _floor(s), cell, f"{corner_name} {kind} CLK pulse at {s} ns",
-                          work / f"{kind}_{s}")
+            w, n = _least(lambda w, d: pulse_passes(cell, netlist, corner_name, high, s, w, d, log), _floor(s), cell,
+                          f"{corner_name} {kind} CLK pulse at {s} ns", work / f"{kind}_{s}")
             out[kind].append(w)
             out["probes"] += n
     if clear_pin:
         out["clear_slews"], out["clear"] = slews, []
         for s in slews:
-            def passes(w, d, s=s):
-                m = run_with_retry(lambda sh: _clear_deck(cell, netlist, corner, s, w, sh), d, log)
-                q = [m.get(f"qp{k}") for k in range(4)]
-                return all(x is not None for x in q) and q[0] >= (1 - MARGIN) * v and q[1] <= MARGIN * v \
-                    and q[2] >= (1 - MARGIN) * v and q[3] <= MARGIN * v
-            w, n = _least(passes, _floor(s), cell, f"{corner_name} {clear_pin} pulse at {s} ns", work / f"clear_{s}")
+            w, n = _least(lambda w, d: clear_passes(cell, netlist, corner_name, s, w, d, log), _floor(s), cell,
+                          f"{corner_name} {clear_pin} pulse at {s} ns", work / f"clear_{s}")
             out["clear"].append(w)
             out["probes"] += n
     return out
+
+
+def pulse_passes(cell, netlist, corner_name, high: bool, slew_ns, w_ns, work: Path, log: list) -> bool:
+    """One probe: do two CLK pulses of width w_ns capture 1 and then 0?"""
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    m = run_with_retry(lambda sh: _pulse_deck(cell, netlist, corner, high, slew_ns, w_ns, sh), work, log)
+    q = [m.get(f"qp{k}") for k in range(3)]
+    return all(x is not None for x in q) and q[0] <= MARGIN * v and q[1] >= (1 - MARGIN) * v and q[2] <= MARGIN * v
+
+
+def clear_passes(cell, netlist, corner_name, slew_ns, w_ns, work: Path, log: list) -> bool:
+    """One probe: does a clear pulse of width w_ns clear Q = 1 with CLK high and with CLK low?"""
+    corner = CORNERS[corner_name]
+    v = corner.vdd
+    m = run_with_retry(lambda sh: _clear_deck(cell, netlist, corner, slew_ns, w_ns, sh), work, log)
+    q = [m.get(f"qp{k}") for k in range(4)]
+    return all(x is not None for x in q) and q[0] >= (1 - MARGIN) * v and q[1] <= MARGIN * v \
+        and q[2] >= (1 - MARGIN) * v and q[3] <= MARGIN * v
 
 
 def measure(cell, netlist, corner_name, work: Path, log: list, clear_pin=None) -> dict:

@@ -33,5 +33,5 @@ def targets() -> list:
             kit = kit_clk_max_transition(c)
             b = measured(n, c)["max_clk_slew"]["bound"]
             out.append(Target(f"{n} CLK max_transition (widest CLK edge it captures with) / {KIT_FF}'s",
-                              f">= {kit:g} ns", f"{b:.4g} ns", c, b >= kit, "issue 15, README"))
+                              f">= {kit:g} ns", f"{b:g} ns", c, b >= kit, "issue 15, README"))
     return out

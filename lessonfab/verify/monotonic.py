@@ -9,11 +9,12 @@ exactly such drops (issue 15: 1 fF columns of the flip-flop and latch benches, u
 10 %, gone at a 1 ps step; char/sequential.py LIGHT_TMAX).
 
 NOISE (relative, per value): the largest difference measured between a production bench
-and the same bench at a 1 ps largest step (the fine-step reference), over tgff_x1 (clock
-bench, fast, 3 slews x 2 loads: 0.42 % at 0.0234 pF, 0.16 % at 1 fF with LIGHT_TMAX),
-nand2_x2 (fast, A, 3 slews, 1 fF: 0.34 %), xor2_x1 (typ, A, 3 slews x 2 loads: 0.51 %) and
-mux2_x1 (typ, S, 1 fF: 0.89 %, its transition at 0.0186 ns): 0.89 %, rounded up to
-NOISE = 1 %. Two neighbours each off by NOISE: a drop beyond DROP = 2 x NOISE fails.
+and the same bench at a 1 ps largest step (the fine-step reference): tgff_x1's clock bench
+(fast, 3 slews x 2 loads) 0.42 % at 0.0234 pF (10 ps step) and 0.16 % at 1 fF (LIGHT_TMAX
+2 ps); nand2_x2 (fast, A, 3 slews, 1 fF) 0.34 %; xor2_x1 (typ, A, 3 slews x 2 loads) 0.51 %;
+mux2_x1 (fast, S, 1 fF) 0.40 % at the 2 ps step combinational rows now take (2.2 % at the
+former 4 ps: this test found it). NOISE = 0.6 %, above the largest; two neighbours each
+off by NOISE: a drop beyond DROP = 2 x NOISE fails.
 
 Some drops are the cell's own and the fine-step reference reproduces them (measured, issue
 15): a gate whose switching threshold lies above VDD/2 (nand2_x2 A at fast: 0.684 V of
@@ -21,15 +22,15 @@ Some drops are the cell's own and the fine-step reference reproduces them (measu
 delay into 1 fF falls between 1.263 and 2.507 ns input slew (0.0508 -> 0.0365 ns, at 1 ps
 step as at the production step); xor2_x1's X rise transition falls 4 % from 0.0186 to
 0.174 ns at 1 fF (typ) at both steps. So a drop beyond DROP in a combinational or
-three-state arc of a logic cell is re-simulated with the fine-step reference (reference() below, the same
+three-state arc of a logic cell, or in a flip-flop's clock arc, is re-simulated with the fine-step reference (reference() below, the same
 bench with a 1 ps largest step, those two slews and that load): it passes only when both
 table values agree with the reference within NOISE, i.e. the table is what the cell does.
-A drop in any other table (clock, clear, latch: benches without that reference here) fails.
+A drop in any other table (clear, latch: benches without that reference here) fails.
 """
 import re
 from pathlib import Path
 
-NOISE = 0.01
+NOISE = 0.006
 DROP = 2 * NOISE
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 REFERENCE_TYPES = ("combinational", "three_state_enable")
@@ -95,11 +96,16 @@ def reference(d, corner: str, build: Path, work: Path) -> tuple:
     cell = t["cell"]
     net = (build / "pex" / cell / f"{cell}_c.spice").resolve()
     slews, loads = (t["index_1"][i - 1], t["index_1"][i]), (t["index_2"][j],)
-    keep = ch.row_tmax, tristate.row_tmax
+    from ..char import sequential as sq
+    keep = ch.row_tmax, tristate.row_tmax, sq.TMAX, sq.LIGHT_TMAX, sq.LONG_TMAX
     ch.row_tmax = tristate.row_tmax = lambda s, loaded=False: REFERENCE_TMAX
+    sq.TMAX = sq.LIGHT_TMAX = sq.LONG_TMAX = REFERENCE_TMAX
     try:
         log = []
-        if t["type"] == "three_state_enable":
+        if t["type"] == "rising_edge":   # a flip-flop's clock bench
+            r = sq.clock_bench(cell, net, corner, work, log, slews=slews, loads=loads)
+            vals = [r[t["table"]][k][0] for k in (0, 1)]
+        elif t["type"] == "three_state_enable":
             r = tristate.measure_tristate(cell, net, CORNERS[corner], work, log, slews=slews, loads=loads)["enable"]
             vals = [r[t["table"]][k][0] for k in (0, 1)]
         else:
@@ -109,15 +115,17 @@ def reference(d, corner: str, build: Path, work: Path) -> tuple:
                    for n, a in enumerate(mine)]
             vals = [max(r[t["table"]][k][0] for r in res) for k in (0, 1)]   # unconditional: the worse sense
     finally:
-        ch.row_tmax, tristate.row_tmax = keep
+        ch.row_tmax, tristate.row_tmax, sq.TMAX, sq.LIGHT_TMAX, sq.LONG_TMAX = keep
     return tuple(vals)
 
 
 def has_reference(t: dict) -> bool:
-    """Tables of a logic cell's arcs (char/characterise.py, char/tristate.py) have the
-    fine-step reference; a latch's D -> Q (timing_type combinational too) does not."""
+    """Tables of a logic cell's arcs (char/characterise.py, char/tristate.py) and of a
+    flip-flop's clock arc (char/sequential.py clock_bench) have the fine-step reference; a
+    latch's and the clear arc's do not."""
     from ..cells import REGISTRY
-    return t["type"] in REFERENCE_TYPES and REGISTRY[t["cell"]].kind == "logic"
+    kind = REGISTRY[t["cell"]].kind
+    return (t["type"] in REFERENCE_TYPES and kind == "logic") or (t["type"] == "rising_edge" and kind == "seq")
 
 
 def check(text: str, corner: str, build: Path, work: Path) -> list:

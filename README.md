@@ -61,6 +61,70 @@ package): the grader runs student code only inside it and says so in one line wh
   with CLK high, with CLK low, and held across a rising edge). In the routed block its
   RESET_B is the block input `rst_n`.
 
+## Clock limits and table monotonicity (issue 15)
+
+`lessonfab/char/pulse.py`, one main-job stage `pulse` per flip-flop and corner (every probe
+in one ngspice session, one flip-flop per probe, on the C-only extraction):
+- **CLK max_transition** = the widest CLK edge (20-80 %, tanh) the cell still captures with:
+  eight edges of that slew, D toggling in the middle of each high phase so four rising
+  edges capture 0, 1, 0, 1 while D differs from Q in every phase; Q read before every edge
+  (within 10 % of its rail). The kit's value (2.5074 ns, `sg13g2_dfrbpq_1` in the kit's
+  Liberty) is probed first, then a log bisection to 2 % below a failure, and every kit
+  index slew between the characterised range and the bound is probed too (pass/fail is
+  not assumed monotone). Measured: tgff_x1, tspc15_x1, lrff_x1 and tgffr_x1 all capture
+  with 2.5074 ns edges at typ, slow and fast (and at 0.6408 and 1.263 ns; lrff_x1 also at
+  0.3294 ns), so every CLK pin states 2.5074 ns and no row enters `reports/unmet.md`
+  (`lessonfab/report/clocklimits.py` is its provider: a flip-flop below the kit's value at
+  a corner is a row). The issue-5 note that tspc15_x1 fails at 0.64 ns (slow) no longer
+  holds for today's cell (the clock bench captures at 0.64 and 2.5 ns too).
+- **Tables beyond 0.3294 ns**: linear extrapolation of the clock-to-Q table from its last
+  two rows overstates the delay at 2.5 ns (tgff_x1 typ, 0.0234 pF: 1.066 vs 0.700 ns
+  measured), which is optimistic for hold. So the clock bench runs one more row at the
+  bound and the clock-to-Q, transition and power tables end at it (index_1 per cell);
+  the capture bench's own clock-to-Q at the bound agrees with that row within 0.2 %
+  (0.7005 vs 0.6997 ns). Setup/hold and recovery/removal stay characterised to 0.3294 ns
+  CLK slew (0.174 ns for lrff_x1): beyond it an STA tool extrapolates them (not measured;
+  what the capture bench shows is capture with D settled 1 ns + a whole edge from CLK).
+  D keeps max_transition 0.3294 ns.
+- **min_pulse_width** on CLK (rise_constraint: high pulse, fall_constraint: low pulse)
+  and on RESET_B (fall_constraint, the clear pulse, cleared with CLK high and with CLK
+  low): two pulses of width w (50 % to 50 %) must capture 1 and then 0 (clear Q = 1 twice);
+  bisection to 1 ps, never below the pulse whose tanh edges do not overlap (4.35 x the
+  slew, as cfglat_x1's write pulse); index: the constraint slews and the bound. Measured at
+  0.0186 ns (high / low, ns): tgff_x1 0.161/0.113 typ, 0.258/0.179 slow, 0.105/0.081 fast;
+  tspc15_x1 0.173/0.425, 0.285/0.872, 0.119/0.193; lrff_x1 0.219/0.457, 0.357/0.948,
+  0.152/0.204; tgffr_x1 0.173/0.128, 0.278/0.205, 0.112/0.084, its clear pulse 0.108,
+  0.161, 0.081. At 0.174 ns and wider the floor passes (0.758 ns at 0.174) except
+  tspc15_x1's low pulse at slow (1.049 ns) and lrff_x1 (its table at 0.0966 ns: 0.421 ns
+  and up). OpenSTA extrapolates the table below 0.0186 ns (an ideal clock asks tgff_x1
+  for 0.089 ns high at typ): propagate the clock for this check.
+- **Cost** (2 cores): the `pulse` stage 884 CPU s for 12 jobs (50-104 s each; the extra
+  clock row at 2.5 ns is about a third), and the 1 fF loads below at a 2 ps step +210 CPU s
+  on the 15 flip-flop and latch characterisation jobs (724 -> 934): +1094 CPU s on a main
+  job of 6476 CPU s.
+
+**Input-slew monotonicity** (`tests/test_monotonic.py`, `lessonfab/verify/monotonic.py`):
+every cell_rise/cell_fall/rise_transition/fall_transition table of the three built
+Liberty files; a value that falls to the next slower input slew by more than twice the
+bench's noise fails. Noise, measured as the largest difference between a production
+bench and the same bench at a 1 ps largest step: 0.51 % (xor2_x1 typ; tgff_x1's clock
+bench 0.42 %, mux2_x1 0.40 %, nand2_x2 0.34 %), taken as 0.6 %: a drop beyond 1.2 % fails.
+Bench bugs it found, fixed: the flip-flop clock bench, the latch bench and the clear bench
+ran the 1 fF load at a 10 ps step, and Q's ~25 ps edge put its 20-80 % transition up to
+1.2 ps off (tgff_x1 fast: 0.02499, 0.02391, 0.02449 ns against 0.02378 ns flat at 1 ps;
+cfglat_x1 fell 10 % at fast): loads below 5 fF now run in a deck of their own at 2 ps
+(0.16 % from the reference); the combinational rows took at least a 4 ps step, 2.2 % off
+on mux2_x1's 16 ps transition into 1 fF at fast, now 2 ps (0.40 %). Drops the 1 ps
+reference reproduces within the noise are the cell's own and pass only then (the test
+re-simulates each one): nand2_x1/x2, inv_x2/x4 and sbtbuf_x2 EN into 1 fF at fast fall
+5-28 % from 1.263 to 2.507 ns input slew (nand2_x2's switching threshold is 0.684 V of
+1.32 V, DC sweep: a slow falling input reaches it before 50 %), xor2_x1's X transition into
+1 fF falls 2-4 % from 0.0186 to 0.174 ns, tgffr_x1's Q rise transition into 1 fF 2-4 % from
+0.3294 to 2.507 ns CLK slew. A table damaged 5 % below its faster neighbour (tgffr_x1's
+clear arc, an inverter delay) is caught. Internal-power and constraint tables are not
+checked: power falls from 0.0186 to 0.174 ns by up to 16 % on the inverters (not
+investigated), and setup/hold may fall with slew.
+
 ## Labs
 
 - `labs/lab1/`: inv_x1 and the tap cell drawn rectangle by rectangle: handout,
