@@ -18,7 +18,7 @@ OUT = ROOT / "reports" / "unmet.md"
 PROVIDERS = ("lessonfab.report.lab2", "lessonfab.report.lab3", "lessonfab.grade.timing", "lessonfab.report.lab4",
              "lessonfab.report.lab5", "lessonfab.report.montecarlo",
              "lessonfab.report.dfr", "lessonfab.report.logic", "lessonfab.cost", "lessonfab.flow.lab6report",
-             "lessonfab.views.access")
+             "lessonfab.views.access", "lessonfab.report.clocklimits")
 
 
 @dataclass(frozen=True)
