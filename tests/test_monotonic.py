@@ -1,8 +1,8 @@
 """Input-slew monotonicity of every NLDM delay and transition table in the three built
 Liberty files (issue 15; lessonfab/verify/monotonic.py states the measured noise: at most
-0.51 % of a value against the same bench at a 1 ps step, taken as 0.6 %; a drop of more
-than 1.2 % to the next slower input slew fails unless the 1 ps reference reproduces both
-values within 0.6 %, i.e. the drop is the cell's own)."""
+0.67 % of a value against the same bench at a 1 ps step, taken as 0.7 %; a drop of more
+than 1.4 % to the next slower input slew fails unless the 1 ps reference reproduces both
+values within 0.7 %, i.e. the drop is the cell's own)."""
 import pytest
 
 from lessonfab import build
@@ -24,7 +24,7 @@ def _damage(text: str, cell: str, related: str, table: str, factor: float) -> st
     `related` replaced by the second row's scaled by factor (< 1: a value that falls with a
     slower input)."""
     i = text.index(f"\n  cell ({cell}) {{")
-    j = text.index(f'related_pin : "{related}"', i)
+    j = text.index(f'related_pin : "{related}";\n        timing_sense', i)   # an arc on an output pin
     k = text.index(f"{table} (", j)
     start = text.index('"', text.index("values", k))
     rows_end = text.index(");", start)
@@ -46,9 +46,9 @@ def test_a_damaged_table_is_caught(manifest, tmp_path):
     assert not [d for d in monotonic.drops(text) if d[0]["cell"] in ("tgffr_x1", "inv_x1")
                 and d[0]["related"] in ("RESET_B", "A")]
     ff = _damage(text, "tgffr_x1", "RESET_B", "cell_fall", 0.95)
-    bad = monotonic.check(ff, "typ", build.BUILD, tmp_path / "ff")
+    bad = monotonic.check(ff, "typ", build.BUILD, tmp_path / "ff", select=lambda t: t["related"] == "RESET_B")
     assert any(b.startswith("tgffr_x1 RESET_B->Q clear cell_fall") and "no fine-step reference" in b
                for b in bad), bad
     inv = _damage(text, "inv_x1", "A", "cell_fall", 0.95)
-    bad = monotonic.check(inv, "typ", build.BUILD, tmp_path / "inv")
+    bad = monotonic.check(inv, "typ", build.BUILD, tmp_path / "inv", select=lambda t: t["cell"] == "inv_x1")
     assert any(b.startswith("inv_x1 A->Y combinational cell_fall") and "1 ps reference" in b for b in bad), bad

@@ -13,8 +13,10 @@ and the same bench at a 1 ps largest step (the fine-step reference): tgff_x1's c
 (fast, 3 slews x 2 loads) 0.42 % at 0.0234 pF (10 ps step) and 0.16 % at 1 fF (LIGHT_TMAX
 2 ps); nand2_x2 (fast, A, 3 slews, 1 fF) 0.34 %; xor2_x1 (typ, A, 3 slews x 2 loads) 0.51 %;
 mux2_x1 (fast, S, 1 fF) 0.40 % at the 2 ps step combinational rows now take (2.2 % at the
-former 4 ps: this test found it). NOISE = 0.6 %, above the largest; two neighbours each
-off by NOISE: a drop beyond DROP = 2 x NOISE fails.
+former 4 ps: this test found it); sbtbuf_x2's enable arc (fast, 1 fF, 2.507 ns input slew,
+20 ps step) 0.67 %, the largest (found by this test too: 0.0849659 ns in the table, 0.0855357
+ns at 1 ps). NOISE = 0.7 %, above the largest; two neighbours each off by NOISE: a drop
+beyond DROP = 2 x NOISE fails.
 
 Some drops are the cell's own and the fine-step reference reproduces them (measured, issue
 15): a gate whose switching threshold lies above VDD/2 (nand2_x2 A at fast: 0.684 V of
@@ -30,7 +32,7 @@ A drop in any other table (clear, latch: benches without that reference here) fa
 import re
 from pathlib import Path
 
-NOISE = 0.006
+NOISE = 0.007
 DROP = 2 * NOISE
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 REFERENCE_TYPES = ("combinational", "three_state_enable")
@@ -128,10 +130,11 @@ def has_reference(t: dict) -> bool:
     return (t["type"] in REFERENCE_TYPES and kind == "logic") or (t["type"] == "rising_edge" and kind == "seq")
 
 
-def check(text: str, corner: str, build: Path, work: Path) -> list:
-    """Messages for every drop beyond DROP that is not the cell's own (see the module's doc)."""
+def check(text: str, corner: str, build: Path, work: Path, select=None) -> list:
+    """Messages for every drop beyond DROP that is not the cell's own (see the module's doc);
+    select(table) -> bool limits it to some tables."""
     bad = []
-    for n, d in enumerate(drops(text)):
+    for n, d in enumerate(x for x in drops(text) if select is None or select(x[0])):
         t, _, _, a, b = d
         if not has_reference(t):
             bad.append(describe(d) + ": no fine-step reference for this bench")

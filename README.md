@@ -107,8 +107,9 @@ in one ngspice session, one flip-flop per probe, on the C-only extraction):
 every cell_rise/cell_fall/rise_transition/fall_transition table of the three built
 Liberty files; a value that falls to the next slower input slew by more than twice the
 bench's noise fails. Noise, measured as the largest difference between a production
-bench and the same bench at a 1 ps largest step: 0.51 % (xor2_x1 typ; tgff_x1's clock
-bench 0.42 %, mux2_x1 0.40 %, nand2_x2 0.34 %), taken as 0.6 %: a drop beyond 1.2 % fails.
+bench and the same bench at a 1 ps largest step: 0.67 % (sbtbuf_x2's enable arc into 1 fF
+at 2.507 ns, fast; xor2_x1 0.51 %, tgff_x1's clock bench 0.42 %, mux2_x1 0.40 %, nand2_x2
+0.34 %), taken as 0.7 %: a drop beyond 1.4 % fails.
 Bench bugs it found, fixed: the flip-flop clock bench, the latch bench and the clear bench
 ran the 1 fF load at a 10 ps step, and Q's ~25 ps edge put its 20-80 % transition up to
 1.2 ps off (tgff_x1 fast: 0.02499, 0.02391, 0.02449 ns against 0.02378 ns flat at 1 ps;
