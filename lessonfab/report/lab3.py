@@ -29,7 +29,9 @@ ROWS = (("transistors (extracted layout)", "total", "{}"), ("gates on CLK (extra
         ("total at 250 MHz, D activity 0.5, fJ", "active_total_fj", "{:.1f}"),
         ("static power, mean of states after 100 us, pW", "leakage_pw", "{:.0f}"),
         ("static current, worst state, nA", "static_max_na", "{:.2f}"), ("highest clock captured GHz", "fmax", "{:.2f}"),
-        ("slowest CLK edge characterised ns", "max_clk_slew", "{}"), ("largest Q load characterised pF", "max_load", "{}"))
+        ("slowest CLK edge characterised (setup/hold) ns", "max_clk_slew", "{}"),
+        ("widest CLK edge it captures with (measured, max_transition) ns", "clk_bound", "{:g}"),
+        ("largest Q load characterised pF", "max_load", "{}"))
 
 
 def _json(path):
@@ -46,6 +48,7 @@ def column(cell: str, corner: str) -> dict:
     v.update(extracted_census(cell))
     v["fmax"] = _json(BUILD / "lab3" / f"{cell}_fmax_{corner}.json")["ghz"]
     v["max_clk_slew"], v["max_load"] = max(clk_slews(cell)), max(load_axis(cell))
+    v["clk_bound"] = _json(BUILD / "char" / corner / f"{cell}.pulse.json")["max_clk_slew"]["bound"]
     # the VDD pin's energy leaves out what the clock's driver spends charging CLK's gates:
     # a single-phase cell puts its clock on gates, a two-phase one on its own inverters
     v["clk_drive_fj"] = v["clk_cap_ff"] * SPICE_CORNERS[corner].vdd ** 2
@@ -115,9 +118,10 @@ def write() -> None:
              "clock-to-Q pushed out by 10 %. Highest clock: a seeded 24-bit pattern with D moving a quarter "
              "period after each rising edge, every sample of Q within 10 % of its rail. Device counts come "
              "from the kit's LVS extraction of the layout, not from the schematic. The last two rows are "
-             "the ranges each cell is characterised over (its Liberty's max_transition on CLK and "
-             "max_capacitance on Q): beyond them the single-phase cells fail, measured (see "
-             "lessonfab/cells/__init__.py). Energy per cycle is drawn from the cell's VDD pin; the rows "
+             "the ranges each cell is characterised over and the widest CLK edge it was measured to capture "
+             "with (its Liberty's CLK max_transition, lessonfab/char/pulse.py; the clock-to-Q table has a row "
+             "there, setup/hold stop at the characterised edge) and its max_capacitance on Q: beyond that load "
+             "the single-phase cells fail, measured (see lessonfab/cells/__init__.py). Energy per cycle is drawn from the cell's VDD pin; the rows "
              "after it add what the clock's driver spends on the CLK pin (C_CLK x VDD^2), so that cells "
              "clocking gates directly and cells with their own clock inverters compare fairly. "
              "Static power and current come from the static-current bench (lessonfab/char/static.py): "
