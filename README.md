@@ -99,9 +99,13 @@ in one ngspice session, one flip-flop per probe, on the C-only extraction):
   and up). OpenSTA extrapolates the table below 0.0186 ns (an ideal clock asks tgff_x1
   for 0.089 ns high at typ): propagate the clock for this check.
 - **Cost** (2 cores): the `pulse` stage 884 CPU s for 12 jobs (50-104 s each; the extra
-  clock row at 2.5 ns is about a third), and the 1 fF loads below at a 2 ps step +210 CPU s
-  on the 15 flip-flop and latch characterisation jobs (724 -> 934): +1094 CPU s on a main
-  job of 6476 CPU s.
+  clock row at 2.5 ns is about a third). The 1 fF loads at a 2 ps step (below) cost
+  +15 CPU s per flip-flop and corner on the clock bench (tgff_x1 fast, same machine:
+  36.5 -> 51.9 s); the 15 flip-flop and latch characterisation jobs took 934 CPU s here
+  against 724 s in the 8-core main build. The combinational 2 ps rows did not show:
+  1162 CPU s for the 54 logic jobs here against 1275 s there. So about +1.1 k CPU s on a
+  main job of 6476 CPU s, and the tests below about +185 CPU s (most of it re-simulating
+  the drops at 1 ps: fast 111 s, typ 61 s).
 
 **Input-slew monotonicity** (`tests/test_monotonic.py`, `lessonfab/verify/monotonic.py`):
 every cell_rise/cell_fall/rise_transition/fall_transition table of the three built
