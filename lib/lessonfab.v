@@ -6,7 +6,7 @@ module inv_x1 (input A, output Y);
   assign Y = ~A;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Y) = (0.115:0.157:0.212, 0.109:0.144:0.196);
+    (A => Y) = (0.115:0.158:0.213, 0.110:0.144:0.197);
   endspecify
 endmodule
 
@@ -15,7 +15,7 @@ module inv_x2 (input A, output Y);
   assign Y = ~A;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Y) = (0.080:0.111:0.149, 0.078:0.104:0.140);
+    (A => Y) = (0.080:0.111:0.150, 0.078:0.104:0.141);
   endspecify
 endmodule
 
@@ -24,7 +24,7 @@ module buf_x2 (input A, output X);
   assign X = A;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => X) = (0.125:0.172:0.242, 0.129:0.180:0.253);
+    (A => X) = (0.125:0.172:0.243, 0.130:0.181:0.254);
   endspecify
 endmodule
 
@@ -45,7 +45,7 @@ module tgff_x1 (input CLK, input D, output reg Q);
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
     (posedge CLK => (Q +: D)) = (0.250:0.364:0.556, 0.249:0.365:0.551);
     $setup(D, posedge CLK, 0.053:0.068:0.089);
-    $hold(posedge CLK, D, 0.071:0.101:0.145);
+    $hold(posedge CLK, D, 0.071:0.101:0.146);
   endspecify
 endmodule
 
@@ -66,7 +66,7 @@ module lrff_x1 (input CLK, input D, output reg Q);
   specify
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
     (posedge CLK => (Q +: D)) = (0.275:0.375:0.559, 0.303:0.428:0.651);
-    $setup(D, posedge CLK, 0.319:0.535:0.960);
+    $setup(D, posedge CLK, 0.319:0.535:0.962);
     $hold(posedge CLK, D, 0.000:0.000:0.000);
   endspecify
 endmodule
@@ -77,7 +77,7 @@ module cfgmux2_x1 (input A0, input A1, input S, input SN, output X);
   assign X = (S === ~SN) ? (S ? A1 : A0) : 1'bx;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A0 => X) = (0.165:0.238:0.347, 0.157:0.223:0.323);
+    (A0 => X) = (0.165:0.239:0.347, 0.157:0.223:0.324);
     (A1 => X) = (0.164:0.237:0.345, 0.157:0.222:0.322);
   endspecify
 endmodule
@@ -89,10 +89,10 @@ module cfgmux4_x1 (input A0, input A1, input A2, input A3, input S0, input S0N, 
   assign X = (S0 === ~S0N && S1 === ~S1N) ? (S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)) : 1'bx;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A0 => X) = (0.219:0.322:0.479, 0.199:0.281:0.414);
-    (A1 => X) = (0.219:0.321:0.477, 0.199:0.281:0.413);
+    (A0 => X) = (0.220:0.322:0.479, 0.200:0.282:0.415);
+    (A1 => X) = (0.219:0.321:0.478, 0.199:0.281:0.414);
     (A2 => X) = (0.215:0.314:0.466, 0.196:0.276:0.406);
-    (A3 => X) = (0.216:0.315:0.467, 0.196:0.277:0.406);
+    (A3 => X) = (0.216:0.315:0.467, 0.197:0.277:0.406);
   endspecify
 endmodule
 
@@ -102,7 +102,7 @@ module sbtbuf_x2 (input A, input EN, output Z);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
     (A => Z) = (0.134:0.199:0.298, 0.136:0.202:0.305);
-    (EN => Z) = (0.135:0.201:0.302, 0.142:0.212:0.324, 0.164:0.202:0.253, 0.135:0.201:0.302, 0.132:0.156:0.181, 0.142:0.212:0.324);
+    (EN => Z) = (0.135:0.201:0.302, 0.143:0.213:0.325, 0.164:0.203:0.254, 0.135:0.201:0.302, 0.132:0.156:0.181, 0.143:0.213:0.325);
   endspecify
 endmodule
 
@@ -131,13 +131,13 @@ module tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
     else Q <= D;
   specify
     // (fast:typ:slow) ns; clock-to-Q at CLK slew 0.174 ns, load 0.0234 pF; setup/hold at D and CLK slew 0.174 ns
-    (posedge CLK => (Q +: D)) = (0.293:0.428:0.666, 0.265:0.392:0.597);
+    (posedge CLK => (Q +: D)) = (0.293:0.429:0.667, 0.266:0.393:0.598);
     $setup(D, posedge CLK, 0.062:0.080:0.107);
     $hold(posedge CLK, D, 0.072:0.105:0.151);
     // clear: RESET_B falling to Q at RESET_B slew 0.174 ns; recovery/removal at 0.174 ns
     (negedge RESET_B => (Q +: 1'b0)) = (0.190:0.268:0.385, 0.190:0.268:0.385);
     $recovery(posedge RESET_B, posedge CLK, 0.007:0.000:0.000);
-    $removal(posedge RESET_B, posedge CLK, 0.041:0.077:0.124);
+    $removal(posedge RESET_B, posedge CLK, 0.043:0.077:0.124);
   endspecify
 endmodule
 
@@ -157,7 +157,7 @@ module nor2_x1 (input A, input B, output Y);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
     (A => Y) = (0.166:0.235:0.333, 0.111:0.146:0.200);
-    (B => Y) = (0.156:0.229:0.333, 0.115:0.151:0.205);
+    (B => Y) = (0.156:0.229:0.333, 0.115:0.151:0.206);
   endspecify
 endmodule
 
@@ -166,9 +166,9 @@ module aoi21_x1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 & A2) | B1);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A1 => Y) = (0.162:0.238:0.348, 0.158:0.208:0.298);
-    (A2 => Y) = (0.168:0.247:0.360, 0.149:0.203:0.299);
-    (B1 => Y) = (0.166:0.236:0.335, 0.112:0.147:0.201);
+    (A1 => Y) = (0.162:0.239:0.350, 0.158:0.209:0.299);
+    (A2 => Y) = (0.168:0.247:0.361, 0.150:0.204:0.300);
+    (B1 => Y) = (0.167:0.237:0.335, 0.112:0.147:0.201);
   endspecify
 endmodule
 
@@ -188,8 +188,8 @@ module nand2_x2 (input A, input B, output Y);
   assign Y = ~(A & B);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Y) = (0.085:0.118:0.160, 0.109:0.144:0.201);
-    (B => Y) = (0.089:0.123:0.165, 0.103:0.141:0.202);
+    (A => Y) = (0.085:0.119:0.161, 0.109:0.144:0.202);
+    (B => Y) = (0.089:0.123:0.166, 0.103:0.141:0.202);
   endspecify
 endmodule
 
@@ -198,8 +198,8 @@ module nor2_x2 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => Y) = (0.108:0.158:0.227, 0.087:0.115:0.155);
-    (B => Y) = (0.114:0.161:0.222, 0.081:0.108:0.146);
+    (A => Y) = (0.108:0.159:0.227, 0.087:0.115:0.155);
+    (B => Y) = (0.114:0.161:0.223, 0.081:0.108:0.146);
   endspecify
 endmodule
 
@@ -208,8 +208,8 @@ module xor2_x1 (input A, input B, output X);
   assign X = A ^ B;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    if (B == 1'b0) (A => X) = (0.190:0.284:0.427, 0.148:0.219:0.327);
-    if (B == 1'b1) (A => X) = (0.178:0.263:0.387, 0.153:0.201:0.287);
+    if (B == 1'b0) (A => X) = (0.190:0.285:0.428, 0.148:0.219:0.327);
+    if (B == 1'b1) (A => X) = (0.178:0.264:0.387, 0.153:0.201:0.287);
     if (A == 1'b0) (B => X) = (0.180:0.272:0.410, 0.153:0.220:0.322);
     if (A == 1'b1) (B => X) = (0.184:0.272:0.399, 0.144:0.196:0.287);
   endspecify
@@ -220,9 +220,9 @@ module xnor2_x1 (input A, input B, output Y);
   assign Y = ~(A ^ B);
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    if (B == 1'b1) (A => Y) = (0.139:0.201:0.298, 0.159:0.226:0.339);
+    if (B == 1'b1) (A => Y) = (0.140:0.202:0.299, 0.159:0.226:0.339);
     if (B == 1'b0) (A => Y) = (0.179:0.255:0.363, 0.142:0.194:0.285);
-    if (A == 1'b1) (B => Y) = (0.141:0.200:0.292, 0.150:0.216:0.327);
+    if (A == 1'b1) (B => Y) = (0.142:0.200:0.292, 0.151:0.216:0.327);
     if (A == 1'b0) (B => Y) = (0.169:0.249:0.365, 0.148:0.202:0.298);
   endspecify
 endmodule
@@ -232,10 +232,10 @@ module mux2_x1 (input A0, input A1, input S, output X);
   assign X = S ? A1 : A0;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A0 => X) = (0.163:0.227:0.331, 0.148:0.214:0.315);
+    (A0 => X) = (0.164:0.228:0.332, 0.148:0.215:0.316);
     (A1 => X) = (0.141:0.200:0.293, 0.133:0.191:0.279);
     if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.139:0.202:0.299, 0.152:0.218:0.318);
-    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.172:0.251:0.379, 0.173:0.255:0.386);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.172:0.252:0.380, 0.173:0.256:0.387);
   endspecify
 endmodule
 
@@ -262,12 +262,16 @@ module buf_x8 (input A, output X);
   assign X = A;
   specify
     // (fast:typ:slow) ns at input slew 0.174 ns, load 0.0234 pF
-    (A => X) = (0.097:0.131:0.179, 0.100:0.139:0.191);
+    (A => X) = (0.097:0.131:0.180, 0.100:0.139:0.191);
   endspecify
 endmodule
 
 // tap: no logic (rails and wells only)
 module tap ();
+endmodule
+
+// antenna: an antenna diode on A; no logic (A is an input that drives nothing)
+module antenna (input A);
 endmodule
 
 // fill1: no logic (rails and wells only)

@@ -7,13 +7,13 @@ Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracte
 | quantity | tgff_x1 (ours) | sg13g2_dfrbpq_1 (our bench) | sg13g2_dfrbpq_1 (kit Liberty) | sg13g2_dfrbp_1 (our bench) | sg13g2_dfrbp_1 (kit Liberty) |
 |---|---|---|---|---|---|
 | area um^2 | 33.87 | 48.99 | 48.99 | 52.62 | 52.62 |
-| clock-to-Q rise ns | 0.3633 | 0.2972 | 0.2852 | 0.3347 | 0.3124 |
+| clock-to-Q rise ns | 0.3634 | 0.2972 | 0.2852 | 0.3347 | 0.3124 |
 | clock-to-Q fall ns | 0.3644 | 0.2962 | 0.2721 | 0.3163 | 0.2870 |
 | setup D rise ns | 0.0059 | 0.2056 | 0.1389 | 0.2020 | 0.1383 |
 | setup D fall ns | 0.0671 | 0.1859 | 0.1291 | 0.1882 | 0.1316 |
-| hold D rise ns | -0.0077 | -0.0651 | -0.0843 | -0.0617 | -0.0813 |
-| hold D fall ns | 0.1003 | -0.0754 | -0.0516 | -0.0535 | -0.0499 |
-| CLK capacitance fF | 2.53 | 2.54 | 2.77 | 2.54 | 2.80 |
+| hold D rise ns | -0.0075 | -0.0651 | -0.0843 | -0.0617 | -0.0813 |
+| hold D fall ns | 0.1005 | -0.0754 | -0.0516 | -0.0535 | -0.0499 |
+| CLK capacitance fF | 2.54 | 2.54 | 2.77 | 2.54 | 2.80 |
 | energy/cycle, D idle, fJ | 19.2 | 26.4 | - | 26.4 | - |
 | energy/cycle, D activity 0.5, fJ | 30.2 | 45.0 | - | 47.2 | - |
 | static power, mean of states after 100 us, pW | 263 | 505 | 511 | 565 | 567 |
@@ -24,13 +24,13 @@ Measured with one bench (lessonfab/report/ffcompare.py) on Magic C-only extracte
 | quantity | tgff_x1 (ours) | sg13g2_dfrbpq_1 (our bench) | sg13g2_dfrbpq_1 (kit Liberty) | sg13g2_dfrbp_1 (our bench) | sg13g2_dfrbp_1 (kit Liberty) |
 |---|---|---|---|---|---|
 | area um^2 | 33.87 | 48.99 | 48.99 | 52.62 | 52.62 |
-| clock-to-Q rise ns | 0.5555 | 0.4430 | 0.4223 | 0.5005 | 0.4636 |
+| clock-to-Q rise ns | 0.5556 | 0.4430 | 0.4223 | 0.5005 | 0.4636 |
 | clock-to-Q fall ns | 0.5505 | 0.4498 | 0.4090 | 0.4823 | 0.4323 |
-| setup D rise ns | 0.0003 | 0.3296 | 0.2225 | 0.3260 | 0.2214 |
-| setup D fall ns | 0.0883 | 0.2913 | 0.1957 | 0.2945 | 0.1993 |
+| setup D rise ns | -0.0005 | 0.3296 | 0.2225 | 0.3260 | 0.2214 |
+| setup D fall ns | 0.0880 | 0.2913 | 0.1957 | 0.2945 | 0.1993 |
 | hold D rise ns | -0.0046 | -0.0799 | -0.1305 | -0.0741 | -0.1247 |
-| hold D fall ns | 0.1448 | -0.0744 | -0.0668 | -0.0462 | -0.0641 |
-| CLK capacitance fF | 2.41 | 2.43 | 2.59 | 2.43 | 2.61 |
+| hold D fall ns | 0.1453 | -0.0744 | -0.0668 | -0.0462 | -0.0641 |
+| CLK capacitance fF | 2.42 | 2.43 | 2.59 | 2.43 | 2.61 |
 | energy/cycle, D idle, fJ | 15.5 | 21.3 | - | 21.3 | - |
 | energy/cycle, D activity 0.5, fJ | 24.4 | 36.2 | - | 37.9 | - |
 | static power, mean of states after 100 us, pW | 1372 | 2485 | 2384 | 2789 | 2634 |

@@ -9,18 +9,18 @@ Every number below is measured by the main job on Magic C-only extracted netlist
 | transistors (extracted layout) | 15 | 19 | 22 |
 | gates on CLK (extracted layout) | 4 | 3 | 2 |
 | area um^2 | 29.03 | 32.26 | 33.87 |
-| clock-to-Q rise ns | 0.3635 | 0.3743 | 0.3633 |
-| clock-to-Q fall ns | 0.3251 | 0.4279 | 0.3644 |
-| setup D rise ns | 0.2889 | 0.2759 | 0.0059 |
-| setup D fall ns | 0.5152 | 0.5340 | 0.0671 |
-| hold D rise ns | 0.0436 | -0.3632 | -0.0077 |
-| hold D fall ns | -0.2476 | -0.2690 | 0.1003 |
-| CLK capacitance fF | 7.47 | 5.90 | 2.53 |
+| clock-to-Q rise ns | 0.3635 | 0.3744 | 0.3634 |
+| clock-to-Q fall ns | 0.3253 | 0.4280 | 0.3644 |
+| setup D rise ns | 0.2890 | 0.2759 | 0.0059 |
+| setup D fall ns | 0.5153 | 0.5347 | 0.0671 |
+| hold D rise ns | 0.0433 | -0.3644 | -0.0075 |
+| hold D fall ns | -0.2478 | -0.2686 | 0.1005 |
+| CLK capacitance fF | 7.47 | 5.92 | 2.54 |
 | energy/cycle at 250 MHz, D idle, fJ | -0.0 | 0.0 | 19.2 |
 | energy/cycle at 250 MHz, D activity 0.5, fJ | 11.6 | 15.4 | 30.2 |
-| CLK driver's energy/cycle (C_CLK x VDD^2), fJ | 10.8 | 8.5 | 3.6 |
+| CLK driver's energy/cycle (C_CLK x VDD^2), fJ | 10.8 | 8.5 | 3.7 |
 | total at 250 MHz, D idle, fJ | 10.8 | 8.5 | 22.9 |
-| total at 250 MHz, D activity 0.5, fJ | 22.3 | 23.9 | 33.9 |
+| total at 250 MHz, D activity 0.5, fJ | 22.4 | 24.0 | 33.9 |
 | static power, mean of states after 100 us, pW | 156 | 206 | 263 |
 | static current, worst state, nA | 0.25 | 0.27 | 0.25 |
 | highest clock captured GHz | 0.91 | 0.77 | 0.81 |
@@ -34,13 +34,13 @@ Every number below is measured by the main job on Magic C-only extracted netlist
 | transistors (extracted layout) | 15 | 19 | 22 |
 | gates on CLK (extracted layout) | 4 | 3 | 2 |
 | area um^2 | 29.03 | 32.26 | 33.87 |
-| clock-to-Q rise ns | 0.5285 | 0.5590 | 0.5555 |
-| clock-to-Q fall ns | 0.4901 | 0.6504 | 0.5505 |
-| setup D rise ns | 0.3677 | 0.3188 | 0.0003 |
-| setup D fall ns | 0.9383 | 0.9595 | 0.0883 |
-| hold D rise ns | 0.0580 | -0.1638 | -0.0046 |
-| hold D fall ns | -0.2758 | -0.2962 | 0.1448 |
-| CLK capacitance fF | 7.13 | 5.64 | 2.41 |
+| clock-to-Q rise ns | 0.5285 | 0.5590 | 0.5556 |
+| clock-to-Q fall ns | 0.4905 | 0.6505 | 0.5505 |
+| setup D rise ns | 0.3677 | 0.3189 | -0.0005 |
+| setup D fall ns | 0.9384 | 0.9610 | 0.0880 |
+| hold D rise ns | 0.0578 | -0.1671 | -0.0046 |
+| hold D fall ns | -0.2758 | -0.2959 | 0.1453 |
+| CLK capacitance fF | 7.13 | 5.66 | 2.42 |
 | energy/cycle at 250 MHz, D idle, fJ | 0.0 | 0.0 | 15.5 |
 | energy/cycle at 250 MHz, D activity 0.5, fJ | 9.4 | 12.6 | 24.4 |
 | CLK driver's energy/cycle (C_CLK x VDD^2), fJ | 8.3 | 6.6 | 2.8 |
@@ -60,14 +60,14 @@ The worst of the two holds (1 us, 100 us) and of the ways of reaching each state
 
 | state | tspc15_x1 nA | lrff_x1 nA | tgff_x1 nA | sg13g2_dfrbpq_1 nA | tspc15_x1 pW | lrff_x1 pW | tgff_x1 pW | sg13g2_dfrbpq_1 pW |
 |---|---|---|---|---|---|---|---|---|
-| !CLK & !D & !Q | 0.0927 (lost) | 0.158 | 0.217 | 0.346 | 111 | 190 | 260 | 448 |
-| !CLK & D & !Q | 0.0932 (lost) | 0.144 | 0.252 | 0.441 | 185 | 250 | 348 | 608 |
-| CLK & !D & !Q | 0.135 | 0.158 | 0.24 | 0.366 | 173 | 207 | 299 | 498 |
+| !CLK & !D & !Q | 0.0926 (lost) | 0.158 | 0.217 | 0.346 | 111 | 190 | 260 | 448 |
+| !CLK & D & !Q | 0.0933 (lost) | 0.144 | 0.251 | 0.441 | 185 | 250 | 347 | 608 |
+| CLK & !D & !Q | 0.135 | 0.159 | 0.24 | 0.366 | 173 | 208 | 299 | 498 |
 | CLK & D & !Q | 0.135 | 0.158 | 0.24 | 0.428 | 284 | 319 | 338 | 584 |
-| !CLK & !D & Q | 0.101 | 0.156 | 0.236 | 0.49 | 121 | 187 | 283 | 667 |
+| !CLK & !D & Q | 0.101 | 0.155 | 0.236 | 0.49 | 121 | 187 | 283 | 667 |
 | !CLK & D & Q | 0.0666 | 0.117 | 0.181 | 0.396 | 152 | 218 | 238 | 521 |
 | CLK & !D & Q | 0.246 | 0.266 | 0.232 | 0.394 | 305 | 325 | 290 | 532 |
-| CLK & D & Q | 0.151 | 0.171 | 0.199 | 0.393 | 188 | 208 | 250 | 543 |
+| CLK & D & Q | 0.151 | 0.171 | 0.199 | 0.393 | 188 | 209 | 250 | 543 |
 
 ### slow (mos_ss, 1.08 V, 125 C)
 

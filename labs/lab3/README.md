@@ -121,8 +121,8 @@ Measured by `make` after extraction (CLK slew 0.174 ns, Q load 0.0234 pF for clo
 |---|---|---|---|
 | area um^2 | 29.03 | 32.26 | 33.87 |
 | static current, worst state, typ / slow nA | 0.25 / 1.63 | 0.27 / 1.73 | 0.25 / 1.54 |
-| clock-to-Q rise / fall, typ ns | 0.363 / 0.325 | 0.374 / 0.428 | 0.363 / 0.364 |
-| clock-to-Q rise / fall, slow ns | 0.528 / 0.490 | 0.559 / 0.650 | 0.555 / 0.550 |
+| clock-to-Q rise / fall, typ ns | 0.364 / 0.325 | 0.374 / 0.428 | 0.363 / 0.364 |
+| clock-to-Q rise / fall, slow ns | 0.529 / 0.491 | 0.559 / 0.651 | 0.556 / 0.551 |
 | highest clock captured, typ / slow GHz | 0.91 / 0.54 | 0.77 / 0.51 | 0.81 / 0.65 |
 | states kept with the clock stopped 1 ms (slow) | 3 of 4 | 4 of 4 | 4 of 4 |
 <!-- END GENERATED: lab 3 figures -->
