@@ -232,7 +232,10 @@ def wrappers(behavioural: bool) -> str:
             L.append(f"  {n} u (" + ", ".join(f".{p}({p})" for _, p in pins(n)) + ");")
         elif s.kind == "seq" and s.clear:
             c, d, q = s.seq
-            L.append(f"  always @(posedge {c} or negedge {s.clear}) {q} <= !{s.clear} ? 1'b0 : {d};")
+            # if/else on the clear: Yosys's proc_arst recognises an asynchronous reset only in
+            # that form (a ?: fails synthesis with "Multiple edge sensitive events")
+            L.append(f"  always @(posedge {c} or negedge {s.clear})\n    if (!{s.clear}) {q} <= 1'b0;\n"
+                     f"    else {q} <= {d};")
         elif s.kind == "seq":
             c, d, q = s.seq
             L.append(f"  always @(posedge {c}) {q} <= {d};")

@@ -33,7 +33,9 @@ module lf_sbtbuf_x2 (input A, input EN, output Z);
   assign Z = (~EN) ? 1'bz : (A);
 endmodule
 module lf_tgffr_x1 (input CLK, input D, input RESET_B, output reg Q);
-  always @(posedge CLK or negedge RESET_B) Q <= !RESET_B ? 1'b0 : D;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else Q <= D;
 endmodule
 module lf_nand2_x1 (input A, input B, output Y);
   assign Y = ~(A&B);

@@ -6,32 +6,48 @@
 
 | cell | kind | count |
 |---|---|---|
-| fill1 | fill | 112 |
-| fill2 | fill | 1463 |
-| buf_x2 | logic | 72 |
-| inv_x1 | logic | 37 |
-| inv_x2 | logic | 42 |
+| fill1 | fill | 191 |
+| fill2 | fill | 2298 |
+| aoi21_x1 | logic | 8 |
+| buf_x2 | logic | 66 |
+| buf_x4 | logic | 43 |
+| buf_x8 | logic | 1 |
+| cfgmux2_x1 | logic | 1 |
+| cfgmux4_x1 | logic | 1 |
+| inv_x1 | logic | 16 |
+| inv_x2 | logic | 12 |
+| inv_x4 | logic | 20 |
+| mux2_x1 | logic | 8 |
+| nand2_x1 | logic | 8 |
+| nand2_x2 | logic | 8 |
+| nor2_x1 | logic | 8 |
+| nor2_x2 | logic | 8 |
+| oai21_x1 | logic | 8 |
+| sbtbuf_x2 | logic | 1 |
+| xnor2_x1 | logic | 8 |
+| xor2_x1 | logic | 8 |
 | lrff_x1 | seq | 38 |
 | tgff_x1 | seq | 38 |
+| tgffr_x1 | seq | 38 |
 | tspc15_x1 | seq | 38 |
-| tap | tap | 135 |
-| tiehi | tie | 3 |
-| tielo | tie | 3 |
+| tap | tap | 196 |
+| tiehi | tie | 48 |
+| tielo | tie | 63 |
 
 ## Area and wiring
 
 | core area um^2 | die area um^2 | cell area um^2 (no fill) | utilisation | wire length um | router DRC |
 |---|---|---|---|---|---|
-| 9915 | 18805 | 5016 | 50.6 % | 3229 | 0 |
+| 16609 | 27473 | 8888 | 53.5 % | 5566 | 0 |
 
 Taps: largest tap-to-tap distance in a row 38.88 um (limit 39.84 um from LU.a/LU.b), every row begins and ends with a tap: yes.
 
 ## Timing (OpenSTA, routed netlist + SPEF)
 
-| corner | setup WNS ns | setup TNS ns | hold WNS ns | hold TNS ns | unconstrained | unmapped | tgff_x1 clock-to-Q ns (min-max, n) | tspc15_x1 clock-to-Q ns (min-max, n) | lrff_x1 clock-to-Q ns (min-max, n) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 2.077 | 0.000 | 0.089 | 0.000 | 0 | 0 | 0.248-0.274 (38) | 0.213-0.265 (38) | 0.399-0.446 (38) |
-| slow | 1.541 | 0.000 | 0.160 | 0.000 | 0 | 0 | 0.406-0.445 (38) | 0.349-0.425 (38) | 0.640-0.709 (38) |
+| corner | setup WNS ns | setup TNS ns | hold WNS ns | hold TNS ns | unconstrained | unmapped | tgff_x1 clock-to-Q ns (min-max, n) | tspc15_x1 clock-to-Q ns (min-max, n) | lrff_x1 clock-to-Q ns (min-max, n) | tgffr_x1 clock-to-Q ns (min-max, n) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.520 | 0.000 | 0.147 | 0.000 | 0 | 0 | 0.254-0.300 (38) | 0.226-0.318 (38) | 0.276-0.348 (38) | 0.303-0.377 (38) |
+| slow | 1.227 | 0.000 | 0.237 | 0.000 | 0 | 0 | 0.414-0.489 (38) | 0.376-0.521 (38) | 0.455-0.552 (38) | 0.498-0.614 (38) |
 
 ## Sign-off
 
@@ -39,38 +55,41 @@ Taps: largest tap-to-tap distance in a row 38.88 um (limit 39.84 um from LU.a/LU
 |---|---|
 | DRC errors (full deck, no density) | 0 |
 | LVS | match |
-| RTL simulation | PASS 951 checks |
-| routed-netlist simulation (lib/lessonfab.v) | PASS 951 checks |
+| antenna violations (OpenROAD check_antennas on 6_final.def: nets, pins) | 0, 0 |
+| antenna diodes placed by repair_antennas (antenna) | 0 |
+| RTL simulation | PASS 1514 checks |
+| routed-netlist simulation (lib/lessonfab.v) | PASS 1514 checks |
 | registered row cells missing | none |
 
 ## Run time per stage (s)
 
 | stage | s |
 |---|---|
-| platform | 0.7 |
-| ORFS synth | 2.5 |
-| ORFS floorplan | 4.3 |
-| ORFS place | 5.9 |
-| ORFS cts | 2.4 |
-| ORFS route | 143.1 |
-| ORFS finish | 8.0 |
-| write_cdl | 0.2 |
-| DRC | 35.7 |
-| LVS | 6.2 |
+| platform | 6.2 |
+| ORFS synth | 2.7 |
+| ORFS floorplan | 4.9 |
+| ORFS place | 6.5 |
+| ORFS cts | 2.8 |
+| ORFS route | 32.3 |
+| ORFS finish | 10.1 |
+| check_antennas | 0.5 |
+| write_cdl | 0.1 |
+| DRC | 43.7 |
+| LVS | 9.1 |
 | STA typ | 0.1 |
 | STA slow | 0.1 |
 | sim RTL | 0.0 |
-| sim routed netlist | 0.0 |
-| stock ORFS | 62.6 |
-| total | 272.3 |
+| sim routed netlist | 0.1 |
+| stock ORFS | 91.0 |
+| total | 211.2 |
 
 ## For scale: the same RTL through the stock ihp-sg13g2 platform
 
 Behavioural wrappers synthesised onto the kit's sg13g2_stdcell cells (3.78 um rows); Yosys may merge what our explicit instances keep (inverter pairs), so the cell mix differs. Cached in build/block/stock while the RTL does not change; not run in CI.
 
-| platform | cells (no tap, fill) | taps | cell area um^2 (no tap, fill) | core area um^2 | setup WNS ns (typ, ORFS) | wire length um | ORFS s |
+| platform | cells (no tap, fill, antenna diode) | taps | cell area um^2 (no tap, fill) | core area um^2 | setup WNS ns (typ, ORFS) | wire length um | ORFS s |
 |---|---|---|---|---|---|---|---|
-| lessonfab (ours) | 271 | 135 | 4363 | 9915 | 2.077 | 3229 | 166 |
-| ihp-sg13g2 (stock) | 306 | 0 | 6496 | 13118 | 2.412 | 3109 | 62 |
+| lessonfab (ours) | 496 | 196 | 7940 | 16609 | 1.520 | 5566 | 59 |
+| ihp-sg13g2 (stock) | 395 | 0 | 8578 | 16903 | 1.880 | 5348 | 90 |
 
-Stock cells: sg13g2_buf_1 28, sg13g2_buf_4 1, sg13g2_buf_8 16, sg13g2_dfrbpq_1 96, sg13g2_inv_2 63, sg13g2_tiehi 99, sg13g2_tielo 3.
+Stock cells: sg13g2_buf_1 46, sg13g2_buf_4 33, sg13g2_buf_8 16, sg13g2_dfrbpq_1 125, sg13g2_inv_1 3, sg13g2_inv_2 76, sg13g2_tiehi 92, sg13g2_tielo 4.

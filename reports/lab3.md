@@ -1,6 +1,6 @@
 # Lab 3: single-phase flip-flops beside tgff_x1, after extraction
 
-Every number below is measured by the main job on Magic C-only extracted netlists (lessonfab/report/ffcompare.py for timing, energy and leakage; lessonfab/char/capture.py for the highest clock and the clock stop). CLK and D slew 0.174 ns (20-80 %), Q load 0.0234 pF for clock-to-Q, 5 fF for setup/hold, energy and the capture benches. Setup/hold criterion: clock-to-Q pushed out by 10 %. Highest clock: a seeded 24-bit pattern with D moving a quarter period after each rising edge, every sample of Q within 10 % of its rail. Device counts come from the kit's LVS extraction of the layout, not from the schematic. The last two rows are the ranges each cell is characterised over (its Liberty's max_transition on CLK and max_capacitance on Q): beyond them the single-phase cells fail, measured (see lessonfab/cells/__init__.py). Energy per cycle is drawn from the cell's VDD pin; the rows after it add what the clock's driver spends on the CLK pin (C_CLK x VDD^2), so that cells clocking gates directly and cells with their own clock inverters compare fairly. Static power and current come from the static-current bench (lessonfab/char/static.py): each (CLK, D, Q) state reached by a capture sequence (the opposite value stored first, D moving 2 ns before the capturing edge, then to its final value while CLK is high or after it fell), held 1 us and 100 us; current is the VDD pin's (nA), power that of every source (pW); the Liberty's leakage_power per state is the power after 100 us.
+Every number below is measured by the main job on Magic C-only extracted netlists (lessonfab/report/ffcompare.py for timing, energy and leakage; lessonfab/char/capture.py for the highest clock and the clock stop). CLK and D slew 0.174 ns (20-80 %), Q load 0.0234 pF for clock-to-Q, 5 fF for setup/hold, energy and the capture benches. Setup/hold criterion: clock-to-Q pushed out by 10 %. Highest clock: a seeded 24-bit pattern with D moving a quarter period after each rising edge, every sample of Q within 10 % of its rail. Device counts come from the kit's LVS extraction of the layout, not from the schematic. The last two rows are the ranges each cell is characterised over and the widest CLK edge it was measured to capture with (its Liberty's CLK max_transition, lessonfab/char/pulse.py; the clock-to-Q table has a row there, setup/hold stop at the characterised edge) and its max_capacitance on Q: beyond that load the single-phase cells fail, measured (see lessonfab/cells/__init__.py). Energy per cycle is drawn from the cell's VDD pin; the rows after it add what the clock's driver spends on the CLK pin (C_CLK x VDD^2), so that cells clocking gates directly and cells with their own clock inverters compare fairly. Static power and current come from the static-current bench (lessonfab/char/static.py): each (CLK, D, Q) state reached by a capture sequence (the opposite value stored first, D moving 2 ns before the capturing edge, then to its final value while CLK is high or after it fell), held 1 us and 100 us; current is the VDD pin's (nA), power that of every source (pW); the Liberty's leakage_power per state is the power after 100 us.
 
 ## typ
 
@@ -24,7 +24,8 @@ Every number below is measured by the main job on Magic C-only extracted netlist
 | static power, mean of states after 100 us, pW | 156 | 206 | 263 |
 | static current, worst state, nA | 0.25 | 0.27 | 0.25 |
 | highest clock captured GHz | 0.91 | 0.77 | 0.81 |
-| slowest CLK edge characterised ns | 0.3294 | 0.174 | 0.3294 |
+| slowest CLK edge characterised (setup/hold) ns | 0.3294 | 0.174 | 0.3294 |
+| widest CLK edge it captures with (measured, max_transition) ns | 2.5074 | 2.5074 | 2.5074 |
 | largest Q load characterised pF | 0.0648 | 0.3 | 0.3 |
 
 ## slow
@@ -49,7 +50,8 @@ Every number below is measured by the main job on Magic C-only extracted netlist
 | static power, mean of states after 100 us, pW | 950 | 1136 | 1372 |
 | static current, worst state, nA | 1.63 | 1.73 | 1.54 |
 | highest clock captured GHz | 0.54 | 0.51 | 0.65 |
-| slowest CLK edge characterised ns | 0.3294 | 0.174 | 0.3294 |
+| slowest CLK edge characterised (setup/hold) ns | 0.3294 | 0.174 | 0.3294 |
+| widest CLK edge it captures with (measured, max_transition) ns | 2.5074 | 2.5074 | 2.5074 |
 | largest Q load characterised pF | 0.0648 | 0.3 | 0.3 |
 
 ## Static current per state

@@ -20,31 +20,31 @@ A ratio above the goal is a row of reports/unmet.md (lessonfab/flow/lab6report.p
 
 | quantity | flow A (kit) | flow B (ours) | B/A |
 |---|---|---|---|
-| synthesised cell area um^2 | 5295.93 | 4751.31 | 0.90 |
-| placed logic cell area um^2 (no tap, fill, decap) | 5936.41 | 5125.48 | 0.86 |
+| synthesised cell area um^2 | 5295.93 | 4775.50 | 0.90 |
+| placed logic cell area um^2 (no tap, fill, decap) | 5936.41 | 5114.19 | 0.86 |
 | taps placed | 0 | 186 | - |
 | tap area um^2 | 0.00 | 899.94 | - |
-| **placed cell area um^2 (taps included, no fill, decap)** | 5936.41 | 6025.42 | 1.01 |
-| core area um^2 | 17026.30 | 15153.90 | 0.89 |
-| logic cells placed | 463 | 530 | 1.14 |
-| wire length um | 11143 | 11635 | 1.04 |
-| worst setup slack ns (typ) | 1.020 | 0.852 | - |
+| **placed cell area um^2 (taps included, no fill, decap)** | 5936.41 | 6014.13 | 1.01 |
+| core area um^2 | 17026.30 | 15211.90 | 0.89 |
+| logic cells placed | 463 | 529 | 1.14 |
+| wire length um | 11143 | 11657 | 1.05 |
+| worst setup slack ns (typ) | 1.020 | 0.833 | - |
 | setup TNS ns (typ) | 0.000 | 0.000 | - |
-| worst hold slack ns (typ) | 0.332 | 0.326 | - |
+| worst hold slack ns (typ) | 0.332 | 0.335 | - |
 | hold TNS ns (typ) | 0.000 | 0.000 | - |
-| worst setup slack ns (slow) | -0.217 | -0.543 | - |
-| setup TNS ns (slow) | -1.145 | -11.364 | - |
-| worst hold slack ns (slow) | 0.527 | 0.464 | - |
+| worst setup slack ns (slow) | -0.217 | -0.617 | - |
+| setup TNS ns (slow) | -1.145 | -14.062 | - |
+| worst hold slack ns (slow) | 0.527 | 0.453 | - |
 | hold TNS ns (slow) | 0.000 | 0.000 | - |
 | unconstrained endpoints (typ) | 0 | 0 | - |
-| **power, total uW (typ)** | 855.37 | 576.14 | 0.67 |
-| energy per clock cycle pJ | 3.421 | 2.305 | 0.67 |
-| power, internal uW | 670.41 | 328.69 | 0.49 |
-| power, switching uW | 184.88 | 247.40 | 1.34 |
-| power, leakage uW | 0.0735 | 0.0542 | 0.74 |
-| power, sequential group uW | 523.86 | 205.63 | 0.39 |
-| power, combinational group uW | 157.11 | 265.23 | 1.69 |
-| power, clock group uW | 174.39 | 105.28 | 0.60 |
+| **power, total uW (typ)** | 855.37 | 571.95 | 0.67 |
+| energy per clock cycle pJ | 3.421 | 2.288 | 0.67 |
+| power, internal uW | 670.41 | 327.13 | 0.49 |
+| power, switching uW | 184.88 | 244.77 | 1.32 |
+| power, leakage uW | 0.0735 | 0.0540 | 0.73 |
+| power, sequential group uW | 523.86 | 206.15 | 0.39 |
+| power, combinational group uW | 157.11 | 262.73 | 1.67 |
+| power, clock group uW | 174.39 | 103.07 | 0.59 |
 | pins without VCD activity | 0 | 0 | - |
 
 Testbench and sign-off: RTL: PASS 24 pairs; flow A synthesised: PASS 24 pairs; flow A routed: PASS 24 pairs; flow B synthesised: PASS 24 pairs; flow B routed: PASS 24 pairs; flow B sign-off: kit DRC (full deck, no density) 0 errors, kit LVS match; flow A router DRC errors: 0; flow B router DRC errors: 0.
@@ -55,15 +55,15 @@ Area by cell class (placed, taps included), largest excess of flow B first:
 |---|---|---|---|---|---|
 | taps | 0 | 0.0 | 186 | 899.9 | +899.9 |
 | gates | 249 | 2467.3 | 373 | 2838.5 | +371.2 |
-| inverters and buffers | 104 | 774.7 | 105 | 827.4 | +52.6 |
+| inverters and buffers | 104 | 774.7 | 104 | 816.1 | +41.3 |
 | ties | 35 | 254.0 | 0 | 0.0 | -254.0 |
 | multiplexers | 40 | 725.8 | 17 | 274.2 | -451.6 |
 | flip-flops | 35 | 1714.6 | 35 | 1185.4 | -529.2 |
-| total | 463 | 5936.4 | 716 | 6025.4 | +89.0 |
+| total | 463 | 5936.4 | 715 | 6014.1 | +77.7 |
 
-Area B/A 1.01x is above the goal 0.65x; most of the excess: taps (+900 um^2), gates (+371 um^2), inverters and buffers (+53 um^2). Each cell of ours beside its kit peer is in the table below (area ratio of the two cells).
+Area B/A 1.01x is above the goal 0.65x; most of the excess: taps (+900 um^2), gates (+371 um^2), inverters and buffers (+41 um^2). Each cell of ours beside its kit peer is in the table below (area ratio of the two cells).
 
-Energy B/A 0.67x is above the goal 0.61x; by group (B vs A): sequential 205.6 vs 523.9 uW, combinational 265.2 vs 157.1 uW, clock 105.3 vs 174.4 uW.
+Energy B/A 0.67x is above the goal 0.61x; by group (B vs A): sequential 206.1 vs 523.9 uW, combinational 262.7 vs 157.1 uW, clock 103.1 vs 174.4 uW.
 
 Placed cells by type (synth: in the synthesised netlist; placed: after repair, CTS and ties):
 
@@ -78,11 +78,11 @@ Placed cells by type (synth: in the synthesised netlist; placed: after repair, C
 | sg13g2_tiehi | 1 | 35 | 254.0 | aoi21_x1 | sg13g2_a21oi_1 (0.89x) | 62 | 62 | 500.0 |
 | sg13g2_a21oi_1 | 22 | 22 | 199.6 | mux2_x1 | sg13g2_mux2_1 (0.89x) | 17 | 17 | 274.2 |
 | sg13g2_inv_1 | 20 | 25 | 136.1 | xnor2_x1 | sg13g2_xnor2_1 (1.00x) | 17 | 17 | 246.8 |
-| sg13g2_a221oi_1 | 9 | 9 | 130.6 | inv_x1 | sg13g2_inv_1 (0.89x) | 37 | 39 | 188.7 |
+| sg13g2_a221oi_1 | 9 | 9 | 130.6 | inv_x1 | sg13g2_inv_1 (0.89x) | 36 | 38 | 183.9 |
 | sg13g2_buf_4 | 2 | 9 | 130.6 | xor2_x1 | sg13g2_xor2_1 (1.00x) | 4 | 4 | 58.1 |
-| sg13g2_a21o_1 | 10 | 10 | 127.0 | buf_x4 | sg13g2_buf_4 (0.89x) | 4 | 3 | 38.7 |
-| sg13g2_nand2b_1 | 14 | 14 | 127.0 | nor2_x2 | sg13g2_nor2_2 (0.89x) | 3 | 3 | 29.0 |
-| sg13g2_nor2_1 | 15 | 15 | 108.9 | inv_x2 | sg13g2_inv_2 (0.89x) | 3 | 3 | 19.4 |
+| sg13g2_a21o_1 | 10 | 10 | 127.0 | nor2_x2 | sg13g2_nor2_2 (0.89x) | 3 | 3 | 29.0 |
+| sg13g2_nand2b_1 | 14 | 14 | 127.0 | buf_x4 | sg13g2_buf_4 (0.89x) | 4 | 2 | 25.8 |
+| sg13g2_nor2_1 | 15 | 15 | 108.9 | inv_x2 | sg13g2_inv_2 (0.89x) | 4 | 4 | 25.8 |
 | sg13g2_nor2b_1 | 12 | 12 | 108.9 | inv_x4 | sg13g2_inv_4 (0.89x) | 1 | 1 | 9.7 |
 | sg13g2_nor4_1 | 8 | 8 | 87.1 | nand2_x2 | sg13g2_nand2_2 (0.89x) | 1 | 1 | 9.7 |
 | sg13g2_a22oi_1 | 8 | 8 | 86.8 |  | | | |  |
@@ -106,21 +106,21 @@ Run time per stage (wall, s):
 
 | stage | flow A s | flow B s |
 |---|---|---|
-| ORFS synth | 5.6 | 3.2 |
-| ORFS floorplan | 7.6 | 4.6 |
-| ORFS place | 10.7 | 6.7 |
-| ORFS cts | 6.9 | 2.6 |
-| ORFS route | 175.3 | 42.3 |
-| ORFS finish | 11.7 | 9.4 |
+| ORFS synth | 3.9 | 3.2 |
+| ORFS floorplan | 5.4 | 4.4 |
+| ORFS place | 7.8 | 6.9 |
+| ORFS cts | 5.9 | 3.2 |
+| ORFS route | 131.2 | 50.3 |
+| ORFS finish | 11.0 | 9.8 |
 | sim synthesised | 0.3 | 0.1 |
-| sim routed | 0.3 | 0.2 |
+| sim routed | 0.4 | 0.2 |
 | STA typ | 0.2 | 0.1 |
 | STA slow | 0.2 | 0.1 |
-| power | 0.2 | 0.1 |
+| power | 0.2 | 0.2 |
 | write_cdl | - | 0.1 |
-| DRC | - | 44.3 |
-| LVS | - | 8.6 |
-| total | 219 | 122 |
+| DRC | - | 42.7 |
+| LVS | - | 9.9 |
+| total | 166 | 131 |
 
 ## tile: clock 4.0 ns, input and output delay 0.2 x period
 
@@ -133,24 +133,24 @@ Run time per stage (wall, s):
 | **placed cell area um^2 (taps included, no fill, decap)** | 2897.60 | 2228.89 | 0.77 |
 | core area um^2 | 7928.93 | 5283.53 | 0.67 |
 | logic cells placed | 114 | 91 | 0.80 |
-| wire length um | 2526 | 2100 | 0.83 |
-| worst setup slack ns (typ) | 1.357 | 1.101 | - |
+| wire length um | 2526 | 2124 | 0.84 |
+| worst setup slack ns (typ) | 1.357 | 1.085 | - |
 | setup TNS ns (typ) | 0.000 | 0.000 | - |
-| worst hold slack ns (typ) | 0.205 | 0.227 | - |
+| worst hold slack ns (typ) | 0.205 | 0.229 | - |
 | hold TNS ns (typ) | 0.000 | 0.000 | - |
-| worst setup slack ns (slow) | 0.745 | 0.322 | - |
+| worst setup slack ns (slow) | 0.745 | 0.297 | - |
 | setup TNS ns (slow) | 0.000 | 0.000 | - |
-| worst hold slack ns (slow) | 0.323 | 0.358 | - |
+| worst hold slack ns (slow) | 0.323 | 0.361 | - |
 | hold TNS ns (slow) | 0.000 | 0.000 | - |
 | unconstrained endpoints (typ) | 26 | 26 | - |
-| **power, total uW (typ)** | 558.98 | 265.51 | 0.47 |
-| energy per clock cycle pJ | 2.236 | 1.062 | 0.47 |
-| power, internal uW | 493.76 | 189.25 | 0.38 |
-| power, switching uW | 65.18 | 76.24 | 1.17 |
+| **power, total uW (typ)** | 558.98 | 263.82 | 0.47 |
+| energy per clock cycle pJ | 2.236 | 1.055 | 0.47 |
+| power, internal uW | 493.76 | 189.40 | 0.38 |
+| power, switching uW | 65.18 | 74.41 | 1.14 |
 | power, leakage uW | 0.0334 | 0.0172 | 0.52 |
-| power, sequential group uW | 439.35 | 171.65 | 0.39 |
-| power, combinational group uW | 17.89 | 25.00 | 1.40 |
-| power, clock group uW | 101.74 | 68.85 | 0.68 |
+| power, sequential group uW | 439.35 | 171.72 | 0.39 |
+| power, combinational group uW | 17.89 | 25.34 | 1.42 |
+| power, clock group uW | 101.74 | 66.77 | 0.66 |
 | pins without VCD activity | 0 | 0 | - |
 
 Testbench and sign-off: RTL: PASS 6 configurations x 24 vectors; flow A synthesised: PASS 6 configurations x 24 vectors; flow A routed: PASS 6 configurations x 24 vectors; flow B synthesised: PASS 6 configurations x 24 vectors; flow B routed: PASS 6 configurations x 24 vectors; flow B sign-off: kit DRC (full deck, no density) 0 errors, kit LVS match; flow A router DRC errors: 0; flow B router DRC errors: 0.
@@ -190,21 +190,21 @@ Run time per stage (wall, s):
 
 | stage | flow A s | flow B s |
 |---|---|---|
-| ORFS synth | 3.9 | 3.1 |
-| ORFS floorplan | 5.9 | 4.9 |
-| ORFS place | 7.4 | 6.7 |
-| ORFS cts | 5.4 | 3.0 |
-| ORFS route | 65.4 | 14.6 |
-| ORFS finish | 12.4 | 11.2 |
+| ORFS synth | 3.7 | 3.1 |
+| ORFS floorplan | 6.2 | 5.0 |
+| ORFS place | 7.1 | 6.5 |
+| ORFS cts | 3.9 | 3.2 |
+| ORFS route | 55.7 | 16.4 |
+| ORFS finish | 10.8 | 10.2 |
 | sim synthesised | 0.1 | 0.0 |
 | sim routed | 0.1 | 0.1 |
-| STA typ | 0.2 | 0.1 |
-| STA slow | 0.2 | 0.1 |
-| power | 0.1 | 0.1 |
+| STA typ | 0.1 | 0.1 |
+| STA slow | 0.1 | 0.1 |
+| power | 0.2 | 0.1 |
 | write_cdl | - | 0.2 |
-| DRC | - | 80.4 |
-| LVS | - | 5.1 |
-| total | 101 | 130 |
+| DRC | - | 36.8 |
+| LVS | - | 5.9 |
+| total | 88 | 88 |
 
-Whole run: 9.7 min wall, 22.2 CPU-min, ORFS and DRC on 4 cores of a shared machine; verdict PASS.
+Whole run: 8.1 min wall, 17.0 CPU-min, ORFS and DRC on 4 cores of a shared machine; verdict PASS.
 
