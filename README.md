@@ -377,6 +377,12 @@ What keeps it down, every check kept:
 - Jobs on every core this process may use (`sched_getaffinity`); the tests' long cases
   (damage, static benches, graders) side by side.
 
+Measured (2026-12-17, 29 cells): `.ci/run` on a fresh clone under `taskset -c 0,1`, other
+jobs on the machine's other cores: 621 tests passed in 77.7 min wall, 143 CPU-min (the main
+job 57 min of it). The goal (30 min on 2 cores) is not met: the CPU row is in
+`reports/unmet.md`. Since the last measurement (69.6 min, 28 cells) the clock-limit benches
+(`pulse`, about 900 CPU s) and the monotonicity re-simulations (about 180 CPU s) were added.
+
 ## Monte Carlo (`make montecarlo`, issue 17)
 
 `make montecarlo [N=200] [JOBS=nproc]` (after `make`: it reads `build/pex/`) runs every
