@@ -37,16 +37,16 @@ Row height 3.36 um, site 0.48 um; kit sg13g2_stdcell rows are 3.78 um. DRC: the 
 Abutment array: 3 rows (middle row flipped), lengths 4538.9, 3526.1, 3527.5 um, every cell beside every other, taps at most 39.84 um apart (LU.a/LU.b): DRC errors 0.
 
 
-Grading one submission (each lab's reference solution, graded alone by `python -m lessonfab.grade`, sandboxed, on 8 cores; goals (issue 18): lab1 under 60 s, lab2 under 120 s, lab3 under 120 s):
+Grading one submission (each lab's reference solution, graded alone by `python -m lessonfab.grade`, sandboxed, on 6 cores; goals (issue 18): lab1 under 60 s, lab2 under 120 s, lab3 under 120 s):
 
 | lab | cell | verdict | seconds | goal |
 |---|---|---|---|---|
-| lab1 | inv_x1 | passed | 12.2 | 60 |
-| lab2 | tgff_x1 | passed | 32.9 | 120 |
-| lab3 | tspc15_x1 | passed | 60.2 | 120 |
-| lab4 | cfglat_x1 | passed | 27.4 | - |
-| lab5 | cfgmux2_x1 | passed | 15.0 | - |
-| lab7 | tspc15_x1 | passed | 39.3 | - |
+| lab1 | inv_x1 | passed | 15.1 | 60 |
+| lab2 | tgff_x1 | passed | 42.2 | 120 |
+| lab3 | tspc15_x1 | passed | 73.0 | 120 |
+| lab4 | cfglat_x1 | passed | 29.1 | - |
+| lab5 | cfgmux2_x1 | passed | 18.1 | - |
+| lab7 | tspc15_x1 | passed | 48.1 | - |
 
 Logic cells beside their kit peers. Delay: the worst arc (every input, both senses of a non-unate one, cell_rise and cell_fall) at input slew 0.174 ns (20-80 %), load 0.0234 pF: ours from our Liberty (C-only extraction); the kit peer measured on our bench (its GDS, the same extraction and arcs) and from its sg13g2_stdcell Liberty of the same corner. Targets (issue 14): geomean area <= 0.75x; delay at typ <= 1.1x the kit cell on our bench.
 
@@ -74,81 +74,81 @@ Logic cells beside their kit peers. Delay: the worst arc (every input, both sens
 
 ## Verification cost
 
-Main job on 8 cores: 17.3 min wall, 113.1 CPU-min for 29 cells (234 CPU s per cell). Budget for everything CI does: 120 CPU s per cell (2 cores x 30 min for 30 cells), 58 CPU-min for 29 cells. Wall seconds are summed over jobs that ran side by side.
+Main job on 6 cores: 21.4 min wall, 108.9 CPU-min for 29 cells (225 CPU s per cell). Budget for everything CI does: 120 CPU s per cell (2 cores x 30 min for 30 cells), 58 CPU-min for 29 cells. Wall seconds are summed over jobs that ran side by side.
 
 | stage | jobs | wall s (sum over jobs) | CPU s |
 |---|---|---|---|
-| characterisation slow | 26 | 763 | 760 |
-| characterisation typ | 26 | 674 | 672 |
-| characterisation fast | 26 | 618 | 616 |
-| setup/hold typ | 16 | 485 | 483 |
-| setup/hold fast | 16 | 484 | 481 |
-| setup/hold slow | 16 | 461 | 459 |
-| static | 16 | 431 | 420 |
-| clock limits (max CLK slew, min pulse width) slow | 4 | 312 | 311 |
-| lab 3 benches (fmax, retention) | 12 | 282 | 281 |
-| clock limits (max CLK slew, min pulse width) typ | 4 | 275 | 274 |
-| function after extraction | 87 | 259 | 257 |
-| clock limits (max CLK slew, min pulse width) fast | 4 | 249 | 248 |
-| chain | 10 | 236 | 193 |
-| kit comparison benches | 4 | 195 | 173 |
-| latchbench | 6 | 184 | 159 |
-| latchcons | 9 | 159 | 158 |
-| clear_constraint | 6 | 133 | 133 |
-| LVS (kit deck) | 29 | 134 | 117 |
-| kit XOR (uniqueness) | 1 | 117 | 117 |
-| DRC (kit deck) | 1 | 94 | 91 |
-| kitbench | 14 | 38 | 33 |
-| flip-flop bench (ours) | 8 | 33 | 32 |
-| extraction (Magic) | 29 | 24 | 19 |
+| characterisation slow | 26 | 787 | 784 |
+| characterisation typ | 26 | 693 | 691 |
+| characterisation fast | 26 | 643 | 640 |
+| setup/hold typ | 16 | 484 | 482 |
+| setup/hold fast | 16 | 476 | 472 |
+| setup/hold slow | 16 | 461 | 458 |
+| static | 16 | 412 | 410 |
+| clock limits (max CLK slew, min pulse width) slow | 4 | 303 | 302 |
+| lab 3 benches (fmax, retention) | 12 | 272 | 271 |
+| clock limits (max CLK slew, min pulse width) typ | 4 | 264 | 263 |
+| function after extraction | 87 | 260 | 259 |
+| clock limits (max CLK slew, min pulse width) fast | 4 | 238 | 238 |
+| chain | 10 | 202 | 191 |
+| latchcons | 9 | 181 | 179 |
+| clear_constraint | 6 | 129 | 129 |
+| kit XOR (uniqueness) | 1 | 114 | 114 |
+| LVS (kit deck) | 29 | 119 | 112 |
+| DRC (kit deck) | 1 | 81 | 89 |
+| flip-flop bench (ours) | 8 | 43 | 42 |
+| latchbench | 6 | 40 | 39 |
+| extraction (Magic) | 29 | 23 | 18 |
+| kitbench | 14 | 0 | 0 |
+| kit comparison benches | 4 | 0 | 0 |
 | layout generation (main process) | - | 8 | 8 |
 | views, view checks, reports | - | 2 | 2 |
-| grading the labs' reference solutions | - | 191 | 291 |
+| grading the labs' reference solutions | - | 232 | 338 |
 
 CPU seconds per cell (every job of the cell; `library` is the kit XOR, kit cells are the comparison benches):
 
 | cell | CPU s |
 |---|---|
-| tgffr_x1 | 1246 |
-| tgff_x1 | 942 |
-| lrff_x1 | 923 |
-| tspc15_x1 | 774 |
-| cfglat_x1 | 343 |
-| cfgmux4_x1 | 254 |
-| library | 208 |
-| sg13g2_dfrbpq_1 | 165 |
-| sg13g2_dfrbp_1 | 155 |
-| sbtbuf_x2 | 142 |
-| xor2_x1 | 140 |
-| mux2_x1 | 129 |
-| xnor2_x1 | 120 |
-| tspc | 101 |
-| tgff | 92 |
-| aoi21_x1 | 83 |
-| oai21_x1 | 75 |
-| sg13g2_dllrq_1 | 64 |
-| cfgmux2_x1 | 62 |
-| sg13g2_dlhq_1 | 55 |
-| buf_x8 | 50 |
-| nor2_x2 | 48 |
-| nand2_x2 | 46 |
-| nor2_x1 | 45 |
-| nand2_x1 | 39 |
-| buf_x4 | 33 |
-| inv_x4 | 25 |
-| buf_x2 | 25 |
-| inv_x2 | 20 |
-| inv_x1 | 16 |
-| sg13g2_mux4_1 | 14 |
-| sg13g2_ebufn_2 | 7 |
+| tgffr_x1 | 1233 |
+| tgff_x1 | 939 |
+| lrff_x1 | 931 |
+| tspc15_x1 | 704 |
+| cfglat_x1 | 368 |
+| cfgmux4_x1 | 276 |
+| library | 203 |
+| xor2_x1 | 163 |
+| sbtbuf_x2 | 156 |
+| mux2_x1 | 146 |
+| xnor2_x1 | 139 |
+| tspc | 100 |
+| tgff | 91 |
+| aoi21_x1 | 76 |
+| oai21_x1 | 73 |
+| sg13g2_dfrbp_1 | 71 |
+| sg13g2_dfrbpq_1 | 68 |
+| cfgmux2_x1 | 63 |
+| buf_x8 | 56 |
+| nor2_x2 | 56 |
+| nand2_x2 | 49 |
+| nor2_x1 | 42 |
+| buf_x4 | 35 |
+| nand2_x1 | 33 |
+| inv_x4 | 27 |
+| buf_x2 | 23 |
+| inv_x2 | 18 |
+| inv_x1 | 15 |
 | tiehi | 6 |
 | tielo | 6 |
 | antenna | 6 |
+| fill2 | 5 |
 | tap | 5 |
 | fill1 | 5 |
-| fill2 | 5 |
-| sg13g2_mux2_1 | 4 |
-| sg13g2_xor2_1 | 3 |
-| sg13g2_a21oi_1 | 2 |
-| sg13g2_nand2_1 | 2 |
-| sg13g2_nor2_1 | 2 |
+| sg13g2_a21oi_1 | 0 |
+| sg13g2_dlhq_1 | 0 |
+| sg13g2_dllrq_1 | 0 |
+| sg13g2_ebufn_2 | 0 |
+| sg13g2_mux2_1 | 0 |
+| sg13g2_mux4_1 | 0 |
+| sg13g2_nand2_1 | 0 |
+| sg13g2_nor2_1 | 0 |
+| sg13g2_xor2_1 | 0 |
