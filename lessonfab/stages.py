@@ -87,10 +87,9 @@ def char(cell: str, corner: str) -> dict:
         wrapped = work / f"{cell}_c_diode.spice"
         wrapped.write_text(f"{diode_models()}\n.include {net.resolve()}\n")
         from .char import antenna
-        from .char.characterise import measure_leakage
         log = []   # a diode has no arc; its pin is a junction capacitor (char/antenna.py says why)
         r = {"cell": cell, "corner": corner, "arcs": [], "log": log,
-             "leakage": measure_leakage(cell, wrapped.resolve(), CORNERS[corner], work / "leak", log),
+             "leakage": antenna.leakage(cell, wrapped.resolve(), corner, work / "leak", log),
              "pin_caps": antenna.pin_cap(cell, wrapped.resolve(), corner, work / "pincap", log)}
     else:
         r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)

@@ -185,6 +185,12 @@ def test_antenna_cell_views(name):
         assert "function :" not in cell and "dont_use : true;" in cell and "direction : \"output\"" not in cell
         cap = float(re.search(r"capacitance : ([\d.e-]+);", cell).group(1))
         assert 1e-4 < cap < 0.05, (corner, cap)
+        # a junction is a capacitor: one value both ways (char/antenna.py, small-signal)
+        assert re.search(r"rise_capacitance : ([\d.e-]+);", cell).group(1) == \
+            re.search(r"fall_capacitance : ([\d.e-]+);", cell).group(1)
+        # the reverse-biased diode (A high) leaks from the net driving A: counted, not 0
+        high = float(re.search(rf"value : ([\d.e-]+);\s*when : \"{pin}\";", cell).group(1))
+        assert high > 0, (corner, high)
     assert re.search(rf"module {name} \(input {pin}\);\s*endmodule", spec.verilog.read_text())
 
 

@@ -49,3 +49,32 @@ def pin_cap(cell: str, netlist: Path, corner_name: str, work: Path, log: list) -
         out[pin] = {"rise": mean * 1e12, "fall": mean * 1e12, "c_of_v_pf": [c * 1e12 for c in cs]}
         log.append(f"{pin}: C(V) at {[round(b, 3) for b in biases]} V = {[round(c * 1e15, 3) for c in cs]} fF")
     return out
+
+
+def leakage(cell: str, netlist: Path, corner_name: str, work: Path, log: list) -> list:
+    """Static power per input state (pW), from every source: a diode's reverse current
+    flows from the net driving A, not from VDD, so the combinational bench's VDD current
+    (char/characterise.py measure_leakage) reads 0 for it; the kit's sg13g2_antennanp
+    states its pin's share (4.32 pW at typ)."""
+    corner = CORNERS[corner_name]
+    spec = REGISTRY[cell]
+    ports = subckt_ports(spec.cdl.read_text(), cell)
+    (pin,) = spec.inputs
+    v = corner.vdd
+    lines = [f"* {cell} {corner_name}: static power with {pin} low and high",
+             models(corner), diode_models(), f".include {netlist}", f".temp {corner.temp}", "VSS vss 0 0"]
+    for k in (0, 1):
+        nodes = {p: f"n{k}_{p}" for p in ports}
+        nodes.update({"VDD": f"vdd{k}", "VSS": "vss", pin: f"a{k}"})
+        lines += [f"VDD{k} vdd{k} 0 {v}", f"VA{k} a{k} 0 {v * k}", f"X{k} " + " ".join(nodes[p] for p in ports) + f" {cell}"]
+    lines += [".control", "op"]
+    lines += [f"let p{k} = abs({v} * i(VDD{k})) + abs({v * k} * i(VA{k}))" for k in (0, 1)]
+    lines += [f"print p{k}" for k in (0, 1)] + [".endc", ".end", ""]
+    m = run_with_retry(lambda s: "\n".join(lines), work, log)
+    out = []
+    for k in (0, 1):
+        p = m.get(f"p{k}")
+        if p is None:
+            raise RuntimeError(f"{cell} {corner_name}: static power not measured; see {work}/ngspice.log")
+        out.append({"when": pin if k else f"!{pin}", "state": {pin: k}, "power_pw": p * 1e12})
+    return out

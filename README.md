@@ -72,7 +72,10 @@ extresist dies on the diode), and instead of a function check a device check at 
 corner (one dantenna from VSS to A; A at VDD blocks, A 0.8 V below VSS conducts at least
 100x more). LEF `CLASS CORE ANTENNACELL` with `ANTENNADIFFAREA` on A; Liberty without a
 function, `dont_use`/`dont_touch`, A's capacitance measured on the extraction with the
-kit's `diodes.lib`; an empty Verilog module. Our platform turns ORFS's antenna repair on
+kit's `diodes.lib` as a junction capacitor (AC at five biases across 0..VDD, charge-averaged:
+0.73 / 0.93 / 0.68 fF typ/slow/fast, `char/antenna.py`) and its static power from every
+source (the reverse current flows from the net driving A: 106 pW at typ with A high, 0 low);
+an empty Verilog module. Our platform turns ORFS's antenna repair on
 (`SKIP_ANTENNA_REPAIR = 0`, after global and after detailed routing): OpenROAD's
 `repair_antennas` takes the LEF's ANTENNACELL macro. `make block` then runs
 `check_antennas` on the routed `6_final.def` (tech LEF + our LEF, `flow/antenna.py`) and
