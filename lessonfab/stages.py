@@ -80,17 +80,13 @@ def char(cell: str, corner: str) -> dict:
              "clock": sequential.clock_bench(cell, net.resolve(), corner, work / "clock", log)}
         if REGISTRY[cell].clear:   # the clear arc and the leakage in the clear states
             add_clear(r, cell, net.resolve(), corner, work, log)
-    elif REGISTRY[cell].kind == "antenna":   # the extracted dantenna needs the kit's diode models
-        from .char.functional import diode_models
-        work = BUILD / "char" / corner / cell
-        work.mkdir(parents=True, exist_ok=True)
-        wrapped = work / f"{cell}_c_diode.spice"
-        wrapped.write_text(f"{diode_models()}\n.include {net.resolve()}\n")
+    elif REGISTRY[cell].kind == "antenna":   # its benches include the kit's diode models themselves
         from .char import antenna
-        log = []   # a diode has no arc; its pin is a junction capacitor (char/antenna.py says why)
+        work, log = BUILD / "char" / corner / cell, []
+        # a diode has no arc; its pin is a junction capacitor (char/antenna.py says why)
         r = {"cell": cell, "corner": corner, "arcs": [], "log": log,
-             "leakage": antenna.leakage(cell, wrapped.resolve(), corner, work / "leak", log),
-             "pin_caps": antenna.pin_cap(cell, wrapped.resolve(), corner, work / "pincap", log)}
+             "leakage": antenna.leakage(cell, net.resolve(), corner, work / "leak", log),
+             "pin_caps": antenna.pin_cap(cell, net.resolve(), corner, work / "pincap", log)}
     else:
         r = characterise(cell, net.resolve(), corner, BUILD / "char" / corner / cell)
     out = BUILD / "char" / corner / f"{cell}.json"
