@@ -22,7 +22,8 @@ from dataclasses import dataclass, field
 from ..cells import REGISTRY
 from .corners import CORNERS
 from .edges import duration, waveform
-from .sequential import LIGHT_PF, LIGHT_TMAX, PUSH_OUT, REF_OFFSET, _ports, clk_slews, constraint_slews, load_axis
+from .sequential import (LIGHT_PF, LIGHT_TMAX, PUSH_OUT, REF_OFFSET, _ports, clk_slews, constraint_slews, load_axis,
+                         narrow)
 from .spice import models, render, run_with_retry, session
 
 SETTLE = 1.5e-9          # after the slowest edge, before the next event
@@ -207,13 +208,7 @@ def constraint(cell, netlist, corner_name, work, log, kind, rb_slew, clk_slew, l
             phi = passes(hi)
         if hint is None or span > 2 * HINT_SPAN:
             log.append(f"{cell} {corner_name} {kind}: widened the search to [{lo:.2f}, {hi:.2f}] ns")
-    while hi - lo > RESOLUTION:
-        mid = (lo + hi) / 2
-        if passes(mid):
-            hi = mid
-        else:
-            lo = mid
-    return round(hi, 6)
+    return round(narrow(passes, lo, hi, RESOLUTION), 6)
 
 
 def clear_leakage(cell, netlist, corner_name, work, log) -> list:

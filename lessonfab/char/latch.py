@@ -25,6 +25,7 @@ from ..cells import REGISTRY
 from ..verify.lvs import subckt_ports
 from .corners import CORNERS
 from .edges import duration, waveform
+from .sequential import narrow
 from .spice import models, render, run_with_retry, session
 
 SETTLE = 3e-9            # s after the slowest edge before the next event
@@ -349,13 +350,7 @@ def constraints(cell, netlist, corner_name, work: Path, log: list, kinds=("setup
                 span = hi - lo
                 lo, hi = (lo - span if floor is None and passes(s, lo, d) else lo), (hi + span if not passes(s, hi, d) else hi)
                 log.append(f"{cell} {corner_name} {s.kind}: widened the search to [{lo:.3f}, {hi:.3f}] ns")
-            while hi - lo > RESOLUTION:
-                mid = (lo + hi) / 2
-                if passes(s, mid, d):
-                    hi = mid
-                else:
-                    lo = mid
-            found[s] = last[(s.kind, s.d_rises)] = hi
+            found[s] = last[(s.kind, s.d_rises)] = narrow(lambda x: passes(s, x, d), lo, hi, RESOLUTION)
     out = {"slews": list(slews), "runs": runs[0]}
     for kind in ("setup", "hold"):
         if kind in kinds:

@@ -41,7 +41,7 @@ from pathlib import Path
 from .clear import Inst as ClearInst, _deck as clear_deck, _nodes as clear_nodes
 from .corners import CORNERS
 from .edges import duration, waveform
-from .sequential import FF, REF_OFFSET, _deck, _nodes, clk_slews, constraint_slews
+from .sequential import FF, REF_OFFSET, _deck, _nodes, clk_slews, constraint_slews, narrow
 from .spice import run_with_retry, session
 from .tables import LOADS_PF, SLEWS_NS
 
@@ -216,13 +216,7 @@ def _least(passes, floor: float, cell, what, work) -> tuple:
         lo, hi = hi, hi + 2 * (hi - floor)
         if hi - floor > PULSE_MAX:
             raise RuntimeError(f"{cell} {what}: no passing pulse up to {hi:.2f} ns; see {work}")
-    while hi - lo > PULSE_RESOLUTION:
-        mid = (lo + hi) / 2
-        if p(mid):
-            hi = mid
-        else:
-            lo = mid
-    return round(hi, 6), n[0]
+    return round(narrow(p, lo, hi, PULSE_RESOLUTION), 6), n[0]
 
 
 def min_pulses(cell, netlist, corner_name, work: Path, log: list, slews=None, clear_pin=None) -> dict:

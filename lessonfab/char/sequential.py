@@ -260,6 +260,19 @@ def _constraint_deck(cell, netlist, corner, kind, d_rises, d_slew, clk_slew, off
 HINT_SPAN = 0.02   # ns: the first bracket around a predicted value
 
 
+def narrow(passes, lo: float, hi: float, resolution: float) -> float:
+    """Bisect a bracket whose hi end passes and lo end fails until it is resolution wide;
+    the passing end. Used where the pass/fail verdict has no smooth margin to interpolate
+    on (clear recovery/removal, latch constraints, least pulses)."""
+    while hi - lo > resolution:
+        mid = (lo + hi) / 2
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
 def constraint(cell, netlist, corner_name, work, log, kind, d_rises, d_slew, clk_slew,
                lo=-0.4, hi=0.6, hint=None, refs=None) -> float:
     """Setup or hold time (ns) at one (D slew, CLK slew): the least offset that passes
